@@ -1,0 +1,46 @@
+# misfire-guard: make results (the whole clamp at tt), make check (tests and sign-off)
+
+PYTHON := .venv/bin/python
+export PATH := $(CURDIR)/.venv/bin:$(PATH)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CLAMP_BENCHES := hbm pulse release ramp noise standby
+
+.PHONY: results check test signoff tables noise-pattern bench-times clean
+
+results: .venv/ready
+	for bench in $(CLAMP_BENCHES); do \
+		signoff sim signoff/misfire_guard.toml $$bench --corner tt || exit 1; \
+	done
+	$(PYTHON) doc/results.py
+
+check: test signoff
+
+test: .venv/ready
+	$(PYTHON) -m pytest
+
+# every configuration, whole; the last line of each is its verdict
+signoff: .venv/ready
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	for config in $(CONFIGS); do \
+		/usr/bin/time -f "signoff run $$config took %e s" signoff run $$config || exit 1; \
+	done
+
+tables: .venv/ready
+	$(PYTHON) tables/make_tables.py
+
+noise-pattern: .venv/ready
+	$(PYTHON) benches/make_noise.py
+
+.venv/ready: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+clean:
+	rm -rf build
+
+# run time of each whole-clamp bench at tt (after make results) and of release at ss_cold (after make signoff)
+bench-times:
+	bash doc/bench_times.sh build/signoff/misfire_guard.sim.hbm/spec/hbm/tt_vzap_2000/run.sp \
+		$(foreach bench,$(filter-out hbm,$(CLAMP_BENCHES)),build/signoff/misfire_guard.sim.$(bench)/spec/$(bench)/tt/run.sp) \
+		build/signoff/misfire_guard/spec/release/ss_cold/run.sp

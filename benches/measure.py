@@ -1,0 +1,293 @@
+#!/usr/bin/env python3
+"""Figures of one bench from its raw files, printed as `name = value` lines."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import rawfile
+
+SIGNED = {"fire_margin", "rest_margin"}
+
+
+class MeasureError(Exception):
+    pass
+
+
+# waveform functions
+
+def crossings(axis, signal, level, rising=True):
+    """Axis values where signal crosses level, by linear interpolation.
+
+    A rising crossing goes from at or below the level to above it, a falling
+    one from at or above the level to below it.
+    """
+    axis = np.asarray(axis, dtype=float)
+    before, after = signal[:-1], signal[1:]
+    if rising:
+        index = np.flatnonzero((before <= level) & (after > level))
+    else:
+        index = np.flatnonzero((before >= level) & (after < level))
+    fraction = (level - before[index]) / (after[index] - before[index])
+    return axis[index] + fraction * (axis[index + 1] - axis[index])
+
+
+def next_crossing(time, signal, level, rising, after):
+    """First crossing strictly later than `after`, or None."""
+    times = crossings(time, signal, level, rising)
+    times = times[times > after]
+    return times[0] if times.size else None
+
+
+def window(time, signal, start=None, stop=None):
+    """The waveform between start and stop, with interpolated end points."""
+    start = time[0] if start is None else max(start, time[0])
+    stop = time[-1] if stop is None else min(stop, time[-1])
+    inside = (time > start) & (time < stop)
+    times = np.concatenate(([start], time[inside], [stop]))
+    return times, np.interp(times, time, signal)
+
+
+def first_above(time, signal, level, after=None):
+    """First time at or after `after` that signal is above level, or None."""
+    times, values = window(time, signal, start=after)
+    if values[0] > level:
+        return times[0]
+    found = crossings(times, values, level, rising=True)
+    return found[0] if found.size else None
+
+
+def peak(time, signal, start=None, stop=None):
+    """Largest magnitude within the window."""
+    return np.max(np.abs(window(time, signal, start, stop)[1]))
+
+
+def mean(time, signal, start, stop):
+    """Time-weighted mean over the window, trapezoidal."""
+    times, values = window(time, signal, start, stop)
+    return np.trapezoid(values, times) / (times[-1] - times[0])
+
+
+def slope(time, signal, span, start=None):
+    """Slope over a `span` wide window, (s(t + span) - s(t)) / span, for every sample t."""
+    begin = time[0] if start is None else start
+    times = time[(time >= begin) & (time + span <= time[-1])]
+    if start is not None and start + span <= time[-1]:
+        times = np.concatenate(([start], times))
+    if not times.size:
+        raise MeasureError(f"less than {span:g} s of record for the slope window")
+    return (np.interp(times + span, time, signal) - np.interp(times, time, signal)) / span
+
+
+def gate_rise(time, rail, gate):
+    # The rail must pass 0.5 V first, because at the 0 V start gate and half
+    # the rail are both zero and any rounding reads as a rise.
+    rail_up = first_above(time, rail, 0.5)
+    if rail_up is None:
+        raise MeasureError("the rail never passes 0.5 V")
+    return first_above(time, gate - rail / 2, 0.0, after=rail_up)
+
+
+# benches
+
+def measure_hbm(waves):
+    time, rail, gate, vhbm = (waves[name] for name in ("time", "rail", "gate", "vhbm"))
+    notes = []
+
+    rail_on = first_above(time, rail, 1.0)
+    if rail_on is None:
+        raise MeasureError("the rail never passes 1.0 V")
+    gate_on = first_above(time, gate, 1.5)
+    if gate_on is None:
+        raise MeasureError("the gate never passes 1.5 V")
+    rise = gate_rise(time, rail, gate)
+    if rise is None:
+        raise MeasureError("the gate never rises above half the rail")
+
+    release = next_crossing(time, gate - rail / 2, 0.0, rising=False, after=rise)
+    if release is None:
+        release = time[-1]
+        notes.append("hold is a lower bound, the gate is above half the rail "
+                     "at the end of the record")
+
+    figures = {
+        "vpeak": peak(time, rail),
+        "onset": max(gate_on - rail_on, 0.0) * 1e9,
+        "hold": (release - rise) * 1e9,
+        "vhbm_release": abs(np.interp(release, time, vhbm)),
+    }
+    return figures, notes
+
+
+def measure_pulse(waves):
+    time, source, rail, gate = (waves[name] for name in ("time", "src", "rail", "gate"))
+    notes = []
+
+    top = np.argmax(source)
+    pulse_end = next_crossing(time, source, 0.95 * source[top], rising=False,
+                              after=time[top])
+    if pulse_end is None:
+        raise MeasureError("the source never falls below 95% of its maximum")
+
+    rise = gate_rise(time, rail, gate)
+    if rise is None or rise >= pulse_end:
+        raise MeasureError("the gate never rises above half the rail before the pulse end")
+
+    fall = next_crossing(time, gate - rail / 2, 0.0, rising=False, after=rise)
+    if fall is None or fall > pulse_end:
+        fall = pulse_end
+        notes.append("ontime is a lower bound, the gate is above half the rail "
+                     "at the pulse end")
+    return {"ontime": (fall - rise) * 1e9}, notes
+
+
+def measure_release(waves):
+    time, source, rail, gate, trig = (
+        waves[name] for name in ("time", "src", "rail", "gate", "trig"))
+    notes = []
+
+    final = source[-1]
+    if final <= 0:
+        raise MeasureError("the source ends at or below 0 V, there is no step")
+    step = first_above(time, source, 0.01 * final)
+
+    # first excursion of the gate above 0.3 V
+    fired = first_above(time, gate, 0.3)
+    if fired is None:
+        raise MeasureError("the gate never goes above 0.3 V, the clamp never fired")
+    dropped = next_crossing(time, gate, 0.3, rising=False, after=fired)
+    times, values = window(time, gate, fired, dropped)
+    top = np.argmax(values)
+    recovery = next_crossing(time, gate, values[top] / 2, rising=False, after=times[top])
+    if recovery is None:
+        # A clamp that never lets go has a release time but no recovery to judge.
+        notes.append("tfall is a lower bound, and slope and trig are not measured, "
+                     "because the gate never falls below half its first peak")
+        return {"tfall": (time[-1] - step) * 1e6}, notes
+
+    if gate[-1] >= 0.3:
+        settled = time[-1]
+        notes.append("tfall is a lower bound, the gate is above 0.3 V at the end "
+                     "of the record")
+    else:
+        settled = crossings(time, gate, 0.3, rising=False)[-1]
+
+    figures = {
+        "tfall": (settled - step) * 1e6,
+        "slope": max(np.max(slope(time, rail, 1e-9, start=recovery)), 0.0) * 1e-9,
+        "trig": peak(time, trig, start=recovery),
+    }
+    return figures, notes
+
+
+def measure_channel(waves):
+    return {"ipeak": peak(waves["time"], waves["ichan"]) * 1e3}, []
+
+
+def measure_standby(waves):
+    time, current = waves["time"], waves["idd"]
+    if time[-1] - time[0] < 1e-6:
+        raise MeasureError("the record is shorter than 1 us")
+    return {"idd": abs(mean(time, current, time[-1] - 1e-6, time[-1])) * 1e9}, []
+
+
+def measure_detect(fast, slow, sense):
+    sweep = sense.get("hold", sense.get("v-sweep"))
+    if sweep is None:
+        raise MeasureError("sense.raw has neither a 'hold' nor a 'v-sweep' vector")
+    level = sense["on"] - sense["rail"] / 2
+    found = np.concatenate((crossings(sweep, level, 0.0, rising=True),
+                            crossings(sweep, level, 0.0, rising=False)))
+    if found.size != 1:
+        raise MeasureError(f"on crosses half the rail {found.size} times in sense.raw, "
+                           "expected exactly once")
+    threshold = found[0]
+
+    # The sense threshold scales with the rail, so hold_n is held against the
+    # same fraction of the rail at every instant of the ramp.
+    ratio = threshold / np.mean(sense["rail"])
+
+    lowest = {}
+    for name, waves in (("fast", fast), ("slow", slow)):
+        time = waves["time"]
+        rail_up = first_above(time, waves["rail"], 0.5)
+        if rail_up is None:
+            raise MeasureError(f"the rail never passes 0.5 V on the {name} ramp")
+        below = ratio * waves["rail"] - waves["hold_n"]
+        lowest[name] = np.max(window(time, below, start=rail_up)[1])
+
+    # positive when the fast ramp took hold_n below the threshold and the slow one did not
+    figures = {"threshold": threshold, "fire_margin": lowest["fast"],
+               "rest_margin": -lowest["slow"]}
+    return figures, []
+
+
+BENCHES = {
+    "hbm": (measure_hbm, {"hbm.raw": ("rail", "gate", "izap", "vhbm")}),
+    "pulse": (measure_pulse, {"pulse.raw": ("src", "rail", "gate")}),
+    "release": (measure_release, {"release.raw": ("src", "rail", "gate", "trig")}),
+    "ramp": (measure_channel, {"ramp.raw": ("rail", "ichan")}),
+    "noise": (measure_channel, {"noise.raw": ("rail", "ichan")}),
+    "powerup": (measure_channel, {"powerup.raw": ("rail", "ichan")}),
+    "standby": (measure_standby, {"standby.raw": ("rail", "idd")}),
+    "detect": (measure_detect, {
+        "detect_fast.raw": ("rail", "hold_n", "on"),
+        "detect_slow.raw": ("rail", "hold_n", "on"),
+        "sense.raw": ("rail", "on"),
+    }),
+}
+
+
+# command line
+
+def load(folder, name, vectors):
+    waves = rawfile.read(Path(folder) / name)
+    if name != "sense.raw":
+        vectors = ("time",) + vectors
+    missing = [vector for vector in vectors if vector not in waves]
+    if missing:
+        raise MeasureError(f"{name} lacks {', '.join(missing)} "
+                           f"(has {', '.join(sorted(waves))})")
+    return waves
+
+
+def measure(bench, folder):
+    """Figures and stderr notes of one bench, read from the raw files in folder."""
+    if bench not in BENCHES:
+        raise MeasureError(f"unknown bench, expected one of {', '.join(BENCHES)}")
+    function, files = BENCHES[bench]
+    figures, notes = function(*(load(folder, name, vectors) for name, vectors in files.items()))
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"{name} is not a finite number")
+    return figures, notes
+
+
+def main(arguments):
+    if len(arguments) not in (1, 2):
+        print("usage: measure.py BENCH [FOLDER]  (FOLDER defaults to $SIGNOFF_DIR)",
+              file=sys.stderr)
+        return 2
+    bench = arguments[0]
+    folder = arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR")
+    try:
+        if not folder:
+            raise MeasureError("no folder given and SIGNOFF_DIR is not set")
+        figures, notes = measure(bench, folder)
+    except Exception as error:
+        reason = " ".join(str(error).split()) or type(error).__name__
+        print(f"measure.py {bench}: {reason}", file=sys.stderr)
+        return 1
+
+    for note in notes:
+        print(f"measure.py {bench}: {note}", file=sys.stderr)
+    for name, value in figures.items():
+        value = value if name in SIGNED else abs(value)
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,19 @@
+* misfire-guard on-time: 0 to 5 V, 10 ns rise, 2 us wide, through 50 Ohm
+.include cells/trigger.spice
+.include cells/clamp.spice
+
+.param cdomain=10p
+Vpulse src 0 pulse(0 5 10n 10n 10n 2u 10u)
+Rsource src vdd 50
+Cdomain vdd 0 {cdomain}
+Xclamp vdd 0 clamp
+
+.control
+save v(src) v(vdd) v(xclamp.gate)
+tran 0.1n 2.1u 0 1n
+let src = v(src)
+let rail = v(vdd)
+let gate = v(xclamp.gate)
+write pulse.raw src rail gate
+.endc
+.end

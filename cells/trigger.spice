@@ -1,0 +1,11 @@
+* misfire-guard trigger core: detector, on-time control and driver
+
+.subckt trigger VDD VSS gate
+Xdetector VDD VSS trig detector
+Xontime VDD VSS trig on hold_n ontime
+Xdriver VDD VSS on trig gate driver
+
+* estimated wire loads between the blocks
+Cwire_trig trig VSS 5f
+Cwire_on on VSS 3f
+.ends trigger

@@ -1,0 +1,126 @@
+misfire-guard design note
+=========================
+
+misfire-guard clamps the 1.8 V rail of a duty-cycled receiver domain during an ESD event and must stay off when that domain powers up in 20 ns. We rebuilt the separated-detection clamp of Ma et al. ("A False Trigger-Strengthened and Area-Saving Power-Rail Clamp Circuit with High ESD Performance", Micromachines 14, 2023, Section 2) on SKY130. The detector only recognises the edge. The on-time is set by a long-channel PMOS, biased by capacitors, that slowly recharges a hold capacitor. This note describes the circuit as it stands, then every change from the published 180 nm design and why we made it. Figures name the run that made them. All of them are schematic figures with estimated wire loads, because nothing is drawn yet.
+
+How the clamp works
+-------------------
+
+In standby the rail sits at VDD, the detector node ``x`` follows it, ``trig`` is low, and the hold node ``hold_n`` is held at the rail by the restore PMOS MREST. MCLR, gated by ``hold_n``, grounds MREST's gate ``bias``, so MREST is fully on. The sense inverter drives ``on`` low, and the driver keeps the BigFET gate at 0 V.
+
+An ESD edge reaches an unpowered chip. The RC node ``x`` lags the rail, the skewed inverter drives ``trig`` high, and three things happen at once:
+
+- MSET pulls ``hold_n`` to VSS, and the sense inverter turns ``on`` high;
+- the fast-path device MFAST in the driver pulls the stage-2 PMOS gate low directly, so the BigFET turns on while MSET is still fighting C_hold;
+- ``bias`` settles on the divider of C_top (with MREST's own gate capacitance) and C_bot, a fixed fraction of the rail below VDD.
+
+A few nanoseconds after the rail stops rising, ``x`` catches up and ``trig`` falls. MREST then charges C_hold at a current set by its gate drive, k times the rail, until ``hold_n`` passes the sense threshold and the driver releases the gate. Its stage-2 pull-down is a weak, long device, so the rail recovers slowly and the detector does not fire again.
+
+On a 20 ns power-up ramp ``x`` lags by only 0.3 V, well under the detector PMOS threshold, so ``trig`` barely moves. C_hold, tied to VDD, carries ``hold_n`` up with the rail, MCLR turns on, and MREST takes over.
+
+Sizes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Device
+     - Size
+     - Why
+   * - detector
+     - R_det, C_det
+     - res_high_po 0.35 x 28 um (29 kOhm), MIM 10 x 5 um (105 fF)
+     - 3.0 ns at tt, from the thresholds table (see below)
+   * - detector
+     - inverter
+     - PMOS 6/0.15, NMOS 0.42/1
+     - strong PMOS follows a 2 kV edge within 0.2 ns; the weak NMOS keeps the firing point near the PMOS threshold
+   * - on-time
+     - MSET
+     - 10/0.15
+     - sinks twice C_hold dV/dt at 15 V/ns
+   * - on-time
+     - C_hold
+     - MIM 10 x 7.5 um (150 fF)
+     - with MREST, sets the on-time
+   * - on-time
+     - MREST
+     - pfet_01v8_lvt 0.42/10
+     - works in moderate inversion at the 0.8 to 0.9 V rail of the pulse and release benches
+   * - on-time
+     - C_top, C_bot
+     - MIM 3 x 3 um (18 fF), 9 x 9 um (162 fF)
+     - k = 0.75 with MREST's gate capacitance of about 36 fF
+   * - on-time
+     - MCLR, sense inverter
+     - 0.42/0.15; PMOS 2/0.15, NMOS 1/0.15
+     - minimum clear switch; sense threshold 0.95 V at 1.98 V
+   * - driver
+     - stage 1, MFAST
+     - PMOS 2/0.15, NMOS 8/0.15, MFAST 8/0.15
+     - the turn-on devices pull 200 um of PMOS gate down within 0.1 ns
+   * - driver
+     - stage 2
+     - PMOS 200/0.15 (40 fingers), NMOS 1/0.5
+     - strong pull-up, weak pull-down (see Release)
+   * - BigFET
+     - nfet_01v8
+     - 2000/0.18, nf = 400
+     - about 4 A at V_GS = V_DS = 4 V at tt
+
+The trigger core reaches the BigFET through an estimated 5 Ohm, 200 fF gate bus and 0.1 Ohm on each rail. Every internal net carries an estimated wire load of 3 to 10 fF, and every MOS instance has its junction areas and perimeters. The tables that back these sizes are made by ``make tables`` in tables/.
+
+Changes from the published design
+---------------------------------
+
+Detector constant
+~~~~~~~~~~~~~~~~~
+
+The published clamp used 10 kOhm with 1 pF, a 10 ns detector. On a 20 ns ramp to 1.98 V (0.1 V/ns) that lags the rail by about 1 V, more than the kit's PMOS threshold, so it would fire. The lag on a ramp of slope S is S·τ, and the detector fires when the lag passes the inverter PMOS threshold, which the thresholds table gives as 0.58 V at ff_hot, 0.70 V at ss_hot and 0.99 V at ss_cold. The passives move τ by a factor of 0.74 (ss_hot) to 1.39 (ff_hot). To stay off at 0.1 V/ns at ff_hot with 0.15 V to spare, and to fire at 0.5 V/ns at ss_hot with 0.4 V to spare, τ must lie between 2.7 and 3.4 ns at tt. We chose 3.0 ns. A first cut at 3.7 ns fired on the 20 ns ramp at ff_hot with 525 mA of BigFET current (see Design failures), and 3.0 ns brought that to 5.5 uA in the last whole ``signoff run``.
+
+The detect bench holds ``hold_n`` against the sense threshold on 0.5 and 0.1 V/ns ramps. In the last whole ``signoff run`` the fast ramp takes ``hold_n`` 0.92 to 0.99 V below the threshold and the slow ramp leaves it 0.20 to 0.24 V above, at every corner.
+
+Bias network
+~~~~~~~~~~~~
+
+In the published circuit the PMOS gate sits on a divider of two device capacitances, so its gate drive is a fixed fraction of the supply. The plan we started from instead kept that fraction small (a large C_top and no C_bot) and relied on MCLR to ground ``bias`` early in the edge, so that the PMOS would remember the rail at that moment. That cannot work from an unpowered start. ``trig`` follows the rail from the first millivolt, MSET holds ``hold_n`` low all the way, MCLR never conducts, and ``bias`` rides up with the rail. In the first pulse run the PMOS saw 0.2 V of gate drive and the gate stayed high for the whole 2 us pulse.
+
+We therefore rebuilt the divider from kit MIM capacitors: C_top from VDD to ``bias``, in parallel with MREST's gate capacitance, and C_bot from ``bias`` to VSS. During an event MREST sees V_SG = k·V_rail with k = 0.75. MCLR is kept for standby, where it grounds ``bias`` so MREST holds ``hold_n`` at the rail, and for the end of the on-time, where its turn-on as ``hold_n`` rises makes the release regenerative. Because C_bot holds ``bias`` near VSS whenever the rail moves slowly, a slow power-up turns MREST on before ``hold_n`` can droop (see the start-up row below).
+
+On-time
+~~~~~~~
+
+With ``bias`` at k·V_rail the on-time is t_on ≈ C_hold·V_s / I_rest(k·V_rail), where V_s is the sense threshold. During the pulse and release benches the clamp pulls the rail down to the BigFET's on-voltage, 0.91 V at 80 mA and 0.80 V at 40 mA at tt. A regular pfet_01v8 has a threshold of 0.89 V at these lengths, so it would work in subthreshold and its current would move exponentially with the rail. A first cut with a regular 0.42/1 device, gate at VSS, gave 1.67 us on the pulse and more than 8 us on the release. The lvt device has a threshold of 0.46 V at tt, so it stays in moderate inversion. ``signoff sim`` at tt now gives an on-time of 816 ns on the pulse (601 to 1056 ns over 30 mismatch samples) and a release of 1.75 us.
+
+During a 2 kV zap the rail sits near 2.2 V for the first 100 ns, and MREST is stronger there. The falling rail carries ``hold_n`` down through C_hold at the same time, and at low rails the driver's weak pull-down lets the gate follow the rail softly. At tt the gate stays above half the rail for the whole 1.5 us record, and only 0.44 V remains on the tester's 100 pF. At 4 kV the on-time ends after 86 ns at tt and the clamp fires again, with a peak of 3.97 V.
+
+Sense inverter
+~~~~~~~~~~~~~~
+
+``hold_n`` is low while the clamp is on, and the driver has two inverting stages, so one more inversion is needed. The sense inverter provides it inside the on-time block, where it also keeps the driver's input capacitance off ``hold_n``.
+
+Fast path from trig
+~~~~~~~~~~~~~~~~~~~
+
+On a 2 kV edge the rail slews at 10 to 17 V/ns before the BigFET conducts. Through MSET, ``hold_n`` and the sense inverter the gate came too late, and the rail peaked at 3.11 V at tt. MFAST lets ``trig`` pull the stage-2 PMOS gate down directly. The gate now reaches 1.2 V within 0.2 ns of the rail passing 1 V, and the peak is 2.53 V at tt. The on-time block then only holds the gate.
+
+Release
+~~~~~~~
+
+When the gate is released on a held 1.98 V source behind 50 Ohm, the rail recovers along the BigFET's Miller plateau at about I_pd/C_gd. The stage-2 pull-down is a 1/0.5 um device, weak at the 0.8 V rail where the release starts. The release bench reads a peak recovery slope of 0.007 to 0.011 V/ns and a ``trig`` peak of at most 0.10 V over the corners, far below the firing slope, so the clamp lets go cleanly.
+
+Domain decoupling
+~~~~~~~~~~~~~~~~~
+
+The plan said that more decoupling on the rail eases every row. It does not. A larger capacitance slows the edge that the detector sees. With 330 pF the 5 V, 50 Ohm pulse rises at only 0.3 V/ns and the clamp never fires, so the rail charges to 5 V. At tt the on-time is 816 ns with 10 pF, 471 ns with 100 pF and 434 ns with 200 pF. We therefore specify the domain decoupling as 10 to 100 pF. The rows ontime_100p and hbm_2kv_100p hold both benches at the upper end at every corner.
+
+Start-up
+~~~~~~~~
+
+The powerup bench raises the supply from 0 to vdd in 1 us, 100 us and 10 ms at ff_hot, where leakage is highest, with every node starting at 0. The peak BigFET current is 0.55 uA, 42 uA and 41 uA. The last two are leakage at 1.98 V and 85 C, not a turn-on.
+
+Run time
+~~~~~~~~
+
+One ngspice run on one thread (``make bench-times`` after ``make results``) takes 7.6 s for hbm, 0.3 s for pulse, 0.6 s for release, 0.4 s for ramp, 0.8 s for noise and 0.3 s for standby at tt, and 0.6 s for release at ss_cold. The budgets are 20 s for pulse and ramp and 60 s for the others. The hbm deck uses 10 ps steps over the whole 1.5 us, which is finer than the 10 ps over the first 20 ns that we planned, and still well inside its budget. The whole ``signoff run``, with the planted fault, took 42 s of rows and 9 s of faults on this machine.

@@ -1,0 +1,466 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import measure
+from measure import MeasureError
+
+ROOT = Path(__file__).parents[1]
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "benches" / "measure.py"
+
+
+def pwl(time, *corners):
+    xs, ys = zip(*corners)
+    return np.interp(time, xs, ys)
+
+
+def nanoseconds(stop, step=0.5):
+    return np.arange(round(stop / step) + 1) * step
+
+
+def waves(time, **vectors):
+    """Waveforms on a time axis in ns, stored in seconds as the reader returns them."""
+    return {"time": time * 1e-9, **vectors}
+
+
+def run(bench, folder=None, env=None):
+    arguments = [sys.executable, str(SCRIPT), bench] + ([str(folder)] if folder else [])
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    environment.update(env or {})
+    return subprocess.run(arguments, cwd=ROOT, env=environment, capture_output=True,
+                          text=True, timeout=60)
+
+
+def figures(stdout):
+    result = {}
+    for line in stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals, f"unparsed line {line!r}"
+        result[name] = float(value)
+    return result
+
+
+def folder_with(tmp_path, **files):
+    """Copies cases to the names a bench expects; bytes are written as given."""
+    for target, case in files.items():
+        path = tmp_path / f"{target}.raw"
+        if isinstance(case, bytes):
+            path.write_bytes(case)
+        else:
+            shutil.copy(CASES / case, path)
+    return tmp_path
+
+
+def edited(case, old, new):
+    data = (CASES / case).read_bytes()
+    assert old in data
+    return data.replace(old, new, 1)
+
+
+def garbled(case):
+    return edited(case, b"No. Variables: ", b"No. Variables: x")
+
+
+# waveform functions
+
+def test_crossings_interpolate_both_edges():
+    time = np.array([0.0, 1.0, 2.0])
+    signal = np.array([0.0, 2.0, 0.0])
+    assert measure.crossings(time, signal, 0.5, rising=True) == pytest.approx([0.25])
+    assert measure.crossings(time, signal, 0.5, rising=False) == pytest.approx([1.75])
+
+
+def test_crossings_ignore_the_other_edge():
+    time = np.array([0.0, 1.0])
+    assert measure.crossings(time, np.array([2.0, 0.0]), 1.0, rising=True).size == 0
+    assert measure.crossings(time, np.array([0.0, 2.0]), 1.0, rising=False).size == 0
+
+
+def test_touching_the_level_is_not_a_rise():
+    time = np.arange(4.0)
+    signal = np.array([0.0, 1.0, 1.0, 0.0])
+    assert measure.crossings(time, signal, 1.0, rising=True).size == 0
+    assert measure.crossings(time, signal, 1.0, rising=False) == pytest.approx([2.0])
+
+
+def test_first_above():
+    time = np.arange(5.0)
+    signal = np.array([0.0, 2.0, 0.0, 0.0, 2.0])
+    assert measure.first_above(time, signal, 1.0) == pytest.approx(0.5)
+    assert measure.first_above(time, signal, 1.0, after=1.2) == pytest.approx(1.2)
+    assert measure.first_above(time, signal, 1.0, after=2.0) == pytest.approx(3.5)
+    assert measure.first_above(time, signal, 3.0) is None
+
+
+def test_next_crossing_is_strictly_later():
+    time = np.arange(5.0)
+    signal = np.array([0.0, 2.0, 0.0, 2.0, 0.0])
+    assert measure.next_crossing(time, signal, 1.0, True, after=0.5) == pytest.approx(2.5)
+    assert measure.next_crossing(time, signal, 1.0, False, after=3.5) is None
+
+
+def test_window_interpolates_its_ends():
+    times, values = measure.window(np.arange(4.0), np.array([0.0, 1.0, 3.0, 3.0]), 0.5, 1.5)
+    assert times == pytest.approx([0.5, 1.0, 1.5])
+    assert values == pytest.approx([0.5, 1.0, 2.0])
+
+
+@pytest.mark.parametrize("signal, expected", [
+    ([0, 4, 0, 2, 0], 4),
+    ([0, 2, 0, 4, 0], 4),
+    ([0, 3, 0, -5, 0], 5),
+    ([0, -5, 0, 3, 0], 5),
+])
+def test_peak_either_order(signal, expected):
+    assert measure.peak(np.arange(5.0), np.array(signal, float)) == expected
+
+
+def test_peak_in_a_window():
+    signal = np.array([0.0, 9.0, 0.0, 2.0, 0.0])
+    assert measure.peak(np.arange(5.0), signal, start=2.0) == 2.0
+    assert measure.peak(np.arange(5.0), signal, stop=0.5) == 4.5
+
+
+def test_mean_weights_by_time():
+    # dense steps where the value is high, so a plain average of samples gives 2.96
+    time = np.concatenate(([0.0, 1.0], np.linspace(1.01, 2.0, 100)))
+    signal = np.where(time > 1.0, 3.0, 1.0)
+    assert np.mean(signal) == pytest.approx(2.96, abs=0.01)
+    assert measure.mean(time, signal, 0.0, 2.0) == pytest.approx((1 + 0.02 + 2.97) / 2)
+    assert measure.mean(time, signal, 0.5, 1.0) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("rail, expected", [
+    ([(0, 0), (1, 2), (5, 2), (7, 1)], 2.0),
+    ([(0, 0), (2, 1), (5, 1), (6, -2)], 3.0),
+])
+def test_slope_either_sign(rail, expected):
+    time = nanoseconds(10, 0.1) * 1e-9
+    rate = measure.slope(time, pwl(time * 1e9, *rail), 1e-9)
+    assert np.max(np.abs(rate)) * 1e-9 == pytest.approx(expected)
+
+
+def test_slope_from_a_start():
+    time = nanoseconds(10, 0.1) * 1e-9
+    rail = pwl(time * 1e9, (0, 0), (1, 2), (5, 2), (7, 1))
+    rate = measure.slope(time, rail, 1e-9, start=3e-9)
+    assert np.max(np.abs(rate)) * 1e-9 == pytest.approx(0.5)
+    with pytest.raises(MeasureError):
+        measure.slope(time, rail, 1e-9, start=9.5e-9)
+
+
+# hbm
+
+def hbm_waves(gate, rail=((0, 0), (5, 4.0), (400, 1.8))):
+    time = nanoseconds(400)
+    return waves(time, rail=pwl(time, *rail), gate=pwl(time, *gate),
+                 vhbm=pwl(time, (0, 2000), (400, 0)))
+
+
+# The gate t - 2 rises through half the rail 0.4 t at 10/3 ns. It falls as
+# 2.5 - 0.25 x (x = t - 200 ns) through half the rail 2.0 - 1.1 (195 + x) / 395.
+HBM_FALL = 200 + (0.5 + 1.1 * 195 / 395) / (0.25 - 1.1 / 395)
+HBM_GATE = [(0, 0), (2, 0), (4.5, 2.5), (200, 2.5), (210, 0), (400, 0)]
+
+
+def test_hbm_known():
+    result, notes = measure.measure_hbm(hbm_waves(HBM_GATE))
+    assert result["vpeak"] == pytest.approx(4.0)
+    assert result["onset"] == pytest.approx(3.5 - 1.25)
+    assert result["hold"] == pytest.approx(HBM_FALL - 10 / 3)
+    assert result["vhbm_release"] == pytest.approx(2000 * (1 - HBM_FALL / 400))
+    assert notes == []
+
+
+def test_hbm_gate_before_rail_gives_zero_onset():
+    result, _ = measure.measure_hbm(hbm_waves([(0, 0), (0.5, 2.5), (200, 2.5), (210, 0)],
+                                              rail=[(0, 0), (10, 4.0), (400, 1.8)]))
+    assert result["onset"] == 0.0
+
+
+def test_hbm_start_noise_is_not_a_rise():
+    # the gate sits a hair above a zero rail at the start
+    result, _ = measure.measure_hbm(hbm_waves([(0, 1e-6), (2, 1e-6)] + HBM_GATE[2:]))
+    assert result["hold"] == pytest.approx(HBM_FALL - 10 / 3, rel=1e-5)
+
+
+@pytest.mark.parametrize("gate, rail, message", [
+    ([(0, 0), (10, 1.4), (400, 1.4)], [(0, 0), (5, 4.0), (400, 1.8)], "1.5 V"),
+    ([(0, 0), (10, 1.8), (400, 1.8)], [(0, 0), (5, 4.0), (400, 4.0)], "half the rail"),
+    ([(0, 0), (10, 0.9), (400, 0.9)], [(0, 0), (5, 0.9), (400, 0.9)], "1.0 V"),
+])
+def test_hbm_not_exercised_fails(gate, rail, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.measure_hbm(hbm_waves(gate, rail))
+
+
+# pulse
+
+def pulse_waves(gate, rail=((0, 0), (10, 3.0), (2010, 3.0), (2020, 0), (2500, 0)),
+                source=((0, 0), (10, 5), (2010, 5), (2020, 0), (2500, 0))):
+    time = nanoseconds(2500)
+    return waves(time, src=pwl(time, *source), rail=pwl(time, *rail), gate=pwl(time, *gate))
+
+
+def test_pulse_start_noise_is_not_a_rise():
+    # gate a hair above half of a near-zero rail, then the real rise at 100 ns
+    result, notes = measure.measure_pulse(pulse_waves(
+        [(0, 1e-4), (1, 1e-4), (2, 0), (100, 0), (101, 3.0), (600, 3.0), (601, 0)]))
+    # gate 3 (t - 100) meets half the rail 1.5 V at 100.5 ns, falls through it at 600.5 ns
+    assert result["ontime"] == pytest.approx(500.0)
+    assert notes == []
+
+
+def test_pulse_swapped_gate_gives_the_later_rise():
+    # gate held low during the first 700 ns and high after, the inverse of a clamp
+    result, notes = measure.measure_pulse(pulse_waves(
+        [(0, 0), (700, 0), (701, 3.0), (2500, 3.0)]))
+    assert result["ontime"] == pytest.approx(2010.5 - 700.5)
+    assert len(notes) == 1 and "lower bound" in notes[0]
+
+
+def test_pulse_fall_after_pulse_end_is_a_lower_bound():
+    result, notes = measure.measure_pulse(pulse_waves(
+        [(0, 0), (100, 0), (101, 3.0), (2030, 3.0), (2031, 0)],
+        rail=[(0, 0), (10, 3.0), (2500, 3.0)]))
+    assert result["ontime"] == pytest.approx(2010.5 - 100.5)
+    assert "lower bound" in notes[0]
+
+
+def test_pulse_rise_after_the_pulse_fails():
+    with pytest.raises(MeasureError, match="before the pulse end"):
+        measure.measure_pulse(pulse_waves([(0, 0), (2100, 0), (2101, 3.0), (2500, 3.0)],
+                                          rail=[(0, 0), (10, 3.0), (2500, 3.0)]))
+
+
+def test_pulse_without_an_end_fails():
+    with pytest.raises(MeasureError, match="95%"):
+        measure.measure_pulse(pulse_waves([(0, 0), (100, 0), (101, 3.0), (600, 3.0), (601, 0)],
+                                          source=[(0, 0), (10, 5), (2500, 5)]))
+
+
+# release
+
+def release_waves(gate, rail=((0, 0), (100, 0), (101, 1.2), (1550, 1.0), (1570, 1.98),
+                              (8000, 1.98)),
+                  trig=((0, 0), (8000, 0))):
+    time = nanoseconds(8000, 1.0)
+    return waves(time, src=pwl(time, (0, 0), (100, 0), (101, 1.98), (8000, 1.98)),
+                 rail=pwl(time, *rail), gate=pwl(time, *gate), trig=pwl(time, *trig))
+
+
+def test_release_recovery_starts_after_the_first_peak():
+    # a later, larger bump of the gate must not set the recovery level
+    gate = [(0, 0), (101, 0), (103, 1.6), (1500, 1.6), (1600, 0.1), (2000, 0.1),
+            (2010, 1.9), (2020, 0.1), (8000, 0.1)]
+    trig = [(0, 0), (1520, 0), (1521, 0.9), (1522, 0), (1560, 0), (1561, 0.6), (1562, 0),
+            (8000, 0)]
+    result, notes = measure.measure_release(release_waves(gate, trig=trig))
+    # the gate falls through 0.8 V at 1553.3 ns, so the 0.9 V trig blip is before recovery
+    assert result["trig"] == pytest.approx(0.6)
+    assert result["slope"] == pytest.approx(0.049)
+    assert result["tfall"] == pytest.approx((2020 - 0.2 * 10 / 1.8 - 100.01) * 1e-3)
+    assert notes == []
+
+
+def test_release_slope_counts_the_rising_rail_only():
+    gate = [(0, 0), (101, 0), (103, 1.6), (1500, 1.6), (1600, 0.1), (8000, 0.1)]
+    falling = [(0, 0), (100, 0), (101, 1.2), (1550, 1.0), (1570, 1.98), (3000, 1.98),
+               (3001, 1.88), (3010, 1.98), (8000, 1.98)]
+    result, _ = measure.measure_release(release_waves(gate, rail=falling))
+    # the 0.1 V/ns fall at 3000 ns is a re-fire, not the recovery
+    assert result["slope"] == pytest.approx(0.049)
+
+
+def test_release_slope_takes_the_later_larger_rise():
+    gate = [(0, 0), (101, 0), (103, 1.6), (1500, 1.6), (1600, 0.1), (8000, 0.1)]
+    rail = [(0, 0), (100, 0), (101, 1.2), (1550, 1.0), (1600, 1.2), (1620, 1.98),
+            (8000, 1.98)]
+    result, _ = measure.measure_release(release_waves(gate, rail=rail))
+    # 0.004 V/ns first, then 0.039 V/ns
+    assert result["slope"] == pytest.approx(0.039)
+
+
+def test_release_gate_above_threshold_at_end_is_a_lower_bound():
+    gate = [(0, 0), (101, 0), (103, 1.6), (1500, 1.6), (1600, 0.5), (8000, 0.5)]
+    result, notes = measure.measure_release(release_waves(gate))
+    assert result["tfall"] == pytest.approx((8000 - 100.01) * 1e-3)
+    assert "lower bound" in notes[0]
+
+
+def test_release_never_fired_fails():
+    gate = [(0, 0), (101, 0), (103, 0.25), (8000, 0.25)]
+    with pytest.raises(MeasureError, match="never fired"):
+        measure.measure_release(release_waves(gate))
+
+
+@pytest.mark.parametrize("gate", [
+    [(0, 0), (101, 0), (103, 1.6), (8000, 1.6)],
+    [(0, 0), (7000, 0), (7001, 1.6), (8000, 1.6)],
+])
+def test_release_held_gate_is_a_lower_bound_without_recovery(gate):
+    result, notes = measure.measure_release(release_waves(gate))
+    assert result == {"tfall": pytest.approx((8000 - 100.01) * 1e-3)}
+    assert "never falls below half its first peak" in notes[0]
+
+
+# standby
+
+def test_standby_sign_does_not_matter():
+    time = nanoseconds(2000, 10)
+    for sign in (1, -1):
+        result, _ = measure.measure_standby(waves(time, idd=np.full(time.size, sign * 50e-9)))
+        assert result["idd"] == pytest.approx(50)
+
+
+def test_standby_short_record_fails():
+    time = nanoseconds(900, 10)
+    with pytest.raises(MeasureError, match="1 us"):
+        measure.measure_standby(waves(time, idd=np.full(time.size, 50e-9)))
+
+
+# detect
+
+def sense_waves(on, sweep_name="v-sweep"):
+    sweep = np.linspace(0, 1.8, 37)
+    return {sweep_name: sweep, "rail": np.full(sweep.size, 1.8), "on": pwl(sweep, *on)}
+
+
+def detect_waves(hold_n):
+    time = nanoseconds(400, 2)
+    return waves(time, rail=pwl(time, (0, 0), (10, 1.8), (400, 1.8)),
+                 hold_n=pwl(time, *hold_n))
+
+
+FALLING_SENSE = [(0, 1.8), (0.7, 1.7), (0.9, 0.2), (1.8, 0)]
+
+
+def test_detect_hold_vector_and_either_polarity():
+    fast = detect_waves([(0, 0), (10, 1.6), (20, 0.3), (200, 1.7), (400, 1.8)])
+    slow = detect_waves([(0, 0), (10, 1.8), (400, 1.8)])
+    rising = [(x, 1.8 - y) for x, y in FALLING_SENSE]
+    for sense in (sense_waves(FALLING_SENSE, "hold"), sense_waves(rising)):
+        result, _ = measure.measure_detect(fast, slow, sense)
+        assert result["threshold"] == pytest.approx(0.7 + 0.8 / 7.5)
+        assert result["fire_margin"] == pytest.approx(result["threshold"] - 0.3)
+        # the slow hold_n equals the rail, so the margin is worst where the rail passes 0.5 V
+        assert result["rest_margin"] == pytest.approx(0.5 - 0.5 * result["threshold"] / 1.8)
+
+
+@pytest.mark.parametrize("on", [
+    [(0, 1.8), (1.8, 1.7)],
+    [(0, 1.8), (0.5, 0), (1.0, 1.8), (1.5, 0)],
+])
+def test_detect_without_one_threshold_fails(on):
+    fast = detect_waves([(0, 0), (400, 1.8)])
+    with pytest.raises(MeasureError, match="crosses half the rail"):
+        measure.measure_detect(fast, fast, sense_waves(on))
+
+
+def test_detect_sense_without_sweep_fails():
+    fast = detect_waves([(0, 0), (400, 1.8)])
+    with pytest.raises(MeasureError, match="v-sweep"):
+        measure.measure_detect(fast, fast, sense_waves(FALLING_SENSE, "sweep"))
+
+
+# command line
+
+# Each answer follows by hand from the corner points in make_cases.py, for
+# example the pulse_falls gate 0.5 (t - 4) meets half the rail 0.15 t at 2 / 0.35 ns.
+KNOWN = [
+    ("hbm", {"hbm": "hbm.raw"},
+     {"vpeak": 4.0, "onset": 2.25, "hold": 20.6 / 0.0975 - 10 / 3,
+      "vhbm_release": 2000 * (1 - 20.6 / 0.0975 / 1000)}, False),
+    ("hbm", {"hbm": "hbm_stuck.raw"},
+     {"vpeak": 4.4, "onset": 2.25, "hold": 600 - 10 / 3, "vhbm_release": 800}, True),
+    ("pulse", {"pulse": "pulse_falls.raw"}, {"ontime": 700 + 0.5 / 2.75 - 2 / 0.35}, False),
+    ("pulse", {"pulse": "pulse_held.raw"}, {"ontime": 2010.5 - 2 / 0.35}, True),
+    ("release", {"release": "release.raw"},
+     {"tfall": (1775 - 100.01) * 1e-3, "slope": 0.049, "trig": 0.7}, False),
+    ("ramp", {"ramp": "ramp.raw"}, {"ipeak": 0.42}, False),
+    ("powerup", {"powerup": "ramp.raw"}, {"ipeak": 0.42}, False),
+    ("noise", {"noise": "noise.raw"}, {"ipeak": 3.1}, False),
+    ("standby", {"standby": "standby.raw"}, {"idd": 200}, False),
+    ("detect", {"detect_fast": "detect_fast.raw", "detect_slow": "detect_slow.raw",
+                "sense": "sense.raw"},
+     {"threshold": 0.7 + 0.8 / 7.5, "fire_margin": 0.7 + 0.8 / 7.5 - 0.3,
+      "rest_margin": 1.1 - (0.7 + 0.8 / 7.5)}, False),
+]
+
+
+@pytest.mark.parametrize("bench, files, expected, bound", KNOWN,
+                         ids=[f"{row[0]}-{list(row[1].values())[0]}" for row in KNOWN])
+def test_cli_known(tmp_path, bench, files, expected, bound):
+    result = run(bench, folder_with(tmp_path, **files))
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert list(found) == list(expected)
+    for name, value in expected.items():
+        assert found[name] == pytest.approx(value, rel=1e-5), name
+    notes = result.stderr.splitlines()
+    assert len(notes) == (1 if bound else 0)
+    assert all("lower bound" in note for note in notes)
+
+
+def test_cli_pulse_falling_at_700_ns(tmp_path):
+    result = run("pulse", folder_with(tmp_path, pulse="pulse_falls.raw"))
+    rise = 2 / 0.35
+    assert abs(figures(result.stdout)["ontime"] - (700 - rise)) < 1
+
+
+def test_cli_as_the_signoff_post_command(tmp_path):
+    python = shutil.which("python3")
+    assert python, "python3 is not on PATH"
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder_with(tmp_path, ramp="ramp.raw")))
+    result = subprocess.run([python, "benches/measure.py", "ramp"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "ipeak = 0.42\n"
+
+
+def test_cli_reads_signoff_dir(tmp_path):
+    result = run("ramp", env={"SIGNOFF_DIR": str(folder_with(tmp_path, ramp="ramp.raw"))})
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == {"ipeak": pytest.approx(0.42)}
+
+
+@pytest.mark.parametrize("bench, files, message", [
+    ("pulse", {"pulse": "pulse_dead.raw"}, "never rises"),
+    ("pulse", {"pulse": b""}, "empty"),
+    ("pulse", {"pulse": garbled("pulse_falls.raw")}, "no. variables"),
+    ("pulse", {"pulse": (CASES / "pulse_falls.raw").read_bytes()[:5000]}, "truncated"),
+    ("pulse", {}, "cannot read"),
+    ("pulse", {"pulse": edited("pulse_falls.raw", b"v(gate)", b"v(gat)")}, "lacks gate"),
+    ("hbm", {"hbm": b""}, "empty"),
+    ("hbm", {"hbm": garbled("hbm_stuck.raw")[:-40]}, "no. variables"),
+    ("release", {"release": b"Title: x\nPlotname: y\n"}, "data section"),
+    ("ramp", {"ramp": b"\xff\xfe\x00\n"}, "not text"),
+    ("noise", {"noise": b"garbage\n"}, "unparsed header"),
+    ("standby", {"standby": garbled("standby.raw")[:200]}, "no. variables"),
+    ("powerup", {"powerup": b""}, "empty"),
+    ("powerup", {"ramp": "ramp.raw"}, "cannot read"),
+    ("detect", {"detect_fast": "detect_fast.raw", "detect_slow": "detect_slow.raw"},
+     "sense.raw"),
+    ("detect", {"detect_fast": "detect_fast.raw", "detect_slow": b"",
+                "sense": "sense.raw"}, "empty"),
+    ("nosuch", {}, "unknown bench"),
+])
+def test_cli_broken_input_fails(tmp_path, bench, files, message):
+    result = run(bench, folder_with(tmp_path, **files))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert len(result.stderr.splitlines()) == 1
+    assert message.lower() in result.stderr.lower()
+
+
+def test_cli_without_folder_fails():
+    result = run("hbm")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "SIGNOFF_DIR" in result.stderr

@@ -1,0 +1,70 @@
+# misfire-guard
+
+misfire-guard is a 1.8 V power-rail ESD clamp hard macro for SKY130, written for the duty-cycled receiver domain of a radio chip. It holds a 2 kV human body model zap on the rail to a few volts and stays off when that domain ramps its supply on in 20 ns. Detection and on-time are separated. A fast RC detector only starts the clamp, and a capacitively biased long-channel PMOS that recharges a hold capacitor sets how long the 2000 um BigFET stays on. Because the detector no longer has to hold the clamp on, its time constant is 3 ns instead of the microsecond of a classic RC-timed clamp.
+
+```
+ VDD ──┬──────────────┬──────────────────────┬───────────────┬───────────────┐
+   ┌───┴──────┐  ┌────┴─────────────┐   ┌────┴──────┐        │        ┌──────┴──────┐
+   │ detector │  │ on-time control  │   │ driver    │  gate  │ 5 Ohm  │ BigFET      │
+   │ R, C,    ├──┤ MSET, MCLR,      ├───┤ 2 stages, ├────────┴─/\/\───┤ nfet_01v8   │
+   │ inverter │  │ C_hold, C_top,   │on │ fast path │          200 fF │ 400 x 5 um  │
+   └───┬──────┘  │ C_bot, MREST,    │   │ from trig │                 │ L 0.18 um   │
+       │   trig  │ sense inverter   │   └────┬──────┘                 └──────┬──────┘
+       │         └────┬─────────────┘        │                               │
+ VSS ──┴──────────────┴──────────────────────┴───────────────────────────────┘
+        └──────────── trigger core (to be drawn) ─────────┘   schematic, wire loads
+```
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | inout | protected rail, 1.62 to 1.98 V in operation |
+| VSS | inout | ground and substrate tie |
+
+The design and every change from the published clamp are explained in the misfire-guard design note. The faults found in the plan, and how each is covered, are in Design review, and the failures met while designing are in Design failures. All three are in doc/.
+
+## Results at the typical corner
+
+Every figure below is from `make results` (`signoff sim signoff/misfire_guard.toml BENCH --corner tt` for each bench), on the schematic with junction areas and estimated wire loads. Nothing is extracted yet, and the model is not built.
+
+| Row | Figure | Limit | Source |
+|---|---|---|---|
+| 2 kV HBM, peak rail voltage | 2.53 V | at most 5.0 V | schematic, signoff sim hbm |
+| 4 kV HBM, peak rail voltage (stretch) | 3.97 V | at most 6.0 V | schematic, signoff sim hbm |
+| On-time, 5 V / 50 Ohm pulse | 816 ns | at least 400 ns | schematic, signoff sim pulse |
+| On-time under mismatch, 30 samples | 601 to 1056 ns | at least 400 ns | schematic, signoff sim pulse |
+| Release, 1.98 V / 50 Ohm step | 1.75 us | at most 5 us | schematic, signoff sim release |
+| 20 ns ramp, peak BigFET current | 0.50 uA | at most 1 mA | schematic, signoff sim ramp |
+| Ramp under mismatch, 30 samples | 0.47 to 0.57 uA | at most 1 mA | schematic, signoff sim ramp |
+| 500 MHz rail noise, peak BigFET current | 0.04 uA | at most 5 mA | schematic, signoff sim noise |
+| Standby current, 1.8 V, 27 C | 18.7 nA | at most 300 nA | schematic, signoff sim standby |
+| Model on-time error | not built | at most 15% | none |
+
+`make results` also writes doc/hbm_pulse.png, the 2 kV zap and the 5 V pulse at tt.
+
+![2 kV HBM and 5 V pulse at tt](doc/hbm_pulse.png)
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, the SKY130 kit under `$PDK_ROOT` and Python 3.11. Only a last line of SIGNOFF PASS is signed off. The last whole `signoff run signoff/misfire_guard.toml` ended SIGNOFF OPEN: every row holds at tt, and the rows that miss a corner, together with the parts not built yet, stand in signoff/pending with their figures. At the corners the misses are the release at ss_cold (the gate is still high after 8 us), the HBM hold at ff_hot and ff_hot_lowrc (the gate lets go with 280 to 290 V left on the tester's capacitor, and a re-fire keeps the rail under 5 V), and the on-time with 100 pF of decoupling at ff_hot_lowrc (383 ns). The stretch row for standby current at ff_hot reads 6.5 uA against 2 uA, and the 4 kV stretch row could not be simulated at ss_hot, where ngspice stops with a time step too small.
+
+## Use
+
+Two commands do all the set-up on a fresh machine. Both create a Python environment in .venv from requirements.txt first.
+
+| Command | What it does |
+|---|---|
+| `make results` | runs the whole-clamp benches at tt, writes build/results/results.md and doc/hbm_pulse.png |
+| `make check` | runs pytest, then `signoff run` on each configuration in signoff/ |
+
+`make tables` writes the gm/ID, threshold, restore-current and delay tables in tables/, and `make bench-times` times one ngspice run of each bench. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit a file: detector, ontime, driver, bigfet, and the levels above them, trigger and clamp |
+| benches/ | the ngspice decks, the HBM network, the generated rail-noise source and the measurement script |
+| tables/ | gm/ID and delay table generators and their tables |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | pytest, with generated cases in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | design note, design review, failures, the results script and plot |
