@@ -1,9 +1,9 @@
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from spice_table import run_table
 
 ROOT = Path(__file__).resolve().parents[1]
 NETWORK = ROOT / "benches" / "hbm_network.spice"
@@ -23,10 +23,7 @@ VECTORS = ["time", "i(v.xhbm.vprobe)", "i(vshort)", "vcap"]
 
 
 def run_zap(network, vzap, workdir):
-    assert shutil.which("ngspice"), "ngspice not found on PATH"
-    deck = workdir / f"zap_{vzap}.cir"
-    data = workdir / f"zap_{vzap}.txt"
-    deck.write_text(f"""HBM network into a short, {vzap} V
+    waves = run_table(workdir, f"zap_{vzap}", f"""HBM network into a short, {vzap} V
 .include {network}
 Xhbm pin 0 hbm_network vzap={vzap}
 Vshort pin 0 0
@@ -36,22 +33,13 @@ set wr_singlescale
 set wr_vecnames
 tran 10p {STOP * 1e9:g}n 0 10p
 let vcap = v(xhbm.charge) - v(xhbm.body)
-wrdata {data.name} i(v.xhbm.vprobe) i(vshort) vcap
+wrdata zap_{vzap}.txt i(v.xhbm.vprobe) i(vshort) vcap
 quit
 .endc
 .end
-""")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
-                            capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stderr[-2000:]
-    assert data.exists(), "ngspice wrote no data: " + result.stderr[-2000:]
-
-    header = data.read_text().split("\n", 1)[0].split()
-    assert header == VECTORS, f"unexpected vectors {header}"
-    table = np.loadtxt(data, skiprows=1)
-    assert table.ndim == 2 and table.shape[0] > 1000
-    assert table[-1, 0] == pytest.approx(STOP)
-    return dict(zip(VECTORS, table.T))
+""", VECTORS)
+    assert waves["time"][-1] == pytest.approx(STOP)
+    return waves
 
 
 def crossing(time, current, level, start, rising):

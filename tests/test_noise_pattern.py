@@ -1,12 +1,11 @@
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 import make_noise
+from spice_table import run_table
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "benches" / "noise_source.spice"
@@ -130,10 +129,7 @@ def test_file_carries_the_sequence():
 
 @pytest.fixture(scope="module")
 def rail(tmp_path_factory):
-    assert shutil.which("ngspice"), "ngspice not found on PATH"
-    workdir = tmp_path_factory.mktemp("noise")
-    deck = workdir / "noise.cir"
-    deck.write_text(f"""Rail noise source at vdd = {VDD}
+    waves = run_table(tmp_path_factory.mktemp("noise"), "rail", f"""Rail noise source at vdd = {VDD}
 .param vdd={VDD}
 .include {SOURCE}
 Xnoise rail 0 noise_source
@@ -147,17 +143,8 @@ wrdata rail.txt v(rail)
 quit
 .endc
 .end
-""")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
-                            capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stderr[-2000:]
-    data = workdir / "rail.txt"
-    assert data.exists(), "ngspice wrote no data: " + result.stderr[-2000:]
-    header = data.read_text().split("\n", 1)[0].split()
-    assert header == ["time", "v(rail)"], f"unexpected vectors {header}"
-    table = np.loadtxt(data, skiprows=1)
-    assert table.ndim == 2 and table.shape[0] > 1000
-    return table[:, 0], table[:, 1]
+""", ["time", "v(rail)"])
+    return waves["time"], waves["v(rail)"]
 
 
 def test_simulated_levels(rail):
