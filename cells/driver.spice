@@ -1,4 +1,4 @@
-* misfire-guard gate driver: two tapered stages and a fast path from trig
+* misfire-guard gate driver: two tapered stages, a fast path from trig and a holding output
 
 .subckt driver VDD VSS on trig gate
 
@@ -11,15 +11,31 @@ XM1N drv on VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 
 * Without it the rail overshoots to 2.7 V in the first 0.5 ns at tt.
 XMFAST drv trig VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* stage 2
-* strong pull-up, 40 fingers of 5 um
-XM2P gate drv VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+* stage 2, strong pull-up, 40 fingers of 5 um
+* L 0.18 because the 0.15 um bin leaks 3.5 uA with its gate off at ff_hot, against 16 nA here
+XM2P top drv VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=0.18 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+
+* holding diode
+* The gate sits one lvt threshold below the rail while the clamp is on, so a supply behind
+* 50 Ohm settles at 1.25 to 1.65 V instead of the BigFET's 0.8 V on-voltage. lvt keeps the
+* drop below the BigFET's own V_GS, so the gate stays above half the rail. 40 fingers of 5 um
+* carry the HBM onset current with 30 mV more rail than 100 um would need.
+XMHOLD top top gate VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+
+* gate bleeder
+* The holding diode only pulls up, so the bleeder lets the gate follow a falling rail and
+* drains a gate stranded on a collapsed rail, where the driver has no supply. Its lvt threshold
+* lies below the BigFET's at every corner. 10/0.5 takes 1 mA at a 1.2 V gate, so the gate
+* tracks the rail within a few ns.
+XMBLEED gate gate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 * weak, long pull-down
 * The rail recovers on the BigFET's Miller plateau at I/Cgd, so this current sets the recovery
 * slope seen by the detector and must stay small.
 XM2N gate drv VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire load, removed once the core is drawn
+* estimated wire loads, removed once the core is drawn
 Cwire_drv drv VSS 10f
+Cwire_top top VSS 10f
 
 .ends driver

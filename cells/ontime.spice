@@ -1,25 +1,50 @@
-* misfire-guard on-time control: set and clear switches, hold capacitor, capacitively biased PMOS
+* misfire-guard on-time control: set and clear switches, settling one-shot, hold capacitor, capacitively biased PMOS
 
 .subckt ontime VDD VSS trig on hold_n
 
-* set switch, sinks twice C_hold dV/dt at 15 V/ns
+* set switch, sinks C_hold dV/dt on a 2 kV edge together with the driver's fast path
 XMSET hold_n trig VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* hold capacitor, 150 fF to VDD so hold_n follows a power-up ramp and the clamp stays off
-Xchold VDD hold_n sky130_fd_pr__cap_mim_m3_1 w=10 l=7.5
+* hold capacitor, 420 fF to VDD so hold_n follows a power-up ramp and the clamp stays off
+Xchold VDD hold_n sky130_fd_pr__cap_mim_m3_1 w=14 l=15
 
 * restore PMOS
-* Its gate sits at k times the rail during an event, k = 0.75 with the gate capacitance.
-* lvt and 10 um long: about 60 nA at Vsg 0.7 V, so 150 fF rises 0.45 V in about 1 us at tt.
-XMREST hold_n bias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Regular threshold, because at the 1.25 to 1.65 V holding voltage the lvt device would be
+* in strong inversion with a wider spread over the corners. About 0.24 uA at V_SG = 1.5 V (tt).
+XMREST hold_n bias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* bias divider
-* Top plate to VDD in parallel with the PMOS gate (about 36 fF), bottom plate to VSS.
+* bias divider, 16 units of 3 x 3 um
+* C_top is one unit in parallel with the PMOS gate (about 70 fF), C_bot fifteen units,
+* so k = C_bot / (C_bot + C_top + C_gate) is about 0.75.
 Xctop VDD bias sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-Xcbot bias VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+Xcbot1 bias VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xcbot2 bias VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xcbot3 bias VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xcbot4 bias VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xcbot5 bias VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xcbot6 bias VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xcbot7 bias VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xcbot8 bias VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xcbot9 bias VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xcbot10 bias VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xcbot11 bias VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xcbot12 bias VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xcbot13 bias VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xcbot14 bias VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xcbot15 bias VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * clear switch, grounds bias while hold_n is high so the restore PMOS holds hold_n at the rail in standby
 XMCLR bias hold_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* settling one-shot
+* The rising edge of on kicks settle up through C_settle, and the long NMOS lets it down in
+* about 20 ns. Until then the set and clear switches keep hold_n and bias at VSS, so the dip
+* and recovery of the rail after a late detection never reach C_hold, and MREST starts from
+* V_SG = V_hold whatever the rail was when the detector fired.
+Xcsettle on settle sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XMSETTLE_LEAK settle VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSET_SETTLE hold_n settle VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCLR_SETTLE bias settle VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * sense inverter
 XMSP on hold_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
