@@ -193,6 +193,86 @@ def measure_standby(waves):
     return {"idd": abs(mean(time, current, time[-1] - 1e-6, time[-1])) * 1e9}, []
 
 
+def measure_hold_step(waves):
+    time, source, rail, gate = (waves[name] for name in ("time", "src", "rail", "gate"))
+    notes = []
+
+    # the source falls from its top to a lower level, then rises back
+    top = np.argmax(source)
+    low = np.min(source[top:])
+    if source[top] - low < 0.1:
+        raise MeasureError("the source never steps down from its top")
+    middle = (source[top] + low) / 2
+    down = next_crossing(time, source, middle, rising=False, after=time[top])
+    up = next_crossing(time, source, middle, rising=True, after=down) if down else None
+    if up is None:
+        raise MeasureError("the source does not step down and back up")
+
+    # The loop settles within a few ns. Its new level is taken 40 to 60 ns after the step,
+    # because over the next hundreds of ns the level drifts as hold_n nears the sense threshold.
+    figures = {"overshoot": 0.0, "settle": 0.0}
+    levels = {}
+    for name, start, stop in (("down", down, up), ("up", up, time[-1])):
+        held = np.interp(start, time, gate) > np.interp(start, time, rail) / 2
+        if not held:
+            raise MeasureError(f"the gate is below half the rail at the {name} step, "
+                               "the clamp is not holding")
+        if stop - start < 60e-9 or start - 20e-9 < time[0]:
+            raise MeasureError(f"less than 20 ns before or 60 ns after the {name} step")
+        before = mean(time, rail, start - 20e-9, start)
+        final = mean(time, rail, start + 40e-9, start + 60e-9)
+        change = final - before
+        if abs(change) < 1e-3:
+            raise MeasureError(f"the rail moves by less than 1 mV at the {name} step")
+        levels[name] = before
+
+        times, values = window(time, rail, start, start + 60e-9)
+        beyond = (values - final) * np.sign(change)
+        figures["overshoot"] = max(figures["overshoot"], max(np.max(beyond), 0.0) / abs(change) * 100)
+        outside = np.abs(values - final) - 0.1 * abs(change)
+        entries = crossings(times, outside, 0.0, rising=False)
+        last = entries[-1] if entries.size else start
+        if outside[-1] > 0:
+            last = times[-1]
+        if last > start + 40e-9:
+            notes.append(f"settle is a lower bound, the rail is still moving 40 ns after "
+                         f"the {name} step")
+        figures["settle"] = max(figures["settle"], (last - start) * 1e9)
+
+    figures["vhold_high"] = levels["down"]
+    figures["vhold_low"] = levels["up"]
+    return figures, notes
+
+
+def measure_bias(waves):
+    time, rail, bias = waves["time"], waves["rail"], waves["bias"]
+
+    # rail steps are edges faster than 0.05 V/ns, grouped where they touch
+    rate = np.abs(np.diff(rail) / np.diff(time))
+    fast = np.flatnonzero(rate > 0.05e9)
+    if not fast.size:
+        raise MeasureError("the rail has no step")
+    breaks = np.flatnonzero(np.diff(fast) > 1) + 1
+    edges = [(time[group[0]], time[group[-1] + 1]) for group in np.split(fast, breaks)]
+    if len(edges) != 2:
+        raise MeasureError(f"the rail has {len(edges)} steps, expected an up and a down step")
+
+    # levels 10 to 100 ns before an edge and 200 to 290 ns after it
+    figures = {}
+    for start, stop in edges:
+        if start - 100e-9 < time[0] or stop + 290e-9 > time[-1]:
+            raise MeasureError("less than 100 ns before or 290 ns after a rail step")
+        rail_step = mean(time, rail, stop + 200e-9, stop + 290e-9) - mean(time, rail, start - 100e-9, start - 10e-9)
+        bias_step = mean(time, bias, stop + 200e-9, stop + 290e-9) - mean(time, bias, start - 100e-9, start - 10e-9)
+        name = "k_up" if rail_step > 0 else "k_down"
+        if name in figures:
+            raise MeasureError("both rail steps go the same way")
+        # MREST sees V_SG = rail - bias, so k is the share of a rail step that reaches V_SG
+        figures[name] = 1 - bias_step / rail_step
+    figures["k"] = min(figures["k_up"], figures["k_down"])
+    return figures, []
+
+
 def measure_detect(fast, slow, sense):
     sweep = sense.get("hold", sense.get("v-sweep"))
     if sweep is None:
@@ -232,6 +312,8 @@ BENCHES = {
     "noise": (measure_channel, {"noise.raw": ("rail", "ichan")}),
     "powerup": (measure_channel, {"powerup.raw": ("rail", "ichan")}),
     "standby": (measure_standby, {"standby.raw": ("rail", "idd")}),
+    "hold_step": (measure_hold_step, {"hold_step.raw": ("src", "rail", "gate")}),
+    "bias": (measure_bias, {"bias.raw": ("rail", "bias")}),
     "detect": (measure_detect, {
         "detect_fast.raw": ("rail", "hold_n", "on"),
         "detect_slow.raw": ("rail", "hold_n", "on"),

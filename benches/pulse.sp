@@ -9,11 +9,14 @@ Cdomain vdd 0 {cdomain}
 Xclamp vdd 0 clamp
 
 .control
-save v(src) v(vdd) v(xclamp.gate)
+* hold_n and bias are kept for a look at the settling after a late detection
+save v(src) v(vdd) v(xclamp.gate) v(xclamp.xtrigger.hold_n) v(xclamp.xtrigger.xontime.bias)
 tran 0.1n 2.1u 0 1n
 let src = v(src)
 let rail = v(vdd)
 let gate = v(xclamp.gate)
-write pulse.raw src rail gate
+let hold_n = v(xclamp.xtrigger.hold_n)
+let bias = v(xclamp.xtrigger.xontime.bias)
+write pulse.raw src rail gate hold_n bias
 .endc
 .end

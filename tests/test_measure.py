@@ -369,6 +369,115 @@ def test_detect_sense_without_sweep_fails():
         measure.measure_detect(fast, fast, sense_waves(FALLING_SENSE, "sweep"))
 
 
+# holding loop
+
+def hold_waves(rail, gate=((0, 0), (20, 0), (30, 0.9), (1000, 0.9)),
+               source=((0, 0), (10, 0), (20, 5.5), (400, 5.5), (401, 2.5), (700, 2.5),
+                       (701, 5.5), (1000, 5.5))):
+    time = nanoseconds(1000, 0.25)
+    return waves(time, src=pwl(time, *source), rail=pwl(time, *rail), gate=pwl(time, *gate))
+
+
+# Down step: 1.6 V to 1.45 V through a dip to 1.40 V, 33% and 2.4 ns.
+# Up step: 1.45 V to 1.62 V through a peak of 1.70 V, 47% and 3.3625 ns.
+HOLD_DOWN = [(0, 0), (10, 0), (30, 1.6), (400.5, 1.6), (401.5, 1.40), (403.5, 1.45)]
+HOLD_UP = [(700.5, 1.45), (701.5, 1.70), (704.5, 1.62), (1000, 1.62)]
+
+
+def test_hold_step_known():
+    result, notes = measure.measure_hold_step(hold_waves(HOLD_DOWN + HOLD_UP))
+    assert result["overshoot"] == pytest.approx(0.08 / 0.17 * 100)
+    assert result["settle"] == pytest.approx(3.3625)
+    assert result["vhold_high"] == pytest.approx(1.6)
+    assert result["vhold_low"] == pytest.approx(1.45)
+    assert notes == []
+
+
+def test_hold_step_worst_of_either_step():
+    # the down step now dips to 1.30 V (100%) and settles at 403.9 ns (3.4 ns)
+    down = [(0, 0), (10, 0), (30, 1.6), (400.5, 1.6), (401.5, 1.30), (404.5, 1.45)]
+    result, _ = measure.measure_hold_step(hold_waves(down + HOLD_UP))
+    assert result["overshoot"] == pytest.approx(100.0)
+    assert result["settle"] == pytest.approx(401.5 + 3 * 0.135 / 0.15 - 400.5)
+
+
+def test_hold_step_swapped_rail_reads_the_other_way():
+    # the rail rises at the down step and falls at the up step, with no overshoot
+    rail = [(0, 0), (10, 0), (30, 1.45), (400.5, 1.45), (402.5, 1.6), (700.5, 1.6),
+            (702.5, 1.45), (1000, 1.45)]
+    result, _ = measure.measure_hold_step(hold_waves(rail))
+    assert result["overshoot"] == pytest.approx(0.0)
+    assert result["settle"] == pytest.approx(2 * 0.135 / 0.15)
+    assert result["vhold_high"] == pytest.approx(1.45)
+    assert result["vhold_low"] == pytest.approx(1.6)
+
+
+def test_hold_step_ringing_is_a_lower_bound():
+    up = [(700.5, 1.45), (701.5, 1.70), (710, 1.56), (720, 1.68), (730, 1.57), (745, 1.66),
+          (760, 1.62), (1000, 1.62)]
+    result, notes = measure.measure_hold_step(hold_waves(HOLD_DOWN + up))
+    assert result["settle"] > 40
+    assert len(notes) == 1 and "lower bound" in notes[0]
+
+
+@pytest.mark.parametrize("rail, gate, source, message", [
+    (HOLD_DOWN + HOLD_UP, [(0, 0), (500, 0.9), (501, 0.2), (1000, 0.2)], None, "not holding"),
+    (HOLD_DOWN + HOLD_UP, None, [(0, 0), (20, 5.5), (1000, 5.5)], "never steps down"),
+    (HOLD_DOWN + HOLD_UP, None, [(0, 0), (20, 5.5), (400, 5.5), (401, 2.5), (1000, 2.5)],
+     "back up"),
+    ([(0, 0), (10, 0), (30, 1.6), (1000, 1.6)], None, None, "less than 1 mV"),
+])
+def test_hold_step_not_exercised_fails(rail, gate, source, message):
+    arguments = {key: value for key, value in (("gate", gate), ("source", source)) if value}
+    with pytest.raises(MeasureError, match=message):
+        measure.measure_hold_step(hold_waves(rail, **arguments))
+
+
+# bias divider
+
+def bias_waves(rail, bias, stop=3500):
+    time = nanoseconds(stop, 1.0)
+    return waves(time, rail=pwl(time, *rail), bias=pwl(time, *bias))
+
+
+BIAS_RAIL = [(0, 0), (1000, 1.62), (2000, 1.62), (2001, 1.82), (3000, 1.82), (3001, 1.42),
+             (3500, 1.42)]
+
+
+@pytest.mark.parametrize("down_bias, k_down, k", [(0.21, 0.75, 0.75), (0.27, 0.9, 0.8)])
+def test_bias_picks_the_smaller_k(down_bias, k_down, k):
+    bias = [(0, 0), (1000, 0.27), (2000, 0.27), (2001, 0.31), (3000, 0.31), (3001, down_bias),
+            (3500, down_bias)]
+    result, _ = measure.measure_bias(bias_waves(BIAS_RAIL, bias))
+    assert result["k_up"] == pytest.approx(0.8)
+    assert result["k_down"] == pytest.approx(k_down)
+    assert result["k"] == pytest.approx(k)
+
+
+def test_bias_down_step_first():
+    rail = [(0, 0), (1000, 1.62), (2000, 1.62), (2001, 1.42), (3000, 1.42), (3001, 1.82),
+            (3500, 1.82)]
+    bias = [(0, 0), (1000, 0.27), (2000, 0.27), (2001, 0.22), (3000, 0.22), (3001, 0.32),
+            (3500, 0.32)]
+    result, _ = measure.measure_bias(bias_waves(rail, bias))
+    assert result["k_down"] == pytest.approx(0.75)
+    assert result["k_up"] == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("rail, message", [
+    ([(0, 0), (1000, 1.62), (3500, 1.62)], "no step"),
+    ([(0, 0), (1000, 1.62), (2000, 1.62), (2001, 1.82), (3500, 1.82)], "1 steps"),
+    ([(0, 0), (1000, 1.62), (2000, 1.62), (2001, 1.82), (3000, 1.82), (3001, 2.0),
+      (3500, 2.0)], "same way"),
+    ([(0, 0), (1000, 1.62), (2000, 1.62), (2001, 1.82), (3000, 1.82), (3400, 1.82),
+      (3401, 1.42), (3500, 1.42)], "290 ns after"),
+])
+def test_bias_without_two_clean_steps_fails(rail, message):
+    bias = [(0, 0), (3500, 0.3)]
+    with pytest.raises(MeasureError, match=message):
+        measure.measure_bias(bias_waves(rail, bias))
+
+
 # command line
 
 # Each answer follows by hand from the corner points in make_cases.py, for
@@ -387,6 +496,10 @@ KNOWN = [
     ("powerup", {"powerup": "ramp.raw"}, {"ipeak": 0.42}, False),
     ("noise", {"noise": "noise.raw"}, {"ipeak": 3.1}, False),
     ("standby", {"standby": "standby.raw"}, {"idd": 200}, False),
+    ("hold_step", {"hold_step": "hold_step.raw"},
+     {"overshoot": 0.08 / 0.17 * 100, "settle": 3.3625, "vhold_high": 1.6, "vhold_low": 1.45},
+     False),
+    ("bias", {"bias": "bias.raw"}, {"k_up": 0.8, "k_down": 0.75, "k": 0.75}, False),
     ("detect", {"detect_fast": "detect_fast.raw", "detect_slow": "detect_slow.raw",
                 "sense": "sense.raw"},
      {"threshold": 0.7 + 0.8 / 7.5, "fire_margin": 0.7 + 0.8 / 7.5 - 0.3,
@@ -449,6 +562,12 @@ def test_cli_reads_signoff_dir(tmp_path):
      "sense.raw"),
     ("detect", {"detect_fast": "detect_fast.raw", "detect_slow": b"",
                 "sense": "sense.raw"}, "empty"),
+    ("hold_step", {"hold_step": b""}, "empty"),
+    ("hold_step", {"hold_step": garbled("hold_step.raw")}, "no. variables"),
+    ("hold_step", {"hold_step": edited("hold_step.raw", b"v(src)", b"v(sr)")}, "lacks src"),
+    ("bias", {"bias": b""}, "empty"),
+    ("bias", {"bias": garbled("bias.raw")}, "no. variables"),
+    ("bias", {}, "cannot read"),
     ("nosuch", {}, "unknown bench"),
 ])
 def test_cli_broken_input_fails(tmp_path, bench, files, message):

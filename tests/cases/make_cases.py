@@ -135,6 +135,25 @@ def cases():
         i_idd=pwl(time, (0, -5e-6), (500, -5e-6), (600, -100e-9), (2500, -100e-9),
                   (2600, -300e-9), (3050, -300e-9)))
 
+    # holding loop, steps at 400.5 and 700.5 ns (source midpoints)
+    time = grid((0, 1000, 10), (395, 410, 0.5), (695, 710, 0.5))
+    files["hold_step.raw"] = transient(
+        time, True,
+        src=pwl(time, (0, 0), (10, 0), (20, 5.5), (400, 5.5), (401, 2.5), (700, 2.5),
+                (701, 5.5), (1000, 5.5)),
+        rail=pwl(time, (0, 0), (10, 0), (30, 1.6), (400.5, 1.6), (401.5, 1.40), (403.5, 1.45),
+                 (700.5, 1.45), (701.5, 1.70), (704.5, 1.62), (1000, 1.62)),
+        gate=pwl(time, (0, 0), (20, 0), (30, 0.9), (1000, 0.9)))
+
+    # bias divider, k 0.8 on the up step and 0.75 on the down step
+    time = grid((0, 3500, 10), points=[2001, 3001])
+    files["bias.raw"] = transient(
+        time, False,
+        rail=pwl(time, (0, 0), (1000, 1.62), (2000, 1.62), (2001, 1.82), (3000, 1.82),
+                 (3001, 1.42), (3500, 1.42)),
+        bias=pwl(time, (0, 0), (1000, 0.27), (2000, 0.27), (2001, 0.31), (3000, 0.31),
+                 (3001, 0.21), (3500, 0.21)))
+
     # detect
     sweep = grid((0, 1.8, 0.05))
     files["sense.raw"] = plot_bytes(
