@@ -1,7 +1,7 @@
 misfire-guard design note
 =========================
 
-misfire-guard clamps the 1.8 V rail of a duty-cycled receiver domain during an ESD event and must stay off when that domain powers up in 20 ns. We rebuilt the separated-detection clamp of Ma et al. ("A False Trigger-Strengthened and Area-Saving Power-Rail Clamp Circuit with High ESD Performance", Micromachines 14, 2023, Section 2) on SKY130. The detector only recognises the edge. The on-time is set by a long-channel PMOS, biased by capacitors, that slowly recharges a hold capacitor. This note describes the circuit as it stands, then every change from the published 180 nm design and why we made it. Figures name the run that made them. All of them are schematic figures with estimated wire loads, because nothing is drawn yet.
+misfire-guard clamps the 1.8 V rail of a duty-cycled receiver domain during an ESD event and must stay off when that domain powers up in 20 ns. We rebuilt the separated-detection clamp of Ma et al. ("A False Trigger-Strengthened and Area-Saving Power-Rail Clamp Circuit with High ESD Performance", Micromachines 14, 2023, Section 2) on SKY130. The detector only recognises the edge. The on-time is set by a long-channel PMOS, biased by capacitors, that slowly recharges a hold capacitor. This note describes the circuit as it stands, then every change from the published 180 nm design and why we made it. Figures name the run that made them, and say whether they come from the schematic with estimated wire loads or from the extracted trigger core.
 
 How the clamp works
 -------------------
@@ -12,11 +12,11 @@ An ESD edge reaches an unpowered chip. The RC node ``x`` lags the rail, the skew
 
 - MSET pulls ``hold_n`` to VSS, and the sense inverter turns ``on`` high;
 - the fast-path device MFAST in the driver pulls the stage-2 PMOS gate low directly, so the BigFET turns on while MSET is still fighting C_hold;
-- ``bias`` settles on the divider of C_top (with MREST's own gate capacitance) and C_bot, a fixed fraction of the rail below VDD.
+- ``bias`` settles on the divider of C_top (with MREST's own gate capacitance) and C_bot.
 
-A few nanoseconds after the rail stops rising, ``x`` catches up and ``trig`` falls. MREST then charges C_hold at a current set by its gate drive, k times the rail, until ``hold_n`` passes the sense threshold and the driver releases the gate. Its stage-2 pull-down is a weak, long device, so the rail recovers slowly and the detector does not fire again.
+The stage-2 PMOS charges the BigFET gate through the holding diode, so the gate sits one lvt threshold below the rail. The rising edge of ``on`` also fires the settling one-shot, which keeps ``hold_n`` and ``bias`` at VSS for about 20 ns while the rail settles. A few nanoseconds after the rail stops rising, ``x`` catches up and ``trig`` falls. When the one-shot lets go, MREST charges C_hold at a current set by its gate drive, which is then exactly the rail, until ``hold_n`` passes the sense threshold and the driver releases the gate. Its stage-2 pull-down is a weak, long device, so the rail recovers slowly and the detector does not fire again.
 
-On a 20 ns power-up ramp ``x`` lags by only 0.3 V, well under the detector PMOS threshold, so ``trig`` barely moves. C_hold, tied to VDD, carries ``hold_n`` up with the rail, MCLR turns on, and MREST takes over.
+On a 20 ns power-up ramp ``x`` lags by only 0.3 V, well under the detector PMOS threshold, so ``trig`` barely moves. C_hold, tied to VDD, carries ``hold_n`` up with the rail, MCLR turns on, and MREST takes over. ``on`` stays low, so the one-shot never fires.
 
 Sizes
 -----
@@ -39,37 +39,49 @@ Sizes
    * - on-time
      - MSET
      - 10/0.15
-     - sinks twice C_hold dV/dt at 15 V/ns
+     - pulls ``hold_n`` down against C_hold on a 2 kV edge, with MFAST turning the gate on
    * - on-time
      - C_hold
-     - MIM 10 x 7.5 um (150 fF)
+     - MIM 14 x 15 um (420 fF)
      - with MREST, sets the on-time
    * - on-time
      - MREST
-     - pfet_01v8_lvt 0.42/10
-     - works in moderate inversion at the 0.8 to 0.9 V rail of the pulse and release benches
+     - pfet_01v8 0.42/20
+     - regular threshold, in moderate to strong inversion at the 1.25 to 1.65 V holding voltage
    * - on-time
      - C_top, C_bot
-     - MIM 3 x 3 um (18 fF), 9 x 9 um (162 fF)
-     - k = 0.75 with MREST's gate capacitance of about 36 fF
+     - one and fifteen MIM units of 3 x 3 um (18 fF each)
+     - k = 0.83 with MREST's gate capacitance (bias bench)
    * - on-time
      - MCLR, sense inverter
      - 0.42/0.15; PMOS 2/0.15, NMOS 1/0.15
      - minimum clear switch; sense threshold 0.95 V at 1.98 V
+   * - on-time
+     - settling one-shot
+     - MIM 5 x 5 um (50 fF), leak NMOS 0.42/10, set device 2/0.15, clear device 0.42/0.15
+     - holds ``hold_n`` and ``bias`` at VSS for about 20 ns after ``on`` rises
    * - driver
      - stage 1, MFAST
      - PMOS 2/0.15, NMOS 8/0.15, MFAST 8/0.15
      - the turn-on devices pull 200 um of PMOS gate down within 0.1 ns
    * - driver
      - stage 2
-     - PMOS 200/0.15 (40 fingers), NMOS 1/0.5
-     - strong pull-up, weak pull-down (see Release)
+     - PMOS 200/0.18 (40 fingers), NMOS 1/0.5
+     - strong pull-up, weak pull-down (see Release); 0.18 um to keep the PMOS leakage down at ff_hot
+   * - driver
+     - holding diode
+     - nfet_01v8_lvt 200/0.15 (40 fingers)
+     - gate one lvt threshold below the rail, see Holding output stage
+   * - driver
+     - gate bleeder
+     - nfet_01v8_lvt 10/0.5, diode
+     - lets the gate follow a falling rail and drains a stranded gate
    * - BigFET
      - nfet_01v8
      - 2000/0.18, nf = 400
      - about 4 A at V_GS = V_DS = 4 V at tt
 
-The trigger core reaches the BigFET through an estimated 5 Ohm, 200 fF gate bus and 0.1 Ohm on each rail. Every internal net carries an estimated wire load of 3 to 10 fF, and every MOS instance has its junction areas and perimeters. The tables that back these sizes are made by ``make tables`` in tables/.
+The trigger core reaches the BigFET through an estimated 5 Ohm, 200 fF gate bus and 0.1 Ohm on each rail. Every MOS instance has its junction areas and perimeters. The tables that back these sizes are made by ``make tables`` in tables/.
 
 Changes from the published design
 ---------------------------------
@@ -86,14 +98,36 @@ Bias network
 
 In the published circuit the PMOS gate sits on a divider of two device capacitances, so its gate drive is a fixed fraction of the supply. The plan we started from instead kept that fraction small (a large C_top and no C_bot) and relied on MCLR to ground ``bias`` early in the edge, so that the PMOS would remember the rail at that moment. That cannot work from an unpowered start. ``trig`` follows the rail from the first millivolt, MSET holds ``hold_n`` low all the way, MCLR never conducts, and ``bias`` rides up with the rail. In the first pulse run the PMOS saw 0.2 V of gate drive and the gate stayed high for the whole 2 us pulse.
 
-We therefore rebuilt the divider from kit MIM capacitors: C_top from VDD to ``bias``, in parallel with MREST's gate capacitance, and C_bot from ``bias`` to VSS. During an event MREST sees V_SG = k·V_rail with k = 0.75. MCLR is kept for standby, where it grounds ``bias`` so MREST holds ``hold_n`` at the rail, and for the end of the on-time, where its turn-on as ``hold_n`` rises makes the release regenerative. Because C_bot holds ``bias`` near VSS whenever the rail moves slowly, a slow power-up turns MREST on before ``hold_n`` can droop (see the start-up row below).
+We therefore rebuilt the divider from kit MIM capacitors: C_top from VDD to ``bias``, in parallel with MREST's gate capacitance, and C_bot from ``bias`` to VSS. Both are drawn from one 3 x 3 um unit, one unit for C_top and fifteen for C_bot, so their ratio sets the share k of a rail step that reaches MREST's V_SG. The bias bench steps the rail of the on-time block by 0.2 V with ``hold_n`` held low and reads k = 0.83 at ss_cold and ff_hot, so MREST's gate capacitance counts as about 2 fF per unit of C_bot. MCLR is kept for standby, where it grounds ``bias`` so MREST holds ``hold_n`` at the rail, and for the end of the on-time, where its turn-on as ``hold_n`` rises makes the release regenerative. Because C_bot holds ``bias`` near VSS whenever the rail moves slowly, a slow power-up turns MREST on before ``hold_n`` can droop (see the start-up row below).
 
-On-time
-~~~~~~~
+Holding output stage
+~~~~~~~~~~~~~~~~~~~~
 
-With ``bias`` at k·V_rail the on-time is t_on ≈ C_hold·V_s / I_rest(k·V_rail), where V_s is the sense threshold. During the pulse and release benches the clamp pulls the rail down to the BigFET's on-voltage, 0.91 V at 80 mA and 0.80 V at 40 mA at tt. A regular pfet_01v8 has a threshold of 0.89 V at these lengths, so it would work in subthreshold and its current would move exponentially with the rail. A first cut with a regular 0.42/1 device, gate at VSS, gave 1.67 us on the pulse and more than 8 us on the release. The lvt device has a threshold of 0.46 V at tt, so it stays in moderate inversion. ``signoff sim`` at tt now gives an on-time of 816 ns on the pulse (601 to 1056 ns over 30 mismatch samples) and a release of 1.75 us.
+The first circuit drove the BigFET gate to the full rail. A clamp fired on a supply behind 50 Ohm then pulls that supply down to the BigFET's on-voltage, 0.8 V at tt and 0.65 V at ff_hot, where no PMOS can time anything well. The release at ss_cold never finished within 8 us, and the 5 V pulse on-time spread from 457 to 1616 ns over the corners.
 
-During a 2 kV zap the rail sits near 2.2 V for the first 100 ns, and MREST is stronger there. The falling rail carries ``hold_n`` down through C_hold at the same time, and at low rails the driver's weak pull-down lets the gate follow the rail softly. At tt the gate stays above half the rail for the whole 1.5 us record, and only 0.44 V remains on the tester's 100 pF. At 4 kV the on-time ends after 86 ns at tt and the clamp fires again, with a peak of 3.97 V.
+The stage-2 pull-up now charges the gate through a diode-connected nfet_01v8_lvt of 200 um, so the gate sits one lvt threshold (0.58 to 0.76 V with body effect) below the rail. On a supply behind a resistance the rail settles where the BigFET, at that gate voltage, carries the supply's current. The hold_step bench reads this holding voltage as 1.46 to 1.67 V at about 80 mA and 1.30 to 1.53 V at about 20 mA over the corners. The diode is lvt because a regular NMOS drops as much as the BigFET's V_GS at the holding current, which leaves the gate at exactly half the rail and made the on-time measure read 1.5 ns at ss_cold (see Design failures). With lvt the gate sits at 0.54 to 0.60 of the rail.
+
+The diode only pulls up. A diode-connected nfet_01v8_lvt of 10/0.5 from the gate to VSS lets the gate follow a falling rail (about 1 mA at a 1.2 V gate) and drains a gate left charged on a collapsed rail, where the driver has no supply. Its threshold, 0.40 to 0.55 V by the 100 nA·W/L rule, lies 0.18 to 0.20 V below the BigFET's at every corner. During the on-time it draws 0.34 to 0.40 mA at the 0.88 V gate, which is small beside the clamp current.
+
+The stage closes a loop: the rail sets the gate through the diode, and the gate sets the rail through the BigFET. The loop's own pole is the gate capacitance against the diode and bleeder conductance, a fraction of a nanosecond. The hold_step bench steps a 5.5 V source to 2.5 V and back in 1 ns while the clamp holds. The rail undershoots once by up to 78% of its 150 mV step at ss_hot with 10 pF, because the gate lags the 1 ns source edge, and settles within 10% in 2.7 ns at worst. The only rebound after that undershoot is at most 2.7% of the step (4.7 mV), at 10 and 100 pF alike, so the loop is well damped. We read the rebound off the saved hold_step waveforms of the whole ``signoff run`` on the schematic. It is not a row.
+
+The cost is in the HBM peak. The gate reaches the BigFET's drive only once the rail is a threshold higher, so the 2 kV peak moved from 2.53 to 2.87 V at tt, and it now falls at the zap current's peak, 13 ns into the zap, instead of at the onset. 50 ns into the zap the rail is at 2.67 V against 1.93 V before, with the gate at 1.83 V against 1.93 V. The 2 kV peak is 2.87 to 3.02 V over the corners, within the 3.3 V that the plan budgets.
+
+Settling one-shot
+~~~~~~~~~~~~~~~~~
+
+With 100 pF of decoupling at the slow corners the detector fires only when the rail has passed 1.9 to 2.0 V. The BigFET then pulls the rail down to the holding level, briefly below it, and the rail recovers. C_hold carries every step of the rail onto ``hold_n``. While MSET is still on, the fall is lost from C_hold, and after it lets go the recovery lifts ``hold_n`` towards the sense threshold. In the first holding circuit this cut the on-time at ss_cold from 695 ns at 10 pF to 283 ns at 100 pF.
+
+The one-shot is kicked by the rising edge of ``on`` through a 50 fF MIM into node ``settle``. A 0.42/10 NMOS with its gate on VDD lets ``settle`` down in about 20 ns. While it is high, a 2/0.15 device holds ``hold_n`` at VSS and a 0.42/0.15 device holds ``bias`` at VSS. The set therefore lasts until the rail has settled, and MREST starts from V_SG = V_hold whatever the rail was when the detector fired. The one-shot draws no static current, and it cannot latch, because it answers an edge. It does not load ``trig``, whose fall time sets the detector's firing point. Two versions that stretched ``trig`` itself failed and are described in Design failures. The one-shot fires only once ``on`` has risen, so on a ramp or on rail noise it stays quiet.
+
+On-time window
+~~~~~~~~~~~~~~
+
+After the one-shot lets go, the on-time is t_on ≈ C_hold·(V_hold − V_s)/I_rest(V_SG = V_hold), where V_s is the sense threshold. At the holding voltage MREST sees V_SG = 1.25 to 1.65 V, so we use a regular-threshold pfet_01v8 of 0.42/20 instead of the lvt device of the first circuit, which was far too strong there (113 to 176 ns). In strong inversion the current spreads less over the corners, and the holding voltage moves with the threshold (1.67 V at ss_cold, 1.46 V at ff_hot at 80 mA), so the two partly cancel. C_hold is 420 fF. The extra on-time came from C_hold and MREST's length rather than from stacking devices, whose gate capacitance would lower k.
+
+The specification's rows set a window. The 5 V pulse needs at least 400 ns and the held 1.98 V step must let go within 5 us, at every corner and under mismatch. The geometric middle is 1.4 us. In the whole ``signoff run`` on the schematic the pulse on-time is 1169 ns at ss_cold and 1122 ns at worst over 30 mismatch samples there, a factor of 2.8 above 400 ns. The release is 2.83 us at ff_hot and 2.94 us at worst over 30 samples there, a factor of 1.7 below 5 us. At tt the pulse on-time is 1.27 us. The on-time reads 1168 to 1169 ns at ss_cold with 10, 47 and 100 pF, because the one-shot has taken the settling out of it.
+
+During a 2 kV zap the rail decays from about 2.8 V to 1.2 V over the record. The gate stays one threshold below it, so as the zap current falls the gate sinks towards half the rail and the measure of the HBM hold reads a release at ss_cold after 1159 ns, with 2.1 V left on the tester's 100 pF. At the other corners the gate stays above half the rail for the whole 1.5 us record. At 4 kV the peak is 3.63 to 3.94 V.
 
 Sense inverter
 ~~~~~~~~~~~~~~
@@ -108,17 +142,19 @@ On a 2 kV edge the rail slews at 10 to 17 V/ns before the BigFET conducts. Throu
 Release
 ~~~~~~~
 
-When the gate is released on a held 1.98 V source behind 50 Ohm, the rail recovers along the BigFET's Miller plateau at about I_pd/C_gd. The stage-2 pull-down is a 1/0.5 um device, weak at the 0.8 V rail where the release starts. The release bench reads a peak recovery slope of 0.007 to 0.011 V/ns and a ``trig`` peak of at most 0.10 V over the corners, far below the firing slope, so the clamp lets go cleanly.
+When the gate is released on a held 1.98 V source behind 50 Ohm, the rail recovers along the BigFET's Miller plateau at about I_pd/C_gd. The stage-2 pull-down is a 1/0.5 um device, and the bleeder adds its own current. In the whole ``signoff run`` on the schematic the release bench reads a peak recovery slope of 0.001 to 0.004 V/ns and a ``trig`` peak of at most 0.06 V over the corners, far below the firing slope, so the clamp lets go cleanly.
+
+On the 5 V pulse itself the source is still there when the on-time ends. The rail then jumps towards 5 V and the detector fires again, as it must while the rail is overstressed.
 
 Domain decoupling
 ~~~~~~~~~~~~~~~~~
 
-The plan said that more decoupling on the rail eases every row. It does not. A larger capacitance slows the edge that the detector sees. With 330 pF the 5 V, 50 Ohm pulse rises at only 0.3 V/ns and the clamp never fires, so the rail charges to 5 V. At tt the on-time is 816 ns with 10 pF, 471 ns with 100 pF and 434 ns with 200 pF. We therefore specify the domain decoupling as 10 to 100 pF. The rows ontime_100p and hbm_2kv_100p hold both benches at the upper end at every corner.
+The plan said that more decoupling on the rail eases every row. It does not. A larger capacitance slows the edge that the detector sees. With 330 pF the 5 V, 50 Ohm pulse rises at only 0.3 V/ns and the clamp never fires, so the rail charges to 5 V. With the first circuit the on-time at tt was 816 ns with 10 pF, 471 ns with 100 pF and 434 ns with 200 pF. We therefore specify the domain decoupling as 10 to 100 pF. The rows ontime_47p, ontime_100p and hbm_2kv_100p hold the benches inside and at the upper end of that range at every corner. With the settling one-shot the on-time no longer depends on the decoupling.
 
 Start-up
 ~~~~~~~~
 
-The powerup bench raises the supply from 0 to vdd in 1 us, 100 us and 10 ms at ff_hot, where leakage is highest, with every node starting at 0. The peak BigFET current is 0.55 uA, 42 uA and 41 uA. The last two are leakage at 1.98 V and 85 C, not a turn-on.
+The powerup bench raises the supply from 0 to vdd in 1 us, 100 us and 10 ms at ff_hot, where leakage is highest, with every node starting at 0. In the whole ``signoff run`` on the schematic the peak BigFET current is 0.19 uA, 9.0 uA and 25.5 uA. The peaks of the two slow rises fall where the rail passes 0.57 to 0.66 V. There the driver's logic has too little supply to hold the gate firmly at VSS, and the BigFET conducts weakly. Once the rail is up, the BigFET carries 31 nA at 1.98 V.
 
 Run time
 ~~~~~~~~

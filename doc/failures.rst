@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while designing the first circuit, with its cause, its fix and the run that showed it. Runs marked exploratory were single ngspice runs of a bench at one corner, made while sizing, on an earlier version of the cells.
+Each failure met while designing, with its cause, its fix and the run that showed it. Runs marked exploratory were ngspice runs of a bench at one or more corners, made while sizing, on an earlier version of the cells. Runs of the bench decks in benches/ name the ``signoff`` command. The first part covers the circuit at the typical corner, the second the holding output stage that closed the corners.
 
 Plan's bias network leaves the restore PMOS off
 -----------------------------------------------
@@ -36,25 +36,65 @@ Release never ends at ss_cold
 
 Run: the whole ``signoff run``, release at ss_cold.
 
-The gate is still high after 8 us. The clamp holds the rail at 0.83 V, and at -40 C the lvt MREST at 0.62 V of gate drive carries too little current. The release measure first failed the run here, because it had no recovery to judge. It now prints the record length as a lower bound (7.99 us), so the row shows its figure. Not fixed yet. The row is pending and is taken up with the corners.
+The gate is still high after 8 us. The clamp holds the rail at 0.83 V, and at -40 C the lvt MREST at 0.62 V of gate drive carries too little current. The release measure first failed the run here, because it had no recovery to judge. It now prints the record length as a lower bound (7.99 us), so the row shows its figure. Fixed by the holding output stage below, which keeps the rail at 1.25 to 1.65 V during the on-time. The release now reads 1.97 to 2.83 us over the corners.
 
 Clamp lets go early during a 2 kV zap at ff_hot
 -----------------------------------------------
 
 Run: the whole ``signoff run``, hbm at ff_hot and ff_hot_lowrc.
 
-The gate lets go after about 290 ns with 280 to 290 V left on the tester's 100 pF. The rail peak stays under 5 V only because the clamp fires again. Hot, fast MREST carries more current at the high HBM rail. Not fixed yet. Row hbm_2kv_hold is pending.
+The gate let go after about 290 ns with 280 to 290 V left on the tester's 100 pF. The rail peak stayed under 5 V only because the clamp fired again. Hot, fast MREST carried more current at the high HBM rail. Fixed by the holding stage and the re-centred on-time. Row hbm_2kv_hold now reads 0.93 to 2.11 V left.
 
 On-time with 100 pF of decoupling at ff_hot_lowrc
 -------------------------------------------------
 
 Run: the whole ``signoff run``, pulse at ff_hot_lowrc with 100 pF.
 
-The on-time is 383 ns against 400 ns. With the low-RC detector and a rail slowed by 100 pF, the detector fires late and briefly. Not fixed yet. Row ontime_100p is pending.
+The on-time was 383 ns against 400 ns. With the low-RC detector and a rail slowed by 100 pF, the detector fired late and briefly. Fixed by the settling one-shot below. The on-time no longer depends on the decoupling (1169 ns at worst with 10, 47 and 100 pF).
 
 4 kV zap does not simulate at ss_hot
 ------------------------------------
 
 Run: the whole ``signoff run``, hbm at ss_hot and 4 kV.
 
-ngspice stops with "timestep too small" at 7.9 ns, at the BigFET's source node. Gear integration ran for more than 10 minutes without finishing and was stopped. The stretch row hbm_4kv is therefore not measured at ss_hot. It gates nothing, and the failure stays open.
+ngspice stopped with "timestep too small" at 7.9 ns, at the BigFET's source node. Gear integration ran for more than 10 minutes without finishing and was stopped. With the holding output stage in place the same deck, with no change of solver options or step, simulates at every corner, and the stretch row hbm_4kv reads 3.63 to 3.94 V. We did not look further into why the old circuit stalled the solver, so the deck has no guard against a relapse other than the row itself, which fails when a run does not finish.
+
+Holding output stage
+====================
+
+The runs below were made while designing the holding stage. Unless marked, each ran the bench at every corner on a copy of the cells.
+
+Holding stage with the restore PMOS of the typical-corner circuit
+-----------------------------------------------------------------
+
+Run: pulse and release, exploratory, with a 200 um nfet_01v8 diode in series with M2P, a 1/0.5 lvt bleeder, and the lvt 0.42/10 MREST with 150 fF.
+
+The rail held at 1.43 to 1.66 V as planned, but the on-time fell to 113 to 176 ns, and the release to 0.23 to 0.34 us. At V_SG near 1.3 V the lvt MREST carries about 0.7 uA. Each time the gate let go during the 5 V pulse, the rail jumped towards 5 V and the detector fired again, so the clamp relaxed in a loop with a period of about 60 ns. Fix: a regular-threshold MREST and a larger C_hold, which gave 494 to 1126 ns on the pulse.
+
+Gate barely above half the rail with a regular holding diode
+------------------------------------------------------------
+
+Run: pulse, exploratory, with the regular 200 um diode and a 10/0.5 bleeder.
+
+At ss_cold the on-time read 1.5 ns. The gate sat at 0.887 V with the rail at 1.75 V, a ratio of 0.507, and a wiggle took it below half the rail. The diode's drop, with body effect, equals the BigFET's V_GS at the holding current, so the gate can only sit near half the rail. Fix: the holding diode is an nfet_01v8_lvt, whose drop is 0.58 to 0.76 V over the corners, and the gate now sits at 0.54 to 0.60 of the rail.
+
+Settling after a late detection shortens the on-time
+----------------------------------------------------
+
+Run: pulse with 100 pF at ss_cold and ss_hot, exploratory, with rail, gate, hold_n, bias and trig saved.
+
+With the 1/0.5 bleeder the gate was stranded at 1.2 V after the detector fired at a 2.0 V rail, so the rail dipped to 0.3 to 0.6 V and recovered over 40 ns. hold_n went to -0.6 V, where the junctions of MSET clamp it, and the recovery lifted it to +0.7 V. The on-time was 249 ns (ss_cold) and 103 ns (ss_hot). A 10/0.5 bleeder lets the gate follow the rail, so the dip shrank to 1.1 V for 2 ns, but hold_n still started at +0.22 V (283 ns at ss_cold), because MSET was on while the rail fell from 1.92 V to the holding level. This is review finding H1.
+
+Two stretched set pulses failed:
+
+- A weaker detector NMOS (0.42/4 and 0.42/8) kept ``trig`` high longer and gave 422 to 463 ns, but moved the detector's firing point, so the 20 ns ramp at ff_hot fired the clamp with 247 mA.
+- A peak hold on ``trig`` through an NMOS follower did nothing. At ss_cold ``trig`` peaks at only 0.88 V, so the follower's output reached 0.2 V.
+
+Fix: the settling one-shot, kicked by the rising edge of ``on`` through a 50 fF MIM, which holds hold_n at VSS for about 20 ns. With it alone the on-time at 100 pF rose to 410 ns at ss_cold against 695 ns at 10 pF. The remaining gap was MREST's V_SG, which with k = 0.75 still carried a quarter of the difference between the rail at detection and the holding level (review finding H3). A second device of the one-shot now also holds ``bias`` at VSS, so MREST starts from V_SG = V_hold. The on-time at ss_cold is then 451 ns with 10, 47 and 100 pF alike, before scaling.
+
+Standby current at ff_hot
+-------------------------
+
+Run: ``signoff sim signoff/misfire_guard.toml standby`` with the holding stage, then an operating point of each large device alone at ff_hot.
+
+standby_hot read 3.86 uA against the stretch limit of 2 uA. The BigFET leaks only 32 nA there. The current is the subthreshold leakage of the 200 um stage-2 PMOS, 3.5 uA in the kit's 0.15 um bin. The same device at 0.18 um leaks 16 nA and gives 81 to 88% of the drive. Fix: M2P at L = 0.18 um. standby_hot reads 381 nA and standby 1.8 nA, and the 2 kV peak moved by less than 0.05 V. The BigFET's length was not changed, because it is not where the current goes.
