@@ -14,7 +14,4 @@ XMP trig x VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 p
 * weak, long NMOS keeps the firing point near the PMOS threshold
 XMN trig x VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* estimated wire load, removed once the core is drawn
-Cwire_x x VSS 3f
-
 .ends detector

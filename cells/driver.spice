@@ -19,7 +19,4 @@ XM2P gate drv VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 
 * slope seen by the detector and must stay small.
 XM2N gate drv VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire load, removed once the core is drawn
-Cwire_drv drv VSS 10f
-
 .ends driver

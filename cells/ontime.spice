@@ -25,8 +25,4 @@ XMCLR bias hold_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 XMSP on hold_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSN on hold_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire loads with MIM bottom plates, removed once the core is drawn
-Cwire_hold hold_n VSS 4f
-Cwire_bias bias VSS 3f
-
 .ends ontime

@@ -4,8 +4,4 @@
 Xdetector VDD VSS trig detector
 Xontime VDD VSS trig on hold_n ontime
 Xdriver VDD VSS on trig gate driver
-
-* estimated wire loads between the blocks
-Cwire_trig trig VSS 5f
-Cwire_on on VSS 3f
 .ends trigger
