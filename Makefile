@@ -1,11 +1,11 @@
-# misfire-guard: make results (the whole clamp at tt), make check (tests and sign-off)
+# misfire-guard: make results (the whole clamp at tt), make check (tests, layout and sign-off)
 
 PYTHON := .venv/bin/python
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CLAMP_BENCHES := hbm pulse release ramp noise standby
 
-.PHONY: results check test signoff tables noise-pattern bench-times clean
+.PHONY: results check test signoff layout layout-plot tables noise-pattern bench-times clean
 
 results: .venv/ready
 	for bench in $(CLAMP_BENCHES); do \
@@ -18,8 +18,16 @@ check: test signoff
 test: .venv/ready
 	$(PYTHON) -m pytest
 
+# the trigger core's GDS, written to build/gds/
+layout: .venv/ready
+	$(PYTHON) layout/trigger.py
+
+# doc/trigger_layout.png from the GDS
+layout-plot: layout
+	$(PYTHON) layout/plot.py build/gds/trigger.gds doc/trigger_layout.png
+
 # every configuration, whole; the last line of each is its verdict
-signoff: .venv/ready
+signoff: .venv/ready layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	for config in $(CONFIGS); do \
 		/usr/bin/time -f "signoff run $$config took %e s" signoff run $$config || exit 1; \
