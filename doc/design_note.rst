@@ -1,7 +1,7 @@
 misfire-guard design note
 =========================
 
-misfire-guard clamps the 1.8 V rail of a duty-cycled receiver domain during an ESD event and must stay off when that domain powers up in 20 ns. We rebuilt the separated-detection clamp of Ma et al. ("A False Trigger-Strengthened and Area-Saving Power-Rail Clamp Circuit with High ESD Performance", Micromachines 14, 2023, Section 2) on SKY130. The detector only recognises the edge. The on-time is set by a long-channel PMOS, biased by capacitors, that slowly recharges a hold capacitor. This note describes the circuit as it stands, then every change from the published 180 nm design and why we made it. Figures name the run that made them. All of them are schematic figures with estimated wire loads, because nothing is drawn yet.
+misfire-guard clamps the 1.8 V rail of a duty-cycled receiver domain during an ESD event and must stay off when that domain powers up in 20 ns. We rebuilt the separated-detection clamp of Ma et al. ("A False Trigger-Strengthened and Area-Saving Power-Rail Clamp Circuit with High ESD Performance", Micromachines 14, 2023, Section 2) on SKY130. The detector only recognises the edge. The on-time is set by a long-channel PMOS, biased by capacitors, that slowly recharges a hold capacitor. This note describes the circuit as it stands, then every change from the published 180 nm design and why we made it. Figures name the run that made them. All figures before the section on the layout are schematic figures, taken while the trigger core still carried estimated wire loads. The layout section gives the drawn core's extracted figures.
 
 How the clamp works
 -------------------
@@ -69,7 +69,7 @@ Sizes
      - 2000/0.18, nf = 400
      - about 4 A at V_GS = V_DS = 4 V at tt
 
-The trigger core reaches the BigFET through an estimated 5 Ohm, 200 fF gate bus and 0.1 Ohm on each rail. Every internal net carries an estimated wire load of 3 to 10 fF, and every MOS instance has its junction areas and perimeters. The tables that back these sizes are made by ``make tables`` in tables/.
+The trigger core reaches the BigFET through an estimated 5 Ohm, 200 fF gate bus and 0.1 Ohm on each rail. Until the core was drawn, every internal net carried an estimated wire load of 3 to 10 fF. Those loads are now removed, because the extracted layout carries the real wiring. Every MOS instance has its junction areas and perimeters. The tables that back these sizes are made by ``make tables`` in tables/.
 
 Changes from the published design
 ---------------------------------
@@ -124,3 +124,90 @@ Run time
 ~~~~~~~~
 
 One ngspice run on one thread (``make bench-times`` after ``make results``) takes 7.6 s for hbm, 0.3 s for pulse, 0.6 s for release, 0.4 s for ramp, 0.8 s for noise and 0.3 s for standby at tt, and 0.6 s for release at ss_cold. The budgets are 20 s for pulse and ramp and 60 s for the others. The hbm deck uses 10 ps steps over the whole 1.5 us, which is finer than the 10 ps over the first 20 ns that we planned, and still well inside its budget. The whole ``signoff run``, with the planted fault, took 42 s of rows and 9 s of faults on this machine.
+
+Layout of the trigger core
+--------------------------
+
+The detector, the on-time control and the driver are drawn as one cell, ``trigger``, by layout/trigger.py. ``make layout`` runs it and writes build/gds/trigger.gds, and ``make signoff`` builds it first, so CI always checks a layout made from source. The BigFET stays a schematic. signoff/trigger.toml holds the drawn core to DRC, LVS and the locked row core_ontime, and ``make layout-plot`` draws doc/trigger_layout.png from the GDS.
+
+.. image:: trigger_layout.png
+
+The transistors are drawn by the script in four rows, A and C of PMOS and B and D of NMOS, from bottom to top. Each device has its gates joined by a poly bar on the row's tap side and its source and drain columns in met1 running down to the row's met2 tracks. Every net has one track in each row that uses it and one vertical met1 spine in a column on the left, where the tracks end. A tap strip along the far side of each row ties the wells and the substrate to the row's supply, and there is one VSS. R_det is drawn by the kit's own generator (Magic's ``sky130::sky130_fd_pr__res_high_po_0p35_draw``, run in batch mode) and lies under the ``x`` spine, which lands directly on its upper head. The ports VDD, VSS and ``gate`` are labelled on their spines.
+
+MREST, MSET and the detector inverter (MP, MN) sit in the inner rows B and C, with MCLR and MSP between them and the spine column and MSN at the far end of row B. Row A with M2P lies along the bottom edge of the core, and row D with M1N, MFAST and M2N along the top edge.
+
+.. list-table:: Drawn devices
+   :header-rows: 1
+
+   * - Row
+     - Devices
+   * - A (PMOS)
+     - M2P 200/0.15 as 40 fingers of 5 um, M1P 2/0.15
+   * - B (NMOS)
+     - MCLR 0.42/0.15, MN 0.42/1, MSET 10/0.15 as 4 fingers, MSN 1/0.15
+   * - C (PMOS)
+     - MSP 2/0.15, MP 6/0.15 as 2 fingers, MREST lvt 0.42/10
+   * - D (NMOS)
+     - M1N 8/0.15 and MFAST 8/0.15 as 4 fingers each, M2N 1/0.5
+   * - left edge
+     - R_det res_high_po 0.35 x 28 um
+   * - over the rows
+     - C_det 10 x 5 um, C_hold 10 x 7.5 um, C_top and C_bot from 3 x 3 um units
+
+The MIM capacitors lie over the transistors, C_det and C_hold in one column and the divider in a second. C_top and C_bot are drawn from one 3 x 3 um unit in one array of two columns and five rows, C_top at the top left and C_bot on the other nine units. The unit divides both plates exactly, so the drawn ratio is 1:9 in area and in capacitance. The schematic's C_bot is a single 9 x 9 um device with less edge. The kit's model gives 19.8 fF for one unit, 178.6 fF for nine units and 167.4 fF for one 9 x 9 um device at tt, so the drawn C_bot is 6.7% larger and k rises slightly. LVS merges the nine units by area.
+
+``bias`` and ``hold_n`` float during the on-time, so the script keeps a free track beside each of their tracks, except where the neighbour is VSS, and puts the ``bias`` spine last, beside VSS.
+
+Results
+~~~~~~~
+
+The core measures 26.2 x 32.6 um, 852 um2 against the plan's 1000 um2, and the length of R_det sets its height. The last whole ``signoff run signoff/trigger.toml`` found no DRC marker in the kit's KLayout deck or in Magic's full rules, matched LVS, and extracted 188 fF of wiring.
+
+.. list-table:: On-time of the core bench (5 V / 50 Ohm pulse, 10 pF), ns
+   :header-rows: 1
+
+   * - Corner
+     - Extracted (whole signoff run)
+     - Schematic (``signoff sim --schematic``)
+   * - tt
+     - 1066
+     - 774
+   * - ss_cold
+     - 2006 (gate still high at the pulse end)
+     - 1969
+   * - ss_hot
+     - 1222
+     - 838
+   * - ff_hot
+     - 686
+     - 595
+   * - ff_hot_lowrc
+     - 570
+     - 450
+
+The schematic runs carry no wire loads on the core, since those were removed. The drawn core holds the gate 15 to 46% longer. The wiring adds 25.7 fF to ``hold_n`` and 27.5 fF to ``bias``. Of the latter, 5.0 fF go to VDD and 3.4 fF to ``hold_n``, and both raise ``bias`` during the event. A probed run at tt shows ``bias`` at 0.10 V instead of 0.08 V while the rail sits at 0.91 V, and ``hold_n`` rising at 0.63 V/us instead of 0.83 V/us. C_hold and MREST should therefore be sized on the extracted core. The largest couplings are listed below.
+
+.. list-table:: Extracted wiring on the floating nets, fF
+   :header-rows: 1
+
+   * - Net
+     - VDD
+     - VSS
+     - other nets
+   * - ``hold_n``
+     - 9.1
+     - 7.4
+     - 3.4 to ``bias``, 2.5 to ``trig``, 2.0 to ``on``
+   * - ``bias``
+     - 5.0
+     - 18.3
+     - 3.4 to ``hold_n``, 0.4 to ``x``
+
+Magic extracts R_det under the kit's fixed-width name, sky130_fd_pr__res_high_po_0p35, while the schematic uses sky130_fd_pr__res_high_po with w = 0.35. In the model set that signoff simulates both give the same resistance (28.8 kOhm at tt), and signoff's LVS matches them.
+
+Adding a device
+~~~~~~~~~~~~~~~
+
+The device table at the top of layout/trigger.py lists every transistor with the netlist's w and l, the number of fingers it is drawn with, its drain, gate and source nets, and its row. A new transistor is one more line in that table and in its cell's SPICE file. The script places it at the end of its row, gives its nets tracks in that row, and gives a new net a spine of its own. A new row is one more entry in ROWS. A capacitor's size is changed in CAPACITORS, and the script moves it up if it would meet the one below. The script stops with a message when a capacitor or the divider no longer fits over the tracks of its nets.
+
+We tried the expected output-stage change on a copy of the project: a diode-connected nfet_01v8 of 150 um (30 fingers) from the M2P drain to ``gate`` and an nfet_01v8_lvt bleeder of 1/0.5 um in row D, M1N, MFAST and M2N moved to row B, and C_hold at 10 x 15 um. The layout passed DRC and LVS at 930 um2. Left in row D with the three driver devices, the same change grew the core to 1086 um2.

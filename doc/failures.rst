@@ -58,3 +58,10 @@ The on-time is 383 ns against 400 ns. With the low-RC detector and a rail slowed
 Run: the whole ``signoff run``, hbm at ss_hot and 4 kV.
 
 ngspice stops with "timestep too small" at 7.9 ns, at the BigFET's source node. Gear integration ran for more than 10 minutes without finishing and was stopped. The stretch row hbm_4kv is therefore not measured at ss_hot. It gates nothing, and the failure stays open.
+
+DRC markers in the first drawn core
+-----------------------------------
+
+Run: ``signoff run signoff/trigger.toml --only drc,lvs`` on the first complete layouts, three times.
+
+LVS matched every time. In the first run, the tap strip's via pad came within 0.125 um of the first device's gate exit (m1.2 in KLayout, met1.2 in Magic). The end contacts of each tap strip sat 0.1 um from its ends, under the 0.12 um of licon.7. The poly contacts of the tallest NMOS came 0.23 um from the p-tap strip, under the 0.235 um of licon.9 with psdm.5a, because Magic counts a p-tap as P-diffusion. We moved the via pad to the far end of a longer strip, kept the contacts 0.12 um from the ends and the strip 0.28 um from the gate contacts. The second run found the longer strips 0.11 um from the last spine (m1.2, met1.2) and outside the n-well's 0.18 um enclosure of the n-tap (diff/tap.10). The rows now start 0.25 um further from the spines and the n-well reaches 0.2 um past the strip. The third run was clean in both decks.

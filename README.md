@@ -12,7 +12,7 @@ misfire-guard is a 1.8 V power-rail ESD clamp hard macro for SKY130, written for
        │   trig  │ sense inverter   │   └────┬──────┘                 └──────┬──────┘
        │         └────┬─────────────┘        │                               │
  VSS ──┴──────────────┴──────────────────────┴───────────────────────────────┘
-        └──────────── trigger core (to be drawn) ─────────┘   schematic, wire loads
+        └──────────── trigger core: drawn, extracted ─────┘   schematic, wire loads
 ```
 
 | Pin | Direction | Description |
@@ -24,7 +24,7 @@ The design and every change from the published clamp are explained in the misfir
 
 ## Results at the typical corner
 
-Every figure below is from `make results` (`signoff sim signoff/misfire_guard.toml BENCH --corner tt` for each bench), on the schematic with junction areas and estimated wire loads. Nothing is extracted yet, and the model is not built.
+Every figure below is from `make results` (`signoff sim signoff/misfire_guard.toml BENCH --corner tt` for each bench), on the schematic with junction areas and estimated wire loads, taken before the trigger core was drawn. The model is not built. The drawn core's own figures are below.
 
 | Row | Figure | Limit | Source |
 |---|---|---|---|
@@ -41,6 +41,17 @@ Every figure below is from `make results` (`signoff sim signoff/misfire_guard.to
 
 `make results` also writes doc/hbm_pulse.png, the 2 kV zap and the 5 V pulse at tt.
 
+The trigger core (detector, on-time control and driver) is drawn as one layout and checked on its own by `signoff run signoff/trigger.toml`. Its last whole run ended SIGNOFF PASS.
+
+| Row | Figure | Limit | Source |
+|---|---|---|---|
+| Core area | 852 um2 (26.2 x 32.6 um) | at most 1000 um2 (plan) | layout |
+| DRC, KLayout deck and Magic's full rules | 0 markers | 0 | layout |
+| LVS | matched | match | layout |
+| Core on-time, 5 V / 50 Ohm pulse, worst corner | 570 ns at ff_hot_lowrc | at least 400 ns | extracted core, schematic BigFET |
+
+The models configuration still simulates the core's schematic. How the core is drawn, and what its wiring does to the on-time, is in the design note.
+
 ![2 kV HBM and 5 V pulse at tt](doc/hbm_pulse.png)
 
 ## Sign-off
@@ -54,9 +65,9 @@ Two commands do all the set-up on a fresh machine. Both create a Python environm
 | Command | What it does |
 |---|---|
 | `make results` | runs the whole-clamp benches at tt, writes build/results/results.md and doc/hbm_pulse.png |
-| `make check` | runs pytest, then `signoff run` on each configuration in signoff/ |
+| `make check` | runs pytest, builds the layout, then runs `signoff run` on each configuration in signoff/ |
 
-`make tables` writes the gm/ID, threshold, restore-current and delay tables in tables/, and `make bench-times` times one ngspice run of each bench. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
+`make layout` writes the trigger core's GDS to build/gds/, `make layout-plot` draws doc/trigger_layout.png from it, `make tables` writes the gm/ID, threshold, restore-current and delay tables in tables/, and `make bench-times` times one ngspice run of each bench. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
 
 ## Repository
 
@@ -65,6 +76,7 @@ Two commands do all the set-up on a fresh machine. Both create a Python environm
 | cells/ | one SPICE subcircuit a file: detector, ontime, driver, bigfet, and the levels above them, trigger and clamp |
 | benches/ | the ngspice decks, the HBM network, the generated rail-noise source and the measurement script |
 | tables/ | gm/ID and delay table generators and their tables |
-| signoff/ | the configuration, the locked limits and the pending list |
+| layout/ | the trigger core's layout script and the plot script for its picture |
+| signoff/ | the configurations of the whole clamp and of the drawn trigger core, the locked limits and the pending list |
 | tests/ | pytest, with generated cases in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | design note, design review, failures, the results script and plot |
