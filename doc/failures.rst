@@ -65,3 +65,10 @@ DRC markers in the first drawn core
 Run: ``signoff run signoff/trigger.toml --only drc,lvs`` on the first complete layouts, three times.
 
 LVS matched every time. In the first run, the tap strip's via pad came within 0.125 um of the first device's gate exit (m1.2 in KLayout, met1.2 in Magic). The end contacts of each tap strip sat 0.1 um from its ends, under the 0.12 um of licon.7. The poly contacts of the tallest NMOS came 0.23 um from the p-tap strip, under the 0.235 um of licon.9 with psdm.5a, because Magic counts a p-tap as P-diffusion. We moved the via pad to the far end of a longer strip, kept the contacts 0.12 um from the ends and the strip 0.28 um from the gate contacts. The second run found the longer strips 0.11 um from the last spine (m1.2, met1.2) and outside the n-well's 0.18 um enclosure of the n-tap (diff/tap.10). The rows now start 0.25 um further from the spines and the n-well reaches 0.2 um past the strip. The third run was clean in both decks.
+
+HBM hold misses at tt once the wire loads are gone
+--------------------------------------------------
+
+Run: the whole ``signoff run signoff/misfire_guard.toml``, after the estimated wire loads of the drawn blocks were removed from their schematics.
+
+With those 28 fF gone, the schematic's on-time on the pulse fell from 816 to 774 ns at tt, and during a 2 kV zap at tt the gate now lets go with 356 V left on the 100 pF, where 0.44 V was left before. ff_hot and ff_hot_lowrc miss as before (310 and 354 V), and ontime_100p reads 360 ns at ff_hot_lowrc. The 4 kV zap now simulates at ss_hot (5.47 V). Not fixed: the output stage is being redesigned for the corners, and the extracted core, whose wiring holds the gate 15 to 46% longer on the core bench, replaces the schematic in this configuration once that design is final. Rows hbm_2kv_hold and ontime_100p stay pending with the new figures.

@@ -56,7 +56,7 @@ The models configuration still simulates the core's schematic. How the core is d
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, the SKY130 kit under `$PDK_ROOT` and Python 3.11. Only a last line of SIGNOFF PASS is signed off. The last whole `signoff run signoff/misfire_guard.toml` ended SIGNOFF OPEN: every row holds at tt, and the rows that miss a corner, together with the parts not built yet, stand in signoff/pending with their figures. At the corners the misses are the release at ss_cold (the gate is still high after 8 us), the HBM hold at ff_hot and ff_hot_lowrc (the gate lets go with 280 to 290 V left on the tester's capacitor, and a re-fire keeps the rail under 5 V), and the on-time with 100 pF of decoupling at ff_hot_lowrc (383 ns). The stretch row for standby current at ff_hot reads 6.5 uA against 2 uA, and the 4 kV stretch row could not be simulated at ss_hot, where ngspice stops with a time step too small.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, the SKY130 kit under `$PDK_ROOT` and Python 3.11. Only a last line of SIGNOFF PASS is signed off. The last whole `signoff run signoff/misfire_guard.toml`, run after the trigger core's estimated wire loads were removed and before its layout key was added, ended SIGNOFF OPEN: the rows that miss a corner, together with the parts not built yet, stand in signoff/pending with their figures. The misses are the release at ss_cold (the gate is still high after 8 us), the HBM hold at tt, ff_hot and ff_hot_lowrc (the gate lets go with 310 to 356 V left on the tester's capacitor, and a re-fire keeps the rail under 5 V), and the on-time with 100 pF of decoupling at ff_hot_lowrc (360 ns). The stretch row for standby current at ff_hot reads 6.5 uA against 2 uA, and the 4 kV stretch row reads 3.49 to 5.47 V.
 
 ## Use
 
