@@ -217,7 +217,7 @@ def draw_mosfet(drawing, row, device, x0, reach):
 def kit_resistor(library):
     """The detector resistor from the kit's own generator, run in Magic's batch mode."""
     name, w, l = RESISTOR[:3]
-    device = "sky130_fd_pr__res_high_po_" + f"{w:.2f}".replace("0.", "0p").replace("1.", "1p")
+    device = "sky130_fd_pr__res_high_po_" + f"{w:.2f}".replace(".", "p")
     BUILD.mkdir(parents=True, exist_ok=True)
     script = BUILD / "resistor.tcl"
     script.write_text(
@@ -231,8 +231,8 @@ def kit_resistor(library):
     rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
     subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), script.name],
                    cwd=BUILD, check=True, capture_output=True)
-    cell = gdstk.read_gds(BUILD / f"trigger_{name.lower()}.gds").cells
-    cell = next(item for item in cell if item.name == f"trigger_{name.lower()}")
+    cells = gdstk.read_gds(BUILD / f"trigger_{name.lower()}.gds").cells
+    cell = next(item for item in cells if item.name == f"trigger_{name.lower()}")
     library.add(cell)
     return cell
 
@@ -324,7 +324,7 @@ def main():
 
     # bias divider, 2 columns of units at a 4.6 um pitch with C_top at the top left
     unit, pitch = DIVIDER_UNIT, DIVIDER_UNIT + 1.6
-    (top_name, top_units, top_top, top_bottom, top_row), (bottom_name, bottom_units, bottom_top, bottom_bottom) = DIVIDER
+    (top_name, top_units, top_top, top_bottom, top_row), (_, bottom_units, _, bottom_bottom) = DIVIDER
     units = top_units + bottom_units
     levels = (units + 1) // 2
 
@@ -433,7 +433,8 @@ def main():
     for net in PORTS:
         y = spans[net][0]
         drawing.box("met1_pin", spine[net] - 0.115, y - 0.16, spine[net] + 0.115, y + 0.16)
-        top.add(gdstk.Label(net, (spine[net], snap(y)), layer=68, texttype=5))
+        layer, texttype = LAYERS["met1_label"]
+        top.add(gdstk.Label(net, (spine[net], snap(y)), layer=layer, texttype=texttype))
 
     (low_x, low_y), (high_x, high_y) = top.bounding_box()
     drawing.box("boundary", low_x, low_y, high_x, high_y)
