@@ -47,7 +47,7 @@ PORTS = ["VDD", "VSS", "gate"]
 # high-impedance nets during the on-time, kept off switching neighbours
 QUIET = ["bias", "hold_n"]
 # spine order, left to right; nets with a MIM top plate come first so that their tracks cross the column
-SPINES = ["x", "VDD", "trig", "hold_n", "on", "drv", "gate", "VSS", "bias"]
+SPINES = ["x", "trig", "on", "drv", "gate", "VDD", "hold_n", "VSS", "bias"]
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
