@@ -156,7 +156,7 @@ MREST, MSET and the detector inverter (MP, MN) sit in the inner rows B and C, wi
 
 The MIM capacitors lie over the transistors, C_det and C_hold in one column and the divider in a second. C_top and C_bot are drawn from one 3 x 3 um unit in one array of two columns and five rows, C_top at the top left and C_bot on the other nine units. The unit divides both plates exactly, so the drawn ratio is 1:9 in area and in capacitance. The schematic's C_bot is a single 9 x 9 um device with less edge. The kit's model gives 19.8 fF for one unit, 178.6 fF for nine units and 167.4 fF for one 9 x 9 um device at tt, so the drawn C_bot is 6.7% larger and k rises slightly. LVS merges the nine units by area.
 
-``bias`` and ``hold_n`` float during the on-time, so the script keeps a free track beside each of their tracks, except where the neighbour is VSS, and puts the ``bias`` spine last, beside VSS.
+``bias`` and ``hold_n`` float during the on-time, so the script keeps a free track beside each of their tracks, except where the neighbour is VSS. Their spines sit between the supplies' spines, with ``bias`` last. With ``hold_n``'s spine beside those of ``trig`` and ``on``, it had picked up 2.5 and 2.0 fF from them, and the on-time at tt was 2% longer.
 
 Results
 ~~~~~~~
@@ -170,22 +170,22 @@ The core measures 26.2 x 32.6 um, 852 um2 against the plan's 1000 um2, and the l
      - Extracted (whole signoff run)
      - Schematic (``signoff sim --schematic``)
    * - tt
-     - 1066
+     - 1045
      - 774
    * - ss_cold
      - 2006 (gate still high at the pulse end)
      - 1969
    * - ss_hot
-     - 1222
+     - 1204
      - 838
    * - ff_hot
-     - 686
+     - 671
      - 595
    * - ff_hot_lowrc
-     - 570
+     - 558
      - 450
 
-The schematic runs carry no wire loads on the core, since those were removed. The drawn core holds the gate 15 to 46% longer. The wiring adds 25.7 fF to ``hold_n`` and 27.5 fF to ``bias``. Of the latter, 5.0 fF go to VDD and 3.4 fF to ``hold_n``, and both raise ``bias`` during the event. A probed run at tt shows ``bias`` at 0.10 V instead of 0.08 V while the rail sits at 0.91 V, and ``hold_n`` rising at 0.63 V/us instead of 0.83 V/us. C_hold and MREST should therefore be sized on the extracted core. The largest couplings are listed below.
+The schematic runs carry no wire loads on the core, since those were removed. Away from ss_cold, where the pulse ends first, the drawn core holds the gate 13 to 44% longer. The wiring adds 25.0 fF to ``hold_n`` and 27.5 fF to ``bias``. Of the latter, 5.0 fF go to VDD and 3.5 fF to ``hold_n``, and both raise ``bias`` during the event. A probed run at tt shows ``bias`` at 0.10 V instead of 0.08 V while the rail sits at 0.91 V, and ``hold_n`` rising at 0.65 V/us instead of 0.83 V/us. Most of the 10 fF from ``hold_n`` to VDD lies between C_hold's top plate and the margin of its own bottom plate, so it simply adds to C_hold. C_hold and MREST should therefore be sized on the extracted core. The largest couplings are listed below.
 
 .. list-table:: Extracted wiring on the floating nets, fF
    :header-rows: 1
@@ -195,13 +195,13 @@ The schematic runs carry no wire loads on the core, since those were removed. Th
      - VSS
      - other nets
    * - ``hold_n``
-     - 9.1
-     - 7.4
-     - 3.4 to ``bias``, 2.5 to ``trig``, 2.0 to ``on``
+     - 10.0
+     - 8.4
+     - 3.5 to ``bias``, 1.3 to ``trig``, 0.7 to ``on``
    * - ``bias``
      - 5.0
      - 18.3
-     - 3.4 to ``hold_n``, 0.4 to ``x``
+     - 3.5 to ``hold_n``, 0.4 to ``x``
 
 Magic extracts R_det under the kit's fixed-width name, sky130_fd_pr__res_high_po_0p35, while the schematic uses sky130_fd_pr__res_high_po with w = 0.35. In the model set that signoff simulates both give the same resistance (28.8 kOhm at tt), and signoff's LVS matches them.
 

@@ -48,7 +48,7 @@ The trigger core (detector, on-time control and driver) is drawn as one layout a
 | Core area | 852 um2 (26.2 x 32.6 um) | at most 1000 um2 (plan) | layout |
 | DRC, KLayout deck and Magic's full rules | 0 markers | 0 | layout |
 | LVS | matched | match | layout |
-| Core on-time, 5 V / 50 Ohm pulse, worst corner | 570 ns at ff_hot_lowrc | at least 400 ns | extracted core, schematic BigFET |
+| Core on-time, 5 V / 50 Ohm pulse, worst corner | 558 ns at ff_hot_lowrc | at least 400 ns | extracted core, schematic BigFET |
 
 The models configuration still simulates the core's schematic. How the core is drawn, and what its wiring does to the on-time, is in the design note.
 
