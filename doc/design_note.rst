@@ -208,6 +208,6 @@ Magic extracts R_det under the kit's fixed-width name, sky130_fd_pr__res_high_po
 Adding a device
 ~~~~~~~~~~~~~~~
 
-The device table at the top of layout/trigger.py lists every transistor with the netlist's w and l, the number of fingers it is drawn with, its drain, gate and source nets, and its row. A new transistor is one more line in that table and in its cell's SPICE file. The script places it at the end of its row, gives its nets tracks in that row, and gives a new net a spine of its own. A new row is one more entry in ROWS. A capacitor's size is changed in CAPACITORS, and the script moves it up if it would meet the one below. The script stops with a message when a capacitor or the divider no longer fits over the tracks of its nets.
+The device table at the top of layout/trigger.py lists every transistor with the netlist's w and l, the number of fingers it is drawn with, its drain, gate and source nets, and its row. A new transistor is one more line in that table and in its cell's SPICE file. The script places each row's devices left to right in the order of the table, gives their nets tracks in that row, and gives a new net a spine of its own. A new row is one more entry in ROWS. A capacitor's size is changed in CAPACITORS, and the script moves it up if it would meet the one below. The script stops with a message when a capacitor or the divider no longer fits over the tracks of its nets.
 
 We tried the expected output-stage change on a copy of the project: a diode-connected nfet_01v8 of 150 um (30 fingers) from the M2P drain to ``gate`` and an nfet_01v8_lvt bleeder of 1/0.5 um in row D, M1N, MFAST and M2N moved to row B, and C_hold at 10 x 15 um. The layout passed DRC and LVS at 930 um2. Left in row D with the three driver devices, the same change grew the core to 1086 um2.
