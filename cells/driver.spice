@@ -34,8 +34,4 @@ XMBLEED gate gate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 p
 * slope seen by the detector and must stay small.
 XM2N gate drv VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire loads, removed once the core is drawn
-Cwire_drv drv VSS 10f
-Cwire_top top VSS 10f
-
 .ends driver

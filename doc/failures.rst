@@ -1,7 +1,11 @@
+===============
 Design failures
 ===============
 
-Each failure met while designing, with its cause, its fix and the run that showed it. Runs marked exploratory were ngspice runs of a bench at one or more corners, made while sizing, on an earlier version of the cells. Runs of the bench decks in benches/ name the ``signoff`` command. The first part covers the circuit at the typical corner, the second the holding output stage that closed the corners.
+Each failure met while designing, with its cause, its fix and the run that showed it. Runs marked exploratory were ngspice runs of a bench at one or more corners, made while sizing, on an earlier version of the cells. Runs of the bench decks in benches/ name the ``signoff`` command. The first part covers the circuit at the typical corner, the second the holding output stage that closed the corners, and the third the drawn trigger core.
+
+Circuit at the typical corner
+=============================
 
 Plan's bias network leaves the restore PMOS off
 -----------------------------------------------
@@ -98,3 +102,20 @@ Standby current at ff_hot
 Run: ``signoff sim signoff/misfire_guard.toml standby`` with the holding stage, then an operating point of each large device alone at ff_hot.
 
 standby_hot read 3.86 uA against the stretch limit of 2 uA. The BigFET leaks only 32 nA there. The current is the subthreshold leakage of the 200 um stage-2 PMOS, 3.5 uA in the kit's 0.15 um bin. The same device at 0.18 um leaks 16 nA and gives 81 to 88% of the drive. Fix: M2P at L = 0.18 um. standby_hot reads 381 nA and standby 1.8 nA, and the 2 kV peak moved by less than 0.05 V. The BigFET's length was not changed, because it is not where the current goes.
+
+Drawn trigger core
+==================
+
+DRC markers in the first drawn core
+-----------------------------------
+
+Run: ``signoff run signoff/trigger.toml --only drc,lvs`` on the first complete layouts, three times.
+
+LVS matched every time. In the first run, the tap strip's via pad came within 0.125 um of the first device's gate exit (m1.2 in KLayout, met1.2 in Magic). The end contacts of each tap strip sat 0.1 um from its ends, under the 0.12 um of licon.7. The poly contacts of the tallest NMOS came 0.23 um from the p-tap strip, under the 0.235 um of licon.9 with psdm.5a, because Magic counts a p-tap as P-diffusion. We moved the via pad to the far end of a longer strip, kept the contacts 0.12 um from the ends and the strip 0.28 um from the gate contacts. The second run found the longer strips 0.11 um from the last spine (m1.2, met1.2) and outside the n-well's 0.18 um enclosure of the n-tap (diff/tap.10). The rows now start 0.25 um further from the spines and the n-well reaches 0.2 um past the strip. The third run was clean in both decks.
+
+HBM hold misses at tt once the wire loads are gone
+--------------------------------------------------
+
+Run: the whole ``signoff run signoff/misfire_guard.toml``, after the estimated wire loads of the drawn blocks were removed from their schematics.
+
+With those 28 fF gone, the schematic's on-time on the pulse fell from 816 to 774 ns at tt, and during a 2 kV zap at tt the gate now lets go with 356 V left on the 100 pF, where 0.44 V was left before. ff_hot and ff_hot_lowrc miss as before (310 and 354 V), and ontime_100p reads 360 ns at ff_hot_lowrc. The 4 kV zap now simulates at ss_hot (5.47 V). This run was made on the first circuit, in parallel with the holding stage. The holding stage and the settling one-shot, designed on the schematic with the wire loads still in, met both rows at every corner, and the figures of the whole run with the extracted core are given in the design note.
