@@ -182,6 +182,41 @@ def measure_release(waves):
     return figures, notes
 
 
+def measure_powered_zap(waves):
+    time, source, rail, gate, relay = (
+        waves[name] for name in ("time", "src", "rail", "gate", "relay"))
+    notes = []
+
+    if np.max(relay) <= 0:
+        raise MeasureError("the relay never closes, there is no zap")
+    zap = first_above(time, relay, 0.01 * np.max(relay))
+
+    # The clamp is quiet when the gate is below 0.3 V and the rail is within
+    # 5% of the source, that is where this excess is negative.
+    excess = np.maximum(gate - 0.3, np.abs(rail - source) - 0.05 * np.abs(source))
+    if np.interp(zap, time, source) <= 0:
+        raise MeasureError("the supply is not up when the zap strikes")
+    if np.interp(zap, time, excess) >= 0:
+        raise MeasureError("the clamp is not quiet when the zap strikes, the gate is "
+                           "above 0.3 V or the rail is not within 5% of the source")
+    if first_above(time, gate, 0.3, after=zap) is None:
+        raise MeasureError("the gate never goes above 0.3 V after the zap, "
+                           "the clamp never fired")
+
+    if excess[-1] >= 0:
+        settled = time[-1]
+        notes.append("tsettle is a lower bound, the gate is above 0.3 V or the rail "
+                     "is not back at its supply at the end of the record")
+    else:
+        settled = crossings(time, excess, 0.0, rising=False)[-1]
+
+    figures = {
+        "vpeak": peak(time, rail, start=zap),
+        "tsettle": (settled - zap) * 1e6,
+    }
+    return figures, notes
+
+
 def measure_channel(waves):
     return {"ipeak": peak(waves["time"], waves["ichan"]) * 1e3}, []
 
@@ -228,6 +263,8 @@ BENCHES = {
     "hbm": (measure_hbm, {"hbm.raw": ("rail", "gate", "izap", "vhbm")}),
     "pulse": (measure_pulse, {"pulse.raw": ("src", "rail", "gate")}),
     "release": (measure_release, {"release.raw": ("src", "rail", "gate", "trig")}),
+    "powered_zap": (measure_powered_zap, {
+        "powered_zap.raw": ("src", "rail", "gate", "relay")}),
     "ramp": (measure_channel, {"ramp.raw": ("rail", "ichan")}),
     "noise": (measure_channel, {"noise.raw": ("rail", "ichan")}),
     "powerup": (measure_channel, {"powerup.raw": ("rail", "ichan")}),

@@ -310,6 +310,101 @@ def test_release_held_gate_is_a_lower_bound_without_recovery(gate):
     assert "never falls below half its first peak" in notes[0]
 
 
+# powered zap
+
+ZAP_RAIL = [(0, 0), (1000, 1.8), (3000, 1.8), (3000.5, 3.9), (3002, 1.2), (3040, 1.2),
+            (3045, 4.2), (3047, 1.0), (3600, 0.9), (3650, 2.2), (4000, 1.8), (8000, 1.8)]
+ZAP_GATE = [(0, 0), (3000.2, 0), (3001, 2.0), (3040, 1.2), (3600, 0.9), (3620, 0), (8000, 0)]
+
+
+def powered_zap_waves(gate=ZAP_GATE, rail=ZAP_RAIL, relay=((0, 0), (3000, 0), (3001, 2000)),
+                      source=((0, 0), (1000, 1.8), (8000, 1.8))):
+    time = nanoseconds(8000)
+    return waves(time, src=pwl(time, *source), rail=pwl(time, *rail), gate=pwl(time, *gate),
+                 relay=pwl(time, *relay, (8000, relay[-1][1])))
+
+
+# The relay passes 1% of 2000 V at 3000.01 ns. The gate falls through 0.3 V at
+# 3613.3 ns, and the rail falls back through 1.89 V at 3650 + 0.31 / 0.4 x 350 ns.
+ZAP = 3000.01
+ZAP_RAIL_BACK = 3650 + 0.31 / 0.4 * 350
+
+
+def test_powered_zap_known():
+    result, notes = measure.measure_powered_zap(powered_zap_waves())
+    assert result["vpeak"] == pytest.approx(4.2)
+    assert result["tsettle"] == pytest.approx((ZAP_RAIL_BACK - ZAP) * 1e-3)
+    assert notes == []
+
+
+@pytest.mark.parametrize("bumps, expected", [
+    ([(3045, 4.6), (3047, 1.0), (3100, 1.0), (3105, 3.1)], 4.6),
+    ([(3045, 3.1), (3047, 1.0), (3100, 1.0), (3105, 4.6)], 4.6),
+])
+def test_powered_zap_peak_either_order(bumps, expected):
+    rail = [(0, 0), (1000, 1.8), (3000, 1.8), (3001, 2.5), (3002, 1.2), (3040, 1.2)] + bumps + [
+        (3107, 1.0), (3600, 0.9), (3650, 1.8), (8000, 1.8)]
+    result, _ = measure.measure_powered_zap(powered_zap_waves(rail=rail))
+    assert result["vpeak"] == pytest.approx(expected)
+
+
+def test_powered_zap_gate_later_than_rail():
+    # rail back at 3650 ns, gate through 0.3 V at 4100 + 0.2 x 100 / 0.5 ns
+    rail = [(0, 0), (1000, 1.8), (3000, 1.8), (3001, 3.0), (3002, 1.0), (3600, 1.0),
+            (3650, 1.8), (8000, 1.8)]
+    gate = [(0, 0), (3000.2, 0), (3001, 1.0), (4100, 0.5), (4200, 0), (8000, 0)]
+    result, _ = measure.measure_powered_zap(powered_zap_waves(gate=gate, rail=rail))
+    assert result["tsettle"] == pytest.approx((4140 - ZAP) * 1e-3)
+
+
+def test_powered_zap_rail_later_than_gate():
+    # gate through 0.3 V at 3613.3 ns, rail through 1.71 V at 4500 + 0.81 / 0.9 x 100 ns
+    rail = [(0, 0), (1000, 1.8), (3000, 1.8), (3001, 3.0), (3002, 0.9), (4500, 0.9),
+            (4600, 1.8), (8000, 1.8)]
+    result, _ = measure.measure_powered_zap(powered_zap_waves(rail=rail))
+    assert result["tsettle"] == pytest.approx((4590 - ZAP) * 1e-3)
+
+
+def test_powered_zap_refire_gives_the_later_fall():
+    # the gate drops below 0.3 V at 3613.3 ns, fires again at 5000 ns and falls at 5510 ns
+    gate = ZAP_GATE[:-1] + [(5000, 0), (5010, 1.5), (5500, 0.6), (5520, 0), (8000, 0)]
+    result, notes = measure.measure_powered_zap(powered_zap_waves(gate=gate))
+    assert result["tsettle"] == pytest.approx((5510 - ZAP) * 1e-3)
+    assert notes == []
+
+
+def test_powered_zap_rail_above_the_supply_is_not_back():
+    # the rail overshoots to 2.2 V, so it is back only when it falls through 1.89 V
+    gate = [(0, 0), (3000.2, 0), (3001, 2.0), (3040, 0.5), (3050, 0), (8000, 0)]
+    rail = [(0, 0), (1000, 1.8), (3000, 1.8), (3001, 3.0), (3040, 2.2), (4000, 2.2),
+            (4100, 1.8), (8000, 1.8)]
+    result, _ = measure.measure_powered_zap(powered_zap_waves(gate=gate, rail=rail))
+    assert result["tsettle"] == pytest.approx((4077.5 - ZAP) * 1e-3)
+
+
+@pytest.mark.parametrize("gate, rail", [
+    ([(0, 0), (3000.2, 0), (3001, 1.0), (8000, 1.0)], ZAP_RAIL),
+    (ZAP_GATE, [(0, 0), (1000, 1.8), (3000, 1.8), (3001, 3.0), (3002, 0.3), (8000, 0.3)]),
+])
+def test_powered_zap_never_quiet_is_a_lower_bound(gate, rail):
+    result, notes = measure.measure_powered_zap(powered_zap_waves(gate=gate, rail=rail))
+    assert result["tsettle"] == pytest.approx((8000 - ZAP) * 1e-3)
+    assert len(notes) == 1 and "lower bound" in notes[0]
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"gate": [(0, 0), (3000.2, 0), (3001, 0.25), (3600, 0), (8000, 0)]}, "never fired"),
+    ({"relay": [(0, 0), (8000, 0)]}, "no zap"),
+    ({"gate": [(0, 0), (2000, 0), (2001, 1.0), (8000, 1.0)]}, "not quiet"),
+    ({"rail": [(0, 0), (1000, 1.5), (3000, 1.5), (3001, 3.0), (3002, 1.2), (8000, 1.8)]},
+     "not quiet"),
+    ({"source": [(0, 0), (8000, 0)]}, "supply is not up"),
+])
+def test_powered_zap_not_exercised_fails(changes, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.measure_powered_zap(powered_zap_waves(**changes))
+
+
 # standby
 
 def test_standby_sign_does_not_matter():
@@ -383,6 +478,10 @@ KNOWN = [
     ("pulse", {"pulse": "pulse_held.raw"}, {"ontime": 2010.5 - 2 / 0.35}, True),
     ("release", {"release": "release.raw"},
      {"tfall": (1775 - 100.01) * 1e-3, "slope": 0.049, "trig": 0.7}, False),
+    ("powered_zap", {"powered_zap": "powered_zap.raw"},
+     {"vpeak": 4.2, "tsettle": (3650 + 0.31 / 0.4 * 350 - 3000.001) * 1e-3}, False),
+    ("powered_zap", {"powered_zap": "powered_zap_stuck.raw"},
+     {"vpeak": 3.9, "tsettle": (8000 - 3000.001) * 1e-3}, True),
     ("ramp", {"ramp": "ramp.raw"}, {"ipeak": 0.42}, False),
     ("powerup", {"powerup": "ramp.raw"}, {"ipeak": 0.42}, False),
     ("noise", {"noise": "noise.raw"}, {"ipeak": 3.1}, False),
@@ -449,6 +548,11 @@ def test_cli_reads_signoff_dir(tmp_path):
      "sense.raw"),
     ("detect", {"detect_fast": "detect_fast.raw", "detect_slow": b"",
                 "sense": "sense.raw"}, "empty"),
+    ("powered_zap", {"powered_zap": b""}, "empty"),
+    ("powered_zap", {"powered_zap": garbled("powered_zap.raw")}, "no. variables"),
+    ("powered_zap", {}, "cannot read"),
+    ("powered_zap", {"powered_zap": edited("powered_zap.raw", b"v(relay)", b"v(relax)")},
+     "lacks relay"),
     ("nosuch", {}, "unknown bench"),
 ])
 def test_cli_broken_input_fails(tmp_path, bench, files, message):
