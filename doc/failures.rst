@@ -58,3 +58,14 @@ The on-time is 383 ns against 400 ns. With the low-RC detector and a rail slowed
 Run: the whole ``signoff run``, hbm at ss_hot and 4 kV.
 
 ngspice stops with "timestep too small" at 7.9 ns, at the BigFET's source node. Gear integration ran for more than 10 minutes without finishing and was stopped. The stretch row hbm_4kv is therefore not measured at ss_hot. It gates nothing, and the failure stays open.
+
+Powered zap fires again late at ss_hot
+--------------------------------------
+
+Run: ``signoff sim signoff/misfire_guard.toml powered_zap`` at every corner.
+
+A 2 kV zap on a rail held at vdd behind 50 Ohm peaks at 6.08 V at ss_hot, against 5.0 V. The other corners peak at 3.67 to 4.00 V, and at every corner the gate is below 0.3 V with the rail back at its supply 0.91 to 2.09 us after the zap, so the clamp never latches.
+
+In standby MCLR holds ``bias`` at VSS. When MSET pulls ``hold_n`` low at the zap, MREST therefore starts with the whole rail as gate drive (2.1 to 2.3 V at ss_hot, probed on an exploratory copy of the run) instead of k·V_rail. ``hold_n`` reaches the sense threshold, and the gate falls, 27 ns (tt), 37 ns (ss_cold) and 42 ns (ss_hot) into the zap, while the tester still drives about 1 A. The clamp then fires again on each rise of the rail. At ss_hot it fires at 48, 136 and 360 ns. Before the last re-fire the gate sags slowly on the weak stage-2 pull-down, the BigFET still carries part of the zap, and the rail climbs at about 0.24 V/ns on average. That is below the detector's firing slope at ss_hot, so ``trig`` stays under 0.5 V for about 15 ns, and the clamp fires only when the rail has passed 5.6 V.
+
+The peak of this late re-fire moves with the simulator's tolerances. With ngspice's default reltol the same bench read 4.58 to 4.83 V, and exploratory runs in 10 ps and 0.1 ns steps with reltol=1e-4 read 6.00 and 6.09 V. The bench uses reltol=1e-4. Not fixed yet. Row powered_zap_peak is pending.
