@@ -1,11 +1,13 @@
-# misfire-guard: make results (the whole clamp at tt), make check (tests and sign-off)
+# misfire-guard: make results (the whole clamp at tt), make check (tests and sign-off),
+# make crossings (outside CI)
 
 PYTHON := .venv/bin/python
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CLAMP_BENCHES := hbm pulse release ramp noise standby
+CROSSING_BENCHES := detect pulse release hbm powered_zap
 
-.PHONY: results check test signoff tables noise-pattern bench-times clean
+.PHONY: results check test signoff crossings tables noise-pattern bench-times clean
 
 results: .venv/ready
 	for bench in $(CLAMP_BENCHES); do \
@@ -24,6 +26,19 @@ signoff: .venv/ready
 	for config in $(CONFIGS); do \
 		/usr/bin/time -f "signoff run $$config took %e s" signoff run $$config || exit 1; \
 	done
+
+# One signoff sim a crossing, so that each table.md judges one corner. A crossing that
+# misses a row or fails a run does not stop the others, and the table is written first.
+crossings: .venv/ready
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	for corner in $$($(PYTHON) doc/crossings.py --corners); do \
+		signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 3 \
+			--out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
+		echo $$? > build/crossings/$$corner.exit; \
+		echo "$$corner: exit $$(cat build/crossings/$$corner.exit), $$(tail -n 1 build/crossings/$$corner.log)"; \
+	done
+	$(PYTHON) doc/crossings.py
 
 tables: .venv/ready
 	$(PYTHON) tables/make_tables.py

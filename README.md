@@ -56,7 +56,7 @@ Two commands do all the set-up on a fresh machine. Both create a Python environm
 | `make results` | runs the whole-clamp benches at tt, writes build/results/results.md and doc/hbm_pulse.png |
 | `make check` | runs pytest, then `signoff run` on each configuration in signoff/ |
 
-`make tables` writes the gm/ID, threshold, restore-current and delay tables in tables/, and `make bench-times` times one ngspice run of each bench. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
+`make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges that the locked corners leave out, and writes doc/crossings.rst. It takes about 3 minutes on 3 cores and is not part of CI. `make tables` writes the gm/ID, threshold, restore-current and delay tables in tables/, and `make bench-times` times one ngspice run of each bench. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
 
 ## Repository
 
@@ -66,5 +66,6 @@ Two commands do all the set-up on a fresh machine. Both create a Python environm
 | benches/ | the ngspice decks, the HBM network, the generated rail-noise source and the measurement script |
 | tables/ | gm/ID and delay table generators and their tables |
 | signoff/ | the configuration, the locked limits and the pending list |
+| crossings/ | the crossing corners, in a configuration that includes the clamp's |
 | tests/ | pytest, with generated cases in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | design note, design review, failures, the results script and plot |
