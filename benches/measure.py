@@ -196,6 +196,10 @@ def measure_powered_zap(waves):
     excess = np.maximum(gate - 0.3, np.abs(rail - source) - 0.05 * np.abs(source))
     if np.interp(zap, time, source) <= 0:
         raise MeasureError("the supply is not up when the zap strikes")
+    early = first_above(time, gate, 0.3)
+    if early is not None and early < zap:
+        raise MeasureError("the gate passes 0.3 V before the zap, the clamp fired "
+                           "during the power-up")
     if np.interp(zap, time, excess) >= 0:
         raise MeasureError("the clamp is not quiet when the zap strikes, the gate is "
                            "above 0.3 V or the rail is not within 5% of the source")

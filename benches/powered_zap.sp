@@ -21,7 +21,7 @@ Xhbm vdd 0 hbm_network vzap={vzap} delay={tzap}
 * Steps of 2 ns at most, cut to a few ps after the relay's breakpoints and wherever the
 * rail is fast. The clamp may let go and fire again during the zap, and the peak of a late
 * re-fire moves with the tolerances. With these, the peak at ss_hot lies within 2% of a run
-* in 10 ps steps; with the defaults it read 1.5 V low.
+* in 10 ps steps; with the default tolerances it read 4.98 V against 6.08 V.
 .options trtol=1 reltol=1e-4
 
 .control

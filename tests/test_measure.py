@@ -395,7 +395,8 @@ def test_powered_zap_never_quiet_is_a_lower_bound(gate, rail):
 @pytest.mark.parametrize("changes, message", [
     ({"gate": [(0, 0), (3000.2, 0), (3001, 0.25), (3600, 0), (8000, 0)]}, "never fired"),
     ({"relay": [(0, 0), (8000, 0)]}, "no zap"),
-    ({"gate": [(0, 0), (2000, 0), (2001, 1.0), (8000, 1.0)]}, "not quiet"),
+    ({"gate": [(0, 0), (2000, 0), (2001, 1.0), (8000, 1.0)]}, "before the zap"),
+    ({"gate": [(0, 0), (500, 0), (510, 1.0), (520, 0)] + ZAP_GATE[1:]}, "before the zap"),
     ({"rail": [(0, 0), (1000, 1.5), (3000, 1.5), (3001, 3.0), (3002, 1.2), (8000, 1.8)]},
      "not quiet"),
     ({"source": [(0, 0), (8000, 0)]}, "supply is not up"),
