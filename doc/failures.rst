@@ -103,6 +103,17 @@ Run: ``signoff sim signoff/misfire_guard.toml standby`` with the holding stage, 
 
 standby_hot read 3.86 uA against the stretch limit of 2 uA. The BigFET leaks only 32 nA there. The current is the subthreshold leakage of the 200 um stage-2 PMOS, 3.5 uA in the kit's 0.15 um bin. The same device at 0.18 um leaks 16 nA and gives 81 to 88% of the drive. Fix: M2P at L = 0.18 um. standby_hot reads 381 nA and standby 1.8 nA, and the 2 kV peak moved by less than 0.05 V. The BigFET's length was not changed, because it is not where the current goes.
 
+Powered zap fires again late at ss_hot
+--------------------------------------
+
+Run: ``signoff sim signoff/misfire_guard.toml powered_zap`` at every corner.
+
+A 2 kV zap on a rail held at vdd behind 50 Ohm peaks at 6.08 V at ss_hot, against 5.0 V. The other corners peak at 3.67 to 4.00 V, and at every corner the gate is below 0.3 V with the rail back at its supply 0.91 to 2.09 us after the zap, so the clamp never latches.
+
+In standby MCLR holds ``bias`` at VSS. When MSET pulls ``hold_n`` low at the zap, MREST therefore starts with the whole rail as gate drive (2.1 to 2.3 V at ss_hot, probed on an exploratory copy of the run) instead of k·V_rail. ``hold_n`` reaches the sense threshold, and the gate falls, 27 ns (tt), 37 ns (ss_cold) and 42 ns (ss_hot) into the zap, while the tester still drives about 1 A. The clamp then fires again on each rise of the rail. At ss_hot it fires at 48, 136 and 360 ns. Before the last re-fire the gate sags slowly on the weak stage-2 pull-down, the BigFET still carries part of the zap, and the rail climbs at about 0.24 V/ns on average. That is below the detector's firing slope at ss_hot, so ``trig`` stays under 0.5 V for about 15 ns, and the clamp fires only when the rail has passed 5.6 V.
+
+The peak of this late re-fire moves with the simulator's tolerances. With ngspice's default reltol the same bench read 4.58 to 4.83 V, and exploratory runs in 10 ps and 0.1 ns steps with reltol=1e-4 read 6.00 and 6.09 V. The bench uses reltol=1e-4. Not fixed yet. Row powered_zap_peak is pending.
+
 Drawn trigger core
 ==================
 

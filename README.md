@@ -69,6 +69,8 @@ Two commands do all the set-up on a fresh machine. Both create a Python environm
 
 `make layout` writes the trigger core's GDS to build/gds/, `make layout-plot` draws doc/trigger_layout.png from it, `make tables` writes the gm/ID, threshold, restore-current and delay tables in tables/, and `make bench-times` times one ngspice run of each bench. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
 
+`make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges that the locked corners leave out, and writes doc/crossings.rst. It takes about 3 minutes on 3 cores and is not part of CI. `make tables` writes the gm/ID, threshold, restore-current and delay tables in tables/, and `make bench-times` times one ngspice run of each bench. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
+
 ## Repository
 
 | Folder | Contents |
@@ -78,5 +80,6 @@ Two commands do all the set-up on a fresh machine. Both create a Python environm
 | tables/ | gm/ID and delay table generators and their tables |
 | layout/ | the trigger core's layout script and the plot script for its picture |
 | signoff/ | the configurations of the whole clamp and of the drawn trigger core, the locked limits and the pending list |
+| crossings/ | the crossing corners, in a configuration that includes the clamp's |
 | tests/ | pytest, with generated cases in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | design note, design review, failures, the results script and plot |
