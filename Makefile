@@ -1,9 +1,5 @@
-<<<<<<< HEAD
-# misfire-guard: make results (the whole clamp at tt), make check (tests, layout and sign-off)
-=======
-# misfire-guard: make results (the whole clamp at tt), make check (tests and sign-off),
+# misfire-guard: make results (the whole clamp at tt), make check (tests, layout and sign-off),
 # make crossings (outside CI)
->>>>>>> crossings
 
 PYTHON := .venv/bin/python
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
@@ -11,11 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CLAMP_BENCHES := hbm pulse release ramp noise standby
 CROSSING_BENCHES := detect pulse release hbm powered_zap
 
-<<<<<<< HEAD
-.PHONY: results check test signoff layout layout-plot tables noise-pattern bench-times clean
-=======
-.PHONY: results check test signoff crossings tables noise-pattern bench-times clean
->>>>>>> crossings
+.PHONY: results check test signoff layout layout-plot crossings tables noise-pattern bench-times clean
 
 results: .venv/ready
 	for bench in $(CLAMP_BENCHES); do \
