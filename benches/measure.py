@@ -70,6 +70,12 @@ def mean(time, signal, start, stop):
     return np.trapezoid(values, times) / (times[-1] - times[0])
 
 
+def level(time, signal):
+    """Time-weighted median, the level a signal sits at for most of its record."""
+    even = np.linspace(time[0], time[-1], 4001)
+    return float(np.median(np.interp(even, time, signal)))
+
+
 def slope(time, signal, span, start=None):
     """Slope over a `span` wide window, (s(t + span) - s(t)) / span, for every sample t."""
     begin = time[0] if start is None else start
@@ -158,14 +164,19 @@ def measure_release(waves):
     if fired is None:
         raise MeasureError("the gate never goes above 0.3 V, the clamp never fired")
     dropped = next_crossing(time, gate, 0.3, rising=False, after=fired)
+
+    # The recovery starts where the gate leaves its held level for good. The rail
+    # comes back while the gate is still well above half its first peak, because the
+    # BigFET's current falls steeply with the gate near the holding voltage.
     times, values = window(time, gate, fired, dropped)
-    top = np.argmax(values)
-    recovery = next_crossing(time, gate, values[top] / 2, rising=False, after=times[top])
-    if recovery is None:
+    held = level(times, values)
+    leaving = crossings(times, values, 0.9 * held, rising=False)
+    if dropped is None or not leaving.size:
         # A clamp that never lets go has a release time but no recovery to judge.
         notes.append("tfall is a lower bound, and slope and trig are not measured, "
-                     "because the gate never falls below half its first peak")
+                     "because the gate never leaves its held level")
         return {"tfall": (time[-1] - step) * 1e6}, notes
+    recovery = leaving[-1]
 
     if gate[-1] >= 0.3:
         settled = time[-1]

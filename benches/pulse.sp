@@ -11,7 +11,8 @@ Xclamp vdd 0 clamp
 .control
 * hold_n and bias are kept for a look at the settling after a late detection
 save v(src) v(vdd) v(xclamp.gate) v(xclamp.xtrigger.hold_n) v(xclamp.xtrigger.xontime.bias)
-tran 0.1n 2.1u 0 1n
+* 50 ps steps at most, because a late detection and the settling after it last a few ns
+tran 0.1n 2.1u 0 0.05n
 let src = v(src)
 let rail = v(vdd)
 let gate = v(xclamp.gate)

@@ -1,8 +1,9 @@
-* misfire-guard release: 1 ns step to 1.98 V through 50 Ohm, held for 8 us
+* misfire-guard release: 1 ns step to vstep (1.98 V) through 50 Ohm, held for 8 us
 .include cells/trigger.spice
 .include cells/clamp.spice
 
-Vstep src 0 pwl(0 0 10n 0 11n 1.98)
+.param vstep=1.98
+Vstep src 0 pwl(0 0 10n 0 11n {vstep})
 Rsource src vdd 50
 Cdomain vdd 0 10p
 Xclamp vdd 0 clamp

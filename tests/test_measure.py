@@ -259,10 +259,11 @@ def test_release_recovery_starts_after_the_first_peak():
     # a later, larger bump of the gate must not set the recovery level
     gate = [(0, 0), (101, 0), (103, 1.6), (1500, 1.6), (1600, 0.1), (2000, 0.1),
             (2010, 1.9), (2020, 0.1), (8000, 0.1)]
-    trig = [(0, 0), (1520, 0), (1521, 0.9), (1522, 0), (1560, 0), (1561, 0.6), (1562, 0),
+    trig = [(0, 0), (1505, 0), (1506, 0.9), (1507, 0), (1560, 0), (1561, 0.6), (1562, 0),
             (8000, 0)]
     result, notes = measure.measure_release(release_waves(gate, trig=trig))
-    # the gate falls through 0.8 V at 1553.3 ns, so the 0.9 V trig blip is before recovery
+    # the gate leaves its held 1.6 V through 1.44 V at 1510.7 ns, so the 0.9 V trig blip
+    # is before recovery
     assert result["trig"] == pytest.approx(0.6)
     assert result["slope"] == pytest.approx(0.049)
     assert result["tfall"] == pytest.approx((2020 - 0.2 * 10 / 1.8 - 100.01) * 1e-3)
@@ -287,6 +288,21 @@ def test_release_slope_takes_the_later_larger_rise():
     assert result["slope"] == pytest.approx(0.039)
 
 
+def test_release_recovery_while_the_gate_is_still_high():
+    # The gate is held at 0.75 V after a 1.0 V first peak and leaves that level at
+    # 2500 ns. The rail recovers at 0.146 V/ns while the gate is still above 0.5 V,
+    # and trig blips to 0.2 V there.
+    gate = [(0, 0), (101, 0), (103, 1.0), (110, 0.75), (2500, 0.75), (2510, 0.55),
+            (2600, 0.1), (8000, 0.1)]
+    rail = [(0, 0), (100, 0), (101, 1.25), (2505, 1.25), (2510, 1.98), (8000, 1.98)]
+    trig = [(0, 0), (2506, 0), (2507, 0.2), (2508, 0), (8000, 0)]
+    result, notes = measure.measure_release(release_waves(gate, rail=rail, trig=trig))
+    assert result["slope"] == pytest.approx(0.73 / 5)
+    assert result["trig"] == pytest.approx(0.2)
+    assert result["tfall"] == pytest.approx((2510 + 0.25 / 0.45 * 90 - 100.01) * 1e-3)
+    assert notes == []
+
+
 def test_release_gate_above_threshold_at_end_is_a_lower_bound():
     gate = [(0, 0), (101, 0), (103, 1.6), (1500, 1.6), (1600, 0.5), (8000, 0.5)]
     result, notes = measure.measure_release(release_waves(gate))
@@ -307,7 +323,7 @@ def test_release_never_fired_fails():
 def test_release_held_gate_is_a_lower_bound_without_recovery(gate):
     result, notes = measure.measure_release(release_waves(gate))
     assert result == {"tfall": pytest.approx((8000 - 100.01) * 1e-3)}
-    assert "never falls below half its first peak" in notes[0]
+    assert "never leaves its held level" in notes[0]
 
 
 # powered zap
