@@ -6,17 +6,17 @@ misfire-guard clamps the 1.8 V rail of a duty-cycled receiver domain during an E
 How the clamp works
 -------------------
 
-In standby the rail sits at VDD, the detector node ``x`` follows it, ``trig`` is low, and the hold node ``hold_n`` is held at the rail by the restore PMOS MREST. MCLR, gated by ``hold_n``, grounds MREST's gate ``bias``, so MREST is fully on. The sense inverter drives ``on`` low, and the driver keeps the BigFET gate at 0 V.
+In standby the rail sits at VDD, the detector node ``x`` sits at VSS, ``trig`` is low, and the hold node ``hold_n`` is held at the rail by the restore PMOS MREST. MCLR, gated by ``hold_n``, grounds MREST's gate ``bias``, so MREST is fully on. The sense inverter drives ``on`` low, and the driver keeps the BigFET gate at 0 V.
 
-An ESD edge reaches an unpowered chip. The RC node ``x`` lags the rail, the skewed inverter drives ``trig`` high, and three things happen at once:
+An ESD edge reaches an unpowered chip. The edge couples onto the RC node ``x`` through C_det faster than R_det can drain it, the NMOS-input inverter and its buffer drive ``trig`` high, and three things happen at once:
 
 - MSET pulls ``hold_n`` to VSS, and the sense inverter turns ``on`` high;
 - the fast-path device MFAST in the driver pulls the stage-2 PMOS gate low directly, so the BigFET turns on while MSET is still fighting C_hold;
 - ``bias`` settles on the divider of C_top (with MREST's own gate capacitance) and C_bot.
 
-The stage-2 PMOS charges the BigFET gate through the holding diode, so the gate sits one lvt threshold below the rail. The rising edge of ``on`` also fires the settling one-shot, which keeps ``hold_n`` and ``bias`` at VSS for about 20 ns while the rail settles. A few nanoseconds after the rail stops rising, ``x`` catches up and ``trig`` falls. When the one-shot lets go, MREST charges C_hold at a current set by its gate drive, which is then exactly the rail, until ``hold_n`` passes the sense threshold and the driver releases the gate. Its stage-2 pull-down is a weak, long device, so the rail recovers slowly and the detector does not fire again.
+The stage-2 PMOS charges the BigFET gate through the holding diode, so the gate sits one lvt threshold below the rail. The rising edge of ``on`` also fires the settling one-shot, which keeps ``hold_n`` and ``bias`` at VSS for about 20 ns while the rail settles. A few nanoseconds after the rail stops rising, ``x`` has drained back to VSS and ``trig`` falls. When the one-shot lets go, MREST charges C_hold at a current set by its gate drive, which is then exactly the rail, until ``hold_n`` passes the sense threshold and the driver releases the gate. Its stage-2 pull-down is a weak, long device, so the rail recovers slowly and the detector does not fire again.
 
-On a 20 ns power-up ramp ``x`` lags by only 0.3 V, well under the detector PMOS threshold, so ``trig`` barely moves. C_hold, tied to VDD, carries ``hold_n`` up with the rail, MCLR turns on, and MREST takes over. ``on`` stays low, so the one-shot never fires.
+On a 20 ns power-up ramp ``x`` rises by only 0.3 V, well under the detector's NMOS threshold, so ``trig`` barely moves. C_hold, tied to VDD, carries ``hold_n`` up with the rail, MCLR turns on, and MREST takes over. ``on`` stays low, so the one-shot never fires.
 
 Sizes
 -----
@@ -30,12 +30,16 @@ Sizes
      - Why
    * - detector
      - R_det, C_det
-     - res_high_po 0.35 x 28 um (29 kOhm), MIM 10 x 5 um (105 fF)
-     - 3.0 ns at tt, from the thresholds table (see below)
+     - res_high_po 0.35 x 28 um (29 kOhm) from ``x`` to VSS, MIM 10 x 5 um (105 fF) from VDD to ``x``
+     - 3.0 ns at tt, see Detector
    * - detector
      - inverter
-     - PMOS 6/0.15, NMOS 0.42/1
-     - strong PMOS follows a 2 kV edge within 0.2 ns; the weak NMOS keeps the firing point near the PMOS threshold
+     - NMOS 2/0.15, lvt PMOS 0.42/2
+     - the strong NMOS switches close to its threshold; the weak lvt PMOS holds ``trig_n`` at the rail from 0.3 V up
+   * - detector
+     - buffer
+     - PMOS 6/0.15, NMOS 1/0.15
+     - drives MSET and MFAST past 1 V within 0.08 ns of the rail on a 2 kV edge (hbm, tt, ss_cold, ff_hot)
    * - on-time
      - MSET
      - 10/0.15
@@ -86,12 +90,16 @@ The trigger core reaches the BigFET through an estimated 5 Ohm, 200 fF gate bus 
 Changes from the published design
 ---------------------------------
 
-Detector constant
-~~~~~~~~~~~~~~~~~
+Detector
+~~~~~~~~
 
-The published clamp used 10 kOhm with 1 pF, a 10 ns detector. On a 20 ns ramp to 1.98 V (0.1 V/ns) that lags the rail by about 1 V, more than the kit's PMOS threshold, so it would fire. The lag on a ramp of slope S is S·τ, and the detector fires when the lag passes the inverter PMOS threshold, which the thresholds table gives as 0.58 V at ff_hot, 0.70 V at ss_hot and 0.99 V at ss_cold. The passives move τ by a factor of 0.74 (ss_hot) to 1.39 (ff_hot). To stay off at 0.1 V/ns at ff_hot with 0.15 V to spare, and to fire at 0.5 V/ns at ss_hot with 0.4 V to spare, τ must lie between 2.7 and 3.4 ns at tt. We chose 3.0 ns. A first cut at 3.7 ns fired on the 20 ns ramp at ff_hot with 525 mA of BigFET current (see Design failures), and 3.0 ns brought that to 5.5 uA in the last whole ``signoff run``.
+The published clamp used 10 kOhm with 1 pF, a 10 ns detector. On a 20 ns ramp to 1.98 V (0.1 V/ns) that lags the rail by about 1 V, more than any threshold of the kit, so it would fire. The lag on a ramp of slope S is S·τ·(1 − e^(−t/τ)), and the detector fires when it passes the threshold of the inverter's input device. The specification asks for firing at 0.5 V/ns and rest at 0.1 V/ns, so the whole spread of τ and of that threshold over the ranges must fit into a factor of 5 in slope, less the part that the 4 ns of the fast edge cuts off.
 
-The detect bench holds ``hold_n`` against the sense threshold on 0.5 and 0.1 V/ns ramps. In the last whole ``signoff run`` the fast ramp takes ``hold_n`` 0.92 to 0.99 V below the threshold and the slow ramp leaves it 0.20 to 0.24 V above, at every corner.
+The first circuit used an RC low-pass (R_det from VDD to ``x``) and a PMOS-input inverter, so it fired on the PMOS threshold, 0.58 V at ff_hot and 0.99 V at ss_cold. The resistor of the kit grows with temperature, so τ is smallest where that threshold is highest. τ = 3.0 ns at tt met both detect rows at the five locked corners, but the crossings run found that it did not fire at 0.5 V/ns with slow transistors at -40 C and low R and C (fire margin -0.26 V), and one review found the same case (G1). Bisected in exploratory runs of the ramp deck, the slope at which it fires spread from 0.12 V/ns at ff_hot to 0.63 V/ns at that crossing, a factor of 5.4.
+
+The detector is now a high-pass. C_det runs from VDD to ``x`` and R_det from ``x`` to VSS, so an edge lifts ``x`` by the same lag, and an NMOS-input inverter fires on the NMOS threshold, 0.57 V at ff_hot and 0.72 V at ss_cold. Its spread is far smaller. A buffer restores the polarity of ``trig``. The inverter's PMOS is a weak lvt device, because with a regular one ``trig_n`` stayed low while a slow supply rose through 0.3 to 0.5 V at ff_hot, the buffer passed the rail to ``trig``, and a 100 us rise drew 0.48 mA. With lvt it draws 1.9 uA. The same bisection puts the firing slope at 0.14 V/ns (ff_hot) to 0.39 V/ns (ss, -40 C, low R and C) over the five corners and the crossings, factors of 1.4 and 1.3 to the two limits. τ stays at 3.0 ns at tt.
+
+The detect bench holds ``hold_n`` against the sense threshold on 0.5 and 0.1 V/ns ramps, at every corner and at the cold, fast-RC crossing (rows detect_fires, detect_rests and detect_fires_cold_fast_rc).
 
 Bias network
 ~~~~~~~~~~~~
@@ -118,7 +126,7 @@ Settling one-shot
 
 With 100 pF of decoupling at the slow corners the detector fires only when the rail has passed 1.9 to 2.0 V. The BigFET then pulls the rail down to the holding level, briefly below it, and the rail recovers. C_hold carries every step of the rail onto ``hold_n``. While MSET is still on, the fall is lost from C_hold, and after it lets go the recovery lifts ``hold_n`` towards the sense threshold. In the first holding circuit this cut the on-time at ss_cold from 695 ns at 10 pF to 283 ns at 100 pF.
 
-The one-shot is kicked by the rising edge of ``on`` through a 50 fF MIM into node ``settle``. A 0.42/10 NMOS with its gate on VDD lets ``settle`` down in about 20 ns. While it is high, a 2/0.15 device holds ``hold_n`` at VSS and a 0.42/0.15 device holds ``bias`` at VSS. The set therefore lasts until the rail has settled, and MREST starts from V_SG = V_hold whatever the rail was when the detector fired. The one-shot draws no static current, and it cannot latch, because it answers an edge. It does not load ``trig``, whose fall time sets the detector's firing point. Two versions that stretched ``trig`` itself failed and are described in Design failures. The one-shot fires only once ``on`` has risen, so on a ramp or on rail noise it stays quiet.
+The one-shot is kicked by the rising edge of ``on`` through a 50 fF MIM into node ``settle``. A 0.42/10 NMOS with its gate on VDD lets ``settle`` down in about 20 ns. While it is high, a 2/0.15 device holds ``hold_n`` at VSS and a 0.42/0.15 device holds ``bias`` at VSS. The set therefore lasts until the rail has settled, and MREST starts from V_SG = V_hold whatever the rail was when the detector fired, as long as the rail settles within those 20 ns. During a zap the rail keeps falling for microseconds after the one-shot, and ``bias`` follows it down by the share 1 − k of the fall (to -0.27 V after a powered zap at ff_hot, as one review found), which shortens the on-time there. The one-shot draws no static current, and it cannot latch, because it answers an edge. It does not load ``trig``, whose fall time sets the detector's firing point. Two versions that stretched ``trig`` itself failed and are described in Design failures. The one-shot fires only once ``on`` has risen, so on a ramp or on rail noise it stays quiet.
 
 On-time window
 ~~~~~~~~~~~~~~

@@ -20,8 +20,8 @@ The plan was reviewed twice before and during the first circuit, each time by re
    * - R2
      - Detector too slow for 0.5 V/ns. A 1.5 ns detector lags by less than the kit's PMOS threshold, so the pulse never fires the clamp.
      - serious
-     - τ = 3.0 ns at tt, placed between the firing bound at ss_hot and the ramp bound at ff_hot from the thresholds table. Skewed inverter with a 6 um PMOS.
-     - detect bench, rows detect_fires and detect_rests at every corner: 0.92 to 0.99 V and 0.20 to 0.24 V of margin. pulse and ramp rows.
+     - τ = 3.0 ns at tt, placed between the firing bound at ss_hot and the ramp bound at ff_hot from the thresholds table. The first circuit's PMOS-input inverter then failed at a crossing (G1), so the detector is now a high-pass into an NMOS-input inverter and a buffer.
+     - detect bench, rows detect_fires, detect_rests and detect_fires_cold_fast_rc. pulse and ramp rows.
    * - R3
      - HBM tail. With a large divider ratio MREST is strong at the 2 to 4 V HBM rail, so the clamp lets go with 0.4 to 1.3 A flowing and re-fires high.
      - serious
@@ -82,3 +82,28 @@ The plan was reviewed twice before and during the first circuit, each time by re
      - moderate
      - The claim is gone from the plan and from this note. The detector's margins against the ramp and the noise keep the clamp off.
      - ramp, noise and detect rows at every corner, ff_hot and ff_hot_lowrc included: ramp 2.9 uA, noise 0.55 uA, ``detect_rests`` 0.23 V at worst.
+   * - G1
+     - The detector does not fire at 0.5 V/ns at -40 C with slow transistors and low R and C, a crossing that the locked corners leave out (fire margin -0.25 V). With 100 pF the 5 V pulse never fires the clamp there. No detector constant fits, because the PMOS threshold and the resistor both move against firing in the cold.
+     - serious
+     - Found by the crossings run at the same time. The detector is now a high-pass (C_det from VDD to ``x``, R_det to VSS) into an NMOS-input inverter with a weak lvt PMOS, and a buffer. The NMOS threshold spreads less than the PMOS one, and the firing slope now spans 0.14 to 0.39 V/ns over the corners and crossings, against 0.12 to 0.63 V/ns before (exploratory bisection of the ramp deck).
+     - rows detect_fires_cold_fast_rc and ontime_cold_fast_rc (ss, -40 C, low R and C, 10 to 100 pF), and the crossings run.
+   * - G2
+     - After a late detection at the same crossing (rail at 4.2 V when the detector fired) the BigFET pulls the rail to 0.65 V, ``on`` follows it down and drags ``settle`` below VSS, so the one-shot is off during the recovery and H1 returns: 338 ns at 47 pF with 50 ps steps. The pulse deck's 1 ns steps read a false 3.1 ns there. After a powered zap at ff_hot ``bias`` is left at -0.27 V, because the rail keeps falling after the one-shot ends.
+     - serious
+     - With the detector of G1 the clamp fires at a low rail at that crossing, so the deep collapse does not occur, and the pulse deck takes steps of at most 50 ps. The reviewer's held-level one-shot (an lvt diode from ``on`` into C_settle) was not taken: while ``on`` stays high the diode keeps recharging ``settle``, so the set never ends, as the reviewer's own copy showed. The claim that V_SG starts at V_hold holds only where the rail has settled within the one-shot's 20 ns, and the design note says so.
+     - ontime_cold_fast_rc at 10, 47 and 100 pF with 50 ps steps; ontime_47p and ontime_100p at every corner; powered_zap rows.
+   * - G3
+     - A mistaken trigger on the lowest supply holds longest. A step to 1.62 V through 50 Ohm at ff_hot holds the rail at 1.20 V and lets go after 3.49 us (3.63 us at worst over 30 mismatch samples), past the plan's factor of 1.5 to 5 us.
+     - moderate
+     - Not changed. C_hold of 360 fF, as suggested, gives 3.0 us there, but then a 2 kV zap at -40 C with slow transistors and low R and C lets go after 598 ns with 36 V left on the tester's capacitor, where 420 fF holds it to 2.1 V. The release at 1.62 V is an own row with the specification's 5 us.
+     - row release_low, a 1.62 V step at every corner.
+   * - G4
+     - The release measure opened its window for the recovery slope and ``trig`` only when the gate fell below half its first peak, after the rail had already recovered through the bleeder: it printed 0.0036 V/ns and 0.061 V at ff_hot where the rail recovers at 0.155 V/ns and ``trig`` reaches 0.171 V.
+     - minor
+     - The window now opens where the gate leaves its held level for good (90% of its time-weighted median between firing and its drop below 0.3 V).
+     - pytest case with a recovery while the gate is still high; release bench.
+   * - G5
+     - The plan's onset budget (gate above 1.5 V within 0.3 ns of the rail passing 1 V) cannot be met with the holding diode: 1.6 to 2.1 ns at 2 kV. On a powered rail the 2 kV peak is 3.9 V, above the 3.3 V that the plan budgets for the unpowered zap.
+     - minor
+     - The budget is read as the rail peak it protects, on both benches. The plan's 3.3 V applies to the zap on an unpowered rail. The powered zap is held to the specification's 5.0 V.
+     - rows hbm_2kv, hbm_2kv_100p, powered_zap_peak.

@@ -63,6 +63,17 @@ Run: the whole ``signoff run``, hbm at ss_hot and 4 kV.
 
 ngspice stopped with "timestep too small" at 7.9 ns, at the BigFET's source node. Gear integration ran for more than 10 minutes without finishing and was stopped. With the holding output stage in place the same deck, with no change of solver options or step, simulates at every corner, and the stretch row hbm_4kv reads 3.63 to 3.94 V. We did not look further into why the old circuit stalled the solver, so the deck has no guard against a relapse other than the row itself, which fails when a run does not finish.
 
+Powered zap fires again late at ss_hot
+--------------------------------------
+
+Run: ``signoff sim signoff/misfire_guard.toml powered_zap`` at every corner, on the first circuit, before the holding output stage.
+
+A 2 kV zap on a rail held at vdd behind 50 Ohm peaks at 6.08 V at ss_hot, against 5.0 V. The other corners peak at 3.67 to 4.00 V, and at every corner the gate is below 0.3 V with the rail back at its supply 0.91 to 2.09 us after the zap, so the clamp never latches.
+
+In standby MCLR holds ``bias`` at VSS. When MSET pulls ``hold_n`` low at the zap, MREST therefore starts with the whole rail as gate drive (2.1 to 2.3 V at ss_hot, probed on an exploratory copy of the run) instead of k·V_rail. ``hold_n`` reaches the sense threshold, and the gate falls, 27 ns (tt), 37 ns (ss_cold) and 42 ns (ss_hot) into the zap, while the tester still drives about 1 A. The clamp then fires again on each rise of the rail. At ss_hot it fires at 48, 136 and 360 ns. Before the last re-fire the gate sags slowly on the weak stage-2 pull-down, the BigFET still carries part of the zap, and the rail climbs at about 0.24 V/ns on average. That is below the detector's firing slope at ss_hot, so ``trig`` stays under 0.5 V for about 15 ns, and the clamp fires only when the rail has passed 5.6 V.
+
+The peak of this late re-fire moves with the simulator's tolerances. With ngspice's default reltol the same bench read 4.58 to 4.83 V, and exploratory runs in 10 ps and 0.1 ns steps with reltol=1e-4 read 6.00 and 6.09 V. The bench uses reltol=1e-4. Fixed by the holding stage and the settling one-shot, which grounds ``bias`` once the rail has settled. On the schematic of the holding stage the powered zap peaks at 3.75 to 3.89 V, and the gate is quiet 1.75 to 2.82 us after the zap (``signoff sim``, every corner).
+
 Holding output stage
 ====================
 
@@ -103,16 +114,36 @@ Run: ``signoff sim signoff/misfire_guard.toml standby`` with the holding stage, 
 
 standby_hot read 3.86 uA against the stretch limit of 2 uA. The BigFET leaks only 32 nA there. The current is the subthreshold leakage of the 200 um stage-2 PMOS, 3.5 uA in the kit's 0.15 um bin. The same device at 0.18 um leaks 16 nA and gives 81 to 88% of the drive. Fix: M2P at L = 0.18 um. standby_hot reads 381 nA and standby 1.8 nA, and the 2 kV peak moved by less than 0.05 V. The BigFET's length was not changed, because it is not where the current goes.
 
-Powered zap fires again late at ss_hot
---------------------------------------
+Crossings
+=========
 
-Run: ``signoff sim signoff/misfire_guard.toml powered_zap`` at every corner.
+Crossings of the first circuit
+------------------------------
 
-A 2 kV zap on a rail held at vdd behind 50 Ohm peaks at 6.08 V at ss_hot, against 5.0 V. The other corners peak at 3.67 to 4.00 V, and at every corner the gate is below 0.3 V with the rail back at its supply 0.91 to 2.09 us after the zap, so the clamp never latches.
+Run: ``make crossings`` on the first circuit, before the holding output stage.
 
-In standby MCLR holds ``bias`` at VSS. When MSET pulls ``hold_n`` low at the zap, MREST therefore starts with the whole rail as gate drive (2.1 to 2.3 V at ss_hot, probed on an exploratory copy of the run) instead of k·V_rail. ``hold_n`` reaches the sense threshold, and the gate falls, 27 ns (tt), 37 ns (ss_cold) and 42 ns (ss_hot) into the zap, while the tester still drives about 1 A. The clamp then fires again on each rise of the rail. At ss_hot it fires at 48, 136 and 360 ns. Before the last re-fire the gate sags slowly on the weak stage-2 pull-down, the BigFET still carries part of the zap, and the rail climbs at about 0.24 V/ns on average. That is below the detector's firing slope at ss_hot, so ``trig`` stays under 0.5 V for about 15 ns, and the clamp fires only when the rail has passed 5.6 V.
+Besides the detector (below), the release at ss, -40 C, 1.98 V did not end within 8 us, ``hbm_2kv_hold`` missed at sf_hot, fs_cold, fs_hot and at ff, 85 C, 1.62 V (214 to 585 V left), the 4 kV zap peaked at 6.12 V at ss, -40 C, low R and C, and the powered zap there latched with the rail at 0.56 to 0.65 V and the gate at 0.83 V. The same run on the holding stage met every row at every crossing except the detector's.
 
-The peak of this late re-fire moves with the simulator's tolerances. With ngspice's default reltol the same bench read 4.58 to 4.83 V, and exploratory runs in 10 ps and 0.1 ns steps with reltol=1e-4 read 6.00 and 6.09 V. The bench uses reltol=1e-4. Not fixed yet. Row powered_zap_peak is pending.
+Detector does not fire in the cold with fast passives
+-----------------------------------------------------
+
+Run: ``make crossings`` on the holding stage, and exploratory bisections of the ramp deck's slope at ten corners and crossings.
+
+At ss and sf, -40 C, with low R and C, the 0.5 V/ns ramp left ``hold_n`` 0.26 to 0.28 V above the sense threshold, and the 5 V pulse never fired the clamp at 47 and 100 pF. The PMOS-input detector fires on the PMOS threshold, 0.99 V there, while the kit's resistor is at its smallest in the cold. The slope that fires it spread from 0.12 V/ns at ff_hot to 0.63 V/ns at this crossing, so no τ fits between 0.1 and 0.5 V/ns. Fix: a high-pass detector into an NMOS-input inverter and a buffer (0.14 to 0.39 V/ns). The crossing is kept as the rows detect_fires_cold_fast_rc and ontime_cold_fast_rc.
+
+High-pass detector passes a slow supply to ``trig``
+---------------------------------------------------
+
+Run: powerup deck, exploratory, at ff_hot, fs_hot, ss_cold and sf_cold with 20 ns to 10 ms rises, on the first high-pass detector with a regular 0.42/1 PMOS in the inverter.
+
+A 100 us rise at ff_hot drew 0.48 mA through the BigFET. While the rail passed 0.3 to 0.5 V, ``trig_n`` stayed near VSS, because the inverter's PMOS was below its threshold and the 2 um NMOS leaked more. The buffer then passed the rail to ``trig``, MSET set the clamp, and it held until the rail reached 0.95 V. A 1/0.5 PMOS, a 2/0.3 NMOS or a 3 um buffer NMOS changed the current by less than 20%. Fix: an lvt PMOS of 0.42/2 in the inverter, which holds ``trig_n`` at the rail from about 0.3 V. The same rise now draws 1.9 uA.
+
+Smaller C_hold for the release at low supply
+--------------------------------------------
+
+Run: pulse, release at 1.98 and 1.62 V and hbm, exploratory, at the five corners and at ss, -40 C, low R and C, with C_hold of 360 fF instead of 420 fF.
+
+One review found the release after a 1.62 V step at ff_hot at 3.49 us, past the plan's factor of 1.5 to 5 us. With 360 fF it fell to 3.00 us, and the pulse on-time stayed above 790 ns, but a 2 kV zap at the cold, fast-RC crossing then let go after 598 ns with 36 V left on the tester's capacitor. Not taken. C_hold stays at 420 fF, and the release at 1.62 V is held to the specification's 5 us by the own row release_low.
 
 Drawn trigger core
 ==================
