@@ -1,4 +1,4 @@
-# misfire-guard: make results (the whole clamp at tt), make check (tests, layout and sign-off),
+# misfire-guard: make check (tests, layout and sign-off), make results (its tables and plot),
 # make crossings (outside CI)
 
 PYTHON := .venv/bin/python
@@ -9,10 +9,8 @@ CROSSING_BENCHES := detect pulse release hbm powered_zap
 
 .PHONY: results check test signoff layout layout-plot crossings tables noise-pattern bench-times clean
 
+# tables and plot of the last whole signoff runs (after make signoff)
 results: .venv/ready
-	for bench in $(CLAMP_BENCHES); do \
-		signoff sim signoff/misfire_guard.toml $$bench --corner tt || exit 1; \
-	done
 	$(PYTHON) doc/results.py
 
 check: test signoff
@@ -62,8 +60,9 @@ noise-pattern: .venv/ready
 clean:
 	rm -rf build
 
-# run time of each whole-clamp bench at tt (after make results) and of release at ss_cold (after make signoff)
+# run time of one ngspice run of each whole-clamp bench at tt and of release at ss_cold (after make signoff)
 bench-times:
-	bash doc/bench_times.sh build/signoff/misfire_guard.sim.hbm/spec/hbm/tt_vzap_2000/run.sp \
-		$(foreach bench,$(filter-out hbm,$(CLAMP_BENCHES)),build/signoff/misfire_guard.sim.$(bench)/spec/$(bench)/tt/run.sp) \
+	bash doc/bench_times.sh build/signoff/misfire_guard/spec/hbm/tt_vzap_2000/run.sp \
+		build/signoff/misfire_guard/spec/powered_zap/tt_vzap_2000/run.sp \
+		$(foreach bench,$(filter-out hbm,$(CLAMP_BENCHES)),build/signoff/misfire_guard/spec/$(bench)/tt/run.sp) \
 		build/signoff/misfire_guard/spec/release/ss_cold/run.sp
