@@ -9,45 +9,61 @@ from pathlib import Path
 
 import gdstk
 
-# devices
+PFET = "sky130_fd_pr__pfet_01v8"
+NFET, NFET_LVT = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt"
+
+# devices in rows
 # w and l are the netlist's; fingers is how many gates the device is drawn with.
-# Rows run bottom to top: A and C are PMOS, B and D NMOS; a row lists its devices left to right.
-# MREST, MSET and the detector inverter (MP, MN) stay off the edges of the core.
+# Rows run bottom to top: A is PMOS, B and C NMOS; a row lists its devices left to right.
+# MSET and the detector inverter (MP, MN) stay off the edges of the core.
 MOSFETS = [
-    # name    model                   w     l     fingers  drain     gate      source  row
-    ("M2P",   "sky130_fd_pr__pfet_01v8",     200,  0.15, 40,      "gate",   "drv",    "VDD",  "A"),
-    ("M1P",   "sky130_fd_pr__pfet_01v8",     2,    0.15, 1,       "drv",    "on",     "VDD",  "A"),
-    ("MCLR",  "sky130_fd_pr__nfet_01v8",     0.42, 0.15, 1,       "bias",   "hold_n", "VSS",  "B"),
-    ("MN",    "sky130_fd_pr__nfet_01v8",     0.42, 1,    1,       "trig",   "x",      "VSS",  "B"),
-    ("MSET",  "sky130_fd_pr__nfet_01v8",     10,   0.15, 4,       "hold_n", "trig",   "VSS",  "B"),
-    ("MSN",   "sky130_fd_pr__nfet_01v8",     1,    0.15, 1,       "on",     "hold_n", "VSS",  "B"),
-    ("MSP",   "sky130_fd_pr__pfet_01v8",     2,    0.15, 1,       "on",     "hold_n", "VDD",  "C"),
-    ("MP",    "sky130_fd_pr__pfet_01v8",     6,    0.15, 2,       "trig",   "x",      "VDD",  "C"),
-    ("MREST", "sky130_fd_pr__pfet_01v8_lvt", 0.42, 10,   1,       "hold_n", "bias",   "VDD",  "C"),
-    ("M1N",   "sky130_fd_pr__nfet_01v8",     8,    0.15, 4,       "drv",    "on",     "VSS",  "D"),
-    ("MFAST", "sky130_fd_pr__nfet_01v8",     8,    0.15, 4,       "drv",    "trig",   "VSS",  "D"),
-    ("M2N",   "sky130_fd_pr__nfet_01v8",     1,    0.5,  1,       "gate",   "drv",    "VSS",  "D"),
+    # name            model     w     l     fingers  drain     gate      source    row
+    ("MSP",          PFET,     2,    0.15, 1,       "on",     "hold_n", "VDD",    "A"),
+    ("MP",           PFET,     6,    0.15, 1,       "trig",   "x",      "VDD",    "A"),
+    ("M1P",          PFET,     2,    0.15, 1,       "drv",    "on",     "VDD",    "A"),
+    ("M2P",          PFET,     200,  0.18, 32,      "top",    "drv",    "VDD",    "A"),
+    ("MCLR",         NFET,     0.42, 0.15, 1,       "bias",   "hold_n", "VSS",    "B"),
+    ("MCLR_SETTLE",  NFET,     0.42, 0.15, 1,       "bias",   "settle", "VSS",    "B"),
+    ("MSET_SETTLE",  NFET,     2,    0.15, 1,       "hold_n", "settle", "VSS",    "B"),
+    ("MSET",         NFET,     10,   0.15, 2,       "hold_n", "trig",   "VSS",    "B"),
+    ("MN",           NFET,     0.42, 1,    1,       "trig",   "x",      "VSS",    "B"),
+    ("MSN",          NFET,     1,    0.15, 1,       "on",     "hold_n", "VSS",    "B"),
+    ("M1N",          NFET,     8,    0.15, 2,       "drv",    "on",     "VSS",    "B"),
+    ("MFAST",        NFET,     8,    0.15, 2,       "drv",    "trig",   "VSS",    "B"),
+    ("M2N",          NFET,     1,    0.5,  1,       "gate",   "drv",    "VSS",    "B"),
+    ("MHOLD",        NFET_LVT, 200,  0.15, 32,      "top",    "top",    "gate",   "C"),
+    ("MBLEED",       NFET_LVT, 10,   0.5,  2,       "gate",   "gate",   "VSS",    "C"),
+]
+
+# long, narrow devices drawn upright under the spines: name, model, w, l, drain, gate, source, spine above it
+# MREST sits under the VDD spine, 4 um in from the left edge with R_det between.
+UPRIGHT = [
+    ("MREST",        PFET,     0.42, 20,   "hold_n", "bias",   "VDD",    "VDD"),
+    ("MSETTLE_LEAK", NFET,     0.42, 10,   "settle", "VDD",    "VSS",    "bias"),
 ]
 
 # name, w, l, lower end, upper end (body on the substrate, VSS)
-RESISTOR = ("R_det", 0.35, 28, "VDD", "x")
+RESISTOR = ("R_det", 0.35, 28, "x", "VDD")
 
-# MIM capacitors: name, w, l, top plate, bottom plate, row whose tracks of those two nets it sits on
+# MIM capacitors: name, w, l, top plate, bottom plate
 CAPACITORS = [
-    ("C_det",  10, 5,   "x",   "VSS",    "B"),
-    ("C_hold", 10, 7.5, "VDD", "hold_n", "C"),
+    ("C_hold",   14, 15, "VDD", "hold_n"),
+    ("C_det",    10, 5,  "x",   "VSS"),
+    ("C_settle", 5,  5,  "on",  "settle"),
 ]
-# bias divider: C_top on 1 unit and C_bot on 9 of one 3 x 3 unit, in one array of 2 columns
-DIVIDER_UNIT = 3
-DIVIDER = [("C_top", 1, "VDD", "bias", "C"), ("C_bot", 9, "bias", "VSS")]
+# bias divider: C_top on one 3 x 3 um unit and C_bot on the other fifteen of a 4 x 4 array,
+# C_top at column 1, row 1 with C_bot on all eight sides of it
+DIVIDER_UNIT, DIVIDER_PITCH, DIVIDER_SIZE = 3, 4.84, 4
+DIVIDER_TOP = (1, 1)
+DIVIDER = [("C_top", "VDD", "bias"), ("C_bot", "bias", "VSS")]
 
 # rows, bottom to top: name, type, side of the row that holds its tracks
-ROWS = [("A", "p", "above"), ("B", "n", "below"), ("C", "p", "above"), ("D", "n", "below")]
+ROWS = [("A", "p", "below"), ("B", "n", "above"), ("C", "n", "below")]
 PORTS = ["VDD", "VSS", "gate"]
 # high-impedance nets during the on-time, kept off switching neighbours
-QUIET = ["bias", "hold_n"]
-# spine order, left to right; nets with a MIM top plate come first so that their tracks cross the column
-SPINES = ["x", "trig", "on", "drv", "gate", "VDD", "hold_n", "VSS", "bias"]
+QUIET = ["bias", "hold_n", "settle"]
+# spine order, left to right
+SPINES = ["x", "on", "trig", "drv", "gate", "top", "settle", "VDD", "hold_n", "VSS", "bias"]
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -67,6 +83,8 @@ FIRST_TRACK = 0.5        # from the diffusion edge to the first track centre
 SPINE_PITCH = 0.5
 DEVICE_GAP = 0.3
 LVT_GAP = 0.6
+CONTACT_GAP = {"n": 0.19, "p": 0.235}   # diffusion edge to a poly contact
+LONG = 14                # longest upright diffusion with one tap
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "layout"
@@ -101,11 +119,6 @@ class Drawing:
         self.box("met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
         self.box("met3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
 
-    def via3(self, x, y):
-        self.square("via3", x, y, 0.2)
-        self.box("met3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
-        self.box("met4", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
-
 
 def spread(start, stop, size, pitch):
     """Centres of as many squares of size at pitch as fit between start and stop, centred."""
@@ -123,7 +136,7 @@ class Row:
 
     def __init__(self, name, kind, side, devices):
         self.name, self.kind, self.side, self.devices = name, kind, side, devices
-        self.contact_gap = 0.235 if kind == "p" else 0.19
+        self.contact_gap = CONTACT_GAP[kind]
         self.width = max(device["finger"] for device in devices)
         used = [net for device in devices for net in device["nets"]]
         self.nets = list(dict.fromkeys([SUPPLY[kind]] + [net for net in QUIET if net in used] + used))
@@ -154,6 +167,14 @@ class Row:
     def local_track(self, net):
         return -(FIRST_TRACK + self.slots[net] * TRACK_PITCH)
 
+    def strip(self):
+        """Global y of the middle of the tap strip."""
+        return self.y(self.tap_low + 0.085)
+
+    def span(self, low, high):
+        """Global y range of the local range low to high."""
+        return tuple(sorted((self.y(low), self.y(high))))
+
 
 SUPPLY = {"n": "VSS", "p": "VDD"}
 
@@ -165,13 +186,12 @@ def draw_mosfet(drawing, row, device, x0, reach):
     pitch = l + SD_SPACE
     columns = [x0 + 0.545 + index * pitch for index in range(fingers + 1)]
     gates = [(column + 0.145, column + 0.145 + l) for column in columns[:-1]]
+    device["gates"] = (gates[0][0], gates[-1][1])
     gap = row.contact_gap
 
-    # diffusion, implant and threshold layers
+    # diffusion and implant
     box("diff", columns[0] - 0.145, 0, columns[-1] + 0.145, w)
     box("psdm" if row.kind == "p" else "nsdm", columns[0] - 0.27, -0.125, columns[-1] + 0.27, w + 0.125)
-    if device["model"].endswith("_lvt"):
-        box("lvtn", gates[0][0] - 0.18, -0.18, gates[-1][1] + 0.18, w + 0.18)
 
     # gates and the poly bar that joins them
     bar_low, bar_high = w + gap - 0.08, w + gap + 0.25
@@ -214,6 +234,100 @@ def draw_mosfet(drawing, row, device, x0, reach):
     return columns[-1] + 0.145
 
 
+def upright_length(l):
+    """Height of an upright device from the bottom of its lower tap to the top of its upper one."""
+    return 0.47 + l + 0.58 + (0.47 if l > LONG else 0)
+
+
+def draw_upright(drawing, device, x, y0, side, spine, spans):
+    """A one-finger device standing upright at x with its lower tap's bottom at y0, source end down.
+
+    Each terminal runs on li to its own spine, where one mcon lands on it, so the device takes
+    no width beside the spines. The gate contact sits on side (+1 right, -1 left) of the channel,
+    near the source end, and its y is returned. A device longer than LONG gets a second tap at
+    its drain end (LU.3).
+    """
+    kind, w, l = "p" if device["model"] == PFET else "n", device["w"], device["l"]
+    gap = CONTACT_GAP[kind]
+    bottom = y0 + 0.47
+    source, drain = bottom + 0.145, bottom + 0.435 + l
+    top = drain + 0.145
+    left, right = x - w / 2, x + w / 2
+    taps = [y0 + 0.085] + ([top + 0.385] if l > LONG else [])
+
+    # diffusion, gate and body taps
+    drawing.box("diff", left, bottom, right, top)
+    drawing.box("psdm" if kind == "p" else "nsdm", left - 0.125, bottom - 0.125, right + 0.125, top + 0.125)
+    drawing.box("poly", left - 0.13, bottom + 0.29, right + 0.13, bottom + 0.29 + l)
+    for y in taps:
+        drawing.box("tap", x - 0.225, y - 0.085, x + 0.225, y + 0.085)
+        drawing.box("nsdm" if kind == "p" else "psdm", x - 0.35, y - 0.21, x + 0.35, y + 0.21)
+    if kind == "p":
+        drawing.box("nwell", x - 0.43, y0 - 0.2, x + 0.43, taps[-1] + 0.285 if l > LONG else top + 0.2)
+
+    # gate contact
+    pad = bottom + 0.29 + 0.6
+    edge = right if side > 0 else left
+    contact = edge + side * (gap + 0.085)
+    drawing.box("poly", edge, pad - 0.165, edge + side * (gap + 0.25), pad + 0.165)
+    drawing.box("npc", edge + side * (gap - 0.1), pad - 0.185, edge + side * (gap + 0.27), pad + 0.185)
+
+    # terminals on li to their spines; the lower tap shares the source's
+    drawing.box("li", x - 0.085, taps[0], x + 0.085, source)
+    terminals = [(device["source"], x, source), (device["drain"], x, drain), (device["gate"], contact, pad)]
+    terminals += [(device["source"], x, y) for y in taps]
+    for net, start, y in terminals:
+        drawing.square("licon", start, y, CONTACT)
+        drawing.square("li", start, y, 0.33)
+        target = spine[net]
+        drawing.box("li", min(start, target) - 0.085, y - 0.085, max(start, target) + 0.085, y + 0.085)
+        drawing.square("mcon", target, y, CONTACT)
+        spans[net].append(y)
+    return pad
+
+
+def draw_mim(drawing, left, bottom, w, l, margins=(0.2, 0.2, 0.2, 0.2)):
+    """One MIM capacitor: capm with its via3 array and top-plate met4, on a met3 bottom plate
+    reaching margins (left, bottom, right, top) past the capm; no margins leave the plate to the caller."""
+    drawing.box("capm", left, bottom, left + w, bottom + l)
+    if margins:
+        left_margin, bottom_margin, right_margin, top_margin = margins
+        drawing.box("met3", left - left_margin, bottom - bottom_margin, left + w + right_margin, bottom + l + top_margin)
+    for x in spread(left + 0.4, left + w - 0.4, 0.2, 0.4):
+        for y in spread(bottom + 0.4, bottom + l - 0.4, 0.2, 0.4):
+            drawing.square("via3", x, y, 0.2)
+    drawing.box("met4", left + 0.195, bottom + 0.195, left + w - 0.195, bottom + l - 0.195)
+
+
+def landing(drawing, x, y, onto_met1=False):
+    """met2 up to met4: via2 at x, via3 0.45 to its right, returns the via3 centre.
+    onto_met1 adds a via1 0.45 to the left, for a met1 strip."""
+    drawing.square("via2", x, y, 0.2)
+    drawing.box("met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+    if onto_met1:
+        drawing.via1(x - 0.45, y)
+        drawing.box("met2", x - 0.61, y - 0.13, x, y + 0.13)
+    drawing.box("met3", x - 0.25, y - 0.25, x + 0.7, y + 0.25)
+    drawing.square("via3", x + 0.45, y, 0.2)
+    drawing.box("met4", x + 0.2, y - 0.25, x + 0.7, y + 0.25)
+    return x + 0.45
+
+
+def strip_drop(drawing, x, y):
+    """met3 down to a met1 strip running along x: via2 at x, via1 0.45 to its left."""
+    drawing.via2(x, y)
+    drawing.via1(x - 0.45, y)
+    drawing.box("met2", x - 0.61, y - 0.13, x + 0.185, y + 0.13)
+
+
+def spine_drop(drawing, x, y):
+    """met3 down to a met1 spine at x: via2 at y, via1 0.45 below it; returns the via1's y."""
+    drawing.via2(x, y)
+    drawing.via1(x, y - 0.45)
+    drawing.box("met2", x - 0.16, y - 0.61, x + 0.16, y + 0.14)
+    return y - 0.45
+
+
 def kit_resistor(library):
     """The detector resistor from the kit's own generator, run in Magic's batch mode."""
     name, w, l = RESISTOR[:3]
@@ -237,25 +351,6 @@ def kit_resistor(library):
     return cell
 
 
-def draw_mim(drawing, left, bottom, w, l, left_margin=0.2, top_margin=0.2):
-    """One MIM capacitor: capm with its via3 array and top-plate met4, on its met3 bottom plate."""
-    drawing.box("capm", left, bottom, left + w, bottom + l)
-    drawing.box("met3", left - left_margin, bottom - 0.2, left + w + 0.2, bottom + l + top_margin)
-    for x in spread(left + 0.4, left + w - 0.4, 0.2, 0.4):
-        for y in spread(bottom + 0.4, bottom + l - 0.4, 0.2, 0.4):
-            drawing.square("via3", x, y, 0.2)
-    drawing.box("met4", left + 0.195, bottom + 0.195, left + w - 0.195, bottom + l - 0.195)
-
-
-def landing(drawing, x, y):
-    """met2 track up to met4: via2 at x, via3 0.45 to its right, returns the via3 centre."""
-    drawing.square("via2", x, y, 0.2)
-    drawing.box("met3", x - 0.25, y - 0.25, x + 0.7, y + 0.25)
-    drawing.square("via3", x + 0.45, y, 0.2)
-    drawing.box("met4", x + 0.2, y - 0.25, x + 0.7, y + 0.25)
-    return x + 0.45
-
-
 def main():
     library = gdstk.Library("misfire_guard")
     top = library.new_cell("trigger")
@@ -269,7 +364,6 @@ def main():
 
     # spines, one met1 line a net
     nets = SPINES + sorted({net for row in rows.values() for net in row.nets} - set(SPINES))
-    # the detector resistor lies under the spine of its x end
     spine_left = 0.52
     spine = {net: spine_left + 0.115 + index * SPINE_PITCH for index, net in enumerate(nets)}
     row_left = spine_left + len(nets) * SPINE_PITCH + 0.75
@@ -281,115 +375,164 @@ def main():
         y = row.place(y) + 0.3
     height = y - 0.3
 
-    # devices
+    # devices; neighbouring lvt devices share one lvtn implant
     right = row_left
     for row in rows.values():
-        x = row_left
+        x, implant = row_left, None
         row.reach = {net: [] for net in row.nets}
-        for device in row.devices:
-            gap = LVT_GAP if device["model"].endswith("_lvt") else 0
-            x = draw_mosfet(drawing, row, device, x + gap, row.reach) + DEVICE_GAP + gap
+        low, high = row.span(-0.18, row.width + 0.18)
+        for device, following in zip(row.devices, row.devices[1:] + [None]):
+            lvt = device["model"] == NFET_LVT
+            x += LVT_GAP if lvt and implant is None else 0
+            x = draw_mosfet(drawing, row, device, x, row.reach)
+            if lvt:
+                first, last = device["gates"]
+                drawing.box("lvtn", first - 0.18 if implant is None else implant, low, last + 0.18, high)
+                implant = last + 0.18
+            x += DEVICE_GAP
+            if lvt and (following is None or following["model"] != NFET_LVT):
+                x, implant = x + LVT_GAP, None
         row.right = x - DEVICE_GAP
         right = max(right, row.right)
 
-    def track_at(net, low, high):
-        """A row track of net whose y lies between low and high, or None."""
+    # upright devices under the spines, MREST centred on the core's height
+    upright = {name: dict(name=name, model=model, w=w, l=l, drain=drain, gate=gate, source=source, under=under)
+               for name, model, w, l, drain, gate, source, under in UPRIGHT}
+    rest, leak = upright["MREST"], upright["MSETTLE_LEAK"]
+    rest_bottom = snap(height / 2 - upright_length(rest["l"]) / 2)
+    rest_pad = draw_upright(drawing, rest, spine[rest["under"]], rest_bottom, 1, spine, spans)
+    # MSETTLE_LEAK stands beside the row's n-well ends, so it starts above the highest well below it
+    wells = [row.span(-0.3, row.tap_low + 0.47)[1] for row in rows.values() if row.kind == "p"]
+    well_top = max([high for high in wells if high < height / 2], default=0)
+    draw_upright(drawing, leak, spine[leak["under"]], snap(max(rest_pad + 0.5, well_top + 0.2)), -1, spine, spans)
+
+    def free(net, low, high):
+        """Whether no met2 of another net crosses the spine of net between low and high."""
+        crossing = [(row.track(other), 0.15) for row in rows.values() for other in row.nets if spine[other] < spine[net]]
+        crossing += [(row.strip(), 0.13) for row in rows.values() if spine[SUPPLY[row.kind]] < spine[net]]
+        return all(y + half + 0.14 <= low or y - half - 0.14 >= high for y, half in crossing)
+
+    def row_with(net, low, high):
+        """The row whose track of net lies between low and high."""
         for row in rows.values():
             if net in row.nets and low <= row.track(net) <= high:
                 return row
-        return None
+        sys.exit(f"trigger.py: no track of {net} between y = {low:.2f} and {high:.2f} um")
 
-    # MIM capacitors in two columns over the devices; each bottom plate drops a via2 from its
-    # left margin onto a track of its net, and each top plate runs on met4 to a landing on a track
-    # left of the array. Keep 1.34 um of met3 clearance around every capm.
-    first_column = row_left + 0.75
-    second_column = first_column + max(cap[1] for cap in CAPACITORS) + 1.85
-    landing_x = first_column - 1.34 - 0.7
-    plates = {}
-    column_top = -1e3
-    for name, w, l, top_net, bottom_net, row_name in CAPACITORS:
-        # between its row's tracks of the two plates' nets, clear of the capacitor below
-        row = rows[row_name]
-        low, high = row.track(bottom_net), row.track(top_net)
-        bottom = snap(max((low + high) / 2 - l / 2, column_top + 1.6))
-        if not bottom + 0.5 <= min(low, high) <= max(low, high) <= bottom + l - 0.5:
-            sys.exit(f"trigger.py: {name} does not fit over the {bottom_net} and {top_net} tracks of row {row_name}")
-        column_top = bottom + l
-        draw_mim(drawing, first_column, bottom, w, l, left_margin=0.47)
-        drawing.via2(first_column - 0.3, low)
-        row.reach[bottom_net].append(first_column - 0.1)
-        x = landing(drawing, landing_x, high)
-        drawing.box("met4", x - 0.25, high - 0.25, first_column + 0.5, high + 0.25)
-        plates[top_net] = (first_column, bottom, w, l)
+    # MIM capacitors over the devices
+    # The divider fills the lower left, with C_top's bottom plate dropping onto the bias spine.
+    # C_hold sits above it, C_settle and C_det right of C_hold. Magic keeps every capm 1.34 um
+    # from any met3 that is not its own plate, which sets the gaps between capacitors.
+    capacitors = {name: (w, l, top_net, bottom_net) for name, w, l, top_net, bottom_net in CAPACITORS}
+    unit, pitch, size, clearance = DIVIDER_UNIT, DIVIDER_PITCH, DIVIDER_SIZE, 1.34
+    (_, vdd, bias), (_, _, vss) = DIVIDER
+    low_y = min(row.span(row.bottom, row.top)[0] for row in rows.values())
+    divider_x = snap(spine[bias] + 0.3 - DIVIDER_TOP[0] * pitch)
+    divider_y = snap(low_y + 0.44)
+    place = {(column, level): (divider_x + column * pitch, divider_y + level * pitch)
+             for column in range(size) for level in range(size)}
+    divider_right = divider_x + (size - 1) * pitch + unit
+    divider_top = divider_y + (size - 1) * pitch + unit
 
-    # bias divider, 2 columns of units at a 4.6 um pitch with C_top at the top left
-    unit, pitch = DIVIDER_UNIT, DIVIDER_UNIT + 1.6
-    (top_name, top_units, top_top, top_bottom, top_row), (_, bottom_units, _, bottom_bottom) = DIVIDER
-    units = top_units + bottom_units
-    levels = (units + 1) // 2
+    # C_top on a met3 island of its own, dropped onto the bias spine at its left edge
+    top_x, top_y = place[DIVIDER_TOP]
+    draw_mim(drawing, top_x, top_y, unit, unit, margins=(0.48, 0.44, 0.44, 0.44))
+    middle = snap(top_y + unit / 2)
+    if not free(bias, middle - 0.61, middle + 0.14):
+        sys.exit("trigger.py: a met2 wire crosses the bias spine where C_top drops onto it")
+    spans[bias].append(spine_drop(drawing, spine[bias], middle))
 
-    def vss_gaps(upper):
-        """Gaps between unit rows that a track of C_bot's bottom net crosses: [(level, row)]."""
-        found = []
-        for level in range(levels - 1):
-            low, high = upper - (level + 1) * pitch + unit, upper - level * pitch
-            row = track_at(bottom_bottom, low + 0.3, high - 0.3)
-            if row is not None:
-                found.append((level, row))
-        return found
-
-    # C_top's left margin must sit on its row's bias track and one gap on a VSS track
-    bias_y = rows[top_row].track(top_bottom)
-    offsets = sorted((snap(step * 0.05) for step in range(-26, 27)), key=abs)
-    upper = next((snap(bias_y - unit / 2 + offset) for offset in offsets
-                  if vss_gaps(snap(bias_y - unit / 2 + offset))), None)
-    if upper is None:
-        sys.exit("trigger.py: no place for the divider array with a VSS track under one of its gaps")
-    place = {(index % 2, index // 2): (second_column + (index % 2) * pitch, upper - (index // 2) * pitch)
-             for index in range(units)}
-    x, y = place[0, 0]
-    draw_mim(drawing, x, y, unit, unit, left_margin=0.47, top_margin=0.7)
-    drawing.via2(x - 0.3, bias_y)
-    rows[top_row].reach[top_bottom].append(x - 0.1)
-    # C_top's top plate joins the first column's capacitor of the same top net on met4
-    other_x, other_y, other_w, other_l = plates[top_top]
-    if not (other_y + 0.5 <= y and y + unit <= other_y + other_l - 0.5):
-        sys.exit(f"trigger.py: {top_name} is not level with the {top_top} plate of the first column")
-    drawing.box("met4", other_x + other_w - 1, y + 0.195, x + 0.5, y + unit - 0.195)
-    # C_bot's top plates join one another and drop onto C_top's plate above it
-    via_x, via_y = x + unit / 2, y + unit + 0.45
-    drawing.via3(via_x, via_y)
-    drawing.box("met4", via_x - 0.25, via_y - 0.25, x + pitch + 1.1, via_y + 0.25)
-    drawing.box("met4", x + pitch + 0.5, y + unit - 0.5, x + pitch + 1.1, via_y + 0.25)
+    # C_bot on one VSS sheet with a hole around the island, top plates joined on met4 and onto the
+    # island; no strap crosses the gap left of C_top's column, which carries C_top's VDD upwards
+    sheet = (divider_x - 0.2, divider_y - 0.2, divider_right + 0.2, divider_top + 0.2)
+    hole = (top_x - clearance - 0.02, top_y - clearance - 0.02,
+            top_x + unit + clearance + 0.02, top_y + unit + clearance + 0.02)
+    drawing.box("met3", sheet[0], sheet[1], hole[0], sheet[3])
+    drawing.box("met3", hole[2], sheet[1], sheet[2], sheet[3])
+    drawing.box("met3", hole[0], sheet[1], hole[2], hole[1])
+    drawing.box("met3", hole[0], hole[3], hole[2], sheet[3])
     for (column, level), (x, y) in place.items():
-        if (column, level) == (0, 0):
+        if (column, level) == DIVIDER_TOP:
             continue
-        draw_mim(drawing, x, y, unit, unit)
-        if column == 0 and (1, level) in place and level > 0:
-            drawing.box("met3", x + unit, y - 0.2, x + pitch, y + unit + 0.2)
+        draw_mim(drawing, x, y, unit, unit, margins=None)
+        right, above = (column + 1, level), (column, level + 1)
+        channel = right[0] == DIVIDER_TOP[0] and level >= DIVIDER_TOP[1]
+        if right in place and right != DIVIDER_TOP and not channel:
             drawing.box("met4", x + unit - 0.5, y + 0.7, x + pitch + 0.5, y + unit - 0.7)
-        if (column, level + 1) in place:
-            below = y - pitch
-            drawing.box("met3", x - 0.2, below + unit, x + unit + 0.2, y)
-            drawing.box("met4", x + 0.7, below + unit - 0.5, x + unit - 0.7, y + 0.5)
-    for level, row in vss_gaps(upper):
-        for column in (0, 1):
-            x = place[column, level][0]
-            drawing.via2(x + unit / 2, row.track(bottom_bottom))
-            row.reach[bottom_bottom].append(x + unit / 2 + 0.2)
-    right = max(right, max(x for x, y in place.values()) + unit + 0.2)
+        if above in place and above != DIVIDER_TOP:
+            drawing.box("met4", x + 0.7, y + unit - 0.5, x + unit - 0.7, y + pitch + 0.5)
+    for y in spread(top_y + 0.7, top_y + unit - 0.7, 0.2, 0.4):
+        drawing.square("via3", top_x + unit + 0.28, y, 0.2)
+    drawing.box("met4", top_x + unit + 0.115, top_y + 0.5, top_x + pitch + 0.5, top_y + unit - 0.5)
+
+    # the sheet drops onto the VSS spine in the first gap between unit rows that no met2 crosses
+    for level in range(size - 1):
+        y = snap(divider_y + level * pitch + unit + (pitch - unit) / 2 + 0.3)
+        if not hole[1] <= y <= hole[3] and free(vss, y - 0.61, y + 0.14):
+            spans[vss].append(spine_drop(drawing, spine[vss], y))
+            break
+    else:
+        sys.exit("trigger.py: no free place on the VSS spine under the divider's sheet")
+
+    # C_hold above the divider, its bottom plate on a hold_n track at its left margin
+    w, l, top_net, bottom_net = capacitors["C_hold"]
+    hold_x, hold_y = divider_x, snap(divider_top + clearance + 0.2)
+    draw_mim(drawing, hold_x, hold_y, w, l, margins=(0.47, 0.2, 0.2, 0.2))
+    row = row_with(bottom_net, hold_y + 0.5, hold_y + l - 0.5)
+    drawing.via2(hold_x - 0.3, row.track(bottom_net))
+    row.reach[bottom_net].append(hold_x - 0.3)
+
+    # VDD on met4: C_top up the gap left of its column into C_hold, then a strap between the
+    # divider and C_hold to a landing on the PMOS row's tap strip right of the divider
+    channel = top_x - (pitch - unit) / 2
+    strap = snap((divider_top + hold_y) / 2)
+    drawing.box("met4", channel - 0.25, top_y + 1, top_x + 0.5, top_y + unit - 1)
+    drawing.box("met4", channel - 0.25, top_y + 1, channel + 0.25, hold_y + 0.7)
+    strip = next(row for row in rows.values() if SUPPLY[row.kind] == top_net).strip()
+    via = landing(drawing, snap(divider_right + clearance + 0.25), strip, onto_met1=True)
+    drawing.box("met4", channel - 0.25, strap - 0.25, via + 0.25, strap + 0.25)
+    drawing.box("met4", via - 0.25, strip, via + 0.25, strap + 0.25)
+
+    # C_settle right of C_hold, its bottom plate on a settle track at its right margin and its
+    # top plate landing on an on track beyond that
+    w, l, top_net, bottom_net = capacitors["C_settle"]
+    settle_x, settle_y = snap(hold_x + capacitors["C_hold"][0] + 0.2 + clearance), hold_y
+    draw_mim(drawing, settle_x, settle_y, w, l, margins=(0.2, 0.2, 0.47, 0.2))
+    row = row_with(bottom_net, settle_y + 0.5, settle_y + l - 0.5)
+    drawing.via2(settle_x + w + 0.3, row.track(bottom_net))
+    row.reach[bottom_net].append(settle_x + w + 0.3)
+    row = row_with(top_net, settle_y + 0.5, settle_y + l - 0.1)
+    on_x = snap(settle_x + w + clearance + 0.25)
+    via = landing(drawing, on_x, row.track(top_net))
+    row.reach[top_net].append(on_x)
+    drawing.box("met4", settle_x + w - 0.5, row.track(top_net) - 0.25, via + 0.25, row.track(top_net) + 0.25)
+
+    # C_det in the upper right corner, its bottom plate on the top row's tap strip and its top
+    # plate landing on an x track below it, right of the on landing
+    w, l, top_net, bottom_net = capacitors["C_det"]
+    strip = list(rows.values())[-1].strip()
+    det_x, det_y = settle_x, snap(strip - 0.3 - l)
+    draw_mim(drawing, det_x, det_y, w, l, margins=(0.2, 0.2, 0.2, 0.465))
+    strip_drop(drawing, snap(det_x + w / 2), strip)
+    row = row_with(top_net, settle_y, det_y - clearance)
+    x = snap(on_x + 1.25)
+    via = landing(drawing, x, row.track(top_net))
+    row.reach[top_net].append(x)
+    drawing.box("met4", via - 0.25, row.track(top_net) - 0.25, via + 0.25, det_y + 0.5)
 
     # tracks, taps and wells
     for row in rows.values():
         for net, xs in row.reach.items():
+            if not xs:
+                continue
             y = row.track(net)
-            drawing.box("met2", spine[net] - 0.16, y - TRACK_WIDTH / 2, max(xs) + 0.16, y + TRACK_WIDTH / 2)
+            drawing.box("met2", min(xs + [spine[net]]) - 0.16, y - TRACK_WIDTH / 2, max(xs) + 0.16, y + TRACK_WIDTH / 2)
             drawing.via1(spine[net], y)
             spans[net].append(y)
 
         # tap strip along the far side, tied to the row's supply spine
-        tap_low, tap_high = sorted((row.y(row.tap_low), row.y(row.tap_low + 0.17)))
-        middle = (tap_low + tap_high) / 2
+        tap_low, tap_high = row.span(row.tap_low, row.tap_low + 0.17)
+        middle = row.strip()
         tap_left, tap_right = row_left - 0.6, row.right + 0.2
         drawing.box("tap", tap_left, tap_low, tap_right, tap_high)
         drawing.box("psdm" if row.kind == "n" else "nsdm", tap_left - 0.125, tap_low - 0.125,
@@ -407,22 +550,22 @@ def main():
         spans[supply].append(middle)
 
         if row.kind == "p":
-            low, high = sorted((row.y(-0.3), row.y(row.tap_low + 0.17 + 0.3)))
+            low, high = row.span(-0.3, row.tap_low + 0.17 + 0.3)
             drawing.box("nwell", row_left - 0.8, low, row.right + 0.6, high)
 
-    # detector resistor under the x spine, which meets its upper head; the lower head goes to VDD on met2
+    # detector resistor under the first spine, which lands on the head of its own net;
+    # the other head reaches its spine on met2
     resistor = kit_resistor(library)
-    centre_x, centre_y = spine[RESISTOR[4]], snap(height / 2)
+    centre_x, centre_y = spine[SPINES[0]], snap(height / 2)
     top.add(gdstk.Reference(resistor, (centre_x, centre_y)))
     heads = sorted(polygon.bounding_box() for polygon in resistor.polygons if polygon.layer == 68)
-    (_, low), (_, high) = heads[0]
-    y = centre_y + (low + high) / 2
-    drawing.via1(centre_x, y)
-    drawing.box("met2", centre_x, y - 0.13, spine[RESISTOR[3]], y + 0.13)
-    drawing.via1(spine[RESISTOR[3]], y)
-    spans[RESISTOR[3]].append(y)
-    (_, low), (_, high) = heads[1]
-    spans[RESISTOR[4]].append(centre_y + high - 0.16)
+    for net, ((_, low), (_, high)) in zip(RESISTOR[3:], heads):
+        y = snap(centre_y + (low + high) / 2)
+        if net != SPINES[0]:
+            drawing.via1(centre_x, y)
+            drawing.box("met2", centre_x, y - 0.13, spine[net], y + 0.13)
+            drawing.via1(spine[net], y)
+        spans[net].append(y)
 
     # spines
     for net in nets:
