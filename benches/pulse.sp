@@ -10,13 +10,13 @@ Xclamp vdd 0 clamp
 
 .control
 * hold_n and bias are kept for a look at the settling after a late detection
-save v(src) v(vdd) v(xclamp.gate) v(xclamp.xtrigger.hold_n) v(xclamp.xtrigger.xontime.bias)
+save v(src) v(vdd) v(xclamp.gate) v(xclamp.xtrigger.hold_n) v(xclamp.xtrigger.bias)
 tran 0.1n 2.1u 0 1n
 let src = v(src)
 let rail = v(vdd)
 let gate = v(xclamp.gate)
 let hold_n = v(xclamp.xtrigger.hold_n)
-let bias = v(xclamp.xtrigger.xontime.bias)
+let bias = v(xclamp.xtrigger.bias)
 write pulse.raw src rail gate hold_n bias
 .endc
 .end

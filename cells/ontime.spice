@@ -1,6 +1,6 @@
 * misfire-guard on-time control: set and clear switches, settling one-shot, hold capacitor, capacitively biased PMOS
 
-.subckt ontime VDD VSS trig on hold_n
+.subckt ontime VDD VSS trig on hold_n bias
 
 * set switch, sinks C_hold dV/dt on a 2 kV edge together with the driver's fast path
 XMSET hold_n trig VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
