@@ -119,3 +119,31 @@ HBM hold misses at tt once the wire loads are gone
 Run: the whole ``signoff run signoff/misfire_guard.toml``, after the estimated wire loads of the drawn blocks were removed from their schematics.
 
 With those 28 fF gone, the schematic's on-time on the pulse fell from 816 to 774 ns at tt, and during a 2 kV zap at tt the gate now lets go with 356 V left on the 100 pF, where 0.44 V was left before. ff_hot and ff_hot_lowrc miss as before (310 and 354 V), and ontime_100p reads 360 ns at ff_hot_lowrc. The 4 kV zap now simulates at ss_hot (5.47 V). This run was made on the first circuit, in parallel with the holding stage. The holding stage and the settling one-shot, designed on the schematic with the wire loads still in, met both rows at every corner, and the figures of the whole run with the extracted core are given in the design note.
+
+Upright devices under the spines fail DRC
+-----------------------------------------
+
+Run: ``signoff run signoff/trigger.toml --only drc,lvs`` and ``--only drc`` on the redrawn core for the holding stage and the settling one-shot, before its capacitors were placed, three times.
+
+MREST (0.42/20) and MSETTLE_LEAK (0.42/10) now stand upright under the spine column. In the first run their taps of 0.41 x 0.17 um were below the 0.0701 um2 that a tap needs (psd.10b, nsd.10b in Magic), and the li over their source contacts enclosed the licon by 0.08 um on one side only (li.5 in both decks, KLayout asking for two adjacent edges). MSETTLE_LEAK's tap came 0.155 um from MREST's gate strip (li.3) and its p implant 0.335 um from MREST's, where 0.38 um is needed (psdm.1), and the far end of MREST's 20 um diffusion lay more than 15 um from its one n-tap (LU.3). We made the taps 0.45 um wide, put a 0.33 um li pad on every contact, gave MREST a second n-tap at its drain end, and moved MSETTLE_LEAK under the bias spine, above MREST's gate strip. The second run found MSETTLE_LEAK beside the n-well end of row A (diff/tap.9, nwell.2a and nsdm.1), so it now starts above that well. The third run found no DRC marker in either deck.
+
+Detector node shorted to VDD
+----------------------------
+
+Run: ``signoff run signoff/trigger.toml --only drc,lvs``, the same loop.
+
+LVS failed, and the extracted netlist showed R_det with both ends on VDD. MP's gate track lies in row A at the bottom of the core, so the ``x`` spine ran down past R_det's lower head, which carried VDD. R_det now has ``x`` at its lower head and VDD at its upper head, which reaches the VDD spine on met2 above the rows. The next run found a via1 0.155 um long at that head (via.1a_b in KLayout), because the head's centre fell on half a grid step. The script now snaps it.
+
+MIM clearances in Magic's rules
+-------------------------------
+
+Run: ``signoff run signoff/trigger.toml --only drc,lvs`` with the capacitors placed, three times.
+
+The first run matched LVS, with the divider at the earlier 4.6 um pitch and C_top on a met3 plate inside the C_bot sheet. Magic found 65 places where a capm came within 1.34 um of met3 that was not its own bottom plate (capm.11), and both decks found C_top's plate 0.3 um from the sheet, where met3 wider than 3 um needs 0.4 um (m3.3cd, met3.3d). KLayout's deck keeps only the bottom plates 1.2 um apart, and in the earlier core no plate lay inside another. We moved the sheet 1.34 um from C_top's capm, widened the pitch to 4.8 um and kept 1.34 um between every capm and a neighbour's plate margin. In the second run LVS found C_hold's bottom plate open, because its via2 lay left of the ``hold_n`` spine, where no track reached, and Magic found that via2 of C_top's plate 0.12 um from the capm, where it counts the via's own enclosure against the 0.1 um of capm.8. Tracks now reach a drop on either side of their spine, the via2 sits 0.2 um from the capm, and the pitch is 4.84 um. The third run was clean in both decks and matched LVS.
+
+Inner-net probe lost on the extracted core
+------------------------------------------
+
+Run: ``signoff sim signoff/misfire_guard.toml pulse --corner tt``, the first run with the core's layout key in the models configuration.
+
+Every pulse run stopped with "no writable vector found". The deck saved ``v(xclamp.xtrigger.xontime.bias)``, and in the extracted core that net is ``xontime_bias``. signoff renames such a probe only where the deck itself instantiates the extracted cell, and our benches reach the core through the clamp subcircuit. ``bias`` is now a port of the on-time block, so it has the same name at the core's level in both views, and the deck saves ``v(xclamp.xtrigger.bias)``.
