@@ -164,40 +164,42 @@ One ngspice run on one thread (``make bench-times`` after ``make results``) take
 Layout of the trigger core
 --------------------------
 
-The detector, the on-time control and the driver are drawn as one cell, ``trigger``, by layout/trigger.py. ``make layout`` runs it and writes build/gds/trigger.gds, and ``make signoff`` builds it first, so CI always checks a layout made from source. The BigFET stays a schematic. signoff/trigger.toml holds the drawn core to DRC, LVS and the locked row core_ontime, and ``make layout-plot`` draws doc/trigger_layout.png from the GDS.
+The detector, the on-time control and the driver are drawn as one cell, ``trigger``, by layout/trigger.py. ``make layout`` runs it and writes build/gds/trigger.gds, and ``make signoff`` builds it first, so CI always checks a layout made from source. The BigFET stays a schematic. signoff/trigger.toml holds the drawn core to DRC, LVS and the locked row core_ontime, signoff/misfire_guard.toml simulates every row with the core extracted, and ``make layout-plot`` draws doc/trigger_layout.png from the GDS.
 
 .. image:: trigger_layout.png
 
-The transistors are drawn by the script in four rows, A and C of PMOS and B and D of NMOS, from bottom to top. Each device has its gates joined by a poly bar on the row's tap side and its source and drain columns in met1 running down to the row's met2 tracks. Every net has one track in each row that uses it and one vertical met1 spine in a column on the left, where the tracks end. A tap strip along the far side of each row ties the wells and the substrate to the row's supply, and there is one VSS. R_det is drawn by the kit's own generator (Magic's ``sky130::sky130_fd_pr__res_high_po_0p35_draw``, run in batch mode) and lies under the ``x`` spine, which lands directly on its upper head. The ports VDD, VSS and ``gate`` are labelled on their spines.
+The transistors are drawn in three rows, A of PMOS and B and C of NMOS, from bottom to top. Each device has its gates joined by a poly bar on the row's tap side and its source and drain columns in met1 running to the row's met2 tracks. Row A has its tracks along the bottom edge, and rows B and C face each other across theirs. Every net has one track in each row that uses it and one vertical met1 spine in a column on the left, where the tracks end. A tap strip along the far side of each row ties the wells and the substrate to the row's supply, and there is one VSS. R_det is drawn by the kit's own generator (Magic's ``sky130::sky130_fd_pr__res_high_po_0p35_draw``, run in batch mode) and lies under the ``x`` spine, which lands directly on its lower head. Its upper head reaches the VDD spine on met2 above the rows. The ports VDD, VSS and ``gate`` are labelled on their spines.
 
-MREST, MSET and the detector inverter (MP, MN) sit in the inner rows B and C, with MCLR and MSP between them and the spine column and MSN at the far end of row B. Row A with M2P lies along the bottom edge of the core, and row D with M1N, MFAST and M2N along the top edge.
+MREST (0.42/20) and MSETTLE_LEAK (0.42/10) would each fill most of a row if drawn like the others, so they stand upright under the spine column, where nothing else lies below met1. Each of their terminals runs on li to its own spine and lands there through one mcon. MREST sits under the VDD spine, 4 um in from the left edge behind R_det and at least 6.5 um from the top and bottom edges, with an n-tap at each end of its diffusion. MSETTLE_LEAK sits under the ``bias`` spine, above the end of row A's n-well. MSET and the detector's MN are in row B, the middle row, and MP is in row A above that row's track band, 4.3 um from the bottom edge and 8 um from the left edge.
 
 .. list-table:: Drawn devices
    :header-rows: 1
 
-   * - Row
+   * - Place
      - Devices
-   * - A (PMOS)
-     - M2P 200/0.15 as 40 fingers of 5 um, M1P 2/0.15
-   * - B (NMOS)
-     - MCLR 0.42/0.15, MN 0.42/1, MSET 10/0.15 as 4 fingers, MSN 1/0.15
-   * - C (PMOS)
-     - MSP 2/0.15, MP 6/0.15 as 2 fingers, MREST lvt 0.42/10
-   * - D (NMOS)
-     - M1N 8/0.15 and MFAST 8/0.15 as 4 fingers each, M2N 1/0.5
-   * - left edge
-     - R_det res_high_po 0.35 x 28 um
+   * - row A (PMOS)
+     - MSP 2/0.15, MP 6/0.15, M1P 2/0.15, M2P 200/0.18 as 32 fingers of 6.25 um
+   * - row B (NMOS)
+     - MCLR 0.42/0.15, MCLR_SETTLE 0.42/0.15, MSET_SETTLE 2/0.15, MSET 10/0.15 as 2 fingers, MN 0.42/1, MSN 1/0.15, M1N and MFAST 8/0.15 as 2 fingers each, M2N 1/0.5
+   * - row C (NMOS)
+     - MHOLD lvt 200/0.15 as 32 fingers of 6.25 um and MBLEED lvt 10/0.5 as 2 fingers, under one lvtn implant
+   * - under the spines
+     - MREST 0.42/20 and MSETTLE_LEAK 0.42/10 upright, R_det res_high_po 0.35 x 28 um
    * - over the rows
-     - C_det 10 x 5 um, C_hold 10 x 7.5 um, C_top and C_bot from 3 x 3 um units
+     - C_hold 14 x 15 um, C_det 10 x 5 um, C_settle 5 x 5 um, C_top and C_bot as a 4 x 4 array of 3 x 3 um units
 
-The MIM capacitors lie over the transistors, C_det and C_hold in one column and the divider in a second. C_top and C_bot are drawn from one 3 x 3 um unit in one array of two columns and five rows, C_top at the top left and C_bot on the other nine units. The unit divides both plates exactly, so the drawn ratio is 1:9 in area and in capacitance. The schematic's C_bot is a single 9 x 9 um device with less edge. The kit's model gives 19.8 fF for one unit, 178.6 fF for nine units and 167.4 fF for one 9 x 9 um device at tt, so the drawn C_bot is 6.7% larger and k rises slightly. LVS merges the nine units by area.
+The schematic gives M2P and MHOLD 40 fingers of 5 um. We draw 32 fingers of 6.25 um, which makes rows A and C about as wide as the spine column allows and as tall as the capacitors above need. LVS merges the fingers and compares the total width.
 
-``bias`` and ``hold_n`` float during the on-time, so the script keeps a free track beside each of their tracks, except where the neighbour is VSS. Their spines sit between the supplies' spines, with ``bias`` last. With ``hold_n``'s spine beside those of ``trig`` and ``on``, it had picked up 2.5 and 2.0 fF from them, and the on-time at tt was 2% longer.
+The MIM capacitors cover most of the core. The divider array fills the lower left, C_hold lies above it, and C_settle and C_det lie right of C_hold, C_det in the upper right corner. Magic keeps every capm 1.34 um from any met3 that is not its own bottom plate (capm.11), which is stricter than the 1.2 um between bottom plates in KLayout's deck, and this sets every gap between two capacitors. Each bottom plate reaches a track, tap strip or spine of its net through a via2 at least 0.2 um outside its capm. Each top plate runs on met4 to a met3 landing at least 1.34 um from every capm: C_settle's on an ``on`` track, C_det's on an ``x`` track, and the VDD plates of C_hold and C_top on row A's tap strip right of the divider.
+
+C_top and C_bot are sixteen 3 x 3 um units in one 4 x 4 array at a uniform pitch of 4.84 um, one unit for each of the netlist's sixteen instances. C_top is the unit in the second column and the second row, so C_bot units lie on all eight sides of it and it sees the same neighbourhood as the four inner units. A single unit cannot take the centre of the array, so a common centroid is not possible. The fifteen C_bot units share one VSS met3 sheet with a hole around C_top's own plate, and their top plates are joined on met4 and land on C_top's plate, which is ``bias``. C_top's VDD top plate leaves upwards on met4 through the gap left of its column, where no strap crosses. The pitch comes from the 1.34 um that Magic asks between C_top's plate and the neighbouring capms and between C_top's capm and the sheet. Because every unit is the same, the drawn ratio is exactly 1:15 in area and in perimeter, as in the schematic, and LVS merges the fifteen C_bot units.
+
+``bias``, ``hold_n`` and ``settle`` float during the on-time, so the script keeps a free track beside each of their tracks except where the neighbour is VSS. Their spines sit among the supply spines: ``settle`` between ``top`` and VDD, ``hold_n`` between VDD and VSS, and ``bias`` last, beside VSS. ``bias`` is a port of the on-time block, so the benches probe it as ``v(xclamp.xtrigger.bias)`` on the schematic and on the extracted core alike (see Design failures).
 
 Results
 ~~~~~~~
 
-The core measures 26.2 x 32.6 um, 852 um2 against the plan's 1000 um2, and the length of R_det sets its height. The last whole ``signoff run signoff/trigger.toml`` found no DRC marker in the kit's KLayout deck or in Magic's full rules, matched LVS, and extracted 188 fF of wiring.
+The core measures 27.4 x 34.5 um, 944 um2 against the plan's 1000 um2. Its height is the divider array and C_hold stacked with the capm clearance between them, 0.6 um more than the rows need. Its width is row A with M2P beside the spine column. The last whole ``signoff run signoff/trigger.toml`` ended SIGNOFF PASS in 7 s. It found no DRC marker in the kit's KLayout deck or in Magic's full rules, matched LVS, caught the planted layout fault (mim_via_on_top_track, by LVS) and extracted 302 fF of wiring.
 
 .. list-table:: On-time of the core bench (5 V / 50 Ohm pulse, 10 pF), ns
    :header-rows: 1
@@ -206,22 +208,22 @@ The core measures 26.2 x 32.6 um, 852 um2 against the plan's 1000 um2, and the l
      - Extracted (whole signoff run)
      - Schematic (``signoff sim --schematic``)
    * - tt
-     - 1045
-     - 774
+     - 1429
+     - 1251
    * - ss_cold
-     - 2006 (gate still high at the pulse end)
-     - 1969
+     - 1307
+     - 1159
    * - ss_hot
-     - 1204
-     - 838
+     - 1480
+     - 1292
    * - ff_hot
-     - 671
-     - 595
+     - 1807
+     - 1562
    * - ff_hot_lowrc
-     - 558
-     - 450
+     - 1456
+     - 1226
 
-The schematic runs carry no wire loads on the core, since those were removed. Away from ss_cold, where the pulse ends first, the drawn core holds the gate 13 to 44% longer. The wiring adds 25.0 fF to ``hold_n`` and 27.5 fF to ``bias``. Of the latter, 5.0 fF go to VDD and 3.5 fF to ``hold_n``, and both raise ``bias`` during the event. A probed run at tt shows ``bias`` at 0.10 V instead of 0.08 V while the rail sits at 0.91 V, and ``hold_n`` rising at 0.65 V/us instead of 0.83 V/us. Most of the 10 fF from ``hold_n`` to VDD lies between C_hold's top plate and the margin of its own bottom plate, so it simply adds to C_hold. C_hold and MREST should therefore be sized on the extracted core. The largest couplings are listed below.
+The drawn core holds the gate 13 to 19% longer than its schematic, which carries no wire loads. The wiring adds 49.7 fF to ``hold_n``. Of that, 22.8 fF go to VDD, mostly between C_hold's top plate and the margin of its own bottom plate, so they simply add to C_hold's 420 fF. ``bias`` gets 29.6 fF to VSS and 6.6 fF to VDD, which move k in opposite directions. The couplings to switching nets are a few fF each. The largest are those of C_hold's plate to ``top`` and ``gate`` in row C below it, and these nets hold still during the on-time. C_hold and MREST should therefore be sized on the extracted core.
 
 .. list-table:: Extracted wiring on the floating nets, fF
    :header-rows: 1
@@ -231,19 +233,108 @@ The schematic runs carry no wire loads on the core, since those were removed. Aw
      - VSS
      - other nets
    * - ``hold_n``
-     - 10.0
-     - 8.4
-     - 3.5 to ``bias``, 1.3 to ``trig``, 0.7 to ``on``
+     - 22.8
+     - 12.5
+     - 2.9 to ``top``, 2.7 to ``gate``, 2.3 to ``settle``, 2.0 to ``trig``, 1.4 to ``bias``, 1.2 to ``on``, 1.1 to ``x``, 0.8 to ``drv``
    * - ``bias``
-     - 5.0
-     - 18.3
-     - 3.5 to ``hold_n``, 0.4 to ``x``
+     - 6.6
+     - 29.6
+     - 1.4 to ``hold_n``, 0.5 to ``settle``, 0.2 each to ``x`` and ``top``
+   * - ``settle``
+     - 0.5
+     - 3.2
+     - 2.9 to ``on``, 2.3 to ``hold_n``, 1.3 to ``trig``, 0.7 to ``drv``, 0.6 to ``x``, 0.5 to ``gate``
 
 Magic extracts R_det under the kit's fixed-width name, sky130_fd_pr__res_high_po_0p35, while the schematic uses sky130_fd_pr__res_high_po with w = 0.35. In the model set that signoff simulates both give the same resistance (28.8 kOhm at tt), and signoff's LVS matches them.
+
+The whole clamp with the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, and ``bigfet``. The benches include cells/clamp.spice, so every row simulates the extracted core driving the schematic BigFET through the 5 Ohm, 200 fF gate bus and the 0.1 Ohm rail buses. The detect and bias benches instantiate the schematic blocks themselves and include their files. signoff prints every figure as "on the schematic", because the BigFET has no layout. The last whole ``signoff run signoff/misfire_guard.toml`` ended SIGNOFF OPEN in 268 s. Every locked row and every row of the project's own was met at every corner and under mismatch, and only model_ontime stays open until the model is built. The planted fault driver_from_hold, which now carries its slip into the layout script too, was caught by hbm_2kv_tt at 7.46 V.
+
+.. list-table:: Worst corner of each row, extracted core (last whole signoff run)
+   :header-rows: 1
+
+   * - Row
+     - Worst
+     - Where
+     - Limit
+   * - hbm_2kv, hbm_2kv_100p
+     - 3.02 V
+     - ss_hot
+     - at most 5.0 V
+   * - hbm_2kv_tt
+     - 2.88 V
+     - tt
+     - at most 5.0 V
+   * - hbm_4kv (stretch)
+     - 3.94 V
+     - ss_hot
+     - at most 6.0 V
+   * - hbm_2kv_hold
+     - 1.93 V
+     - ss_cold
+     - at most 5.0 V
+   * - ontime, ontime_47p, ontime_100p
+     - 1307, 1305, 1304 ns
+     - ss_cold
+     - at least 400 ns
+   * - ontime_mc (30 samples)
+     - 1379 ns
+     - tt
+     - at least 400 ns
+   * - ontime_mc_short (30 samples)
+     - 1256 ns
+     - ss_cold
+     - at least 400 ns
+   * - release
+     - 3.32 us
+     - ff_hot
+     - at most 5 us
+   * - release_mc_long (30 samples)
+     - 3.64 us
+     - ff_hot
+     - at most 5 us
+   * - ramp, ramp_mc (30 samples at tt)
+     - 4.4 uA, 0.30 uA
+     - ff_hot, tt
+     - at most 1 mA
+   * - noise
+     - 0.57 uA
+     - ff_hot
+     - at most 5 mA
+   * - standby
+     - 1.9 nA
+     - tt
+     - at most 300 nA
+   * - standby_hot (stretch)
+     - 392 nA
+     - ff_hot
+     - at most 2000 nA
+   * - detect_fires, detect_rests
+     - 0.91 V, 0.24 V
+     - ss_cold, ss_hot
+     - at least 0.1 V
+   * - holding_high, holding_low
+     - 1.67 V, 1.28 V
+     - ss_cold, ff_hot
+     - at most 1.7 V, at least 1.2 V
+   * - holding_overshoot, holding_settle
+     - 79.7%, 2.85 ns
+     - ss_hot
+     - at most 100%, at most 10 ns
+   * - bias_k
+     - 0.830
+     - ss_cold
+     - at least 0.7
+   * - powerup_slow
+     - 53.9 uA
+     - ff_hot, 10 ms
+     - at most 1 mA
+
+The detect and bias rows run on the schematic blocks. With the core extracted the on-time window has moved towards its upper end. The release at ff_hot rose from 2.83 us on the schematic to 3.32 us, and to 3.64 us at worst over 30 mismatch samples, a factor of 1.37 below 5 us, where the plan aims for 1.5. The shortest on-time under mismatch, 1256 ns at ss_cold, is a factor of 3.1 above 400 ns.
 
 Adding a device
 ~~~~~~~~~~~~~~~
 
-The device table at the top of layout/trigger.py lists every transistor with the netlist's w and l, the number of fingers it is drawn with, its drain, gate and source nets, and its row. A new transistor is one more line in that table and in its cell's SPICE file. The script places each row's devices left to right in the order of the table, gives their nets tracks in that row, and gives a new net a spine of its own. A new row is one more entry in ROWS. A capacitor's size is changed in CAPACITORS, and the script moves it up if it would meet the one below. The script stops with a message when a capacitor or the divider no longer fits over the tracks of its nets.
-
-We tried the expected output-stage change on a copy of the project: a diode-connected nfet_01v8 of 150 um (30 fingers) from the M2P drain to ``gate`` and an nfet_01v8_lvt bleeder of 1/0.5 um in row D, M1N, MFAST and M2N moved to row B, and C_hold at 10 x 15 um. The layout passed DRC and LVS at 930 um2. Left in row D with the three driver devices, the same change grew the core to 1086 um2.
+The device table at the top of layout/trigger.py lists every transistor in the rows with the netlist's w and l, the number of fingers it is drawn with, its drain, gate and source nets, and its row. A new transistor is one more line in that table and in its cell's SPICE file. The script places each row's devices left to right in the order of the table, gives their nets tracks in that row, and gives a new net a spine of its own. A new row is one more entry in ROWS. Long, narrow devices are listed in UPRIGHT with the spine they stand under. The capacitors' sizes come from CAPACITORS and the divider's from its constants, while their places are set in the script's main function relative to the divider. The script stops with a message when a capacitor has no track of its net within reach or a drop onto a spine would cross another net's met2.
