@@ -199,7 +199,7 @@ C_top and C_bot are sixteen 3 x 3 um units in one 4 x 4 array at a uniform pitch
 Results
 ~~~~~~~
 
-The core measures 27.4 x 34.5 um, 944 um2 against the plan's 1000 um2. Its height is the divider array and C_hold stacked with the capm clearance between them, 0.6 um more than the rows need. Its width is row A with M2P beside the spine column. The last whole ``signoff run signoff/trigger.toml`` ended SIGNOFF PASS in 7 s. It found no DRC marker in the kit's KLayout deck or in Magic's full rules, matched LVS, caught the planted layout fault (mim_via_on_top_track, by LVS) and extracted 302 fF of wiring.
+The core measures 27.4 x 34.5 um, 944 um2 against the plan's 1000 um2. Its height is the divider array and C_hold stacked with the capm clearance between them, 0.6 um more than the rows need. Its width is row A with M2P beside the spine column. The last whole ``signoff run signoff/trigger.toml``, made by ``make check`` on a clean build, ended SIGNOFF PASS in 10 s. It found no DRC marker in the kit's KLayout deck or in Magic's full rules, matched LVS, caught the planted layout fault (mim_via_on_top_track, by LVS) and extracted 302 fF of wiring.
 
 .. list-table:: On-time of the core bench (5 V / 50 Ohm pulse, 10 pF), ns
    :header-rows: 1
@@ -250,7 +250,7 @@ Magic extracts R_det under the kit's fixed-width name, sky130_fd_pr__res_high_po
 The whole clamp with the drawn core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, and ``bigfet``. The benches include cells/clamp.spice, so every row simulates the extracted core driving the schematic BigFET through the 5 Ohm, 200 fF gate bus and the 0.1 Ohm rail buses. The detect and bias benches instantiate the schematic blocks themselves and include their files. signoff prints every figure as "on the schematic", because the BigFET has no layout. The last whole ``signoff run signoff/misfire_guard.toml`` ended SIGNOFF OPEN in 268 s. Every locked row and every row of the project's own was met at every corner and under mismatch, and only model_ontime stays open until the model is built. The planted fault driver_from_hold, which now carries its slip into the layout script too, was caught by hbm_2kv_tt at 7.46 V.
+signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, and ``bigfet``. The benches include cells/clamp.spice, so every row simulates the extracted core driving the schematic BigFET through the 5 Ohm, 200 fF gate bus and the 0.1 Ohm rail buses. The detect and bias benches instantiate the schematic blocks themselves and include their files. signoff prints every figure as "on the schematic", because the BigFET has no layout. The last whole ``signoff run signoff/misfire_guard.toml``, made by the same ``make check``, ended SIGNOFF OPEN in 264 s, 69 s of them for the fault. Every locked row and every row of the project's own was met at every corner and under mismatch, and only model_ontime stays open until the model is built. The planted fault driver_from_hold, which now carries its slip into the layout script too, was caught by hbm_2kv_tt at 7.46 V.
 
 .. list-table:: Worst corner of each row, extracted core (last whole signoff run)
    :header-rows: 1
