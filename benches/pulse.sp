@@ -10,14 +10,14 @@ Xclamp vdd 0 clamp
 
 .control
 * hold_n and bias are kept for a look at the settling after a late detection
-save v(src) v(vdd) v(xclamp.gate) v(xclamp.xtrigger.hold_n) v(xclamp.xtrigger.xontime.bias)
+save v(src) v(vdd) v(xclamp.gate) v(xclamp.xtrigger.hold_n) v(xclamp.xtrigger.bias)
 * 50 ps steps at most, because a late detection and the settling after it last a few ns
 tran 0.1n 2.1u 0 0.05n
 let src = v(src)
 let rail = v(vdd)
 let gate = v(xclamp.gate)
 let hold_n = v(xclamp.xtrigger.hold_n)
-let bias = v(xclamp.xtrigger.xontime.bias)
+let bias = v(xclamp.xtrigger.bias)
 write pulse.raw src rail gate hold_n bias
 .endc
 .end
