@@ -5,8 +5,8 @@
 * set switch, sinks C_hold dV/dt on a 2 kV edge together with the driver's fast path
 XMSET hold_n trig VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* hold capacitor, 420 fF to VDD so hold_n follows a power-up ramp and the clamp stays off
-Xchold VDD hold_n sky130_fd_pr__cap_mim_m3_1 w=14 l=15
+* hold capacitor, 380 fF to VDD so hold_n follows a power-up ramp and the clamp stays off
+Xchold VDD hold_n sky130_fd_pr__cap_mim_m3_1 w=13 l=14.5
 
 * restore PMOS
 * Regular threshold, because at the 1.25 to 1.65 V holding voltage the lvt device would be
