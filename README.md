@@ -6,13 +6,14 @@ misfire-guard is a 1.8 V power-rail ESD clamp hard macro for SKY130, written for
  VDD ──┬──────────────┬──────────────────────┬───────────────┬───────────────┐
    ┌───┴──────┐  ┌────┴─────────────┐   ┌────┴──────┐        │        ┌──────┴──────┐
    │ detector │  │ on-time control  │   │ driver    │  gate  │ 5 Ohm  │ BigFET      │
-   │ R, C,    ├──┤ MSET, MCLR,      ├───┤ 2 stages, ├────────┴─/\/\───┤ nfet_01v8   │
-   │ inverter │  │ C_hold, C_top,   │on │ fast path │          200 fF │ 400 x 5 um  │
-   └───┬──────┘  │ C_bot, MREST,    │   │ from trig │                 │ L 0.18 um   │
-       │   trig  │ sense inverter   │   └────┬──────┘                 └──────┬──────┘
+   │ C, R,    ├──┤ MSET, MCLR,      ├───┤ 2 stages, ├────────┴─/\/\───┤ nfet_01v8   │
+   │ inverter,│  │ C_hold, C_top,   │on │ fast path,│          200 fF │ 400 x 5 um  │
+   │ buffer   │  │ C_bot, MREST,    │   │ holding   │                 │ L 0.18 um   │
+   └───┬──────┘  │ one-shot, sense  │   │ diode,    │                 └──────┬──────┘
+       │   trig  │ inverter         │   │ bleeder   │                        │
        │         └────┬─────────────┘        │                               │
  VSS ──┴──────────────┴──────────────────────┴───────────────────────────────┘
-        └──────────── trigger core: drawn, extracted ─────┘   schematic, wire loads
+        └──────────── trigger core: drawn, extracted ─────┘   schematic, buses
 ```
 
 | Pin | Direction | Description |
@@ -20,43 +21,24 @@ misfire-guard is a 1.8 V power-rail ESD clamp hard macro for SKY130, written for
 | VDD | inout | protected rail, 1.62 to 1.98 V in operation |
 | VSS | inout | ground and substrate tie |
 
-The design and every change from the published clamp are explained in the misfire-guard design note. The faults found in the plan, and how each is covered, are in Design review, and the failures met while designing are in Design failures. All three are in doc/.
+The design and every change from the published clamp are explained in the misfire-guard design note. The faults found in the plan and in the circuit, and how each is covered, are in Design review, the failures met while designing are in Design failures, and the crossings run is in Crossings. All four are in doc/.
 
-## Results at the typical corner
+## How it holds
 
-Every figure below is from `make results` (`signoff sim signoff/misfire_guard.toml BENCH --corner tt` for each bench), on the schematic with junction areas and estimated wire loads, taken before the trigger core was drawn. The model is not built. The drawn core's own figures are below.
+The output stage charges the BigFET gate through an lvt diode, so the gate sits one threshold below the rail while the clamp is on. A clamp fired on a supply behind a resistance therefore holds that supply at 1.2 to 1.7 V, where the restore PMOS still times the on-time well, instead of pulling it down to the BigFET's 0.8 V on-voltage. A settling one-shot holds the timing at its start until the rail has settled, so the on-time does not depend on the domain decoupling (10 to 100 pF).
 
-| Row | Figure | Limit | Source |
-|---|---|---|---|
-| 2 kV HBM, peak rail voltage | 2.53 V | at most 5.0 V | schematic, signoff sim hbm |
-| 4 kV HBM, peak rail voltage (stretch) | 3.97 V | at most 6.0 V | schematic, signoff sim hbm |
-| On-time, 5 V / 50 Ohm pulse | 816 ns | at least 400 ns | schematic, signoff sim pulse |
-| On-time under mismatch, 30 samples | 601 to 1056 ns | at least 400 ns | schematic, signoff sim pulse |
-| Release, 1.98 V / 50 Ohm step | 1.75 us | at most 5 us | schematic, signoff sim release |
-| 20 ns ramp, peak BigFET current | 0.50 uA | at most 1 mA | schematic, signoff sim ramp |
-| Ramp under mismatch, 30 samples | 0.47 to 0.57 uA | at most 1 mA | schematic, signoff sim ramp |
-| 500 MHz rail noise, peak BigFET current | 0.04 uA | at most 5 mA | schematic, signoff sim noise |
-| Standby current, 1.8 V, 27 C | 18.7 nA | at most 300 nA | schematic, signoff sim standby |
-| Model on-time error | not built | at most 15% | none |
+## Results
 
-`make results` also writes doc/hbm_pulse.png, the 2 kV zap and the 5 V pulse at tt.
+The tables below come from the last whole `signoff run` of each configuration, written by `make results`. In the clamp's configuration the trigger core is the netlist extracted from its layout and the BigFET a schematic behind the estimated buses. signoff calls such a row "on the schematic" because the BigFET has no layout. The detect and bias rows run on the schematic blocks alone. Each row's worst corner is given under Where, and Least and Greatest span the corners.
 
-The trigger core (detector, on-time control and driver) is drawn as one layout and checked on its own by `signoff run signoff/trigger.toml`. Its last whole run ended SIGNOFF PASS.
-
-| Row | Figure | Limit | Source |
-|---|---|---|---|
-| Core area | 944 um2 (27.4 x 34.5 um) | at most 1000 um2 (plan) | layout |
-| DRC, KLayout deck and Magic's full rules | 0 markers | 0 | layout |
-| LVS | matched | match | layout |
-| Core on-time, 5 V / 50 Ohm pulse, worst corner | 1307 ns at ss_cold | at least 400 ns | extracted core, schematic BigFET |
-
-The models configuration simulates every row with the core extracted. How the core is drawn, what its wiring does to the on-time, and each row's worst figure with the extracted core are in the design note.
+<!-- results: written by make results -->
+<!-- end of results -->
 
 ![2 kV HBM and 5 V pulse at tt](doc/hbm_pulse.png)
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, the SKY130 kit under `$PDK_ROOT` and Python 3.11. Only a last line of SIGNOFF PASS is signed off. The last whole `signoff run signoff/misfire_guard.toml`, with the trigger core extracted, ended SIGNOFF OPEN: every locked row and every row of the project's own is met at every corner and under mismatch, and only the model's row stands in signoff/pending with the parts not built yet. The stretch row for standby current at ff_hot reads 392 nA against 2 uA, and the 4 kV stretch row reads 3.63 to 3.94 V.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, Magic, the SKY130 kit under `$PDK_ROOT` and Python 3.11. Only a last line of SIGNOFF PASS is signed off. The clamp's configuration ends SIGNOFF OPEN while the Python model and its row model_ontime are still to be built. signoff/pending lists them with the second circuit fault and the datasheet.
 
 ## Use
 
@@ -64,12 +46,10 @@ Two commands do all the set-up on a fresh machine. Both create a Python environm
 
 | Command | What it does |
 |---|---|
-| `make results` | runs the whole-clamp benches at tt, writes build/results/results.md and doc/hbm_pulse.png |
 | `make check` | runs pytest, builds the layout, then runs `signoff run` on each configuration in signoff/ |
+| `make results` | after `make check`, writes the row tables of both whole runs into doc/results.md and this README, and draws doc/hbm_pulse.png |
 
-`make layout` writes the trigger core's GDS to build/gds/, `make layout-plot` draws doc/trigger_layout.png from it, `make tables` writes the gm/ID, threshold, restore-current and delay tables in tables/, and `make bench-times` times one ngspice run of each bench. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
-
-`make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges that the locked corners leave out, and writes doc/crossings.rst. It takes about 3 minutes on 3 cores and is not part of CI. `make tables` writes the gm/ID, threshold, restore-current and delay tables in tables/, and `make bench-times` times one ngspice run of each bench. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
+`make layout` writes the trigger core's GDS to build/gds/, and `make layout-plot` draws doc/trigger_layout.png from it. `make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges that the locked corners leave out, and writes doc/crossings.rst. It takes a few minutes and is not part of CI. `make tables` writes the gm/ID, threshold, restore-current and delay tables in tables/, and `make bench-times` times one ngspice run of each bench after `make check`. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
 
 ## Repository
 
@@ -82,4 +62,4 @@ Two commands do all the set-up on a fresh machine. Both create a Python environm
 | signoff/ | the configurations of the whole clamp and of the drawn trigger core, the locked limits and the pending list |
 | crossings/ | the crossing corners, in a configuration that includes the clamp's |
 | tests/ | pytest, with generated cases in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | design note, design review, failures, the results script and plot |
+| doc/ | design note, design review, failures, crossings, results, their scripts and plots |
