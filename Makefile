@@ -35,7 +35,7 @@ signoff: .venv/ready layout
 
 # One signoff sim a crossing, so that each table.md judges one corner. A crossing that
 # misses a row or fails a run does not stop the others, and the table is written first.
-crossings: .venv/ready
+crossings: .venv/ready layout
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	for corner in $$($(PYTHON) doc/crossings.py --corners); do \

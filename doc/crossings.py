@@ -26,18 +26,18 @@ BENCHES = [
 # why each crossing is run, by corner name in crossings/crossings.toml
 REASONS = {
     "ss_cold_hv": "ss_cold at the high supply, so only the powered zap changes",
-    "ss_cold_lowrc": "slow and cold with fast RC, so the largest PMOS threshold meets the "
+    "ss_cold_lowrc": "slow and cold with fast RC, so the largest thresholds meet the "
                      "shortest detector",
     "ss_hot_highrc": "ss_hot with slow RC, the slow hot BigFET behind the longest detector",
     "ff_hot_lv": "fast and hot at low supply, slow RC as at ff_hot",
     "ff_hot_lowrc_lv": "fast and hot at low supply, fast RC as at ff_hot_lowrc",
     "ff_cold": "ff_hot at -40 C, fast devices with the larger cold thresholds",
-    "sf_cold": "slow PMOS and fast NMOS with fast RC at -40 C, where the detector fires "
-               "hardest and the restore PMOS is weakest",
+    "sf_cold": "fast NMOS and slow PMOS with fast RC at -40 C, where the restore PMOS "
+               "is weakest",
     "sf_hot": "the same skew and RC at 85 C",
-    "fs_cold": "fast PMOS and slow NMOS with slow RC at -40 C, where the detector fires "
-               "most easily",
-    "fs_hot": "the same skew and RC at 85 C, where a false trigger is likeliest",
+    "fs_cold": "slow NMOS and fast PMOS with slow RC at -40 C, where the detector's "
+               "NMOS threshold is highest",
+    "fs_hot": "the same skew and RC at 85 C, where the restore PMOS is strongest",
 }
 
 INTRO = """\
