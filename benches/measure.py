@@ -50,6 +50,13 @@ def window(time, signal, start=None, stop=None):
     return times, np.interp(times, time, signal)
 
 
+def last_fall(time, signal, level):
+    """Time after which signal stays below level, or None if it ends at or above it."""
+    if signal[-1] >= level:
+        return None
+    return crossings(time, signal, level, rising=False)[-1]
+
+
 def first_above(time, signal, level, after=None):
     """First time at or after `after` that signal is above level, or None."""
     times, values = window(time, signal, start=after)
@@ -178,12 +185,11 @@ def measure_release(waves):
         return {"tfall": (time[-1] - step) * 1e6}, notes
     recovery = leaving[-1]
 
-    if gate[-1] >= 0.3:
+    settled = last_fall(time, gate, 0.3)
+    if settled is None:
         settled = time[-1]
         notes.append("tfall is a lower bound, the gate is above 0.3 V at the end "
                      "of the record")
-    else:
-        settled = crossings(time, gate, 0.3, rising=False)[-1]
 
     figures = {
         "tfall": (settled - step) * 1e6,
@@ -218,12 +224,11 @@ def measure_powered_zap(waves):
         raise MeasureError("the gate never goes above 0.3 V after the zap, "
                            "the clamp never fired")
 
-    if excess[-1] >= 0:
+    settled = last_fall(time, excess, 0.0)
+    if settled is None:
         settled = time[-1]
         notes.append("tsettle is a lower bound, the gate is above 0.3 V or the rail "
                      "is not back at its supply at the end of the record")
-    else:
-        settled = crossings(time, excess, 0.0, rising=False)[-1]
 
     figures = {
         "vpeak": peak(time, rail, start=zap),
