@@ -9,51 +9,57 @@ from pathlib import Path
 
 import gdstk
 
-PFET = "sky130_fd_pr__pfet_01v8"
+PFET, PFET_LVT = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"
 NFET, NFET_LVT = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt"
+LVT = (PFET_LVT, NFET_LVT)
 
 # devices in rows
 # w and l are the netlist's; fingers is how many gates the device is drawn with.
 # Rows run bottom to top: A is PMOS, B and C NMOS; a row lists its devices left to right.
-# MSET and the detector inverter (MP, MN) stay off the edges of the core.
+# MSET and the detector inverter (MP1, MN1) stay off the edges of the core.
 MOSFETS = [
     # name            model     w     l     fingers  drain     gate      source    row
     ("MSP",          PFET,     2,    0.15, 1,       "on",     "hold_n", "VDD",    "A"),
-    ("MP",           PFET,     6,    0.15, 1,       "trig",   "x",      "VDD",    "A"),
+    ("MP1",          PFET_LVT, 0.42, 2,    1,       "trig_n", "x",      "VDD",    "A"),
+    ("MP2",          PFET,     6,    0.15, 1,       "trig",   "trig_n", "VDD",    "A"),
     ("M1P",          PFET,     2,    0.15, 1,       "drv",    "on",     "VDD",    "A"),
-    ("M2P",          PFET,     200,  0.18, 32,      "top",    "drv",    "VDD",    "A"),
+    ("M2P",          PFET,     200,  0.18, 25,      "top",    "drv",    "VDD",    "A"),
     ("MCLR",         NFET,     0.42, 0.15, 1,       "bias",   "hold_n", "VSS",    "B"),
     ("MCLR_SETTLE",  NFET,     0.42, 0.15, 1,       "bias",   "settle", "VSS",    "B"),
     ("MSET_SETTLE",  NFET,     2,    0.15, 1,       "hold_n", "settle", "VSS",    "B"),
-    ("MSET",         NFET,     10,   0.15, 2,       "hold_n", "trig",   "VSS",    "B"),
-    ("MN",           NFET,     0.42, 1,    1,       "trig",   "x",      "VSS",    "B"),
+    ("MSET",         NFET,     10,   0.15, 4,       "hold_n", "trig",   "VSS",    "B"),
+    ("MN1",          NFET,     2,    0.15, 1,       "trig_n", "x",      "VSS",    "B"),
+    ("MN2",          NFET,     1,    0.15, 1,       "trig",   "trig_n", "VSS",    "B"),
     ("MSN",          NFET,     1,    0.15, 1,       "on",     "hold_n", "VSS",    "B"),
-    ("M1N",          NFET,     8,    0.15, 2,       "drv",    "on",     "VSS",    "B"),
-    ("MFAST",        NFET,     8,    0.15, 2,       "drv",    "trig",   "VSS",    "B"),
+    ("M1N",          NFET,     8,    0.15, 4,       "drv",    "on",     "VSS",    "B"),
+    ("MFAST",        NFET,     8,    0.15, 4,       "drv",    "trig",   "VSS",    "B"),
     ("M2N",          NFET,     1,    0.5,  1,       "gate",   "drv",    "VSS",    "B"),
     ("MHOLD",        NFET_LVT, 200,  0.15, 32,      "top",    "top",    "gate",   "C"),
     ("MBLEED",       NFET_LVT, 10,   0.5,  2,       "gate",   "gate",   "VSS",    "C"),
 ]
 
 # long, narrow devices drawn upright under the spines: name, model, w, l, drain, gate, source, spine above it
-# MREST sits under the VDD spine, 4 um in from the left edge with R_det between.
+# MREST sits under the VDD spine, 4.6 um in from the left edge with R_det between.
 UPRIGHT = [
     ("MREST",        PFET,     0.42, 20,   "hold_n", "bias",   "VDD",    "VDD"),
     ("MSETTLE_LEAK", NFET,     0.42, 10,   "settle", "VDD",    "VSS",    "bias"),
 ]
 
 # name, w, l, lower end, upper end (body on the substrate, VSS)
-RESISTOR = ("R_det", 0.35, 28, "x", "VDD")
+RESISTOR = ("R_det", 0.35, 28, "x", "VSS")
 
 # MIM capacitors: name, w, l, top plate, bottom plate
 CAPACITORS = [
-    ("C_hold",   14, 15, "VDD", "hold_n"),
-    ("C_det",    10, 5,  "x",   "VSS"),
-    ("C_settle", 5,  5,  "on",  "settle"),
+    ("C_hold",   13, 14.5, "VDD", "hold_n"),
+    ("C_det",    10, 5,    "x",   "VDD"),
+    ("C_settle", 5,  5,    "on",  "settle"),
 ]
 # bias divider: C_top on one 3 x 3 um unit and C_bot on the other fifteen of a 4 x 4 array,
 # C_top at column 1, row 1 with C_bot on all eight sides of it
 DIVIDER_UNIT, DIVIDER_PITCH, DIVIDER_SIZE = 3, 4.84, 4
+DIVIDER_LIFT = 0.44
+# capm to any met3 but its own plate
+CLEARANCE = 1.34
 DIVIDER_TOP = (1, 1)
 DIVIDER = [("C_top", "VDD", "bias"), ("C_bot", "bias", "VSS")]
 
@@ -61,9 +67,9 @@ DIVIDER = [("C_top", "VDD", "bias"), ("C_bot", "bias", "VSS")]
 ROWS = [("A", "p", "below"), ("B", "n", "above"), ("C", "n", "below")]
 PORTS = ["VDD", "VSS", "gate"]
 # high-impedance nets during the on-time, kept off switching neighbours
-QUIET = ["bias", "hold_n", "settle"]
+QUIET = ["bias", "hold_n", "settle", "x"]
 # spine order, left to right
-SPINES = ["x", "on", "trig", "drv", "gate", "top", "settle", "VDD", "hold_n", "VSS", "bias"]
+SPINES = ["x", "on", "trig", "trig_n", "drv", "gate", "top", "settle", "VDD", "hold_n", "VSS", "bias"]
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -82,7 +88,6 @@ TRACK_WIDTH = 0.3
 FIRST_TRACK = 0.5        # from the diffusion edge to the first track centre
 SPINE_PITCH = 0.5
 DEVICE_GAP = 0.3
-LVT_GAP = 0.6
 CONTACT_GAP = {"n": 0.19, "p": 0.235}   # diffusion edge to a poly contact
 LONG = 14                # longest upright diffusion with one tap
 
@@ -140,11 +145,11 @@ class Row:
         self.width = max(device["finger"] for device in devices)
         used = [net for device in devices for net in device["nets"]]
         self.nets = list(dict.fromkeys([SUPPLY[kind]] + [net for net in QUIET if net in used] + used))
-        # one free track beside a quiet net, except where VSS shields it
+        # one free track between a quiet net and a switching one
         self.slots, slot = {}, -1
         for previous, net in zip([None] + self.nets, self.nets):
             slot += 1
-            if previous and (net in QUIET or previous in QUIET) and "VSS" not in (net, previous):
+            if previous and (net in QUIET) != (previous in QUIET) and not {net, previous} & {"VDD", "VSS"}:
                 slot += 1
             self.slots[net] = slot
         self.tap_low = self.width + self.contact_gap + 0.45
@@ -313,13 +318,6 @@ def landing(drawing, x, y, onto_met1=False):
     return x + 0.45
 
 
-def strip_drop(drawing, x, y):
-    """met3 down to a met1 strip running along x: via2 at x, via1 0.45 to its left."""
-    drawing.via2(x, y)
-    drawing.via1(x - 0.45, y)
-    drawing.box("met2", x - 0.61, y - 0.13, x + 0.185, y + 0.13)
-
-
 def spine_drop(drawing, x, y):
     """met3 down to a met1 spine at x: via2 at y, via1 0.45 below it; returns the via1's y."""
     drawing.via2(x, y)
@@ -370,9 +368,17 @@ def main():
     spans = {net: [] for net in nets}
 
     # rows, stacked bottom to top
+    # The divider and C_hold stand taller than the rows, so rows B and C move up to the top of that
+    # stack, which also brings row B's quiet tracks under C_hold and C_settle.
+    capacitors = {name: (w, l, top_net, bottom_net) for name, w, l, top_net, bottom_net in CAPACITORS}
+    divider_height = (DIVIDER_SIZE - 1) * DIVIDER_PITCH + DIVIDER_UNIT
+    stack = DIVIDER_LIFT + divider_height + CLEARANCE + 0.2 + capacitors["C_hold"][1] + 0.2
+    rows_height = sum(row.top - row.bottom for row in rows.values()) + 0.3 * (len(rows) - 1)
     y = 0.0
     for row in rows.values():
         y = row.place(y) + 0.3
+        if row is rows["A"]:
+            y += max(0, stack - rows_height)
     height = y - 0.3
 
     # devices; neighbouring lvt devices share one lvtn implant
@@ -381,17 +387,15 @@ def main():
         x, implant = row_left, None
         row.reach = {net: [] for net in row.nets}
         low, high = row.span(-0.18, row.width + 0.18)
-        for device, following in zip(row.devices, row.devices[1:] + [None]):
-            lvt = device["model"] == NFET_LVT
-            x += LVT_GAP if lvt and implant is None else 0
+        for device in row.devices:
             x = draw_mosfet(drawing, row, device, x, row.reach)
-            if lvt:
+            if device["model"] in LVT:
                 first, last = device["gates"]
                 drawing.box("lvtn", first - 0.18 if implant is None else implant, low, last + 0.18, high)
                 implant = last + 0.18
+            else:
+                implant = None
             x += DEVICE_GAP
-            if lvt and (following is None or following["model"] != NFET_LVT):
-                x, implant = x + LVT_GAP, None
         row.right = x - DEVICE_GAP
         right = max(right, row.right)
 
@@ -423,16 +427,15 @@ def main():
     # The divider fills the lower left, with C_top's bottom plate dropping onto the bias spine.
     # C_hold sits above it, C_settle and C_det right of C_hold. Magic keeps every capm 1.34 um
     # from any met3 that is not its own plate, which sets the gaps between capacitors.
-    capacitors = {name: (w, l, top_net, bottom_net) for name, w, l, top_net, bottom_net in CAPACITORS}
-    unit, pitch, size, clearance = DIVIDER_UNIT, DIVIDER_PITCH, DIVIDER_SIZE, 1.34
+    unit, pitch, size, clearance = DIVIDER_UNIT, DIVIDER_PITCH, DIVIDER_SIZE, CLEARANCE
     (_, vdd, bias), (_, _, vss) = DIVIDER
     low_y = min(row.span(row.bottom, row.top)[0] for row in rows.values())
     divider_x = snap(spine[bias] + 0.3 - DIVIDER_TOP[0] * pitch)
-    divider_y = snap(low_y + 0.44)
+    divider_y = snap(low_y + DIVIDER_LIFT)
     place = {(column, level): (divider_x + column * pitch, divider_y + level * pitch)
              for column in range(size) for level in range(size)}
-    divider_right = divider_x + (size - 1) * pitch + unit
-    divider_top = divider_y + (size - 1) * pitch + unit
+    divider_right = divider_x + divider_height
+    divider_top = divider_y + divider_height
 
     # C_top on a met3 island of its own, dropped onto the bias spine at its left edge
     top_x, top_y = place[DIVIDER_TOP]
@@ -507,13 +510,22 @@ def main():
     row.reach[top_net].append(on_x)
     drawing.box("met4", settle_x + w - 0.5, row.track(top_net) - 0.25, via + 0.25, row.track(top_net) + 0.25)
 
-    # C_det in the upper right corner, its bottom plate on the top row's tap strip and its top
-    # plate landing on an x track below it, right of the on landing
+    # C_det in the upper right corner, its top plate landing on an x track below it, right of the
+    # on landing, and its bottom plate joined on met4 to C_hold's top plate, which is VDD.
+    # The via3 sits 0.4 um above C_det's capm, because its met4 must keep 0.4 um from the wide
+    # met4 of C_det's own top plate (met4.5b).
     w, l, top_net, bottom_net = capacitors["C_det"]
+    hold_w, hold_l, hold_top_net = capacitors["C_hold"][:3]
+    if bottom_net != hold_top_net:
+        sys.exit("trigger.py: C_det's bottom plate and C_hold's top plate are no longer one net")
     strip = list(rows.values())[-1].strip()
     det_x, det_y = settle_x, snap(strip - 0.3 - l)
-    draw_mim(drawing, det_x, det_y, w, l, margins=(0.2, 0.2, 0.2, 0.465))
-    strip_drop(drawing, snap(det_x + w / 2), strip)
+    draw_mim(drawing, det_x, det_y, w, l, margins=(0.2, 0.2, 0.2, 0.6))
+    link_x, link_y = snap(det_x + 0.5), snap(det_y + l + 0.4)
+    drawing.square("via3", link_x, link_y, 0.2)
+    hold_right, hold_plate_top = hold_x + hold_w - 0.195, hold_y + hold_l - 0.195
+    drawing.box("met4", hold_right - 0.5, min(link_y - 0.165, hold_plate_top - 0.5), hold_right, link_y + 0.165)
+    drawing.box("met4", hold_right - 0.5, link_y - 0.165, link_x + 0.165, link_y + 0.165)
     row = row_with(top_net, settle_y, det_y - clearance)
     x = snap(on_x + 1.25)
     via = landing(drawing, x, row.track(top_net))
