@@ -40,7 +40,7 @@ The plan was reviewed twice before and during the first circuit, each time by re
    * - R6
      - CPU time. About 97 runs, 30-sample rows and a BigFET of 400 instances could pass the 30 minute budget.
      - moderate
-     - One BigFET instance with nf = 400. The planted fault is aimed at hbm_2kv_tt, one run. The release deck takes steps of at most 1 ns.
+     - One BigFET instance with nf = 400. The planted fault is aimed at ontime, five pulse runs of under a second each. The release deck takes steps of at most 1 ns.
      - Run times in the design note: at most 7.6 s a run, release at ss_cold 0.6 s, the whole ``signoff run`` 42 s of rows and 9 s of faults. CI prints the time of each ``signoff run``.
    * - S1
      - The clamp lets go during a 2 kV zap while the tester's capacitor still holds 150 V, and with 500 pF on the rail the slow rise does not re-fire it, so the rail climbs past 5 V.
