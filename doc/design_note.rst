@@ -46,7 +46,7 @@ Sizes
      - pulls ``hold_n`` down against C_hold on a 2 kV edge, with MFAST turning the gate on
    * - on-time
      - C_hold
-     - MIM 14 x 15 um (420 fF)
+     - MIM 13 x 14.5 um (380 fF)
      - with MREST, sets the on-time
    * - on-time
      - MREST
@@ -176,9 +176,11 @@ The detector, the on-time control and the driver are drawn as one cell, ``trigge
 
 .. image:: trigger_layout.png
 
-The transistors are drawn in three rows, A of PMOS and B and C of NMOS, from bottom to top. Each device has its gates joined by a poly bar on the row's tap side and its source and drain columns in met1 running to the row's met2 tracks. Row A has its tracks along the bottom edge, and rows B and C face each other across theirs. Every net has one track in each row that uses it and one vertical met1 spine in a column on the left, where the tracks end. A tap strip along the far side of each row ties the wells and the substrate to the row's supply, and there is one VSS. R_det is drawn by the kit's own generator (Magic's ``sky130::sky130_fd_pr__res_high_po_0p35_draw``, run in batch mode) and lies under the ``x`` spine, which lands directly on its lower head. Its upper head reaches the VDD spine on met2 above the rows. The ports VDD, VSS and ``gate`` are labelled on their spines.
+The transistors are drawn in three rows, A of PMOS and B and C of NMOS, from bottom to top. Each device has its gates joined by a poly bar on the row's tap side and its source and drain columns in met1 running to the row's met2 tracks. Row A has its tracks along the bottom edge, and rows B and C face each other across theirs. Every net has one track in each row that uses it and one vertical met1 spine in a column on the left, where the tracks end. A tap strip along the far side of each row ties the wells and the substrate to the row's supply, and there is one VSS. R_det is drawn by the kit's own generator (Magic's ``sky130::sky130_fd_pr__res_high_po_0p35_draw``, run in batch mode) and lies under the ``x`` spine, which lands directly on its lower head. Its upper head reaches the VSS spine on met2 near the top of the core. The ports VDD, VSS and ``gate`` are labelled on their spines.
 
-MREST (0.42/20) and MSETTLE_LEAK (0.42/10) would each fill most of a row if drawn like the others, so they stand upright under the spine column, where nothing else lies below met1. Each of their terminals runs on li to its own spine and lands there through one mcon. MREST sits under the VDD spine, 4 um in from the left edge behind R_det and at least 6.5 um from the top and bottom edges, with an n-tap at each end of its diffusion. MSETTLE_LEAK sits under the ``bias`` spine, above the end of row A's n-well. MSET and the detector's MN are in row B, the middle row, and MP is in row A above that row's track band, 4.3 um from the bottom edge and 8 um from the left edge.
+MREST (0.42/20) and MSETTLE_LEAK (0.42/10) would each fill most of a row if drawn like the others, so they stand upright under the spine column, where nothing else lies below met1. Each of their terminals runs on li to its own spine and lands there through one mcon. MREST sits under the VDD spine, 4.6 um in from the left edge behind R_det and at least 6.1 um from the top and bottom edges, with an n-tap at each end of its diffusion. MSETTLE_LEAK sits under the ``bias`` spine, above the end of row A's n-well.
+
+The detector's inverter and MSET are kept away from the edges of the core. MSET, MN1 and MN2 are in row B, the middle row, at least 11 um from the left and right edges and 15 um from the top and bottom. MP1 is the second device of row A, above that row's track band, 4.3 um from the bottom edge and 9.1 um from the left edge, with MP2 beside it. MP1 is the only lvt PMOS. It gets an lvtn implant reaching 0.18 um past its gate, as the lvt NMOS devices do, and Magic extracts it as pfet_01v8_lvt. Magic asks 0.36 um between an lvt gate and any other gate (lvtn.3a) and 0.415 um in the source and drain direction (lvtn.3b). The usual 0.3 um between devices already leaves 1.28 um between gates, so the script no longer adds room on either side of an lvt device.
 
 .. list-table:: Drawn devices
    :header-rows: 1
@@ -186,28 +188,30 @@ MREST (0.42/20) and MSETTLE_LEAK (0.42/10) would each fill most of a row if draw
    * - Place
      - Devices
    * - row A (PMOS)
-     - MSP 2/0.15, MP 6/0.15, M1P 2/0.15, M2P 200/0.18 as 32 fingers of 6.25 um
+     - MSP 2/0.15, MP1 lvt 0.42/2, MP2 6/0.15, M1P 2/0.15, M2P 200/0.18 as 25 fingers of 8 um
    * - row B (NMOS)
-     - MCLR 0.42/0.15, MCLR_SETTLE 0.42/0.15, MSET_SETTLE 2/0.15, MSET 10/0.15 as 2 fingers, MN 0.42/1, MSN 1/0.15, M1N and MFAST 8/0.15 as 2 fingers each, M2N 1/0.5
+     - MCLR 0.42/0.15, MCLR_SETTLE 0.42/0.15, MSET_SETTLE 2/0.15, MSET 10/0.15 as 4 fingers, MN1 2/0.15, MN2 1/0.15, MSN 1/0.15, M1N and MFAST 8/0.15 as 4 fingers each, M2N 1/0.5
    * - row C (NMOS)
      - MHOLD lvt 200/0.15 as 32 fingers of 6.25 um and MBLEED lvt 10/0.5 as 2 fingers, under one lvtn implant
    * - under the spines
      - MREST 0.42/20 and MSETTLE_LEAK 0.42/10 upright, R_det res_high_po 0.35 x 28 um
    * - over the rows
-     - C_hold 14 x 15 um, C_det 10 x 5 um, C_settle 5 x 5 um, C_top and C_bot as a 4 x 4 array of 3 x 3 um units
+     - C_hold 13 x 14.5 um, C_det 10 x 5 um, C_settle 5 x 5 um, C_top and C_bot as a 4 x 4 array of 3 x 3 um units
 
-The schematic gives M2P and MHOLD 40 fingers of 5 um. We draw 32 fingers of 6.25 um, which makes rows A and C about as wide as the spine column allows and as tall as the capacitors above need. LVS merges the fingers and compares the total width.
+The schematic gives M2P and MHOLD 40 fingers of 5 um. MP1 takes 3 um of row A, so we draw M2P as 25 fingers of 8 um, which keeps row A as wide as before plus the new spine. MHOLD stays at 32 fingers of 6.25 um. MSET, M1N and MFAST are drawn with 4 fingers, so row B's diffusion is only 2.5 um tall and leaves room for the two more tracks of ``x`` and ``trig_n``. LVS merges the fingers and compares the total width.
 
-The MIM capacitors cover most of the core. The divider array fills the lower left, C_hold lies above it, and C_settle and C_det lie right of C_hold, C_det in the upper right corner. Magic keeps every capm 1.34 um from any met3 that is not its own bottom plate (capm.11), which is stricter than the 1.2 um between bottom plates in KLayout's deck, and this sets every gap between two capacitors. Each bottom plate reaches a track, tap strip or spine of its net through a via2 at least 0.2 um outside its capm. Each top plate runs on met4 to a met3 landing at least 1.34 um from every capm: C_settle's on an ``on`` track, C_det's on an ``x`` track, and the VDD plates of C_hold and C_top on row A's tap strip right of the divider.
+The MIM capacitors cover most of the core. The divider array fills the lower left, C_hold lies above it, and C_settle and C_det lie right of C_hold, C_det in the upper right corner. Magic keeps every capm 1.34 um from any met3 that is not its own bottom plate (capm.11), which is stricter than the 1.2 um between bottom plates in KLayout's deck, and this sets every gap between two capacitors. The divider and C_hold, stacked with that gap, are taller than the rows, so rows B and C move up to the top of the stack and the spare height opens between rows A and B. This also brings row B's ``hold_n`` and ``settle`` tracks under C_hold and C_settle.
+
+Each bottom plate of C_hold, C_settle and the divider reaches a track or spine of its net through a via2 at least 0.2 um outside its capm. C_det's bottom plate is VDD and has no VDD track nearby, because rows B and C are NMOS. It is joined on met4 to C_hold's top plate instead, through a via3 on its upper margin. That via3 sits 0.4 um above C_det's capm, because the strap must keep 0.4 um from the wide met4 of C_det's own top plate (met4.5b). Each top plate runs on met4 to a met3 landing at least 1.34 um from every capm: C_settle's on an ``on`` track, C_det's on an ``x`` track, and the VDD plates of C_hold and C_top on row A's tap strip right of the divider.
 
 C_top and C_bot are sixteen 3 x 3 um units in one 4 x 4 array at a uniform pitch of 4.84 um, one unit for each of the netlist's sixteen instances. C_top is the unit in the second column and the second row, so C_bot units lie on all eight sides of it and it sees the same neighbourhood as the four inner units. A single unit cannot take the centre of the array, so a common centroid is not possible. The fifteen C_bot units share one VSS met3 sheet with a hole around C_top's own plate, and their top plates are joined on met4 and land on C_top's plate, which is ``bias``. C_top's VDD top plate leaves upwards on met4 through the gap left of its column, where no strap crosses. The pitch comes from the 1.34 um that Magic asks between C_top's plate and the neighbouring capms and between C_top's capm and the sheet. Because every unit is the same, the drawn ratio is exactly 1:15 in area and in perimeter, as in the schematic, and LVS merges the fifteen C_bot units.
 
-``bias``, ``hold_n`` and ``settle`` float during the on-time, so the script keeps a free track beside each of their tracks except where the neighbour is VSS. Their spines sit among the supply spines: ``settle`` between ``top`` and VDD, ``hold_n`` between VDD and VSS, and ``bias`` last, beside VSS. ``bias`` is a port of the on-time block, so the benches probe it as ``v(xclamp.xtrigger.bias)`` on the schematic and on the extracted core alike (see Design failures).
+``bias``, ``hold_n``, ``settle`` and ``x`` are high-impedance during the on-time, and ``x`` also in standby, so the script leaves a free track between each of their tracks and a switching net. A supply or another of these nets may sit right beside them, because all of them move slowly, if at all, during the on-time. Their spines sit away from the switching ones where the order allows: ``settle`` between ``top`` and VDD, ``hold_n`` between VDD and VSS, and ``bias`` last, beside VSS. ``x`` keeps the first spine, because it lands on R_det's head, and ``trig_n`` lies between ``trig`` and ``drv``. ``bias`` is a port of the on-time block, so the benches probe it as ``v(xclamp.xtrigger.bias)`` on the schematic and on the extracted core alike (see Design failures).
 
 Results
 ~~~~~~~
 
-The core measures 27.4 x 34.5 um, 944 um2 against the plan's 1000 um2. Its height is the divider array and C_hold stacked with the capm clearance between them, 0.6 um more than the rows need. Its width is row A with M2P beside the spine column. The last whole ``signoff run signoff/trigger.toml``, made by ``make check`` on a clean build, ended SIGNOFF PASS in 10 s. It found no DRC marker in the kit's KLayout deck or in Magic's full rules, matched LVS, caught the planted layout fault (mim_via_on_top_track, by LVS) and extracted 302 fF of wiring.
+The core measures 27.9 x 34.0 um, 947 um2 against the plan's 1000 um2. Its height is the divider array and C_hold stacked with the capm clearance between them. Its width is row A with M2P beside the spine column. The last whole ``signoff run signoff/trigger.toml`` ended SIGNOFF PASS in 9 s. It found no DRC marker in the kit's KLayout deck or in Magic's full rules, matched LVS with MP1 extracted as pfet_01v8_lvt, caught the planted layout fault (mim_via_on_top_track, by LVS) and extracted 316 fF of wiring.
 
 .. list-table:: On-time of the core bench (5 V / 50 Ohm pulse, 10 pF), ns
    :header-rows: 1
@@ -216,24 +220,26 @@ The core measures 27.4 x 34.5 um, 944 um2 against the plan's 1000 um2. Its heigh
      - Extracted (whole signoff run)
      - Schematic (``signoff sim --schematic``)
    * - tt
-     - 1429
-     - 1251
+     - 1305
+     - 1131
    * - ss_cold
-     - 1307
-     - 1159
+     - 1200
+     - 1050
    * - ss_hot
-     - 1480
-     - 1292
+     - 1354
+     - 1168
    * - ff_hot
-     - 1807
-     - 1562
+     - 1646
+     - 1412
    * - ff_hot_lowrc
-     - 1456
-     - 1226
+     - 1328
+     - 1108
 
-The drawn core holds the gate 13 to 19% longer than its schematic, which carries no wire loads. The wiring adds 49.7 fF to ``hold_n``. Of that, 22.8 fF go to VDD, mostly between C_hold's top plate and the margin of its own bottom plate, so they simply add to C_hold's 420 fF. ``bias`` gets 29.6 fF to VSS and 6.6 fF to VDD, which move k in opposite directions. The couplings to switching nets are a few fF each. The largest are those of C_hold's plate to ``top`` and ``gate`` in row C below it, and these nets hold still during the on-time. C_hold and MREST should therefore be sized on the extracted core.
+The drawn core holds the gate 14 to 20% longer than its schematic, which carries no wire loads. The wiring adds 48.4 fF to ``hold_n``. Of that, 20.7 fF go to VDD, mostly between C_hold's top plate and the margin of its own bottom plate, so they simply add to C_hold's 380 fF. ``bias`` gets 29.5 fF to VSS and 6.6 fF to VDD, which move k in opposite directions. The couplings of ``hold_n``, ``bias`` and ``settle`` to switching nets are at most 3.1 fF each. The largest are those of ``settle`` to ``on`` and of C_hold's plate to ``top`` and ``gate`` in row C below it, and these nets hold still during the on-time.
 
-.. list-table:: Extracted wiring on the floating nets, fF
+``x`` carries 20.6 fF of wiring. Its 5.9 fF to VDD add to C_det's 105 fF and its 5.2 fF to VSS slow the node a little, and both are in the extracted netlist that the ramp, pulse and HBM rows simulate. The largest coupling to a switching net is 2.9 fF to ``on``, whose spine runs beside the ``x`` spine. ``on`` only moves once the clamp has fired and when it lets go, and its fall pushes ``x`` away from the threshold.
+
+.. list-table:: Extracted wiring on the quiet nets, fF
    :header-rows: 1
 
    * - Net
@@ -241,24 +247,28 @@ The drawn core holds the gate 13 to 19% longer than its schematic, which carries
      - VSS
      - other nets
    * - ``hold_n``
-     - 22.8
-     - 12.5
-     - 2.9 to ``top``, 2.7 to ``gate``, 2.3 to ``settle``, 2.0 to ``trig``, 1.4 to ``bias``, 1.2 to ``on``, 1.1 to ``x``, 0.8 to ``drv``
+     - 20.7
+     - 12.2
+     - 2.8 to ``settle``, 2.7 to ``top``, 2.6 to ``gate``, 1.8 to ``trig``, 1.6 to ``bias``, 1.5 to ``x``, 0.9 to ``on``, 0.8 to ``trig_n``, 0.7 to ``drv``
    * - ``bias``
      - 6.6
-     - 29.6
-     - 1.4 to ``hold_n``, 0.5 to ``settle``, 0.2 each to ``x`` and ``top``
+     - 29.5
+     - 1.6 to ``hold_n``, 0.5 to ``settle``, 0.2 each to ``top`` and ``x``, 0.1 each to ``drv`` and ``on``
    * - ``settle``
-     - 0.5
-     - 3.2
-     - 2.9 to ``on``, 2.3 to ``hold_n``, 1.3 to ``trig``, 0.7 to ``drv``, 0.6 to ``x``, 0.5 to ``gate``
+     - 0.9
+     - 2.9
+     - 3.1 to ``on``, 2.8 to ``hold_n``, 2.4 to ``x``, 0.7 to ``trig``, 0.6 each to ``top`` and ``drv``, 0.5 each to ``bias`` and ``gate``, 0.2 to ``trig_n``
+   * - ``x``
+     - 5.9
+     - 5.2
+     - 2.9 to ``on``, 2.4 to ``settle``, 1.5 to ``hold_n``, 1.4 to ``trig``, 0.4 each to ``drv`` and ``trig_n``, 0.2 each to ``top``, ``gate`` and ``bias``
 
 Magic extracts R_det under the kit's fixed-width name, sky130_fd_pr__res_high_po_0p35, while the schematic uses sky130_fd_pr__res_high_po with w = 0.35. In the model set that signoff simulates both give the same resistance (28.8 kOhm at tt), and signoff's LVS matches them.
 
 The whole clamp with the drawn core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, and ``bigfet``. The benches include cells/clamp.spice, so every row simulates the extracted core driving the schematic BigFET through the 5 Ohm, 200 fF gate bus and the 0.1 Ohm rail buses. The detect and bias benches instantiate the schematic blocks themselves and include their files. signoff prints every figure as "on the schematic", because the BigFET has no layout. The last whole ``signoff run signoff/misfire_guard.toml``, made by the same ``make check``, ended SIGNOFF OPEN in 264 s, 69 s of them for the fault. Every locked row and every row of the project's own was met at every corner and under mismatch, and only model_ontime stays open until the model is built. The planted fault driver_from_hold, which now carries its slip into the layout script too, was caught by hbm_2kv_tt at 7.46 V.
+signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, and ``bigfet``. The benches include cells/clamp.spice, so every row simulates the extracted core driving the schematic BigFET through the 5 Ohm, 200 fF gate bus and the 0.1 Ohm rail buses. The detect and bias benches instantiate the schematic blocks themselves and include their files. signoff prints every figure as "on the schematic", because the BigFET has no layout. The last whole ``signoff run signoff/misfire_guard.toml`` ended SIGNOFF OPEN in 409 s, 30 s of them for the fault. Every locked row and every row of the project's own was met at every corner and under mismatch, and only model_ontime stays open until the model is built. The planted fault driver_from_hold, which carries its slip into the layout script too, was caught by ontime at 7.4 ns (ss_hot), where at least 400 ns is asked.
 
 .. list-table:: Worst corner of each row, extracted core (last whole signoff run)
    :header-rows: 1
@@ -268,11 +278,11 @@ signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, an
      - Where
      - Limit
    * - hbm_2kv, hbm_2kv_100p
-     - 3.02 V
+     - 3.08 V, 3.02 V
      - ss_hot
      - at most 5.0 V
    * - hbm_2kv_tt
-     - 2.88 V
+     - 2.92 V
      - tt
      - at most 5.0 V
    * - hbm_4kv (stretch)
@@ -284,31 +294,35 @@ signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, an
      - ss_cold
      - at most 5.0 V
    * - ontime, ontime_47p, ontime_100p
-     - 1307, 1305, 1304 ns
+     - 1203, 1198, 1193 ns
      - ss_cold
      - at least 400 ns
+   * - ontime_cold_fast_rc
+     - 951 ns
+     - ss, -40 C, low R and C, 100 pF
+     - at least 400 ns
    * - ontime_mc (30 samples)
-     - 1379 ns
+     - 1281 ns
      - tt
      - at least 400 ns
    * - ontime_mc_short (30 samples)
-     - 1256 ns
+     - 1181 ns
      - ss_cold
      - at least 400 ns
-   * - release
-     - 3.32 us
+   * - release, release_low
+     - 3.03 us, 3.76 us
      - ff_hot
      - at most 5 us
    * - release_mc_long (30 samples)
-     - 3.64 us
+     - 3.16 us
      - ff_hot
      - at most 5 us
    * - ramp, ramp_mc (30 samples at tt)
-     - 4.4 uA, 0.30 uA
+     - 4.6 uA, 0.32 uA
      - ff_hot, tt
      - at most 1 mA
    * - noise
-     - 0.57 uA
+     - 0.58 uA
      - ff_hot
      - at most 5 mA
    * - standby
@@ -316,31 +330,39 @@ signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, an
      - tt
      - at most 300 nA
    * - standby_hot (stretch)
-     - 392 nA
+     - 397 nA
      - ff_hot
      - at most 2000 nA
    * - detect_fires, detect_rests
      - 0.91 V, 0.24 V
      - ss_cold, ss_hot
      - at least 0.1 V
+   * - detect_fires_cold_fast_rc
+     - 0.91 V
+     - ss, -40 C, low R and C
+     - at least 0.1 V
    * - holding_high, holding_low
      - 1.67 V, 1.28 V
      - ss_cold, ff_hot
      - at most 1.7 V, at least 1.2 V
    * - holding_overshoot, holding_settle
-     - 79.7%, 2.85 ns
+     - 79.6%, 2.85 ns
      - ss_hot
      - at most 100%, at most 10 ns
    * - bias_k
      - 0.830
      - ss_cold
      - at least 0.7
+   * - powered_zap_peak, powered_zap_release
+     - 4.19 V, 2.88 us
+     - ff_hot_lowrc, ff_hot
+     - at most 5.0 V, at most 5 us
    * - powerup_slow
-     - 53.9 uA
+     - 64.2 uA
      - ff_hot, 10 ms
      - at most 1 mA
 
-The detect and bias rows run on the schematic blocks. With the core extracted the on-time window has moved towards its upper end. The release at ff_hot rose from 2.83 us on the schematic to 3.32 us, and to 3.64 us at worst over 30 mismatch samples, a factor of 1.37 below 5 us, where the plan aims for 1.5. The shortest on-time under mismatch, 1256 ns at ss_cold, is a factor of 3.1 above 400 ns.
+The detect and bias rows run on the schematic blocks. With C_hold at 380 fF and the core extracted, the release at ff_hot is 3.03 us, and 3.16 us at worst over 30 mismatch samples, a factor of 1.58 below 5 us. On the 1.62 V step it is 3.76 us, a factor of 1.33. The shortest on-time under mismatch, 1181 ns at ss_cold, is a factor of 2.95 above 400 ns.
 
 Adding a device
 ~~~~~~~~~~~~~~~

@@ -189,3 +189,17 @@ Inner-net probe lost on the extracted core
 Run: ``signoff sim signoff/misfire_guard.toml pulse --corner tt``, the first run with the core's layout key in the models configuration.
 
 Every pulse run stopped with "no writable vector found". The deck saved ``v(xclamp.xtrigger.xontime.bias)``, and in the extracted core that net is ``xontime_bias``. signoff renames such a probe only where the deck itself instantiates the extracted cell, and our benches reach the core through the clamp subcircuit. ``bias`` is now a port of the on-time block, so it has the same name at the core's level in both views, and the deck saves ``v(xclamp.xtrigger.bias)``.
+
+Detector inverter widens the core past its area goal
+----------------------------------------------------
+
+Run: layout/trigger.py on the device table of the high-pass detector, several times while drawing.
+
+MP1 (lvt 0.42/2) takes 3 um of row A, with 0.6 um more on either side that the script then kept around every lvt device, and ``trig_n`` takes one more spine. Row A reached 31.8 um, which with the 34.2 um of the capacitor stack would have made the core about 1100 um2. We dropped the extra room around lvt devices, which Magic's lvtn rules do not need beside the 0.3 um gap between devices, and drew M2P as 25 fingers of 8 um instead of 32 of 6.25 um. Because ``x`` joined the quiet nets, rows A and B also needed two more tracks each. MSET, M1N and MFAST now have 4 fingers, which makes row B 2.5 um lower, and a quiet net needs a free track only beside a switching net, not beside a supply or another quiet net. The script then stopped with "no track of hold_n between y = 20.00 and 33.50 um". The lower row B had its ``hold_n`` track 0.9 um under C_hold, whose bottom plate drops onto it. Rows B and C now move up to the top of the capacitor stack. The next ``signoff run signoff/trigger.toml --only drc,lvs,goals`` was clean in both decks, matched LVS and measured 947 um2.
+
+Driver fault no longer caught by the 2 kV peak
+-----------------------------------------------
+
+Run: the whole ``signoff run signoff/misfire_guard.toml`` on the redrawn core, then ``signoff sim signoff/misfire_guard.toml pulse hbm --corner tt`` on a patched copy, extracted and with ``--schematic``.
+
+The planted fault driver_from_hold was aimed at hbm_2kv_tt, and the run failed because that row still passed. With the slip, the 2 kV peak at tt is 4.28 V with the core extracted and 4.17 V on the schematic, under the 5 V limit, where the slip gave 7.46 V with the earlier detector. The high-pass detector and its buffer keep ``trig`` up through the peak of the zap, so MFAST holds the gate on until the rail has been pulled down, and the slip shows only once ``trig`` falls. The on-time on the 5 V pulse then drops to 10.2 ns at tt. The fault is now aimed at the locked row ontime, which the next whole run caught at 7.4 ns (ss_hot). The fault and the design are unchanged.
