@@ -45,10 +45,10 @@ The trigger core (detector, on-time control and driver) is drawn as one layout a
 
 | Row | Figure | Limit | Source |
 |---|---|---|---|
-| Core area | 944 um2 (27.4 x 34.5 um) | at most 1000 um2 (plan) | layout |
+| Core area | 947 um2 (27.9 x 34.0 um) | at most 1000 um2 (plan) | layout |
 | DRC, KLayout deck and Magic's full rules | 0 markers | 0 | layout |
 | LVS | matched | match | layout |
-| Core on-time, 5 V / 50 Ohm pulse, worst corner | 1307 ns at ss_cold | at least 400 ns | extracted core, schematic BigFET |
+| Core on-time, 5 V / 50 Ohm pulse, worst corner | 1200 ns at ss_cold | at least 400 ns | extracted core, schematic BigFET |
 
 The models configuration simulates every row with the core extracted. How the core is drawn, what its wiring does to the on-time, and each row's worst figure with the extracted core are in the design note.
 
@@ -56,7 +56,7 @@ The models configuration simulates every row with the core extracted. How the co
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, the SKY130 kit under `$PDK_ROOT` and Python 3.11. Only a last line of SIGNOFF PASS is signed off. The last whole `signoff run signoff/misfire_guard.toml`, with the trigger core extracted, ended SIGNOFF OPEN: every locked row and every row of the project's own is met at every corner and under mismatch, and only the model's row stands in signoff/pending with the parts not built yet. The stretch row for standby current at ff_hot reads 392 nA against 2 uA, and the 4 kV stretch row reads 3.63 to 3.94 V.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, the SKY130 kit under `$PDK_ROOT` and Python 3.11. Only a last line of SIGNOFF PASS is signed off. The last whole `signoff run signoff/misfire_guard.toml`, with the trigger core extracted, ended SIGNOFF OPEN: every locked row and every row of the project's own is met at every corner and under mismatch, and only the model's row stands in signoff/pending with the parts not built yet. The stretch row for standby current at ff_hot reads 397 nA against 2 uA, and the 4 kV stretch row reads 3.63 to 3.94 V.
 
 ## Use
 
