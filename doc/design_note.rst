@@ -113,13 +113,13 @@ Holding output stage
 
 The first circuit drove the BigFET gate to the full rail. A clamp fired on a supply behind 50 Ohm then pulls that supply down to the BigFET's on-voltage, 0.8 V at tt and 0.65 V at ff_hot, where no PMOS can time anything well. The release at ss_cold never finished within 8 us, and the 5 V pulse on-time spread from 457 to 1616 ns over the corners.
 
-The stage-2 pull-up now charges the gate through a diode-connected nfet_01v8_lvt of 200 um, so the gate sits one lvt threshold (0.58 to 0.76 V with body effect) below the rail. On a supply behind a resistance the rail settles where the BigFET, at that gate voltage, carries the supply's current. The hold_step bench reads this holding voltage as 1.46 to 1.67 V at about 80 mA and 1.30 to 1.53 V at about 20 mA over the corners. The diode is lvt because a regular NMOS drops as much as the BigFET's V_GS at the holding current, which leaves the gate at exactly half the rail and made the on-time measure read 1.5 ns at ss_cold (see Design failures). With lvt the gate sits at 0.54 to 0.60 of the rail.
+The stage-2 pull-up now charges the gate through a diode-connected nfet_01v8_lvt of 200 um, so the gate sits one lvt threshold (0.58 to 0.76 V with body effect) below the rail. On a supply behind a resistance the rail settles where the BigFET, at that gate voltage, carries the supply's current. In the last whole ``signoff run``, with the core extracted, the hold_step bench reads this holding voltage as 1.44 to 1.67 V at about 80 mA and 1.28 to 1.53 V at about 20 mA over the corners. The diode is lvt because a regular NMOS drops as much as the BigFET's V_GS at the holding current, which leaves the gate at exactly half the rail and made the on-time measure read 1.5 ns at ss_cold (see Design failures). With lvt the gate sits at 0.54 to 0.60 of the rail.
 
 The diode only pulls up. A diode-connected nfet_01v8_lvt of 10/0.5 from the gate to VSS lets the gate follow a falling rail (about 1 mA at a 1.2 V gate) and drains a gate left charged on a collapsed rail, where the driver has no supply. Its threshold, 0.40 to 0.55 V by the 100 nA·W/L rule, lies 0.18 to 0.20 V below the BigFET's at every corner. During the on-time it draws 0.34 to 0.40 mA at the 0.88 V gate, which is small beside the clamp current.
 
-The stage closes a loop: the rail sets the gate through the diode, and the gate sets the rail through the BigFET. The loop's own pole is the gate capacitance against the diode and bleeder conductance, a fraction of a nanosecond. The hold_step bench steps a 5.5 V source to 2.5 V and back in 1 ns while the clamp holds. The rail undershoots once by up to 78% of its 150 mV step at ss_hot with 10 pF, because the gate lags the 1 ns source edge, and settles within 10% in 2.7 ns at worst. The only rebound after that undershoot is at most 2.7% of the step (4.7 mV), at 10 and 100 pF alike, so the loop is well damped. We read the rebound off the saved hold_step waveforms of the whole ``signoff run`` on the schematic. It is not a row.
+The stage closes a loop: the rail sets the gate through the diode, and the gate sets the rail through the BigFET. The loop's own pole is the gate capacitance against the diode and bleeder conductance, a fraction of a nanosecond. The hold_step bench steps a 5.5 V source to 2.5 V and back in 1 ns while the clamp holds. In the last whole run the rail undershoots once by up to 80% of its 150 mV step at ss_hot with 10 pF, because the gate lags the 1 ns source edge, and settles within 10% in 2.9 ns at worst. On the schematic, before the core was drawn, the only rebound after that undershoot was at most 2.7% of the step (4.7 mV), at 10 and 100 pF alike, so the loop is well damped. We read the rebound off the saved hold_step waveforms of that run. It is not a row.
 
-The cost is in the HBM peak. The gate reaches the BigFET's drive only once the rail is a threshold higher, so the 2 kV peak moved from 2.53 to 2.87 V at tt, and it now falls at the zap current's peak, 13 ns into the zap, instead of at the onset. 50 ns into the zap the rail is at 2.67 V against 1.93 V before, with the gate at 1.83 V against 1.93 V. The 2 kV peak is 2.87 to 3.02 V over the corners, within the 3.3 V that the plan budgets.
+The cost is in the HBM peak. The gate reaches the BigFET's drive only once the rail is a threshold higher, so on the schematic the 2 kV peak moved from 2.53 to 2.87 V at tt, and it now falls at the zap current's peak, 13 ns into the zap, instead of at the onset. 50 ns into the zap the rail was at 2.67 V against 1.93 V before, with the gate at 1.83 V against 1.93 V. In the last whole run the 2 kV peak is 2.91 to 3.08 V over the corners, within the 3.3 V that the plan budgets for the unpowered rail, and a zap on a rail held at vdd behind 50 Ohm peaks at 4.02 to 4.19 V.
 
 Settling one-shot
 ~~~~~~~~~~~~~~~~~
@@ -131,11 +131,13 @@ The one-shot is kicked by the rising edge of ``on`` through a 50 fF MIM into nod
 On-time window
 ~~~~~~~~~~~~~~
 
-After the one-shot lets go, the on-time is t_on ≈ C_hold·(V_hold − V_s)/I_rest(V_SG = V_hold), where V_s is the sense threshold. At the holding voltage MREST sees V_SG = 1.25 to 1.65 V, so we use a regular-threshold pfet_01v8 of 0.42/20 instead of the lvt device of the first circuit, which was far too strong there (113 to 176 ns). In strong inversion the current spreads less over the corners, and the holding voltage moves with the threshold (1.67 V at ss_cold, 1.46 V at ff_hot at 80 mA), so the two partly cancel. C_hold is 420 fF. The extra on-time came from C_hold and MREST's length rather than from stacking devices, whose gate capacitance would lower k.
+After the one-shot lets go, the on-time is t_on ≈ C_hold·(V_hold − V_s)/I_rest(V_SG = V_hold), where V_s is the sense threshold. At the holding voltage MREST sees V_SG = 1.25 to 1.65 V, so we use a regular-threshold pfet_01v8 of 0.42/20 instead of the lvt device of the first circuit, which was far too strong there (113 to 176 ns). In strong inversion the current spreads less over the corners, and the holding voltage moves with the threshold (1.67 V at ss_cold, 1.44 V at ff_hot at 80 mA), so the two partly cancel. The extra on-time came from C_hold and MREST's length rather than from stacking devices, whose gate capacitance would lower k.
 
-The specification's rows set a window. The 5 V pulse needs at least 400 ns and the held 1.98 V step must let go within 5 us, at every corner and under mismatch. The geometric middle is 1.4 us. In the whole ``signoff run`` on the schematic the pulse on-time is 1169 ns at ss_cold and 1122 ns at worst over 30 mismatch samples there, a factor of 2.8 above 400 ns. The release is 2.83 us at ff_hot and 2.94 us at worst over 30 samples there, a factor of 1.7 below 5 us. At tt the pulse on-time is 1.27 us. The on-time reads 1168 to 1169 ns at ss_cold with 10, 47 and 100 pF, because the one-shot has taken the settling out of it.
+The specification's rows set a window. The 5 V pulse needs at least 400 ns and the held 1.98 V step must let go within 5 us, at every corner and under mismatch. We sized C_hold at 420 fF on the schematic, and the drawn core's wiring then held the gate 13 to 19% longer, mostly through 21 fF between ``hold_n`` and VDD at C_hold's own edges and 7 fF between ``bias`` and VDD. C_hold is therefore 380 fF. In the last whole ``signoff run``, with the core extracted, the pulse on-time is 1203 ns at ss_cold and 1181 ns at worst over 30 mismatch samples there, a factor of 3.0 above 400 ns, and 1305 ns at tt. The release is 3.03 us at ff_hot and 3.16 us at worst over 30 samples there, a factor of 1.6 below 5 us. The on-time reads 1193 to 1203 ns at ss_cold with 10, 47 and 100 pF, because the one-shot has taken the settling out of it.
 
-During a 2 kV zap the rail decays from about 2.8 V to 1.2 V over the record. The gate stays one threshold below it, so as the zap current falls the gate sinks towards half the rail and the measure of the HBM hold reads a release at ss_cold after 1159 ns, with 2.1 V left on the tester's 100 pF. At the other corners the gate stays above half the rail for the whole 1.5 us record. At 4 kV the peak is 3.63 to 3.94 V.
+The window is not centred on its geometric middle. A C_hold of 360 fF on the schematic (about 410 fF of timing with the drawn core's wiring) would have brought the release at ff_hot under 2.5 us, but then a 2 kV zap at -40 C with slow transistors and low R and C let go after 598 ns with 36 V left on the tester's capacitor (Design failures). A mistaken trigger on a 1.62 V supply behind 50 Ohm holds longest, 3.76 us at ff_hot (row release_low).
+
+During a 2 kV zap the rail decays from about 2.9 V to 1.0 V over the record. The gate stays one threshold below it, so as the zap current falls the gate sinks towards half the rail, and at ss_cold the measure of the HBM hold reads a release after 1194 ns with 1.9 V left on the tester's 100 pF. At the other corners the gate stays above half the rail for the whole 1.5 us record. At 4 kV the peak is 3.63 to 3.94 V.
 
 Sense inverter
 ~~~~~~~~~~~~~~
@@ -150,7 +152,7 @@ On a 2 kV edge the rail slews at 10 to 17 V/ns before the BigFET conducts. Throu
 Release
 ~~~~~~~
 
-When the gate is released on a held 1.98 V source behind 50 Ohm, the rail recovers along the BigFET's Miller plateau at about I_pd/C_gd. The stage-2 pull-down is a 1/0.5 um device, and the bleeder adds its own current. In the whole ``signoff run`` on the schematic the release bench reads a peak recovery slope of 0.001 to 0.004 V/ns and a ``trig`` peak of at most 0.06 V over the corners, far below the firing slope, so the clamp lets go cleanly.
+When the gate is released on a held 1.98 V source behind 50 Ohm, the rail recovers along the BigFET's Miller plateau at about I_pd/C_gd. The stage-2 pull-down is a 1/0.5 um device, and the bleeder adds its own current, so the rail comes back within a few ns once the gate leaves its held level. In the last whole ``signoff run`` the release bench reads a peak recovery slope of 0.10 to 0.14 V/ns over the corners, below half the 0.5 V/ns that the detector must catch. That is as steep as the slowest ramp that fires the detector at ff_hot, but the recovery spans only about 0.7 V in a few ns, so the lag on ``x`` stays small and ``trig`` peaks at 3.5 mV. The clamp lets go cleanly.
 
 On the 5 V pulse itself the source is still there when the on-time ends. The rail then jumps towards 5 V and the detector fires again, as it must while the rail is overstressed.
 
@@ -162,12 +164,12 @@ The plan said that more decoupling on the rail eases every row. It does not. A l
 Start-up
 ~~~~~~~~
 
-The powerup bench raises the supply from 0 to vdd in 1 us, 100 us and 10 ms at ff_hot, where leakage is highest, with every node starting at 0. In the whole ``signoff run`` on the schematic the peak BigFET current is 0.19 uA, 9.0 uA and 25.5 uA. The peaks of the two slow rises fall where the rail passes 0.57 to 0.66 V. There the driver's logic has too little supply to hold the gate firmly at VSS, and the BigFET conducts weakly. Once the rail is up, the BigFET carries 31 nA at 1.98 V.
+The powerup bench raises the supply from 0 to vdd in 1 us, 100 us and 10 ms at ff_hot, where leakage is highest, with every node starting at 0. In the last whole ``signoff run`` the peak BigFET current is 0.24 uA, 34 uA and 64 uA, against the 1 mA of the own row powerup_slow. On the schematic, before the core was drawn, the peaks of the two slow rises fell where the rail passed 0.57 to 0.66 V. There the driver's logic has too little supply to hold the gate firmly at VSS, and the BigFET conducts weakly. Once the rail is up, the BigFET carries 31 nA at 1.98 V.
 
 Run time
 ~~~~~~~~
 
-One ngspice run on one thread (``make bench-times`` after ``make results``) takes 7.6 s for hbm, 0.3 s for pulse, 0.6 s for release, 0.4 s for ramp, 0.8 s for noise and 0.3 s for standby at tt, and 0.6 s for release at ss_cold. The budgets are 20 s for pulse and ramp and 60 s for the others. The hbm deck uses 10 ps steps over the whole 1.5 us, which is finer than the 10 ps over the first 20 ns that we planned, and still well inside its budget. The whole ``signoff run``, with the planted fault, took 42 s of rows and 9 s of faults on this machine.
+One ngspice run on one thread, with the core extracted (``make bench-times`` after ``make check``), takes 70.0 s for hbm, 4.0 s for the powered zap, 17.4 s for pulse, 3.4 s for release, 1.8 s for ramp, 6.4 s for noise and 0.6 s for standby at tt, and 3.3 s for release at ss_cold. The plan budgets 20 s for pulse and ramp and 60 s for the others. hbm misses that by 10 s, because its 10 ps steps run over the whole 1.5 us on the extracted netlist. With 20 ps steps it takes 30 to 36 s, but reads the 2 kV peak 0.4 to 1% low at tt, ss_cold and ss_hot (exploratory runs of the same deck), so we keep 10 ps. The pulse deck's 50 ps steps cost a factor of six over the 1 ns steps it had. The whole ``signoff run signoff/misfire_guard.toml`` took 382 s, 358 s of rows and 23 s of the fault, and the trigger core's own run 8 s, against the plan's 25 minutes for the whole sign-off.
 
 Layout of the trigger core
 --------------------------
@@ -268,7 +270,7 @@ Magic extracts R_det under the kit's fixed-width name, sky130_fd_pr__res_high_po
 The whole clamp with the drawn core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, and ``bigfet``. The benches include cells/clamp.spice, so every row simulates the extracted core driving the schematic BigFET through the 5 Ohm, 200 fF gate bus and the 0.1 Ohm rail buses. The detect and bias benches instantiate the schematic blocks themselves and include their files. signoff prints every figure as "on the schematic", because the BigFET has no layout. The last whole ``signoff run signoff/misfire_guard.toml`` ended SIGNOFF OPEN in 409 s, 30 s of them for the fault. Every locked row and every row of the project's own was met at every corner and under mismatch, and only model_ontime stays open until the model is built. The planted fault driver_from_hold, which carries its slip into the layout script too, was caught by ontime at 7.4 ns (ss_hot), where at least 400 ns is asked.
+signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, and ``bigfet``. The benches include cells/clamp.spice, so every row simulates the extracted core driving the schematic BigFET through the 5 Ohm, 200 fF gate bus and the 0.1 Ohm rail buses. The detect and bias benches instantiate the schematic blocks themselves and include their files. signoff prints every figure as "on the schematic", because the BigFET has no layout. The last whole ``signoff run signoff/misfire_guard.toml`` ended SIGNOFF OPEN in 382 s, 23 s of them for the fault. Every locked row and every row of the project's own was met at every corner and under mismatch, and only model_ontime stays open until the model is built. The planted fault driver_from_hold, which carries its slip into the layout script too, was caught by ontime at 7.4 ns (ss_hot), where at least 400 ns is asked.
 
 .. list-table:: Worst corner of each row, extracted core (last whole signoff run)
    :header-rows: 1

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first circuit, each time by reading the requirements and the plan and working concrete cases by hand. Its third revision, which added the holding output stage, was reviewed once more in the same way (H1 to H5), and the holding stage as built, where it departs from that revision, was read by one more reviewer who had no part in it (G1 onwards). The table keeps every fault that was shown, what we did about it and the run or test that now covers it. R1 to R6 come from the first review, S1 to S3 from the second. Figures of R and S rows are schematic figures from the whole ``signoff run signoff/misfire_guard.toml`` of the first circuit, and figures of H and G rows are schematic figures from the whole run of the holding stage, unless a row says otherwise.
+The plan was reviewed twice before and during the first circuit, each time by reading the requirements and the plan and working concrete cases by hand. Its third revision, which added the holding output stage, was reviewed once more in the same way (H1 to H5), and the holding stage as built, where it departs from that revision, was read by one more reviewer who had no part in it (G1 onwards). The table keeps every fault that was shown, what we did about it and the run or test that now covers it. R1 to R6 come from the first review, S1 to S3 from the second. A failing case gives the figures that showed the fault when it was found. The fixes and the tests give the figures of the last whole ``signoff run signoff/misfire_guard.toml``, with the trigger core extracted, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed twice before and during the first circuit, each time by re
      - 2 kV HBM onset. The unclamped rail passes 5 V within 0.6 ns at 10 to 17 V/ns, and a small MSET, a small stage-1 device or a strong stage-2 pull-down lets it go far higher.
      - serious
      - MSET 10 um, stage-1 turn-on device 8 um, weak stage-2 pull-down, and a fast path from ``trig`` to the stage-2 PMOS gate. With the holding stage the gate sits one lvt threshold below the rail, so the 1.5 V onset budget can only be met once the rail passes about 2.2 V. The gate reaches 1.14 to 1.20 V within 0.3 ns of the rail passing 1 V at every corner, the onset spike of the rail peaks at 2.6 to 2.9 V, and the onset figure as defined reads 1.6 to 2.1 ns. C_hold is now 420 fF, and the 2 kV peak shows that MSET and MFAST still turn the clamp on in time.
-     - hbm bench with 10 ps steps throughout, printing ``vpeak`` and ``onset``. vpeak 2.87 to 3.02 V over the corners.
+     - hbm bench with 10 ps steps throughout, printing ``vpeak`` and ``onset``. vpeak 2.91 to 3.08 V over the corners.
    * - R2
      - Detector too slow for 0.5 V/ns. A 1.5 ns detector lags by less than the kit's PMOS threshold, so the pulse never fires the clamp.
      - serious
@@ -26,7 +26,7 @@ The plan was reviewed twice before and during the first circuit, each time by re
      - HBM tail. With a large divider ratio MREST is strong at the 2 to 4 V HBM rail, so the clamp lets go with 0.4 to 1.3 A flowing and re-fires high.
      - serious
      - The plan's fix (a small ratio, with MCLR grounding ``bias`` early in the edge) cannot work from an unpowered start, see Design failures. The holding stage keeps the rail near its holding voltage during the zap's tail, and the re-centred on-time lasts longer than the zap. The gate stays above half the rail to the end of the 1.5 us record except at ss_cold, where it sinks below half the rail after 1159 ns with 2.1 V left on the 100 pF. At 4 kV the peak is 3.63 to 3.94 V.
-     - hbm bench printing ``hold`` and ``vhbm_release``; row hbm_2kv_hold, 0.93 to 2.11 V left, met at every corner.
+     - hbm bench printing ``hold`` and ``vhbm_release``; row hbm_2kv_hold, 0.90 to 1.93 V left, met at every corner.
    * - R4
      - On-time beyond the 2 us pulse. When the pulse ends the gate follows the falling rail, so the measure reads the pulse end or never ends.
      - serious
@@ -36,16 +36,16 @@ The plan was reviewed twice before and during the first circuit, each time by re
      - Re-fire on release. The rail recovers on the BigFET's Miller plateau at I_pd/C_gd, and a pull-down that grows with the rail pushes that slope above the firing slope.
      - serious
      - The stage-2 pull-down is a 1/0.5 um device. With the holding stage the release starts from the 1.25 to 1.5 V holding level, and the bleeder adds its own current.
-     - release bench printing ``slope`` and ``trig``: 0.001 to 0.004 V/ns and at most 0.06 V over the corners; release 1.97 to 2.83 us.
+     - release bench printing ``slope`` and ``trig``: 0.10 to 0.14 V/ns and at most 3.5 mV over the corners; release 2.08 to 3.03 us (last whole run, core extracted).
    * - R6
      - CPU time. About 97 runs, 30-sample rows and a BigFET of 400 instances could pass the 30 minute budget.
      - moderate
-     - One BigFET instance with nf = 400. The planted fault is aimed at ontime, five pulse runs of under a second each. The release deck takes steps of at most 1 ns.
-     - Run times in the design note: at most 7.6 s a run, release at ss_cold 0.6 s, the whole ``signoff run`` 42 s of rows and 9 s of faults. CI prints the time of each ``signoff run``.
+     - One BigFET instance with nf = 400. The planted circuit fault is aimed at ontime, five pulse runs. The release deck takes steps of at most 1 ns. The hbm deck keeps 10 ps steps over the whole 1.5 us, because 20 ps read the peak up to 1% low, and so misses the 60 s a run by 10 s with the core extracted.
+     - Run times in the design note: hbm 70 s a run, pulse 17 s, release at ss_cold 3.3 s. The whole ``signoff run`` 382 s, 23 s of it the fault. CI prints the time of each ``signoff run``.
    * - S1
      - The clamp lets go during a 2 kV zap while the tester's capacitor still holds 150 V, and with 500 pF on the rail the slow rise does not re-fire it, so the rail climbs past 5 V.
      - serious
-     - We hold the clamp to a stricter rule than a re-fire: the row hbm_2kv_hold asks that at most 5 V is left on the 100 pF when the gate lets go. With the holding stage it holds at every corner (0.93 to 2.11 V left). We also limit the domain decoupling to 100 pF (S3).
+     - We hold the clamp to a stricter rule than a re-fire: the row hbm_2kv_hold asks that at most 5 V is left on the 100 pF when the gate lets go. With the holding stage it holds at every corner (0.90 to 1.93 V left). We also limit the domain decoupling to 100 pF (S3).
      - row hbm_2kv_hold at every corner; row hbm_2kv_100p (vpeak 2.82 to 3.02 V).
    * - S2
      - A slow supply rise at ff_hot leaves ``hold_n`` low, MCLR off and ``bias`` riding up with VDD, so the BigFET loads the starting supply for about 100 us.
@@ -56,12 +56,12 @@ The plan was reviewed twice before and during the first circuit, each time by re
      - More decoupling stops the detector from firing. 330 pF limits the 5 V, 50 Ohm pulse to 0.3 V/ns, so the clamp stays off while the rail charges to 5 V.
      - serious
      - Confirmed at tt: with 330 pF the pulse bench finds no on-time. The claim is replaced by a stated domain decoupling of 10 to 100 pF. With the settling one-shot (H1) the on-time no longer depends on the decoupling.
-     - rows ontime_47p, ontime_100p and hbm_2kv_100p at every corner: 1168 ns at worst at 47 and 100 pF.
+     - rows ontime_47p, ontime_100p and hbm_2kv_100p at every corner: 1193 ns at worst at 47 and 100 pF.
    * - H1
      - 5 V / 50 Ohm pulse with 100 pF at ss_cold. The detector fires only when the rail has passed 1.9 V, the BigFET dips the rail below the holding level, and its recovery lifts ``hold_n`` through C_hold, so the settling, not MREST, sets the on-time.
      - serious
      - Confirmed on the first holding circuit (283 ns at ss_cold with 100 pF against 695 ns at 10 pF). A settling one-shot, kicked by the rising edge of ``on``, holds ``hold_n`` and ``bias`` at VSS for about 20 ns, until the rail has settled. Two ways of stretching ``trig`` itself failed (Design failures).
-     - pulse rows at 10, 47 and 100 pF at every corner, the two 1.62 V corners (ss_cold, ss_hot) included, with rail, gate, ``hold_n`` and ``bias`` saved in pulse.raw: 1169, 1168 and 1169 ns at ss_cold. The crossings run adds ff at 85 C and 1.62 V.
+     - pulse rows at 10, 47 and 100 pF at every corner, the two 1.62 V corners (ss_cold, ss_hot) included, with rail, gate, ``hold_n`` and ``bias`` saved in pulse.raw: 1203, 1198 and 1193 ns at ss_cold. The crossings run adds ff at 85 C and 1.62 V.
    * - H2
      - MREST's gate capacitance belongs to the divider, so stacking or lengthening MREST lowers k and makes V_SG depend on the rail at MCLR's release.
      - serious
@@ -75,13 +75,13 @@ The plan was reviewed twice before and during the first circuit, each time by re
    * - H4
      - The window's ends (289 ns at 100 pF, ss_cold, and 1.70 us release at ss_hot on the plan's second edit) spread by a factor of 5.9, wider than a uniform scaling can fit with a factor of 1.5 to each limit.
      - moderate
-     - The spread was narrowed first (H1, H2, a regular MREST whose threshold moves with the holding voltage) and the on-time scaled last. The ends are now 1169 ns (pulse, ss_cold) and 2.83 us (release, ff_hot), a spread of 2.4.
-     - rows ontime_mc_short (ss_cold, 30 samples, 1122 ns at worst) and release_mc_long (ff_hot, 30 samples, 2.94 us at worst): factors of 2.8 and 1.7 to the limits.
+     - The spread was narrowed first (H1, H2, a regular MREST whose threshold moves with the holding voltage) and the on-time scaled last. The ends are now 1203 ns (pulse, ss_cold) and 3.03 us (release, ff_hot), a spread of 2.5.
+     - rows ontime_mc_short (ss_cold, 30 samples, 1181 ns at worst) and release_mc_long (ff_hot, 30 samples, 3.16 us at worst): factors of 3.0 and 1.6 to the limits.
    * - H5
      - A stiff supply fired by mistake does not see 1.4 V. Behind 1 Ohm the gate sits near 1.05 V and the BigFET carries about 140 mA for the whole on-time.
      - moderate
      - The claim is gone from the plan and from this note. The detector's margins against the ramp and the noise keep the clamp off.
-     - ramp, noise and detect rows at every corner, ff_hot and ff_hot_lowrc included: ramp 2.9 uA, noise 0.55 uA, ``detect_rests`` 0.23 V at worst.
+     - ramp, noise and detect rows at every corner, ff_hot and ff_hot_lowrc included: ramp 4.6 uA, noise 0.58 uA, ``detect_rests`` 0.24 V at worst.
    * - G1
      - The detector does not fire at 0.5 V/ns at -40 C with slow transistors and low R and C, a crossing that the locked corners leave out (fire margin -0.25 V). With 100 pF the 5 V pulse never fires the clamp there. No detector constant fits, because the PMOS threshold and the resistor both move against firing in the cold.
      - serious

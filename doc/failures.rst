@@ -203,3 +203,11 @@ Driver fault no longer caught by the 2 kV peak
 Run: the whole ``signoff run signoff/misfire_guard.toml`` on the redrawn core, then ``signoff sim signoff/misfire_guard.toml pulse hbm --corner tt`` on a patched copy, extracted and with ``--schematic``.
 
 The planted fault driver_from_hold was aimed at hbm_2kv_tt, and the run failed because that row still passed. With the slip, the 2 kV peak at tt is 4.28 V with the core extracted and 4.17 V on the schematic, under the 5 V limit, where the slip gave 7.46 V with the earlier detector. The high-pass detector and its buffer keep ``trig`` up through the peak of the zap, so MFAST holds the gate on until the rail has been pulled down, and the slip shows only once ``trig`` falls. The on-time on the 5 V pulse then drops to 10.2 ns at tt. The fault is now aimed at the locked row ontime, which the next whole run caught at 7.4 ns (ss_hot). The fault and the design are unchanged.
+
+HBM run over its CPU budget with the core extracted
+---------------------------------------------------
+
+Run: ``make bench-times`` after ``make check``, and the hbm deck at tt, ss_cold and ss_hot with 20 ps steps, exploratory.
+
+One hbm run at tt takes 70 s on one thread with the extracted core, against the 60 s a run that the plan budgets. The deck keeps 10 ps steps over the whole 1.5 us, and the extracted netlist has about 170 elements. With 20 ps steps the run takes 30 to 36 s, but the 2 kV peak reads 0.4 to 1% low. Not fixed: we keep the accuracy, and the whole sign-off with its fault still takes 382 s.
+
