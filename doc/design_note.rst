@@ -124,7 +124,7 @@ The cost is in the HBM peak. The gate reaches the BigFET's drive only once the r
 Settling one-shot
 ~~~~~~~~~~~~~~~~~
 
-With 100 pF of decoupling at the slow corners the detector fires only when the rail has passed 1.9 to 2.0 V. The BigFET then pulls the rail down to the holding level, briefly below it, and the rail recovers. C_hold carries every step of the rail onto ``hold_n``. While MSET is still on, the fall is lost from C_hold, and after it lets go the recovery lifts ``hold_n`` towards the sense threshold. In the first holding circuit this cut the on-time at ss_cold from 695 ns at 10 pF to 283 ns at 100 pF.
+With the first detector and 100 pF of decoupling at the slow corners, the clamp fired only when the rail had passed 1.9 to 2.0 V. The BigFET then pulls the rail down to the holding level, briefly below it, and the rail recovers. C_hold carries every step of the rail onto ``hold_n``. While MSET is still on, the fall is lost from C_hold, and after it lets go the recovery lifts ``hold_n`` towards the sense threshold. In the first holding circuit this cut the on-time at ss_cold from 695 ns at 10 pF to 283 ns at 100 pF.
 
 The one-shot is kicked by the rising edge of ``on`` through a 50 fF MIM into node ``settle``. A 0.42/10 NMOS with its gate on VDD lets ``settle`` down in about 20 ns. While it is high, a 2/0.15 device holds ``hold_n`` at VSS and a 0.42/0.15 device holds ``bias`` at VSS. The set therefore lasts until the rail has settled, and MREST starts from V_SG = V_hold whatever the rail was when the detector fired, as long as the rail settles within those 20 ns. During a zap the rail keeps falling for microseconds after the one-shot, and ``bias`` follows it down by the share 1 − k of the fall (to -0.27 V after a powered zap at ff_hot, as one review found), which shortens the on-time there. The one-shot draws no static current, and it cannot latch, because it answers an edge. It does not load ``trig``, whose fall time sets the detector's firing point. Two versions that stretched ``trig`` itself failed and are described in Design failures. The one-shot fires only once ``on`` has risen, so on a ramp or on rail noise it stays quiet.
 
