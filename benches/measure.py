@@ -54,7 +54,8 @@ def last_fall(time, signal, level):
     """Time after which signal stays below level, or None if it ends at or above it."""
     if signal[-1] >= level:
         return None
-    return crossings(time, signal, level, rising=False)[-1]
+    falls = crossings(time, signal, level, rising=False)
+    return falls[-1] if falls.size else time[0]
 
 
 def first_above(time, signal, level, after=None):
@@ -284,10 +285,8 @@ def measure_hold_step(waves):
         times, values = window(time, rail, start, start + 60e-9)
         beyond = (values - final) * np.sign(change)
         figures["overshoot"] = max(figures["overshoot"], max(np.max(beyond), 0.0) / abs(change) * 100)
-        outside = np.abs(values - final) - 0.1 * abs(change)
-        entries = crossings(times, outside, 0.0, rising=False)
-        last = entries[-1] if entries.size else start
-        if outside[-1] > 0:
+        last = last_fall(times, np.abs(values - final) - 0.1 * abs(change), 0.0)
+        if last is None:
             last = times[-1]
         if last > start + 40e-9:
             notes.append(f"settle is a lower bound, the rail is still moving 40 ns after "
@@ -317,8 +316,9 @@ def measure_bias(waves):
     for start, stop in edges:
         if start - 100e-9 < time[0] or stop + 290e-9 > time[-1]:
             raise MeasureError("less than 100 ns before or 290 ns after a rail step")
-        rail_step = mean(time, rail, stop + 200e-9, stop + 290e-9) - mean(time, rail, start - 100e-9, start - 10e-9)
-        bias_step = mean(time, bias, stop + 200e-9, stop + 290e-9) - mean(time, bias, start - 100e-9, start - 10e-9)
+        rail_step, bias_step = (mean(time, signal, stop + 200e-9, stop + 290e-9)
+                                - mean(time, signal, start - 100e-9, start - 10e-9)
+                                for signal in (rail, bias))
         name = "k_up" if rail_step > 0 else "k_down"
         if name in figures:
             raise MeasureError("both rail steps go the same way")

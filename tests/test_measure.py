@@ -98,6 +98,15 @@ def test_first_above():
     assert measure.first_above(time, signal, 3.0) is None
 
 
+def test_last_fall():
+    time = nanoseconds(10)
+    # falls through 1.0 at 2 ns and again, for good, at 7 ns
+    signal = pwl(time, (0, 2.0), (2, 1.0), (3, 0.0), (5, 2.0), (7, 1.0), (10, 0.0))
+    assert measure.last_fall(time, signal, 1.0) == pytest.approx(7.0)
+    assert measure.last_fall(time, 2.0 - signal, 1.0) is None
+    assert measure.last_fall(time, np.zeros(time.size), 1.0) == time[0]
+
+
 def test_next_crossing_is_strictly_later():
     time = np.arange(5.0)
     signal = np.array([0.0, 2.0, 0.0, 2.0, 0.0])
