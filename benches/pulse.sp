@@ -1,4 +1,5 @@
 * misfire-guard on-time: 0 to 5 V, 10 ns rise, 2 us wide, through 50 Ohm
+.include cells/bigfet.spice
 .include cells/trigger.spice
 .include cells/clamp.spice
 
