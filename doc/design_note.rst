@@ -169,7 +169,7 @@ The powerup bench raises the supply from 0 to vdd in 1 us, 100 us and 10 ms at f
 Run time
 ~~~~~~~~
 
-One ngspice run on one thread, with the core extracted (``make bench-times`` after ``make check``), takes 70.0 s for hbm, 4.0 s for the powered zap, 17.4 s for pulse, 3.4 s for release, 1.8 s for ramp, 6.4 s for noise and 0.6 s for standby at tt, and 3.3 s for release at ss_cold. The plan budgets 20 s for pulse and ramp and 60 s for the others. hbm misses that by 10 s, because its 10 ps steps run over the whole 1.5 us on the extracted netlist. With 20 ps steps it takes 30 to 36 s, but reads the 2 kV peak 0.4 to 1% low at tt, ss_cold and ss_hot (exploratory runs of the same deck), so we keep 10 ps. The pulse deck's 50 ps steps cost a factor of six over the 1 ns steps it had. The whole ``signoff run signoff/misfire_guard.toml`` took 382 s, 358 s of rows and 23 s of the fault, and the trigger core's own run 8 s, against the plan's 25 minutes for the whole sign-off.
+One ngspice run on one thread, with the core extracted (``make bench-times`` after ``make check``), takes 70.0 s for hbm, 4.0 s for the powered zap, 17.4 s for pulse, 3.4 s for release, 1.8 s for ramp, 6.4 s for noise and 0.6 s for standby at tt, and 3.3 s for release at ss_cold. The plan budgets 20 s for pulse and ramp and 60 s for the others. hbm misses that by 10 s, because its 10 ps steps run over the whole 1.5 us on the extracted netlist. With 20 ps steps it takes 30 to 36 s, but reads the 2 kV peak 0.4 to 1% low at tt, ss_cold and ss_hot (exploratory runs of the same deck), so we keep 10 ps. The pulse deck's 50 ps steps cost a factor of six over the 1 ns steps it had. The whole ``signoff run signoff/misfire_guard.toml`` took 405 s, 383 s of rows and 20 s of the fault, and the trigger core's own run 23 s, against the plan's 25 minutes for the whole sign-off.
 
 Layout of the trigger core
 --------------------------
@@ -213,9 +213,9 @@ C_top and C_bot are sixteen 3 x 3 um units in one 4 x 4 array at a uniform pitch
 Results
 ~~~~~~~
 
-The core measures 27.9 x 34.0 um, 947 um2 against the plan's 1000 um2. Its height is the divider array and C_hold stacked with the capm clearance between them. Its width is row A with M2P beside the spine column. The last whole ``signoff run signoff/trigger.toml`` ended SIGNOFF PASS in 9 s. It found no DRC marker in the kit's KLayout deck or in Magic's full rules, matched LVS with MP1 extracted as pfet_01v8_lvt, caught the planted layout fault (mim_via_on_top_track, by LVS) and extracted 316 fF of wiring.
+The core measures 27.9 x 34.0 um, 947 um2 against the plan's 1000 um2. Its height is the divider array and C_hold stacked with the capm clearance between them. Its width is row A with M2P beside the spine column. The last whole ``signoff run signoff/trigger.toml`` ended SIGNOFF PASS in 23 s. It found no DRC marker in the kit's KLayout deck or in Magic's full rules, matched LVS with MP1 extracted as pfet_01v8_lvt, caught the planted layout fault (mim_via_on_top_track, by LVS) and extracted 316 fF of wiring.
 
-.. list-table:: On-time of the core bench (5 V / 50 Ohm pulse, 10 pF), ns
+.. list-table:: On-time of the core bench (the pulse deck, 5 V / 50 Ohm, 10 pF), ns
    :header-rows: 1
 
    * - Corner
@@ -223,18 +223,18 @@ The core measures 27.9 x 34.0 um, 947 um2 against the plan's 1000 um2. Its heigh
      - Schematic (``signoff sim --schematic``)
    * - tt
      - 1305
-     - 1131
+     - 1132
    * - ss_cold
-     - 1200
-     - 1050
+     - 1203
+     - 1051
    * - ss_hot
      - 1354
-     - 1168
+     - 1169
    * - ff_hot
      - 1646
      - 1412
    * - ff_hot_lowrc
-     - 1328
+     - 1329
      - 1108
 
 The drawn core holds the gate 14 to 20% longer than its schematic, which carries no wire loads. The wiring adds 48.4 fF to ``hold_n``. Of that, 20.7 fF go to VDD, mostly between C_hold's top plate and the margin of its own bottom plate, so they simply add to C_hold's 380 fF. ``bias`` gets 29.5 fF to VSS and 6.6 fF to VDD, which move k in opposite directions. The couplings of ``hold_n``, ``bias`` and ``settle`` to switching nets are at most 3.1 fF each. The largest are those of ``settle`` to ``on`` and of C_hold's plate to ``top`` and ``gate`` in row C below it, and these nets hold still during the on-time.
@@ -270,7 +270,7 @@ Magic extracts R_det under the kit's fixed-width name, sky130_fd_pr__res_high_po
 The whole clamp with the drawn core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, and ``bigfet``. The benches include cells/clamp.spice, so every row simulates the extracted core driving the schematic BigFET through the 5 Ohm, 200 fF gate bus and the 0.1 Ohm rail buses. The detect and bias benches instantiate the schematic blocks themselves and include their files. signoff prints every figure as "on the schematic", because the BigFET has no layout. The last whole ``signoff run signoff/misfire_guard.toml`` ended SIGNOFF OPEN in 382 s, 23 s of them for the fault. Every locked row and every row of the project's own was met at every corner and under mismatch, and only model_ontime stays open until the model is built. The planted fault driver_from_hold, which carries its slip into the layout script too, was caught by ontime at 7.4 ns (ss_hot), where at least 400 ns is asked.
+signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, and ``bigfet``. The benches include cells/clamp.spice, so every row simulates the extracted core driving the schematic BigFET through the 5 Ohm, 200 fF gate bus and the 0.1 Ohm rail buses. The detect and bias benches instantiate the schematic blocks themselves and include their files. signoff prints every figure as "on the schematic", because the BigFET has no layout. The last whole ``signoff run signoff/misfire_guard.toml`` ended SIGNOFF OPEN in 405 s, 20 s of them for the fault. Every locked row and every row of the project's own was met at every corner and under mismatch, and only model_ontime stays open until the model is built. The planted fault driver_from_hold, which carries its slip into the layout script too, was caught by ontime at 7.4 ns (ss_hot), where at least 400 ns is asked.
 
 .. list-table:: Worst corner of each row, extracted core (last whole signoff run)
    :header-rows: 1

@@ -209,5 +209,5 @@ HBM run over its CPU budget with the core extracted
 
 Run: ``make bench-times`` after ``make check``, and the hbm deck at tt, ss_cold and ss_hot with 20 ps steps, exploratory.
 
-One hbm run at tt takes 70 s on one thread with the extracted core, against the 60 s a run that the plan budgets. The deck keeps 10 ps steps over the whole 1.5 us, and the extracted netlist has about 170 elements. With 20 ps steps the run takes 30 to 36 s, but the 2 kV peak reads 0.4 to 1% low. Not fixed: we keep the accuracy, and the whole sign-off with its fault still takes 382 s.
+One hbm run at tt takes 70 s on one thread with the extracted core, against the 60 s a run that the plan budgets. The deck keeps 10 ps steps over the whole 1.5 us, and the extracted netlist has about 170 elements. With 20 ps steps the run takes 30 to 36 s, but the 2 kV peak reads 0.4 to 1% low. Not fixed: we keep the accuracy, and the whole sign-off with its fault still takes 405 s.
 

@@ -41,4 +41,4 @@
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Trigger core on the 5 V / 50 Ohm pulse, gate above half the rail | at least 400 | 1200.2 | ns | ss_cold | 1200.2 | 1645.7 | met |
+| Trigger core on the 5 V / 50 Ohm pulse, gate above half the rail | at least 400 | 1203 | ns | ss_cold | 1203 | 1646 | met |
