@@ -1,5 +1,5 @@
 # misfire-guard: make check (tests, layout and sign-off), make results (its tables and plot),
-# make crossings (outside CI)
+# make crossings and make model (outside CI)
 
 PYTHON := .venv/bin/python
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CLAMP_BENCHES := hbm pulse release ramp noise standby
 CROSSING_BENCHES := detect pulse release hbm powered_zap
 
-.PHONY: results check test signoff layout layout-plot crossings tables noise-pattern bench-times clean
+.PHONY: results check test signoff layout layout-plot crossings model tables noise-pattern bench-times clean
 
 # tables and plot of the last whole signoff runs (after make signoff)
 results: .venv/ready
@@ -45,6 +45,15 @@ crossings: .venv/ready layout
 		echo "$$corner: exit $$(cat build/crossings/$$corner.exit), $$(tail -n 1 build/crossings/$$corner.log)"; \
 	done
 	$(PYTHON) doc/crossings.py
+
+# Model against transistors at three corners and four pulse sources with 10 pF, and the 2 kV
+# zap at tt, plotted into doc/model_ontime.png and doc/model_hbm.png (outside CI)
+model: .venv/ready layout
+	rm -rf build/model
+	signoff sim signoff/misfire_guard.toml model --corner tt,ss_cold,ff_hot --at cdomain=10p \
+		--at vpulse=2.5,3.5,5,8 -j 4 --out build/model/pulse
+	signoff sim signoff/misfire_guard.toml hbm --corner tt --at vzap=2000 --out build/model/hbm
+	$(PYTHON) model/plot.py build/model
 
 tables: .venv/ready
 	$(PYTHON) tables/make_tables.py
