@@ -2,7 +2,7 @@
 Design failures
 ===============
 
-Each failure met while designing, with its cause, its fix and the run that showed it. Runs marked exploratory were ngspice runs of a bench at one or more corners, made while sizing, on an earlier version of the cells. Runs of the bench decks in benches/ name the ``signoff`` command. The first part covers the circuit at the typical corner, the second the holding output stage that closed the corners, and the third the drawn trigger core.
+Each failure met while designing, with its cause, its fix and the run that showed it. Runs marked exploratory were ngspice runs of a bench at one or more corners, made while sizing, on an earlier version of the cells. Runs of the bench decks in benches/ name the ``signoff`` command. The first part covers the circuit at the typical corner, the second the holding output stage that closed the corners, the third the drawn trigger core, and the fourth the clamp model.
 
 Circuit at the typical corner
 =============================
@@ -210,4 +210,30 @@ HBM run over its CPU budget with the core extracted
 Run: ``make bench-times`` after ``make check``, and the hbm deck at tt, ss_cold and ss_hot with 20 ps steps, exploratory.
 
 One hbm run at tt takes 70 s on one thread with the extracted core, against the 60 s a run that the plan budgets. The deck keeps 10 ps steps over the whole 1.5 us, and the extracted netlist has about 170 elements. With 20 ps steps the run takes 30 to 36 s, but the 2 kV peak reads 0.4 to 1% low. Not fixed: we keep the accuracy, and the whole sign-off with its fault still takes 405 s.
+
+Clamp model
+===========
+
+The model bench runs its block decks and its transistor pulse through ``signoff sim signoff/misfire_guard.toml model``. Each run below names the corners and the pulse sources (``--at vpulse``) that showed the failure.
+
+Settling block does not fire on a low held rail
+-----------------------------------------------
+
+Run: the first settle block deck at ss_cold, exploratory, with the rail stepped from 0 to its held level in 1 ns.
+
+The detector fired on every rail from 1.3 V up, but not at 1.1 and 1.2 V, where the step's slope and the inverter's supply were both too low. The one-shot's kick then reached only 0.56 V and the block gave no release time. A clamp that fires sees the rail pass well above its holding voltage before the BigFET pulls it down, so the block deck now steps the rail to 2 V in 1 ns and lets it fall to the held level 2 ns later.
+
+Alias to an inner net leaves a floating node
+--------------------------------------------
+
+Run: ``signoff sim signoff/misfire_guard.toml model --corner ss_cold``.
+
+The block decks reach the one-shot's node through a 0 V source from a top-level net, because Magic names it ``xontime_settle`` in the drawn core. The first runner added that source to every deck, and in the holding deck, which instantiates the clamp rather than the core, it tied a net to nothing. The operating point failed with a singular matrix at ``xcore.xontime_settle``. Each deck now lists the inner nets it uses, and only those are tied.
+
+On-time ends above the sense inverter's threshold
+-------------------------------------------------
+
+Runs: ``signoff sim signoff/misfire_guard.toml model`` at every corner, then ``--corner ss_cold,ff_hot --at cdomain=10p --at vpulse=2.5,5`` for each of the three fixes below.
+
+The first model ended the on-time where ``hold_n`` turns the sense inverter's output through half the rail. It was short at every corner, by 1.8% at ff_hot to 5.9% at ss_cold on the 5 V pulse, and by 8.2% at ss_cold on a 2.5 V source. The transistors showed ``hold_n`` passing that level 0.05 V before the gate fell, because the driver's first stage and the BigFET's gate must also switch. Taking the level where the core's unloaded gate output falls through half the rail failed at ss_cold, where that output does not switch at all on a 1.1 V rail, and made ff_hot worse (5.1% on 2.5 V). Taking it where the gate of the whole clamp on the pulse's source falls below half the rail overshot at ff_hot (15.3% on the 5 V pulse), because the release regenerates well before that. Once the rail starts to rise, C_hold lifts ``hold_n`` with it. The release deck now sweeps ``hold_n`` on the whole clamp behind 50 Ohm, and the on-time ends where the rail's slope against ``hold_n``, times C_hold's share of ``hold_n``'s capacitance, reaches one. The error is then 1.2 to 1.5% at ff_hot and 5.1 to 7.5% at ss_cold, where the slow driver still lets the gate fall about 20 ns late.
 

@@ -69,22 +69,25 @@ def main():
     vdd = float(environment("SIGNOFF_VDD"))
 
     # block simulations
-    for name in ("restore", "charge", "settle", "holding", "detector", "gate"):
+    for name in ("restore", "charge", "settle", "release", "holding", "detector", "gate"):
         blocks.simulate(name, folder, header, netlist)
     restore = blocks.load_restore(folder / "restore.raw")
     charge = blocks.load_charge(folder / "charge.raw")
     settle = blocks.load_settle(folder / "settle.raw")
+    release = blocks.load_release(folder / "release.raw")
     holding = blocks.load_holding(folder / "holding.raw")
     tester = blocks.load_tester(blocks.ROOT / "benches" / "hbm_network.spice")
     detector = blocks.load_detector(folder)
     gate = blocks.load_gate(folder)
 
     # model
-    ontime, vhold = model.pulse_ontime(restore, charge, settle, holding, source, PULSE_RESISTANCE)
+    ontime, vhold = model.pulse_ontime(restore, charge, settle, release, holding, source,
+                                       PULSE_RESISTANCE)
     time, rail = model.hbm_rail(tester, holding, ZAP, blocks.spice_number(cdomain))
     held = np.linspace(restore.rail[0], restore.rail[-1], 37)
-    held = held[(held >= settle.rail[0]) & (held <= settle.rail[-1])]
-    curve = [model.ontime(restore, charge, settle, rail_level) for rail_level in held]
+    held = held[(held >= max(settle.rail[0], release.held[0]))
+                & (held <= min(settle.rail[-1], release.held[-1]))]
+    curve = [model.ontime(restore, charge, settle, release, rail_level) for rail_level in held]
     ramp_margin, ramp_channel, *_ = model.rail_response(detector, gate, *ramp(), 0.1e-9,
                                                        LOWEST_SUPPLY)
     noise_margin, noise_channel, *_ = model.rail_response(detector, gate, *noise(vdd), 20e-12,
@@ -101,7 +104,7 @@ def main():
                 "vpeak": float(rail.max())},
         "ramp": {"ipeak": float(np.max(np.abs(ramp_channel))), "margin": ramp_margin},
         "noise": {"ipeak": float(np.max(np.abs(noise_channel))), "margin": noise_margin},
-        "k": float(charge.k(vhold)), "sense_threshold": restore.sense_threshold(vhold),
+        "k": float(charge.k(vhold)), "threshold": release.threshold(vhold, charge.coupling(vhold, model.RELEASE_LEVEL)),
     }) + "\n")
 
     print(f"ontime_err = {abs(ontime - transistors) / transistors * 100:.4g}")

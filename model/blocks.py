@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import rawfile  # noqa: E402
 from measure import crossings, first_above  # noqa: E402
 
-from clamp_model import (Charge, Detector, Gate, Holding, ModelError, Restore,  # noqa: E402
-                         Settle, Tester)
+from clamp_model import (Charge, Detector, Gate, Holding, ModelError, Release,  # noqa: E402
+                         Restore, Settle, Tester)
 
 SPICEINIT = [
     "set num_threads=1",
@@ -114,7 +114,7 @@ def load_restore(path):
 
     hold_n = vector(table[rails[0], biases[0]], "hold_n", path)
     shape = (len(rails), len(biases), len(hold_n))
-    arrays = {name: np.empty(shape) for name in ("i_hold", "i_bias", "on")}
+    arrays = {name: np.empty(shape) for name in ("i_hold", "i_bias")}
     for i, rail in enumerate(rails):
         for j, bias in enumerate(biases):
             vectors = table[rail, bias]
@@ -152,7 +152,7 @@ def step_charges(time, forced, current, *others):
 
 
 def load_charge(path):
-    rails, c_hold, c_bias, c_top = [], [], [], []
+    rails, c_hold, c_bias, c_top, c_couple = [], [], [], [], []
     levels = None
     for _, vectors in plots_of(path):
         time = vector(vectors, "time", path)
@@ -163,6 +163,7 @@ def load_charge(path):
         these, hold_charges = step_charges(time, hold_n, i_hold, bias, rail)
         _, bias_charges = step_charges(time, bias, i_bias, hold_n, rail)
         _, top_charges = step_charges(time, rail, i_bias, hold_n, bias)
+        _, couple_charges = step_charges(time, rail, i_hold, hold_n, bias)
         if len(these) < 2 or not bias_charges.size or top_charges.size != 1:
             raise ModelError(f"{path}: the staircases are not the charge deck's")
         if levels is not None and not np.allclose(levels, these):
@@ -172,9 +173,10 @@ def load_charge(path):
         c_hold.append(-hold_charges)
         c_bias.append(-bias_charges.mean())
         c_top.append(top_charges[0])
+        c_couple.append(couple_charges[0])
     order = np.argsort(rails)
     return Charge(np.array(rails)[order], levels, np.array(c_hold)[order],
-                  np.array(c_bias)[order], np.array(c_top)[order])
+                  np.array(c_bias)[order], np.array(c_top)[order], np.array(c_couple)[order])
 
 
 def load_sweeps(path, sweep, outputs):
@@ -251,6 +253,19 @@ def load_settle(path):
                      np.interp(release, time, bias)))
     rows.sort()
     return Settle(*(np.array(column) for column in zip(*rows)))
+
+
+def load_release(path):
+    rows = []
+    grid = None
+    for _, vectors in plots_of(path):
+        hold_n, rail = vector(vectors, "hold_n", path), vector(vectors, "rail", path)
+        if grid is not None and not np.allclose(grid, hold_n):
+            raise ModelError(f"{path}: the hold_n sweeps differ between plots")
+        grid = hold_n
+        rows.append(rail)
+    rows.sort(key=lambda row: row[0])
+    return Release(grid, np.array(rows))
 
 
 def load_holding(path):

@@ -43,38 +43,63 @@ def bilinear(rows, columns, table, row, column):
 
 @dataclass
 class Restore:
-    """Net currents into hold_n and bias on a held rail, and the sense inverter's output."""
+    """Net currents into hold_n and bias on a held rail."""
     rail: np.ndarray      # V, grid
     bias: np.ndarray      # V, grid
     hold_n: np.ndarray    # V, grid
     i_hold: np.ndarray    # A, [rail, bias, hold_n]
     i_bias: np.ndarray    # A, [rail, bias, hold_n]
-    on: np.ndarray        # V, [rail, bias, hold_n]
 
     def __post_init__(self):
         for name in ("rail", "bias", "hold_n"):
             check_ascending(f"restore {name}", getattr(self, name))
         shape = (len(self.rail), len(self.bias), len(self.hold_n))
-        for name in ("i_hold", "i_bias", "on"):
+        for name in ("i_hold", "i_bias"):
             if np.shape(getattr(self, name)) != shape:
                 raise ModelError(f"restore {name} is not a {shape} table")
         check_range("restore current", self.i_hold, -1e-3, 1e-3, "A")
-        check_range("sense inverter output", self.on, -0.1, self.rail.max() + 0.1, "V")
         grid = (self.rail, self.bias, self.hold_n)
         self.hold_current = RegularGridInterpolator(grid, self.i_hold)
         self.bias_current = RegularGridInterpolator(grid, self.i_bias)
 
-    def sense_threshold(self, rail):
-        """hold_n at which the sense inverter's output falls through half the rail, bias at 0."""
-        bias = int(np.argmin(abs(self.bias)))
-        at_rail = RegularGridInterpolator((self.rail, self.hold_n), self.on[:, bias, :])
-        out = at_rail(np.column_stack([np.full_like(self.hold_n, rail), self.hold_n]))
-        below = np.flatnonzero(out < rail / 2)
-        if below.size == 0 or below[0] == 0:
-            raise ModelError(f"the sense inverter does not switch on a {rail:.3g} V rail")
-        k = below[0]
-        return float(np.interp(rail / 2, [out[k], out[k - 1]],
-                               [self.hold_n[k], self.hold_n[k - 1]]))
+
+@dataclass
+class Release:
+    """The held-on clamp's rail against a forced hold_n, on sources behind a resistance.
+
+    Once the rail starts to rise with hold_n, C_hold carries the rise back onto hold_n, so the
+    release regenerates where the rail's slope against hold_n reaches C_n / C_couple. That
+    level, not the sense inverter's own threshold, ends the on-time.
+    """
+    hold_n: np.ndarray    # V, grid
+    rail: np.ndarray      # V, [source, hold_n]
+
+    def __post_init__(self):
+        check_ascending("release hold_n", self.hold_n)
+        if np.ndim(self.rail) != 2 or np.shape(self.rail)[1] != len(self.hold_n):
+            raise ModelError("the release table is not a [source, hold_n] table")
+        self.held = self.rail[:, 0]
+        check_ascending("release held rail", self.held)
+
+    def threshold(self, rail, coupling):
+        """hold_n at which the release regenerates on a rail held at `rail`.
+
+        coupling is the share of a rail step that C_hold carries onto hold_n.
+        """
+        if not 0 < coupling <= 1:
+            raise ModelError(f"a coupling of {coupling:.3g} is not a share of the rail")
+        if not self.held[0] <= rail <= self.held[-1]:
+            raise ModelError(f"a held rail of {rail:.3g} V lies outside the release table "
+                             f"({self.held[0]:.3g} to {self.held[-1]:.3g} V)")
+        levels = []
+        for row in self.rail:
+            gain = np.gradient(row, self.hold_n) * coupling
+            above = np.flatnonzero(gain >= 1)
+            if above.size == 0 or above[0] == 0:
+                raise ModelError(f"the rail held at {row[0]:.3g} V never regenerates")
+            k = above[0]
+            levels.append(np.interp(1, gain[k - 1:k + 1], self.hold_n[k - 1:k + 1]))
+        return float(np.interp(rail, self.held, levels))
 
 
 @dataclass
@@ -85,6 +110,7 @@ class Charge:
     c_hold: np.ndarray    # F, [rail, hold_n]
     c_bias: np.ndarray    # F, [rail]
     c_top: np.ndarray     # F, [rail]
+    c_couple: np.ndarray  # F, rail to hold_n, [rail]
 
     def __post_init__(self):
         check_ascending("charge rail", self.rail)
@@ -92,8 +118,14 @@ class Charge:
         check_range("hold_n capacitance", self.c_hold, 1e-15, 1e-10, "F")
         check_range("bias capacitance", self.c_bias, 1e-15, 1e-10, "F")
         check_range("rail to bias capacitance", self.c_top, 0, 1e-10, "F")
+        check_range("rail to hold_n capacitance", self.c_couple, 0, 1e-10, "F")
         self.hold_capacitance = RegularGridInterpolator(
             (self.rail, self.hold_n), self.c_hold, bounds_error=False, fill_value=None)
+
+    def coupling(self, rail, hold_n):
+        """Share of a rail step that reaches hold_n: C_couple / C_n."""
+        return float(np.interp(rail, self.rail, self.c_couple)
+                     / self.hold_capacitance([[rail, hold_n]])[0])
 
     def k(self, rail):
         """Share of a rail step that reaches MREST's V_SG: 1 - C_top / C_bias."""
@@ -241,6 +273,10 @@ def rail_response(detector, gate, time, rail, max_step, lowest):
 
 # on-time
 
+# hold_n near the end of the on-time, where C_hold's share of the rail is taken
+RELEASE_LEVEL = 0.7
+
+
 def hold_time(restore, charge, rail, hold_start, bias_start, threshold):
     """Time for MREST to charge hold_n from hold_start to the sense threshold on a held rail.
 
@@ -277,7 +313,7 @@ def hold_time(restore, charge, rail, hold_start, bias_start, threshold):
     return float(solution.t_events[0][0])
 
 
-def ontime(restore, charge, settle, rail, rail_at_release=None):
+def ontime(restore, charge, settle, release, rail, rail_at_release=None):
     """On-time on a rail held at `rail`: the settling delay, then MREST's charging of C_hold.
 
     bias is held at VSS until the one-shot lets go, so if the rail still moves from
@@ -287,16 +323,16 @@ def ontime(restore, charge, settle, rail, rail_at_release=None):
     rail_at_release = rail if rail_at_release is None else rail_at_release
     delay, hold_start, bias_start = settle.at(rail)
     bias_start += (1 - charge.k(rail)) * (rail - rail_at_release)
-    threshold = restore.sense_threshold(rail)
+    threshold = release.threshold(rail, charge.coupling(rail, RELEASE_LEVEL))
     if hold_start >= threshold:
         raise ModelError("hold_n starts above the sense threshold")
     return delay + hold_time(restore, charge, rail, hold_start, bias_start, threshold)
 
 
-def pulse_ontime(restore, charge, settle, holding, source=5.0, resistance=50.0):
+def pulse_ontime(restore, charge, settle, release, holding, source=5.0, resistance=50.0):
     """Model on-time and holding voltage on a pulse source behind a resistance."""
     rail = holding.voltage(source, resistance)
-    return ontime(restore, charge, settle, rail), rail
+    return ontime(restore, charge, settle, release, rail), rail
 
 
 # HBM

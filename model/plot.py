@@ -60,9 +60,11 @@ def hbm_plot(folder, output):
     if not runs:
         raise SystemExit("plot.py: no tt run of the model at the 5 V pulse")
     model_hbm = runs[0]["hbm"]
-    raws = sorted((folder / "hbm").rglob("hbm.raw"))
+    # the hbm bench's rows also run at 100 pF, and the model's zap is at 10 pF
+    raws = [raw for raw in sorted((folder / "hbm").rglob("hbm.raw"))
+            if "cdomain" not in raw.parent.name]
     if len(raws) != 1:
-        raise SystemExit(f"plot.py: expected one hbm.raw under {folder / 'hbm'}, "
+        raise SystemExit(f"plot.py: expected one hbm.raw at 10 pF under {folder / 'hbm'}, "
                          f"found {len(raws)}")
     waves = rawfile.read(raws[0])
 

@@ -12,19 +12,23 @@ BIASES = np.array([-0.1, 0.0, 0.1])
 HOLD_N = np.linspace(-0.1, 2.0, 106)
 
 
-def restore(current=100e-9, threshold=0.8):
-    """A restore table with a constant current and a sense inverter that flips at threshold."""
+def restore(current=100e-9):
     shape = (len(RAILS), len(BIASES), len(HOLD_N))
-    # a steep but finite edge, so the threshold is found by interpolation
-    edge = np.clip((threshold + 0.01 - HOLD_N) / 0.02, 0, 1)
-    on = RAILS[:, None, None] * edge[None, None, :] * np.ones(shape)
-    return model.Restore(RAILS, BIASES, HOLD_N, np.full(shape, current), np.zeros(shape), on)
+    return model.Restore(RAILS, BIASES, HOLD_N, np.full(shape, current), np.zeros(shape))
 
 
-def charge(c_hold=500e-15, c_bias=460e-15, c_top=80e-15):
+def release(threshold=0.8):
+    """Held rails that rise ten times faster than hold_n once it passes threshold."""
+    hold_n = np.linspace(0, 1.2, 4801)
+    rise = 10 * np.maximum(hold_n - threshold, 0)
+    return model.Release(hold_n, RAILS[:, None] + rise[None, :])
+
+
+def charge(c_hold=500e-15, c_bias=460e-15, c_top=80e-15, share=0.9):
     levels = np.linspace(0.05, 1.35, 14)
     return model.Charge(RAILS, levels, np.full((len(RAILS), len(levels)), c_hold),
-                        np.full(len(RAILS), c_bias), np.full(len(RAILS), c_top))
+                        np.full(len(RAILS), c_bias), np.full(len(RAILS), c_top),
+                        np.full(len(RAILS), share * c_hold))
 
 
 def settle(delay=20e-9, hold_n=0.0, bias=0.0):
@@ -36,13 +40,13 @@ def settle(delay=20e-9, hold_n=0.0, bias=0.0):
 
 def test_ontime_from_given_currents():
     # 20 ns of settling, then 500 fF charged by 100 nA from 0 to 0.8 V: 4 us
-    ontime = model.ontime(restore(), charge(), settle(), 1.5)
+    ontime = model.ontime(restore(), charge(), settle(), release(), 1.5)
     assert ontime == pytest.approx(20e-9 + 500e-15 * 0.8 / 100e-9, rel=1e-3)
 
 
 def test_ontime_scales_with_capacitance():
-    short = model.ontime(restore(), charge(c_hold=250e-15), settle(delay=0.0), 1.5)
-    long = model.ontime(restore(), charge(c_hold=500e-15), settle(delay=0.0), 1.5)
+    short = model.ontime(restore(), charge(c_hold=250e-15), settle(delay=0.0), release(), 1.5)
+    long = model.ontime(restore(), charge(c_hold=500e-15), settle(delay=0.0), release(), 1.5)
     assert long / short == pytest.approx(2.0, rel=1e-3)
 
 
@@ -53,7 +57,8 @@ def test_rail_step_after_release_shifts_bias():
     restore_table = restore()
     restore_table.i_hold[:] = (1 + 10 * BIASES)[None, :, None] * 100e-9
     restore_table.__post_init__()
-    ontime = model.ontime(restore_table, table, settle(delay=0.0), 1.5, rail_at_release=1.4)
+    ontime = model.ontime(restore_table, table, settle(delay=0.0), release(), 1.5,
+                          rail_at_release=1.4)
     bias = (80 / 460) * 0.1
     assert ontime == pytest.approx(500e-15 * 0.8 / ((1 + 10 * bias) * 100e-9), rel=1e-3)
 
@@ -115,7 +120,7 @@ def test_swapped_current_and_capacitance_fail():
 
 def test_swapped_grid_fails():
     with pytest.raises(ModelError):
-        model.Restore(RAILS, BIASES, HOLD_N[::-1], *(np.zeros((3, 3, 106)),) * 3)
+        model.Restore(RAILS, BIASES, HOLD_N[::-1], *(np.zeros((3, 3, 106)),) * 2)
 
 
 def test_swapped_holding_axes_fail():
@@ -125,9 +130,19 @@ def test_swapped_holding_axes_fail():
         model.Holding(current, rail)
 
 
-def test_no_threshold_fails():
-    with pytest.raises(ModelError):
-        model.ontime(restore(threshold=5.0), charge(), settle(), 1.5)
+def test_release_regenerates_where_the_loop_gain_reaches_one():
+    # the rail's slope jumps from 0 to 10 at 0.8 V, so a coupling of 0.9 regenerates there
+    assert release().threshold(1.5, 0.9) == pytest.approx(0.8, abs=0.003)
+
+
+def test_release_that_never_regenerates_fails():
+    with pytest.raises(ModelError, match="never regenerates"):
+        release(threshold=5.0).threshold(1.5, 0.9)
+
+
+def test_rail_outside_the_release_table_fails():
+    with pytest.raises(ModelError, match="outside the release table"):
+        model.ontime(restore(), charge(), settle(), release(), 2.5)
 
 
 def test_missing_block_file_fails(tmp_path):

@@ -1,7 +1,7 @@
 * misfire-guard model block: the settling one-shot after a detection on a held rail
-* The rail steps to 2 V in 1 ns, which fires the detector at every corner, and falls to its held
-* level as a clamp would pull it down. The net
-* settle is tied to the one-shot's node by the model bench.
+* The rail steps to 2 V in 1 ns, which fires the detector at every corner, and falls to its
+* held level as the clamp would pull it down. The net settle is tied to the one-shot's node by
+* the model bench.
 .param rail=1.5
 Vsource source 0 pwl(0 0 10n 0 11n 2.0 13n {rail})
 Rsource source vdd 50
