@@ -161,6 +161,12 @@ def ascii_values(text, points, width, path):
         raise RawFileError(
             f"{path}: point count disagrees with data, header says {points} points "
             f"of {width} vectors, found {len(tokens)} fields")
+
+    # A file cut inside its last number still has the right field count, and
+    # "1.5e-0" of "1.5e-04" parses, so a section that stops mid-line fails.
+    if not text.endswith(b"\n"):
+        raise RawFileError(f"{path}: truncated values section, the file ends inside a line")
+
     rows = [tokens[start:start + width + 1]
             for start in range(0, len(tokens), width + 1)]
     for index, row in enumerate(rows):

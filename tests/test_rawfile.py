@@ -167,6 +167,15 @@ def test_truncated_ascii_fails(tmp_path):
         rawfile.read(path)
 
 
+def test_ascii_cut_inside_last_value_fails(tmp_path):
+    data = (CASES / "format_ascii.raw").read_bytes()
+    assert data.endswith(b"e-04\n\n")
+    path = tmp_path / "cut.raw"
+    path.write_bytes(data[:-3])
+    with pytest.raises(RawFileError, match="truncated values section"):
+        rawfile.read(path)
+
+
 def test_garbled_ascii_value_fails(tmp_path):
     data = (CASES / "format_ascii.raw").read_bytes()
     values = data.index(b"Values:")

@@ -83,6 +83,10 @@ The tables below come from the last whole `signoff run` of each configuration, w
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, Magic, the SKY130 kit under `$PDK_ROOT` and Python 3.11. Only a last line of SIGNOFF PASS is signed off. The clamp's configuration ends SIGNOFF OPEN while the Python model and its row model_ontime are still to be built. signoff/pending lists them with the second circuit fault and the datasheet.
 
+## Raw files
+
+The measurement and results scripts read ngspice raw files with the project's own reader in benches/, which fails on any file it cannot read in full. We read ngspice 45 output (transients with subcircuit, device and let vectors, a DC sweep, an AC sweep and files of two plots, binary and ASCII) and the cases in tests/cases with spicelib 1.6.4 as well. Both readers gave the same vectors with the same values to the bit, except that the own reader refuses the complex AC data, which no bench writes. spicelib 1.6.4 hung on a two-plot ASCII file written in batch mode (`ngspice -b -r` with `filetype=ascii`) and returned without an error on an empty file, a header with no data, a binary or ASCII file with more points than its header gives, garbage or a header alone after the last plot, NaN or inf values, a time axis that decreases and two vectors of the same name, so the own reader stays.
+
 ## Use
 
 Two commands do all the set-up on a fresh machine. Both create a Python environment in .venv from requirements.txt first.
