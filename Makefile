@@ -1,5 +1,5 @@
 # misfire-guard: make check (tests, layout and sign-off), make results (its tables and plot),
-# make crossings (outside CI)
+# make datasheet-plots, make crossings (outside CI)
 
 PYTHON := .venv/bin/python
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
@@ -7,11 +7,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CLAMP_BENCHES := hbm pulse release ramp noise standby
 CROSSING_BENCHES := detect pulse release hbm powered_zap
 
-.PHONY: results check test signoff layout layout-plot crossings tables noise-pattern bench-times clean
+.PHONY: results datasheet-plots check test signoff layout layout-plot crossings tables noise-pattern bench-times clean
 
 # tables and plot of the last whole signoff runs (after make signoff)
 results: .venv/ready
 	$(PYTHON) doc/results.py
+
+# the datasheet's PNG plots from the last whole run of misfire_guard (after make signoff)
+datasheet-plots: .venv/ready
+	$(PYTHON) doc/datasheet_plots.py
 
 check: test signoff
 

@@ -91,6 +91,7 @@ Two commands do all the set-up on a fresh machine. Both create a Python environm
 |---|---|
 | `make check` | runs pytest, builds the layout, then runs `signoff run` on each configuration in signoff/ |
 | `make results` | after `make check`, writes the row tables of both whole runs into doc/results.md and this README, and draws doc/hbm_pulse.png |
+| `make datasheet-plots` | after `make check`, draws the datasheet's plots (hbm.png, pulse_release.png, ramp.png, ontime.png) in doc/ from the whole run of the clamp's configuration, and prints the run folder behind each |
 
 `make layout` writes the trigger core's GDS to build/gds/, and `make layout-plot` draws doc/trigger_layout.png from it. `make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges that the locked corners leave out, and writes doc/crossings.rst. It takes a few minutes and is not part of CI. `make tables` writes the gm/ID, threshold, restore-current and delay tables in tables/, and `make bench-times` times one ngspice run of each bench after `make check`. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
 
