@@ -7,11 +7,17 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CLAMP_BENCHES := hbm pulse release ramp noise standby
 CROSSING_BENCHES := detect pulse release hbm powered_zap
 
-.PHONY: results check test signoff layout layout-plot crossings model tables noise-pattern bench-times clean
+.PHONY: results datasheet-plots check test signoff layout layout-plot crossings model tables \
+	noise-pattern bench-times clean
 
-# tables and plot of the last whole signoff runs (after make signoff)
-results: .venv/ready
+# README and datasheet tables and plots, all from the last whole signoff runs (after make signoff)
+results: .venv/ready layout datasheet-plots
 	$(PYTHON) doc/results.py
+	$(PYTHON) doc/datasheet.py
+
+# the datasheet's PNG plots from the last whole run of misfire_guard (after make signoff)
+datasheet-plots: .venv/ready
+	$(PYTHON) doc/datasheet_plots.py
 
 check: test signoff
 
