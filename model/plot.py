@@ -68,16 +68,20 @@ def hbm_plot(folder, output):
                          f"found {len(raws)}")
     waves = rawfile.read(raws[0])
 
-    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
-    axes.plot(waves["time"] * 1e9, waves["rail"], color="tab:blue", label="rail, transistors")
-    axes.plot(np.array(model_hbm["time"]) * 1e9, model_hbm["rail"], color="tab:orange",
-              ls="--", label="rail, model")
-    axes.set_xlim(0, 200)
-    axes.set_xlabel("time (ns)")
-    axes.set_ylabel("rail (V)")
-    axes.set_title(f"2 kV HBM at tt, {model_hbm['cdomain']}F domain decoupling", fontsize=9)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
+    figure, panels = plt.subplots(1, 2, figsize=(7, 3.5), dpi=100,
+                                  gridspec_kw={"width_ratios": [1, 2]})
+    for axes, stop in zip(panels, (3, 200)):
+        axes.plot(waves["time"] * 1e9, waves["rail"], color="tab:blue", label="transistors")
+        axes.plot(np.array(model_hbm["time"]) * 1e9, model_hbm["rail"], color="tab:orange",
+                  ls="--", label="model")
+        axes.set_xlim(0, stop)
+        axes.set_xlabel("time (ns)")
+        axes.grid(alpha=0.3)
+    panels[0].set_ylabel("rail (V)")
+    panels[0].set_title("first 3 ns", fontsize=9)
+    panels[1].set_title(f"2 kV HBM at tt, {model_hbm['cdomain'].replace('p', ' p')}F "
+                        "domain decoupling", fontsize=9)
+    panels[1].legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
     print(f"plot.py: wrote {output} from {raws[0].parent}")

@@ -21,7 +21,7 @@ misfire-guard is a 1.8 V power-rail ESD clamp hard macro for SKY130, written for
 | VDD | inout | protected rail, 1.62 to 1.98 V in operation |
 | VSS | inout | ground and substrate tie |
 
-The design and every change from the published clamp are explained in the misfire-guard design note. The faults found in the plan and in the circuit, and how each is covered, are in Design review, the failures met while designing are in Design failures, and the crossings run is in Crossings. All four are in doc/.
+The misfire-guard datasheet describes the macro for a chip team that places it. The design and every change from the published clamp are explained in the misfire-guard design note. The faults found in the plan and in the circuit, and how each is covered, are in Design review, the failures met while designing are in Design failures, and the crossings run is in Crossings. All five are in doc/.
 
 ## How it holds
 
@@ -94,10 +94,9 @@ Two commands do all the set-up on a fresh machine. Both create a Python environm
 | Command | What it does |
 |---|---|
 | `make check` | runs pytest, builds the layout, then runs `signoff run` on each configuration in signoff/ |
-| `make results` | after `make check`, writes the row tables of both whole runs into doc/results.md and this README, and draws doc/hbm_pulse.png |
-| `make datasheet-plots` | after `make check`, draws the datasheet's plots (hbm.png, pulse_release.png, ramp.png, ontime.png) in doc/ from the whole run of the clamp's configuration, and prints the run folder behind each |
+| `make results` | after `make check`, writes the row tables of both whole runs into doc/results.md, this README and the datasheet, with the datasheet's model and area sections, and draws doc/hbm_pulse.png and the datasheet's plots (`make datasheet-plots`: hbm.png, pulse_release.png, ramp.png, ontime.png) |
 
-`make layout` writes the trigger core's GDS to build/gds/, and `make layout-plot` draws doc/trigger_layout.png from it. `make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges that the locked corners leave out, and writes doc/crossings.rst. It takes a few minutes and is not part of CI. `make tables` writes the gm/ID, threshold, restore-current and delay tables in tables/, and `make bench-times` times one ngspice run of each bench after `make check`. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
+`make layout` writes the trigger core's GDS to build/gds/, and `make layout-plot` draws doc/trigger_layout.png from it. `make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges that the locked corners leave out, and writes doc/crossings.rst. It takes a few minutes and is not part of CI. `make model` runs the model bench at tt, ss_cold and ff_hot on pulse sources of 2.5 to 8 V and the 2 kV zap at tt, and plots model against transistors into doc/model_ontime.png and doc/model_hbm.png. It takes about ten minutes and is not part of CI either. `make tables` writes the gm/ID, threshold, restore-current and delay tables in tables/, and `make bench-times` times one ngspice run of each bench after `make check`. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
 
 ## Repository
 
@@ -105,9 +104,10 @@ Two commands do all the set-up on a fresh machine. Both create a Python environm
 |---|---|
 | cells/ | one SPICE subcircuit a file: detector, ontime, driver, bigfet, and the levels above them, trigger and clamp |
 | benches/ | the ngspice decks, the HBM network, the generated rail-noise source and the measurement script |
+| model/ | the Python clamp model, its bench, the block decks it runs at each corner, and its plot script |
 | tables/ | gm/ID and delay table generators and their tables |
 | layout/ | the trigger core's layout script and the plot script for its picture |
 | signoff/ | the configurations of the whole clamp and of the drawn trigger core, the locked limits and the pending list |
 | crossings/ | the crossing corners, in a configuration that includes the clamp's |
 | tests/ | pytest, with generated cases in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | design note, design review, failures, crossings, results, their scripts and plots |
+| doc/ | datasheet, design note, design review, failures, crossings, results, their scripts and plots |
