@@ -117,8 +117,9 @@ def rows_section():
             netlist = NETLISTS.get(bench, ON_CLAMP)
             body.append([entry["Row"], entry["Limit"], entry["Worst"], entry["Unit"],
                          entry["Where"], margin(row, entry["Worst"]), netlist, entry["Status"]])
+        title = {"misfire_guard": "The clamp", "trigger": "The trigger core alone"}[config]
         parts.append(f"From {run_name(config)}.\n\n" + list_table(
-            "", ["Row", "Limit", "Worst", "Unit", "Where", "Margin", "Netlist", "Status"], body,
+            title, ["Row", "Limit", "Worst", "Unit", "Where", "Margin", "Netlist", "Status"], body,
             [30, 8, 8, 4, 12, 8, 12, 12]))
     return "\n\n".join(parts)
 
@@ -133,9 +134,11 @@ def transistor_figure(rows, name, where):
 def model_section():
     rows = values("misfire_guard")
     folder = SIGNOFF / "misfire_guard" / "spec" / "model"
-    runs = sorted(folder.glob("*/model.json"))
+    # corners in the order of the run's table
+    order = [row["where"] for row in rows if row["row"].startswith("model_ontime")]
+    runs = [folder / where.replace(" cdomain=", "_cdomain_") / "model.json" for where in order]
     if not runs:
-        raise DatasheetError(f"no model.json under {folder}")
+        raise DatasheetError("values.csv holds no model_ontime row")
     ontimes, others = [], []
     for path in runs:
         run = read_json(path)
@@ -175,7 +178,7 @@ def area_section():
     shortest = min(rows, key=lambda row: float(row["value"]))
     origin = (f"the shortest on-time of any on-time row in {run_name('misfire_guard')}, "
               f"row {shortest['row']} at {shortest['where']}")
-    return area.area_section(float(shortest["value"]), origin).rstrip()
+    return area.area_section(round(float(shortest["value"])), origin).rstrip()
 
 
 def replace(text, name, body):

@@ -62,6 +62,300 @@ Each row below is a figure of the specification or of our own, judged by the sig
 
 .. begin rows: written by make results (doc/datasheet.py)
 
+From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, inputs e11e1016c187).
+
+.. list-table:: The clamp
+   :header-rows: 1
+   :widths: 30 8 8 4 12 8 12 12
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Margin
+     - Netlist
+     - Status
+   * - 2 kV HBM, peak rail voltage
+     - at most 5
+     - 3.0791
+     - V
+     - ss_hot vzap=2000
+     - 1.92
+     - extracted core, schematic BigFET
+     - met on the schematic
+   * - Main function at typical: 2 kV HBM, peak rail voltage
+     - at most 5
+     - 2.9236
+     - V
+     - tt vzap=2000
+     - 2.08
+     - extracted core, schematic BigFET
+     - met on the schematic
+   * - 4 kV HBM, peak rail voltage
+     - at most 6
+     - 3.9428
+     - V
+     - ss_hot vzap=4000
+     - 2.06
+     - extracted core, schematic BigFET
+     - met on the schematic (stretch)
+   * - On-time, 5 V / 50 Ohm pulse, gate above half the rail
+     - at least 400
+     - 1203
+     - ns
+     - ss_cold
+     - 803
+     - extracted core, schematic BigFET
+     - met on the schematic
+   * - On-time under mismatch
+     - at least 400
+     - 1280.7
+     - ns
+     - tt sample 20
+     - 881
+     - extracted core, schematic BigFET
+     - met on the schematic
+   * - Release on a held 1.98 V / 50 Ohm step, gate below 0.3 V
+     - at most 5
+     - 3.0284
+     - us
+     - ff_hot
+     - 1.97
+     - extracted core, schematic BigFET
+     - met on the schematic
+   * - 20 ns power-up ramp to 1.98 V, peak BigFET channel current
+     - at most 1
+     - 0.0045766
+     - mA
+     - ff_hot
+     - 0.995
+     - extracted core, schematic BigFET
+     - met on the schematic
+   * - Power-up ramp current under mismatch
+     - at most 1
+     - 0.00032219
+     - mA
+     - tt sample 5
+     - 1
+     - extracted core, schematic BigFET
+     - met on the schematic
+   * - 500 MHz rail noise, 0.6 V p-p, peak BigFET channel current
+     - at most 5
+     - 0.00057947
+     - mA
+     - ff_hot
+     - 5
+     - extracted core, schematic BigFET
+     - met on the schematic
+   * - Standby current, 1.8 V, 27 C
+     - at most 300
+     - 1.9163
+     - nA
+     - tt
+     - 298
+     - extracted core, schematic BigFET
+     - met on the schematic
+   * - Standby current, fast corner, 85 C
+     - at most 2000
+     - 397.33
+     - nA
+     - ff_hot
+     - 1.6e+03
+     - extracted core, schematic BigFET
+     - met on the schematic (stretch)
+   * - Model on-time error against the transistors
+     - at most 15
+     - 5.142
+     - %
+     - ss_cold
+     - 9.86
+     - model against the extracted core
+     - met on the schematic
+   * - 0.5 V/ns ramp to 1.98 V: hold_n below the sense threshold
+     - at least 0.1
+     - 0.91352
+     - V
+     - ss_cold
+     - 0.814
+     - schematic blocks
+     - met on the schematic
+   * - 0.1 V/ns ramp to 1.98 V: hold_n above the sense threshold
+     - at least 0.1
+     - 0.23727
+     - V
+     - ss_hot
+     - 0.137
+     - schematic blocks
+     - met on the schematic
+   * - 0.5 V/ns ramp, ss, -40 C, low R and C: hold_n below the sense threshold
+     - at least 0.1
+     - 0.91422
+     - V
+     - ss_hot temp=-40
+     - 0.814
+     - schematic blocks
+     - met on the schematic
+   * - On-time, 5 V / 50 Ohm pulse, ss, -40 C, low R and C, 10 to 100 pF
+     - at least 400
+     - 950.95
+     - ns
+     - ss_hot cdomain=100p temp=-40
+     - 551
+     - extracted core, schematic BigFET
+     - met on the schematic
+   * - 2 kV HBM: voltage left on the 100 pF when the gate releases
+     - at most 5
+     - 1.9317
+     - V
+     - ss_cold vzap=2000
+     - 3.07
+     - extracted core, schematic BigFET
+     - met on the schematic
+   * - 2 kV HBM, 100 pF domain decoupling, peak rail voltage
+     - at most 5
+     - 3.0247
+     - V
+     - ss_hot cdomain=100p vzap=2000
+     - 1.98
+     - extracted core, schematic BigFET
+     - met on the schematic
+   * - On-time, 5 V / 50 Ohm pulse, 100 pF domain decoupling
+     - at least 400
+     - 1193.4
+     - ns
+     - ss_cold cdomain=100p
+     - 793
+     - extracted core, schematic BigFET
+     - met on the schematic
+   * - On-time, 5 V / 50 Ohm pulse, 47 pF domain decoupling
+     - at least 400
+     - 1197.7
+     - ns
+     - ss_cold cdomain=47p
+     - 798
+     - extracted core, schematic BigFET
+     - met on the schematic
+   * - Release on a held 1.62 V / 50 Ohm step, gate below 0.3 V
+     - at most 5
+     - 3.7628
+     - us
+     - ff_hot vstep=1.62
+     - 1.24
+     - extracted core, schematic BigFET
+     - met on the schematic
+   * - On-time under mismatch at the corner where it is shortest
+     - at least 400
+     - 1181.2
+     - ns
+     - ss_cold sample 21
+     - 781
+     - extracted core, schematic BigFET
+     - met on the schematic
+   * - Release under mismatch at the corner where it is longest
+     - at most 5
+     - 3.1637
+     - us
+     - ff_hot sample 29
+     - 1.84
+     - extracted core, schematic BigFET
+     - met on the schematic
+   * - Holding voltage, 5.5 V source through 50 Ohm (about 80 mA)
+     - at most 1.7
+     - 1.6658
+     - V
+     - ss_cold
+     - 0.0342
+     - extracted core, schematic BigFET
+     - met on the schematic
+   * - Holding voltage, 2.5 V source through 50 Ohm (about 20 mA)
+     - at least 1.2
+     - 1.2838
+     - V
+     - ff_hot
+     - 0.0838
+     - extracted core, schematic BigFET
+     - met on the schematic
+   * - Held rail, 3 V source steps in 1 ns: overshoot past the new level
+     - at most 100
+     - 79.553
+     - %
+     - ss_hot cdomain=10p
+     - 20.4
+     - extracted core, schematic BigFET
+     - met on the schematic
+   * - Held rail, 3 V source steps in 1 ns: settling within 10% of the step
+     - at most 10
+     - 2.8514
+     - ns
+     - ss_hot cdomain=100p
+     - 7.15
+     - extracted core, schematic BigFET
+     - met on the schematic
+   * - Bias divider: share k of a 0.2 V rail step that reaches MREST's V_SG
+     - at least 0.7
+     - 0.82994
+     - 
+     - ss_cold
+     - 0.13
+     - schematic blocks
+     - met
+   * - 2 kV HBM on a rail at vdd behind 50 Ohm, peak rail voltage
+     - at most 5
+     - 4.1895
+     - V
+     - ff_hot_lowrc vzap=2000
+     - 0.811
+     - extracted core, schematic BigFET
+     - met on the schematic
+   * - 2 kV HBM on a rail at vdd behind 50 Ohm: gate below 0.3 V and rail within 5% of the supply
+     - at most 5
+     - 2.8781
+     - us
+     - ff_hot vzap=2000
+     - 2.12
+     - extracted core, schematic BigFET
+     - met on the schematic
+   * - Supply rising to vdd in 1 us to 10 ms, peak BigFET channel current
+     - at most 1
+     - 0.064186
+     - mA
+     - ff_hot trise=10m
+     - 0.936
+     - extracted core, schematic BigFET
+     - met on the schematic
+   * - Model on-time error against the transistors, 100 pF domain decoupling
+     - at most 15
+     - 5
+     - %
+     - ss_cold cdomain=100p
+     - 10
+     - model against the extracted core
+     - met on the schematic
+
+From `signoff run signoff/trigger.toml` (signoff 1.6c, verdict PASS, inputs b497cb348371).
+
+.. list-table:: The trigger core alone
+   :header-rows: 1
+   :widths: 30 8 8 4 12 8 12 12
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Margin
+     - Netlist
+     - Status
+   * - Trigger core on the 5 V / 50 Ohm pulse, gate above half the rail
+     - at least 400
+     - 1203
+     - ns
+     - ss_cold
+     - 803
+     - extracted core
+     - met
+
 .. end rows
 
 Main curves
@@ -69,11 +363,11 @@ Main curves
 
 .. figure:: hbm.png
 
-   2 kV HBM into an unpowered rail with 10 pF of domain decoupling. The rail peaks within the first nanoseconds while the tester's inductance lets the current rise, and the gate follows the rail one threshold below it.
+   2 kV HBM into an unpowered rail with 10 pF of domain decoupling, at tt and at the corner with the highest peak. The rail peaks about 0.5 ns into the zap, before the gate has risen, and then settles on a plateau about 13 ns in, where the tester's current is highest. The gate follows the rail about one threshold below it, and the clamp holds for the whole 1.5 us record.
 
 .. figure:: pulse_release.png
 
-   Left, a 5 V pulse through 50 Ohm at the corner with the shortest on-time: the rail is held at the holding voltage until the on-time ends. Right, a 1.98 V step through 50 Ohm held at the corner with the longest release: the clamp fires on the step, holds the rail, then lets go.
+   Left, a 5 V pulse through 50 Ohm at the corner with the shortest on-time. The rail is held at the holding voltage until the on-time ends, and its jump towards 5 V then fires the clamp again, which holds until the pulse ends. Right, a 1.98 V step through 50 Ohm, held, at the corner with the longest release. The clamp fires on the step's edge, holds the rail, and lets go, after which the rail rises to the supply without firing it again.
 
 .. figure:: ramp.png
 
@@ -90,9 +384,109 @@ A Python model (model/ in the repository) predicts the on-time at the holding vo
 
     C_hold(v) dv/dt = I_rest(V_hold, bias, v),  from the level the one-shot leaves until v reaches the sense threshold,
 
-with V_hold where the clamp's current meets the source's load line. The HBM peak comes from the tester's network into the clamp's held-on current, and the ramp and noise currents from the BigFET gate's coupling to the rail against the driver's pull-down. The model is held to the transistors on the on-time (rows model_ontime and model_ontime_100p). Its HBM peak, ramp and noise figures are printed beside the transistors' below and gate nothing. The ramp and noise currents are subthreshold currents of the BigFET, so the model gives their size only to within a factor of about five.
+with V_hold where the clamp's current meets the source's load line. The HBM peak comes from the tester's network into the clamp's held-on current, and the ramp and noise currents from the BigFET gate's coupling to the rail against the driver's pull-down. The model is held to the transistors on the on-time (rows model_ontime and model_ontime_100p). Its HBM peak, ramp and noise figures are printed beside the transistors' below and gate nothing. The ramp and noise currents are subthreshold currents of the BigFET, so the model gives only their order of magnitude, 2 to 7 times low. Its HBM peak misses the spike in the first nanosecond, before the gate has risen.
 
 .. begin model: written by make results (doc/datasheet.py)
+
+From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, inputs e11e1016c187), bench model, and the rows hbm_2kv, ramp and noise of the same run.
+
+.. list-table:: On-time on the 5 V / 50 Ohm pulse, transistors and model
+   :header-rows: 1
+
+   * - Corner
+     - Held rail (V)
+     - Model (V)
+     - On-time (ns)
+     - Model (ns)
+     - Error (%)
+   * - tt
+     - 1.533
+     - 1.533
+     - 1305
+     - 1258
+     - 3.6
+   * - ss_cold
+     - 1.649
+     - 1.649
+     - 1200
+     - 1139
+     - 5.1
+   * - ss_hot
+     - 1.544
+     - 1.544
+     - 1354
+     - 1320
+     - 2.5
+   * - ff_hot
+     - 1.421
+     - 1.421
+     - 1646
+     - 1626
+     - 1.2
+   * - ff_hot_lowrc
+     - 1.421
+     - 1.421
+     - 1328
+     - 1309
+     - 1.5
+   * - ss_cold cdomain=100p
+     - 1.649
+     - 1.649
+     - 1198
+     - 1139
+     - 5.0
+   * - ff_hot_lowrc cdomain=100p
+     - 1.421
+     - 1.421
+     - 1326
+     - 1309
+     - 1.3
+
+.. list-table:: HBM peak, ramp and noise currents, transistors and model
+   :header-rows: 1
+
+   * - Corner
+     - 2 kV HBM peak (V)
+     - Model (V)
+     - Ramp current (uA)
+     - Model (uA)
+     - Noise current (uA)
+     - Model (uA)
+   * - tt
+     - 2.92
+     - 2.87
+     - 0.295
+     - 0.17
+     - 0.0283
+     - 0.00609
+   * - ss_cold
+     - 3.02
+     - 2.82
+     - 0.00475
+     - 0.00134
+     - 0.000158
+     - 2.24e-05
+   * - ss_hot
+     - 3.08
+     - 3.02
+     - 2.74
+     - 1.54
+     - 0.246
+     - 0.0748
+   * - ff_hot
+     - 2.91
+     - 2.91
+     - 4.58
+     - 0.771
+     - 0.579
+     - 0.172
+   * - ff_hot_lowrc
+     - 2.91
+     - 2.91
+     - 3.89
+     - 0.771
+     - 0.579
+     - 0.172
 
 .. end model
 
@@ -105,6 +499,139 @@ with V_hold where the clamp's current meets the source's load line. The HBM peak
    2 kV HBM rail at tt, model and transistors (make model).
 
 .. begin area: written by make results (doc/datasheet.py)
+
+Area against a classic RC-timed clamp
+-------------------------------------
+
+A classic power-rail clamp holds its BigFET on while an RC node charges up to the switching point of an inverter, so its RC must be about as long as the on-time. In misfire-guard the on-time comes from C_hold and MREST, and the detector's RC only has to recognise an ESD edge, so the trigger core stays small. The kit contains an RC-timed 1.8 V clamp of its own, ``sky130_fd_io__top_lvclamp``. We measure that cell in the kit's GDS, estimate a classic RC trigger in the kit's devices for our on-time, and compare both with our drawn core. doc/area.py computes every figure here each time it runs, from the kit's files and from the GDS that ``make layout`` writes.
+
+The kit's clamp
+~~~~~~~~~~~~~~~
+
+doc/area.py splits the kit's cell into its parts by their devices. It measures the gates of each device sub-cell in the GDS (poly over diffusion, and the implant that covers them) and the body of the poly resistor, and matches them to the devices of the cell in the kit's SPICE netlist. Their connections in the netlist give the part each device belongs to. A part's area is the area covered by the bounding boxes of its device sub-cells, so the wiring between parts and the guard rings are counted in the rest.
+
+.. list-table:: Kit cell sky130_fd_io__top_lvclamp, measured in the kit's GDS, um2
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - Area
+   * - whole cell
+     - bounding box 42.92 x 198.00 um
+     - 8498
+   * - RC resistor
+     - res_generic_po 0.33/1950, drawn as 1953 um of 0.33 um poly
+     - 1493
+   * - MOS capacitors
+     - nfet_01v8 5 x 7/4, nfet_01v8 6 x 7/8
+     - 532
+   * - inverter
+     - nfet_01v8 2 x 7/0.18, pfet_01v8 20 x 7/0.18
+     - 88
+   * - clamp transistor
+     - nfet_01v8 204 x 7/0.18
+     - 2197
+   * - rest
+     - guard rings, taps, wiring and spacing
+     - 4192
+
+Its trigger is one inverter on an RC node, built from a generic poly resistor and NMOS gate capacitors. The resistor alone takes 1493 um2, against 947 um2 for our whole core.
+
+A classic trigger for our on-time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We size a classic trigger in the devices our core uses, res_high_po of 0.35 um and a MIM capacitor (sky130_fd_pr__cap_mim_m3_1). After a fast edge its RC node rises as V_DD·(1 − e^(−t/RC)), and the BigFET stays on while the node is below the first inverter's switching point V_M, so t_on = RC·ln(1/(1 − V_M/V_DD)). We put V_M at half the rail, where a balanced inverter switches and where our own on-time is measured, so t_on = RC·ln 2. An inverter skewed to switch higher would need less RC, but its switching point would move more over the corners. The on-time is shortest where R and C are both low, and the resistor is lowest when cold, so we size the trigger at the kit's low resistor and capacitor corners and at -40 C, the coldest of the specification's corners. The kit gives the MIM no temperature coefficient.
+
+The kit's values are read from its continuous model set, the one signoff simulates, in sky130A/libs.tech/combined/continuous under the PDK root.
+
+.. list-table:: Kit model values
+   :header-rows: 1
+
+   * - Quantity
+     - Nominal
+     - Low corner
+     - Parameter (file)
+   * - res_high_po sheet resistance
+     - 325 Ohm
+     - 277 Ohm
+     - ``sw_sky130_fd_pr__res_high_po_rs`` (parameters_res_nom.spice), ``sw_sky130_fd_pr__res_high_po_rs`` (parameters_res_low.spice)
+   * - res_high_po body tc1, tc2
+     - 0.000514 /K, 1.22e-06 /K2
+     - the same
+     - ``tc1sky130_fd_pr__res_generic_pobody`` (models_resistors.spice), ``tc2sky130_fd_pr__res_generic_pobody`` (models_resistors.spice), tnom 30 C
+   * - MIM area capacitance ca
+     - 2 fF/um2
+     - 1.78 fF/um2
+     - ``sw_cap_mim_ca`` (parameters_cap_nom.spice), ``sw_cap_mim_ca`` (parameters_cap_low.spice)
+   * - MIM edge extension dw
+     - 0.15 um
+     - 0.055 um
+     - ``sw_cap_mim_dw`` (parameters_cap_nom.spice), ``sw_cap_mim_dw`` (parameters_cap_low.spice)
+
+The kit models the MIM as C = ca·(w + dw)·(l + dw), so dw stands in for a perimeter term. At -40 C the low-corner sheet resistance is 277·(1 + 0.000514·(-40 − 30) + 1.22e-06·(-40 − 30)²) = 268.7 Ohm.
+
+For an on-time of 951 ns the trigger needs RC = 951 ns / ln 2 = 1372 ns. That is the shortest on-time of any on-time row in `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, inputs e11e1016c187), row ontime_cold_fast_rc at ss_hot cdomain=100p temp=-40. One square of resistor is 0.35 um of body at a stripe pitch of 0.83 um, so it takes 0.2905 um2 for 268.7 Ohm, and the MIM takes 1/1.78 um2 per fF. With R·C fixed, the two areas add up to the least when they are equal, at R = 844 kOhm and C = 1.62 pF, 1826 um2 in all. The layout adds to both. Each resistor stripe has a 2.28 um head at each end, and the implant reaches 0.46 um past the outer stripes, as in our own R_det, which the kit's generator drew. The stripe pitch is that generator's as well. Each MIM plate is charged half of the 1.48 um that the kit's rules keep between two plates (capm.3 and capm.11). A search over R with these overheads gives R = 844 kOhm, which is 3140 squares or 1099 um of body, drawn as 11 stripes of 99.9 um in 9.57 x 104.48 um = 1000 um2. C = 1.63 pF is one plate of 30.17 um square, 1002 um2 with its share of the gap. The RC takes 2002 um2.
+
+.. list-table:: Classic RC for an on-time of 951 ns at its worst corner
+   :header-rows: 1
+
+   * - Item
+     - Arithmetic
+     - Value
+   * - RC
+     - 951 ns / ln 2
+     - 1372 ns
+   * - sheet resistance
+     - low corner at -40 C
+     - 268.7 Ohm
+   * - R
+     - 3140 squares, 11 stripes of 0.35 x 99.9 um
+     - 844 kOhm
+   * - resistor footprint
+     - 9.57 x 104.48 um
+     - 1000 um2
+   * - C
+     - one plate of 30.17 x 30.17 um at the low corner
+     - 1.63 pF
+   * - MIM footprint
+     - 31.65 x 31.65 um
+     - 1002 um2
+   * - RC footprint
+     - resistor and MIM side by side
+     - 2002 um2
+
+The squares leave out the resistor heads and the narrower effective body in the kit's model, which both add resistance, so the resistor is somewhat longer than it needs to be. The MIM could also be placed over the resistor, as our core places its capacitors over the transistor rows. The RC would then take about 1002 um2.
+
+Comparison
+~~~~~~~~~~
+
+The classic trigger also needs an inverter to drive the BigFET gate. We take the kit cell's inverter and scale it from the cell's 1428 um clamp transistor to our 2000 um BigFET. Our BigFET has no layout, so its row below is the kit cell's clamp transistor scaled in the same way. It is the same under the classic trigger and under ours, and the difference between the two columns is the difference between the triggers. The kit cell's and the classic figures are device boxes without wiring, while our core's area is the whole drawn cell.
+
+.. list-table:: Area, um2
+   :header-rows: 1
+
+   * - Part
+     - Kit cell, measured
+     - Classic RC, estimated
+     - misfire-guard
+   * - trigger
+     - 2113
+     - 2125 (2002 RC, 123 inverter)
+     - 947 (drawn core)
+   * - clamp transistor
+     - 2197 for 1428 um
+     - 3077 for 2000 um
+     - 3077 for 2000 um (not drawn)
+   * - trigger and clamp transistor
+     - 4310
+     - 5202
+     - 4024
+   * - whole cell
+     - 8498
+     - not estimated
+     - not drawn
+
+Our core takes 947 um2 (27.88 x 33.96 um), 45% of the classic trigger for the same on-time and 45% of the kit cell's trigger devices. With the BigFET scaled from the kit cell, trigger and BigFET together take 4024 um2, 77% of the 5202 um2 they take with the classic trigger. We give no whole-macro area for misfire-guard, because its BigFET, guard rings and rail wiring are not drawn.
 
 .. end area
 

@@ -169,7 +169,7 @@ The powerup bench raises the supply from 0 to vdd in 1 us, 100 us and 10 ms at f
 Run time
 ~~~~~~~~
 
-One ngspice run on one thread, with the core extracted (``make bench-times`` after ``make check``), takes 70.0 s for hbm, 4.0 s for the powered zap, 17.4 s for pulse, 3.4 s for release, 1.8 s for ramp, 6.4 s for noise and 0.6 s for standby at tt, and 3.3 s for release at ss_cold. The plan budgets 20 s for pulse and ramp and 60 s for the others. hbm misses that by 10 s, because its 10 ps steps run over the whole 1.5 us on the extracted netlist. With 20 ps steps it takes 30 to 36 s, but reads the 2 kV peak 0.4 to 1% low at tt, ss_cold and ss_hot (exploratory runs of the same deck), so we keep 10 ps. The pulse deck's 50 ps steps cost a factor of six over the 1 ns steps it had. The whole ``signoff run signoff/misfire_guard.toml`` took 405 s, 383 s of rows and 20 s of the fault, and the trigger core's own run 23 s, against the plan's 25 minutes for the whole sign-off.
+One ngspice run on one thread, with the core extracted (``make bench-times`` after ``make check``), takes 70.0 s for hbm, 4.0 s for the powered zap, 17.4 s for pulse, 3.4 s for release, 1.8 s for ramp, 6.4 s for noise and 0.6 s for standby at tt, and 3.3 s for release at ss_cold. The plan budgets 20 s for pulse and ramp and 60 s for the others. hbm misses that by 10 s, because its 10 ps steps run over the whole 1.5 us on the extracted netlist. With 20 ps steps it takes 30 to 36 s, but reads the 2 kV peak 0.4 to 1% low at tt, ss_cold and ss_hot (exploratory runs of the same deck), so we keep 10 ps. The pulse deck's 50 ps steps cost a factor of six over the 1 ns steps it had. The whole ``signoff run signoff/misfire_guard.toml`` took 890 s, 850 s of rows and 39 s of the two faults, and the trigger core's own run 21 s, against the plan's 25 minutes for the whole sign-off. Of the rows, the model bench takes longest: its block decks and its 10 us transistor pulse take about three minutes a corner on one thread, and it runs at seven corners.
 
 Layout of the trigger core
 --------------------------
@@ -270,7 +270,7 @@ Magic extracts R_det under the kit's fixed-width name, sky130_fd_pr__res_high_po
 The whole clamp with the drawn core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, and ``bigfet``. The benches include cells/clamp.spice, so every row simulates the extracted core driving the schematic BigFET through the 5 Ohm, 200 fF gate bus and the 0.1 Ohm rail buses. The detect and bias benches instantiate the schematic blocks themselves and include their files. signoff prints every figure as "on the schematic", because the BigFET has no layout. The last whole ``signoff run signoff/misfire_guard.toml`` ended SIGNOFF OPEN in 405 s, 20 s of them for the fault. Every locked row and every row of the project's own was met at every corner and under mismatch, and only model_ontime stays open until the model is built. The planted fault driver_from_hold, which carries its slip into the layout script too, was caught by ontime at 7.4 ns (ss_hot), where at least 400 ns is asked.
+signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, and ``bigfet``. The benches include cells/clamp.spice, so every row simulates the extracted core driving the schematic BigFET through the 5 Ohm, 200 fF gate bus and the 0.1 Ohm rail buses. The detect and bias benches instantiate the schematic blocks themselves and include their files. signoff prints every figure as "on the schematic", because the BigFET has no layout. The last whole ``signoff run signoff/misfire_guard.toml`` ended SIGNOFF PASS in 890 s, 850 s of rows and 39 s of the two faults. Every locked row and every row of the project's own was met at every corner and under mismatch, the model's two rows included (Clamp model). The planted fault driver_from_hold, which carries its slip into the layout script too, was caught by ontime at 7.4 ns (ss_hot), and mrest_short_channel, MREST drawn 0.42/2 in both views, at 140 ns (ss_cold), where at least 400 ns is asked.
 
 .. list-table:: Worst corner of each row, extracted core (last whole signoff run)
    :header-rows: 1
@@ -370,3 +370,57 @@ Adding a device
 ~~~~~~~~~~~~~~~
 
 The device table at the top of layout/trigger.py lists every transistor in the rows with the netlist's w and l, the number of fingers it is drawn with, its drain, gate and source nets, and its row. A new transistor is one more line in that table and in its cell's SPICE file. The script places each row's devices left to right in the order of the table, gives their nets tracks in that row, and gives a new net a spine of its own. A new row is one more entry in ROWS. Long, narrow devices are listed in UPRIGHT with the spine they stand under. The capacitors' sizes come from CAPACITORS and the divider's from its constants, while their places are set in the script's main function relative to the divider. The script stops with a message when a capacitor has no track of its net within reach or a drop onto a spine would cross another net's met2.
+
+Clamp model
+-----------
+
+The model in model/ predicts the on-time at the holding voltage, the HBM peak, and the response of the detector and the BigFET gate to supply ramps and rail noise. It takes no circuit value from a table typed in. The model bench (``model/bench.py``, the bench model of signoff/misfire_guard.toml) runs seven small block decks through signoff's header and netlist at the corner, so the trigger core is the extracted one, reads their raw files, fits the model, and then runs its own 10 us, 5 V / 50 Ohm pulse on the whole clamp to compare.
+
+.. list-table:: Block decks of the model bench (model/blocks/)
+   :header-rows: 1
+
+   * - Deck
+     - Set-up
+     - What the model takes from it
+   * - restore
+     - core on a held rail of 1.1 to 2.0 V, ``hold_n`` and ``bias`` forced, DC
+     - net current into ``hold_n`` (MREST less the leakage of MSET and the one-shot) and into ``bias`` (MCLR), against rail, ``bias`` and ``hold_n``
+   * - charge
+     - the same, with 0.1 V steps on ``hold_n``, ``bias`` and the rail
+     - capacitance of ``hold_n`` against its level, of ``bias``, and the rail's coupling into each, so k = 1 − C_top/C_bias
+   * - settle
+     - core alone, rail stepped to 2 V in 1 ns and down to its held level
+     - time from the rise of ``on`` to the one-shot's release, and where ``hold_n`` and ``bias`` are left
+   * - release
+     - whole clamp behind 50 Ohm on sources of 2 to 13 V, ``hold_n`` forced, DC
+     - the held rail against ``hold_n``, which gives the level where the release regenerates
+   * - holding
+     - whole clamp with ``hold_n`` forced low, rail swept to 4.5 V, DC
+     - the clamp's held-on current against its rail
+   * - detector
+     - core with ``x`` forced, DC and 0.1 V steps
+     - R_det's pull, the inverter's threshold, the capacitance of ``x`` and its coupling to the rail
+   * - gate
+     - idle clamp with the BigFET gate forced, DC and 20 mV steps, and the BigFET alone
+     - the driver's pull on the idle gate, the gate's capacitance and coupling, the BigFET's drain current
+
+A clamp fired on a source V_s behind R holds its rail at V_hold, where (V_s − V_hold)/R = I_clamp(V_hold). The one-shot then lets go of ``hold_n`` and ``bias`` after t_settle, and MREST charges ``hold_n``:
+
+    C_n(v)·dv/dt = I_hold(V_hold, bias, v),    C_bias·d(bias)/dt = I_bias(V_hold, bias, v)
+
+from the levels the one-shot left. If the rail was still at V_rel when the one-shot let go, ``bias`` starts (1 − k)·(V_hold − V_rel) higher, so MREST's V_SG is k·V_hold + (1 − k)·V_rel (review finding H3). With the one-shot, V_rel is V_hold on every bench we run. The on-time ends where the release regenerates. Once the rail rises with ``hold_n``, C_hold carries a share a = C_couple/C_n of that rise back onto ``hold_n``, so the model takes the level where a·dV_rail/d(hold_n) on the release deck's curve reaches one (0.76 V at ss_cold and at ff_hot). That level lies about 0.05 V above the sense inverter's own threshold, and the first model, which stopped at the inverter's threshold, was 6% short at ss_cold (Design failures).
+
+The HBM peak comes from the tester's network (read from benches/hbm_network.spice) into the stray and domain capacitance and I_clamp(V), with the clamp on from the start. For a ramp or noise on the rail, ``x`` and the gate each follow the rail through their coupling and are pulled back by the circuit, C_x·dx/dt = C_cx·dV/dt + I_x(V, x) and C_g·dv_g/dt = C_cg·dV/dt + I_g(V, v_g), and the channel carries I_D(V, v_g). The detector's margin is judged only while the rail is inside the operating range, because below 1.62 V ``trig`` can pass half the rail without MSET being able to pull ``hold_n`` down.
+
+In the last whole ``signoff run signoff/misfire_guard.toml`` the model's on-time was within 1.2% (ff_hot) to 5.1% (ss_cold) of the transistors on the 5 V pulse, and within 5.0% at 100 pF (rows model_ontime and model_ontime_100p, limit 15%). It is short at every corner, most at ss_cold, where the slow driver lets the gate fall about 20 ns after ``hold_n`` passes the release level. ``make model`` runs the bench at tt, ss_cold and ff_hot on sources of 2.5 to 8 V, which hold the rail at 1.28 to 1.75 V. The error there is 1.0 to 3.6% at tt and ff_hot and 4.7 to 7.5% at ss_cold, largest on the 2.5 V source.
+
+.. image:: model_ontime.png
+
+In the last whole run the model's 2 kV peak is up to 7% under the transistors' (2.82 against 3.02 V at ss_cold, 2.87 against 2.92 V at tt, and the same 2.91 V at ff_hot). It follows the rail closely from 1 ns on, but the transistors' peak is a spike about 0.5 ns into the zap, before the gate has risen, which a clamp that is on from the start cannot show (``make model``, tt).
+
+.. image:: model_hbm.png
+
+The ramp and noise currents are subthreshold currents of the BigFET, exponential in a gate bump of a few hundred millivolts, and in the last whole run the model reads them 1.7 to 6 times low on the ramp and 3 to 7 times low on the noise. The datasheet prints them beside the transistors', and no row holds them.
+
+The planted fault mrest_short_channel moves the model with the circuit. ``signoff sim signoff/misfire_guard.toml model --corner ss_cold`` on a copy with the patch applied and the layout rebuilt gave a model on-time of 121 ns against 139 ns on the transistors (13.3%), where the clean design gives 1139 against 1200 ns.
+

@@ -70,8 +70,8 @@ The plan was reviewed twice before and during the first circuit, each time by re
    * - H3
      - A model that takes V_SG = k·V_rail misses the transistors by a factor of 1.7 to 6.8.
      - serious
-     - The model takes k, the rail at the release of the one-shot and the starting level of ``hold_n`` from block simulations. With the one-shot, V_SG starts at V_hold. The model is not built yet.
-     - model_ontime at every corner, and the model bench at 100 pF at ss_cold and ff_hot_lowrc. Open, listed as pending with the model.
+     - The model takes k, the rail at the release of the one-shot and the starting level of ``hold_n`` and ``bias`` from block simulations, and ``bias`` starts (1 − k)·(V_hold − V_rel) above the one-shot's level, so V_SG = k·V_hold + (1 − k)·V_rel. With the one-shot, V_rel is V_hold on every bench. The on-time ends where the release regenerates, not at the sense inverter's threshold (Design failures).
+     - rows model_ontime at every corner and model_ontime_100p at ss_cold and ff_hot_lowrc, last whole signoff run: 1.2 to 5.1% at 10 pF and 1.3 to 5.0% at 100 pF, against 15%.
    * - H4
      - The window's ends (289 ns at 100 pF, ss_cold, and 1.70 us release at ss_hot on the plan's second edit) spread by a factor of 5.9, wider than a uniform scaling can fit with a factor of 1.5 to each limit.
      - moderate

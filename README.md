@@ -29,11 +29,11 @@ The output stage charges the BigFET gate through an lvt diode, so the gate sits 
 
 ## Results
 
-The tables below come from the last whole `signoff run` of each configuration, written by `make results`. In the clamp's configuration the trigger core is the netlist extracted from its layout and the BigFET a schematic behind the estimated buses. signoff calls such a row "on the schematic" because the BigFET has no layout. The detect and bias rows run on the schematic blocks alone. Each row's worst corner is given under Where, and Least and Greatest span the corners.
+The tables below come from the last whole `signoff run` of each configuration, written by `make results`. In the clamp's configuration the trigger core is the netlist extracted from its layout and the BigFET a schematic behind the estimated buses. signoff calls such a row "on the schematic" because the BigFET has no layout. The detect and bias rows run on the schematic blocks alone, and the model rows compare the Python model, fitted to block simulations of the extracted core, with the whole clamp. Each row's worst corner is given under Where, and Least and Greatest span the corners.
 
 <!-- results: written by make results -->
 
-`signoff run signoff/misfire_guard.toml`, verdict OPEN:
+`signoff run signoff/misfire_guard.toml`, verdict PASS:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -48,7 +48,7 @@ The tables below come from the last whole `signoff run` of each configuration, w
 | 500 MHz rail noise, 0.6 V p-p, peak BigFET channel current | at most 5 | 0.00057947 | mA | ff_hot | 1.5827e-07 | 0.00057947 | met on the schematic |
 | Standby current, 1.8 V, 27 C | at most 300 | 1.9163 | nA | tt | 1.9163 | 1.9163 | met on the schematic |
 | Standby current, fast corner, 85 C | at most 2000 | 397.33 | nA | ff_hot | 397.33 | 397.33 | met on the schematic (stretch) |
-| Model on-time error against the transistors | at most 15 |  | % |  |  |  | not measured |
+| Model on-time error against the transistors | at most 15 | 5.142 | % | ss_cold | 1.208 | 5.142 | met on the schematic |
 | 0.5 V/ns ramp to 1.98 V: hold_n below the sense threshold | at least 0.1 | 0.91352 | V | ss_cold | 0.91352 | 0.98531 | met on the schematic |
 | 0.1 V/ns ramp to 1.98 V: hold_n above the sense threshold | at least 0.1 | 0.23727 | V | ss_hot | 0.23727 | 0.25874 | met on the schematic |
 | 0.5 V/ns ramp, ss, -40 C, low R and C: hold_n below the sense threshold | at least 0.1 | 0.91422 | V | ss_hot temp=-40 | 0.91422 | 0.91422 | met on the schematic |
@@ -68,6 +68,7 @@ The tables below come from the last whole `signoff run` of each configuration, w
 | 2 kV HBM on a rail at vdd behind 50 Ohm, peak rail voltage | at most 5 | 4.1895 | V | ff_hot_lowrc vzap=2000 | 4.0231 | 4.1895 | met on the schematic |
 | 2 kV HBM on a rail at vdd behind 50 Ohm: gate below 0.3 V and rail within 5% of the supply | at most 5 | 2.8781 | us | ff_hot vzap=2000 | 1.7244 | 2.8781 | met on the schematic |
 | Supply rising to vdd in 1 us to 10 ms, peak BigFET channel current | at most 1 | 0.064186 | mA | ff_hot trise=10m | 0.00023817 | 0.064186 | met on the schematic |
+| Model on-time error against the transistors, 100 pF domain decoupling | at most 15 | 5 | % | ss_cold cdomain=100p | 1.303 | 5 | met on the schematic |
 
 `signoff run signoff/trigger.toml`, verdict PASS:
 
@@ -81,7 +82,7 @@ The tables below come from the last whole `signoff run` of each configuration, w
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, Magic, the SKY130 kit under `$PDK_ROOT` and Python 3.11. Only a last line of SIGNOFF PASS is signed off. The clamp's configuration ends SIGNOFF OPEN while the Python model and its row model_ontime are still to be built. signoff/pending lists them with the second circuit fault and the datasheet.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, Magic, the SKY130 kit under `$PDK_ROOT` and Python 3.11. Only a last line of SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS in their last whole runs (tables above), and signoff/pending is empty. The clamp's configuration also runs the Python model's bench at each corner, which holds the model to the transistors in the rows model_ontime and model_ontime_100p, and its two planted circuit faults (driver_from_hold and mrest_short_channel). The trigger core's configuration plants the layout fault.
 
 ## Raw files
 
