@@ -53,7 +53,7 @@ In standby the macro draws a few nanoamperes at 1.8 V and 27 C, and a few hundre
 
 An ESD edge fires the clamp within a fraction of a nanosecond, and the clamp then stays on for about a microsecond, whatever the domain decoupling. A 2 kV zap is held until the tester's capacitor is down to a few volts.
 
-If a fast supply edge fires the clamp while the chip is powered, a supply behind a resistance is held at the clamp's holding voltage until the on-time ends. The clamp then lets go, and the rail recovers without firing it again. Behind a stiff supply the holding stage cannot hold the rail up, and the clamp draws a large current for the whole on-time, so the domain's power switch must not ramp faster than 20 ns. The rows under Results give each of these figures at its worst corner.
+If a fast supply edge fires the clamp while the chip is powered, a supply behind a resistance is held at the clamp's holding voltage until the on-time ends. The clamp then lets go, and the rail recovers without firing it again. Behind a stiff supply the rail stays at the supply, and the held-on clamp draws 160 to 305 mA at 1.8 V over the corners (53 to 436 mA from 1.62 to 1.98 V) for the whole on-time. These currents come from the model bench's holding deck, the whole clamp with ``hold_n`` held low, in the run named under Results. The domain's power switch must therefore not ramp faster than 20 ns. The rows under Results give the other figures at their worst corners.
 
 Results
 -------

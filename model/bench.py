@@ -33,9 +33,9 @@ def noise(vdd):
     levels = {make_noise.NOMINAL: vdd, make_noise.HIGH: vdd + NOISE_SWING,
               make_noise.LOW: vdd - NOISE_SWING}
     points = make_noise.pwl_points(make_noise.prbs7(make_noise.SEED, make_noise.BIT_COUNT))
-    corners = np.array([picoseconds * 1e-12 for picoseconds, _ in points])
-    time = np.arange(0, corners[-1] + 20e-9, 10e-12)
-    return time, np.interp(time, corners, [levels[level] for _, level in points])
+    knots = np.array([picoseconds * 1e-12 for picoseconds, _ in points])
+    time = np.arange(0, knots[-1] + 20e-9, 10e-12)
+    return time, np.interp(time, knots, [levels[name] for _, name in points])
 
 
 def environment(name):
