@@ -1,18 +1,17 @@
 #!/usr/bin/env python3
 """The datasheet's generated sections, from the last whole signoff run of each configuration."""
 
-import csv
 import hashlib
 import json
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "doc"))
 sys.path.insert(0, str(ROOT / "tables"))
 import area  # noqa: E402
+from datasheet_plots import Run, read_config  # noqa: E402
 
 SIGNOFF = ROOT / "build" / "signoff"
 DATASHEET = ROOT / "doc" / "datasheet.rst"
@@ -52,14 +51,9 @@ def run_name(config):
 
 
 def spec_rows(config):
-    """Each row of a configuration and its included limits: name, about, figure, min, max, stretch."""
-    rows = []
-    path = ROOT / "signoff" / f"{config}.toml"
-    while path:
-        data = tomllib.loads(path.read_text())
-        rows += data.get("spec", [])
-        path = ROOT / data["include"] if "include" in data else None
-    return {row["about"]: row for row in rows}
+    """Each row of a configuration and its included limits, by the words of its table."""
+    specs, _ = read_config(ROOT / "signoff" / f"{config}.toml")
+    return {row["about"]: row for row in specs.values()}
 
 
 def table_rows(config):
@@ -72,14 +66,6 @@ def table_rows(config):
     header = [cell.strip() for cell in lines[0].strip("|").split("|")]
     return [dict(zip(header, (cell.strip() for cell in line.strip("|").split("|"))))
             for line in lines[2:]]
-
-
-def values(config):
-    path = SIGNOFF / config / "spec" / "values.csv"
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing, run make signoff first")
-    with open(path, newline="") as handle:
-        return list(csv.DictReader(handle))
 
 
 def margin(row, worst):
@@ -124,41 +110,34 @@ def rows_section():
     return "\n\n".join(parts)
 
 
-def transistor_figure(rows, name, where):
-    found = [row for row in rows if row["row"] == name and row["where"] == where]
+def transistor_figure(run, name, where):
+    found = [value for place, value in run.row(name) if place == where]
     if len(found) != 1:
         raise DatasheetError(f"values.csv has {len(found)} values of {name} at '{where}'")
-    return float(found[0]["value"])
+    return found[0]
 
 
-def model_section():
-    rows = values("misfire_guard")
-    folder = SIGNOFF / "misfire_guard" / "spec" / "model"
-    # corners in the order of the run's table
-    order = [row["where"] for row in rows if row["row"].startswith("model_ontime")]
-    runs = [folder / where.replace(" cdomain=", "_cdomain_") / "model.json" for where in order]
-    if not runs:
-        raise DatasheetError("values.csv holds no model_ontime row")
+def model_section(run):
     ontimes, others = [], []
-    for path in runs:
-        run = read_json(path)
-        where = path.parent.name.replace("_cdomain_", " cdomain=")
-        pulse = run["pulse"]
-        error = abs(pulse["model"] - pulse["transistors"]) / pulse["transistors"] * 100
-        ontimes.append([where, f"{pulse['vhold']:.3f}", f"{pulse['vhold_model']:.3f}",
-                        f"{pulse['transistors'] * 1e9:.0f}", f"{pulse['model'] * 1e9:.0f}",
-                        f"{error:.1f}"])
-        if " " in where:
-            continue
-        others.append([
-            where,
-            f"{transistor_figure(rows, 'hbm_2kv', f'{where} vzap=2000'):.2f}",
-            f"{run['hbm']['vpeak']:.2f}",
-            f"{transistor_figure(rows, 'ramp', where) * 1e3:.3g}",
-            f"{run['ramp']['ipeak'] * 1e6:.3g}",
-            f"{transistor_figure(rows, 'noise', where) * 1e3:.3g}",
-            f"{run['noise']['ipeak'] * 1e6:.3g}",
-        ])
+    for name in ("model_ontime", "model_ontime_100p"):
+        for where, _ in run.row(name):
+            pulse_run = read_json(run.run_folder("model", name, where) / "model.json")
+            pulse = pulse_run["pulse"]
+            error = abs(pulse["model"] - pulse["transistors"]) / pulse["transistors"] * 100
+            ontimes.append([where, f"{pulse['vhold']:.3f}", f"{pulse['vhold_model']:.3f}",
+                            f"{pulse['transistors'] * 1e9:.0f}", f"{pulse['model'] * 1e9:.0f}",
+                            f"{error:.1f}"])
+            if name != "model_ontime":
+                continue
+            others.append([
+                where,
+                f"{transistor_figure(run, 'hbm_2kv', f'{where} vzap=2000'):.2f}",
+                f"{pulse_run['hbm']['vpeak']:.2f}",
+                f"{transistor_figure(run, 'ramp', where) * 1e3:.3g}",
+                f"{pulse_run['ramp']['ipeak'] * 1e6:.3g}",
+                f"{transistor_figure(run, 'noise', where) * 1e3:.3g}",
+                f"{pulse_run['noise']['ipeak'] * 1e6:.3g}",
+            ])
     return "\n\n".join([
         f"From {run_name('misfire_guard')}, bench model, and the rows hbm_2kv, ramp and noise "
         "of the same run.",
@@ -171,14 +150,12 @@ def model_section():
     ])
 
 
-def area_section():
-    rows = [row for row in values("misfire_guard") if row["row"] in ONTIME_ROWS]
-    if not rows:
-        raise DatasheetError("values.csv holds no on-time row")
-    shortest = min(rows, key=lambda row: float(row["value"]))
+def area_section(run):
+    rows = [(name, where, value) for name in ONTIME_ROWS for where, value in run.row(name)]
+    name, where, value = min(rows, key=lambda row: row[2])
     origin = (f"the shortest on-time of any on-time row in {run_name('misfire_guard')}, "
-              f"row {shortest['row']} at {shortest['where']}")
-    return area.area_section(round(float(shortest["value"])), origin).rstrip()
+              f"row {name} at {where}")
+    return area.area_section(round(value), origin).rstrip()
 
 
 def replace(text, name, body):
@@ -195,8 +172,9 @@ def main():
     try:
         text = DATASHEET.read_text()
         text = replace(text, "rows", rows_section())
-        text = replace(text, "model", model_section())
-        text = replace(text, "area", area_section())
+        run = Run(SIGNOFF / "misfire_guard", ROOT / "signoff" / "misfire_guard.toml")
+        text = replace(text, "model", model_section(run))
+        text = replace(text, "area", area_section(run))
     except (DatasheetError, area.AreaError, OSError) as error:
         raise SystemExit(f"datasheet.py: {error}")
     DATASHEET.write_text(text)

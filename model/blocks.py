@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "blocks"
 sys.path.insert(0, str(ROOT / "benches"))
 import rawfile  # noqa: E402
-from measure import crossings, first_above  # noqa: E402
+from measure import MeasureError, crossings, gate_rise  # noqa: E402
 
 from clamp_model import (Charge, Detector, Gate, Holding, ModelError, Release,  # noqa: E402
                          Restore, Settle, Tester)
@@ -240,8 +240,10 @@ def load_settle(path):
         hold_n, bias = vector(vectors, "hold_n", path), vector(vectors, "bias", path)
         held = float(np.median(rail[time > time[-1] - 20e-9]))
 
-        rail_up = first_above(time, rail, 0.5)
-        fired = None if rail_up is None else first_above(time, on - rail / 2, 0.0, after=rail_up)
+        try:
+            fired = gate_rise(time, rail, on)
+        except MeasureError:
+            fired = None
         if fired is None:
             raise ModelError(f"{path}: the sense output never rises on a {held:.3g} V rail")
         top = int(np.argmax(settle))

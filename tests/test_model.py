@@ -157,22 +157,23 @@ def test_garbled_block_file_fails(tmp_path):
         blocks.load_settle(path)
 
 
-def test_truncated_block_file_fails(tmp_path):
+def holding_raw(path, second, values):
+    """A binary holding.raw of three points of rail and one more vector, with the given data."""
     header = ("Title: holding\nDate: today\nPlotname: DC transfer characteristic\nFlags: real\n"
               "No. Variables: 2\nNo. Points: 3\nVariables:\n\t0\trail\tvoltage\n"
-              "\t1\ti_clamp\tcurrent\nBinary:\n")
-    path = tmp_path / "holding.raw"
-    path.write_bytes(header.encode() + np.zeros(4).tobytes())
+              f"\t1\t{second}\nBinary:\n")
+    path.write_bytes(header.encode() + values.tobytes())
+    return path
+
+
+def test_truncated_block_file_fails(tmp_path):
+    path = holding_raw(tmp_path / "holding.raw", "i_clamp\tcurrent", np.zeros(4))
     with pytest.raises(ModelError, match="truncated"):
         blocks.load_holding(path)
 
 
 def test_block_file_without_a_vector_fails(tmp_path):
-    header = ("Title: holding\nDate: today\nPlotname: DC transfer characteristic\nFlags: real\n"
-              "No. Variables: 2\nNo. Points: 3\nVariables:\n\t0\trail\tvoltage\n"
-              "\t1\tgate\tvoltage\nBinary:\n")
-    path = tmp_path / "holding.raw"
-    path.write_bytes(header.encode() + np.arange(6, dtype="<f8").tobytes())
+    path = holding_raw(tmp_path / "holding.raw", "gate\tvoltage", np.arange(6, dtype="<f8"))
     with pytest.raises(ModelError, match="i_clamp"):
         blocks.load_holding(path)
 
