@@ -213,7 +213,7 @@ C_top and C_bot are sixteen 3 x 3 um units in one 4 x 4 array at a uniform pitch
 Results
 ~~~~~~~
 
-The core measures 27.9 x 34.0 um, 947 um2 against the plan's 1000 um2. Its height is the divider array and C_hold stacked with the capm clearance between them. Its width is row A with M2P beside the spine column. The last whole ``signoff run signoff/trigger.toml`` ended SIGNOFF PASS in 23 s. It found no DRC marker in the kit's KLayout deck or in Magic's full rules, matched LVS with MP1 extracted as pfet_01v8_lvt, caught the planted layout fault (mim_via_on_top_track, by LVS) and extracted 316 fF of wiring.
+The core measures 27.9 x 34.0 um, 947 um2 against the plan's 1000 um2. Its height is the divider array and C_hold stacked with the capm clearance between them. Its width is row A with M2P beside the spine column. The last whole ``signoff run signoff/trigger.toml`` ended SIGNOFF PASS in 21 s. It found no DRC marker in the kit's KLayout deck or in Magic's full rules, matched LVS with MP1 extracted as pfet_01v8_lvt, caught the planted layout fault (mim_via_on_top_track, by LVS) and extracted 316 fF of wiring.
 
 .. list-table:: On-time of the core bench (the pulse deck, 5 V / 50 Ohm, 10 pF), ns
    :header-rows: 1
