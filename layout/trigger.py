@@ -13,17 +13,17 @@ PFET, PFET_LVT = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"
 NFET, NFET_LVT = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt"
 LVT = (PFET_LVT, NFET_LVT)
 
-# devices in rows
+# devices
 # w and l are the netlist's; fingers is how many gates the device is drawn with.
-# Rows run bottom to top: A is PMOS, B and C NMOS; a row lists its devices left to right.
-# MSET and the detector inverter (MP1, MN1) stay off the edges of the core.
+# Rows A (PMOS), B and C (NMOS) hold the small devices, left to right, and take their nets on
+# met2 tracks to the spines. P and N are the rows of the gate path: two contact columns on every
+# stripe, sources under a met2 sheet and drains on the strap between the two rows.
 MOSFETS = [
     # name            model     w     l     fingers  drain     gate      source    row
     ("MSP",          PFET,     2,    0.15, 1,       "on",     "hold_n", "VDD",    "A"),
     ("MP1",          PFET_LVT, 0.42, 2,    1,       "trig_n", "x",      "VDD",    "A"),
-    ("MP2",          PFET,     6,    0.15, 1,       "trig",   "trig_n", "VDD",    "A"),
+    ("MP2",          PFET,     6,    0.15, 2,       "trig",   "trig_n", "VDD",    "A"),
     ("M1P",          PFET,     2,    0.15, 1,       "drv",    "on",     "VDD",    "A"),
-    ("M2P",          PFET,     200,  0.18, 25,      "top",    "drv",    "VDD",    "A"),
     ("MCLR",         NFET,     0.42, 0.15, 1,       "bias",   "hold_n", "VSS",    "B"),
     ("MCLR_SETTLE",  NFET,     0.42, 0.15, 1,       "bias",   "settle", "VSS",    "B"),
     ("MSET_SETTLE",  NFET,     2,    0.15, 1,       "hold_n", "settle", "VSS",    "B"),
@@ -31,21 +31,21 @@ MOSFETS = [
     ("MN1",          NFET,     2,    0.15, 1,       "trig_n", "x",      "VSS",    "B"),
     ("MN2",          NFET,     1,    0.15, 1,       "trig",   "trig_n", "VSS",    "B"),
     ("MSN",          NFET,     1,    0.15, 1,       "on",     "hold_n", "VSS",    "B"),
-    ("M1N",          NFET,     8,    0.15, 4,       "drv",    "on",     "VSS",    "B"),
-    ("MFAST",        NFET,     8,    0.15, 4,       "drv",    "trig",   "VSS",    "B"),
-    ("M2N",          NFET,     1,    0.5,  1,       "gate",   "drv",    "VSS",    "B"),
-    ("MHOLD",        NFET_LVT, 200,  0.15, 32,      "top",    "top",    "gate",   "C"),
-    ("MBLEED",       NFET_LVT, 10,   0.5,  2,       "gate",   "gate",   "VSS",    "C"),
+    ("M1N",          NFET,     8,    0.15, 4,       "drv",    "on",     "VSS",    "C"),
+    ("MFAST",        NFET,     8,    0.15, 4,       "drv",    "trig",   "VSS",    "C"),
+    ("M2N",          NFET,     1,    0.5,  1,       "gate",   "drv",    "VSS",    "C"),
+    ("MBLEED",       NFET_LVT, 10,   0.5,  4,       "gate",   "gate",   "VSS",    "C"),
+    ("M2P",          PFET,     200,  0.18, 16,      "top",    "drv",    "VDD",    "P"),
+    ("MHOLD",        NFET_LVT, 200,  0.15, 16,      "top",    "top",    "gate",   "N"),
 ]
 
 # long, narrow devices drawn upright under the spines: name, model, w, l, drain, gate, source, spine above it
-# MREST sits under the VDD spine, 4.6 um in from the left edge with R_det between.
 UPRIGHT = [
-    ("MREST",        PFET,     0.42, 20,   "hold_n", "bias",   "VDD",    "VDD"),
-    ("MSETTLE_LEAK", NFET,     0.42, 10,   "settle", "VDD",    "VSS",    "bias"),
+    ("MREST",        PFET,     0.42, 20,   "hold_n", "bias",   "VDD",    6),
+    ("MSETTLE_LEAK", NFET,     0.42, 10,   "settle", "VDD",    "VSS",    12),
 ]
 
-# name, w, l, lower end, upper end (body on the substrate, VSS)
+# name, w, l, left end, right end; drawn along the top edge
 RESISTOR = ("R_det", 0.35, 28, "x", "VSS")
 
 # MIM capacitors: name, w, l, top plate, bottom plate
@@ -54,42 +54,54 @@ CAPACITORS = [
     ("C_det",    10, 5,    "x",   "VDD"),
     ("C_settle", 5,  5,    "on",  "settle"),
 ]
-# bias divider: C_top on one 3 x 3 um unit and C_bot on the other fifteen of a 4 x 4 array,
-# C_top at column 1, row 1 with C_bot on all eight sides of it
+# bias divider: C_top on one 3 x 3 um unit and C_bot on the other fifteen of a 4 x 4 array.
+# C_top takes the corner next to C_hold, whose top plate is VDD too, so its VDD leaves the array at once.
 DIVIDER_UNIT, DIVIDER_PITCH, DIVIDER_SIZE = 3, 4.84, 4
-DIVIDER_LIFT = 0.44
+DIVIDER_TOP = (3, 0)
+DIVIDER = [("C_top", "VDD", "bias"), ("C_bot", "bias", "VSS")]
 # capm to any met3 but its own plate
 CLEARANCE = 1.34
-DIVIDER_TOP = (1, 1)
-DIVIDER = [("C_top", "VDD", "bias"), ("C_bot", "bias", "VSS")]
 
-# rows, bottom to top: name, type, side of the row that holds its tracks
-ROWS = [("A", "p", "below"), ("B", "n", "above"), ("C", "n", "below")]
-PORTS = ["VDD", "VSS", "gate"]
-# high-impedance nets during the on-time, kept off switching neighbours
-QUIET = ["bias", "hold_n", "settle", "x"]
-# spine order, left to right
-SPINES = ["x", "on", "trig", "trig_n", "drv", "gate", "top", "settle", "VDD", "hold_n", "VSS", "bias"]
+# rows, bottom to top: name, type, side of the row that holds its tracks, band
+ROWS = [("A", "p", "below", "A"), ("B", "n", "above", "B"), ("C", "n", "below", "C")]
+# track bands, slots listed from the row outwards; None is a free slot. x, hold_n and bias lie
+# between VSS tracks, and bias sees no VDD wiring.
+BANDS = {
+    "A": ["VDD", "on", "trig_n", "trig", "drv", None, None, "VSS", "x", "VSS", "hold_n", "VSS", "bias", "VSS"],
+    "B": ["VSS", "trig", "trig_n", "on", None, "VSS", "bias", "VSS", "hold_n", "VSS", "x", "VSS", "settle"],
+    "C": ["VSS", "gate", "drv", "trig", "on"],
+}
+# wide rows of the gate path, bottom to top: name, type, net under the met2 sheet, net of the strap
+POWER = [("P", "p", "VDD", "top"), ("N", "n", "gate", "top")]
+# spines, left to right; the outer ring flanks x on the left
+SPINES = ["x", "VSS", "hold_n", "VSS", "bias", "VSS", "VDD", "on", "trig", "trig_n", "drv", "settle", "VDD", "VSS"]
+# pins on the right edge, which faces the BigFET, bottom to top
+PINS = ["VSS", "VDD", "gate"]
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "boundary": (235, 4),
-    "met1_label": (68, 5), "met1_pin": (68, 16),
+    "met3_label": (70, 5), "met3_pin": (70, 16),
 }
 
 # rule-derived dimensions (um)
 GRID = 0.005
 CONTACT = 0.17
 SD_SPACE = 0.29          # licon plus 0.06 to either gate
+WIDE_SPACE = 0.62        # two licon columns plus 0.055 to either gate
 TRACK_PITCH = 0.46
 TRACK_WIDTH = 0.3
 FIRST_TRACK = 0.5        # from the diffusion edge to the first track centre
-SPINE_PITCH = 0.5
+SPINE_PITCH = 0.4
 DEVICE_GAP = 0.3
 CONTACT_GAP = {"n": 0.19, "p": 0.235}   # diffusion edge to a poly contact
-LONG = 14                # longest upright diffusion with one tap
+TAP = 0.17               # tap ring width
+TAP_GAP = 0.34           # diffusion to its ring
+WELL = 0.18              # n-well past an n-tap
+OUTER = 0.125            # outer ring tap from the cell edge (its implant)
+PIN_WIDTH = 2.2
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "layout"
@@ -111,6 +123,7 @@ class Drawing:
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer_number, datatype=datatype))
 
     def square(self, layer, x, y, size):
+        x, y = snap(x), snap(y)
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def via1(self, x, y):
@@ -124,57 +137,98 @@ class Drawing:
         self.box("met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
         self.box("met3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
 
+    def array(self, layer, x0, y0, x1, y1, size, pitch):
+        """As many squares as fit in the box at pitch, centred."""
+        for x in spread(x0, x1, size, pitch):
+            for y in spread(y0, y1, size, pitch):
+                self.square(layer, x, y, size)
+
 
 def spread(start, stop, size, pitch):
     """Centres of as many squares of size at pitch as fit between start and stop, centred."""
     count = max(1, int(math.floor((stop - start - size) / pitch + 1e-9)) + 1)
-    first = (start + stop) / 2 - (count - 1) * pitch / 2
+    first = snap((start + stop) / 2 - (count - 1) * pitch / 2)
     return [first + index * pitch for index in range(count)]
 
 
+def ring(drawing, tap, x0, y0, x1, y1, metal="lrbt"):
+    """Tap ring (tap "n" or "p") around the box x0..x1, y0..y1, with licons and li all round, and
+    mcons under met1 on the sides named in metal (left, right, bottom, top)."""
+    implant = "nsdm" if tap == "n" else "psdm"
+    sides = {"b": (x0 - TAP, y0 - TAP, x1 + TAP, y0), "t": (x0 - TAP, y1, x1 + TAP, y1 + TAP),
+             "l": (x0 - TAP, y0, x0, y1), "r": (x1, y0, x1 + TAP, y1)}
+    for side, (left, bottom, right, top) in sides.items():
+        drawing.box("tap", left, bottom, right, top)
+        drawing.box(implant, left - OUTER, bottom - OUTER, right + OUTER, top + OUTER)
+        drawing.box("li", left, bottom, right, top)
+        # contacts keep 0.2 um off the corners, so the two sides' contacts never meet
+        along_x = side in "bt"
+        start, stop = (left + TAP + 0.2, right - TAP - 0.2) if along_x else (bottom + 0.2, top - 0.2)
+        middle = (bottom + top) / 2 if along_x else (left + right) / 2
+        for position in spread(start, stop, CONTACT, 0.34):
+            x, y = (position, middle) if along_x else (middle, position)
+            drawing.square("licon", x, y, CONTACT)
+        if side in metal:
+            for position in spread(start, stop, CONTACT, 0.36):
+                x, y = (position, middle) if along_x else (middle, position)
+                drawing.square("mcon", x, y, CONTACT)
+            if along_x:
+                drawing.box("met1", left - 0.06, middle - 0.145, right + 0.06, middle + 0.145)
+            else:
+                drawing.box("met1", middle - 0.145, bottom - 0.06, middle + 0.145, top + 0.06)
+
+
+class Band:
+    """Met2 tracks shared by the rows beside it; slot 0 lies next to the first row."""
+
+    def __init__(self, name, slots):
+        self.name, self.slots = name, slots
+        self.reach = {index: [] for index in range(len(slots))}
+
+    def place(self, first, step):
+        """Put slot 0 at global y first, the others at step apart (negative downwards)."""
+        self.first, self.step = first, step
+
+    def y(self, index):
+        return self.first + index * self.step
+
+    def index(self, net):
+        if net not in self.slots:
+            sys.exit(f"trigger.py: band {self.name} has no track for {net}")
+        return self.slots.index(net)
+
+    def track(self, net):
+        return self.y(self.index(net))
+
+
 class Row:
-    """Devices on one diffusion line, their tracks on one side and their tap on the other.
+    """Small devices on one diffusion line, their tracks on one side and their tap on the other.
 
     Local coordinates put the diffusion's track-side edge at y = 0 and the tap at positive y;
     a row whose tracks lie above is mirrored.
     """
 
-    def __init__(self, name, kind, side, devices):
-        self.name, self.kind, self.side, self.devices = name, kind, side, devices
+    def __init__(self, name, kind, side, band, devices):
+        self.name, self.kind, self.side, self.band, self.devices = name, kind, side, band, devices
         self.contact_gap = CONTACT_GAP[kind]
         self.width = max(device["finger"] for device in devices)
-        used = [net for device in devices for net in device["nets"]]
-        self.nets = list(dict.fromkeys([SUPPLY[kind]] + [net for net in QUIET if net in used] + used))
-        # one free track between a quiet net and a switching one
-        self.slots, slot = {}, -1
-        for previous, net in zip([None] + self.nets, self.nets):
-            slot += 1
-            if previous and (net in QUIET) != (previous in QUIET) and not {net, previous} & {"VDD", "VSS"}:
-                slot += 1
-            self.slots[net] = slot
         self.tap_low = self.width + self.contact_gap + 0.45
-        self.top = self.tap_low + 0.17 + 0.5
-        self.bottom = -(FIRST_TRACK + slot * TRACK_PITCH) - 0.4
+        self.mirror = side == "above"
 
-    def place(self, y):
-        """Put the row's lowest point at global y and return its highest."""
-        height = self.top - self.bottom
-        self.mirror = self.side == "above"
-        self.base = y + self.top if self.mirror else y - self.bottom
-        return y + height
+    def set_base(self, base):
+        self.base = base
 
     def y(self, local):
         return self.base - local if self.mirror else self.base + local
 
+    def local(self, y):
+        return self.base - y if self.mirror else y - self.base
+
     def track(self, net):
-        return self.y(self.local_track(net))
+        return self.band.track(net)
 
     def local_track(self, net):
-        return -(FIRST_TRACK + self.slots[net] * TRACK_PITCH)
-
-    def strip(self):
-        """Global y of the middle of the tap strip."""
-        return self.y(self.tap_low + 0.085)
+        return self.local(self.band.track(net))
 
     def span(self, low, high):
         """Global y range of the local range low to high."""
@@ -184,8 +238,8 @@ class Row:
 SUPPLY = {"n": "VSS", "p": "VDD"}
 
 
-def draw_mosfet(drawing, row, device, x0, reach):
-    """One device with its gate exit at x0; reach collects the extent of each track."""
+def draw_mosfet(drawing, row, device, x0):
+    """One device with its gate exit at x0; the band collects the extent of each track."""
     w, l, fingers = device["finger"], device["l"], device["fingers"]
     box = lambda layer, xa, ya, xb, yb: drawing.box(layer, xa, row.y(ya), xb, row.y(yb))
     pitch = l + SD_SPACE
@@ -193,6 +247,7 @@ def draw_mosfet(drawing, row, device, x0, reach):
     gates = [(column + 0.145, column + 0.145 + l) for column in columns[:-1]]
     device["gates"] = (gates[0][0], gates[-1][1])
     gap = row.contact_gap
+    band = row.band
 
     # diffusion and implant
     box("diff", columns[0] - 0.145, 0, columns[-1] + 0.145, w)
@@ -222,7 +277,7 @@ def draw_mosfet(drawing, row, device, x0, reach):
     gate_track = row.local_track(device["gate"])
     box("met1", x0, gate_track, x0 + 0.23, w + gap + 0.2)
     drawing.via1(x0 + 0.115, row.y(gate_track))
-    reach[device["gate"]].append(x0 + 0.115)
+    band.reach[band.index(device["gate"])].append(x0 + 0.115)
 
     # source and drain columns down to their tracks
     for index, x in enumerate(columns):
@@ -235,40 +290,92 @@ def draw_mosfet(drawing, row, device, x0, reach):
         track = row.local_track(net)
         box("met1", x - 0.115, track, x + 0.115, w)
         drawing.via1(x, row.y(track))
-        reach[net].append(x)
+        band.reach[band.index(net)].append(x)
     return columns[-1] + 0.145
 
 
+def power_width(device):
+    return device["fingers"] * (device["l"] + WIDE_SPACE) + WIDE_SPACE + 0.01
+
+
+def draw_power(drawing, device, kind, x0, base, mirror, bar_outside):
+    """One wide device of the gate path, diffusion from x0. Local y runs from 0 at the strap
+    side to w; mirror puts the strap side on top. The gate bar lies past w, or past the strap side
+    where the gate is the strap's net (a diode). Returns the diffusion's right edge, the source
+    stripes' centres and the bar's met1 band (global y)."""
+    w, l, fingers = device["finger"], device["l"], device["fingers"]
+    y = lambda local: base - local if mirror else base + local
+    box = lambda layer, xa, ya, xb, yb: drawing.box(layer, xa, y(ya), xb, y(yb))
+    pitch = l + WIDE_SPACE
+    stripes = [x0 + 0.32 + index * pitch for index in range(fingers + 1)]
+    gap = CONTACT_GAP[kind]
+
+    # diffusion and implant
+    box("diff", stripes[0] - 0.32, 0, stripes[-1] + 0.32, w)
+    box("psdm" if kind == "p" else "nsdm", stripes[0] - 0.445, -0.125, stripes[-1] + 0.445, w + 0.125)
+
+    # gates and bar; a bar on the strap side is crossed by the drain columns and joins them
+    if bar_outside:
+        bar_low, bar_high, contact = w + gap - 0.08, w + gap + 0.25, w + gap
+        poly_low, poly_high = -0.13, bar_high
+    else:
+        bar_low, bar_high, contact = -gap - 0.25, -gap + 0.08, -gap - 0.17
+        poly_low, poly_high = bar_low, w + 0.13
+    gates = [(stripe + WIDE_SPACE / 2, stripe + WIDE_SPACE / 2 + l) for stripe in stripes[:-1]]
+    for left, right in gates:
+        box("poly", left, poly_low, right, poly_high)
+    box("poly", gates[0][0], bar_low, gates[-1][1], bar_high)
+    contacts = spread(gates[0][0] + 0.05, gates[-1][1] - 0.05, CONTACT, 0.34)
+    for x in contacts:
+        box("licon", x - 0.085, contact, x + 0.085, contact + 0.17)
+    box("npc", contacts[0] - 0.185, contact - 0.1, contacts[-1] + 0.185, contact + 0.27)
+    box("li", contacts[0] - 0.165, contact, contacts[-1] + 0.165, contact + 0.17)
+    for x in spread(contacts[0] - 0.165, contacts[-1] + 0.165, CONTACT, 0.36):
+        box("mcon", x - 0.085, contact, x + 0.085, contact + 0.17)
+    bar = (contact - 0.03, contact + 0.2)
+    box("met1", stripes[0] - 0.295, bar[0], stripes[-1] + 0.295, bar[1])
+
+    # stripes: two licon and two mcon columns under one li and one met1 column
+    sources = []
+    for index, x in enumerate(stripes):
+        for offset in (-0.17, 0.17):
+            for position in spread(0.08, w - 0.08, CONTACT, 0.34):
+                box("licon", x + offset - 0.085, position - 0.085, x + offset + 0.085, position + 0.085)
+        for offset in (-0.18, 0.18):
+            for position in spread(0.06, w - 0.06, CONTACT, 0.36):
+                box("mcon", x + offset - 0.085, position - 0.085, x + offset + 0.085, position + 0.085)
+        box("li", x - 0.275, 0, x + 0.275, w)
+        if index % 2 == 0:
+            sources.append(x)
+            box("met1", x - 0.295, 0, x + 0.295, w)
+        else:
+            # drains run past the strap-side edge onto the strap
+            box("met1", x - 0.295, -0.6 if bar_outside else bar[0], x + 0.295, w)
+    return stripes[-1] + 0.32, sources, (y(bar[0]), y(bar[1]))
+
+
 def upright_length(l):
-    """Height of an upright device from the bottom of its lower tap to the top of its upper one."""
-    return 0.47 + l + 0.58 + (0.47 if l > LONG else 0)
+    """Height of an upright device's diffusion."""
+    return 0.29 + l + 0.29
 
 
-def draw_upright(drawing, device, x, y0, side, spine, spans):
-    """A one-finger device standing upright at x with its lower tap's bottom at y0, source end down.
+def draw_upright(drawing, device, x, bottom, side, targets, record):
+    """A one-finger device standing upright at x with its diffusion's bottom at bottom, source end down.
 
-    Each terminal runs on li to its own spine, where one mcon lands on it, so the device takes
-    no width beside the spines. The gate contact sits on side (+1 right, -1 left) of the channel,
-    near the source end, and its y is returned. A device longer than LONG gets a second tap at
-    its drain end (LU.3).
+    Each terminal runs on li to the spine at targets[net], where one mcon lands on it, and record(net, y)
+    notes the landing. The gate contact sits on side (+1 right, -1 left) of the channel, near the
+    source end. Returns the diffusion's top.
     """
     kind, w, l = "p" if device["model"] == PFET else "n", device["w"], device["l"]
     gap = CONTACT_GAP[kind]
-    bottom = y0 + 0.47
     source, drain = bottom + 0.145, bottom + 0.435 + l
     top = drain + 0.145
     left, right = x - w / 2, x + w / 2
-    taps = [y0 + 0.085] + ([top + 0.385] if l > LONG else [])
 
-    # diffusion, gate and body taps
+    # diffusion and gate
     drawing.box("diff", left, bottom, right, top)
     drawing.box("psdm" if kind == "p" else "nsdm", left - 0.125, bottom - 0.125, right + 0.125, top + 0.125)
     drawing.box("poly", left - 0.13, bottom + 0.29, right + 0.13, bottom + 0.29 + l)
-    for y in taps:
-        drawing.box("tap", x - 0.225, y - 0.085, x + 0.225, y + 0.085)
-        drawing.box("nsdm" if kind == "p" else "psdm", x - 0.35, y - 0.21, x + 0.35, y + 0.21)
-    if kind == "p":
-        drawing.box("nwell", x - 0.43, y0 - 0.2, x + 0.43, taps[-1] + 0.285 if l > LONG else top + 0.2)
 
     # gate contact
     pad = bottom + 0.29 + 0.6
@@ -277,18 +384,16 @@ def draw_upright(drawing, device, x, y0, side, spine, spans):
     drawing.box("poly", edge, pad - 0.165, edge + side * (gap + 0.25), pad + 0.165)
     drawing.box("npc", edge + side * (gap - 0.1), pad - 0.185, edge + side * (gap + 0.27), pad + 0.185)
 
-    # terminals on li to their spines; the lower tap shares the source's
-    drawing.box("li", x - 0.085, taps[0], x + 0.085, source)
+    # terminals on li to their spines
     terminals = [(device["source"], x, source), (device["drain"], x, drain), (device["gate"], contact, pad)]
-    terminals += [(device["source"], x, y) for y in taps]
     for net, start, y in terminals:
         drawing.square("licon", start, y, CONTACT)
         drawing.square("li", start, y, 0.33)
-        target = spine[net]
+        target = targets[net]
         drawing.box("li", min(start, target) - 0.085, y - 0.085, max(start, target) + 0.085, y + 0.085)
         drawing.square("mcon", target, y, CONTACT)
-        spans[net].append(y)
-    return pad
+        record(net, y)
+    return top
 
 
 def draw_mim(drawing, left, bottom, w, l, margins=(0.2, 0.2, 0.2, 0.2)):
@@ -304,18 +409,14 @@ def draw_mim(drawing, left, bottom, w, l, margins=(0.2, 0.2, 0.2, 0.2)):
     drawing.box("met4", left + 0.195, bottom + 0.195, left + w - 0.195, bottom + l - 0.195)
 
 
-def landing(drawing, x, y, onto_met1=False):
-    """met2 up to met4: via2 at x, via3 0.45 to its right, returns the via3 centre.
-    onto_met1 adds a via1 0.45 to the left, for a met1 strip."""
+def landing(drawing, x, y, side=1):
+    """met2 up to met4: via2 at x, via3 0.45 to its side, returns the via3 centre."""
     drawing.square("via2", x, y, 0.2)
     drawing.box("met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
-    if onto_met1:
-        drawing.via1(x - 0.45, y)
-        drawing.box("met2", x - 0.61, y - 0.13, x, y + 0.13)
-    drawing.box("met3", x - 0.25, y - 0.25, x + 0.7, y + 0.25)
-    drawing.square("via3", x + 0.45, y, 0.2)
-    drawing.box("met4", x + 0.2, y - 0.25, x + 0.7, y + 0.25)
-    return x + 0.45
+    drawing.box("met3", x - side * 0.25, y - 0.25, x + side * 0.7, y + 0.25)
+    drawing.square("via3", x + side * 0.45, y, 0.2)
+    drawing.box("met4", x + side * 0.2, y - 0.25, x + side * 0.7, y + 0.25)
+    return x + side * 0.45
 
 
 def spine_drop(drawing, x, y):
@@ -357,38 +458,49 @@ def main():
     devices = [dict(name=name, model=model, w=w, l=l, fingers=fingers, finger=snap(w / fingers),
                     drain=drain, gate=gate, source=source, row=row, nets=[source, drain, gate])
                for name, model, w, l, fingers, drain, gate, source, row in MOSFETS]
-    rows = {name: Row(name, kind, side, [device for device in devices if device["row"] == name])
-            for name, kind, side in ROWS}
+    bands = {name: Band(name, slots) for name, slots in BANDS.items()}
+    rows = {name: Row(name, kind, side, bands[band], [device for device in devices if device["row"] == name])
+            for name, kind, side, band in ROWS}
+    power = {name: (kind, sheet, strap, [device for device in devices if device["row"] == name])
+             for name, kind, sheet, strap in POWER}
+    placed = {device["row"] for device in devices}
+    if placed - set(rows) - set(power):
+        sys.exit(f"trigger.py: no row {', '.join(sorted(placed - set(rows) - set(power)))}")
 
-    # spines, one met1 line a net
-    nets = SPINES + sorted({net for row in rows.values() for net in row.nets} - set(SPINES))
-    spine_left = 0.52
-    spine = {net: spine_left + 0.115 + index * SPINE_PITCH for index, net in enumerate(nets)}
-    row_left = spine_left + len(nets) * SPINE_PITCH + 0.75
-    spans = {net: [] for net in nets}
+    # spines, one met1 line each; a net may have several
+    ring_inner = OUTER + TAP
+    spine = [ring_inner + 0.45 + index * SPINE_PITCH for index in range(len(SPINES))]
+    first_spine = {}
+    for index, net in enumerate(SPINES):
+        first_spine.setdefault(net, index)
+    spans = {index: [] for index in range(len(SPINES))}
+    row_left = spine[-1] + 1.5
 
-    # rows, stacked bottom to top
-    # The divider and C_hold stand taller than the rows, so rows B and C move up to the top of that
-    # stack, which also brings row B's quiet tracks under C_hold and C_settle.
-    capacitors = {name: (w, l, top_net, bottom_net) for name, w, l, top_net, bottom_net in CAPACITORS}
-    divider_height = (DIVIDER_SIZE - 1) * DIVIDER_PITCH + DIVIDER_UNIT
-    stack = DIVIDER_LIFT + divider_height + CLEARANCE + 0.2 + capacitors["C_hold"][1] + 0.2
-    rows_height = sum(row.top - row.bottom for row in rows.values()) + 0.3 * (len(rows) - 1)
-    y = 0.0
-    for row in rows.values():
-        y = row.place(y) + 0.3
-        if row is rows["A"]:
-            y += max(0, stack - rows_height)
-    height = y - 0.3
+    def spines_of(net):
+        return [index for index, name in enumerate(SPINES) if name == net]
+
+    # rows column, bottom to top: band A, row A, row B, band B, band C, row C
+    band_a, band_b, band_c = bands["A"], bands["B"], bands["C"]
+    row_a, row_b, row_c = rows["A"], rows["B"], rows["C"]
+    lowest_track = ring_inner + 0.4
+    base_a = lowest_track + (len(band_a.slots) - 1) * TRACK_PITCH + FIRST_TRACK
+    row_a.set_base(base_a)
+    band_a.place(base_a - FIRST_TRACK, -TRACK_PITCH)
+    well_a_top = row_a.y(row_a.tap_low + TAP) + WELL
+    base_b = well_a_top + 0.13 + OUTER + TAP + (row_b.tap_low + TAP) - TAP + 0.1
+    row_b.set_base(base_b)
+    band_b.place(base_b + FIRST_TRACK, TRACK_PITCH)
+    base_c = band_b.y(len(band_b.slots)) + (len(band_c.slots) - 1) * TRACK_PITCH + FIRST_TRACK
+    band_c.place(base_c - FIRST_TRACK, -TRACK_PITCH)
+    row_c.set_base(base_c)
+    rows_top = row_c.y(row_c.tap_low + TAP)
 
     # devices; neighbouring lvt devices share one lvtn implant
-    right = row_left
     for row in rows.values():
         x, implant = row_left, None
-        row.reach = {net: [] for net in row.nets}
         low, high = row.span(-0.18, row.width + 0.18)
         for device in row.devices:
-            x = draw_mosfet(drawing, row, device, x, row.reach)
+            x = draw_mosfet(drawing, row, device, x)
             if device["model"] in LVT:
                 first, last = device["gates"]
                 drawing.box("lvtn", first - 0.18 if implant is None else implant, low, last + 0.18, high)
@@ -397,205 +509,324 @@ def main():
                 implant = None
             x += DEVICE_GAP
         row.right = x - DEVICE_GAP
-        right = max(right, row.right)
+    rows_right = max(row.right for row in rows.values())
 
-    # upright devices under the spines, MREST centred on the core's height
-    upright = {name: dict(name=name, model=model, w=w, l=l, drain=drain, gate=gate, source=source, under=under)
-               for name, model, w, l, drain, gate, source, under in UPRIGHT}
-    rest, leak = upright["MREST"], upright["MSETTLE_LEAK"]
-    rest_bottom = snap(height / 2 - upright_length(rest["l"]) / 2)
-    rest_pad = draw_upright(drawing, rest, spine[rest["under"]], rest_bottom, 1, spine, spans)
-    # MSETTLE_LEAK stands beside the row's n-well ends, so it starts above the highest well below it
-    wells = [row.span(-0.3, row.tap_low + 0.47)[1] for row in rows.values() if row.kind == "p"]
-    well_top = max([high for high in wells if high < height / 2], default=0)
-    draw_upright(drawing, leak, spine[leak["under"]], snap(max(rest_pad + 0.5, well_top + 0.2)), -1, spine, spans)
+    # rings of the small rows: met1 on the tap side and the far end, li where columns and gate exits cross
+    for row in rows.values():
+        far_low, far_high = row.span(row.tap_low, row.tap_low + TAP)
+        near = row.y(-TAP_GAP)
+        low, high = (far_high, near) if row.mirror else (near, far_low)
+        metal = "r" + ("b" if row.mirror else "t")
+        ring(drawing, "n" if row.kind == "p" else "p", row_left, min(low, high), row.right + TAP_GAP, max(low, high), metal)
+        row.ring = (row_left - TAP, min(low, high) - TAP, row.right + TAP_GAP + TAP, max(low, high) + TAP)
+        if row.kind == "p":
+            x0, y0, x1, y1 = row.ring
+            drawing.box("nwell", x0 - WELL, y0 - WELL, x1 + WELL, y1 + WELL)
 
-    def free(net, low, high):
-        """Whether no met2 of another net crosses the spine of net between low and high."""
-        crossing = [(row.track(other), 0.15) for row in rows.values() for other in row.nets if spine[other] < spine[net]]
-        crossing += [(row.strip(), 0.13) for row in rows.values() if spine[SUPPLY[row.kind]] < spine[net]]
-        return all(y + half + 0.14 <= low or y - half - 0.14 >= high for y, half in crossing)
+        # tap side to its supply track, through the ring's right side
+        supply = SUPPLY[row.kind]
+        x0, y0, x1, y1 = row.ring
+        tap_y = (far_low + far_high) / 2
+        for x in spread(row_left + 0.5, row_left + 1.6, 0.26, 0.6):
+            drawing.via1(x, tap_y)
+        drawing.box("met2", row_left + 0.3, tap_y - 0.13, row_left + 1.8, tap_y + 0.13)
+        row.tap_y = tap_y
+        drawing.box("met2", spine[spines_of(supply)[-1]] - 0.16, tap_y - 0.13, row_left + 0.5, tap_y + 0.13)
+        drawing.via1(spine[spines_of(supply)[-1]], tap_y)
+        spans[spines_of(supply)[-1]].append(tap_y)
 
-    def row_with(net, low, high):
-        """The row whose track of net lies between low and high."""
-        for row in rows.values():
-            if net in row.nets and low <= row.track(net) <= high:
-                return row
+    # gate path: M2P at the bottom, the strap, MHOLD above it
+    kind_p, sheet_p, strap_net, (m2p,) = power["P"]
+    kind_n, sheet_n, _, (mhold,) = power["N"]
+    power_left = rows_right + 2.2
+    x_p = power_left + TAP + TAP_GAP
+    bar_gap_p = CONTACT_GAP[kind_p] + 0.25 + 0.3
+    bottom_p = ring_inner + 0.3 + WELL + TAP + bar_gap_p
+    diffusion_top_p = bottom_p + m2p["finger"]
+    right_p, sources_p, bar_p = draw_power(drawing, m2p, kind_p, x_p, diffusion_top_p, True, True)
+    ring_p = (x_p - TAP_GAP, bottom_p - bar_gap_p, right_p + TAP_GAP, diffusion_top_p + TAP_GAP)
+    ring(drawing, "n", *ring_p, metal="rb")
+    drawing.box("nwell", ring_p[0] - TAP - WELL, ring_p[1] - TAP - WELL, ring_p[2] + TAP + WELL, ring_p[3] + TAP + WELL)
+
+    bar_gap_n = CONTACT_GAP[kind_n] + 0.25 + 0.3
+    bottom_n = ring_p[3] + TAP + WELL + 0.13 + TAP + bar_gap_n
+    x_n = x_p
+    right_n, sources_n, bar_n = draw_power(drawing, mhold, kind_n, x_n, bottom_n, False, False)
+    ring_n = (x_n - TAP_GAP, bottom_n - bar_gap_n, right_n + TAP_GAP, bottom_n + mhold["finger"] + TAP_GAP)
+    ring(drawing, "p", *ring_n, metal="lrt")
+    lvt_low, lvt_high = bar_n[0] - 0.2, bottom_n + mhold["finger"] + 0.18
+    drawing.box("lvtn", x_n - 0.1, lvt_low, right_n + 0.1, lvt_high)
+
+    # the strap: M2P's drains up, MHOLD's bar and drains down
+    strap_low, strap_high = diffusion_top_p + 0.3, bar_n[1]
+    drawing.box("met1", x_p, strap_low, min(right_p, right_n) - 0.5, strap_high)
+
+    # core outline; the pins keep clear of C_hold, which lies over M2P from its hold_n via on
+    hold_via_x = power_left - 0.55
+    hold_x = snap(hold_via_x + 0.3)
+    pin_left = snap(hold_x + CAPACITORS[0][1] + 1.4)
+    height = max(rows_top, ring_n[3] + TAP) + 2.2 + TAP + OUTER
+    width = snap(max(max(ring_p[2], ring_n[2]) + 1.75, pin_left + PIN_WIDTH + OUTER))
+
+    # sheets: VDD over M2P and the strap, gate over MHOLD, both out to the right edge
+    sheet_left = power_left + 0.1
+    vdd_sheet = (sheet_left, ring_p[1] - TAP - 0.1, ring_p[2] + TAP + 0.3, strap_high + 0.05)
+    gate_sheet = (sheet_left, vdd_sheet[3] + 0.3, width - 0.2, ring_n[3] + TAP)
+    vss_pin = (pin_left, OUTER, width - OUTER, vdd_sheet[1] + 1.4)
+    vdd_pin = (pin_left, vss_pin[3] + 0.4, width - OUTER, vdd_sheet[3] - 0.1)
+    gate_pin = (pin_left, gate_sheet[1] + 0.1, width - OUTER, gate_sheet[3] - 0.1)
+    drawing.box("met2", *vdd_sheet)
+    drawing.box("met2", vdd_sheet[2] - 0.1, vdd_pin[1], width - 0.2, vdd_sheet[3])
+    drawing.box("met2", *gate_sheet)
+    for x in sources_p:
+        for offset in (-0.16, 0.16):
+            for y in spread(bottom_p + 0.1, diffusion_top_p - 0.1, 0.15, 0.32):
+                drawing.square("via", x + offset, y, 0.15)
+    for x in sources_n:
+        for offset in (-0.16, 0.16):
+            for y in spread(bottom_n + 0.1, bottom_n + mhold["finger"] - 0.1, 0.15, 0.32):
+                drawing.square("via", x + offset, y, 0.15)
+    # n-ring bottom and right sides onto the VDD sheet, p-ring right side to the outer ring later
+    drawing.array("via", ring_p[0] + 0.2, ring_p[1] - TAP / 2 - 0.075, ring_p[2] - 0.2, ring_p[1] - TAP / 2 + 0.075, 0.15, 0.32)
+    drawing.array("via", ring_p[2] + TAP / 2 - 0.075, ring_p[1] + 0.2, ring_p[2] + TAP / 2 + 0.075, ring_p[3] - 0.2, 0.15, 0.32)
+
+    # M2P's gate bar out to the left, then up to the drv track
+    drv_x = power_left - 0.5
+    drv_y = band_a.track("drv")
+    drawing.box("met1", drv_x - 0.13, bar_p[0], x_p + 0.3, bar_p[1])
+    drawing.box("met1", drv_x - 0.13, bar_p[0], drv_x + 0.13, drv_y + 0.16)
+    drawing.via1(drv_x, drv_y)
+    band_a.reach[band_a.index("drv")].append(drv_x)
+
+    # row A's VDD track into the sheet
+    vdd_y = band_a.track("VDD")
+    if not vdd_sheet[1] < vdd_y < vdd_sheet[3]:
+        sys.exit("trigger.py: row A's VDD track misses the VDD sheet")
+    band_a.reach[band_a.index("VDD")].append(sheet_left + 0.2)
+
+    # band C's gate track into the gate sheet
+    gate_y = band_c.track("gate")
+    if not gate_sheet[1] + 0.15 < gate_y < gate_sheet[3] - 0.15:
+        sys.exit("trigger.py: band C's gate track misses the gate sheet")
+    band_c.reach[band_c.index("gate")].append(sheet_left + 0.2)
+
+    def track_of(net, low, high):
+        """The band and y of a track of net between low and high."""
+        for band in bands.values():
+            if net in band.slots and low <= band.track(net) <= high:
+                return band, band.track(net)
         sys.exit(f"trigger.py: no track of {net} between y = {low:.2f} and {high:.2f} um")
 
-    # MIM capacitors over the devices
-    # The divider fills the lower left, with C_top's bottom plate dropping onto the bias spine.
-    # C_hold sits above it, C_settle and C_det right of C_hold. Magic keeps every capm 1.34 um
-    # from any met3 that is not its own plate, which sets the gaps between capacitors.
+    # upright devices under the spines, each in its own ring tied to its supply spine
+    for name, model, w, l, drain, gate, source, under in UPRIGHT:
+        device = dict(name=name, model=model, w=w, l=l, drain=drain, gate=gate, source=source)
+        kind = "p" if model == PFET else "n"
+        nearest = {net: min(spines_of(net), key=lambda index: abs(index - under))
+                   for net in (drain, gate, source, SUPPLY[kind])}
+        x = spine[under]
+        side = -1 if spine[nearest[gate]] < x else 1
+        # an n-well keeps 0.13 um from the outer ring's tap, a p-tap implant 0.38 um from its implant
+        bottom = snap(ring_inner + (0.13 + WELL if kind == "p" else 2 * OUTER + 0.38) + TAP + TAP_GAP)
+        device_top = draw_upright(drawing, device, x, bottom, side, {net: spine[index] for net, index in nearest.items()},
+                                  lambda net, y: spans[nearest[net]].append(y))
+        xs = [spine[index] for index in nearest.values()]
+        pad = w / 2 + CONTACT_GAP[kind] + 0.27 + 0.2
+        left = min(min(xs) - 0.3, x - w / 2 - TAP_GAP, x - pad if side < 0 else x)
+        right = max(max(xs) + 0.3, x + w / 2 + TAP_GAP, x + pad if side > 0 else x)
+        box = (left, bottom - TAP_GAP, right, device_top + TAP_GAP)
+        ring(drawing, "n" if kind == "p" else "p", *box, metal="")
+        tie = nearest[SUPPLY[kind]]
+        for y in (box[1] - TAP / 2, box[3] + TAP / 2):
+            drawing.square("mcon", spine[tie], y, CONTACT)
+            spans[tie].append(y)
+        if kind == "p":
+            drawing.box("nwell", box[0] - TAP - WELL, box[1] - TAP - WELL, box[2] + TAP + WELL, box[3] + TAP + WELL)
+
+    # detector resistor along the top edge, x end on the left; the x spine climbs to that head and
+    # the VSS head reaches the outer ring
+    resistor = kit_resistor(library)
+    resistor_y = snap(height - OUTER - TAP - 1.1)
+    heads = sorted(polygon.bounding_box() for polygon in resistor.polygons if polygon.layer == 68)
+    head_low = heads[0]
+    (_, resistor_low), _ = resistor.bounding_box()
+    resistor_x = snap(max(spine[0] - 0.3 - head_low[0][1], ring_inner + 0.6 - resistor_low))
+    top.add(gdstk.Reference(resistor, (resistor_x, resistor_y), rotation=-math.pi / 2))
+    x_head = (resistor_x + head_low[0][1], resistor_x + head_low[1][1])
+    vss_head = (resistor_x + heads[1][0][1], resistor_x + heads[1][1][1])
+    left_net, right_net = RESISTOR[3:]
+    drawing.box("met1", spine[first_spine[left_net]] - 0.115, resistor_y - 0.125, x_head[1], resistor_y + 0.125)
+    spans[first_spine[left_net]].append(resistor_y)
+    if right_net != "VSS":
+        sys.exit("trigger.py: R_det's right head is no longer on VSS")
+    drawing.box("met1", vss_head[0], resistor_y - 0.125, vss_head[0] + 0.5, height - OUTER - TAP / 2)
+
+    # MIM capacitors
     unit, pitch, size, clearance = DIVIDER_UNIT, DIVIDER_PITCH, DIVIDER_SIZE, CLEARANCE
     (_, vdd, bias), (_, _, vss) = DIVIDER
-    low_y = min(row.span(row.bottom, row.top)[0] for row in rows.values())
-    divider_x = snap(spine[bias] + 0.3 - DIVIDER_TOP[0] * pitch)
-    divider_y = snap(low_y + DIVIDER_LIFT)
+    capacitors = {name: (w, l, top_net, bottom_net) for name, w, l, top_net, bottom_net in CAPACITORS}
+    divider_height = (size - 1) * pitch + unit
+
+    # C_hold over the VDD sheet, so its hold_n plate sees no switching net below; its plate drops
+    # onto the hold_n track of band A at its left margin
+    w, l, top_net, bottom_net = capacitors["C_hold"]
+    hold_y = snap(vdd_sheet[1] + 0.2)
+    if hold_y + l + 0.2 > vdd_sheet[3]:
+        sys.exit("trigger.py: C_hold reaches past the VDD sheet")
+    draw_mim(drawing, hold_x, hold_y, w, l, margins=(0.47, 0.2, 0.2, 0.2))
+    drawing.via2(hold_via_x, band_a.track(bottom_net))
+    band_a.reach[band_a.index(bottom_net)].append(hold_via_x)
+
+    # divider left of C_hold; C_top's island drops onto band A's bias track at its bottom margin
+    divider_x = snap(hold_x - 0.47 - clearance - divider_height)
+    bias_y = band_a.track(bias)
+    divider_y = snap(bias_y + 0.1 + 0.2)
     place = {(column, level): (divider_x + column * pitch, divider_y + level * pitch)
              for column in range(size) for level in range(size)}
     divider_right = divider_x + divider_height
     divider_top = divider_y + divider_height
-
-    # C_top on a met3 island of its own, dropped onto the bias spine at its left edge
     top_x, top_y = place[DIVIDER_TOP]
-    draw_mim(drawing, top_x, top_y, unit, unit, margins=(0.48, 0.44, 0.44, 0.44))
-    middle = snap(top_y + unit / 2)
-    if not free(bias, middle - 0.61, middle + 0.14):
-        sys.exit("trigger.py: a met2 wire crosses the bias spine where C_top drops onto it")
-    spans[bias].append(spine_drop(drawing, spine[bias], middle))
+    draw_mim(drawing, top_x, top_y, unit, unit, margins=(0.44, top_y - bias_y + 0.165, 0.14, 0.14))
+    drawing.via2(top_x + unit / 2, bias_y)
+    band_a.reach[band_a.index(bias)].append(top_x + unit / 2)
+    island_top = top_y + unit + 0.14
+    for net in band_a.slots:
+        if net and net not in ("VSS", "bias", "hold_n") and band_a.track(net) - TRACK_WIDTH / 2 < island_top:
+            reach = band_a.reach[band_a.index(net)]
+            if reach and max(reach) > top_x - 0.5:
+                sys.exit(f"trigger.py: the {net} track runs under C_top's bias plate ({band_a.track(net):.3f} < {island_top:.3f})")
 
-    # C_bot on one VSS sheet with a hole around the island, top plates joined on met4 and onto the
-    # island; no strap crosses the gap left of C_top's column, which carries C_top's VDD upwards
+    # C_bot on one VSS sheet with a hole around C_top's island, top plates joined on met4 onto the
+    # island; C_top's VDD plate runs on met4 straight into C_hold's
     sheet = (divider_x - 0.2, divider_y - 0.2, divider_right + 0.2, divider_top + 0.2)
-    hole = (top_x - clearance - 0.02, top_y - clearance - 0.02,
-            top_x + unit + clearance + 0.02, top_y + unit + clearance + 0.02)
-    drawing.box("met3", sheet[0], sheet[1], hole[0], sheet[3])
-    drawing.box("met3", hole[2], sheet[1], sheet[2], sheet[3])
-    drawing.box("met3", hole[0], sheet[1], hole[2], hole[1])
-    drawing.box("met3", hole[0], hole[3], hole[2], sheet[3])
+    hole = (top_x - clearance - 0.02, top_y - clearance - 0.02, top_x + unit + clearance + 0.02, top_y + unit + clearance + 0.02)
+    inner = (max(hole[0], sheet[0]), min(hole[2], sheet[2]))
+    for piece in ((sheet[0], sheet[1], hole[0], sheet[3]), (hole[2], sheet[1], sheet[2], sheet[3]),
+                  (inner[0], sheet[1], inner[1], hole[1]), (inner[0], hole[3], inner[1], sheet[3])):
+        if piece[2] - piece[0] > 0.3 and piece[3] - piece[1] > 0.3:
+            drawing.box("met3", *piece)
     for (column, level), (x, y) in place.items():
         if (column, level) == DIVIDER_TOP:
             continue
         draw_mim(drawing, x, y, unit, unit, margins=None)
         right, above = (column + 1, level), (column, level + 1)
-        channel = right[0] == DIVIDER_TOP[0] and level >= DIVIDER_TOP[1]
-        if right in place and right != DIVIDER_TOP and not channel:
+        if right in place and right != DIVIDER_TOP:
             drawing.box("met4", x + unit - 0.5, y + 0.7, x + pitch + 0.5, y + unit - 0.7)
         if above in place and above != DIVIDER_TOP:
             drawing.box("met4", x + 0.7, y + unit - 0.5, x + unit - 0.7, y + pitch + 0.5)
     for y in spread(top_y + 0.7, top_y + unit - 0.7, 0.2, 0.4):
-        drawing.square("via3", top_x + unit + 0.28, y, 0.2)
-    drawing.box("met4", top_x + unit + 0.115, top_y + 0.5, top_x + pitch + 0.5, top_y + unit - 0.5)
+        drawing.square("via3", top_x - 0.28, y, 0.2)
+    drawing.box("met4", top_x - pitch + unit - 0.5, top_y + 0.5, top_x - 0.115, top_y + unit - 0.5)
+    drawing.box("met4", top_x + unit - 0.5, top_y + 0.7, hold_x + 0.5, top_y + unit - 0.7)
 
-    # the sheet drops onto the VSS spine in the first gap between unit rows that no met2 crosses
-    for level in range(size - 1):
-        y = snap(divider_y + level * pitch + unit + (pitch - unit) / 2 + 0.3)
-        if not hole[1] <= y <= hole[3] and free(vss, y - 0.61, y + 0.14):
-            spans[vss].append(spine_drop(drawing, spine[vss], y))
+    # the sheet drops onto a VSS spine between two unit rows, where no met2 crosses the spine column
+    busy = [band.y(index) for band in bands.values() for index in range(len(band.slots))]
+    busy += [row.tap_y for row in rows.values()]
+    candidates = [index for index in spines_of(vss) if sheet[0] + 0.3 < spine[index] < hole[0] - 0.3]
+    gaps = [divider_y + level * pitch + unit for level in range(size - 1)]
+    drops = [snap(low + 0.3 + step * 0.05) for low in gaps for step in range(int((pitch - unit - 0.6) / 0.05) + 1)]
+    for y in drops:
+        if candidates and all(y + 0.14 + 0.3 < other or y - 0.61 - 0.3 > other for other in busy):
+            spans[candidates[0]].append(spine_drop(drawing, spine[candidates[0]], y))
             break
     else:
-        sys.exit("trigger.py: no free place on the VSS spine under the divider's sheet")
+        sys.exit("trigger.py: no free place on a VSS spine under the divider's sheet")
 
-    # C_hold above the divider, its bottom plate on a hold_n track at its left margin
-    w, l, top_net, bottom_net = capacitors["C_hold"]
-    hold_x, hold_y = divider_x, snap(divider_top + clearance + 0.2)
-    draw_mim(drawing, hold_x, hold_y, w, l, margins=(0.47, 0.2, 0.2, 0.2))
-    row = row_with(bottom_net, hold_y + 0.5, hold_y + l - 0.5)
-    drawing.via2(hold_x - 0.3, row.track(bottom_net))
-    row.reach[bottom_net].append(hold_x - 0.3)
-
-    # VDD on met4: C_top up the gap left of its column into C_hold, then a strap between the
-    # divider and C_hold to a landing on the PMOS row's tap strip right of the divider
-    channel = top_x - (pitch - unit) / 2
-    strap = snap((divider_top + hold_y) / 2)
-    drawing.box("met4", channel - 0.25, top_y + 1, top_x + 0.5, top_y + unit - 1)
-    drawing.box("met4", channel - 0.25, top_y + 1, channel + 0.25, hold_y + 0.7)
-    strip = next(row for row in rows.values() if SUPPLY[row.kind] == top_net).strip()
-    via = landing(drawing, snap(divider_right + clearance + 0.25), strip, onto_met1=True)
-    drawing.box("met4", channel - 0.25, strap - 0.25, via + 0.25, strap + 0.25)
-    drawing.box("met4", via - 0.25, strip, via + 0.25, strap + 0.25)
-
-    # C_settle right of C_hold, its bottom plate on a settle track at its right margin and its
-    # top plate landing on an on track beyond that
+    # C_settle above the divider, its bottom plate on a settle track at its right margin and its top
+    # plate landing on an on track beyond that
     w, l, top_net, bottom_net = capacitors["C_settle"]
-    settle_x, settle_y = snap(hold_x + capacitors["C_hold"][0] + 0.2 + clearance), hold_y
+    settle_y = snap(divider_top + 0.2 + clearance)
+    settle_x = snap(row_left + 0.5)
     draw_mim(drawing, settle_x, settle_y, w, l, margins=(0.2, 0.2, 0.47, 0.2))
-    row = row_with(bottom_net, settle_y + 0.5, settle_y + l - 0.5)
-    drawing.via2(settle_x + w + 0.3, row.track(bottom_net))
-    row.reach[bottom_net].append(settle_x + w + 0.3)
-    row = row_with(top_net, settle_y + 0.5, settle_y + l - 0.1)
+    band, y = track_of(bottom_net, settle_y + 0.3, settle_y + l - 0.3)
+    drawing.via2(settle_x + w + 0.3, y)
+    band.reach[band.index(bottom_net)].append(settle_x + w + 0.3)
+    band, on_y = track_of(top_net, divider_top + clearance + 0.3, settle_y + l - 0.3)
     on_x = snap(settle_x + w + clearance + 0.25)
-    via = landing(drawing, on_x, row.track(top_net))
-    row.reach[top_net].append(on_x)
-    drawing.box("met4", settle_x + w - 0.5, row.track(top_net) - 0.25, via + 0.25, row.track(top_net) + 0.25)
+    via = landing(drawing, on_x, on_y)
+    band.reach[band.index(top_net)].append(on_x)
+    drawing.box("met4", settle_x + w - 0.5, on_y - 0.25, via + 0.25, on_y + 0.25)
 
-    # C_det in the upper right corner, its top plate landing on an x track below it, right of the
-    # on landing, and its bottom plate joined on met4 to C_hold's top plate, which is VDD.
-    # The via3 sits 0.4 um above C_det's capm, because its met4 must keep 0.4 um from the wide
-    # met4 of C_det's own top plate (met4.5b).
+    # C_det over MHOLD, its x plate landing on band BC's x track left of it and its VDD plate
+    # joined on met4 to C_hold's top plate below
     w, l, top_net, bottom_net = capacitors["C_det"]
-    hold_w, hold_l, hold_top_net = capacitors["C_hold"][:3]
-    if bottom_net != hold_top_net:
-        sys.exit("trigger.py: C_det's bottom plate and C_hold's top plate are no longer one net")
-    strip = list(rows.values())[-1].strip()
-    det_x, det_y = settle_x, snap(strip - 0.3 - l)
-    draw_mim(drawing, det_x, det_y, w, l, margins=(0.2, 0.2, 0.2, 0.6))
-    link_x, link_y = snap(det_x + 0.5), snap(det_y + l + 0.4)
+    det_y = snap(hold_y + capacitors["C_hold"][1] + 0.2 + clearance + 0.6)
+    det_x = snap(max(hold_x, divider_right + clearance + 0.25 + 0.7 + clearance))
+    draw_mim(drawing, det_x, det_y, w, l, margins=(0.2, 0.6, 0.2, 0.2))
+    band, x_y = track_of(top_net, det_y + 0.5, det_y + l - 0.5)
+    x_land = snap(det_x - clearance - 0.7)
+    via = landing(drawing, x_land, x_y)
+    band.reach[band.index(top_net)].append(x_land)
+    drawing.box("met4", via - 0.25, x_y - 0.25, det_x + 0.5, x_y + 0.25)
+    link_x, link_y = snap(det_x + 0.7), snap(det_y - 0.4)
     drawing.square("via3", link_x, link_y, 0.2)
-    hold_right, hold_plate_top = hold_x + hold_w - 0.195, hold_y + hold_l - 0.195
-    drawing.box("met4", hold_right - 0.5, min(link_y - 0.165, hold_plate_top - 0.5), hold_right, link_y + 0.165)
-    drawing.box("met4", hold_right - 0.5, link_y - 0.165, link_x + 0.165, link_y + 0.165)
-    row = row_with(top_net, settle_y, det_y - clearance)
-    x = snap(on_x + 1.25)
-    via = landing(drawing, x, row.track(top_net))
-    row.reach[top_net].append(x)
-    drawing.box("met4", via - 0.25, row.track(top_net) - 0.25, via + 0.25, det_y + 0.5)
+    drawing.box("met4", link_x - 0.165, hold_y + capacitors["C_hold"][1] - 0.5, link_x + 0.165, link_y + 0.165)
 
-    # tracks, taps and wells
-    for row in rows.values():
-        for net, xs in row.reach.items():
-            if not xs:
+    # tracks, with a via at every spine of their net that they cross
+    for band in bands.values():
+        extent = {}
+        for index, net in enumerate(band.slots):
+            if net is None or not band.reach[index]:
                 continue
-            y = row.track(net)
-            drawing.box("met2", min(xs + [spine[net]]) - 0.16, y - TRACK_WIDTH / 2, max(xs) + 0.16, y + TRACK_WIDTH / 2)
-            drawing.via1(spine[net], y)
-            spans[net].append(y)
+            extent[index] = (min(band.reach[index]), max(band.reach[index]))
+        # shield tracks run as far as the quiet tracks beside them
+        for index, net in enumerate(band.slots):
+            if net != "VSS" or index in extent:
+                continue
+            neighbours = [extent[other] for other in (index - 1, index + 1) if other in extent]
+            if neighbours:
+                extent[index] = (min(low for low, _ in neighbours), max(high for _, high in neighbours))
+        for index, (low, high) in extent.items():
+            net = band.slots[index]
+            y = band.y(index)
+            left = min(low, spine[first_spine[net]]) if net in first_spine else low
+            drawing.box("met2", left - 0.16, y - TRACK_WIDTH / 2, high + 0.16, y + TRACK_WIDTH / 2)
+            for spine_index in spines_of(net):
+                if left - 0.01 <= spine[spine_index] <= high + 0.01:
+                    drawing.via1(spine[spine_index], y)
+                    spans[spine_index].append(y)
 
-        # tap strip along the far side, tied to the row's supply spine
-        tap_low, tap_high = row.span(row.tap_low, row.tap_low + 0.17)
-        middle = row.strip()
-        tap_left, tap_right = row_left - 0.6, row.right + 0.2
-        drawing.box("tap", tap_left, tap_low, tap_right, tap_high)
-        drawing.box("psdm" if row.kind == "n" else "nsdm", tap_left - 0.125, tap_low - 0.125,
-                    tap_right + 0.125, tap_high + 0.125)
-        drawing.box("li", tap_left, tap_low, tap_right, tap_high)
-        for x in spread(tap_left + 0.12, tap_right - 0.12, CONTACT, 0.34):
-            drawing.square("licon", x, middle, CONTACT)
-        for x in spread(tap_left, tap_right, CONTACT, 0.36):
-            drawing.square("mcon", x, middle, CONTACT)
-        drawing.box("met1", tap_left - 0.06, middle - 0.115, tap_right + 0.06, middle + 0.115)
-        supply = SUPPLY[row.kind]
-        drawing.via1(tap_left + 0.07, middle)
-        drawing.box("met2", spine[supply] - 0.16, middle - 0.13, tap_left + 0.07, middle + 0.13)
-        drawing.via1(spine[supply], middle)
-        spans[supply].append(middle)
+    # outer ring, met1 all round; VSS spines run down onto it
+    ring(drawing, "p", OUTER + TAP, OUTER + TAP, width - OUTER - TAP, height - OUTER - TAP)
+    for index in spines_of("VSS"):
+        spans[index].append(OUTER + TAP / 2)
 
-        if row.kind == "p":
-            low, high = row.span(-0.3, row.tap_low + 0.17 + 0.3)
-            drawing.box("nwell", row_left - 0.8, low, row.right + 0.6, high)
-
-    # detector resistor under the first spine, which lands on the head of its own net;
-    # the other head reaches its spine on met2
-    resistor = kit_resistor(library)
-    centre_x, centre_y = spine[SPINES[0]], snap(height / 2)
-    top.add(gdstk.Reference(resistor, (centre_x, centre_y)))
-    heads = sorted(polygon.bounding_box() for polygon in resistor.polygons if polygon.layer == 68)
-    for net, ((_, low), (_, high)) in zip(RESISTOR[3:], heads):
-        y = snap(centre_y + (low + high) / 2)
-        if net != SPINES[0]:
-            drawing.via1(centre_x, y)
-            drawing.box("met2", centre_x, y - 0.13, spine[net], y + 0.13)
-            drawing.via1(spine[net], y)
-        spans[net].append(y)
+    # VSS spines beside a quiet spine run its whole length, short of R_det's x head
+    for index, net in enumerate(SPINES):
+        if net != "VSS":
+            continue
+        for other in (index - 1, index + 1):
+            if 0 <= other < len(SPINES) and SPINES[other] in ("x", "hold_n", "bias") and spans[other]:
+                spans[index] += [min(spans[other]), min(max(spans[other]), resistor_y - 0.6)]
 
     # spines
-    for net in nets:
-        if spans[net]:
-            drawing.box("met1", spine[net] - 0.115, min(spans[net]) - 0.16, spine[net] + 0.115, max(spans[net]) + 0.16)
+    for index, ys in spans.items():
+        if ys:
+            drawing.box("met1", spine[index] - 0.115, min(ys) - 0.16, spine[index] + 0.115, max(ys) + 0.16)
 
-    # port labels on the spines
-    for net in PORTS:
-        y = spans[net][0]
-        drawing.box("met1_pin", spine[net] - 0.115, y - 0.16, spine[net] + 0.115, y + 0.16)
-        layer, texttype = LAYERS["met1_label"]
-        top.add(gdstk.Label(net, (spine[net], snap(y)), layer=layer, texttype=texttype))
+    # pins on met3 at the right edge: VSS from the ring, VDD and gate from their sheets
+    ring_x = width - OUTER - TAP / 2
+    pad = (ring_x - 0.75, vss_pin[1] + 0.1, width - OUTER, vss_pin[3] - 0.1)
+    drawing.box("met1", ring_x - 0.6, pad[1], ring_x, pad[3])
+    drawing.box("met2", *pad)
+    drawing.array("via", ring_x - 0.375, pad[1] + 0.15, ring_x - 0.225, pad[3] - 0.15, 0.15, 0.32)
+    drawing.array("via2", pad[0] + 0.1, pad[1] + 0.1, pad[2] - 0.1, pad[3] - 0.1, 0.2, 0.4)
+    for box, metal in ((vdd_pin, (vdd_sheet[2] - 0.1, vdd_pin[1], width - 0.2, vdd_sheet[3])), (gate_pin, gate_sheet)):
+        left, bottom = max(box[0], metal[0]) + 0.1, max(box[1], metal[1]) + 0.1
+        right, top_edge = min(box[2], metal[2]) - 0.1, min(box[3], metal[3]) - 0.1
+        drawing.array("via2", left, bottom, right, top_edge, 0.2, 0.4)
+    for net, box in zip(PINS, (vss_pin, vdd_pin, gate_pin)):
+        drawing.box("met3", *box)
+        drawing.box("met3_pin", *box)
+        layer, texttype = LAYERS["met3_label"]
+        top.add(gdstk.Label(net, ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2), layer=layer, texttype=texttype))
+    # C_hold's VDD plate reaches the VDD pin on met4
+    hold_plate_right = hold_x + capacitors["C_hold"][0] - 0.195
+    drawing.box("met4", hold_plate_right - 0.5, vdd_pin[1] + 0.1, vdd_pin[0] + 1.0, vdd_pin[3] - 0.1)
+    drawing.array("via3", vdd_pin[0] + 0.1, vdd_pin[1] + 0.2, vdd_pin[0] + 0.9, vdd_pin[3] - 0.2, 0.2, 0.4)
 
-    (low_x, low_y), (high_x, high_y) = top.bounding_box()
-    drawing.box("boundary", low_x, low_y, high_x, high_y)
+    drawing.box("boundary", 0, 0, width, height)
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(OUTPUT)
-    width, height = high_x - low_x, high_y - low_y
     print(f"trigger: {width:.2f} x {height:.2f} um, {width * height:.0f} um2, written to {OUTPUT.relative_to(ROOT)}")
 
 
