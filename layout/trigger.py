@@ -704,18 +704,27 @@ def main():
                   (inner[0], sheet[1], inner[1], hole[1]), (inner[0], hole[3], inner[1], sheet[3])):
         if piece[2] - piece[0] > 0.3 and piece[3] - piece[1] > 0.3:
             drawing.box("met3", *piece)
+    # C_bot's plates joined by a tree of narrow straps, up every column and along the row of C_top,
+    # because every strap adds bias to VSS capacitance over the sheet
+    links = [((column, level), (column, level + 1)) for column in range(size) for level in range(size - 1)]
+    links += [((column, DIVIDER_TOP[1]), (column + 1, DIVIDER_TOP[1])) for column in range(size - 1)]
+    beside = (DIVIDER_TOP[0] + (1 if DIVIDER_TOP[0] == 0 else -1), DIVIDER_TOP[1] + 1)
+    links.append(tuple(sorted((beside, (DIVIDER_TOP[0], DIVIDER_TOP[1] + 1)))))
     for (column, level), (x, y) in place.items():
-        if (column, level) == DIVIDER_TOP:
+        if (column, level) != DIVIDER_TOP:
+            draw_mim(drawing, x, y, unit, unit, margins=None)
+    for first, second in links:
+        if DIVIDER_TOP in (first, second):
             continue
-        draw_mim(drawing, x, y, unit, unit, margins=None)
-        right, above = (column + 1, level), (column, level + 1)
-        if right in place and right != DIVIDER_TOP:
-            drawing.box("met4", x + unit - 0.5, y + 0.7, x + pitch + 0.5, y + unit - 0.7)
-        if above in place and above != DIVIDER_TOP:
-            drawing.box("met4", x + 0.7, y + unit - 0.5, x + unit - 0.7, y + pitch + 0.5)
-    for y in spread(top_y + 0.7, top_y + unit - 0.7, 0.2, 0.4):
+        (x, y), (other_x, other_y) = place[first], place[second]
+        middle = unit / 2
+        if other_x > x:
+            drawing.box("met4", x + unit - 0.5, y + middle - 0.3, other_x + 0.5, y + middle + 0.3)
+        else:
+            drawing.box("met4", x + middle - 0.3, y + unit - 0.5, x + middle + 0.3, other_y + 0.5)
+    for y in spread(top_y + unit / 2 - 0.3, top_y + unit / 2 + 0.3, 0.2, 0.4):
         drawing.square("via3", top_x - 0.28, y, 0.2)
-    drawing.box("met4", top_x - pitch + unit - 0.5, top_y + 0.5, top_x - 0.115, top_y + unit - 0.5)
+    drawing.box("met4", top_x - pitch + unit - 0.5, top_y + unit / 2 - 0.4, top_x - 0.115, top_y + unit / 2 + 0.4)
     drawing.box("met4", top_x + unit - 0.5, top_y + 0.7, hold_x + 0.5, top_y + unit - 0.7)
 
     # the sheet drops onto a VSS spine between two unit rows, where no met2 crosses the spine column
@@ -751,9 +760,10 @@ def main():
     w, l, top_net, bottom_net = capacitors["C_det"]
     det_y = snap(hold_y + capacitors["C_hold"][1] + 0.2 + clearance + 0.6)
     det_x = snap(max(hold_x, divider_right + clearance + 0.25 + 0.7 + clearance))
-    draw_mim(drawing, det_x, det_y, w, l, margins=(0.2, 0.6, 0.2, 0.2))
-    band, x_y = track_of(top_net, det_y + 0.5, det_y + l - 0.5)
+    # its VDD plate reaches left under the x strap, to keep the strap off the gate sheet below
     x_land = snap(det_x - clearance - 0.7)
+    draw_mim(drawing, det_x, det_y, w, l, margins=(det_x - x_land - 1.1, 0.6, 0.2, 0.2))
+    band, x_y = track_of(top_net, det_y + 0.5, det_y + l - 0.5)
     via = landing(drawing, x_land, x_y)
     band.reach[band.index(top_net)].append(x_land)
     drawing.box("met4", via - 0.25, x_y - 0.25, det_x + 0.5, x_y + 0.25)
