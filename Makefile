@@ -8,7 +8,7 @@ CLAMP_BENCHES := hbm pulse release ramp noise standby
 CROSSING_BENCHES := detect pulse release hbm powered_zap
 
 .PHONY: results datasheet-plots check test signoff layout layout-plot crossings model tables \
-	noise-pattern bench-times clean
+	noise-pattern bench-times rc-core clean
 
 # README and datasheet tables and plots, all from the last whole signoff runs (after make signoff)
 results: .venv/ready layout datasheet-plots
@@ -60,6 +60,22 @@ model: .venv/ready layout
 		--at vpulse=2.5,3.5,5,8 -j 4 --out build/model/pulse
 	signoff sim signoff/misfire_guard.toml hbm --corner tt --at vzap=2000 --out build/model/hbm
 	$(PYTHON) model/plot.py build/model
+
+# The trigger core extracted with wire and contact resistance (a copy of the clamp's configuration
+# with parasitics "rc" on the core): its gate path resistance, then 2 and 4 kV HBM at tt on that
+# netlist and on the usual capacitance-only one (outside CI)
+rc-core: .venv/ready layout
+	rm -rf build/rc-core
+	mkdir -p build/rc-core
+	awk '{ print } /^name = "trigger"$$/ && !done { print "parasitics = \"rc\""; done = 1 }' \
+		signoff/misfire_guard.toml > build/rc-core/misfire_guard.toml
+	grep -q '^parasitics = "rc"' build/rc-core/misfire_guard.toml
+	signoff extract build/rc-core/misfire_guard.toml trigger
+	cp build/extracted/trigger.spice build/rc-core/trigger_rc.spice
+	signoff extract signoff/trigger.toml trigger
+	$(PYTHON) layout/path_resistance.py build/rc-core/trigger_rc.spice | tee build/rc-core/path_resistance.txt
+	signoff sim build/rc-core/misfire_guard.toml hbm --corner tt --at vzap=2000,4000 -j 2 --out build/rc-core/rc
+	signoff sim signoff/misfire_guard.toml hbm --corner tt --at vzap=2000,4000 -j 2 --out build/rc-core/c
 
 tables: .venv/ready
 	$(PYTHON) tables/make_tables.py

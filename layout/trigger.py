@@ -69,7 +69,7 @@ ROWS = [("A", "p", "below", "A"), ("B", "n", "above", "B"), ("C", "n", "below", 
 BANDS = {
     "A": ["VDD", "on", "trig_n", "trig", "drv", None, None, "VSS", "x", "VSS", "hold_n", "VSS", "bias", "VSS"],
     "B": ["VSS", "trig", "trig_n", "on", None, "VSS", "bias", "VSS", "hold_n", "VSS", "x", "VSS", "settle"],
-    "C": ["VSS", "gate", "drv", "trig", "on"],
+    "C": ["VSS", "gate", "drv", "trig", "on", None, "VSS", "hold_n", "VSS"],
 }
 # wide rows of the gate path, bottom to top: name, type, net under the met2 sheet, net of the strap
 POWER = [("P", "p", "VDD", "top"), ("N", "n", "gate", "top")]
@@ -611,10 +611,10 @@ def main():
     band_c.reach[band_c.index("gate")].append(sheet_left + 0.2)
 
     def track_of(net, low, high):
-        """The band and y of a track of net between low and high."""
+        """The band and slot of a track of net between low and high."""
         for band in bands.values():
             if net in band.slots and low <= band.track(net) <= high:
-                return band, band.track(net)
+                return band, band.index(net)
         sys.exit(f"trigger.py: no track of {net} between y = {low:.2f} and {high:.2f} um")
 
     # upright devices under the spines, each in its own ring tied to its supply spine
@@ -746,13 +746,13 @@ def main():
     settle_y = snap(divider_top + 0.2 + clearance)
     settle_x = snap(row_left + 0.5)
     draw_mim(drawing, settle_x, settle_y, w, l, margins=(0.2, 0.2, 0.47, 0.2))
-    band, y = track_of(bottom_net, settle_y + 0.3, settle_y + l - 0.3)
-    drawing.via2(settle_x + w + 0.3, y)
-    band.reach[band.index(bottom_net)].append(settle_x + w + 0.3)
-    band, on_y = track_of(top_net, divider_top + clearance + 0.3, settle_y + l - 0.3)
-    on_x = snap(settle_x + w + clearance + 0.25)
+    band, slot = track_of(bottom_net, settle_y + 0.3, settle_y + l - 0.3)
+    drawing.via2(settle_x + w + 0.3, band.y(slot))
+    band.reach[slot].append(settle_x + w + 0.3)
+    band, slot = track_of(top_net, divider_top + clearance + 0.3, settle_y + l - 0.3)
+    on_x, on_y = snap(settle_x + w + clearance + 0.25), band.y(slot)
     via = landing(drawing, on_x, on_y)
-    band.reach[band.index(top_net)].append(on_x)
+    band.reach[slot].append(on_x)
     drawing.box("met4", settle_x + w - 0.5, on_y - 0.25, via + 0.25, on_y + 0.25)
 
     # C_det over MHOLD, its x plate landing on band BC's x track left of it and its VDD plate
@@ -763,9 +763,10 @@ def main():
     # its VDD plate reaches left under the x strap, to keep the strap off the gate sheet below
     x_land = snap(det_x - clearance - 0.7)
     draw_mim(drawing, det_x, det_y, w, l, margins=(det_x - x_land - 1.1, 0.6, 0.2, 0.2))
-    band, x_y = track_of(top_net, det_y + 0.5, det_y + l - 0.5)
+    band, slot = track_of(top_net, det_y + 0.5, det_y + l - 0.5)
+    x_y = band.y(slot)
     via = landing(drawing, x_land, x_y)
-    band.reach[band.index(top_net)].append(x_land)
+    band.reach[slot].append(x_land)
     drawing.box("met4", via - 0.25, x_y - 0.25, det_x + 0.5, x_y + 0.25)
     link_x, link_y = snap(det_x + 0.7), snap(det_y - 0.4)
     drawing.square("via3", link_x, link_y, 0.2)
