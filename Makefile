@@ -74,8 +74,10 @@ rc-core: .venv/ready layout
 	cp build/extracted/trigger.spice build/rc-core/trigger_rc.spice
 	signoff extract signoff/trigger.toml trigger
 	$(PYTHON) layout/path_resistance.py build/rc-core/trigger_rc.spice | tee build/rc-core/path_resistance.txt
-	signoff sim build/rc-core/misfire_guard.toml hbm --corner tt --at vzap=2000,4000 -j 2 --out build/rc-core/rc
-	signoff sim signoff/misfire_guard.toml hbm --corner tt --at vzap=2000,4000 -j 2 --out build/rc-core/c
+	signoff sim build/rc-core/misfire_guard.toml hbm --corner tt --at cdomain=10p --at vzap=2000,4000 -j 2 \
+		--out build/rc-core/rc
+	signoff sim signoff/misfire_guard.toml hbm --corner tt --at cdomain=10p --at vzap=2000,4000 -j 2 \
+		--out build/rc-core/c
 
 tables: .venv/ready
 	$(PYTHON) tables/make_tables.py

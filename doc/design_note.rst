@@ -106,7 +106,7 @@ Bias network
 
 In the published circuit the PMOS gate sits on a divider of two device capacitances, so its gate drive is a fixed fraction of the supply. The plan we started from instead kept that fraction small (a large C_top and no C_bot) and relied on MCLR to ground ``bias`` early in the edge, so that the PMOS would remember the rail at that moment. That cannot work from an unpowered start. ``trig`` follows the rail from the first millivolt, MSET holds ``hold_n`` low all the way, MCLR never conducts, and ``bias`` rides up with the rail. In the first pulse run the PMOS saw 0.2 V of gate drive and the gate stayed high for the whole 2 us pulse.
 
-We therefore rebuilt the divider from kit MIM capacitors: C_top from VDD to ``bias``, in parallel with MREST's gate capacitance, and C_bot from ``bias`` to VSS. Both are drawn from one 3 x 3 um unit, one unit for C_top and fifteen for C_bot, so their ratio sets the share k of a rail step that reaches MREST's V_SG. The bias bench steps the rail of the on-time block by 0.2 V with ``hold_n`` held low and reads k = 0.83 at ss_cold and ff_hot, so MREST's gate capacitance counts as about 2 fF per unit of C_bot. MCLR is kept for standby, where it grounds ``bias`` so MREST holds ``hold_n`` at the rail, and for the end of the on-time, where its turn-on as ``hold_n`` rises makes the release regenerative. Because C_bot holds ``bias`` near VSS whenever the rail moves slowly, a slow power-up turns MREST on before ``hold_n`` can droop (see the start-up row below).
+We therefore rebuilt the divider from kit MIM capacitors: C_top from VDD to ``bias``, in parallel with MREST's gate capacitance, and C_bot from ``bias`` to VSS. Both are drawn from one 3 x 3 um unit, one unit for C_top and fifteen for C_bot, so their ratio sets the share k of a rail step that reaches MREST's V_SG. The bias bench steps the rail of the trigger core by 0.2 V with ``hold_n`` held low and reads k = 0.83 at ss_cold and ff_hot on the schematic, so MREST's gate capacitance counts as about 2 fF per unit of C_bot. The drawn divider's wiring moves k by 0.4% (Layout of the trigger core). MCLR is kept for standby, where it grounds ``bias`` so MREST holds ``hold_n`` at the rail, and for the end of the on-time, where its turn-on as ``hold_n`` rises makes the release regenerative. Because C_bot holds ``bias`` near VSS whenever the rail moves slowly, a slow power-up turns MREST on before ``hold_n`` can droop (see the start-up row below).
 
 Holding output stage
 ~~~~~~~~~~~~~~~~~~~~
@@ -178,68 +178,133 @@ The detector, the on-time control and the driver are drawn as one cell, ``trigge
 
 .. image:: trigger_layout.png
 
-The transistors are drawn in three rows, A of PMOS and B and C of NMOS, from bottom to top. Each device has its gates joined by a poly bar on the row's tap side and its source and drain columns in met1 running to the row's met2 tracks. Row A has its tracks along the bottom edge, and rows B and C face each other across theirs. Every net has one track in each row that uses it and one vertical met1 spine in a column on the left, where the tracks end. A tap strip along the far side of each row ties the wells and the substrate to the row's supply, and there is one VSS. R_det is drawn by the kit's own generator (Magic's ``sky130::sky130_fd_pr__res_high_po_0p35_draw``, run in batch mode) and lies under the ``x`` spine, which lands directly on its lower head. Its upper head reaches the VSS spine on met2 near the top of the core. The ports VDD, VSS and ``gate`` are labelled on their spines.
+The core is drawn in three columns inside one p-tap ring on VSS. The left column holds the met1 spines, one vertical line for each net that more than one row uses, with the upright MREST and MSETTLE_LEAK under them. The middle column holds the small devices in three rows, A of PMOS at the bottom and B and C of NMOS above it. The right column is the gate path, M2P at the bottom and MHOLD above it, and its right edge faces the BigFET and carries the three pins. R_det, drawn by the kit's own generator (Magic's ``sky130::sky130_fd_pr__res_high_po_0p35_draw``, run in batch mode), lies along the top edge with its ``x`` head on the left, where the ``x`` spine reaches it, and its VSS head on the outer ring. The MIM capacitors cover the rows and the gate path.
 
-MREST (0.42/20) and MSETTLE_LEAK (0.42/10) would each fill most of a row if drawn like the others, so they stand upright under the spine column, where nothing else lies below met1. Each of their terminals runs on li to its own spine and lands there through one mcon. MREST sits under the VDD spine, 4.6 um in from the left edge behind R_det and at least 6.1 um from the top and bottom edges, with an n-tap at each end of its diffusion. MSETTLE_LEAK sits under the ``bias`` spine, above the end of row A's n-well.
+Gate path
+~~~~~~~~~
 
-The detector's inverter and MSET are kept away from the edges of the core. MSET, MN1 and MN2 are in row B, the middle row, at least 11 um from the left and right edges and 15 um from the top and bottom. MP1 is the second device of row A, above that row's track band, 4.3 um from the bottom edge and 9.1 um from the left edge, with MP2 beside it. MP1 is the only lvt PMOS. It gets an lvtn implant reaching 0.18 um past its gate, as the lvt NMOS devices do, and Magic extracts it as pfet_01v8_lvt. Magic asks 0.36 um between an lvt gate and any other gate (lvtn.3a) and 0.415 um in the source and drain direction (lvtn.3b). The usual 0.3 um between devices already leaves 1.28 um between gates, so the script no longer adds room on either side of an lvt device.
+M2P and MHOLD are drawn as short, wide rows of 16 fingers of 12.5 um, one above the other. Every source and drain stripe carries two licon columns, two mcon columns, an li strip and a met1 strip 0.59 um wide, so the stripes sit at 0.62 um between gates. The source stripes of each device lie under a met2 sheet, VDD over M2P and ``gate`` over MHOLD, and each has two via1 columns along its whole length. The drain stripes of both devices run onto a met1 strap in the 1.3 um between the two rows, so ``top`` never leaves the gate path. MHOLD's gate bar lies on the strap side, where its drains cross it, which makes the diode. M2P's gate bar lies on the far side and leaves on met1 to the ``drv`` track of row A. Both sheets run out to the right edge under the pins.
 
-.. list-table:: Drawn devices
+We count the path from the drawn layout with the kit's contact resistance (Magic's technology file, extraction section), terminal by terminal. A stripe holds 72 licons and 68 mcons, a source stripe 76 via1s. Each stripe but the two end sources serves two fingers, so a terminal counts as eight stripes in parallel. Along a drain stripe the current gathers over 12.5 um of met1 and leaves at the strap, which counts as a third of the stripe's length.
+
+.. list-table:: Gate path resistance, counted from the drawn layout
    :header-rows: 1
 
-   * - Place
-     - Devices
-   * - row A (PMOS)
-     - MSP 2/0.15, MP1 lvt 0.42/2, MP2 6/0.15, M1P 2/0.15, M2P 200/0.18 as 25 fingers of 8 um
-   * - row B (NMOS)
-     - MCLR 0.42/0.15, MCLR_SETTLE 0.42/0.15, MSET_SETTLE 2/0.15, MSET 10/0.15 as 4 fingers, MN1 2/0.15, MN2 1/0.15, MSN 1/0.15, M1N and MFAST 8/0.15 as 4 fingers each, M2N 1/0.5
-   * - row C (NMOS)
-     - MHOLD lvt 200/0.15 as 32 fingers of 6.25 um and MBLEED lvt 10/0.5 as 2 fingers, under one lvtn implant
-   * - under the spines
-     - MREST 0.42/20 and MSETTLE_LEAK 0.42/10 upright, R_det res_high_po 0.35 x 28 um
-   * - over the rows
-     - C_hold 13 x 14.5 um, C_det 10 x 5 um, C_settle 5 x 5 um, C_top and C_bot as a 4 x 4 array of 3 x 3 um units
+   * - Part
+     - Counted
+     - Ohm
+   * - VDD pin to the VDD sheet
+     - 132 via2
+     - 0.03
+   * - VDD sheet
+     - about 4.8 um of met2 14.7 um wide, from the pin to the stripes spread over 12.8 um
+     - 0.04
+   * - M2P source
+     - via1, mcon and p+ licon of eight stripes (585 Ohm / 72 licons / 8)
+     - 1.04
+   * - M2P drain
+     - p+ licon, mcon and 12.5 um of met1 0.59 um wide, a third of it, eight stripes
+     - 1.15
+   * - MHOLD drain
+     - n+ licon (185 Ohm / 72 / 8), mcon, met1 and the step through the gate bar
+     - 0.47
+   * - MHOLD source
+     - n+ licon, mcon and via1 of eight stripes
+     - 0.35
+   * - gate sheet to the gate pin
+     - met2 sheet and 155 via2
+     - 0.06
+   * - VDD pin to gate pin
+     -
+     - 3.14
 
-The schematic gives M2P and MHOLD 40 fingers of 5 um. MP1 takes 3 um of row A, so we draw M2P as 25 fingers of 8 um, which keeps row A as wide as before plus the new spine. MHOLD stays at 32 fingers of 6.25 um. MSET, M1N and MFAST are drawn with 4 fingers, so row B's diffusion is only 2.5 um tall and leaves room for the two more tracks of ``x`` and ``trig_n``. LVS merges the fingers and compares the total width.
+The budget is 5 Ohm, and the p+ contacts of M2P's two terminals take two thirds of the count. With one licon column they alone would give 4.1 Ohm. ``make rc-core`` extracts the core with resistance (a copy of signoff/misfire_guard.toml with ``parasitics = "rc"`` on the core, in build/rc-core/) and reduces the extracted network between the pins and the device terminals with layout/path_resistance.py, with an equal current in every finger. It gives 1.37 Ohm from the VDD pin to M2P's sources, 2.80 Ohm from M2P's drains to MHOLD's drains and 0.59 Ohm from MHOLD's sources to the gate pin, 4.76 Ohm in all, against 14, 36 and 10 Ohm for the core as first drawn. The extraction also charges the source and drain diffusion as a sheet (197 Ohm a square of p+, 120 Ohm of n+), which the count leaves out because the transistor model carries its own source and drain resistance. The extraction is therefore the upper of the two figures.
 
-The MIM capacitors cover most of the core. The divider array fills the lower left, C_hold lies above it, and C_settle and C_det lie right of C_hold, C_det in the upper right corner. Magic keeps every capm 1.34 um from any met3 that is not its own bottom plate (capm.11), which is stricter than the 1.2 um between bottom plates in KLayout's deck, and this sets every gap between two capacitors. The divider and C_hold, stacked with that gap, are taller than the rows, so rows B and C move up to the top of the stack and the spare height opens between rows A and B. This also brings row B's ``hold_n`` and ``settle`` tracks under C_hold and C_settle.
-
-Each bottom plate of C_hold, C_settle and the divider reaches a track or spine of its net through a via2 at least 0.2 um outside its capm. C_det's bottom plate is VDD and has no VDD track nearby, because rows B and C are NMOS. It is joined on met4 to C_hold's top plate instead, through a via3 on its upper margin. That via3 sits 0.4 um above C_det's capm, because the strap must keep 0.4 um from the wide met4 of C_det's own top plate (met4.5b). Each top plate runs on met4 to a met3 landing at least 1.34 um from every capm: C_settle's on an ``on`` track, C_det's on an ``x`` track, and the VDD plates of C_hold and C_top on row A's tap strip right of the divider.
-
-C_top and C_bot are sixteen 3 x 3 um units in one 4 x 4 array at a uniform pitch of 4.84 um, one unit for each of the netlist's sixteen instances. C_top is the unit in the second column and the second row, so C_bot units lie on all eight sides of it and it sees the same neighbourhood as the four inner units. A single unit cannot take the centre of the array, so a common centroid is not possible. The fifteen C_bot units share one VSS met3 sheet with a hole around C_top's own plate, and their top plates are joined on met4 and land on C_top's plate, which is ``bias``. C_top's VDD top plate leaves upwards on met4 through the gap left of its column, where no strap crosses. The pitch comes from the 1.34 um that Magic asks between C_top's plate and the neighbouring capms and between C_top's capm and the sheet. Because every unit is the same, the drawn ratio is exactly 1:15 in area and in perimeter, as in the schematic, and LVS merges the fifteen C_bot units.
-
-``bias``, ``hold_n``, ``settle`` and ``x`` are high-impedance during the on-time, and ``x`` also in standby, so the script leaves a free track between each of their tracks and a switching net. A supply or another of these nets may sit right beside them, because all of them move slowly, if at all, during the on-time. Their spines sit away from the switching ones where the order allows: ``settle`` between ``top`` and VDD, ``hold_n`` between VDD and VSS, and ``bias`` last, beside VSS. ``x`` keeps the first spine, because it lands on R_det's head, and ``trig_n`` lies between ``trig`` and ``drv``. ``bias`` is a port of the on-time block, so the benches probe it as ``v(xclamp.xtrigger.bias)`` on the schematic and on the extracted core alike (see Design failures).
-
-Results
-~~~~~~~
-
-The core measures 27.9 x 34.0 um, 947 um2 against the plan's 1000 um2. Its height is the divider array and C_hold stacked with the capm clearance between them. Its width is row A with M2P beside the spine column. The last whole ``signoff run signoff/trigger.toml`` ended SIGNOFF PASS in 21 s. It found no DRC marker in the kit's KLayout deck or in Magic's full rules, matched LVS with MP1 extracted as pfet_01v8_lvt, caught the planted layout fault (mim_via_on_top_track, by LVS) and extracted 316 fF of wiring.
-
-.. list-table:: On-time of the core bench (the pulse deck, 5 V / 50 Ohm, 10 pF), ns
+.. list-table:: 2 and 4 kV HBM peak at tt with 10 pF, extracted core, V
    :header-rows: 1
 
-   * - Corner
-     - Extracted (whole signoff run)
-     - Schematic (``signoff sim --schematic``)
-   * - tt
-     - 1305
-     - 1132
-   * - ss_cold
-     - 1203
-     - 1051
-   * - ss_hot
-     - 1354
-     - 1169
-   * - ff_hot
-     - 1646
-     - 1412
-   * - ff_hot_lowrc
-     - 1329
-     - 1108
+   * - Zap
+     - Capacitance only (``signoff sim``)
+     - With resistance (``make rc-core``)
+   * - 2 kV
+     - 2.970
+     - 3.262
+   * - 4 kV
+     - 3.669
+     - 3.669
 
-The drawn core holds the gate 14 to 20% longer than its schematic, which carries no wire loads. The wiring adds 48.4 fF to ``hold_n``. Of that, 20.7 fF go to VDD, mostly between C_hold's top plate and the margin of its own bottom plate, so they simply add to C_hold's 380 fF. ``bias`` gets 29.5 fF to VSS and 6.6 fF to VDD, which move k in opposite directions. The couplings of ``hold_n``, ``bias`` and ``settle`` to switching nets are at most 3.1 fF each. The largest are those of ``settle`` to ``on`` and of C_hold's plate to ``top`` and ``gate`` in row C below it, and these nets hold still during the on-time.
+Both columns come from ``make rc-core``, on the drawing before MHOLD's ring got its met1 bridges to the outer ring, which changed VSS wiring only. ``signoff sim`` on the final drawing gives the same capacitance-only peaks. At 4 kV the gate path's resistance no longer shows, where the review's extraction of the first drawing raised the peak from 3.55 to 3.67 V. At 2 kV the peak is now the onset overshoot, 0.55 ns into the zap and before the gate has risen. Without resistance it reads 2.97 V against 2.87 V at the zap current's peak 13 ns in, and with resistance 3.26 V, while the two runs agree within 1 mV from 1 ns on. Some resistance that the capacitance-only extraction cannot show delays the turn-on. The likeliest is the poly of M2P's and MHOLD's 12.5 um fingers, contacted at one end only (about 3.3 and 4.0 kOhm a finger), whose delay is about four times that of the first drawing's 8 and 6.25 um fingers. We have not yet separated it from the other resistances of the onset path, and a gate bar at both ends of each row is the fix we intend to try first.
 
-``x`` carries 20.6 fF of wiring. Its 5.9 fF to VDD add to C_det's 105 fF and its 5.2 fF to VSS slow the node a little, and both are in the extracted netlist that the ramp, pulse and HBM rows simulate. The largest coupling to a switching net is 2.9 fF to ``on``, whose spine runs beside the ``x`` spine. ``on`` only moves once the clamp has fired and when it lets go, and its fall pushes ``x`` away from the threshold.
+Rings
+~~~~~
+
+Every well and substrate region sits inside its own tap ring of 0.17 um tap with licons and li all round, 0.34 um from the diffusion it guards. Where nothing crosses a ring on met1, the ring also carries mcons under a met1 strip 0.29 um wide, so that via1s can land on it.
+
+.. list-table:: Tap rings
+   :header-rows: 1
+
+   * - Ring
+     - Tap and net
+     - met1 on
+     - Tied to
+   * - outer, around the core
+     - p+, VSS
+     - all four sides
+     - the VSS spines, which run down onto it, and the VSS pin
+   * - M2P, in its n-well
+     - n+, VDD
+     - bottom and right
+     - the VDD sheet above it, through a via1 row on each of those sides
+   * - MHOLD
+     - p+, VSS
+     - left, right and top
+     - the outer ring on the right
+   * - row A, in its n-well
+     - n+, VDD
+     - the tap side and the right end
+     - the right VDD spine, by three via1s
+   * - rows B and C, each
+     - p+, VSS
+     - the tap side and the right end
+     - the right VSS spine, by three via1s
+   * - MREST, in its n-well
+     - n+, VDD
+     - none (the spines cross it)
+     - the VDD spine above it, by an mcon at each end
+   * - MSETTLE_LEAK
+     - p+, VSS
+     - none
+     - the VSS spine beside it, by an mcon at each end
+
+No diffusion is more than 6.6 um from a tap, the middle of M2P's and MHOLD's fingers being the farthest. The ring sides that columns or gate exits cross carry li only, so on a row's track side the ring is contacted but not strapped.
+
+Pins
+~~~~
+
+The pins lie on the right edge, which must face the BigFET. They are met3, labelled and drawn as pins in the top cell, and keep 1.4 um from C_hold's plate, as capm.11 and capm.2b ask. A met4 strap of the macro reaches VDD or VSS with via3s, and a met3 gate trunk joins the gate pin directly.
+
+.. list-table:: Pins, on the right edge from bottom to top
+   :header-rows: 1
+
+   * - Pin
+     - Size (um)
+     - Under it
+   * - VSS
+     - 2.2 x 1.95
+     - the outer ring, through a met2 pad with 8 via2s
+   * - VDD
+     - 2.2 x 13.3
+     - the VDD sheet, through 132 via2s; C_hold's VDD plate lands on it with 64 via3s
+   * - gate
+     - 2.2 x 12.6
+     - the gate sheet, through 155 via2s
+
+Quiet nets
+~~~~~~~~~~
+
+``x``, ``hold_n`` and ``bias`` are high-impedance during the on-time, and ``x`` also in standby. Each of their spines and tracks runs between two VSS spines or tracks, and ``bias`` sees no VDD wiring beside it. The spines run, from left to right, ``x``, VSS, ``hold_n``, VSS, ``bias``, VSS, VDD, ``on``, ``trig``, ``trig_n``, ``drv``, ``settle``, VDD and VSS, with the outer ring left of ``x``. The tracks of each band are listed from the row outwards in BANDS, with the shielded nets between VSS slots. A VSS track beside a quiet one is drawn as far as that track runs, and a VSS spine beside a quiet spine as far as that spine. R_det lies between the outer ring and the rings of row C and MHOLD, both p+ taps on VSS.
+
+C_hold's ``hold_n`` plate lies over the VDD sheet of M2P, which carries no switching net, so its coupling to the rows is gone. C_det's VDD plate reaches under the met4 strap from its ``x`` plate to the ``x`` landing, so that strap does not face the gate sheet. In the extraction (``signoff extract signoff/trigger.toml trigger``) the largest coupling of ``x`` to a switching net is 0.64 fF, to ``gate``, and of ``hold_n`` 0.89 fF, to ``trig``, against 2.9 fF and 2.8 fF in the core as first drawn.
 
 .. list-table:: Extracted wiring on the quiet nets, fF
    :header-rows: 1
@@ -249,28 +314,114 @@ The drawn core holds the gate 14 to 20% longer than its schematic, which carries
      - VSS
      - other nets
    * - ``hold_n``
-     - 20.7
-     - 12.2
-     - 2.8 to ``settle``, 2.7 to ``top``, 2.6 to ``gate``, 1.8 to ``trig``, 1.6 to ``bias``, 1.5 to ``x``, 0.9 to ``on``, 0.8 to ``trig_n``, 0.7 to ``drv``
+     - 38.1
+     - 21.7
+     - 0.9 to ``trig``, 0.7 to ``bias``, 0.5 each to ``x`` and ``on``, 0.4 to ``settle``, 0.3 each to ``drv`` and ``gate``, 0.2 to ``trig_n``
    * - ``bias``
-     - 6.6
-     - 29.5
-     - 1.6 to ``hold_n``, 0.5 to ``settle``, 0.2 each to ``top`` and ``x``, 0.1 each to ``drv`` and ``on``
-   * - ``settle``
-     - 0.9
-     - 2.9
-     - 3.1 to ``on``, 2.8 to ``hold_n``, 2.4 to ``x``, 0.7 to ``trig``, 0.6 each to ``top`` and ``drv``, 0.5 each to ``bias`` and ``gate``, 0.2 to ``trig_n``
+     - 5.3
+     - 36.0
+     - 0.9 to ``settle``, 0.7 to ``hold_n``, 0.4 to ``on``, 0.3 to ``drv``, 0.1 each to ``trig`` and ``x``
    * - ``x``
-     - 5.9
-     - 5.2
-     - 2.9 to ``on``, 2.4 to ``settle``, 1.5 to ``hold_n``, 1.4 to ``trig``, 0.4 each to ``drv`` and ``trig_n``, 0.2 each to ``top``, ``gate`` and ``bias``
+     - 6.6
+     - 15.9
+     - 0.6 to ``gate``, 0.5 to ``hold_n``, 0.3 to ``on``, 0.2 each to ``trig_n`` and ``settle``, 0.1 each to ``bias`` and ``trig``
+   * - ``settle``
+     - 0.1
+     - 6.2
+     - 3.3 to ``on``, 1.6 to ``drv``, 0.9 to ``bias``, 0.4 each to ``hold_n`` and ``trig``, 0.2 to ``x``
+
+Most of the 38 fF between ``hold_n`` and VDD lies between C_hold's plate and the VDD sheet below it, so it adds to C_hold's 380 fF. That lengthens the on-time by a few per cent (see Results). ``settle``, C_settle's plate, couples to ``on`` by design.
+
+Divider
+~~~~~~~
+
+C_top and C_bot are sixteen 3 x 3 um units in a 4 x 4 array at a pitch of 4.84 um, one unit for each of the netlist's sixteen instances. C_top takes the corner next to C_hold, so its VDD plate joins C_hold's VDD plate on met4 across the gap and no VDD strap crosses the array. Its ``bias`` plate drops through a via2 onto the ``bias`` track of row A, between two VSS tracks, and only ``bias``, ``hold_n`` and VSS tracks run under it. The fifteen C_bot units share one VSS met3 sheet with a hole around C_top, and their ``bias`` plates are joined by a tree of 0.6 um met4 straps, up each column and along C_top's row, because every strap over the sheet adds ``bias`` to VSS capacitance. The drawn ratio is 1:15 in area and perimeter, as in the schematic, and LVS merges the C_bot units.
+
+The bias bench now instantiates the trigger core itself, so signoff simulates the extracted divider. It holds ``hold_n`` low through 1 kOhm on the flattened node ``xtrigger.hold_n``, as the block bench held it before, and steps the rail by 0.2 V. The wiring puts 5.3 fF from ``bias`` to VDD, which alone would lower k by 1.4%, and 36.0 fF to VSS, which alone would raise it by 1.8%. Together they move k by 0.4%.
+
+.. list-table:: Share k of a 0.2 V rail step that reaches MREST's V_SG (bias bench)
+   :header-rows: 1
+
+   * - Corner
+     - Schematic (``signoff sim --schematic``)
+     - Extracted core (``signoff sim``)
+   * - ss_cold
+     - 0.8300
+     - 0.8334
+   * - ff_hot
+     - 0.8313
+     - 0.8347
+
+Devices
+~~~~~~~
+
+.. list-table:: Drawn devices
+   :header-rows: 1
+
+   * - Place
+     - Devices
+   * - row A (PMOS)
+     - MSP 2/0.15, MP1 lvt 0.42/2, MP2 6/0.15 as 2 fingers, M1P 2/0.15
+   * - row B (NMOS)
+     - MCLR 0.42/0.15, MCLR_SETTLE 0.42/0.15, MSET_SETTLE 2/0.15, MSET 10/0.15 as 4 fingers, MN1 2/0.15, MN2 1/0.15, MSN 1/0.15
+   * - row C (NMOS)
+     - M1N and MFAST 8/0.15 as 4 fingers each, M2N 1/0.5, MBLEED lvt 10/0.5 as 4 fingers
+   * - gate path
+     - M2P 200/0.18 and MHOLD lvt 200/0.15, each as 16 fingers of 12.5 um with two contact columns a stripe
+   * - under the spines
+     - MREST 0.42/20 and MSETTLE_LEAK 0.42/10 upright, each in its own ring
+   * - along the top edge
+     - R_det res_high_po 0.35 x 28 um
+   * - over the rows and the gate path
+     - C_hold 13 x 14.5 um, C_det 10 x 5 um, C_settle 5 x 5 um, C_top and C_bot as a 4 x 4 array of 3 x 3 um units
+
+MREST and MSETTLE_LEAK stand upright under the spines, and each terminal runs on li to its own spine inside the device's ring. MP1 and MBLEED get an lvtn implant reaching 0.18 um past their gates, and MHOLD one over its whole row. Magic asks 0.36 um between an lvt gate and any other gate (lvtn.3a) and 0.415 um in the source and drain direction (lvtn.3b), which the 0.3 um between devices already gives. LVS merges the fingers and compares the total width.
+
+Each bottom plate of C_hold, C_settle and C_top reaches a track of its net through a via2 at least 0.1 um outside its capm, and the C_bot sheet drops onto a VSS spine between two unit rows, where no met2 crosses the spine column. Each top plate runs on met4 to a met3 landing at least 1.34 um from every capm, C_settle's on an ``on`` track and C_det's on an ``x`` track. C_det's VDD plate is joined on met4 to C_hold's top plate below it. Magic keeps every capm 1.34 um from any met3 that is not its own plate (capm.11), and KLayout's deck keeps a bottom plate 1.2 um from other met3 (capm.2b), which set every gap between capacitors and the pins.
+
+Results
+~~~~~~~
+
+The core measures 37.25 x 31.47 um, 1172 um2 with its rings, against the plan's 1200 um2. Its width is the divider, C_hold and the VDD pin side by side with their clearances, and its height is the gate path with its rings and the strip of R_det. The last whole ``signoff run signoff/trigger.toml`` took 21 s. It found no DRC marker in the kit's KLayout deck or in Magic's full rules, matched LVS with MP1 and MHOLD extracted as lvt devices, met core_ontime at every corner and caught the planted layout fault (mim_via_on_top_track, by LVS). It extracted 400.5 fF of wiring.
+
+1000 um2, the goal that signoff/trigger.toml still holds from the earlier budget, is not reachable with these devices and rings. The gate path alone, two 200 um devices of two contact columns in their rings with the strap between them, takes 15.9 x 29.3 um (466 um2). The rows with their tracks and rings take about 12.7 x 26 um, the spine column with the rings of MREST and MSETTLE_LEAK 6.9 x 29 um, and the outer ring and R_det's strip about 95 um2 more, about 1090 um2 before any gap between them. The capacitors, about 830 um2 with their clearances, lie over these and set the width. signoff's goals check therefore reports the goal as missed, and we left the goal as it is.
+
+.. list-table:: On-time of the core bench (the pulse deck, 5 V / 50 Ohm, 10 pF), ns
+   :header-rows: 1
+
+   * - Corner
+     - Extracted, as drawn now (whole signoff run)
+     - Extracted, first drawing (whole signoff run)
+     - Schematic (``signoff sim --schematic``)
+   * - tt
+     - 1351
+     - 1305
+     - 1132
+   * - ss_cold
+     - 1241
+     - 1203
+     - 1051
+   * - ss_hot
+     - 1407
+     - 1354
+     - 1169
+   * - ff_hot
+     - 1709
+     - 1646
+     - 1412
+   * - ff_hot_lowrc
+     - 1387
+     - 1329
+     - 1108
+
+The drawn core holds the gate 3 to 4% longer than the first drawing did, because C_hold's plate now lies over the VDD sheet and ``hold_n`` carries 38 fF to VDD instead of 21 fF. On the same drawing ``signoff sim`` gives a release of 3.17 us at ff_hot (3.03 us before) and 3.96 us from 1.62 V (3.76 us before), against 5 us, and a 2 kV HBM peak of 2.97 V at tt (2.92 V before). We have not rerun the whole signoff/misfire_guard.toml on this drawing, so the mismatch rows and the other corners of the clamp's rows are still those of the first drawing.
 
 Magic extracts R_det under the kit's fixed-width name, sky130_fd_pr__res_high_po_0p35, while the schematic uses sky130_fd_pr__res_high_po with w = 0.35. In the model set that signoff simulates both give the same resistance (28.8 kOhm at tt), and signoff's LVS matches them.
 
 The whole clamp with the drawn core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, and ``bigfet``. The benches include cells/clamp.spice, so every row simulates the extracted core driving the schematic BigFET through the 5 Ohm, 200 fF gate bus and the 0.1 Ohm rail buses. The detect and bias benches instantiate the schematic blocks themselves and include their files. signoff prints every figure as "on the schematic", because the BigFET has no layout. The last whole ``signoff run signoff/misfire_guard.toml`` ended SIGNOFF PASS in 890 s, 850 s of rows and 39 s of the two faults. Every locked row and every row of the project's own was met at every corner and under mismatch, the model's two rows included (Clamp model). The planted fault driver_from_hold, which carries its slip into the layout script too, was caught by ontime at 7.4 ns (ss_hot), and mrest_short_channel, MREST drawn 0.42/2 in both views, at 140 ns (ss_cold), where at least 400 ns is asked.
+signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, and ``bigfet``. The benches include cells/clamp.spice, so every row simulates the extracted core driving the schematic BigFET through the 5 Ohm, 200 fF gate bus and the 0.1 Ohm rail buses. The detect bench instantiates the schematic blocks itself and includes their files, while the bias bench instantiates the core and so runs on its extracted netlist. signoff prints every figure as "on the schematic", because the BigFET has no layout. The last whole ``signoff run signoff/misfire_guard.toml`` ended SIGNOFF PASS in 890 s, 850 s of rows and 39 s of the two faults. Every locked row and every row of the project's own was met at every corner and under mismatch, the model's two rows included (Clamp model). The planted fault driver_from_hold, which carries its slip into the layout script too, was caught by ontime at 7.4 ns (ss_hot), and mrest_short_channel, MREST drawn 0.42/2 in both views, at 140 ns (ss_cold), where at least 400 ns is asked.
 
 .. list-table:: Worst corner of each row, extracted core (last whole signoff run)
    :header-rows: 1
@@ -364,12 +515,14 @@ signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, an
      - ff_hot, 10 ms
      - at most 1 mA
 
-The detect and bias rows run on the schematic blocks. With C_hold at 380 fF and the core extracted, the release at ff_hot is 3.03 us, and 3.16 us at worst over 30 mismatch samples, a factor of 1.58 below 5 us. On the 1.62 V step it is 3.76 us, a factor of 1.33. The shortest on-time under mismatch, 1181 ns at ss_cold, is a factor of 2.95 above 400 ns.
+The detect rows run on the schematic blocks, and bias_k on the extracted core. With C_hold at 380 fF and the core extracted, the release at ff_hot is 3.03 us, and 3.16 us at worst over 30 mismatch samples, a factor of 1.58 below 5 us. On the 1.62 V step it is 3.76 us, a factor of 1.33. The shortest on-time under mismatch, 1181 ns at ss_cold, is a factor of 2.95 above 400 ns.
 
 Adding a device
 ~~~~~~~~~~~~~~~
 
-The device table at the top of layout/trigger.py lists every transistor in the rows with the netlist's w and l, the number of fingers it is drawn with, its drain, gate and source nets, and its row. A new transistor is one more line in that table and in its cell's SPICE file. The script places each row's devices left to right in the order of the table, gives their nets tracks in that row, and gives a new net a spine of its own. A new row is one more entry in ROWS. Long, narrow devices are listed in UPRIGHT with the spine they stand under. The capacitors' sizes come from CAPACITORS and the divider's from its constants, while their places are set in the script's main function relative to the divider. The script stops with a message when a capacitor has no track of its net within reach or a drop onto a spine would cross another net's met2.
+The device table at the top of layout/trigger.py lists every transistor with the netlist's w and l, the number of fingers it is drawn with, its drain, gate and source nets, and its row. A new transistor is one more line in that table and in its cell's SPICE file. A small device goes into row A (PMOS) or row B or C (NMOS). The script places each row's devices left to right in the order of the table and connects each terminal to its net's slot in the row's band. A net that a band does not list yet needs a slot in BANDS, between two VSS slots if it is quiet, and a net that more than one row uses needs a place in SPINES. Long, narrow devices are listed in UPRIGHT with the spine they stand under. The capacitors' sizes come from CAPACITORS and the divider's from its constants, while their places are set in the script's main function relative to C_hold and the divider. The script stops with a message when a capacitor has no track of its net within reach, a quiet track would run under C_top's plate, or a drop onto a spine would cross another net's met2.
+
+Row A is 3.4 um shorter than rows B and C, so two or three small PMOS fit there without widening the core. Every micrometre added to rows B and C widens the core by 1 um, about 31 um2, and the 1200 um2 budget leaves 28 um2. A wide device belongs in the gate path's column, drawn by draw_power like M2P and MHOLD with two contact columns a stripe. The script places one device in each of rows P and N today, so a second wide device needs its place and its gate wiring added to the main function, and a new sheet if its source is on another net. A 50 um device adds about 4 x 13 um with its share of a ring, and a 200 um device about 16 x 15 um, which the 1200 um2 budget cannot take.
 
 Clamp model
 -----------

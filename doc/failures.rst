@@ -2,7 +2,7 @@
 Design failures
 ===============
 
-Each failure met while designing, with its cause, its fix and the run that showed it. Runs marked exploratory were ngspice runs of a bench at one or more corners, made while sizing, on an earlier version of the cells. Runs of the bench decks in benches/ name the ``signoff`` command. The first part covers the circuit at the typical corner, the second the holding output stage that closed the corners, the third the drawn trigger core, and the fourth the clamp model.
+Each failure met while designing, with its cause, its fix and the run that showed it. Runs marked exploratory were ngspice runs of a bench at one or more corners, made while sizing, on an earlier version of the cells. Runs of the bench decks in benches/ name the ``signoff`` command. The first part covers the circuit at the typical corner, the second the holding output stage that closed the corners, the third the drawn trigger core, the fourth the clamp model, and the fifth the repairs of the core's layout.
 
 Circuit at the typical corner
 =============================
@@ -237,3 +237,43 @@ Runs: ``signoff sim signoff/misfire_guard.toml model`` at every corner, then ``-
 
 The first model ended the on-time where ``hold_n`` turns the sense inverter's output through half the rail. It was short at every corner, by 1.8% at ff_hot to 5.9% at ss_cold on the 5 V pulse, and by 8.2% at ss_cold on a 2.5 V source. The transistors showed ``hold_n`` passing that level 0.05 V before the gate fell, because the driver's first stage and the BigFET's gate must also switch. Taking the level where the core's unloaded gate output falls through half the rail failed at ss_cold, where that output does not switch at all on a 1.1 V rail, and made ff_hot worse (5.1% on 2.5 V). Taking it where the gate of the whole clamp on the pulse's source falls below half the rail overshot at ff_hot (15.3% on the 5 V pulse), because the release regenerates well before that. Once the rail starts to rise, C_hold lifts ``hold_n`` with it. The release deck now sweeps ``hold_n`` on the whole clamp behind 50 Ohm, and the on-time ends where the rail's slope against ``hold_n``, times C_hold's share of ``hold_n``'s capacitance, reaches one. The error is then 1.2 to 1.5% at ff_hot and 5.1 to 7.5% at ss_cold, where the slow driver still lets the gate fall about 20 ns late.
 
+
+Trigger core layout repairs
+===========================
+
+The core was redrawn for its gate path resistance, tap rings, pins, divider and quiet nets. Every run below is ``signoff run signoff/trigger.toml --only drc,lvs`` on the redrawn core unless it names another.
+
+Rings of the wrong tap and off-grid contacts
+--------------------------------------------
+
+Run: the first complete redrawn core.
+
+LVS found VDD and ``gate`` shorted to VSS through the substrate, and Magic found n-wells without an n-tap (nwell.4) and PMOS more than 15 um from one (LU.3). The ring function took the device type where it needed the tap type, so every PMOS ring was a p-tap. KLayout found licons, vias and via2s 0.165 or 0.195 um wide (licon.1, via.1a, via2.1a) wherever an array's first centre fell on half a grid step, ring contacts meeting at the corners (licon.2, mcon.2, licon.7, li.5), and 583 met1 markers in Magic where rows B and C sent their columns into one shared band from both sides. C_hold's plate lay 0.28 um from the VDD pin (capm.2b asks 1.2 um, capm.11 1.34 um from the capm) and C_det's bottom margin 1.14 um from C_hold's capm. The ring now takes the tap type, array centres snap to the grid, ring contacts keep 0.2 um off the corners, rows B and C have a band each, the pins start 1.4 um past C_hold's plate and C_det moves up by its margin.
+
+Gate path open and top shorted to VSS
+-------------------------------------
+
+Run: the same loop, second run.
+
+LVS found M2P's gate alone on a net and ``top`` on VSS. The met1 that takes M2P's gate bar out to the ``drv`` track stopped 0.025 um short of the bar (m1.2 in KLayout), and the strap between M2P and MHOLD ran over the met1 of MHOLD's ring on its right side. The exit now overlaps the bar by 0.3 um and the strap ends 0.5 um inside the narrower of the two rows. The same run found R_det's p implant 0.16 um from the outer ring's and MSETTLE_LEAK's ring 0.05 um from it (psdm.1 asks 0.38 um), and MSETTLE_LEAK's gate contact 0.2 um from its own p-tap ring (licon.9 with psdm.5a asks 0.235 um). R_det and MSETTLE_LEAK moved away from the ring and the ring of MSETTLE_LEAK leaves 0.2 um more room at the gate contact. The third run was clean in both decks.
+
+C_bot strap tree misses its via3s
+---------------------------------
+
+Run: the same loop, after the divider's straps became a tree and C_det's plate was widened under the ``x`` strap.
+
+The strap onto C_top's plate enclosed its via3s by nothing (m4.3 in KLayout), and C_det's plate, now wider than 3 um, lay 0.3 um from the ``x`` landing, where wide met3 asks 0.4 um (met3.3d in Magic, m3.3cd in KLayout). The strap is now 0.8 um wide and the plate stops 0.4 um from the landing.
+
+Bias bench loses its divider at ff_hot
+--------------------------------------
+
+Run: ``signoff sim signoff/misfire_guard.toml bias`` at ff_hot and ss_cold, with the core started inside its on-time by ``.ic`` on ``hold_n`` and ``bias``.
+
+ss_cold read k = 0.828, but ff_hot read k = 1.000. Without the BigFET the core's rail stays at 1.98 V, MREST recharges C_hold in about 400 ns, and as ``hold_n`` rose MCLR grounded ``bias`` within 150 ns of the first step, before its level was read. The bench now holds ``hold_n`` low through 1 kOhm on the flattened node ``xtrigger.hold_n``, as the block bench did, and reads the same k on the schematic as the block bench (0.8300 and 0.8313).
+
+MHOLD's ring tied only through the substrate
+--------------------------------------------
+
+Run: a reading of the layout against the ring table of the design note, after the first clean run.
+
+MHOLD's p-tap ring had met1 on three sides but no metal path to VSS. LVS matched, because Magic joins every p-tap through the substrate, so no check could see it. Three met1 bridges under the gate sheet now join its right side to the outer ring.

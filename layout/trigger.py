@@ -814,6 +814,10 @@ def main():
         if ys:
             drawing.box("met1", spine[index] - 0.115, min(ys) - 0.16, spine[index] + 0.115, max(ys) + 0.16)
 
+    # MHOLD's ring joins the outer ring on met1 under the gate sheet
+    for y in spread(ring_n[1] + 0.5, ring_n[3] - 0.5, 0.5, 3.0):
+        drawing.box("met1", ring_n[2] + TAP / 2, y - 0.25, width - OUTER - TAP / 2, y + 0.25)
+
     # pins on met3 at the right edge: VSS from the ring, VDD and gate from their sheets
     ring_x = width - OUTER - TAP / 2
     pad = (ring_x - 0.75, vss_pin[1] + 0.1, width - OUTER, vss_pin[3] - 0.1)
