@@ -294,10 +294,6 @@ def draw_mosfet(drawing, row, device, x0):
     return columns[-1] + 0.145
 
 
-def power_width(device):
-    return device["fingers"] * (device["l"] + WIDE_SPACE) + WIDE_SPACE + 0.01
-
-
 def draw_power(drawing, device, kind, x0, base, mirror, bar_outside):
     """One wide device of the gate path, diffusion from x0. Local y runs from 0 at the strap
     side to w; mirror puts the strap side on top. The gate bar lies past w, or past the strap side
@@ -352,11 +348,6 @@ def draw_power(drawing, device, kind, x0, base, mirror, bar_outside):
             # drains run past the strap-side edge onto the strap
             box("met1", x - 0.295, -0.6 if bar_outside else bar[0], x + 0.295, w)
     return stripes[-1] + 0.32, sources, (y(bar[0]), y(bar[1]))
-
-
-def upright_length(l):
-    """Height of an upright device's diffusion."""
-    return 0.29 + l + 0.29
 
 
 def draw_upright(drawing, device, x, bottom, side, targets, record):
@@ -511,7 +502,7 @@ def main():
         row.right = x - DEVICE_GAP
     rows_right = max(row.right for row in rows.values())
 
-    # rings of the small rows: met1 on the tap side and the far end, li where columns and gate exits cross
+    # rings of the small rows: met1 on the tap side and the right end, li where columns and gate exits cross
     for row in rows.values():
         far_low, far_high = row.span(row.tap_low, row.tap_low + TAP)
         near = row.y(-TAP_GAP)
@@ -523,9 +514,8 @@ def main():
             x0, y0, x1, y1 = row.ring
             drawing.box("nwell", x0 - WELL, y0 - WELL, x1 + WELL, y1 + WELL)
 
-        # tap side to its supply track, through the ring's right side
+        # tap side to the nearest spine of its supply, on met2
         supply = SUPPLY[row.kind]
-        x0, y0, x1, y1 = row.ring
         tap_y = (far_low + far_high) / 2
         for x in spread(row_left + 0.5, row_left + 1.6, 0.26, 0.6):
             drawing.via1(x, tap_y)
@@ -536,8 +526,8 @@ def main():
         spans[spines_of(supply)[-1]].append(tap_y)
 
     # gate path: M2P at the bottom, the strap, MHOLD above it
-    kind_p, sheet_p, strap_net, (m2p,) = power["P"]
-    kind_n, sheet_n, _, (mhold,) = power["N"]
+    kind_p, _, _, (m2p,) = power["P"]
+    kind_n, _, _, (mhold,) = power["N"]
     power_left = rows_right + 2.2
     x_p = power_left + TAP + TAP_GAP
     bar_gap_p = CONTACT_GAP[kind_p] + 0.25 + 0.3
@@ -662,7 +652,7 @@ def main():
 
     # MIM capacitors
     unit, pitch, size, clearance = DIVIDER_UNIT, DIVIDER_PITCH, DIVIDER_SIZE, CLEARANCE
-    (_, vdd, bias), (_, _, vss) = DIVIDER
+    (_, _, bias), (_, _, vss) = DIVIDER
     capacitors = {name: (w, l, top_net, bottom_net) for name, w, l, top_net, bottom_net in CAPACITORS}
     divider_height = (size - 1) * pitch + unit
 
