@@ -238,6 +238,89 @@ def measure_powered_zap(waves):
     return figures, notes
 
 
+# A record must run this long past the kick or zap, so that a clamp still held at
+# its end prints a lower bound that fails the 5 us rows.
+RECORD_AFTER_EVENT = 6e-6
+
+# Rises of trig closer than this to the one before belong to the same firing, because
+# the supply's tank rings for a few ns after each edge.
+REFIRE_GAP = 20e-9
+
+
+def release_after(time, source, rail, gate, trig, on, event):
+    """Release, re-fires and the rail's peak after a clamp fired on a powered rail.
+
+    The release is the time from the event until the gate stays below 0.3 V. The
+    first on-time ends where on falls through half the rail, and each later rise of
+    trig through half the rail is a re-fire.
+    """
+    notes = []
+    if time[-1] - event < RECORD_AFTER_EVENT:
+        raise MeasureError(f"the record ends {(time[-1] - event) * 1e6:.3g} us after the "
+                           f"event, less than {RECORD_AFTER_EVENT * 1e6:g} us")
+    if np.interp(event, time, source) <= 0:
+        raise MeasureError("the supply is not up at the event")
+    early = first_above(time, gate, 0.3)
+    if early is not None and early < event:
+        raise MeasureError("the gate passes 0.3 V before the event, the clamp fired "
+                           "during the power-up")
+
+    fired = first_above(time, gate, 0.3, after=event)
+    if fired is None:
+        notes.append("the clamp never fired, so release and refires are 0")
+        return {"release": 0.0, "refires": 0.0,
+                "vrail_max": peak(time, rail, start=event)}, notes
+
+    ended = next_crossing(time, on - rail / 2, 0.0, rising=False, after=fired)
+    if ended is None and first_above(time, on - rail / 2, 0.0, after=event) is None:
+        # fired through the fast path alone, so the gate's own fall ends the firing
+        ended = next_crossing(time, gate, 0.3, rising=False, after=fired)
+
+    settled = last_fall(time, gate, 0.3)
+    if settled is None:
+        settled = time[-1]
+        notes.append("release is a lower bound, the gate is above 0.3 V at the end "
+                     "of the record")
+
+    if ended is None:
+        notes.append("the first on-time never ends, so refires is 0 and vrail_max is "
+                     "the rail at the end of the record")
+        return {"release": (settled - event) * 1e6, "refires": 0.0,
+                "vrail_max": abs(rail[-1])}, notes
+
+    rises = crossings(time, trig - rail / 2, 0.0, rising=True)
+    refires, last = 0, None
+    for rise in rises[rises > ended]:
+        if last is None or rise - last >= REFIRE_GAP:
+            refires += 1
+        last = rise
+    figures = {
+        "release": (settled - event) * 1e6,
+        "refires": float(refires),
+        "vrail_max": peak(time, rail, start=ended),
+    }
+    return figures, notes
+
+
+def measure_bondwire(waves):
+    time, kick = waves["time"], waves["kick"]
+    if np.max(np.abs(kick)) < 1e-3:
+        raise MeasureError("the kick never passes 1 mA, there is no kick")
+    event = first_above(time, np.abs(kick), 0.01 * np.max(np.abs(kick)))
+    return release_after(time, *(waves[name] for name in ("src", "rail", "gate", "trig", "on")),
+                         event)
+
+
+def measure_bondwire_zap(waves):
+    time, relay = waves["time"], waves["relay"]
+    if np.max(relay) <= 0:
+        raise MeasureError("the relay never closes, there is no zap")
+    event = first_above(time, relay, 0.01 * np.max(relay))
+    figures, notes = release_after(
+        time, *(waves[name] for name in ("src", "rail", "gate", "trig", "on")), event)
+    return {"vpeak": peak(time, waves["rail"], start=event), **figures}, notes
+
+
 def measure_channel(waves):
     return {"ipeak": peak(waves["time"], waves["ichan"]) * 1e3}, []
 
@@ -365,6 +448,10 @@ BENCHES = {
     "release": (measure_release, {"release.raw": ("src", "rail", "gate", "trig")}),
     "powered_zap": (measure_powered_zap, {
         "powered_zap.raw": ("src", "rail", "gate", "relay")}),
+    "bondwire": (measure_bondwire, {
+        "bondwire.raw": ("src", "rail", "gate", "trig", "on", "kick")}),
+    "bondwire_zap": (measure_bondwire_zap, {
+        "bondwire_zap.raw": ("src", "rail", "gate", "trig", "on", "relay")}),
     "ramp": (measure_channel, {"ramp.raw": ("rail", "ichan")}),
     "noise": (measure_channel, {"noise.raw": ("rail", "ichan")}),
     "powerup": (measure_channel, {"powerup.raw": ("rail", "ichan")}),
