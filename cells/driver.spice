@@ -27,11 +27,15 @@ XMHOLD top top gate VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=
 * drains a gate stranded on a collapsed rail, where the driver has no supply. Its lvt threshold
 * lies below the BigFET's at every corner. 10/0.5 takes 1 mA at a 1.2 V gate, so the gate
 * tracks the rail within a few ns.
-XMBLEED gate gate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMBLEED gate gate bleed VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMHELDP held drv VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHELDN held drv VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBLEED_ON bleed held VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMDRAIN gate gate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * weak, long pull-down
 * The rail recovers on the BigFET's Miller plateau at I/Cgd, so this current sets the recovery
 * slope seen by the detector and must stay small.
-XM2N gate drv VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2N gate drv VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends driver
