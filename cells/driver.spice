@@ -22,20 +22,37 @@ XM2P top drv VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=0.18 nf=40 ad=29 as=30.45 p
 * carry the HBM onset current with 30 mV more rail than 100 um would need.
 XMHOLD top top gate VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
 
-* gate bleeder
+* gate bleeder, only while the clamp is held
 * The holding diode only pulls up, so the bleeder lets the gate follow a falling rail and
-* drains a gate stranded on a collapsed rail, where the driver has no supply. Its lvt threshold
-* lies below the BigFET's at every corner. 10/0.5 takes 1 mA at a 1.2 V gate, so the gate
-* tracks the rail within a few ns.
+* drains a gate stranded on a collapsed rail. Its lvt threshold lies below the BigFET's at
+* every corner, and 10/0.5 takes 1 mA at a 1.2 V gate, so the gate tracks the rail within a
+* few ns. Behind a bond wire that current would also drop the BigFET's 0.4 A within a few ns
+* at the release and fire the detector again, so the switch takes the bleeder away once drv
+* turns the stage off.
 XMBLEED gate gate bleed VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMHELDP held drv VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBLEED_ON bleed held VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* held, the gate's own level while drv is low
+* The PMOS runs from the gate, not from VDD, so a gate stranded on a collapsed rail still turns
+* the bleeder on. The NMOS is the stronger, so held falls while drv is still below the stage-2
+* PMOS's threshold and the bleeder is gone before that PMOS lets go of the gate.
+XMHELDP held drv gate VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHELDN held drv VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBLEED_ON bleed held VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* slow release
+* Once the stage is off the gate falls on about 40 to 60 uA, 10 to 15 mV/ns on the BigFET's
+* gate, so the BigFET's current falls over 60 to 150 ns. The long M2N is current-limited, and
+* the small lvt diode also drains the gate where drv has no supply.
+XM2N gate drv VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDRAIN gate gate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* weak, long pull-down
-* The rail recovers on the BigFET's Miller plateau at I/Cgd, so this current sets the recovery
-* slope seen by the detector and must stay small.
-XM2N gate drv VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* overvoltage keeper
+* A slow release lets the rail creep up without an edge for the detector when charge is left
+* behind a zap (4 kV, or 100 pF of domain decoupling). Three diodes from VDD hold the gate up
+* once the rail passes about 3.5 to 4.5 V, and pass a few nA at 1.98 V.
+XMOVER1 VDD VDD over1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOVER2 over1 over1 over2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOVER3 over2 over2 over3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOVER4 over3 over3 gate VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends driver

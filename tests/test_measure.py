@@ -431,6 +431,172 @@ def test_powered_zap_not_exercised_fails(changes, message):
         measure.measure_powered_zap(powered_zap_waves(**changes))
 
 
+# bond wire
+
+BOND_RAIL = [(0, 0), (1000, 1.8), (3000, 1.8), (3001, 3.0), (3005, 1.75), (3600, 1.75),
+             (3650, 1.9), (3700, 1.8), (10000, 1.8)]
+BOND_GATE = [(0, 0), (3000.5, 0), (3001, 1.2), (3005, 1.05), (3600, 1.05), (3700, 0.1),
+             (10000, 0)]
+BOND_ON = [(0, 0), (3001, 0), (3002, 1.75), (3600, 1.75), (3602, 0), (10000, 0)]
+BOND_TRIG = [(0, 0), (3000.3, 0), (3000.5, 1.8), (3003, 1.8), (3003.5, 0), (10000, 0)]
+BOND_KICK = [(0, 0), (3000, 0), (3001, 0.5), (3002, 0.5), (3003, 0), (10000, 0)]
+
+# The kick passes 1% of 0.5 A at 3000.01 ns, and the gate falls through 0.3 V at
+# 3600 + 0.75 / 0.95 x 100 ns.
+KICK = 3000.01
+BOND_FALL = 3600 + 0.75 / 0.95 * 100
+
+
+def bondwire_waves(gate=BOND_GATE, rail=BOND_RAIL, on=BOND_ON, trig=BOND_TRIG, kick=BOND_KICK,
+                   source=((0, 0), (1000, 1.8), (10000, 1.8)), stop=10000):
+    time = nanoseconds(stop)
+    return waves(time, src=pwl(time, *source), rail=pwl(time, *rail), gate=pwl(time, *gate),
+                 on=pwl(time, *on), trig=pwl(time, *trig), kick=pwl(time, *kick))
+
+
+def refire(start, peak=1.8):
+    """A trig pulse 2 ns wide starting at `start`."""
+    return [(start, 0), (start + 0.5, peak), (start + 2, peak), (start + 2.5, 0)]
+
+
+def test_bondwire_known():
+    result, notes = measure.measure_bondwire(bondwire_waves())
+    assert result["release"] == pytest.approx((BOND_FALL - KICK) * 1e-3)
+    assert result["refires"] == 0
+    assert result["vrail_max"] == pytest.approx(1.9)
+    assert notes == []
+
+
+def test_bondwire_kick_of_either_sign():
+    negative = [(time, -value) for time, value in BOND_KICK]
+    result, _ = measure.measure_bondwire(bondwire_waves(kick=negative))
+    assert result["release"] == pytest.approx((BOND_FALL - KICK) * 1e-3)
+
+
+def test_bondwire_later_fall_after_a_refire():
+    # fired again at 4000 ns, gate through 0.3 V at 4500 + 0.7 / 0.9 x 100 ns
+    gate = BOND_GATE[:-1] + [(4000, 0.1), (4001, 1.0), (4500, 1.0), (4600, 0.1), (10000, 0)]
+    trig = BOND_TRIG[:-1] + refire(4000) + [(10000, 0)]
+    result, notes = measure.measure_bondwire(bondwire_waves(gate=gate, trig=trig))
+    assert result["release"] == pytest.approx((4500 + 0.7 / 0.9 * 100 - KICK) * 1e-3)
+    assert result["refires"] == 1
+    assert notes == []
+
+
+@pytest.mark.parametrize("starts, expected", [
+    ([4000, 4010], 1),
+    ([4000, 4030], 2),
+    ([4000, 4010, 4020, 4030], 1),
+    ([3004], 0),
+])
+def test_bondwire_refires_merge_ringing(starts, expected):
+    # Rises within 20 ns of the one before are one firing; trig before the
+    # on-time ends at 3601 ns is the kick's own.
+    trig = BOND_TRIG[:-1]
+    for start in starts:
+        trig += refire(start)
+    result, _ = measure.measure_bondwire(bondwire_waves(trig=trig + [(10000, 0)]))
+    assert result["refires"] == expected
+
+
+def test_bondwire_refire_below_half_the_rail_is_not_counted():
+    trig = BOND_TRIG[:-1] + refire(4000, peak=0.8) + [(10000, 0)]
+    result, _ = measure.measure_bondwire(bondwire_waves(trig=trig))
+    assert result["refires"] == 0
+
+
+@pytest.mark.parametrize("bumps, expected", [
+    ([(3650, 2.3), (3700, 1.8), (5000, 1.8), (5010, 2.0)], 2.3),
+    ([(3650, 2.0), (3700, 1.8), (5000, 1.8), (5010, 2.3)], 2.3),
+])
+def test_bondwire_rail_peak_either_order(bumps, expected):
+    rail = BOND_RAIL[:6] + bumps + [(5020, 1.8), (10000, 1.8)]
+    result, _ = measure.measure_bondwire(bondwire_waves(rail=rail))
+    assert result["vrail_max"] == pytest.approx(expected)
+
+
+def test_bondwire_rail_peak_counts_after_the_first_release_only():
+    # the kick's own 3.0 V is before the on-time ends
+    result, _ = measure.measure_bondwire(bondwire_waves())
+    assert result["vrail_max"] < 3.0
+
+
+def test_bondwire_held_gate_is_a_lower_bound_that_fails_5_us():
+    gate = BOND_GATE[:4] + [(10000, 1.05)]
+    on = BOND_ON[:3] + [(10000, 1.75)]
+    result, notes = measure.measure_bondwire(bondwire_waves(gate=gate, on=on))
+    assert result["release"] == pytest.approx((10000 - KICK) * 1e-3)
+    assert result["release"] > 5
+    assert result["vrail_max"] == pytest.approx(1.8)
+    assert any("lower bound" in note for note in notes)
+    assert any("never ends" in note for note in notes)
+
+
+def test_bondwire_fast_path_firing_ends_at_the_gate_fall():
+    # on never rises, so the firing ends where the gate falls through 0.3 V at 3010 ns
+    gate = [(0, 0), (3000.5, 0), (3001, 1.2), (3005, 1.2), (3015, 0), (10000, 0)]
+    rail = BOND_RAIL[:5] + [(3100, 1.75), (3120, 1.95), (3140, 1.8), (10000, 1.8)]
+    result, notes = measure.measure_bondwire(
+        bondwire_waves(gate=gate, rail=rail, on=[(0, 0), (10000, 0)]))
+    assert result["release"] == pytest.approx((3015 - 0.3 / 1.2 * 10 - KICK) * 1e-3)
+    assert result["vrail_max"] == pytest.approx(1.95)
+    assert notes == []
+
+
+def test_bondwire_never_fired_reads_zero():
+    gate = [(0, 0), (3000.5, 0), (3001, 0.2), (3010, 0), (10000, 0)]
+    result, notes = measure.measure_bondwire(bondwire_waves(gate=gate))
+    assert result == {"release": 0.0, "refires": 0.0, "vrail_max": pytest.approx(3.0)}
+    assert "never fired" in notes[0]
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"kick": [(0, 0), (10000, 0)]}, "no kick"),
+    ({"stop": 8500}, "less than 6 us"),
+    ({"source": [(0, 0), (10000, 0)]}, "supply is not up"),
+    ({"gate": [(0, 0), (500, 0), (510, 1.0), (520, 0)] + BOND_GATE[1:]}, "before the event"),
+])
+def test_bondwire_not_exercised_fails(changes, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.measure_bondwire(bondwire_waves(**changes))
+
+
+def bondwire_zap_waves(gate=BOND_GATE, rail=BOND_RAIL, relay=((0, 0), (3000, 0), (3001, 2000))):
+    time = nanoseconds(10000)
+    return waves(time, src=pwl(time, (0, 0), (1000, 1.8), (10000, 1.8)), rail=pwl(time, *rail),
+                 gate=pwl(time, *gate), on=pwl(time, *BOND_ON), trig=pwl(time, *BOND_TRIG),
+                 relay=pwl(time, *relay, (10000, relay[-1][1])))
+
+
+def test_bondwire_zap_known():
+    # the relay passes 1% of 2000 V at 3000.01 ns
+    result, notes = measure.measure_bondwire_zap(bondwire_zap_waves())
+    assert result["vpeak"] == pytest.approx(3.0)
+    assert result["release"] == pytest.approx((BOND_FALL - 3000.01) * 1e-3)
+    assert result["refires"] == 0
+    assert notes == []
+
+
+def test_bondwire_zap_peak_is_after_the_zap():
+    rail = [(0, 0), (500, 3.5), (1000, 1.8)] + BOND_RAIL[2:]
+    result, _ = measure.measure_bondwire_zap(bondwire_zap_waves(rail=rail))
+    assert result["vpeak"] == pytest.approx(3.0)
+
+
+def test_bondwire_zap_quiet_clamp_passes_on_its_peak():
+    gate = [(0, 0), (10000, 0)]
+    rail = [(0, 0), (1000, 1.8), (3000, 1.8), (3001, 2.4), (3005, 1.8), (10000, 1.8)]
+    result, notes = measure.measure_bondwire_zap(bondwire_zap_waves(gate=gate, rail=rail))
+    assert result["vpeak"] == pytest.approx(2.4)
+    assert result["release"] == 0
+    assert "never fired" in notes[0]
+
+
+def test_bondwire_zap_without_relay_fails():
+    with pytest.raises(MeasureError, match="no zap"):
+        measure.measure_bondwire_zap(bondwire_zap_waves(relay=((0, 0), (10000, 0))))
+
+
 # standby
 
 def test_standby_sign_does_not_matter():
@@ -617,6 +783,14 @@ KNOWN = [
      {"vpeak": 4.2, "tsettle": (3650 + 0.31 / 0.4 * 350 - 3000.001) * 1e-3}, False),
     ("powered_zap", {"powered_zap": "powered_zap_stuck.raw"},
      {"vpeak": 3.9, "tsettle": (8000 - 3000.001) * 1e-3}, True),
+    ("bondwire", {"bondwire": "bondwire.raw"},
+     {"release": (4500 + 0.7 / 0.9 * 100 - 3000.002) * 1e-3, "refires": 1, "vrail_max": 2.2},
+     False),
+    ("bondwire", {"bondwire": "bondwire_stuck.raw"},
+     {"release": (10000 - 3000.002) * 1e-3, "refires": 11, "vrail_max": 2.9}, True),
+    ("bondwire_zap", {"bondwire_zap": "bondwire_zap.raw"},
+     {"vpeak": 3.7, "release": (3970 - 3000.0005) * 1e-3, "refires": 0, "vrail_max": 1.95},
+     False),
     ("ramp", {"ramp": "ramp.raw"}, {"ipeak": 0.42}, False),
     ("powerup", {"powerup": "ramp.raw"}, {"ipeak": 0.42}, False),
     ("noise", {"noise": "noise.raw"}, {"ipeak": 3.1}, False),
@@ -698,6 +872,14 @@ def test_cli_reads_signoff_dir(tmp_path):
     ("powered_zap", {}, "cannot read"),
     ("powered_zap", {"powered_zap": edited("powered_zap.raw", b"v(relay)", b"v(relax)")},
      "lacks relay"),
+    ("bondwire", {"bondwire": b""}, "empty"),
+    ("bondwire", {"bondwire": garbled("bondwire.raw")}, "no. variables"),
+    ("bondwire", {"bondwire": edited("bondwire.raw", b"i(kick)", b"i(kik)")}, "lacks kick"),
+    ("bondwire", {}, "cannot read"),
+    ("bondwire_zap", {"bondwire_zap": b""}, "empty"),
+    ("bondwire_zap", {"bondwire_zap": garbled("bondwire_zap_quiet.raw")}, "no. variables"),
+    ("bondwire_zap", {"bondwire_zap": edited("bondwire_zap.raw", b"v(on)", b"v(of)")},
+     "lacks on"),
     ("nosuch", {}, "unknown bench"),
 ])
 def test_cli_broken_input_fails(tmp_path, bench, files, message):
@@ -706,6 +888,14 @@ def test_cli_broken_input_fails(tmp_path, bench, files, message):
     assert result.stdout == ""
     assert len(result.stderr.splitlines()) == 1
     assert message.lower() in result.stderr.lower()
+
+
+def test_cli_bondwire_zap_quiet_prints_zero(tmp_path):
+    result = run("bondwire_zap", folder_with(tmp_path, bondwire_zap="bondwire_zap_quiet.raw"))
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == {"vpeak": pytest.approx(2.5), "release": 0,
+                                      "refires": 0, "vrail_max": pytest.approx(2.5)}
+    assert "never fired" in result.stderr
 
 
 def test_cli_without_folder_fails():

@@ -137,6 +137,61 @@ def cases():
                  (8000, 0.3)),
         gate=pwl(time, (0, 0), (3000.2, 0), (3001, 2.0), (3040, 1.0), (8000, 1.0)))
 
+    # bond wire: kick at 3000 ns, on-time ends at 3600 ns, one re-fire at 4000 ns with
+    # ringing on trig 10 ns later, gate below 0.3 V for good at 4577.8 ns
+    time = grid((0, 10000, 10), (2990, 3020, 0.1), (3590, 3720, 1), (3990, 4020, 0.1),
+                (4490, 4620, 1))
+    source = pwl(time, (0, 0), (1000, 1.8), (10000, 1.8))
+    files["bondwire.raw"] = transient(
+        time, True, src=source,
+        rail=pwl(time, (0, 0), (1000, 1.8), (3000, 1.8), (3001, 3.0), (3005, 1.75), (3600, 1.75),
+                 (3650, 1.9), (3700, 1.8), (4000, 1.8), (4001, 2.2), (4005, 1.75), (4500, 1.75),
+                 (4550, 1.85), (4600, 1.8), (10000, 1.8)),
+        gate=pwl(time, (0, 0), (3000.5, 0), (3001, 1.2), (3005, 1.05), (3600, 1.05),
+                 (3700, 0.1), (4000, 0.1), (4001, 1.0), (4500, 1.0), (4600, 0.1), (10000, 0)),
+        trig=pwl(time, (0, 0), (3000.3, 0), (3000.5, 1.8), (3003, 1.8), (3003.5, 0),
+                 (4000.3, 0), (4000.5, 1.8), (4002, 1.8), (4002.5, 0), (4010, 0), (4010.5, 1.2),
+                 (4011, 0), (10000, 0)),
+        on=pwl(time, (0, 0), (3001, 0), (3002, 1.75), (3600, 1.75), (3602, 0), (4001, 0),
+               (4002, 1.75), (4500, 1.75), (4502, 0), (10000, 0)),
+        i_kick=pwl(time, (0, 0), (3000, 0), (3000.2, 0.5), (3002, 0.5), (3002.2, 0),
+                   (10000, 0)))
+
+    # relaxation: the gate sags to 0.97 V and the clamp fires again every 500 ns
+    rail, gate, trig, on = ([(0, 0), (1000, 1.8), (3000, 1.8)], [(0, 0), (3000.5, 0)],
+                            [(0, 0), (3000.3, 0)], [(0, 0), (3001, 0)])
+    for start in range(3000, 9000, 500):
+        rail += [(start + 1, 2.9), (start + 5, 1.9), (start + 480, 1.9)]
+        gate += [(start + 1, 1.26), (start + 478, 1.26), (start + 480, 0.97)]
+        trig += [(start + 0.5, 1.8), (start + 3, 1.8), (start + 3.5, 0), (start + 499.5, 0)]
+        on += [(start + 2, 1.9), (start + 470, 1.9), (start + 472, 0), (start + 500.5, 0)]
+    corners = [point[0] for point in rail + gate + trig + on]
+    time = grid((0, 10000, 10), (2990, 3010, 0.1), points=corners)
+    files["bondwire_stuck.raw"] = transient(
+        time, False, src=pwl(time, (0, 0), (1000, 1.8), (10000, 1.8)), rail=pwl(time, *rail, (10000, 1.9)),
+        gate=pwl(time, *gate, (10000, 1.26)), trig=pwl(time, *trig, (10000, 0)),
+        on=pwl(time, *on, (10000, 1.9)),
+        i_kick=pwl(time, (0, 0), (3000, 0), (3000.2, 0.5), (3002, 0.5), (3002.2, 0),
+                   (10000, 0)))
+
+    # zap on the bond-wire rail, relay at 3000 ns, gate below 0.3 V for good at 3970 ns
+    time = grid((0, 10000, 10), (2990, 3020, 0.1), (3890, 4000, 1))
+    source = pwl(time, (0, 0), (1000, 1.8), (10000, 1.8))
+    relay = pwl(time, (0, 0), (3000, 0), (3000.1, 2000), (10000, 2000))
+    files["bondwire_zap.raw"] = transient(
+        time, True, src=source, relay=relay,
+        rail=pwl(time, (0, 0), (1000, 1.8), (3000, 1.8), (3000.5, 3.7), (3003, 2.6),
+                 (3900, 1.75), (3950, 1.95), (4000, 1.8), (10000, 1.8)),
+        gate=pwl(time, (0, 0), (3000.2, 0), (3001, 2.0), (3900, 1.0), (4000, 0), (10000, 0)),
+        trig=pwl(time, (0, 0), (3000.1, 0), (3000.3, 1.8), (3010, 1.8), (3011, 0), (10000, 0)),
+        on=pwl(time, (0, 0), (3001, 0), (3002, 1.8), (3900, 1.75), (3902, 0), (10000, 0)))
+    files["bondwire_zap_quiet.raw"] = transient(
+        time, False, src=source, relay=relay,
+        rail=pwl(time, (0, 0), (1000, 1.8), (3000, 1.8), (3000.5, 2.5), (3003, 1.8),
+                 (10000, 1.8)),
+        gate=pwl(time, (0, 0), (3000.5, 0), (3001, 0.05), (3010, 0), (10000, 0)),
+        trig=np.zeros(time.size), on=np.zeros(time.size))
+
     # ramp and noise
     time = grid((0, 40, 0.5))
     files["ramp.raw"] = transient(
