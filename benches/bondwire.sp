@@ -20,6 +20,9 @@ Vkick kick vdd 0
 
 .csparam stop={tstop}
 
+* Steps of 0.1 ns at most, because the supply's tank rings at up to 500 MHz (10 nH with
+* 10 pF) and a re-fire lifts the rail within 2 ns. The record runs 9 us past the event, so a
+* clamp that never lets go reads more than 5 us. One run takes about 8 s on one thread.
 .control
 save v(src) v(vdd) v(xclamp.gate) v(xclamp.xtrigger.trig) v(xclamp.xtrigger.on) i(vkick)
 tran 0.1n $&stop 0 0.1n

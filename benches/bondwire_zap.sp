@@ -19,6 +19,8 @@ Xclamp vdd 0 clamp
 Xhbm vdd 0 hbm_network vzap={vzap} delay={tzap}
 
 .csparam stop={tstop}
+* Steps of 0.1 ns at most, as in the bondwire deck, cut further by the tolerances of the
+* powered_zap deck while the zap's edge and any re-fire last. One run takes about 8 s.
 .options trtol=1 reltol=1e-4
 
 .control

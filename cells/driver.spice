@@ -40,16 +40,16 @@ XMHELDP held drv gate VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29
 XMHELDN held drv VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * slow release
-* Once the stage is off the gate falls on about 40 to 60 uA, 10 to 15 mV/ns on the BigFET's
-* gate, so the BigFET's current falls over 60 to 150 ns. The long M2N is current-limited, and
-* the small lvt diode also drains the gate where drv has no supply.
+* Once the stage is off, the gate falls on 35 to 55 uA, so the BigFET's current falls over
+* 60 to 160 ns instead of a few ns. The long M2N is current-limited, and the small lvt diode
+* also drains the gate where drv has no supply.
 XM2N gate drv VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDRAIN gate gate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * overvoltage keeper
-* A slow release lets the rail creep up without an edge for the detector when charge is left
-* behind a zap (4 kV, or 100 pF of domain decoupling). Three diodes from VDD hold the gate up
-* once the rail passes about 3.5 to 4.5 V, and pass a few nA at 1.98 V.
+* A slow release lets the rail creep up, with no edge for the detector, when charge is left
+* behind a zap (4 kV, or 100 pF of domain decoupling). Four diodes from VDD hold the gate up
+* once the rail passes about 4.5 to 5 V. Three would clamp lower but leak 1 uA at ff_hot.
 XMOVER1 VDD VDD over1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMOVER2 over1 over1 over2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMOVER3 over2 over2 over3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

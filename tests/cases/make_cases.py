@@ -139,8 +139,9 @@ def cases():
 
     # bond wire: kick at 3000 ns, on-time ends at 3600 ns, one re-fire at 4000 ns with
     # ringing on trig 10 ns later, gate below 0.3 V for good at 4577.8 ns
-    time = grid((0, 10000, 10), (2990, 3020, 0.1), (3590, 3720, 1), (3990, 4020, 0.1),
-                (4490, 4620, 1))
+    time = grid((0, 10000, 100), (3590, 3720, 5), (4490, 4620, 5),
+                points=[3000.2, 3000.3, 3000.5, 3001, 3002, 3002.2, 3003, 3003.5, 3005, 3602,
+                        4000.3, 4000.5, 4001, 4002, 4002.5, 4005, 4010, 4010.5, 4011, 4502])
     source = pwl(time, (0, 0), (1000, 1.8), (10000, 1.8))
     files["bondwire.raw"] = transient(
         time, True, src=source,
@@ -166,16 +167,17 @@ def cases():
         trig += [(start + 0.5, 1.8), (start + 3, 1.8), (start + 3.5, 0), (start + 499.5, 0)]
         on += [(start + 2, 1.9), (start + 470, 1.9), (start + 472, 0), (start + 500.5, 0)]
     corners = [point[0] for point in rail + gate + trig + on]
-    time = grid((0, 10000, 10), (2990, 3010, 0.1), points=corners)
+    time = grid((0, 10000, 250), points=corners + [3000.2, 3002, 3002.2])
     files["bondwire_stuck.raw"] = transient(
-        time, False, src=pwl(time, (0, 0), (1000, 1.8), (10000, 1.8)), rail=pwl(time, *rail, (10000, 1.9)),
+        time, True, src=pwl(time, (0, 0), (1000, 1.8), (10000, 1.8)), rail=pwl(time, *rail, (10000, 1.9)),
         gate=pwl(time, *gate, (10000, 1.26)), trig=pwl(time, *trig, (10000, 0)),
         on=pwl(time, *on, (10000, 1.9)),
         i_kick=pwl(time, (0, 0), (3000, 0), (3000.2, 0.5), (3002, 0.5), (3002.2, 0),
                    (10000, 0)))
 
     # zap on the bond-wire rail, relay at 3000 ns, gate below 0.3 V for good at 3970 ns
-    time = grid((0, 10000, 10), (2990, 3020, 0.1), (3890, 4000, 1))
+    time = grid((0, 10000, 100), (3890, 4000, 5),
+                points=[3000.1, 3000.2, 3000.3, 3000.5, 3001, 3002, 3003, 3010, 3011, 3902, 3950])
     source = pwl(time, (0, 0), (1000, 1.8), (10000, 1.8))
     relay = pwl(time, (0, 0), (3000, 0), (3000.1, 2000), (10000, 2000))
     files["bondwire_zap.raw"] = transient(
