@@ -70,16 +70,28 @@ Sizes
      - the turn-on devices pull 200 um of PMOS gate down within 0.1 ns
    * - driver
      - stage 2
-     - PMOS 200/0.18 (40 fingers), NMOS 1/0.5
-     - strong pull-up, weak pull-down (see Release); 0.18 um to keep the PMOS leakage down at ff_hot
+     - PMOS 200/0.18 (40 fingers), NMOS 0.42/2
+     - strong pull-up, current-limited pull-down (see Release behind a bond wire); 0.18 um to keep the PMOS leakage down at ff_hot
    * - driver
      - holding diode
      - nfet_01v8_lvt 200/0.15 (40 fingers)
      - gate one lvt threshold below the rail, see Holding output stage
    * - driver
      - gate bleeder
-     - nfet_01v8_lvt 10/0.5, diode
-     - lets the gate follow a falling rail and drains a stranded gate
+     - nfet_01v8_lvt 10/0.5, diode, behind an lvt 40/0.15 switch
+     - lets the gate follow a falling rail and drains a stranded gate, only while the clamp is held
+   * - driver
+     - ``held`` inverter
+     - lvt PMOS 1/0.35 from the gate, NMOS 2/0.15
+     - switches the bleeder off before the stage-2 PMOS lets go
+   * - driver
+     - slow drain
+     - nfet_01v8_lvt 0.42/1, diode
+     - with the stage-2 NMOS, 35 to 55 uA on the released gate
+   * - driver
+     - overvoltage keeper
+     - four nfet_01v8 1/0.15 diodes from VDD to the gate
+     - holds the clamp on above about 4.5 to 5 V
    * - BigFET
      - nfet_01v8
      - 2000/0.18, nf = 400
@@ -152,9 +164,114 @@ On a 2 kV edge the rail slews at 10 to 17 V/ns before the BigFET conducts. Throu
 Release
 ~~~~~~~
 
-When the gate is released on a held 1.98 V source behind 50 Ohm, the rail recovers along the BigFET's Miller plateau at about I_pd/C_gd. The stage-2 pull-down is a 1/0.5 um device, and the bleeder adds its own current, so the rail comes back within a few ns once the gate leaves its held level. In the last whole ``signoff run`` the release bench reads a peak recovery slope of 0.10 to 0.14 V/ns over the corners, below half the 0.5 V/ns that the detector must catch. That is as steep as the slowest ramp that fires the detector at ff_hot, but the recovery spans only about 0.7 V in a few ns, so the lag on ``x`` stays small and ``trig`` peaks at 3.5 mV. The clamp lets go cleanly.
+When the gate is released on a held 1.98 V source behind 50 Ohm, the rail recovers along the BigFET's Miller plateau at about I_pd/C_gd. Until the bond-wire repair below, the stage-2 pull-down was a 1/0.5 um device and the bleeder added its own current, so the rail came back within a few ns once the gate left its held level. In the last whole ``signoff run`` the release bench reads a peak recovery slope of 0.10 to 0.14 V/ns over the corners, below half the 0.5 V/ns that the detector must catch. That is as steep as the slowest ramp that fires the detector at ff_hot, but the recovery spans only about 0.7 V in a few ns, so the lag on ``x`` stays small and ``trig`` peaks at 3.5 mV. The clamp lets go cleanly.
 
 On the 5 V pulse itself the source is still there when the on-time ends. The rail then jumps towards 5 V and the detector fires again, as it must while the rail is overstressed.
+
+Release behind a bond wire
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A bonded die sees its supply through 1 to 10 nH of bond wire. Behind a stiff supply the held clamp draws 0.2 to 0.44 A, and when that current stops within a few ns the wire's L·dI/dt lifts the rail by about a volt. That fires the detector again, MSET pulls ``hold_n`` only part way down, and a shorter on-time follows, over and over (review finding B1). The first circuit never let go in 10 of the 30 cases of the bondwire bench below, and fired again up to 56 times in 9 us (Design failures).
+
+The cases cannot be told apart by the rail's level. A held rail sits on the clamp's own I-V curve whoever drives it, so a supply behind a bond wire, a 5 V pulse and a 2 kV zap 190 ns in all hold it near the same level. A release keyed to that level would let go of the zap with hundreds of volts left on the tester (review finding P1). We separate them in time instead. With 10 nH and 0.44 A, the kick stays under 0.1 V if the BigFET's current falls over at least 50 ns, while the on-time is hundreds of ns and every row allows microseconds for the release.
+
+The release now works as follows. While the clamp is held, ``drv`` is low and the inverter MHELDP/MHELDN holds ``held`` at the gate's own level, so the 40/0.15 lvt switch MBLEED_ON connects the bleeder and the holding loop behaves as before. When the on-time ends, stage 1 drives ``drv`` up. Its 2/0.15 NMOS pulls ``held`` down while ``drv`` is still near the NMOS threshold, so the bleeder is gone before the stage-2 PMOS lets go of the gate. From then on only the 0.42/2 stage-2 NMOS and the 0.42/1 lvt diode MDRAIN drain the gate, 35 to 55 uA together, and the gate takes 70 to 150 ns to fall from its held level to 0.3 V. Both are current-limited over most of the swing, so the fall is nearly linear.
+
+Two details keep the old duties of the bleeder. MHELDP runs from the gate rather than from VDD. A gate stranded on a collapsed rail (1.0 V on a 0.22 V rail, where the detector fired late on 100 pF) therefore still lifts ``held`` and keeps the bleeder on, while the driver has no supply. A clamp that lets go slowly can also let charge left behind a zap creep onto the rail, with no edge for the detector. This happened with 4 kV at ss_cold and, before the repair, with 100 pF (Design failures). Four diode-connected nfet_01v8 from VDD to the gate, MOVER1 to MOVER4, hold the clamp on once the rail passes about 4.5 to 5 V, and pass a few nA at 1.98 V.
+
+The bondwire bench feeds the clamp from vdd, up in 1 us, through 0.2 Ohm and lbond (1, 5, 10 nH), with cdomain (10, 100 pF) on the rail. A 0.5 A current kick of 2 ns with 0.2 ns edges at 3 us fires the clamp once. The measure prints ``release``, the time from the kick until the gate stays below 0.3 V, ``refires``, the number of rises of ``trig`` through half the rail after ``on`` first falls (rises within 20 ns of the one before count once, because the supply's tank rings for a few ns), and ``vrail_max``, the rail's peak after that first fall. A clamp still held at the end of the record prints the record's length after the kick, 9 us, which fails the row. The bondwire_zap bench strikes a 2 kV zap from benches/hbm_network.spice into the same rail instead of the kick, and also prints the rail's peak ``vpeak``. With 1 nH the supply can take the whole zap without the clamp firing, and the release then reads 0. Both decks take steps of 0.1 ns at most, because the tank rings at up to 500 MHz, and one run takes about 8 s on one thread.
+
+.. list-table:: Bond-wire benches, schematic core (``signoff sim --schematic -j 2``, every corner, lbond 1, 5, 10 nH, cdomain 10, 100 pF)
+   :header-rows: 1
+
+   * - Figure
+     - Before the repair
+     - Now
+     - Limit
+   * - bondwire release
+     - 0.011 to 1.11 us in 20 cases, never (9 us) in 10
+     - 0.089 to 1.24 us (ss_cold, 100 pF, 10 nH)
+     - at most 5 us
+   * - bondwire refires
+     - 0 in 20 cases, 1 to 56 in 10
+     - 0 in every case
+     -
+   * - bondwire vrail_max
+     - up to 3.01 V (ff_hot_lowrc, 100 pF, 10 nH)
+     - up to 2.05 V at ff_hot (1.98 V supply), 1.91 V at ss_hot (1.62 V)
+     -
+   * - bondwire_zap vpeak
+     - 2.34 to 3.83 V
+     - 2.34 to 3.83 V (ff_hot_lowrc, 10 pF, 10 nH)
+     - at most 5.0 V
+   * - bondwire_zap release
+     - 0 to 1.38 us in 20 cases, never (9 us) in 10
+     - 0 (1 nH) to 1.44 us (ss_cold, 10 pF, 10 nH)
+     - at most 5 us
+
+After a full on-time the rail rises at most 0.15 V above its supply (ss_cold, 100 pF, 10 nH). The larger ``vrail_max`` figures at 10 pF come from the kick itself. The BigFET turning on also excites the tank, the ringing cuts the first on-time short within a few ns, and the gate then falls slowly from there.
+
+The slow release costs a little elsewhere (``signoff sim --schematic``, worst corner of each row, the circuit before the repair beside it). The release rows gain about 0.13 us. The bleeder's switch weakens the holding loop's tracking of a falling rail, so the hold_step overshoot rises from 78.4 to 84.7%. The weak stage-2 NMOS holds an idle gate less firmly, so the 20 ns ramp lifts the gate to 0.40 V instead of 0.24 V at ff_hot and the BigFET's peak current rises from 2.7 to 89 uA, still a factor of 11 under 1 mA. The keeper adds 0.6 nA of standby current at tt and 32 nA at ff_hot. At 4 kV on ss_cold the gate still lets go with 20 V on the tester, and the keeper now catches the rail at 5.13 V where the old circuit's fast release fired the detector again. With 100 pF the old circuit let the same charge creep to 12.7 V (no row holds that case), and the keeper holds it at 5.12 V.
+
+.. list-table:: Rows that the repair moves, schematic core, worst corner
+   :header-rows: 1
+
+   * - Row
+     - Before
+     - Now
+     - Limit
+   * - release, release_low (ff_hot)
+     - 2.54, 3.13 us
+     - 2.67, 3.29 us
+     - at most 5 us
+   * - release_mc_long (ff_hot, 30 samples)
+     - 2.65 us
+     - 2.78 us
+     - at most 5 us
+   * - holding_overshoot, holding_settle (ss_hot)
+     - 78.4%, 2.72 ns
+     - 84.7%, 2.90 ns
+     - at most 100%, 10 ns
+   * - holding_high (ss_cold), holding_low (ff_hot)
+     - 1.668, 1.303 V
+     - 1.664, 1.297 V
+     - at most 1.7, at least 1.2 V
+   * - ramp (ff_hot), ramp_mc (tt, 30 samples)
+     - 2.7, 0.21 uA
+     - 89, 14 uA
+     - at most 1 mA
+   * - noise (ff_hot)
+     - 0.55 uA
+     - 0.28 uA
+     - at most 5 mA
+   * - standby (tt), standby_hot (ff_hot)
+     - 1.84, 382 nA
+     - 2.40, 414 nA
+     - at most 300, 2000 nA
+   * - ontime (ss_cold), ontime_cold_fast_rc (ss, -40 C, 100 pF)
+     - 1051, 811 ns
+     - 1071, 821 ns
+     - at least 400 ns
+   * - hbm_2kv (ss_hot), hbm_2kv_hold (ss_cold)
+     - 3.02, 2.11 V
+     - 3.02, 1.28 V
+     - at most 5.0 V
+   * - hbm_4kv (stretch), ss_hot and ss_cold
+     - 3.94, 3.63 V
+     - 3.94, 5.13 V
+     - at most 6.0 V
+   * - model_ontime, model_ontime_100p (ss_cold)
+     - 4.1, 3.9%
+     - 5.2, 4.6%
+     - at most 15%
+   * - powerup_slow (ff_hot, 10 ms)
+     - 23.6 uA
+     - 25.9 uA
+     - at most 1 mA
+   * - powered_zap_peak (ff_hot_lowrc), powered_zap_release (ff_hot)
+     - 3.78 V, 2.55 us
+     - 3.78 V, 2.66 us
+     - at most 5.0 V, 5 us
 
 Domain decoupling
 ~~~~~~~~~~~~~~~~~

@@ -237,3 +237,43 @@ Runs: ``signoff sim signoff/misfire_guard.toml model`` at every corner, then ``-
 
 The first model ended the on-time where ``hold_n`` turns the sense inverter's output through half the rail. It was short at every corner, by 1.8% at ff_hot to 5.9% at ss_cold on the 5 V pulse, and by 8.2% at ss_cold on a 2.5 V source. The transistors showed ``hold_n`` passing that level 0.05 V before the gate fell, because the driver's first stage and the BigFET's gate must also switch. Taking the level where the core's unloaded gate output falls through half the rail failed at ss_cold, where that output does not switch at all on a 1.1 V rail, and made ff_hot worse (5.1% on 2.5 V). Taking it where the gate of the whole clamp on the pulse's source falls below half the rail overshot at ff_hot (15.3% on the 5 V pulse), because the release regenerates well before that. Once the rail starts to rise, C_hold lifts ``hold_n`` with it. The release deck now sweeps ``hold_n`` on the whole clamp behind 50 Ohm, and the on-time ends where the rail's slope against ``hold_n``, times C_hold's share of ``hold_n``'s capacitance, reaches one. The error is then 1.2 to 1.5% at ff_hot and 5.1 to 7.5% at ss_cold, where the slow driver still lets the gate fall about 20 ns late.
 
+
+Release behind a bond wire
+==========================
+
+The runs below were made while repairing the release on a powered rail behind a bond wire (review finding B1). Each ran ``signoff sim --schematic`` on the schematic core, either on the project's cells or, where marked exploratory, on a copy of the cells with one change. The bondwire bench feeds the clamp from vdd through 0.2 Ohm and a bond wire of 1, 5 or 10 nH, with 10 or 100 pF on the rail, and kicks it once with 0.5 A for 2 ns.
+
+Clamp never lets go behind a bond wire
+--------------------------------------
+
+Run: bondwire at every corner, 1, 5 and 10 nH, 10 and 100 pF, on the circuit before this repair.
+
+10 of the 30 cases were still held 9 us after the kick: 5 and 10 nH at ff_hot and ff_hot_lowrc with either decoupling, and 10 nH at tt with either. They fired again up to 56 times, and the rail reached 2.85 to 3.01 V after the releases. At the end of an on-time the bleeder and the 1/0.5 stage-2 pull-down drain about 1 mA from the gate, so the BigFET's 0.2 to 0.44 A falls within a few ns. At tt with 10 nH the gate fell by only 50 mV, the BigFET's current by 30 mA, and the rail still rose by 0.45 V in 2 ns and fired the detector. A 2 kV zap on the same rail (bondwire_zap) never let go in the same 10 cases. Fixed by the slow release of the sections below.
+
+Bleeder switched by ``on`` stalls the release
+---------------------------------------------
+
+Runs: release and hold_step at ff_hot, ss_cold and ss_hot, with MBLEED in series with a 5/0.15 switch gated by ``on``, M2N 0.42/2 and a 0.42/1 lvt drain.
+
+Every bondwire case let go without a re-fire, but the release on the held 1.98 V step took 3.17 us at ff_hot against 2.54 us before, release_low 3.89 us against 3.13 us, and holding_overshoot read 105% at ss_hot with 10 pF, over its 100%. ``on`` sags for about 600 ns while ``hold_n`` nears the sense threshold. The switch weakened with it, the gate rose by 10 mV, the rail behind 50 Ohm sank by 0.1 V and took ``hold_n`` down with it through C_hold, so the release stalled. The switch's resistance also slowed the gate on the hold_step's falling edge. A 20/0.15 switch brought the release to 2.92 us and the overshoot to 84%. Fix: the switch is gated by ``held``, an inverter of ``drv``, which moves only once stage 1 has switched. The release is 2.63 us with a 20/0.15 switch, and 40/0.15 brings the overshoot to 80.6%.
+
+Bleeder outlives the stage-2 PMOS
+---------------------------------
+
+Run: bondwire at tt, ss_hot and ff_hot_lowrc with 5 and 10 nH and 100 pF, exploratory, with ``held`` driven by a 0.42/0.15 NMOS.
+
+After a full on-time at tt with 100 pF and 5 nH the rail rose 0.33 V above the supply. ``drv`` rose from 0.5 to 1.7 V in 2.5 ns and turned the stage-2 PMOS off while ``held`` was still at 0.8 V, so the bleeder drained the gate by 0.17 V in 5 ns and the BigFET's current fell from 0.20 to 0.08 A. Fix: a 2/0.15 NMOS for ``held``, which switches near the NMOS threshold, before ``drv`` reaches the PMOS's. The rail then rises by at most 0.13 V after a full on-time in those cases.
+
+Stranded gate on a collapsed rail
+---------------------------------
+
+Run: pulse at ss_hot, -40 C, with 10, 47 and 100 pF (the row ontime_cold_fast_rc), with ``held`` powered from VDD.
+
+With 100 pF the on-time read 120.7 ns against 400 ns. The detector fires late there, with the rail at 2 V, the BigFET pulls the rail down to 0.22 V and the gate is left at 1.0 V. ``held`` has no supply on that rail, so the bleeder was switched off and only the small lvt drain pulled at the gate. The BigFET held the rail near 0.3 V until the on-time block let go. A 10/0.5 lvt diode from the gate to VDD, which conducts only when the gate stands a threshold above the rail, did not help (107 ns), because 0.6 to 0.8 V of drive is too little at -40 C. Fix: the PMOS of ``held`` runs from the gate itself, so a stranded gate turns the bleeder on whatever the rail. The on-time is 821 ns with 100 pF.
+
+Slow release leaves zap charge on the rail
+------------------------------------------
+
+Run: hbm at ss_cold with 4 kV and 10 and 100 pF, with the slow release and no overvoltage keeper, and on the circuit before this repair.
+
+The gate let go 790 ns into the zap with 20 to 25 V left on the tester's 100 pF. The old circuit's release lifted the rail fast enough to fire the detector again, which drained the rest (3.63 V peak with 10 pF). With the slow release the rail crept up at about 65 mV/ns, below every firing slope, while the BigFET's Miller coupling held the gate at 0.3 to 0.6 V against the weak pull-down, and it reached 10.6 V. With 100 pF the old circuit crept the same way to 12.7 V, so that case was open before. Fix: four diodes from VDD to the gate, which hold the clamp on above about 4.5 to 5 V. The 4 kV peak at ss_cold is 5.13 V with 10 and 100 pF. Three diodes clamped at 4.10 V, but raised the standby current to 48.8 nA at tt and 1376 nA at ff_hot.
