@@ -252,6 +252,10 @@ The slow release costs a little elsewhere (``signoff sim --schematic``, worst co
      - 1051, 811 ns
      - 1071, 821 ns
      - at least 400 ns
+   * - ontime_mc_short (ss_cold, 30 samples)
+     - not run
+     - 1050 ns
+     - at least 400 ns
    * - hbm_2kv (ss_hot), hbm_2kv_hold (ss_cold)
      - 3.02, 2.11 V
      - 3.02, 1.28 V
