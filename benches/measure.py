@@ -238,6 +238,37 @@ def measure_powered_zap(waves):
     return figures, notes
 
 
+def measure_vftlp(waves):
+    time, source, rail, current = (waves[name] for name in ("time", "src", "rail", "iclamp"))
+
+    # The pulse runs from the source's 50% rise to its 50% fall, or to the end of the
+    # record, because the deck stops before the trailing edge.
+    top = np.max(source)
+    if top <= 0 or source[0] >= top / 2:
+        raise MeasureError("the source never rises to a pulse")
+    start = first_above(time, source, top / 2)
+    end = next_crossing(time, source, top / 2, rising=False, after=start)
+    if end is None:
+        end = time[-1]
+    if first_above(time, rail, 1.0, after=start) is None:
+        raise MeasureError("the rail never passes 1.0 V during the pulse")
+
+    width = end - start
+    early, late = start + 0.7 * width, start + 0.9 * width
+    iqs = mean(time, current, early, late)
+    if iqs <= 0:
+        raise MeasureError("the clamp current over 70 to 90% of the pulse is not positive, "
+                           "the probe is reversed or the clamp does not conduct")
+    times, values = window(time, rail, start)
+    figures = {
+        "vpeak": peak(time, rail),
+        "tpeak": (times[np.argmax(values)] - start) * 1e9,
+        "vqs": mean(time, rail, early, late),
+        "iqs": iqs,
+    }
+    return figures, []
+
+
 def measure_channel(waves):
     return {"ipeak": peak(waves["time"], waves["ichan"]) * 1e3}, []
 
@@ -368,6 +399,7 @@ BENCHES = {
     "ramp": (measure_channel, {"ramp.raw": ("rail", "ichan")}),
     "noise": (measure_channel, {"noise.raw": ("rail", "ichan")}),
     "powerup": (measure_channel, {"powerup.raw": ("rail", "ichan")}),
+    "vftlp": (measure_vftlp, {"vftlp.raw": ("src", "rail", "iclamp")}),
     "standby": (measure_standby, {"standby.raw": ("rail", "idd")}),
     "hold_step": (measure_hold_step, {"hold_step.raw": ("src", "rail", "gate")}),
     "bias": (measure_bias, {"bias.raw": ("rail", "bias")}),
