@@ -29,6 +29,18 @@ XMHOLD top top gate VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=
 * tracks the rail within a few ns.
 XMBLEED gate gate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
+* edge kick
+* On an edge faster than a few V/ns the core's chain reaches the gate too late: a 0.2 ns edge
+* at 2 A lifts the rail to 5 V within 0.13 ns, before drv has come down. C_kick lifts kick with
+* the rail, and the follower charges the gate straight from VDD, bypassing the chain and the
+* holding diode. R_kick (about 4 kOhm) grounds kick within about 1 ns, so the follower stays off
+* on ramps and rail noise and during the on-time. The follower stops a threshold below kick, so
+* it never drives the gate past the holding level by much.
+Xckick kick VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Xrkick kick VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3
+* 16 fingers of 5 um, 80 um is about 0.1 V below 60 um at ss_hot on the vf-TLP
+XMKICK VDD kick gate VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+
 * weak, long pull-down
 * The rail recovers on the BigFET's Miller plateau at I/Cgd, so this current sets the recovery
 * slope seen by the detector and must stay small.
