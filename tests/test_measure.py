@@ -446,6 +446,61 @@ def test_standby_short_record_fails():
         measure.measure_standby(waves(time, idd=np.full(time.size, 50e-9)))
 
 
+# vf-TLP
+
+VFTLP_SOURCE = [(0, 0), (0.5, 0), (0.7, 100), (5.5, 100)]
+VFTLP_RAIL = [(0, 0), (0.5, 0), (0.625, 4.5), (0.8, 3.6), (4.0, 3.4), (5.5, 3.1)]
+VFTLP_CURRENT = [(0, 0), (0.5, 0), (0.7, 1.0), (1.0, 1.9), (4.0, 1.95), (5.5, 1.8)]
+
+
+def vftlp_waves(rail=VFTLP_RAIL, current=VFTLP_CURRENT, source=VFTLP_SOURCE):
+    time = nanoseconds(5.5, 0.0025)
+    return waves(time, src=pwl(time, *source), rail=pwl(time, *rail),
+                 iclamp=pwl(time, *current))
+
+
+def test_vftlp_known():
+    # The source passes 50 V at 0.6 ns and the record ends at 5.5 ns, so the window is
+    # 4.03 to 5.01 ns. Rail and current fall linearly there, so their means are their
+    # values at 4.52 ns.
+    result, notes = measure.measure_vftlp(vftlp_waves())
+    assert result["vpeak"] == pytest.approx(4.5)
+    assert result["tpeak"] == pytest.approx(0.025)
+    assert result["vqs"] == pytest.approx(3.4 - 0.2 * 0.52)
+    assert result["iqs"] == pytest.approx(1.95 - 0.1 * 0.52)
+    assert notes == []
+
+
+def test_vftlp_window_ends_at_the_trailing_edge():
+    # the source falls through 50 V at 3.1 ns, so the window is 2.35 to 2.85 ns
+    source = [(0, 0), (0.5, 0), (0.7, 100), (3.0, 100), (3.2, 0), (5.5, 0)]
+    result, _ = measure.measure_vftlp(vftlp_waves(source=source))
+    assert result["vqs"] == pytest.approx(3.6 - 0.2 / 3.2 * 1.8)
+    assert result["iqs"] == pytest.approx(1.9 + 0.05 / 3 * 1.6)
+
+
+@pytest.mark.parametrize("bumps, expected, at", [
+    ([(0.625, 4.5), (0.8, 3.6), (2.0, 3.6), (2.1, 4.8)], 4.8, 1.5),
+    ([(0.625, 4.8), (0.8, 3.6), (2.0, 3.6), (2.1, 4.5)], 4.8, 0.025),
+])
+def test_vftlp_peak_either_order(bumps, expected, at):
+    rail = [(0, 0), (0.5, 0)] + bumps + [(2.2, 3.5), (4.0, 3.4), (5.5, 3.1)]
+    result, _ = measure.measure_vftlp(vftlp_waves(rail=rail))
+    assert result["vpeak"] == pytest.approx(expected)
+    assert result["tpeak"] == pytest.approx(at)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"source": [(0, 100), (0.5, 100), (0.7, 0), (5.5, 0)]}, "never rises"),
+    ({"source": [(0, 0), (5.5, 0)]}, "never rises"),
+    ({"current": [(x, -y) for x, y in VFTLP_CURRENT]}, "not positive"),
+    ({"rail": [(0, 0), (0.5, 0), (0.7, 0.9), (5.5, 0.9)]}, "1.0 V"),
+])
+def test_vftlp_not_exercised_fails(changes, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.measure_vftlp(vftlp_waves(**changes))
+
+
 # detect
 
 def sense_waves(on, sweep_name="v-sweep"):
@@ -621,6 +676,8 @@ KNOWN = [
     ("powerup", {"powerup": "ramp.raw"}, {"ipeak": 0.42}, False),
     ("noise", {"noise": "noise.raw"}, {"ipeak": 3.1}, False),
     ("standby", {"standby": "standby.raw"}, {"idd": 200}, False),
+    ("vftlp", {"vftlp": "vftlp.raw"},
+     {"vpeak": 4.5, "tpeak": 0.025, "vqs": 3.4 - 0.2 * 0.52, "iqs": 1.95 - 0.1 * 0.52}, False),
     ("hold_step", {"hold_step": "hold_step.raw"},
      {"overshoot": 0.08 / 0.17 * 100, "settle": 3.3625, "vhold_high": 1.6, "vhold_low": 1.45},
      False),
@@ -698,6 +755,11 @@ def test_cli_reads_signoff_dir(tmp_path):
     ("powered_zap", {}, "cannot read"),
     ("powered_zap", {"powered_zap": edited("powered_zap.raw", b"v(relay)", b"v(relax)")},
      "lacks relay"),
+    ("vftlp", {"vftlp": b""}, "empty"),
+    ("vftlp", {"vftlp": garbled("vftlp.raw")}, "no. variables"),
+    ("vftlp", {"vftlp": (CASES / "vftlp.raw").read_bytes()[:3000]}, "truncated"),
+    ("vftlp", {"vftlp": edited("vftlp.raw", b"i(iclamp)", b"i(iclam)")}, "lacks iclamp"),
+    ("vftlp", {}, "cannot read"),
     ("nosuch", {}, "unknown bench"),
 ])
 def test_cli_broken_input_fails(tmp_path, bench, files, message):

@@ -150,6 +150,16 @@ def cases():
         i_ichan=pwl(time, (0, 0), (40, 0), (41, 2.2e-3), (42, 0), (96, 0),
                     (97, -3.1e-3), (98, 0), (200, 0)))
 
+    # vf-TLP, 2 ps steps over the edge, the record ending before the trailing edge
+    time = grid((0, 1.2, 0.002), (1.2, 5.5, 0.05), points=[0.625])
+    files["vftlp.raw"] = transient(
+        time, True,
+        src=pwl(time, (0, 0), (0.5, 0), (0.7, 100), (5.5, 100)),
+        rail=pwl(time, (0, 0), (0.5, 0), (0.625, 4.5), (0.8, 3.6), (4.0, 3.4), (5.5, 3.1)),
+        gate=pwl(time, (0, 0), (0.5, 0), (0.7, 2.0), (5.5, 2.6)),
+        i_iclamp=pwl(time, (0, 0), (0.5, 0), (0.7, 1.0), (1.0, 1.9), (4.0, 1.95),
+                     (5.5, 1.8)))
+
     # standby, dense steps where the current is high
     time = grid((0, 3000, 100), (2600, 2700, 1), points=[3050])
     files["standby.raw"] = transient(
