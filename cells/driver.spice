@@ -30,15 +30,16 @@ XMHOLD top top gate VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=
 XMBLEED gate gate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * edge kick
-* On an edge faster than a few V/ns the core's chain reaches the gate too late: a 0.2 ns edge
-* at 2 A lifts the rail to 5 V within 0.13 ns, before drv has come down. C_kick lifts kick with
-* the rail, and the follower charges the gate straight from VDD, bypassing the chain and the
-* holding diode. R_kick (about 4 kOhm) grounds kick within about 1 ns, so the follower stays off
-* on ramps and rail noise and during the on-time. The follower stops a threshold below kick, so
-* it never drives the gate past the holding level by much.
+* The chain from x reaches the gate too late for a 0.2 ns edge, which lifts the rail to 5 V
+* within 0.13 ns at 2 A. C_kick lifts kick with the rail, and the follower charges the gate
+* straight from VDD, past the chain and the holding diode. R_kick grounds kick in about 1 ns,
+* so the follower stays off on ramps, on rail noise and during the on-time. A follower stops
+* a threshold below its input, so the gate ends near the holding level.
+* 206 fF, so kick reaches three quarters of the rail during the edge
 Xckick kick VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 3.9 kOhm at tt
 Xrkick kick VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3
-* 16 fingers of 5 um, 80 um is about 0.1 V below 60 um at ss_hot on the vf-TLP
+* 16 fingers of 5 um; 60 um peaks 0.06 V higher at ss_hot, 100 um 0.04 V lower
 XMKICK VDD kick gate VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
 * weak, long pull-down

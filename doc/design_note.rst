@@ -80,6 +80,10 @@ Sizes
      - gate bleeder
      - nfet_01v8_lvt 10/0.5, diode
      - lets the gate follow a falling rail and drains a stranded gate
+   * - driver
+     - edge kick
+     - C_kick MIM 10 x 10 um (206 fF) from VDD to ``kick``, R_kick res_high_po 0.35 x 3 um (3.9 kOhm) to VSS, follower nfet_01v8 80/0.15 (16 fingers) from VDD to the gate
+     - charges the gate on edges of tens of V/ns, see Very fast edges
    * - BigFET
      - nfet_01v8
      - 2000/0.18, nf = 400
@@ -148,6 +152,53 @@ Fast path from trig
 ~~~~~~~~~~~~~~~~~~~
 
 On a 2 kV edge the rail slews at 10 to 17 V/ns before the BigFET conducts. Through MSET, ``hold_n`` and the sense inverter the gate came too late, and the rail peaked at 3.11 V at tt. MFAST lets ``trig`` pull the stage-2 PMOS gate down directly. The gate now reaches 1.2 V within 0.2 ns of the rail passing 1 V, and the peak is 2.53 V at tt. The on-time block then only holds the gate.
+
+Very fast edges
+~~~~~~~~~~~~~~~
+
+A charged-device event reaches the rail with an edge of a few hundred picoseconds. The vftlp bench stands in for it with a very fast transmission-line pulse of 50 or 100 V behind 50 Ohm, with 0.2 ns edges and 5 ns wide, into the unpowered rail with 10 pF. That drives about 0.95 and 1.93 A into the clamp, the 1 A and 2 A of the rows. The run stops at 5.5 ns, where the trailing edge would start, because ngspice has stalled on that edge for minutes and neither figure lies there. The bench prints the rail's peak (``vpeak``), the time from the source's 50% point to that peak (``tpeak``), and the rail voltage and clamp current averaged over 70 to 90% of the pulse (``vqs``, ``iqs``). The row vftlp_2a holds the 2 A peak to 5.0 V at every corner, vftlp_2a_goal holds it to the 4.0 V goal, and vftlp_1a prints the 1 A peak against the same goal. The last two are stretch rows.
+
+At 2 A the rail rises at about 50 V/ns and peaks 0.12 to 0.13 ns into the pulse, while the source is still rising. The chain from ``x`` cannot keep up. ``trig`` follows the rail within about 50 ps, but M2P's gate capacitance and M1P drag ``drv`` up with the rail. With 4.1 V on the rail at ss_hot, M2P has only 1.25 V of V_SG and the gate is at 0.85 V. Before the change the 2 A peak was 4.76 to 5.25 V and above 5 V at ss_hot, ff_hot and ff_hot_lowrc.
+
+The edge kick charges the gate past that chain and past the holding diode. C_kick (MIM 10 x 10 um, 206 fF at tt) lifts node ``kick`` to about three quarters of the rail during the edge, and MKICK, an nfet_01v8 of 80/0.15 from VDD to the gate, follows it. At ss_hot the gate is then at 1.00 V when the rail passes 3.9 V and at 1.42 V at the peak, against 1.14 V before. R_kick (res_high_po 0.35 x 3 um, 3.9 kOhm at tt) grounds ``kick`` with a time constant of about 1 ns. On the 20 ns ramp ``kick`` rises by 0.12 V at ff_hot and on the rail noise by 0.47 V, and the gate stays below 0.25 V on both. In standby and during the on-time ``kick`` sits at VSS and the follower is off. Because a follower stops a threshold below its input, the gate ends near the holding level as ``kick`` decays, and the holding stage takes over. A PMOS from the rail, which drives the gate to the full rail, stopped the simulator at the BigFET (Design failures).
+
+.. list-table:: Rail peak on the vf-TLP, V (signoff sim, schematic core)
+   :header-rows: 1
+
+   * - Corner
+     - 1 A, before
+     - 1 A, with the kick
+     - 2 A, before
+     - 2 A, with the kick
+   * - tt
+     - 4.37
+     - 3.58
+     - 4.98
+     - 4.17
+   * - ss_cold
+     - 4.20
+     - 3.48
+     - 4.76
+     - 4.01
+   * - ss_hot
+     - 4.63
+     - 3.95
+     - 5.25
+     - 4.52
+   * - ff_hot
+     - 4.45
+     - 3.48
+     - 5.15
+     - 4.18
+   * - ff_hot_lowrc
+     - 4.46
+     - 3.59
+     - 5.16
+     - 4.27
+
+The quasi-static rail is 2.61 to 2.78 V at 0.94 to 0.95 A and 3.27 to 3.54 V at 1.93 A, the same as before, because the kick has let go by then. The kick left the other rows where they were on the same runs (``signoff sim``, schematic core, before and after). On the 20 ns ramp at ff_hot the BigFET carries 2.57 uA against 2.73 uA before, on the rail noise 0.57 uA against 0.55 uA, and the standby current is 1.9 nA at tt and 389 nA at ff_hot against 1.8 and 382 nA. The 2 kV peak is unchanged at 2.82 to 3.02 V, because it falls 13 ns into the zap, long after the onset. The on-time, the holding voltage, the release time, the detect margins, the slow power-up and the powered zap moved by less than 1%, and the hold-step overshoot and settling by less than 3%.
+
+The 4.0 V goal is met at 1 A at every corner (3.48 to 3.95 V) but not at 2 A. C_kick sets most of the gain. At ss_hot and 2 A a kick of 8 x 8 um with 100 um peaks at 4.64 V, and one of 12 x 12 um with 150 um at 4.31 V. During the edge the kick carries about 55 mA through the 5 Ohm gate bus, which drops 0.27 V at the peak. A lower peak therefore needs a larger C_kick or a follower beside the BigFET, which we will weigh once the macro is drawn. The drawn core does not have the kick yet, so these figures are from the schematic core only.
 
 Release
 ~~~~~~~
