@@ -2,7 +2,7 @@
 Design failures
 ===============
 
-Each failure met while designing, with its cause, its fix and the run that showed it. Runs marked exploratory were ngspice runs of a bench at one or more corners, made while sizing, on an earlier version of the cells. Runs of the bench decks in benches/ name the ``signoff`` command. The first part covers the circuit at the typical corner, the second the holding output stage that closed the corners, the third the drawn trigger core, and the fourth the clamp model.
+Each failure met while designing, with its cause, its fix and the run that showed it. Runs marked exploratory were ngspice runs of a bench at one or more corners, made while sizing, on an earlier version of the cells. Runs of the bench decks in benches/ name the ``signoff`` command. The first part covers the circuit at the typical corner, the second the holding output stage that closed the corners, the third the drawn trigger core, the fourth the clamp model, and the fifth the turn-on for very fast edges.
 
 Circuit at the typical corner
 =============================
@@ -237,3 +237,35 @@ Runs: ``signoff sim signoff/misfire_guard.toml model`` at every corner, then ``-
 
 The first model ended the on-time where ``hold_n`` turns the sense inverter's output through half the rail. It was short at every corner, by 1.8% at ff_hot to 5.9% at ss_cold on the 5 V pulse, and by 8.2% at ss_cold on a 2.5 V source. The transistors showed ``hold_n`` passing that level 0.05 V before the gate fell, because the driver's first stage and the BigFET's gate must also switch. Taking the level where the core's unloaded gate output falls through half the rail failed at ss_cold, where that output does not switch at all on a 1.1 V rail, and made ff_hot worse (5.1% on 2.5 V). Taking it where the gate of the whole clamp on the pulse's source falls below half the rail overshot at ff_hot (15.3% on the 5 V pulse), because the release regenerates well before that. Once the rail starts to rise, C_hold lifts ``hold_n`` with it. The release deck now sweeps ``hold_n`` on the whole clamp behind 50 Ohm, and the on-time ends where the rail's slope against ``hold_n``, times C_hold's share of ``hold_n``'s capacitance, reaches one. The error is then 1.2 to 1.5% at ff_hot and 5.1 to 7.5% at ss_cold, where the slow driver still lets the gate fall about 20 ns late.
 
+Very fast edges
+===============
+
+The runs below put the vftlp bench at 2 A on the five corners and the ramp and noise benches on ff_hot, each through ``signoff sim --schematic`` with the change in the cells. Before any change the 2 A peak was 4.76 to 5.25 V, the ramp current at ff_hot 2.73 uA and the noise current 0.55 uA.
+
+PMOS kick on the detector's inverter output
+-------------------------------------------
+
+Run: as above, with a pfet_01v8 of 100/0.15 from VDD to the gate, its gate on ``trig_n``.
+
+The peak rose to 4.78 to 5.32 V (5.32 V at ss_hot), with 4.3 uA on the ramp and 0.70 uA on the noise. With 40 um the run at ss_hot stopped with "timestep too small" at the BigFET's source node. The PMOS's gate capacitance to its source and well drags ``trig_n`` up with the rail faster than MN1 (2 um) can pull it down. The PMOS barely turns on, and MP2, ``trig``, MSET and MFAST start later too. Not taken, because the kick needs an input node of its own.
+
+Follower on trig
+----------------
+
+Run: as above, with an nfet_01v8 follower of 40/0.15 from VDD to the gate on ``trig``, MN1 widened from 2 to 4 um and MP2 from 6 to 18 um.
+
+The peak was 4.36 to 4.83 V (4.83 V at ss_hot), with 2.6 uA on the ramp and 0.53 uA on the noise. Without the wider detector devices the follower only loaded ``trig``, and the peak at ss_hot stayed at 5.15 V with 50 um and 5.22 V with 200 um. ``trig`` is three stages from ``x`` and lags the rail by about 50 ps, while the rail passes 4 V within 0.1 ns. The peak met 5.0 V by only 0.17 V, and the wider MN1 moves the detector's firing point. Not taken.
+
+Coupling capacitor from the rail to the gate
+--------------------------------------------
+
+Run: as above, with a MIM capacitor of 20 x 20 um (about 0.8 pF) from VDD to the gate, then 30 x 30 um on the ramp alone.
+
+With 20 x 20 um the peak was 3.90 to 4.37 V, lower than with the kick we kept, but the ramp current at ff_hot rose to 0.65 mA against the 1 mA limit, and the noise current to 4.8 uA. With 30 x 30 um the ramp drew 7.1 mA. The capacitor feeds the gate in proportion to the rail's slope, and the BigFET's current grows exponentially with the gate's bump, so a capacitor that gives margin on the vf-TLP leaves a factor of only 1.5 on the ramp. The plan had expected such a capacitor to fall short of 5 V altogether, because the gate needs about 2.3 V to carry 2 A. The rail peaks while the source is still rising, though, when the clamp carries only 1.2 to 1.4 A, and with the kick we kept the gate is at 1.42 V at the peak at ss_hot. Not taken.
+
+Low-pass PMOS kick stops the simulator
+--------------------------------------
+
+Run: as above, with a pfet_01v8 of 50 or 100 um at 0.18 um from VDD to the gate, its gate on a low-pass node (res_high_po 0.35 x 1 or 3 um from VDD, MIM 10 x 10 or 16 x 16 um to VSS), the scheme of the kit's own RC clamp, then exploratory runs of one ss_hot deck with changed solver options and a changed BigFET.
+
+Three of the eight variants finished at ss_hot, at 4.66 to 4.83 V, all with the 10 x 10 um capacitor. In the other five ngspice stopped with "timestep too small" at the BigFET's source node 0.15 to 0.35 ns after the peak. With 100 um and the 3 um resistor the runs at ff_hot and ff_hot_lowrc had not finished after 4 minutes (10 x 10 um) and 15 minutes (16 x 16 um), where the bench takes 2 s. The PMOS pulls the gate to within 0.5 V of the rail while the BigFET carries 2 A. A DC sweep in 2 mV steps of the schematic BigFET, one instance with nf = 400, at ss_hot and V_DS = 3.2 V shows steps in its transconductance at V_GS = 2.47 and 2.77 V. Gear integration, trtol = 1, reltol = 1e-4, gmin = 1e-10 and a tighter abstol did not get the run past the stop. The same deck with the BigFET as 100 instances of 20 um ran through. The low-pass node also needs about 0.5 pF to hold against the PMOS's 0.2 pF of gate, more than twice the kick's capacitor. Not taken. The follower we kept stops a threshold below its input, and its runs finish at every corner in about 2 s.
