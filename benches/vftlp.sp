@@ -13,8 +13,8 @@ Xclamp vclamp 0 clamp
 
 .control
 save v(src) v(vdd) i(vprobe) v(xclamp.gate)
-* The run stops at 5.5 ns, where the trailing edge would start, because that edge stalled
-* ngspice for minutes at ff_hot_lowrc and holds neither the peak nor the 70 to 90% window.
+* The run stops at 5.5 ns, where the trailing edge would start, because ngspice has stalled
+* on that edge at 2 A, and neither the peak nor the 70 to 90% window lies there.
 tran 2p 5.5n 0 2p
 let src = v(src)
 let rail = v(vdd)
