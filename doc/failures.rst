@@ -2,7 +2,7 @@
 Design failures
 ===============
 
-Each failure met while designing, with its cause, its fix and the run that showed it. Runs marked exploratory were ngspice runs of a bench at one or more corners, made while sizing, on an earlier version of the cells. Runs of the bench decks in benches/ name the ``signoff`` command. The first part covers the circuit at the typical corner, the second the holding output stage that closed the corners, the third the drawn trigger core, the fourth the clamp model, and the fifth the repairs of the core's layout.
+Each failure met while designing, with its cause, its fix and the run that showed it. Runs marked exploratory were ngspice runs of a bench at one or more corners, made while sizing, on an earlier version of the cells. Runs of the bench decks in benches/ name the ``signoff`` command. The first part covers the circuit at the typical corner, the second the holding output stage that closed the corners, the third the crossings run, the fourth the drawn trigger core, the fifth the clamp model, the sixth the repairs of the core's layout, the seventh the release behind a bond wire and the eighth the turn-on for very fast edges.
 
 Circuit at the typical corner
 =============================
@@ -239,7 +239,8 @@ The first model ended the on-time where ``hold_n`` turns the sense inverter's ou
 
 
 Trigger core layout repairs
-===========================
+====================
+
 
 The core was redrawn for its gate path resistance, tap rings, pins, divider and quiet nets. Every run below is ``signoff run signoff/trigger.toml --only drc,lvs`` on the redrawn core unless it names another.
 
@@ -317,3 +318,36 @@ Slow release leaves zap charge on the rail
 Run: hbm at ss_cold with 4 kV and 10 and 100 pF, with the slow release and no overvoltage keeper, and on the circuit before this repair.
 
 The gate let go 790 ns into the zap with 20 to 25 V left on the tester's 100 pF. The old circuit's release lifted the rail fast enough to fire the detector again, which drained the rest (3.63 V peak with 10 pF). With the slow release the rail crept up at about 65 mV/ns, below every firing slope, while the BigFET's Miller coupling held the gate at 0.3 to 0.6 V against the weak pull-down, and it reached 10.6 V. With 100 pF the old circuit crept the same way to 12.7 V, so that case was open before. Fix: four diodes from VDD to the gate, which hold the clamp on above about 4.5 to 5 V. The 4 kV peak at ss_cold is 5.13 V with 10 and 100 pF. Three diodes clamped at 4.10 V, but raised the standby current to 48.8 nA at tt and 1376 nA at ff_hot.
+
+Very fast edges
+===============
+
+The runs below put the vftlp bench at 2 A on the five corners and the ramp and noise benches on ff_hot, each through ``signoff sim --schematic`` with the change in the cells. Before any change the 2 A peak was 4.76 to 5.25 V, the ramp current at ff_hot 2.73 uA and the noise current 0.55 uA.
+
+PMOS kick on the detector's inverter output
+-------------------------------------------
+
+Run: as above, with a pfet_01v8 of 100/0.15 from VDD to the gate, its gate on ``trig_n``.
+
+The peak rose to 4.78 to 5.32 V (5.32 V at ss_hot), with 4.3 uA on the ramp and 0.70 uA on the noise. With 40 um the run at ss_hot stopped with "timestep too small" at the BigFET's source node. The PMOS's gate capacitance to its source and well drags ``trig_n`` up with the rail faster than MN1 (2 um) can pull it down. The PMOS barely turns on, and MP2, ``trig``, MSET and MFAST start later too. Not taken, because the kick needs an input node of its own.
+
+Follower on trig
+----------------
+
+Run: as above, with an nfet_01v8 follower of 40/0.15 from VDD to the gate on ``trig``, MN1 widened from 2 to 4 um and MP2 from 6 to 18 um.
+
+The peak was 4.36 to 4.83 V (4.83 V at ss_hot), with 2.6 uA on the ramp and 0.53 uA on the noise. Without the wider detector devices the follower only loaded ``trig``, and the peak at ss_hot stayed at 5.15 V with 50 um and 5.22 V with 200 um. ``trig`` is three stages from ``x`` and lags the rail by about 50 ps, while the rail passes 4 V within 0.1 ns. The peak met 5.0 V by only 0.17 V, and the wider MN1 moves the detector's firing point. Not taken.
+
+Coupling capacitor from the rail to the gate
+--------------------------------------------
+
+Run: as above, with a MIM capacitor of 20 x 20 um (about 0.8 pF) from VDD to the gate, then 30 x 30 um on the ramp alone.
+
+With 20 x 20 um the peak was 3.90 to 4.37 V, lower than with the kick we kept, but the ramp current at ff_hot rose to 0.65 mA against the 1 mA limit, and the noise current to 4.8 uA. With 30 x 30 um the ramp drew 7.1 mA. The capacitor feeds the gate in proportion to the rail's slope, and the BigFET's current grows exponentially with the gate's bump, so a capacitor that gives margin on the vf-TLP leaves a factor of only 1.5 on the ramp. The plan had expected such a capacitor to fall short of 5 V altogether, because the gate needs about 2.3 V to carry 2 A. The rail peaks while the source is still rising, though, when the clamp carries only 1.2 to 1.4 A, and with the kick we kept the gate is at 1.42 V at the peak at ss_hot. Not taken.
+
+Low-pass PMOS kick stops the simulator
+--------------------------------------
+
+Run: as above, with a pfet_01v8 of 50 or 100 um at 0.18 um from VDD to the gate, its gate on a low-pass node (res_high_po 0.35 x 1 or 3 um from VDD, MIM 10 x 10 or 16 x 16 um to VSS), the scheme of the kit's own RC clamp, then exploratory runs of one ss_hot deck with changed solver options and a changed BigFET.
+
+Three of the eight variants finished at ss_hot, at 4.66 to 4.83 V, all with the 10 x 10 um capacitor. In the other five ngspice stopped with "timestep too small" at the BigFET's source node 0.15 to 0.35 ns after the peak. With 100 um and the 3 um resistor the runs at ff_hot and ff_hot_lowrc had not finished after 4 minutes (10 x 10 um) and 15 minutes (16 x 16 um), where the bench takes 2 s. The PMOS pulls the gate to within 0.5 V of the rail while the BigFET carries 2 A. A DC sweep in 2 mV steps of the schematic BigFET, one instance with nf = 400, at ss_hot and V_DS = 3.2 V shows steps in its transconductance at V_GS = 2.47 and 2.77 V. Gear integration, trtol = 1, reltol = 1e-4, gmin = 1e-10 and a tighter abstol did not get the run past the stop. The same deck with the BigFET as 100 instances of 20 um ran through. The low-pass node also needs about 0.5 pF to hold against the PMOS's 0.2 pF of gate, more than twice the kick's capacitor. Not taken. The follower we kept stops a threshold below its input, and its runs finish at every corner in about 2 s.
