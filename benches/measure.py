@@ -200,6 +200,15 @@ def measure_release(waves):
     return figures, notes
 
 
+def powered_and_quiet(time, source, gate, event, name):
+    if np.interp(event, time, source) <= 0:
+        raise MeasureError(f"the supply is not up at {name}")
+    early = first_above(time, gate, 0.3)
+    if early is not None and early < event:
+        raise MeasureError(f"the gate passes 0.3 V before {name}, the clamp fired "
+                           "during the power-up")
+
+
 def measure_powered_zap(waves):
     time, source, rail, gate, relay = (
         waves[name] for name in ("time", "src", "rail", "gate", "relay"))
@@ -212,12 +221,7 @@ def measure_powered_zap(waves):
     # The clamp is quiet when the gate is below 0.3 V and the rail is within
     # 5% of the source, that is where this excess is negative.
     excess = np.maximum(gate - 0.3, np.abs(rail - source) - 0.05 * np.abs(source))
-    if np.interp(zap, time, source) <= 0:
-        raise MeasureError("the supply is not up when the zap strikes")
-    early = first_above(time, gate, 0.3)
-    if early is not None and early < zap:
-        raise MeasureError("the gate passes 0.3 V before the zap, the clamp fired "
-                           "during the power-up")
+    powered_and_quiet(time, source, gate, zap, "the zap")
     if np.interp(zap, time, excess) >= 0:
         raise MeasureError("the clamp is not quiet when the zap strikes, the gate is "
                            "above 0.3 V or the rail is not within 5% of the source")
@@ -258,12 +262,7 @@ def release_after(time, source, rail, gate, trig, on, event):
     if time[-1] - event < RECORD_AFTER_EVENT:
         raise MeasureError(f"the record ends {(time[-1] - event) * 1e6:.3g} us after the "
                            f"event, less than {RECORD_AFTER_EVENT * 1e6:g} us")
-    if np.interp(event, time, source) <= 0:
-        raise MeasureError("the supply is not up at the event")
-    early = first_above(time, gate, 0.3)
-    if early is not None and early < event:
-        raise MeasureError("the gate passes 0.3 V before the event, the clamp fired "
-                           "during the power-up")
+    powered_and_quiet(time, source, gate, event, "the event")
 
     fired = first_above(time, gate, 0.3, after=event)
     if fired is None:
