@@ -20,6 +20,7 @@ LVT = (PFET_LVT, NFET_LVT)
 # stripe, sources under a met2 sheet and drains on the strap between the two rows.
 MOSFETS = [
     # name            model     w     l     fingers  drain     gate      source    row
+    ("MHELDP",       PFET_LVT, 1,    0.35, 1,       "held",   "drv",    "gate",   "A"),
     ("MSP",          PFET,     2,    0.15, 1,       "on",     "hold_n", "VDD",    "A"),
     ("MP1",          PFET_LVT, 0.42, 2,    1,       "trig_n", "x",      "VDD",    "A"),
     ("MP2",          PFET,     6,    0.15, 2,       "trig",   "trig_n", "VDD",    "A"),
@@ -33,26 +34,36 @@ MOSFETS = [
     ("MSN",          NFET,     1,    0.15, 1,       "on",     "hold_n", "VSS",    "B"),
     ("M1N",          NFET,     8,    0.15, 4,       "drv",    "on",     "VSS",    "C"),
     ("MFAST",        NFET,     8,    0.15, 4,       "drv",    "trig",   "VSS",    "C"),
-    ("M2N",          NFET,     1,    0.5,  1,       "gate",   "drv",    "VSS",    "C"),
-    ("MBLEED",       NFET_LVT, 10,   0.5,  4,       "gate",   "gate",   "VSS",    "C"),
+    ("M2N",          NFET,     0.42, 2,    1,       "gate",   "drv",    "VSS",    "C"),
+    ("MDRAIN",       NFET_LVT, 0.42, 1,    1,       "gate",   "gate",   "VSS",    "C"),
+    ("MHELDN",       NFET,     2,    0.15, 1,       "held",   "drv",    "VSS",    "C"),
+    ("MBLEED",       NFET_LVT, 10,   0.5,  4,       "gate",   "gate",   "bleed",  "D"),
+    ("MBLEED_ON",    NFET_LVT, 40,   0.15, 8,       "bleed",  "held",   "VSS",    "D"),
     ("M2P",          PFET,     200,  0.18, 16,      "top",    "drv",    "VDD",    "P"),
     ("MHOLD",        NFET_LVT, 200,  0.15, 16,      "top",    "top",    "gate",   "N"),
+    ("MKICK",        NFET,     80,   0.15, 16,      "VDD",    "kick",   "gate",   "K"),
 ]
+
+# diodes in series on one diffusion, each gate tied to the node before it: names, model, w, l, nodes, row.
+# They are drawn first in their row, and only the two end nodes leave on tracks.
+CHAIN = (("MOVER1", "MOVER2", "MOVER3", "MOVER4"), NFET, 1, 0.15, ("VDD", "over1", "over2", "over3", "gate"), "D")
 
 # long, narrow devices drawn upright under the spines: name, model, w, l, drain, gate, source, spine above it
 UPRIGHT = [
     ("MREST",        PFET,     0.42, 20,   "hold_n", "bias",   "VDD",    6),
-    ("MSETTLE_LEAK", NFET,     0.42, 10,   "settle", "VDD",    "VSS",    12),
+    ("MSETTLE_LEAK", NFET,     0.42, 10,   "settle", "VDD",    "VSS",    14),
 ]
 
-# name, w, l, left end, right end; drawn along the top edge
-RESISTOR = ("R_det", 0.35, 28, "x", "VSS")
+# name, w, l, left or lower end, right or upper end; R_det along the top edge, R_kick upright between
+# the rows and the gate path
+RESISTORS = [("R_det", 0.35, 28, "x", "VSS"), ("R_kick", 0.35, 3, "VSS", "kick")]
 
 # MIM capacitors: name, w, l, top plate, bottom plate
 CAPACITORS = [
     ("C_hold",   13, 14.5, "VDD", "hold_n"),
     ("C_det",    10, 5,    "x",   "VDD"),
     ("C_settle", 5,  5,    "on",  "settle"),
+    ("C_kick",   10, 10,   "kick", "VDD"),
 ]
 # bias divider: C_top on one 3 x 3 um unit and C_bot on the other fifteen of a 4 x 4 array.
 # C_top takes the corner next to C_hold, whose top plate is VDD too, so its VDD leaves the array at once.
@@ -63,18 +74,19 @@ DIVIDER = [("C_top", "VDD", "bias"), ("C_bot", "bias", "VSS")]
 CLEARANCE = 1.34
 
 # rows, bottom to top: name, type, side of the row that holds its tracks, band
-ROWS = [("A", "p", "below", "A"), ("B", "n", "above", "B"), ("C", "n", "below", "C")]
+ROWS = [("A", "p", "below", "A"), ("B", "n", "above", "B"), ("C", "n", "below", "C"), ("D", "n", "above", "D")]
 # track bands, slots listed from the row outwards; None is a free slot. x, hold_n and bias lie
 # between VSS tracks, and bias sees no VDD wiring.
 BANDS = {
-    "A": ["VDD", "on", "trig_n", "trig", "drv", None, None, "VSS", "x", "VSS", "hold_n", "VSS", "bias", "VSS"],
+    "A": ["VDD", "on", "trig_n", "trig", "drv", "held", "gate", "VSS", "x", "VSS", "hold_n", "VSS", "bias", "VSS"],
     "B": ["VSS", "trig", "trig_n", "on", None, "VSS", "bias", "VSS", "hold_n", "VSS", "x", "VSS", "settle"],
-    "C": ["VSS", "gate", "drv", "trig", "on", None, "VSS", "hold_n", "VSS"],
+    "C": ["VSS", "gate", "drv", "trig", "on", "held", "VSS", "hold_n", "VSS"],
+    "D": ["VSS", "gate", "bleed", "held", "VDD"],
 }
 # wide rows of the gate path, bottom to top: name, type, net under the met2 sheet, net of the strap
-POWER = [("P", "p", "VDD", "top"), ("N", "n", "gate", "top")]
+POWER = [("P", "p", "VDD", "top"), ("N", "n", "gate", "top"), ("K", "n", "gate", "VDD")]
 # spines, left to right; the outer ring flanks x on the left
-SPINES = ["x", "VSS", "hold_n", "VSS", "bias", "VSS", "VDD", "on", "trig", "trig_n", "drv", "settle", "VDD", "VSS"]
+SPINES = ["x", "VSS", "hold_n", "VSS", "bias", "VSS", "VDD", "on", "trig", "trig_n", "drv", "held", "gate", "settle", "VDD", "VSS"]
 # pins on the right edge, which faces the BigFET, bottom to top
 PINS = ["VSS", "VDD", "gate"]
 
@@ -102,6 +114,9 @@ TAP_GAP = 0.34           # diffusion to its ring
 WELL = 0.18              # n-well past an n-tap
 OUTER = 0.125            # outer ring tap from the cell edge (its implant)
 PIN_WIDTH = 2.2
+BAR_ROOM = 0.4           # left of the gate path's diffusion, where M2P's far gate bar joins its first
+RESISTOR_WIDTH = 1.27    # the res_high_po implant of the kit's 0.35 um resistor
+RESISTOR_GAP = 0.465     # that implant to a tap ring's tap, as R_det has it
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "layout"
@@ -294,42 +309,116 @@ def draw_mosfet(drawing, row, device, x0):
     return columns[-1] + 0.145
 
 
-def draw_power(drawing, device, kind, x0, base, mirror, bar_outside):
+def draw_chain(drawing, row, x0):
+    """The diode chain of CHAIN on one diffusion from x0. Each gate meets the node on its left on li,
+    the odd gates past the tap-side edge and the even ones past the track-side edge, so that
+    neighbouring contact pads never face each other. The end nodes leave on their tracks."""
+    _, _, w, l, nodes, _ = CHAIN
+    # the diffusion sits 0.6 um off the track-side edge, so the pads on that side clear the ring
+    box = lambda layer, xa, ya, xb, yb: drawing.box(layer, xa, row.y(ya + 0.6), xb, row.y(yb + 0.6))
+    gap = row.contact_gap
+    pitch = l + SD_SPACE
+    columns = [x0 + 0.545 + index * pitch for index in range(len(nodes))]
+    box("diff", columns[0] - 0.145, 0, columns[-1] + 0.145, w)
+    box("nsdm", columns[0] - 0.27, -0.125, columns[-1] + 0.27, w + 0.125)
+
+    # gates, each with a contact pad on alternate sides
+    for index, column in enumerate(columns[:-1]):
+        left, middle = column + 0.145, column + 0.145 + l / 2
+        if index % 2 == 0:
+            contact, pad_low, pad_high, reach = w + gap, w + gap - 0.08, w + gap + 0.25, (0, w + gap + 0.17)
+            box("poly", left, -0.13, left + l, pad_high)
+        else:
+            contact, pad_low, pad_high, reach = -gap - 0.17, -gap - 0.25, -gap + 0.08, (-gap - 0.17, w)
+            box("poly", left, pad_low, left + l, w + 0.13)
+        box("poly", middle - 0.135, pad_low, middle + 0.135, pad_high)
+        box("licon", middle - 0.085, contact, middle + 0.085, contact + 0.17)
+        box("npc", middle - 0.185, contact - 0.1, middle + 0.185, contact + 0.27)
+        box("li", column - 0.085, contact, middle + 0.165, contact + 0.17)
+        box("li", column - 0.085, reach[0], column + 0.085, reach[1])
+
+    # source and drain contacts; the inner nodes stay on li
+    for index, x in enumerate(columns):
+        for y in spread(0.08, w - 0.08, CONTACT, 0.34):
+            box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        box("li", x - 0.085, 0, x + 0.085, w)
+        if index not in (0, len(columns) - 1):
+            continue
+        for y in spread(0.06, w - 0.06, CONTACT, 0.36):
+            box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        net = nodes[index]
+        track = row.local_track(net)
+        box("met1", x - 0.115, track - 0.6, x + 0.115, w)
+        drawing.via1(x, row.y(track))
+        row.band.reach[row.band.index(net)].append(x)
+    return columns[-1] + 0.145
+
+
+def gate_bar(box, gates, contact, bar_low, bar_high, li_left=None):
+    """Poly bar across gates with its licons and li; returns the li's left and right ends."""
+    box("poly", gates[0][0], bar_low, gates[-1][1], bar_high)
+    contacts = spread(gates[0][0] + 0.05, gates[-1][1] - 0.05, CONTACT, 0.34)
+    for x in contacts:
+        box("licon", x - 0.085, contact, x + 0.085, contact + 0.17)
+    box("npc", contacts[0] - 0.185, contact - 0.1, contacts[-1] + 0.185, contact + 0.27)
+    left = contacts[0] - 0.165 if li_left is None else li_left
+    box("li", left, contact, contacts[-1] + 0.165, contact + 0.17)
+    return left, contacts[-1] + 0.165
+
+
+def draw_power(drawing, device, kind, x0, base, mirror, bar_outside, both_ends=False):
     """One wide device of the gate path, diffusion from x0. Local y runs from 0 at the strap
     side to w; mirror puts the strap side on top. The gate bar lies past w, or past the strap side
-    where the gate is the strap's net (a diode). Returns the diffusion's right edge, the source
-    stripes' centres and the bar's met1 band (global y)."""
+    where the gate is the strap's net (a diode). both_ends adds a bar at the other end of the fingers.
+    Returns the diffusion's right edge, the source stripes' centres and the bar's met1 band (global y)."""
     w, l, fingers = device["finger"], device["l"], device["fingers"]
     y = lambda local: base - local if mirror else base + local
     box = lambda layer, xa, ya, xb, yb: drawing.box(layer, xa, y(ya), xb, y(yb))
     pitch = l + WIDE_SPACE
     stripes = [x0 + 0.32 + index * pitch for index in range(fingers + 1)]
     gap = CONTACT_GAP[kind]
+    outside = (w + gap - 0.08, w + gap + 0.25, w + gap)
+    strap_side = (-gap - 0.25, -gap + 0.08, -gap - 0.17)
+    drain_end = -(gap + 0.25 + 0.3 + TAP + 0.1) if both_ends and bar_outside else -0.6
 
     # diffusion and implant
     box("diff", stripes[0] - 0.32, 0, stripes[-1] + 0.32, w)
     box("psdm" if kind == "p" else "nsdm", stripes[0] - 0.445, -0.125, stripes[-1] + 0.445, w + 0.125)
 
     # gates and bar; a bar on the strap side is crossed by the drain columns and joins them
-    if bar_outside:
-        bar_low, bar_high, contact = w + gap - 0.08, w + gap + 0.25, w + gap
-        poly_low, poly_high = -0.13, bar_high
-    else:
-        bar_low, bar_high, contact = -gap - 0.25, -gap + 0.08, -gap - 0.17
-        poly_low, poly_high = bar_low, w + 0.13
+    bar_low, bar_high, contact = outside if bar_outside else strap_side
+    poly_low = strap_side[0] if both_ends or not bar_outside else -0.13
+    poly_high = outside[1] if both_ends or bar_outside else w + 0.13
     gates = [(stripe + WIDE_SPACE / 2, stripe + WIDE_SPACE / 2 + l) for stripe in stripes[:-1]]
     for left, right in gates:
         box("poly", left, poly_low, right, poly_high)
-    box("poly", gates[0][0], bar_low, gates[-1][1], bar_high)
-    contacts = spread(gates[0][0] + 0.05, gates[-1][1] - 0.05, CONTACT, 0.34)
-    for x in contacts:
-        box("licon", x - 0.085, contact, x + 0.085, contact + 0.17)
-    box("npc", contacts[0] - 0.185, contact - 0.1, contacts[-1] + 0.185, contact + 0.27)
-    box("li", contacts[0] - 0.165, contact, contacts[-1] + 0.165, contact + 0.17)
-    for x in spread(contacts[0] - 0.165, contacts[-1] + 0.165, CONTACT, 0.36):
+    li_left, li_right = gate_bar(box, gates, contact, bar_low, bar_high)
+    for x in spread(li_left, li_right, CONTACT, 0.36):
         box("mcon", x - 0.085, contact, x + 0.085, contact + 0.17)
     bar = (contact - 0.03, contact + 0.2)
     box("met1", stripes[0] - 0.295, bar[0], stripes[-1] + 0.295, bar[1])
+
+    # The second bar of a driven gate sits where the drains cross to the strap, so its li is
+    # strapped on met1 only between the drains and joins the first bar down the left edge.
+    if both_ends and bar_outside:
+        far_low, far_high, far_contact = strap_side
+        _, far_right = gate_bar(box, gates, far_contact, far_low, far_high, li_left=x0 - 0.57)
+        box("met1", x0 - 0.51, far_contact - 0.03, x0 - 0.255, bar[1])
+        box("met1", x0 - 0.51, bar[0], stripes[0], bar[1])
+        for index in range(0, len(stripes), 2):
+            left = stripes[index - 1] + 0.435 if index > 0 else x0 - 0.51
+            right = min(stripes[index + 1] - 0.435 if index + 1 < len(stripes) else far_right, far_right)
+            if right - left < 0.29:
+                continue
+            box("met1", left, far_contact - 0.03, right, far_contact + 0.2)
+            for x in spread(left, right, CONTACT, 0.36):
+                box("mcon", x - 0.085, far_contact, x + 0.085, far_contact + 0.17)
+    elif both_ends:
+        far_low, far_high, far_contact = outside
+        left, right = gate_bar(box, gates, far_contact, far_low, far_high)
+        for x in spread(left, right, CONTACT, 0.36):
+            box("mcon", x - 0.085, far_contact, x + 0.085, far_contact + 0.17)
+        box("met1", stripes[0] - 0.295, far_contact - 0.03, stripes[-1] + 0.295, far_contact + 0.2)
 
     # stripes: two licon and two mcon columns under one li and one met1 column
     sources = []
@@ -344,9 +433,11 @@ def draw_power(drawing, device, kind, x0, base, mirror, bar_outside):
         if index % 2 == 0:
             sources.append(x)
             box("met1", x - 0.295, 0, x + 0.295, w)
-        else:
+        elif bar_outside:
             # drains run past the strap-side edge onto the strap
-            box("met1", x - 0.295, -0.6 if bar_outside else bar[0], x + 0.295, w)
+            box("met1", x - 0.295, drain_end, x + 0.295, w)
+        else:
+            box("met1", x - 0.295, bar[0], x + 0.295, w + gap + 0.2 if both_ends else w)
     return stripes[-1] + 0.32, sources, (y(bar[0]), y(bar[1]))
 
 
@@ -418,9 +509,8 @@ def spine_drop(drawing, x, y):
     return y - 0.45
 
 
-def kit_resistor(library):
-    """The detector resistor from the kit's own generator, run in Magic's batch mode."""
-    name, w, l = RESISTOR[:3]
+def kit_resistor(library, name, w, l):
+    """A poly resistor from the kit's own generator, run in Magic's batch mode."""
     device = "sky130_fd_pr__res_high_po_" + f"{w:.2f}".replace(".", "p")
     BUILD.mkdir(parents=True, exist_ok=True)
     script = BUILD / "resistor.tcl"
@@ -471,8 +561,8 @@ def main():
         return [index for index, name in enumerate(SPINES) if name == net]
 
     # rows column, bottom to top: band A, row A, row B, band B, band C, row C
-    band_a, band_b, band_c = bands["A"], bands["B"], bands["C"]
-    row_a, row_b, row_c = rows["A"], rows["B"], rows["C"]
+    band_a, band_b, band_c, band_d = bands["A"], bands["B"], bands["C"], bands["D"]
+    row_a, row_b, row_c, row_d = rows["A"], rows["B"], rows["C"], rows["D"]
     lowest_track = ring_inner + 0.4
     base_a = lowest_track + (len(band_a.slots) - 1) * TRACK_PITCH + FIRST_TRACK
     row_a.set_base(base_a)
@@ -484,12 +574,17 @@ def main():
     base_c = band_b.y(len(band_b.slots)) + (len(band_c.slots) - 1) * TRACK_PITCH + FIRST_TRACK
     band_c.place(base_c - FIRST_TRACK, -TRACK_PITCH)
     row_c.set_base(base_c)
-    rows_top = row_c.y(row_c.tap_low + TAP)
+    base_d = row_c.y(row_c.tap_low + TAP) + 0.3 + TAP + row_d.tap_low
+    row_d.set_base(base_d)
+    band_d.place(base_d + FIRST_TRACK, TRACK_PITCH)
+    rows_top = band_d.y(len(band_d.slots) - 1) + TRACK_WIDTH / 2 + 0.3
 
     # devices; neighbouring lvt devices share one lvtn implant
     for row in rows.values():
         x, implant = row_left, None
         low, high = row.span(-0.18, row.width + 0.18)
+        if row.name == CHAIN[-1]:
+            x = draw_chain(drawing, row, x) + DEVICE_GAP
         for device in row.devices:
             x = draw_mosfet(drawing, row, device, x)
             if device["model"] in LVT:
@@ -525,43 +620,60 @@ def main():
         drawing.via1(spine[spines_of(supply)[-1]], tap_y)
         spans[spines_of(supply)[-1]].append(tap_y)
 
-    # gate path: M2P at the bottom, the strap, MHOLD above it
+    # rows C and D face each other with their taps 0.3 um apart, so one implant spans both
+    drawing.box("psdm", row_left - TAP - OUTER, row_c.ring[3], min(row_c.ring[2], row_d.ring[2]) + OUTER, row_d.ring[1])
+
+    # gate path: M2P at the bottom, the strap, MHOLD above it and MKICK on top. R_kick stands in the
+    # gap left of it, with room for its implant beside both rings.
     kind_p, _, _, (m2p,) = power["P"]
     kind_n, _, _, (mhold,) = power["N"]
-    power_left = rows_right + 2.2
-    x_p = power_left + TAP + TAP_GAP
+    kind_k, _, _, (mkick,) = power["K"]
+    resistor_room = RESISTOR_WIDTH + 2 * RESISTOR_GAP
+    power_left = rows_right + TAP_GAP + TAP + resistor_room
+    x_p = power_left + TAP + TAP_GAP + BAR_ROOM
     bar_gap_p = CONTACT_GAP[kind_p] + 0.25 + 0.3
     bottom_p = ring_inner + 0.3 + WELL + TAP + bar_gap_p
     diffusion_top_p = bottom_p + m2p["finger"]
-    right_p, sources_p, bar_p = draw_power(drawing, m2p, kind_p, x_p, diffusion_top_p, True, True)
-    ring_p = (x_p - TAP_GAP, bottom_p - bar_gap_p, right_p + TAP_GAP, diffusion_top_p + TAP_GAP)
+    right_p, sources_p, bar_p = draw_power(drawing, m2p, kind_p, x_p, diffusion_top_p, True, True, both_ends=True)
+    ring_p = (x_p - TAP_GAP - BAR_ROOM, bottom_p - bar_gap_p, right_p + TAP_GAP, diffusion_top_p + bar_gap_p)
     ring(drawing, "n", *ring_p, metal="rb")
     drawing.box("nwell", ring_p[0] - TAP - WELL, ring_p[1] - TAP - WELL, ring_p[2] + TAP + WELL, ring_p[3] + TAP + WELL)
 
     bar_gap_n = CONTACT_GAP[kind_n] + 0.25 + 0.3
     bottom_n = ring_p[3] + TAP + WELL + 0.13 + TAP + bar_gap_n
     x_n = x_p
-    right_n, sources_n, bar_n = draw_power(drawing, mhold, kind_n, x_n, bottom_n, False, False)
-    ring_n = (x_n - TAP_GAP, bottom_n - bar_gap_n, right_n + TAP_GAP, bottom_n + mhold["finger"] + TAP_GAP)
+    right_n, sources_n, bar_n = draw_power(drawing, mhold, kind_n, x_n, bottom_n, False, False, both_ends=True)
+    ring_n = (x_n - TAP_GAP - BAR_ROOM, bottom_n - bar_gap_n, right_n + TAP_GAP, bottom_n + mhold["finger"] + bar_gap_n)
     ring(drawing, "p", *ring_n, metal="lrt")
     lvt_low, lvt_high = bar_n[0] - 0.2, bottom_n + mhold["finger"] + 0.18
     drawing.box("lvtn", x_n - 0.1, lvt_low, right_n + 0.1, lvt_high)
 
     # the strap: M2P's drains up, MHOLD's bar and drains down
-    strap_low, strap_high = diffusion_top_p + 0.3, bar_n[1]
+    strap_low, strap_high = diffusion_top_p + bar_gap_p + TAP, bar_n[1]
     drawing.box("met1", x_p, strap_low, min(right_p, right_n) - 0.5, strap_high)
+
+    # MKICK shares MHOLD's top ring side; its drains cross its own top side onto a VDD strap
+    bottom_k = ring_n[3] + TAP + bar_gap_n
+    top_k = bottom_k + mkick["finger"]
+    right_k, sources_k, bar_k = draw_power(drawing, mkick, kind_k, x_n, top_k, True, True)
+    ring_k = (ring_n[0], ring_n[3] + TAP, right_k + TAP_GAP, top_k + TAP_GAP)
+    ring(drawing, "p", *ring_k, metal="r")
+    kick_strap = (x_n, top_k + 0.3, right_k - 0.5, top_k + 0.9)
+    drawing.box("met1", *kick_strap)
+    drawing.box("met2", kick_strap[0], top_k + 0.45, kick_strap[2], kick_strap[3])
+    drawing.array("via", kick_strap[0] + 0.1, top_k + 0.45, kick_strap[2] - 0.1, kick_strap[3], 0.15, 0.32)
 
     # core outline; the pins keep clear of C_hold, which lies over M2P from its hold_n via on
     hold_via_x = power_left - 0.55
     hold_x = snap(hold_via_x + 0.3)
     pin_left = snap(hold_x + CAPACITORS[0][1] + 1.4)
-    height = max(rows_top, ring_n[3] + TAP) + 2.2 + TAP + OUTER
+    height = max(rows_top, kick_strap[3]) + 2.2 + TAP + OUTER
     width = snap(max(max(ring_p[2], ring_n[2]) + 1.75, pin_left + PIN_WIDTH + OUTER))
 
-    # sheets: VDD over M2P and the strap, gate over MHOLD, both out to the right edge
+    # sheets: VDD over M2P and the strap, gate over MHOLD and MKICK, both out to the right edge
     sheet_left = power_left + 0.1
     vdd_sheet = (sheet_left, ring_p[1] - TAP - 0.1, ring_p[2] + TAP + 0.3, strap_high + 0.05)
-    gate_sheet = (sheet_left, vdd_sheet[3] + 0.3, width - 0.2, ring_n[3] + TAP)
+    gate_sheet = (sheet_left, vdd_sheet[3] + 0.3, width - 0.2, top_k)
     vss_pin = (pin_left, OUTER, width - OUTER, vdd_sheet[1] + 1.4)
     vdd_pin = (pin_left, vss_pin[3] + 0.4, width - OUTER, vdd_sheet[3] - 0.1)
     gate_pin = (pin_left, gate_sheet[1] + 0.1, width - OUTER, gate_sheet[3] - 0.1)
@@ -575,6 +687,10 @@ def main():
     for x in sources_n:
         for offset in (-0.16, 0.16):
             for y in spread(bottom_n + 0.1, bottom_n + mhold["finger"] - 0.1, 0.15, 0.32):
+                drawing.square("via", x + offset, y, 0.15)
+    for x in sources_k:
+        for offset in (-0.16, 0.16):
+            for y in spread(bottom_k + 0.1, top_k - 0.1, 0.15, 0.32):
                 drawing.square("via", x + offset, y, 0.15)
     # n-ring bottom and right sides onto the VDD sheet, p-ring right side to the outer ring later
     drawing.array("via", ring_p[0] + 0.2, ring_p[1] - TAP / 2 - 0.075, ring_p[2] - 0.2, ring_p[1] - TAP / 2 + 0.075, 0.15, 0.32)
@@ -634,7 +750,7 @@ def main():
 
     # detector resistor along the top edge, x end on the left; the x spine climbs to that head and
     # the VSS head reaches the outer ring
-    resistor = kit_resistor(library)
+    resistor = kit_resistor(library, *RESISTORS[0][:3])
     resistor_y = snap(height - OUTER - TAP - 1.1)
     heads = sorted(polygon.bounding_box() for polygon in resistor.polygons if polygon.layer == 68)
     head_low = heads[0]
@@ -643,7 +759,7 @@ def main():
     top.add(gdstk.Reference(resistor, (resistor_x, resistor_y), rotation=-math.pi / 2))
     x_head = (resistor_x + head_low[0][1], resistor_x + head_low[1][1])
     vss_head = (resistor_x + heads[1][0][1], resistor_x + heads[1][1][1])
-    left_net, right_net = RESISTOR[3:]
+    left_net, right_net = RESISTORS[0][3:]
     drawing.box("met1", spine[first_spine[left_net]] - 0.115, resistor_y - 0.125, x_head[1], resistor_y + 0.125)
     spans[first_spine[left_net]].append(resistor_y)
     if right_net != "VSS":
@@ -758,9 +874,50 @@ def main():
     via = landing(drawing, x_land, x_y)
     band.reach[slot].append(x_land)
     drawing.box("met4", via - 0.25, x_y - 0.25, det_x + 0.5, x_y + 0.25)
-    link_x, link_y = snap(det_x + 0.7), snap(det_y - 0.4)
-    drawing.square("via3", link_x, link_y, 0.2)
-    drawing.box("met4", link_x - 0.165, hold_y + capacitors["C_hold"][1] - 0.5, link_x + 0.165, link_y + 0.165)
+    # The link carries MKICK's drain current too, so it is a row of via3s as wide as the plate.
+    link_y = snap(det_y - 0.4)
+    for x in spread(det_x + 0.5, det_x + w - 0.5, 0.2, 0.4):
+        drawing.square("via3", x, link_y, 0.2)
+    drawing.box("met4", det_x + 0.3, hold_y + capacitors["C_hold"][1] - 0.5, det_x + w - 0.3, link_y + 0.165)
+
+    # C_kick above C_det on one VDD plate, which reaches up over MKICK's drain strap
+    w, l, top_net, bottom_net = capacitors["C_kick"]
+    kick_y = snap(det_y + capacitors["C_det"][1] + 1.0)
+    if kick_y + l + 0.2 > kick_strap[3]:
+        sys.exit("trigger.py: C_kick reaches past MKICK's drain strap")
+    draw_mim(drawing, det_x, kick_y, w, l, margins=(0.2, 1.0, 0.2, kick_strap[3] - kick_y - l))
+    drawing.array("via2", max(det_x, kick_strap[0]), top_k + 0.45, min(det_x + w, kick_strap[2]), kick_strap[3], 0.2, 0.4)
+
+    # kick: MKICK's bar runs left onto R_kick's upper head, and a via stack there meets C_kick's plate on met4
+    kick_net, kick_low = RESISTORS[1][4], RESISTORS[1][3]
+    if (top_net, kick_net) != ("kick", "kick") or mkick["gate"] != "kick":
+        sys.exit("trigger.py: C_kick, R_kick and MKICK no longer share kick")
+    resistor_x = snap(rows_right + TAP_GAP + TAP + RESISTOR_GAP + RESISTOR_WIDTH / 2)
+    kick_y_bar = snap((bar_k[0] + bar_k[1]) / 2)
+    if not kick_y + 0.5 < kick_y_bar < kick_y + l - 0.5:
+        sys.exit("trigger.py: MKICK's gate bar misses C_kick")
+    drawing.box("met1", resistor_x - 0.125, bar_k[0], x_n + 0.3, bar_k[1])
+    stack_x = snap(resistor_x + 0.1)
+    drawing.via1(stack_x, kick_y_bar)
+    via = landing(drawing, stack_x + 0.3, kick_y_bar)
+    if via + 0.25 > det_x - 0.2 - 1.2:
+        sys.exit("trigger.py: the kick landing is too close to C_kick's plate")
+    drawing.box("met4", via - 0.25, kick_y_bar - 0.25, det_x + 0.5, kick_y_bar + 0.25)
+
+    # R_kick upright, its upper head under the kick bar and its lower head tied to a row's VSS ring
+    kick_resistor = kit_resistor(library, *RESISTORS[1][:3])
+    heads = sorted(polygon.bounding_box() for polygon in kick_resistor.polygons if polygon.layer == 68)
+    (_, low_head_bottom), (_, low_head_top) = heads[0]
+    (_, high_head_bottom), (_, high_head_top) = heads[1]
+    resistor_y_kick = snap(kick_y_bar - high_head_bottom - 0.3)
+    top.add(gdstk.Reference(kick_resistor, (resistor_x, resistor_y_kick)))
+    low_y = snap(resistor_y_kick + low_head_top - 0.3)
+    if kick_low != "VSS":
+        sys.exit("trigger.py: R_kick's lower head is no longer on VSS")
+    beside = [row for row in rows.values() if row.kind == "n" and row.ring[1] + 0.3 < low_y < row.ring[3] - 0.3]
+    if not beside:
+        sys.exit(f"trigger.py: no VSS ring beside R_kick's lower head at {low_y}: {[row.ring for row in rows.values()]} bar {kick_y_bar}")
+    drawing.box("met1", beside[0].ring[2] - 0.2, low_y - 0.15, resistor_x + 0.125, low_y + 0.15)
 
     # tracks, with a via at every spine of their net that they cross
     for band in bands.values():
@@ -804,8 +961,8 @@ def main():
         if ys:
             drawing.box("met1", spine[index] - 0.115, min(ys) - 0.16, spine[index] + 0.115, max(ys) + 0.16)
 
-    # MHOLD's ring joins the outer ring on met1 under the gate sheet
-    for y in spread(ring_n[1] + 0.5, ring_n[3] - 0.5, 0.5, 3.0):
+    # MHOLD's and MKICK's rings join the outer ring on met1 under the gate sheet
+    for y in spread(ring_n[1] + 0.5, ring_k[3] - 0.5, 0.5, 3.0):
         drawing.box("met1", ring_n[2] + TAP / 2, y - 0.25, width - OUTER - TAP / 2, y + 0.25)
 
     # pins on met3 at the right edge: VSS from the ring, VDD and gate from their sheets
