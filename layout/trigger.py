@@ -649,7 +649,7 @@ def main():
     drawing.box("lvtn", x_n - 0.1, lvt_low, right_n + 0.1, lvt_high)
 
     # the strap: M2P's drains up, MHOLD's bar and drains down
-    strap_low, strap_high = diffusion_top_p + bar_gap_p + TAP, bar_n[1]
+    strap_low, strap_high = diffusion_top_p + CONTACT_GAP[kind_p] + 0.37, bar_n[1]
     drawing.box("met1", x_p, strap_low, min(right_p, right_n) - 0.5, strap_high)
 
     # MKICK shares MHOLD's top ring side; its drains cross its own top side onto a VDD strap
