@@ -352,12 +352,16 @@ The detector, the on-time control and the driver are drawn as one cell, ``trigge
 
 .. image:: trigger_layout.png
 
-The core is drawn in three columns inside one p-tap ring on VSS. The left column holds the met1 spines, one vertical line for each net that more than one row uses, with the upright MREST and MSETTLE_LEAK under them. The middle column holds the small devices in three rows, A of PMOS at the bottom and B and C of NMOS above it. The right column is the gate path, M2P at the bottom and MHOLD above it, and its right edge faces the BigFET and carries the three pins. R_det, drawn by the kit's own generator (Magic's ``sky130::sky130_fd_pr__res_high_po_0p35_draw``, run in batch mode), lies along the top edge with its ``x`` head on the left, where the ``x`` spine reaches it, and its VSS head on the outer ring. The MIM capacitors cover the rows and the gate path.
+The core is drawn in three columns inside one p-tap ring on VSS. The left column holds the met1 spines, one vertical line for each net that more than one row uses, with the upright MREST and MSETTLE_LEAK under them. The middle column holds the small devices in four rows, A of PMOS at the bottom and B, C and D of NMOS above it. The right column is the gate path, M2P at the bottom, MHOLD above it and the edge-kick follower MKICK on top, and its right edge faces the BigFET and carries the three pins. R_det, drawn by the kit's own generator (Magic's ``sky130::sky130_fd_pr__res_high_po_0p35_draw``, run in batch mode), lies along the top edge with its ``x`` head on the left, where the ``x`` spine reaches it, and its VSS head on the outer ring. R_kick, from the same generator, stands upright in the gap between the rows and the gate path. The MIM capacitors cover the rows and the gate path.
 
 Gate path
 ~~~~~~~~~
 
-M2P and MHOLD are drawn as short, wide rows of 16 fingers of 12.5 um, one above the other. Every source and drain stripe carries two licon columns, two mcon columns, an li strip and a met1 strip 0.59 um wide, so the stripes sit at 0.62 um between gates. The source stripes of each device lie under a met2 sheet, VDD over M2P and ``gate`` over MHOLD, and each has two via1 columns along its whole length. The drain stripes of both devices run onto a met1 strap in the 1.3 um between the two rows, so ``top`` never leaves the gate path. MHOLD's gate bar lies on the strap side, where its drains cross it, which makes the diode. M2P's gate bar lies on the far side and leaves on met1 to the ``drv`` track of row A. Both sheets run out to the right edge under the pins.
+M2P and MHOLD are drawn as short, wide rows of 16 fingers of 12.5 um, one above the other. Every source and drain stripe carries two licon columns, two mcon columns, an li strip and a met1 strip 0.59 um wide, so the stripes sit at 0.62 um between gates. The source stripes of each device lie under a met2 sheet, VDD over M2P and ``gate`` over MHOLD, and each has two via1 columns along its whole length. The drain stripes of both devices run onto a met1 strap between the two rows, so ``top`` never leaves the gate path. Both sheets run out to the right edge under the pins.
+
+Each device has a gate bar at both ends of its fingers, so no point of a 12.5 um finger is more than half its length from a contact. MHOLD's first bar lies on the strap side, where its drains cross it, which makes the diode, and its second bar lies at the far end, where its drains are carried on to join it. M2P's first bar lies on the far side and leaves on met1 to the ``drv`` track of row A. Its second bar lies on the strap side under the crossing drains, so its li is strapped on met1 only in the 0.73 um pieces between two drains, and it joins the first bar through a met1 line down the left edge of the diffusion, in 0.4 um kept free there for it.
+
+MKICK (80/0.15, drawn as 16 fingers of 5 um with one contact column a stripe) lies above MHOLD in a p-tap ring that shares MHOLD's top side. Its source stripes lie under the ``gate`` sheet, which reaches over it, and its drains cross the top side of its ring onto a met1 strap. That strap reaches VDD through via1s, a met2 strap and a row of via2s into C_kick's VDD plate, which lies over MKICK and shares one met3 plate with C_det. The plate reaches C_hold's VDD top plate through a row of 22 via3s and a met4 link 9.4 um wide, and C_hold's plate lands on the VDD pin. MKICK's gate bar lies on the side facing MHOLD and runs left, between the two VSS rings, onto R_kick's upper head, where a via stack meets the met4 strap from C_kick's ``kick`` plate.
 
 We count the path from the drawn layout with the kit's contact resistance (Magic's technology file, extraction section), terminal by terminal. A stripe holds 72 licons and 68 mcons, a source stripe 76 via1s. Each stripe but the two end sources serves two fingers, so a terminal counts as eight stripes in parallel. Along a drain stripe the current gathers over 12.5 um of met1 and leaves at the strap, which counts as a third of the stripe's length.
 
@@ -368,7 +372,7 @@ We count the path from the drawn layout with the kit's contact resistance (Magic
      - Counted
      - Ohm
    * - VDD pin to the VDD sheet
-     - 132 via2
+     - 102 via2
      - 0.03
    * - VDD sheet
      - about 4.8 um of met2 14.7 um wide, from the pin to the stripes spread over 12.8 um
@@ -386,11 +390,11 @@ We count the path from the drawn layout with the kit's contact resistance (Magic
      - n+ licon, mcon and via1 of eight stripes
      - 0.35
    * - gate sheet to the gate pin
-     - met2 sheet and 155 via2
-     - 0.06
+     - met2 sheet and 230 via2
+     - 0.05
    * - VDD pin to gate pin
      -
-     - 3.14
+     - 3.13
 
 The budget is 5 Ohm, and the p+ contacts of M2P's two terminals take two thirds of the count. With one licon column they alone would give 4.1 Ohm. ``make rc-core`` extracts the core with resistance (a copy of signoff/misfire_guard.toml with ``parasitics = "rc"`` on the core, in build/rc-core/) and reduces the extracted network between the pins and the device terminals with layout/path_resistance.py, with an equal current in every finger. It gives 1.37 Ohm from the VDD pin to M2P's sources, 2.80 Ohm from M2P's drains to MHOLD's drains and 0.59 Ohm from MHOLD's sources to the gate pin, 4.76 Ohm in all, against 14, 36 and 10 Ohm for the core as first drawn. The extraction also charges the source and drain diffusion as a sheet (197 Ohm a square of p+, 120 Ohm of n+), which the count leaves out because the transistor model carries its own source and drain resistance. The extraction is therefore the upper of the two figures.
 
@@ -433,11 +437,15 @@ Every well and substrate region sits inside its own tap ring of 0.17 um tap with
      - p+, VSS
      - left, right and top
      - the outer ring on the right
+   * - MKICK, sharing MHOLD's top side
+     - p+, VSS
+     - right
+     - the outer ring on the right
    * - row A, in its n-well
      - n+, VDD
      - the tap side and the right end
      - the right VDD spine, by three via1s
-   * - rows B and C, each
+   * - rows B, C and D, each
      - p+, VSS
      - the tap side and the right end
      - the right VSS spine, by three via1s
@@ -464,21 +472,21 @@ The pins lie on the right edge, which must face the BigFET. They are met3, label
      - Size (um)
      - Under it
    * - VSS
-     - 2.2 x 1.95
+     - 2.2 x 1.96
      - the outer ring, through a met2 pad with 8 via2s
    * - VDD
-     - 2.2 x 13.3
-     - the VDD sheet, through 132 via2s; C_hold's VDD plate lands on it with 64 via3s
+     - 2.2 x 13.7
+     - the VDD sheet, through 102 via2s; C_hold's VDD plate lands on it with 66 via3s
    * - gate
-     - 2.2 x 12.6
-     - the gate sheet, through 155 via2s
+     - 2.2 x 18.8
+     - the gate sheet, through 230 via2s
 
 Quiet nets
 ~~~~~~~~~~
 
-``x``, ``hold_n`` and ``bias`` are high-impedance during the on-time, and ``x`` also in standby. Each of their spines and tracks runs between two VSS spines or tracks, and ``bias`` sees no VDD wiring beside it. The spines run, from left to right, ``x``, VSS, ``hold_n``, VSS, ``bias``, VSS, VDD, ``on``, ``trig``, ``trig_n``, ``drv``, ``settle``, VDD and VSS, with the outer ring left of ``x``. The tracks of each band are listed from the row outwards in BANDS, with the shielded nets between VSS slots. A VSS track beside a quiet one is drawn as far as that track runs, and a VSS spine beside a quiet spine as far as that spine. R_det lies between the outer ring and the rings of row C and MHOLD, both p+ taps on VSS.
+``x``, ``hold_n`` and ``bias`` are high-impedance during the on-time, and ``x`` also in standby. Each of their spines and tracks runs between two VSS spines or tracks, and ``bias`` sees no VDD wiring beside it. The spines run, from left to right, ``x``, VSS, ``hold_n``, VSS, ``bias``, VSS, VDD, ``on``, ``trig``, ``trig_n``, ``drv``, ``held``, ``gate``, ``settle``, VDD and VSS, with the outer ring left of ``x``. The tracks of each band are listed from the row outwards in BANDS, with the shielded nets between VSS slots. A VSS track beside a quiet one is drawn as far as that track runs, and a VSS spine beside a quiet spine as far as that spine. R_det lies between the outer ring and the rings of row D and MKICK, both p+ taps on VSS. ``kick`` has no track. R_kick stands between the VSS rings of rows C and D and those of MHOLD and MKICK, and MKICK's gate bar reaches it between MHOLD's top ring side and MKICK's diffusion. C_kick's ``kick`` plate lies over its own VDD plate, which covers no met3 of another net.
 
-C_hold's ``hold_n`` plate lies over the VDD sheet of M2P, which carries no switching net, so its coupling to the rows is gone. C_det's VDD plate reaches under the met4 strap from its ``x`` plate to the ``x`` landing, so that strap does not face the gate sheet. In the extraction (``signoff extract signoff/trigger.toml trigger``) the largest coupling of ``x`` to a switching net is 0.64 fF, to ``gate``, and of ``hold_n`` 0.89 fF, to ``trig``, against 2.9 fF and 2.8 fF in the core as first drawn.
+C_hold's ``hold_n`` plate lies over the VDD sheet of M2P, which carries no switching net, so its coupling to the rows is gone. C_det's VDD plate reaches under the met4 strap from its ``x`` plate to the ``x`` landing, so that strap does not face the gate sheet. In the extraction (``signoff extract signoff/trigger.toml trigger``) the largest coupling of ``x`` to a switching net is 0.30 fF, to ``on``, and of ``hold_n`` 0.89 fF, to ``trig``, against 2.9 fF and 2.8 fF in the core as first drawn. ``x`` couples 0.46 fF to the quiet ``kick``. ``kick`` itself carries 11.7 fF to VDD, 5.5 fF to VSS and 4.1 fF to ``gate``, the last mostly where MKICK's gate bar runs under the ``gate`` sheet, and less than 0.3 fF to any other net.
 
 .. list-table:: Extracted wiring on the quiet nets, fF
    :header-rows: 1
@@ -488,21 +496,25 @@ C_hold's ``hold_n`` plate lies over the VDD sheet of M2P, which carries no switc
      - VSS
      - other nets
    * - ``hold_n``
-     - 38.1
-     - 21.7
-     - 0.9 to ``trig``, 0.7 to ``bias``, 0.5 each to ``x`` and ``on``, 0.4 to ``settle``, 0.3 each to ``drv`` and ``gate``, 0.2 to ``trig_n``
+     - 38.6
+     - 22.0
+     - 0.9 to ``trig``, 0.7 to ``bias``, 0.5 each to ``x``, ``on`` and ``drv``, 0.4 to ``settle``, 0.3 to ``held``
    * - ``bias``
-     - 5.3
-     - 36.0
-     - 0.9 to ``settle``, 0.7 to ``hold_n``, 0.4 to ``on``, 0.3 to ``drv``, 0.1 each to ``trig`` and ``x``
+     - 5.4
+     - 36.5
+     - 0.8 to ``settle``, 0.7 to ``hold_n``, 0.4 to ``on``, 0.3 to ``drv``, 0.1 each to ``trig`` and ``x``
    * - ``x``
-     - 6.6
-     - 15.9
-     - 0.6 to ``gate``, 0.5 to ``hold_n``, 0.3 to ``on``, 0.2 each to ``trig_n`` and ``settle``, 0.1 each to ``bias`` and ``trig``
+     - 7.4
+     - 18.5
+     - 0.5 each to ``hold_n`` and ``kick``, 0.3 each to ``on`` and ``gate``, 0.2 each to ``trig_n`` and ``settle``
    * - ``settle``
-     - 0.1
-     - 6.2
-     - 3.3 to ``on``, 1.6 to ``drv``, 0.9 to ``bias``, 0.4 each to ``hold_n`` and ``trig``, 0.2 to ``x``
+     - 1.1
+     - 6.1
+     - 3.0 to ``on``, 1.3 to ``gate``, 0.8 to ``bias``, 0.5 to ``drv``, 0.4 to ``hold_n``, 0.3 each to ``trig`` and ``held``
+   * - ``kick``
+     - 11.7
+     - 5.5
+     - 4.1 to ``gate``, 0.5 to ``x``, 0.3 to ``top``
 
 Most of the 38 fF between ``hold_n`` and VDD lies between C_hold's plate and the VDD sheet below it, so it adds to C_hold's 380 fF. That lengthens the on-time by a few per cent (see Results). ``settle``, C_settle's plate, couples to ``on`` by design.
 
@@ -535,23 +547,29 @@ Devices
    * - Place
      - Devices
    * - row A (PMOS)
-     - MSP 2/0.15, MP1 lvt 0.42/2, MP2 6/0.15 as 2 fingers, M1P 2/0.15
+     - MHELDP lvt 1/0.35, MSP 2/0.15, MP1 lvt 0.42/2, MP2 6/0.15 as 2 fingers, M1P 2/0.15
    * - row B (NMOS)
      - MCLR 0.42/0.15, MCLR_SETTLE 0.42/0.15, MSET_SETTLE 2/0.15, MSET 10/0.15 as 4 fingers, MN1 2/0.15, MN2 1/0.15, MSN 1/0.15
    * - row C (NMOS)
-     - M1N and MFAST 8/0.15 as 4 fingers each, M2N 1/0.5, MBLEED lvt 10/0.5 as 4 fingers
+     - M1N and MFAST 8/0.15 as 4 fingers each, M2N 0.42/2, MDRAIN lvt 0.42/1, MHELDN 2/0.15
+   * - row D (NMOS)
+     - MOVER1 to MOVER4 1/0.15 as one chain, MBLEED lvt 10/0.5 as 4 fingers, MBLEED_ON lvt 40/0.15 as 8 fingers
    * - gate path
-     - M2P 200/0.18 and MHOLD lvt 200/0.15, each as 16 fingers of 12.5 um with two contact columns a stripe
+     - M2P 200/0.18 and MHOLD lvt 200/0.15, each as 16 fingers of 12.5 um with two contact columns a stripe and a gate bar at both ends, MKICK 80/0.15 as 16 fingers of 5 um
    * - under the spines
      - MREST 0.42/20 and MSETTLE_LEAK 0.42/10 upright, each in its own ring
    * - along the top edge
      - R_det res_high_po 0.35 x 28 um
+   * - between the rows and the gate path
+     - R_kick res_high_po 0.35 x 3 um, upright
    * - over the rows and the gate path
-     - C_hold 13 x 14.5 um, C_det 10 x 5 um, C_settle 5 x 5 um, C_top and C_bot as a 4 x 4 array of 3 x 3 um units
+     - C_hold 13 x 14.5 um, C_det 10 x 5 um, C_kick 10 x 10 um, C_settle 5 x 5 um, C_top and C_bot as a 4 x 4 array of 3 x 3 um units
 
-MREST and MSETTLE_LEAK stand upright under the spines, and each terminal runs on li to its own spine inside the device's ring. MP1 and MBLEED get an lvtn implant reaching 0.18 um past their gates, and MHOLD one over its whole row. Magic asks 0.36 um between an lvt gate and any other gate (lvtn.3a) and 0.415 um in the source and drain direction (lvtn.3b), which the 0.3 um between devices already gives. LVS merges the fingers and compares the total width.
+MHELDP is the first device of row A, so that its ``held`` and ``gate`` tracks stay clear of C_top's ``bias`` plate, and its source is the ``gate`` net in row A's VDD well. The four MOVER diodes share one diffusion in row D, and only VDD and ``gate`` leave it on tracks. Each gate meets the node on its left on li through a contact pad, the pads of MOVER1 and MOVER3 on the tap side and those of MOVER2 and MOVER4 on the track side, so two pads never face each other across a gate. ``bleed`` stays in row D's band, while ``held`` has a spine, because MHELDP in row A, MHELDN in row C and MBLEED_ON in row D all use it. Rows C and D face each other with their taps 0.3 um apart, and one p implant spans the gap (psdm.1).
 
-Each bottom plate of C_hold, C_settle and C_top reaches a track of its net through a via2 at least 0.1 um outside its capm, and the C_bot sheet drops onto a VSS spine between two unit rows, where no met2 crosses the spine column. Each top plate runs on met4 to a met3 landing at least 1.34 um from every capm, C_settle's on an ``on`` track and C_det's on an ``x`` track. C_det's VDD plate is joined on met4 to C_hold's top plate below it. Magic keeps every capm 1.34 um from any met3 that is not its own plate (capm.11), and KLayout's deck keeps a bottom plate 1.2 um from other met3 (capm.2b), which set every gap between capacitors and the pins.
+MREST and MSETTLE_LEAK stand upright under the spines, and each terminal runs on li to its own spine inside the device's ring. MP1, MHELDP, MDRAIN, MBLEED and MBLEED_ON get an lvtn implant reaching 0.18 um past their gates, and MHOLD one over its whole row. Magic asks 0.36 um between an lvt gate and any other gate (lvtn.3a) and 0.415 um in the source and drain direction (lvtn.3b), which the 0.3 um between devices already gives. LVS merges the fingers and compares the total width.
+
+Each bottom plate of C_hold, C_settle and C_top reaches a track of its net through a via2 at least 0.1 um outside its capm, and the C_bot sheet drops onto a VSS spine between two unit rows, where no met2 crosses the spine column. Each top plate runs on met4 to a met3 landing at least 1.34 um from every capm, C_settle's on an ``on`` track and C_det's on an ``x`` track. C_det's VDD plate is joined on met4 to C_hold's top plate below it. C_kick's top plate runs on met4 to a landing left of the gate path, at least 1.2 um from its VDD plate, and its VDD plate continues C_det's. Magic keeps every capm 1.34 um from any met3 that is not its own plate (capm.11), and KLayout's deck keeps a bottom plate 1.2 um from other met3 (capm.2b), which set every gap between capacitors and the pins.
 
 Results
 ~~~~~~~

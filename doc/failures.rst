@@ -279,6 +279,27 @@ Run: a reading of the layout against the ring table of the design note, after th
 
 MHOLD's p-tap ring had met1 on three sides but no metal path to VSS. LVS matched, because Magic joins every p-tap through the substrate, so no check could see it. Three met1 bridges under the gate sheet now join its right side to the outer ring.
 
+Release and edge-kick devices: kick open and the diode chain on VSS
+--------------------------------------------------------------------
+
+Run: ``signoff extract signoff/trigger.toml trigger``, the first drawing with rows D and MKICK.
+
+LVS found ``kick`` in two pieces and ``over1`` to ``over3`` on VSS. The via1 from MKICK's gate bar put its met2 0.005 um short of the met2 of the landing beside it, so C_kick's plate was alone on a net. The contact pads of MOVER2 and MOVER4 on the track side of the chain overlapped the li of row D's ring by 0.02 um. The landing now sits 0.3 um from the via1, and the chain's diffusion sits 0.6 um off the track-side edge of its row.
+
+Release and edge-kick devices: implant gap and via3 enclosure
+-------------------------------------------------------------
+
+Run: ``signoff run signoff/trigger.toml --only drc``, after LVS matched.
+
+KLayout found 0.05 um between the p implants of the rings of rows C and D, whose taps face each other 0.3 um apart (psdm.1 asks 0.38 um), and the widened met4 link from C_hold's plate to C_det's enclosing its end via3s by nothing (m4.3 in KLayout, met4.3 in Magic). One p implant now spans the gap between the two taps, and the link reaches 0.2 um past its outer via3s. The next run was clean in both decks.
+
+Gate path resistance up after the second gate bar
+-------------------------------------------------
+
+Run: ``make rc-core``, path resistance only (its HBM runs were stopped).
+
+With M2P's second gate bar on the strap side, the ring moved 0.45 um away from the diffusion and the strap was started past the ring, so M2P's drains overlapped it by 0.1 um. layout/path_resistance.py gave 3.73 Ohm from M2P's drains to MHOLD's and 5.67 Ohm from pin to pin, over the 5 Ohm budget. The strap now starts 0.17 um past the bar's met1 pieces and overlaps the drains by 0.45 um, and the path is 2.65 and 4.59 Ohm.
+
 Release behind a bond wire
 ==========================
 
