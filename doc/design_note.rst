@@ -361,7 +361,7 @@ M2P and MHOLD are drawn as short, wide rows of 16 fingers of 12.5 um, one above 
 
 Each device has a gate bar at both ends of its fingers, so no point of a 12.5 um finger is more than half its length from a contact. MHOLD's first bar lies on the strap side, where its drains cross it, which makes the diode, and its second bar lies at the far end, where its drains are carried on to join it. M2P's first bar lies on the far side and leaves on met1 to the ``drv`` track of row A. Its second bar lies on the strap side under the crossing drains, so its li is strapped on met1 only in the 0.73 um pieces between two drains, and it joins the first bar through a met1 line down the left edge of the diffusion, in 0.4 um kept free there for it.
 
-MKICK (80/0.15, drawn as 16 fingers of 5 um with one contact column a stripe) lies above MHOLD in a p-tap ring that shares MHOLD's top side. Its source stripes lie under the ``gate`` sheet, which reaches over it, and its drains cross the top side of its ring onto a met1 strap. That strap reaches VDD through via1s, a met2 strap and a row of via2s into C_kick's VDD plate, which lies over MKICK and shares one met3 plate with C_det. The plate reaches C_hold's VDD top plate through a row of 22 via3s and a met4 link 9.4 um wide, and C_hold's plate lands on the VDD pin. MKICK's gate bar lies on the side facing MHOLD and runs left, between the two VSS rings, onto R_kick's upper head, where a via stack meets the met4 strap from C_kick's ``kick`` plate.
+MKICK (80/0.15, drawn as 16 fingers of 5 um with two contact columns a stripe) lies above MHOLD in a p-tap ring that shares MHOLD's top side. Its source stripes lie under the ``gate`` sheet, which reaches over it, and its drains cross the top side of its ring onto a met1 strap. That strap reaches VDD through via1s, a met2 strap and a row of via2s into C_kick's VDD plate, which lies over MKICK and shares one met3 plate with C_det. The plate reaches C_hold's VDD top plate through a row of 23 via3s and a met4 link 9.4 um wide, and C_hold's plate lands on the VDD pin. MKICK's gate bar lies on the side facing MHOLD and runs left, between the two VSS rings, onto R_kick's upper head, where a via stack meets the met4 strap from C_kick's ``kick`` plate.
 
 We count the path from the drawn layout with the kit's contact resistance (Magic's technology file, extraction section), terminal by terminal. A stripe holds 72 licons and 68 mcons, a source stripe 76 via1s. Each stripe but the two end sources serves two fingers, so a terminal counts as eight stripes in parallel. Along a drain stripe the current gathers over 12.5 um of met1 and leaves at the strap, which counts as a third of the stripe's length.
 
@@ -396,22 +396,25 @@ We count the path from the drawn layout with the kit's contact resistance (Magic
      -
      - 3.13
 
-The budget is 5 Ohm, and the p+ contacts of M2P's two terminals take two thirds of the count. With one licon column they alone would give 4.1 Ohm. ``make rc-core`` extracts the core with resistance (a copy of signoff/misfire_guard.toml with ``parasitics = "rc"`` on the core, in build/rc-core/) and reduces the extracted network between the pins and the device terminals with layout/path_resistance.py, with an equal current in every finger. It gives 1.37 Ohm from the VDD pin to M2P's sources, 2.80 Ohm from M2P's drains to MHOLD's drains and 0.59 Ohm from MHOLD's sources to the gate pin, 4.76 Ohm in all, against 14, 36 and 10 Ohm for the core as first drawn. The extraction also charges the source and drain diffusion as a sheet (197 Ohm a square of p+, 120 Ohm of n+), which the count leaves out because the transistor model carries its own source and drain resistance. The extraction is therefore the upper of the two figures.
+The budget is 5 Ohm, and the p+ contacts of M2P's two terminals take two thirds of the count. With one licon column they alone would give 4.1 Ohm. ``make rc-core`` extracts the core with resistance (a copy of signoff/misfire_guard.toml with ``parasitics = "rc"`` on the core, in build/rc-core/) and reduces the extracted network between the pins and the device terminals with layout/path_resistance.py, with an equal current in every finger. It gives 1.37 Ohm from the VDD pin to M2P's sources, 2.65 Ohm from M2P's drains to MHOLD's drains and 0.56 Ohm from MHOLD's sources to the gate pin, 4.59 Ohm in all, against 14, 36 and 10 Ohm for the core as first drawn and 4.76 Ohm before the second gate bars. The extraction also charges the source and drain diffusion as a sheet (197 Ohm a square of p+, 120 Ohm of n+), which the count leaves out because the transistor model carries its own source and drain resistance. The extraction is therefore the upper of the two figures.
 
 .. list-table:: 2 and 4 kV HBM peak at tt with 10 pF, extracted core, V
    :header-rows: 1
 
    * - Zap
      - Capacitance only (``signoff sim``)
-     - With resistance (``make rc-core``)
+     - With resistance (``make rc-core`` deck, run to 40 ns)
+     - With resistance, one gate bar, no MKICK (earlier drawing)
    * - 2 kV
-     - 2.970
+     - 2.867
+     - 2.860
      - 3.262
    * - 4 kV
-     - 3.669
+     - 3.665
+     - 3.655
      - 3.669
 
-Both columns come from ``make rc-core``, on the drawing before MHOLD's ring got its met1 bridges to the outer ring, which changed VSS wiring only. ``signoff sim`` on the final drawing gives the same capacitance-only peaks. At 4 kV the gate path's resistance no longer shows, where the review's extraction of the first drawing raised the peak from 3.55 to 3.67 V. At 2 kV the peak is now the onset overshoot, 0.55 ns into the zap and before the gate has risen. Without resistance it reads 2.97 V against 2.87 V at the zap current's peak 13 ns in, and with resistance 3.26 V, while the two runs agree within 1 mV from 1 ns on. Some resistance that the capacitance-only extraction cannot show delays the turn-on. The likeliest is the poly of M2P's and MHOLD's 12.5 um fingers, contacted at one end only (about 3.3 and 4.0 kOhm a finger), whose delay is about four times that of the first drawing's 8 and 6.25 um fingers. We have not yet separated it from the other resistances of the onset path, and a gate bar at both ends of each row is the fix we intend to try first.
+The capacitance-only column is ``signoff sim signoff/misfire_guard.toml hbm --corner tt --at cdomain=10p --at vzap=2000,4000`` on this drawing. The resistance column runs the decks that ``make rc-core`` writes, cut to 40 ns, because on the resistive netlist of this drawing the whole 1.5 us took more than 20 minutes a run and was stopped. Both peaks fall 13.1 ns into the zap, at the peak of the zap current, as in the capacitance-only runs. In the earlier drawing the 2 kV peak with resistance was the onset overshoot, 3.26 V at 0.55 ns, before the gate had risen. With the gate bars at both ends of M2P's and MHOLD's fingers, the highest rail in the first 2 ns is now 2.82 V at 0.53 ns at 2 kV and 2.99 V at 0.40 ns at 4 kV. Note that this drawing also added MKICK, which charges the gate on the zap's onset, so these runs do not tell the two changes apart.
 
 Rings
 ~~~~~
@@ -574,9 +577,9 @@ Each bottom plate of C_hold, C_settle and C_top reaches a track of its net throu
 Results
 ~~~~~~~
 
-The core measures 37.25 x 31.47 um, 1172 um2 with its rings, against the plan's 1200 um2. Its width is the divider, C_hold and the VDD pin side by side with their clearances, and its height is the gate path with its rings and the strip of R_det. The last whole ``signoff run signoff/trigger.toml`` took 21 s. It found no DRC marker in the kit's KLayout deck or in Magic's full rules, matched LVS with MP1 and MHOLD extracted as lvt devices, met core_ontime at every corner and caught the planted layout fault (mim_via_on_top_track, by LVS). It extracted 400.5 fF of wiring.
+The core measures 39.62 x 39.74 um, 1574 um2 with its rings, against the plan's 1200 um2. Before the release and edge-kick devices it measured 37.25 x 31.47 um (1172 um2). Its height is now the gate path, M2P, MHOLD and MKICK with their rings and straps, and the strip of R_det. Row D, beside MKICK, fills the height that MKICK adds to the rows column. Its width grew by 2.4 um: 0.8 um for the ``held`` and ``gate`` spines, 1.5 um because row C got longer with M2N at 0.42/2, MDRAIN and MHELDN, and 0.5 um for the room R_kick needs between the rings, less what the rows gave back. C_kick lies over MKICK and the top of MHOLD and adds no area. The last ``signoff run signoff/trigger.toml --only drc,lvs,pex,goals,faults`` found no DRC marker in the kit's KLayout deck or in Magic's full rules, matched LVS with MP1, MHELDP, MDRAIN, MBLEED, MBLEED_ON and MHOLD extracted as lvt devices, and caught the planted layout fault (mim_via_on_top_track, by LVS). It extracted 532 fF of wiring. The row core_ontime was not run on this drawing.
 
-1000 um2, the goal that signoff/trigger.toml still holds from the earlier budget, is not reachable with these devices and rings. The gate path alone, two 200 um devices of two contact columns in their rings with the strap between them, takes 15.9 x 29.3 um (466 um2). The rows with their tracks and rings take about 12.7 x 26 um, the spine column with the rings of MREST and MSETTLE_LEAK 6.9 x 29 um, and the outer ring and R_det's strip about 95 um2 more, about 1090 um2 before any gap between them. The capacitors, about 830 um2 with their clearances, lie over these and set the width. signoff's goals check therefore reports the goal as missed, and we left the goal as it is.
+1000 um2, the goal that signoff/trigger.toml still holds from the earlier budget, is not reachable with these devices and rings, and neither is the plan's 1200 um2. The gate path alone, two 200 um devices of two contact columns and the 80 um follower in their rings, takes about 16 x 36 um (580 um2). signoff's goals check therefore reports the goal as missed, and we left the goal as it is.
 
 .. list-table:: On-time of the core bench (the pulse deck, 5 V / 50 Ohm, 10 pF), ns
    :header-rows: 1
@@ -714,7 +717,7 @@ Adding a device
 
 The device table at the top of layout/trigger.py lists every transistor with the netlist's w and l, the number of fingers it is drawn with, its drain, gate and source nets, and its row. A new transistor is one more line in that table and in its cell's SPICE file. A small device goes into row A (PMOS) or row B or C (NMOS). The script places each row's devices left to right in the order of the table and connects each terminal to its net's slot in the row's band. A net that a band does not list yet needs a slot in BANDS, between two VSS slots if it is quiet, and a net that more than one row uses needs a place in SPINES. Long, narrow devices are listed in UPRIGHT with the spine they stand under. The capacitors' sizes come from CAPACITORS and the divider's from its constants, while their places are set in the script's main function relative to C_hold and the divider. The script stops with a message when a capacitor has no track of its net within reach, a quiet track would run under C_top's plate, or a drop onto a spine would cross another net's met2.
 
-Row A is 3.4 um shorter than rows B and C, so two or three small PMOS fit there without widening the core. Every micrometre added to rows B and C widens the core by 1 um, about 31 um2, and the 1200 um2 budget leaves 28 um2. A wide device belongs in the gate path's column, drawn by draw_power like M2P and MHOLD with two contact columns a stripe. The script places one device in each of rows P and N today, so a second wide device needs its place and its gate wiring added to the main function, and a new sheet if its source is on another net. A 50 um device adds about 4 x 13 um with its share of a ring, and a 200 um device about 16 x 15 um, which the 1200 um2 budget cannot take.
+Row A is about 3 um shorter than row C, so one or two small PMOS fit there without widening the core. Row C is the longest row, and every micrometre added to it widens the core by 1 um, about 40 um2, while row D has about 1 um to spare. Diodes in series go into CHAIN, which draws them on one diffusion with only the end nodes on tracks. A wide device belongs in the gate path's column, drawn by draw_power like M2P, MHOLD and MKICK with two contact columns a stripe. The script places one device in each of rows P, N and K, so a further wide device needs its place and its gate wiring added to the main function, and a new sheet if its source is on another net. Resistors are listed in RESISTORS and drawn by the kit's generator, and their places are set in the main function too.
 
 Clamp model
 -----------
