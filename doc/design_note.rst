@@ -577,7 +577,7 @@ Each bottom plate of C_hold, C_settle and C_top reaches a track of its net throu
 Results
 ~~~~~~~
 
-The core measures 39.62 x 39.74 um, 1574 um2 with its rings, against the plan's 1200 um2. Before the release and edge-kick devices it measured 37.25 x 31.47 um (1172 um2). Its height is now the gate path, M2P, MHOLD and MKICK with their rings and straps, and the strip of R_det. Row D, beside MKICK, fills the height that MKICK adds to the rows column. Its width grew by 2.4 um: 0.8 um for the ``held`` and ``gate`` spines, 1.5 um because row C got longer with M2N at 0.42/2, MDRAIN and MHELDN, and 0.5 um for the room R_kick needs between the rings, less what the rows gave back. C_kick lies over MKICK and the top of MHOLD and adds no area. The last ``signoff run signoff/trigger.toml --only drc,lvs,pex,goals,faults`` found no DRC marker in the kit's KLayout deck or in Magic's full rules, matched LVS with MP1, MHELDP, MDRAIN, MBLEED, MBLEED_ON and MHOLD extracted as lvt devices, and caught the planted layout fault (mim_via_on_top_track, by LVS). It extracted 532 fF of wiring. The row core_ontime was not run on this drawing.
+The core measures 39.62 x 39.74 um, 1574 um2 with its rings, against the plan's 1200 um2. Before the release and edge-kick devices it measured 37.25 x 31.47 um (1172 um2). Its height is now the gate path, M2P, MHOLD and MKICK with their rings and straps, and the strip of R_det. Row D, beside MKICK, fills the height that MKICK adds to the rows column. Its width grew by 2.4 um: 0.8 um for the ``held`` and ``gate`` spines, 1.5 um because row C got longer with M2N at 0.42/2, MDRAIN and MHELDN, and 0.5 um for the room R_kick needs between the rings, less what the rows gave back. C_kick lies over MKICK and the top of MHOLD and adds no area. The last whole ``signoff run signoff/trigger.toml`` took 28 s. It found no DRC marker in the kit's KLayout deck or in Magic's full rules, matched LVS with MP1, MHELDP, MDRAIN, MBLEED, MBLEED_ON and MHOLD extracted as lvt devices, met core_ontime at every corner (1278 ns at worst, ss_cold) and caught the planted layout fault (mim_via_on_top_track, by LVS). It extracted 532 fF of wiring, against 400.5 fF before the new devices.
 
 1000 um2, the goal that signoff/trigger.toml still holds from the earlier budget, is not reachable with these devices and rings, and neither is the plan's 1200 um2. The gate path alone, two 200 um devices of two contact columns and the 80 um follower in their rings, takes about 16 x 36 um (580 um2). signoff's goals check therefore reports the goal as missed, and we left the goal as it is.
 
@@ -585,31 +585,39 @@ The core measures 39.62 x 39.74 um, 1574 um2 with its rings, against the plan's 
    :header-rows: 1
 
    * - Corner
-     - Extracted, as drawn now (whole signoff run)
+     - Extracted, with the release and edge-kick devices (signoff run signoff/trigger.toml)
+     - Extracted, before them (whole signoff run)
      - Extracted, first drawing (whole signoff run)
      - Schematic (``signoff sim --schematic``)
    * - tt
+     - 1371
      - 1351
      - 1305
      - 1132
    * - ss_cold
+     - 1278
      - 1241
      - 1203
      - 1051
    * - ss_hot
+     - 1438
      - 1407
      - 1354
      - 1169
    * - ff_hot
+     - 1741
      - 1709
      - 1646
      - 1412
    * - ff_hot_lowrc
+     - 1415
      - 1387
      - 1329
      - 1108
 
-The drawn core holds the gate 3 to 4% longer than the first drawing did, because C_hold's plate now lies over the VDD sheet and ``hold_n`` carries 38 fF to VDD instead of 21 fF. On the same drawing ``signoff sim`` gives a release of 3.17 us at ff_hot (3.03 us before) and 3.96 us from 1.62 V (3.76 us before), against 5 us, and a 2 kV HBM peak of 2.97 V at tt (2.92 V before). We have not rerun the whole signoff/misfire_guard.toml on this drawing, so the mismatch rows and the other corners of the clamp's rows are still those of the first drawing.
+With the release and edge-kick devices the on-time is 1 to 3% longer than before them. The drawing before these devices held the gate 3 to 4% longer than the first drawing did, because C_hold's plate now lies over the VDD sheet and ``hold_n`` carries 38 fF to VDD instead of 21 fF. On that drawing ``signoff sim`` gave a release of 3.17 us at ff_hot (3.03 us before) and 3.96 us from 1.62 V (3.76 us before), against 5 us, and a 2 kV HBM peak of 2.97 V at tt (2.92 V before). We have not rerun the whole signoff/misfire_guard.toml on either drawing, so the mismatch rows and the other corners of the clamp's rows are still those of the first drawing.
+
+With the release and edge-kick devices drawn, single benches of signoff/misfire_guard.toml on the extracted core (``signoff sim``) give a 2 kV HBM peak of 2.87 V at tt and 3.02 V at ss_hot, a 2 A vf-TLP peak of 4.21 V at tt (4.17 V on the schematic core), an on-time of 1371 ns on the pulse deck at tt, and k = 0.8334 on the bias bench at ss_cold. The vf-TLP run at ss_hot did not finish within 15 minutes, where the schematic core takes about 2 s (Design failures), so the row vftlp_2a has no figure at ss_hot on this drawing. The other corners and rows have not been rerun.
 
 Magic extracts R_det under the kit's fixed-width name, sky130_fd_pr__res_high_po_0p35, while the schematic uses sky130_fd_pr__res_high_po with w = 0.35. In the model set that signoff simulates both give the same resistance (28.8 kOhm at tt), and signoff's LVS matches them.
 

@@ -300,6 +300,13 @@ Run: ``make rc-core``, path resistance only (its HBM runs were stopped).
 
 With M2P's second gate bar on the strap side, the ring moved 0.45 um away from the diffusion and the strap was started past the ring, so M2P's drains overlapped it by 0.1 um. layout/path_resistance.py gave 3.73 Ohm from M2P's drains to MHOLD's and 5.67 Ohm from pin to pin, over the 5 Ohm budget. The strap now starts 0.17 um past the bar's met1 pieces and overlaps the drains by 0.45 um, and the path is 2.65 and 4.59 Ohm.
 
+vf-TLP stalls at ss_hot on the extracted core
+---------------------------------------------
+
+Run: ``signoff sim signoff/misfire_guard.toml vftlp --corner tt,ss_hot --at vtlp=100`` on the core with the release and edge-kick devices drawn.
+
+The tt run finished in 3 s with a 4.21 V peak. The ss_hot run, 5.5 ns at steps of at most 2 ps, was still running after 15 minutes and was stopped, where the schematic core takes about 2 s. The cause is not known yet. It is the same corner at which 1 ps steps stopped with "timestep too small" on the schematic core (Very fast edges). Not fixed.
+
 Release behind a bond wire
 ==========================
 
