@@ -577,7 +577,7 @@ Each bottom plate of C_hold, C_settle and C_top reaches a track of its net throu
 Results
 ~~~~~~~
 
-The core measures 39.62 x 39.74 um, 1574 um2 with its rings, against the plan's 1200 um2. Before the release and edge-kick devices it measured 37.25 x 31.47 um (1172 um2). Its height is now the gate path, M2P, MHOLD and MKICK with their rings and straps, and the strip of R_det. Row D, beside MKICK, fills the height that MKICK adds to the rows column. Its width grew by 2.4 um: 0.8 um for the ``held`` and ``gate`` spines, 1.5 um because row C got longer with M2N at 0.42/2, MDRAIN and MHELDN, and 0.5 um for the room R_kick needs between the rings, less what the rows gave back. C_kick lies over MKICK and the top of MHOLD and adds no area. The last whole ``signoff run signoff/trigger.toml`` took 28 s. It found no DRC marker in the kit's KLayout deck or in Magic's full rules, matched LVS with MP1, MHELDP, MDRAIN, MBLEED, MBLEED_ON and MHOLD extracted as lvt devices, met core_ontime at every corner (1278 ns at worst, ss_cold) and caught the planted layout fault (mim_via_on_top_track, by LVS). It extracted 532 fF of wiring, against 400.5 fF before the new devices.
+The core measures 39.62 x 39.74 um, 1574 um2 with its rings, against the plan's 1200 um2. Before the release and edge-kick devices it measured 37.25 x 31.47 um (1172 um2). Its height is now the gate path, M2P, MHOLD and MKICK with their rings and straps, and the strip of R_det. Row D, beside MKICK, fills the height that MKICK adds to the rows column. Its width grew by 2.4 um, 0.8 um for the ``held`` and ``gate`` spines, 1.1 um because row C got longer with M2N at 0.42/2, MDRAIN and MHELDN, and 0.5 um for the room R_kick needs between the rings. C_kick lies over MKICK and the top of MHOLD and adds no area. The last whole ``signoff run signoff/trigger.toml`` took 28 s. It found no DRC marker in the kit's KLayout deck or in Magic's full rules, matched LVS with MP1, MHELDP, MDRAIN, MBLEED, MBLEED_ON and MHOLD extracted as lvt devices, met core_ontime at every corner (1278 ns at worst, ss_cold) and caught the planted layout fault (mim_via_on_top_track, by LVS). It extracted 532 fF of wiring, against 400.5 fF before the new devices.
 
 1000 um2, the goal that signoff/trigger.toml still holds from the earlier budget, is not reachable with these devices and rings, and neither is the plan's 1200 um2. The gate path alone, two 200 um devices of two contact columns and the 80 um follower in their rings, takes about 16 x 36 um (580 um2). signoff's goals check therefore reports the goal as missed, and we left the goal as it is.
 
