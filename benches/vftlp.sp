@@ -15,7 +15,9 @@ Xclamp vclamp 0 clamp
 save v(src) v(vdd) i(vprobe) v(xclamp.gate)
 * The run stops at 5.5 ns, where the trailing edge would start, because ngspice has stalled
 * on that edge at 2 A, and neither the peak nor the 70 to 90% window lies there.
-tran 2p 5.5n 0 2p
+* Steps of 5 ps at most: with 2 ps the extracted core stalled at 2 A at ss_hot, ff_hot and
+* ff_hot_lowrc for over 15 minutes, and 5 ps reads the peak within 0.2% of 2 ps.
+tran 5p 5.5n 0 5p
 let src = v(src)
 let rail = v(vdd)
 let iclamp = i(vprobe)
