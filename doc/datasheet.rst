@@ -51,9 +51,9 @@ Behaviour
 
 In standby the macro draws a few nanoamperes at 1.8 V and 27 C, and a few hundred at the fast corner and 85 C. A 20 ns ramp of the supply and the specified rail noise each pass at most a few microamperes through the BigFET.
 
-An ESD edge fires the clamp within a fraction of a nanosecond, and the clamp then stays on for about a microsecond, whatever the domain decoupling. A 2 kV zap is held until the tester's capacitor is down to a few volts.
+An ESD edge fires the clamp within a fraction of a nanosecond, and the clamp then stays on for about a microsecond, whatever the domain decoupling. A 2 kV zap is held until the tester's capacitor is down to a few volts. A charged-device edge of a few hundred picoseconds is faster than the detector's chain, so an edge kick (a small MIM into a follower from VDD to the gate) turns the BigFET on during the edge itself. The rows vftlp_2a (5.0 V) and the stretch rows vftlp_2a_goal and vftlp_1a (4.0 V) hold the rail's peak on a very fast TLP of 0.2 ns rise at 2 and 1 A. Above about 4.5 to 5 V four diodes from VDD hold the gate up whatever the on-time control does, so charge left on the rail after a long zap cannot creep up unclamped.
 
-If a fast supply edge fires the clamp while the chip is powered, a supply behind a resistance is held at the clamp's holding voltage until the on-time ends. The clamp then lets go, and the rail recovers without firing it again. Behind a stiff supply the rail stays at the supply, and the held-on clamp draws 160 to 305 mA at 1.8 V over the corners (53 to 436 mA from 1.62 to 1.98 V) for the whole on-time. These currents come from the model bench's holding deck, the whole clamp with ``hold_n`` held low, in the run named under Results. The domain's power switch must therefore not ramp faster than 20 ns. The rows under Results give the other figures at their worst corners.
+If a fast supply edge fires the clamp while the chip is powered, a supply behind a resistance is held at the clamp's holding voltage until the on-time ends. The clamp then lets go slowly. Its stage-2 output turns off first, and the BigFET gate drains on a few tens of microamperes, so the BigFET's current falls over about 70 to 150 ns. A supply behind a package's bond wire (1 to 10 nH) therefore sees too small an L·dI/dt kick to fire the clamp again, and the rail recovers to the supply. The rows bondwire_release, bondwire_zap_peak and bondwire_zap_release hold this at every corner behind 0.2 Ohm with 1, 5 and 10 nH and 10 and 100 pF, for a 0.5 A, 2 ns kick and for a 2 kV zap on the powered rail. A small 0.5 A kick can fire the clamp only part way, when the rail's ringing ends the firing before the on-time has started. The gate then drains the same slow way within about 0.2 us. Behind a stiff supply the rail stays at the supply, and the held-on clamp draws 160 to 305 mA at 1.8 V over the corners (53 to 436 mA from 1.62 to 1.98 V) for the whole on-time. These currents come from the model bench's holding deck, the whole clamp with ``hold_n`` held low, in the run named under Results. The domain's power switch must therefore not ramp faster than 20 ns. The rows under Results give the other figures at their worst corners.
 
 Results
 -------
@@ -62,7 +62,7 @@ Each row below is a figure of the specification or of our own, judged by the sig
 
 .. begin rows: written by make results (doc/datasheet.py)
 
-From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, inputs e11e1016c187).
+From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, inputs b450d233822e).
 
 .. list-table:: The clamp
    :header-rows: 1
@@ -78,23 +78,23 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - Status
    * - 2 kV HBM, peak rail voltage
      - at most 5
-     - 3.0791
+     - 3.021
      - V
      - ss_hot vzap=2000
-     - 1.92
+     - 1.98
      - extracted core, schematic BigFET
      - met on the schematic
    * - Main function at typical: 2 kV HBM, peak rail voltage
      - at most 5
-     - 2.9236
+     - 2.8673
      - V
      - tt vzap=2000
-     - 2.08
+     - 2.13
      - extracted core, schematic BigFET
      - met on the schematic
    * - 4 kV HBM, peak rail voltage
      - at most 6
-     - 3.9428
+     - 3.94
      - V
      - ss_hot vzap=4000
      - 2.06
@@ -102,47 +102,47 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic (stretch)
    * - On-time, 5 V / 50 Ohm pulse, gate above half the rail
      - at least 400
-     - 1203
+     - 1278.4
      - ns
      - ss_cold
-     - 803
+     - 878
      - extracted core, schematic BigFET
      - met on the schematic
    * - On-time under mismatch
      - at least 400
-     - 1280.7
+     - 1319.5
      - ns
-     - tt sample 20
-     - 881
+     - tt sample 8
+     - 920
      - extracted core, schematic BigFET
      - met on the schematic
    * - Release on a held 1.98 V / 50 Ohm step, gate below 0.3 V
      - at most 5
-     - 3.0284
+     - 3.3278
      - us
      - ff_hot
-     - 1.97
+     - 1.67
      - extracted core, schematic BigFET
      - met on the schematic
    * - 20 ns power-up ramp to 1.98 V, peak BigFET channel current
      - at most 1
-     - 0.0045766
+     - 0.1572
      - mA
      - ff_hot
-     - 0.995
+     - 0.843
      - extracted core, schematic BigFET
      - met on the schematic
    * - Power-up ramp current under mismatch
      - at most 1
-     - 0.00032219
+     - 0.022854
      - mA
-     - tt sample 5
-     - 1
+     - tt sample 22
+     - 0.977
      - extracted core, schematic BigFET
      - met on the schematic
    * - 500 MHz rail noise, 0.6 V p-p, peak BigFET channel current
      - at most 5
-     - 0.00057947
+     - 0.0003224
      - mA
      - ff_hot
      - 5
@@ -150,31 +150,31 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic
    * - Standby current, 1.8 V, 27 C
      - at most 300
-     - 1.9163
+     - 3.0693
      - nA
      - tt
-     - 298
+     - 297
      - extracted core, schematic BigFET
      - met on the schematic
    * - Standby current, fast corner, 85 C
      - at most 2000
-     - 397.33
+     - 469.41
      - nA
      - ff_hot
-     - 1.6e+03
+     - 1.53e+03
      - extracted core, schematic BigFET
      - met on the schematic (stretch)
    * - Model on-time error against the transistors
      - at most 15
-     - 5.142
+     - 11.38
      - %
      - ss_cold
-     - 9.86
+     - 3.62
      - model against the extracted core
      - met on the schematic
    * - 0.5 V/ns ramp to 1.98 V: hold_n below the sense threshold
      - at least 0.1
-     - 0.91352
+     - 0.91355
      - V
      - ss_cold
      - 0.814
@@ -182,7 +182,7 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic
    * - 0.1 V/ns ramp to 1.98 V: hold_n above the sense threshold
      - at least 0.1
-     - 0.23727
+     - 0.23726
      - V
      - ss_hot
      - 0.137
@@ -190,7 +190,7 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic
    * - 0.5 V/ns ramp, ss, -40 C, low R and C: hold_n below the sense threshold
      - at least 0.1
-     - 0.91422
+     - 0.91425
      - V
      - ss_hot temp=-40
      - 0.814
@@ -198,23 +198,23 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic
    * - On-time, 5 V / 50 Ohm pulse, ss, -40 C, low R and C, 10 to 100 pF
      - at least 400
-     - 950.95
+     - 1001.7
      - ns
-     - ss_hot cdomain=100p temp=-40
-     - 551
+     - ss_hot cdomain=10p temp=-40
+     - 602
      - extracted core, schematic BigFET
      - met on the schematic
    * - 2 kV HBM: voltage left on the 100 pF when the gate releases
      - at most 5
-     - 1.9317
+     - 1.2802
      - V
      - ss_cold vzap=2000
-     - 3.07
+     - 3.72
      - extracted core, schematic BigFET
      - met on the schematic
    * - 2 kV HBM, 100 pF domain decoupling, peak rail voltage
      - at most 5
-     - 3.0247
+     - 3.021
      - V
      - ss_hot cdomain=100p vzap=2000
      - 1.98
@@ -222,118 +222,166 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic
    * - On-time, 5 V / 50 Ohm pulse, 100 pF domain decoupling
      - at least 400
-     - 1193.4
+     - 1271
      - ns
      - ss_cold cdomain=100p
-     - 793
+     - 871
      - extracted core, schematic BigFET
      - met on the schematic
    * - On-time, 5 V / 50 Ohm pulse, 47 pF domain decoupling
      - at least 400
-     - 1197.7
+     - 1273.4
      - ns
      - ss_cold cdomain=47p
-     - 798
+     - 873
      - extracted core, schematic BigFET
      - met on the schematic
    * - Release on a held 1.62 V / 50 Ohm step, gate below 0.3 V
      - at most 5
-     - 3.7628
+     - 4.1484
      - us
      - ff_hot vstep=1.62
-     - 1.24
+     - 0.852
      - extracted core, schematic BigFET
      - met on the schematic
    * - On-time under mismatch at the corner where it is shortest
      - at least 400
-     - 1181.2
+     - 1211.5
      - ns
-     - ss_cold sample 21
-     - 781
+     - ss_cold sample 8
+     - 812
      - extracted core, schematic BigFET
      - met on the schematic
    * - Release under mismatch at the corner where it is longest
      - at most 5
-     - 3.1637
+     - 3.4876
      - us
-     - ff_hot sample 29
-     - 1.84
+     - ff_hot sample 22
+     - 1.51
      - extracted core, schematic BigFET
      - met on the schematic
    * - Holding voltage, 5.5 V source through 50 Ohm (about 80 mA)
      - at most 1.7
-     - 1.6658
+     - 1.6566
      - V
      - ss_cold
-     - 0.0342
+     - 0.0434
      - extracted core, schematic BigFET
      - met on the schematic
    * - Holding voltage, 2.5 V source through 50 Ohm (about 20 mA)
      - at least 1.2
-     - 1.2838
+     - 1.2726
      - V
      - ff_hot
-     - 0.0838
+     - 0.0726
      - extracted core, schematic BigFET
      - met on the schematic
    * - Held rail, 3 V source steps in 1 ns: overshoot past the new level
      - at most 100
-     - 79.553
+     - 88.932
      - %
      - ss_hot cdomain=10p
-     - 20.4
+     - 11.1
      - extracted core, schematic BigFET
      - met on the schematic
    * - Held rail, 3 V source steps in 1 ns: settling within 10% of the step
      - at most 10
-     - 2.8514
+     - 3.3425
      - ns
      - ss_hot cdomain=100p
-     - 7.15
+     - 6.66
      - extracted core, schematic BigFET
      - met on the schematic
    * - Bias divider: share k of a 0.2 V rail step that reaches MREST's V_SG
      - at least 0.7
-     - 0.82994
+     - 0.83341
      - 
      - ss_cold
-     - 0.13
+     - 0.133
      - schematic blocks
      - met
    * - 2 kV HBM on a rail at vdd behind 50 Ohm, peak rail voltage
      - at most 5
-     - 4.1895
+     - 4.1792
      - V
      - ff_hot_lowrc vzap=2000
-     - 0.811
+     - 0.821
      - extracted core, schematic BigFET
      - met on the schematic
    * - 2 kV HBM on a rail at vdd behind 50 Ohm: gate below 0.3 V and rail within 5% of the supply
      - at most 5
-     - 2.8781
+     - 3.1558
      - us
      - ff_hot vzap=2000
-     - 2.12
+     - 1.84
      - extracted core, schematic BigFET
      - met on the schematic
+   * - Rail at vdd behind 0.2 Ohm and 1 to 10 nH, fired once by a 0.5 A kick: gate below 0.3 V
+     - at most 5
+     - 1.3955
+     - us
+     - ss_cold cdomain=100p lbond=10n
+     - 3.6
+     - extracted core, schematic BigFET
+     - met on the schematic
+   * - 2 kV HBM on a rail at vdd behind 0.2 Ohm and 1 to 10 nH, peak rail voltage
+     - at most 5
+     - 4.2017
+     - V
+     - ff_hot_lowrc cdomain=10p lbond=10n vzap=2000
+     - 0.798
+     - extracted core, schematic BigFET
+     - met on the schematic
+   * - 2 kV HBM on a rail at vdd behind 0.2 Ohm and 1 to 10 nH: gate below 0.3 V
+     - at most 5
+     - 1.6641
+     - us
+     - ss_cold cdomain=10p lbond=10n vzap=2000
+     - 3.34
+     - extracted core, schematic BigFET
+     - met on the schematic
+   * - Very fast TLP, 0.2 ns rise, 2 A, peak rail voltage
+     - at most 5
+     - 4.5728
+     - V
+     - ss_hot vtlp=100
+     - 0.427
+     - extracted core, schematic BigFET
+     - met on the schematic
+   * - Very fast TLP, 0.2 ns rise, 2 A, peak rail voltage, goal
+     - at most 4
+     - 4.5728
+     - V
+     - ss_hot vtlp=100
+     - -0.573
+     - extracted core, schematic BigFET
+     - missed on the schematic (stretch)
+   * - Very fast TLP, 0.2 ns rise, 1 A, peak rail voltage
+     - at most 4
+     - 4.0375
+     - V
+     - ss_hot vtlp=50
+     - -0.0375
+     - extracted core, schematic BigFET
+     - missed on the schematic (stretch)
    * - Supply rising to vdd in 1 us to 10 ms, peak BigFET channel current
      - at most 1
-     - 0.064186
+     - 0.08229
      - mA
      - ff_hot trise=10m
-     - 0.936
+     - 0.918
      - extracted core, schematic BigFET
      - met on the schematic
    * - Model on-time error against the transistors, 100 pF domain decoupling
      - at most 15
-     - 5
+     - 11.87
      - %
      - ss_cold cdomain=100p
-     - 10
+     - 3.13
      - model against the extracted core
      - met on the schematic
 
-From `signoff run signoff/trigger.toml` (signoff 1.6c, verdict PASS, inputs b497cb348371).
+From `signoff run signoff/trigger.toml` (signoff 1.6c, verdict OPEN, inputs beea5b178cc0).
 
 .. list-table:: The trigger core alone
    :header-rows: 1
@@ -349,10 +397,10 @@ From `signoff run signoff/trigger.toml` (signoff 1.6c, verdict PASS, inputs b497
      - Status
    * - Trigger core on the 5 V / 50 Ohm pulse, gate above half the rail
      - at least 400
-     - 1203
+     - 1278.4
      - ns
      - ss_cold
-     - 803
+     - 878
      - extracted core
      - met
 
@@ -388,7 +436,7 @@ with V_hold where the clamp's current meets the source's load line. The HBM peak
 
 .. begin model: written by make results (doc/datasheet.py)
 
-From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, inputs e11e1016c187), bench model, and the rows hbm_2kv, ramp and noise of the same run.
+From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, inputs b450d233822e), bench model, and the rows hbm_2kv, ramp and noise of the same run.
 
 .. list-table:: On-time on the 5 V / 50 Ohm pulse, transistors and model
    :header-rows: 1
@@ -400,47 +448,47 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - Model (ns)
      - Error (%)
    * - tt
-     - 1.533
-     - 1.533
-     - 1305
-     - 1258
-     - 3.6
+     - 1.524
+     - 1.524
+     - 1371
+     - 1290
+     - 5.9
    * - ss_cold
-     - 1.649
-     - 1.649
-     - 1200
-     - 1139
-     - 5.1
+     - 1.639
+     - 1.639
+     - 1282
+     - 1136
+     - 11.4
    * - ss_hot
-     - 1.544
-     - 1.544
-     - 1354
-     - 1320
-     - 2.5
+     - 1.533
+     - 1.533
+     - 1439
+     - 1297
+     - 9.9
    * - ff_hot
-     - 1.421
-     - 1.421
-     - 1646
-     - 1626
-     - 1.2
+     - 1.411
+     - 1.411
+     - 1740
+     - 1612
+     - 7.3
    * - ff_hot_lowrc
-     - 1.421
-     - 1.421
-     - 1328
-     - 1309
-     - 1.5
+     - 1.411
+     - 1.411
+     - 1415
+     - 1305
+     - 7.8
    * - ss_cold cdomain=100p
-     - 1.649
-     - 1.649
-     - 1198
-     - 1139
-     - 5.0
+     - 1.639
+     - 1.639
+     - 1289
+     - 1136
+     - 11.9
    * - ff_hot_lowrc cdomain=100p
-     - 1.421
-     - 1.421
-     - 1326
-     - 1309
-     - 1.3
+     - 1.411
+     - 1.411
+     - 1412
+     - 1305
+     - 7.6
 
 .. list-table:: HBM peak, ramp and noise currents, transistors and model
    :header-rows: 1
@@ -453,40 +501,40 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - Noise current (uA)
      - Model (uA)
    * - tt
-     - 2.92
      - 2.87
-     - 0.295
-     - 0.17
-     - 0.0283
-     - 0.00609
+     - 2.87
+     - 22.3
+     - 19.8
+     - 0.0123
+     - 0.00524
    * - ss_cold
-     - 3.02
      - 2.82
-     - 0.00475
-     - 0.00134
-     - 0.000158
-     - 2.24e-05
+     - 2.82
+     - 0.947
+     - 0.619
+     - 5.27e-05
+     - 1.81e-05
    * - ss_hot
-     - 3.08
      - 3.02
-     - 2.74
-     - 1.54
-     - 0.246
-     - 0.0748
+     - 3.02
+     - 78.3
+     - 63.7
+     - 0.126
+     - 0.0683
    * - ff_hot
      - 2.91
      - 2.91
-     - 4.58
-     - 0.771
-     - 0.579
-     - 0.172
+     - 157
+     - 26.7
+     - 0.322
+     - 0.159
    * - ff_hot_lowrc
      - 2.91
      - 2.91
-     - 3.89
-     - 0.771
-     - 0.579
-     - 0.172
+     - 149
+     - 26.5
+     - 0.315
+     - 0.158
 
 .. end model
 
@@ -535,7 +583,7 @@ doc/area.py splits the kit's cell into its parts by their devices. It measures t
      - guard rings, taps, wiring and spacing
      - 4192
 
-Its trigger is one inverter on an RC node, built from a generic poly resistor and NMOS gate capacitors. The resistor alone takes 1493 um2, against 947 um2 for our whole core.
+Its trigger is one inverter on an RC node, built from a generic poly resistor and NMOS gate capacitors. The resistor alone takes 1493 um2, against 1574 um2 for our whole core.
 
 A classic trigger for our on-time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -570,37 +618,37 @@ The kit's values are read from its continuous model set, the one signoff simulat
 
 The kit models the MIM as C = ca·(w + dw)·(l + dw), so dw stands in for a perimeter term. At -40 C the low-corner sheet resistance is 277·(1 + 0.000514·(-40 − 30) + 1.22e-06·(-40 − 30)²) = 268.7 Ohm.
 
-For an on-time of 951 ns the trigger needs RC = 951 ns / ln 2 = 1372 ns. That is the shortest on-time of any on-time row in `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, inputs e11e1016c187), row ontime_cold_fast_rc at ss_hot cdomain=100p temp=-40. One square of resistor is 0.35 um of body at a stripe pitch of 0.83 um, so it takes 0.2905 um2 for 268.7 Ohm, and the MIM takes 1/1.78 um2 per fF. With R·C fixed, the two areas add up to the least when they are equal, at R = 844 kOhm and C = 1.62 pF, 1826 um2 in all. The layout adds to both. Each resistor stripe has a 2.28 um head at each end, and the implant reaches 0.46 um past the outer stripes, as in our own R_det, which the kit's generator drew. The stripe pitch is that generator's as well. Each MIM plate is charged half of the 1.48 um that the kit's rules keep between two plates (capm.3 and capm.11). A search over R with these overheads gives R = 844 kOhm, which is 3140 squares or 1099 um of body, drawn as 11 stripes of 99.9 um in 9.57 x 104.48 um = 1000 um2. C = 1.63 pF is one plate of 30.17 um square, 1002 um2 with its share of the gap. The RC takes 2002 um2.
+For an on-time of 1002 ns the trigger needs RC = 1002 ns / ln 2 = 1446 ns. That is the shortest on-time of any on-time row in `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, inputs b450d233822e), row ontime_cold_fast_rc at ss_hot cdomain=10p temp=-40. One square of resistor is 0.35 um of body at a stripe pitch of 0.83 um, so it takes 0.2905 um2 for 268.7 Ohm, and the MIM takes 1/1.78 um2 per fF. With R·C fixed, the two areas add up to the least when they are equal, at R = 867 kOhm and C = 1.67 pF, 1874 um2 in all. The layout adds to both. Each resistor stripe has a 2.28 um head at each end, and the implant reaches 0.46 um past the outer stripes, as in our own R_det, which the kit's generator drew. The stripe pitch is that generator's as well. Each MIM plate is charged half of the 1.48 um that the kit's rules keep between two plates (capm.3 and capm.11). A search over R with these overheads gives R = 866 kOhm, which is 3223 squares or 1128 um of body, drawn as 11 stripes of 102.6 um in 9.57 x 107.12 um = 1025 um2. C = 1.67 pF is one plate of 30.57 um square, 1027 um2 with its share of the gap. The RC takes 2052 um2.
 
-.. list-table:: Classic RC for an on-time of 951 ns at its worst corner
+.. list-table:: Classic RC for an on-time of 1002 ns at its worst corner
    :header-rows: 1
 
    * - Item
      - Arithmetic
      - Value
    * - RC
-     - 951 ns / ln 2
-     - 1372 ns
+     - 1002 ns / ln 2
+     - 1446 ns
    * - sheet resistance
      - low corner at -40 C
      - 268.7 Ohm
    * - R
-     - 3140 squares, 11 stripes of 0.35 x 99.9 um
-     - 844 kOhm
+     - 3223 squares, 11 stripes of 0.35 x 102.6 um
+     - 866 kOhm
    * - resistor footprint
-     - 9.57 x 104.48 um
-     - 1000 um2
+     - 9.57 x 107.12 um
+     - 1025 um2
    * - C
-     - one plate of 30.17 x 30.17 um at the low corner
-     - 1.63 pF
+     - one plate of 30.57 x 30.57 um at the low corner
+     - 1.67 pF
    * - MIM footprint
-     - 31.65 x 31.65 um
-     - 1002 um2
+     - 32.05 x 32.05 um
+     - 1027 um2
    * - RC footprint
      - resistor and MIM side by side
-     - 2002 um2
+     - 2052 um2
 
-The squares leave out the resistor heads and the narrower effective body in the kit's model, which both add resistance, so the resistor is somewhat longer than it needs to be. The MIM could also be placed over the resistor, as our core places its capacitors over the transistor rows. The RC would then take about 1002 um2.
+The squares leave out the resistor heads and the narrower effective body in the kit's model, which both add resistance, so the resistor is somewhat longer than it needs to be. The MIM could also be placed over the resistor, as our core places its capacitors over the transistor rows. The RC would then take about 1027 um2.
 
 Comparison
 ~~~~~~~~~~
@@ -616,22 +664,22 @@ The classic trigger also needs an inverter to drive the BigFET gate. We take the
      - misfire-guard
    * - trigger
      - 2113
-     - 2125 (2002 RC, 123 inverter)
-     - 947 (drawn core)
+     - 2175 (2052 RC, 123 inverter)
+     - 1574 (drawn core)
    * - clamp transistor
      - 2197 for 1428 um
      - 3077 for 2000 um
      - 3077 for 2000 um (not drawn)
    * - trigger and clamp transistor
      - 4310
-     - 5202
-     - 4024
+     - 5253
+     - 4652
    * - whole cell
      - 8498
      - not estimated
      - not drawn
 
-Our core takes 947 um2 (27.88 x 33.96 um), 45% of the classic trigger for the same on-time and 45% of the kit cell's trigger devices. With the BigFET scaled from the kit cell, trigger and BigFET together take 4024 um2, 77% of the 5202 um2 they take with the classic trigger. We give no whole-macro area for misfire-guard, because its BigFET, guard rings and rail wiring are not drawn.
+Our core takes 1574 um2 (39.62 x 39.74 um), 72% of the classic trigger for the same on-time and 75% of the kit cell's trigger devices. With the BigFET scaled from the kit cell, trigger and BigFET together take 4652 um2, 89% of the 5253 um2 they take with the classic trigger. We give no whole-macro area for misfire-guard, because its BigFET, guard rings and rail wiring are not drawn.
 
 .. end area
 
@@ -640,9 +688,9 @@ Layout
 
 .. figure:: trigger_layout.png
 
-   The trigger core, 27.88 x 33.96 um (947 um2), with the MIM capacitors over the devices.
+   The trigger core, 39.62 x 39.74 um (1574 um2) with its tap rings, the MIM capacitors over the devices and the pins on the right edge.
 
 Placing and connecting
 ----------------------
 
-The trigger core is a drawn cell with its pins VDD, VSS and ``gate`` labelled on metal. The BigFET, one nfet_01v8 of 400 fingers of 5 um at L = 0.18 um, is not drawn in this release. It must be drawn next to the core with the gate bus below 5 Ohm and 200 fF and each rail bus below 0.1 Ohm, because every figure above was simulated with those buses. Place the macro close to the domain's supply pad, so that the zap current reaches the BigFET before the domain's devices, and connect VDD and VSS with wide metal on both sides of the BigFET. The macro needs no connection other than VDD and VSS, and one macro protects one domain. Keep the domain's decoupling between 10 and 100 pF as seen by the clamp.
+The trigger core is a drawn cell inside its own tap rings, with its pins VDD, VSS and ``gate`` on met3 along its right edge, which faces the BigFET. The BigFET, one nfet_01v8 of 400 fingers of 5 um at L = 0.18 um, is not drawn in this release. It must be drawn next to the core with the gate bus below 5 Ohm and 200 fF and each rail bus below 0.1 Ohm, because every figure above was simulated with those buses. Place the macro close to the domain's supply pad, so that the zap current reaches the BigFET before the domain's devices, and connect VDD and VSS with wide metal on both sides of the BigFET. The macro needs no connection other than VDD and VSS, and one macro protects one domain. Keep the domain's decoupling between 10 and 100 pF as seen by the clamp. The supply may reach the die through a bond wire of up to 10 nH and 0.2 Ohm, which is what the bond-wire rows simulate.

@@ -133,7 +133,7 @@ The stage-2 pull-up now charges the gate through a diode-connected nfet_01v8_lvt
 
 The diode only pulls up. A diode-connected nfet_01v8_lvt of 10/0.5 from the gate to VSS lets the gate follow a falling rail (about 1 mA at a 1.2 V gate) and drains a gate left charged on a collapsed rail, where the driver has no supply. Its threshold, 0.40 to 0.55 V by the 100 nA·W/L rule, lies 0.18 to 0.20 V below the BigFET's at every corner. During the on-time it draws 0.34 to 0.40 mA at the 0.88 V gate, which is small beside the clamp current.
 
-The stage closes a loop: the rail sets the gate through the diode, and the gate sets the rail through the BigFET. The loop's own pole is the gate capacitance against the diode and bleeder conductance, a fraction of a nanosecond. The hold_step bench steps a 5.5 V source to 2.5 V and back in 1 ns while the clamp holds. In the last whole run the rail undershoots once by up to 80% of its 150 mV step at ss_hot with 10 pF, because the gate lags the 1 ns source edge, and settles within 10% in 2.9 ns at worst. On the schematic, before the core was drawn, the only rebound after that undershoot was at most 2.7% of the step (4.7 mV), at 10 and 100 pF alike, so the loop is well damped. We read the rebound off the saved hold_step waveforms of that run. It is not a row.
+The stage closes a loop: the rail sets the gate through the diode, and the gate sets the rail through the BigFET. The loop's own pole is the gate capacitance against the diode and bleeder conductance, a fraction of a nanosecond. The hold_step bench steps a 5.5 V source to 2.5 V and back in 1 ns while the clamp holds. In the last whole run the rail undershoots once by up to 80% of its 150 mV step at ss_hot with 10 pF, because the gate lags the 1 ns source edge, and settles within 10% in 2.9 ns at worst. On the schematic, before the core was drawn, the only rebound after that undershoot was at most 2.7% of the step (4.7 mV), at 10 and 100 pF alike, so the loop is well damped behind 50 Ohm. We read the rebound off the saved hold_step waveforms of that run. It is not a row. Behind a bond wire the held clamp still damps the supply's tank within about 3 ns after it fires, but the release of the first circuit kicked that tank hard enough to fire the clamp again, over and over, so a bonded die was not safe until the release was slowed (Release behind a bond wire).
 
 The cost is in the HBM peak. The gate reaches the BigFET's drive only once the rail is a threshold higher, so on the schematic the 2 kV peak moved from 2.53 to 2.87 V at tt, and it now falls at the zap current's peak, 13 ns into the zap, instead of at the onset. 50 ns into the zap the rail was at 2.67 V against 1.93 V before, with the gate at 1.83 V against 1.93 V. In the last whole run the 2 kV peak is 2.91 to 3.08 V over the corners, within the 3.3 V that the plan budgets for the unpowered rail, and a zap on a rail held at vdd behind 50 Ohm peaks at 4.02 to 4.19 V.
 
@@ -343,7 +343,7 @@ The powerup bench raises the supply from 0 to vdd in 1 us, 100 us and 10 ms at f
 Run time
 ~~~~~~~~
 
-One ngspice run on one thread, with the core extracted (``make bench-times`` after ``make check``), takes 70.0 s for hbm, 4.0 s for the powered zap, 17.4 s for pulse, 3.4 s for release, 1.8 s for ramp, 6.4 s for noise and 0.6 s for standby at tt, and 3.3 s for release at ss_cold. The plan budgets 20 s for pulse and ramp and 60 s for the others. hbm misses that by 10 s, because its 10 ps steps run over the whole 1.5 us on the extracted netlist. With 20 ps steps it takes 30 to 36 s, but reads the 2 kV peak 0.4 to 1% low at tt, ss_cold and ss_hot (exploratory runs of the same deck), so we keep 10 ps. The pulse deck's 50 ps steps cost a factor of six over the 1 ns steps it had. The whole ``signoff run signoff/misfire_guard.toml`` took 890 s, 850 s of rows and 39 s of the two faults, and the trigger core's own run 21 s, against the plan's 25 minutes for the whole sign-off. Of the rows, the model bench takes longest: its block decks and its 10 us transistor pulse take about three minutes a corner on one thread, and it runs at seven corners.
+One ngspice run on one thread, with the core extracted (``make bench-times`` after ``make check``), takes 70.0 s for hbm, 4.0 s for the powered zap, 17.4 s for pulse, 3.4 s for release, 1.8 s for ramp, 6.4 s for noise and 0.6 s for standby at tt, and 3.3 s for release at ss_cold. The plan budgets 20 s for pulse and ramp and 60 s for the others. hbm misses that by 10 s, because its 10 ps steps run over the whole 1.5 us on the extracted netlist. With 20 ps steps it takes 30 to 36 s, but reads the 2 kV peak 0.4 to 1% low at tt, ss_cold and ss_hot (exploratory runs of the same deck), so we keep 10 ps. The pulse deck's 50 ps steps cost a factor of six over the 1 ns steps it had. The whole ``signoff run signoff/misfire_guard.toml`` took 988 s in the run of CI on a clean clone of this release, 31 s of it the two faults, and the trigger core's own run 18 s. ``make check`` took 1034 s there, against the 30 minutes that CI aims at. The 60 bond-wire runs take about 8 s each on the schematic core and the vf-TLP runs a few seconds. The single-bench times above are from the first drawing and have not been rerun. Of the rows, the model bench takes longest: its block decks and its 10 us transistor pulse take about three minutes a corner on one thread, and it runs at seven corners.
 
 Layout of the trigger core
 --------------------------
@@ -615,16 +615,14 @@ The core measures 39.62 x 39.74 um, 1574 um2 with its rings, against the plan's 
      - 1329
      - 1108
 
-With the release and edge-kick devices the on-time is 1 to 3% longer than before them. The drawing before these devices held the gate 3 to 4% longer than the first drawing did, because C_hold's plate now lies over the VDD sheet and ``hold_n`` carries 38 fF to VDD instead of 21 fF. On that drawing ``signoff sim`` gave a release of 3.17 us at ff_hot (3.03 us before) and 3.96 us from 1.62 V (3.76 us before), against 5 us, and a 2 kV HBM peak of 2.97 V at tt (2.92 V before). We have not rerun the whole signoff/misfire_guard.toml on either drawing, so the mismatch rows and the other corners of the clamp's rows are still those of the first drawing.
-
-With the release and edge-kick devices drawn, single benches of signoff/misfire_guard.toml on the extracted core (``signoff sim``) give a 2 kV HBM peak of 2.87 V at tt and 3.02 V at ss_hot, a 2 A vf-TLP peak of 4.21 V at tt (4.17 V on the schematic core), an on-time of 1371 ns on the pulse deck at tt, and k = 0.8334 on the bias bench at ss_cold. The vf-TLP run at ss_hot did not finish within 15 minutes, where the schematic core takes about 2 s (Design failures), so the row vftlp_2a has no figure at ss_hot on this drawing. The other corners and rows have not been rerun.
+With the release and edge-kick devices the on-time is 1 to 3% longer than before them. The drawing before these devices held the gate 3 to 4% longer than the first drawing did, because C_hold's plate now lies over the VDD sheet and ``hold_n`` carries 38 fF to VDD instead of 21 fF. The whole run of CI on a clean clone, with this drawing extracted, gives a pulse on-time of 1278 ns at ss_cold (1211 ns at worst over 30 mismatch samples there), a 2 kV HBM peak of 2.87 V at tt and 3.02 V at ss_hot, a 2 A vf-TLP peak of 4.57 V at ss_hot, and k = 0.833 on the bias bench at ss_cold (The whole clamp with the drawn core).
 
 Magic extracts R_det under the kit's fixed-width name, sky130_fd_pr__res_high_po_0p35, while the schematic uses sky130_fd_pr__res_high_po with w = 0.35. In the model set that signoff simulates both give the same resistance (28.8 kOhm at tt), and signoff's LVS matches them.
 
 The whole clamp with the drawn core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, and ``bigfet``. The benches include cells/clamp.spice, so every row simulates the extracted core driving the schematic BigFET through the 5 Ohm, 200 fF gate bus and the 0.1 Ohm rail buses. The detect bench instantiates the schematic blocks itself and includes their files, while the bias bench instantiates the core and so runs on its extracted netlist. signoff prints every figure as "on the schematic", because the BigFET has no layout. The last whole ``signoff run signoff/misfire_guard.toml`` ended SIGNOFF PASS in 890 s, 850 s of rows and 39 s of the two faults. Every locked row and every row of the project's own was met at every corner and under mismatch, the model's two rows included (Clamp model). The planted fault driver_from_hold, which carries its slip into the layout script too, was caught by ontime at 7.4 ns (ss_hot), and mrest_short_channel, MREST drawn 0.42/2 in both views, at 140 ns (ss_cold), where at least 400 ns is asked.
+signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, and ``bigfet``. The benches include cells/clamp.spice, so every row simulates the extracted core driving the schematic BigFET through the 5 Ohm, 200 fF gate bus and the 0.1 Ohm rail buses. The detect bench instantiates the schematic blocks itself and includes their files, while the bias bench instantiates the core and so runs on its extracted netlist. signoff prints every figure as "on the schematic", because the BigFET has no layout. The last whole ``signoff run signoff/misfire_guard.toml``, the run of CI on a clean clone of this release, ended SIGNOFF PASS in 988 s, 31 s of it the two faults. Every locked row and every row of the project's own was met at every corner and under mismatch, the model's two rows and the new bond-wire and vf-TLP rows included. The stretch rows vftlp_2a_goal and vftlp_1a miss their 4.0 V goal (4.57 and 4.04 V at ss_hot). The planted fault driver_from_hold, which carries its slip into the layout script too, was caught by ontime at 13.0 ns (tt), and mrest_short_channel, MREST drawn 0.42/2 in both views, at 147 ns (ss_cold), where at least 400 ns is asked.
 
 .. list-table:: Worst corner of each row, extracted core (last whole signoff run)
    :header-rows: 1
@@ -634,11 +632,11 @@ signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, an
      - Where
      - Limit
    * - hbm_2kv, hbm_2kv_100p
-     - 3.08 V, 3.02 V
+     - 3.02 V, 3.02 V
      - ss_hot
      - at most 5.0 V
    * - hbm_2kv_tt
-     - 2.92 V
+     - 2.87 V
      - tt
      - at most 5.0 V
    * - hbm_4kv (stretch)
@@ -646,47 +644,47 @@ signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, an
      - ss_hot
      - at most 6.0 V
    * - hbm_2kv_hold
-     - 1.93 V
+     - 1.28 V
      - ss_cold
      - at most 5.0 V
    * - ontime, ontime_47p, ontime_100p
-     - 1203, 1198, 1193 ns
+     - 1278, 1273, 1271 ns
      - ss_cold
      - at least 400 ns
    * - ontime_cold_fast_rc
-     - 951 ns
-     - ss, -40 C, low R and C, 100 pF
+     - 1002 ns
+     - ss, -40 C, low R and C, 10 pF
      - at least 400 ns
    * - ontime_mc (30 samples)
-     - 1281 ns
+     - 1319 ns
      - tt
      - at least 400 ns
    * - ontime_mc_short (30 samples)
-     - 1181 ns
+     - 1212 ns
      - ss_cold
      - at least 400 ns
    * - release, release_low
-     - 3.03 us, 3.76 us
+     - 3.33 us, 4.15 us
      - ff_hot
      - at most 5 us
    * - release_mc_long (30 samples)
-     - 3.16 us
+     - 3.49 us
      - ff_hot
      - at most 5 us
    * - ramp, ramp_mc (30 samples at tt)
-     - 4.6 uA, 0.32 uA
+     - 157 uA, 22.9 uA
      - ff_hot, tt
      - at most 1 mA
    * - noise
-     - 0.58 uA
+     - 0.32 uA
      - ff_hot
      - at most 5 mA
    * - standby
-     - 1.9 nA
+     - 3.1 nA
      - tt
      - at most 300 nA
    * - standby_hot (stretch)
-     - 397 nA
+     - 469 nA
      - ff_hot
      - at most 2000 nA
    * - detect_fires, detect_rests
@@ -698,27 +696,43 @@ signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, an
      - ss, -40 C, low R and C
      - at least 0.1 V
    * - holding_high, holding_low
-     - 1.67 V, 1.28 V
+     - 1.66 V, 1.27 V
      - ss_cold, ff_hot
      - at most 1.7 V, at least 1.2 V
    * - holding_overshoot, holding_settle
-     - 79.6%, 2.85 ns
+     - 88.9%, 3.34 ns
      - ss_hot
      - at most 100%, at most 10 ns
    * - bias_k
-     - 0.830
+     - 0.833
      - ss_cold
      - at least 0.7
    * - powered_zap_peak, powered_zap_release
-     - 4.19 V, 2.88 us
+     - 4.18 V, 3.16 us
      - ff_hot_lowrc, ff_hot
      - at most 5.0 V, at most 5 us
    * - powerup_slow
-     - 64.2 uA
+     - 82.3 uA
      - ff_hot, 10 ms
      - at most 1 mA
+   * - bondwire_release
+     - 1.40 us
+     - ss_cold, 100 pF, 10 nH
+     - at most 5 us
+   * - bondwire_zap_peak, bondwire_zap_release
+     - 4.20 V, 1.66 us
+     - ff_hot_lowrc, 10 pF, 10 nH; ss_cold, 10 pF, 10 nH
+     - at most 5.0 V, at most 5 us
+   * - vftlp_2a; vftlp_2a_goal and vftlp_1a (stretch)
+     - 4.57 V; 4.57 and 4.04 V
+     - ss_hot
+     - at most 5.0 V; at most 4.0 V
+   * - model_ontime, model_ontime_100p
+     - 11.4%, 11.9%
+     - ss_cold
+     - at most 15%
 
-The detect rows run on the schematic blocks, and bias_k on the extracted core. With C_hold at 380 fF and the core extracted, the release at ff_hot is 3.03 us, and 3.16 us at worst over 30 mismatch samples, a factor of 1.58 below 5 us. On the 1.62 V step it is 3.76 us, a factor of 1.33. The shortest on-time under mismatch, 1181 ns at ss_cold, is a factor of 2.95 above 400 ns.
+The detect rows run on the schematic blocks, and bias_k on the extracted core. With C_hold at 380 fF, the slow release and the redrawn core, the release at ff_hot is 3.33 us, and 3.49 us at worst over 30 mismatch samples, a factor of 1.43 below 5 us. On the 1.62 V step it is 4.15 us, a factor of only 1.20, which is the tightest margin of the window. The shortest on-time under mismatch, 1212 ns at ss_cold, is a factor of 3.0 above 400 ns. The slow release costs the ramp row most: with the weak stage-2 NMOS the idle gate is held less firmly, and the 20 ns ramp draws 157 uA at ff_hot, a factor of 6.4 under 1 mA, against 4.6 uA before.
 
 Adding a device
 ~~~~~~~~~~~~~~~
@@ -768,7 +782,7 @@ from the levels the one-shot left. If the rail was still at V_rel when the one-s
 
 The HBM peak comes from the tester's network (read from benches/hbm_network.spice) into the stray and domain capacitance and I_clamp(V), with the clamp on from the start. For a ramp or noise on the rail, ``x`` and the gate each follow the rail through their coupling and are pulled back by the circuit, C_x·dx/dt = C_cx·dV/dt + I_x(V, x) and C_g·dv_g/dt = C_cg·dV/dt + I_g(V, v_g), and the channel carries I_D(V, v_g). The detector's margin is judged only while the rail is inside the operating range, because below 1.62 V ``trig`` can pass half the rail without MSET being able to pull ``hold_n`` down.
 
-In the last whole ``signoff run signoff/misfire_guard.toml`` the model's on-time was within 1.2% (ff_hot) to 5.1% (ss_cold) of the transistors on the 5 V pulse, and within 5.0% at 100 pF (rows model_ontime and model_ontime_100p, limit 15%). It is short at every corner, most at ss_cold, where the slow driver lets the gate fall about 20 ns after ``hold_n`` passes the release level. ``make model`` runs the bench at tt, ss_cold and ff_hot on sources of 2.5 to 8 V, which hold the rail at 1.28 to 1.75 V. The error there is 1.0 to 3.6% at tt and ff_hot and 4.7 to 7.5% at ss_cold, largest on the 2.5 V source.
+In the last whole ``signoff run signoff/misfire_guard.toml`` the model's on-time was within 5.9% (tt) to 11.4% (ss_cold) of the transistors on the 5 V pulse, and within 7.6 to 11.9% at 100 pF (rows model_ontime and model_ontime_100p, limit 15%). It is short at every corner, by 81 to 146 ns, most at ss_cold, where the slow driver lets the gate fall about 20 ns after ``hold_n`` passes the release level. Before the slow release the error was 1.2 to 5.1%. The model still ends the on-time where the release regenerates, while the transistors' gate now drains on a few tens of microamperes and takes tens of nanoseconds more to pass half the rail. The model does not yet carry that slow fall, and the margin to 15% is now 3.1 points at ss_cold. The ``make model`` figures below come from the circuit before the slow release and have not been rerun. ``make model`` runs the bench at tt, ss_cold and ff_hot on sources of 2.5 to 8 V, which hold the rail at 1.28 to 1.75 V. The error there is 1.0 to 3.6% at tt and ff_hot and 4.7 to 7.5% at ss_cold, largest on the 2.5 V source.
 
 .. image:: model_ontime.png
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first circuit, each time by reading the requirements and the plan and working concrete cases by hand. Its third revision, which added the holding output stage, was reviewed once more in the same way (H1 to H5), and the holding stage as built, where it departs from that revision, was read by one more reviewer who had no part in it (G1 onwards). The table keeps every fault that was shown, what we did about it and the run or test that now covers it. R1 to R6 come from the first review, S1 to S3 from the second. A failing case gives the figures that showed the fault when it was found. The fixes and the tests give the figures of the last whole ``signoff run signoff/misfire_guard.toml``, with the trigger core extracted, unless a row says otherwise.
+The plan was reviewed twice before and during the first circuit, each time by reading the requirements and the plan and working concrete cases by hand. Its third revision, which added the holding output stage, was reviewed once more in the same way (H1 to H5), and the holding stage as built, where it departs from that revision, was read by one more reviewer who had no part in it (G1 onwards). The built macro was then reviewed from its netlists, benches and drawn core (B1 to B7), and the plan's fourth revision, which answers that review, once more (P1 to P5). P2, P3 and P4 belong to the drawn BigFET and macro, which come after this release, and stay open. The table keeps every fault that was shown, what we did about it and the run or test that now covers it. R1 to R6 come from the first review, S1 to S3 from the second. A failing case gives the figures that showed the fault when it was found. The fixes and the tests give the figures of the last whole ``signoff run signoff/misfire_guard.toml``, with the trigger core extracted, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,63 @@ The plan was reviewed twice before and during the first circuit, each time by re
      - minor
      - The budget is read as the rail peak it protects, on both benches. The plan's 3.3 V applies to the zap on an unpowered rail. The powered zap is held to the specification's 5.0 V.
      - rows hbm_2kv, hbm_2kv_100p, powered_zap_peak.
+   * - B1
+     - Powered rail behind a bond wire. Fed at vdd through 0.2 Ohm and 1, 5 or 10 nH with 10 or 100 pF, and fired once by a 0.5 A, 2 ns kick, the clamp never let go in 7 of 30 cases: the bleeder dropped the BigFET's 0.38 A within a few ns at the end of the on-time, L·dI/dt lifted the rail to 2.9 to 3.2 V, the detector fired again and a shorter on-time followed, over and over.
+     - serious
+     - The release is slow in time, not keyed to the rail's level (P1). The bleeder works only while the clamp is held, through a switch that ``held`` opens as ``drv`` rises, and the released gate drains on 35 to 55 uA through a 0.42/2 stage-2 NMOS and a 0.42/1 lvt diode, so the BigFET's current falls over 70 to 150 ns. A supply-free path keeps the bleeder for a gate stranded on a collapsed rail (``held`` is powered from the gate). Four diodes from VDD to the gate hold the clamp on above about 4.5 to 5 V, so charge left behind a zap cannot creep onto a released rail. The datasheet's and the design note's claims that the rail recovers without a re-fire and that the loop is well damped now name the bond wire.
+     - bondwire and bondwire_zap benches at every corner, 1, 5 and 10 nH, 10 and 100 pF: rows bondwire_release, bondwire_zap_peak and bondwire_zap_release. Last whole signoff run, in CI on a clean clone, extracted core: release 0.11 to 1.40 us (ss_cold, 100 pF, 10 nH), no re-fire in any case, rail at most 2.04 V after the first release. The zap peaks at 2.34 to 4.20 V (ff_hot_lowrc, 10 pF, 10 nH) and lets go within 1.66 us, and with 1 nH the supply takes the whole zap without firing the clamp at every corner.
+   * - B2
+     - vf-TLP (0.2 ns rise, 5 ns, 50 Ohm, 2 A) into the unpowered rail peaked at 4.77 to 5.25 V, above 5.0 V at ss_hot, ff_hot and ff_hot_lowrc, because the gate starts about 0.3 ns late through five stages and the holding diode.
+     - serious
+     - An edge kick: a 206 fF MIM lifts a node ``kick`` with the rail, R_kick (3.9 kOhm) grounds it in about 1 ns, and an 80/0.15 NMOS follower charges the gate from VDD past the chain and the holding diode. The follower stays off on the 20 ns ramp (``kick`` rises 0.12 V at ff_hot) and on the rail noise. The plan's claim that a coupling capacitor alone cannot reach 5 V did not hold on the schematic: the rail peaks while the source is still rising, at 1.2 to 1.4 A, and a 0.8 pF capacitor reached 4.37 V but left only a factor of 1.5 on the ramp row (Design failures).
+     - vftlp bench at every corner, rows vftlp_2a (5.0 V) and the stretch rows vftlp_2a_goal and vftlp_1a (4.0 V). Same run: 4.06 to 4.57 V at 2 A (ss_hot) and 3.52 to 4.04 V at 1 A. The 4.0 V goal is missed at 2 A at every corner and at 1 A at ss_hot; those rows are stretch rows.
+   * - B3
+     - Gate path resistance of the drawn core: about 14 + 36 + 10 Ohm by RC extraction against a 5 Ohm estimate.
+     - serious
+     - M2P and MHOLD are redrawn as short stacked rows of 16 fingers of 12.5 um beside the pins, with two licon and mcon columns on every stripe and their sources under met2 sheets. The count from the drawing with the kit's contact resistance and the RC extraction are in the design note (Layout of the trigger core).
+     - ``make rc-core`` (outside CI) with layout/path_resistance.py, and the hand count in the design note. On the final drawing the extraction gives 4.59 Ohm from pin to pin and the count 3.13 Ohm. The 2 kV peak at tt is 2.86 V with resistance against 2.87 V without, and 4 kV 3.66 V against 3.67 V (decks of ``make rc-core`` cut to 40 ns, design note).
+   * - B4
+     - No guard rings in the core: M2P's n-well tapped on one side, MHOLD 6.9 um from its tap, single vias on the taps.
+     - serious
+     - Every well and substrate region of the core is inside its own tap ring with contacts all round, within a VSS p-tap ring around the whole core.
+     - DRC and LVS of the core in signoff/trigger.toml; the rings in the layout plot. The macro's own check comes with the drawn macro.
+   * - B5
+     - The core's pins were met1 labels under the MIM plates, out of reach of a via stack.
+     - moderate
+     - VDD, VSS and ``gate`` are met3 pins on the core's right edge, which faces the BigFET, clear of every capm.
+     - DRC and LVS of the core. Not closed until the macro is drawn and wires them (DRC and LVS of ``clamp``).
+   * - B6
+     - The drawn VDD wiring put 6.6 fF on ``bias`` against C_top's 20.3 fF, so wiring set part of k.
+     - moderate
+     - C_top sits next to C_hold and its VDD plate joins C_hold's directly, so no VDD strap crosses the divider. The bias bench now instantiates the trigger core, so signoff simulates the extracted divider.
+     - bias bench on the extracted core, row bias_k at ss_cold and ff_hot. k = 0.833 at ss_cold and 0.835 at ff_hot on the extracted core, against 0.830 and 0.831 on the schematic.
+   * - B7
+     - ``x`` ran 19 um beside ``on`` (2.85 fF), and ``hold_n`` coupled to switching nets.
+     - moderate
+     - ``x``, ``hold_n``, ``bias`` and ``kick`` run between VSS on every spine and track. The largest coupling to a switching net is 0.64 fF for ``x`` and 0.89 fF for ``hold_n`` (extraction of the ringed core before the new devices).
+     - detect rows; extracted netlist of the core.
+   * - P1
+     - A release keyed to the rail's level lets go of a 2 kV zap 190 ns in with about 570 V left on the tester, because a held rail sits on the clamp's own I-V curve whoever drives it.
+     - serious
+     - Not taken. The release is separated by time (B1), and the bondwire_zap bench puts a 2 kV zap on the powered rail behind the bond wire.
+     - rows hbm_2kv_hold, ontime, powered_zap_peak, powered_zap_release and the bondwire_zap rows. Last whole run: 0.88 to 1.28 V left on the tester's 100 pF, powered zap 4.18 V and 3.16 us at worst, and the bondwire_zap rows of B1.
+   * - P2
+     - The channel-current rows (ramp, ramp_mc, noise, powerup_slow) probe one BigFET device, which a drawn BigFET will not have.
+     - serious
+     - Open. The BigFET is still one schematic instance, so the probe still works in this release. The benches become command benches that sum every finger's channel current when the BigFET is drawn.
+     - none yet. It comes with the BigFET's drawing, whose row bigfet_hbm stands in signoff/pending.
+   * - P3
+     - signoff/clamp.toml would compare the flattened macro with a cells/clamp.spice that holds ideal bus elements.
+     - serious
+     - Open. It comes with the drawn macro, whose schematic will hold only the two subcells, with the wiring estimate in a bench-side wrapper.
+     - none yet. It comes with the drawn macro, whose row macro_hbm stands in signoff/pending.
+   * - P4
+     - CI budget with a per-finger BigFET and three drawn configurations.
+     - serious
+     - Partly open. This release keeps the one-instance BigFET, and CI took 17 minutes (``make check`` 1034 s, of which 988 s were the clamp's signoff run) on a clean clone. The HBM benches' variable steps come with the drawn BigFET.
+     - CI's time on a clean clone (closing note of this change).
+   * - P5
+     - Contact resistance outside every budget: M2P's p+ contacts alone about 2 Ohm a terminal with one column, the BigFET's contacts about 50 mOhm a rail.
+     - serious
+     - Closed for the core: M2P and MHOLD carry two contact columns along every stripe, counted in the path resistance (B3). Open for the BigFET, which carries two columns when it is drawn.
+     - B3's count and ``make rc-core``; the BigFET's rails with its drawing.

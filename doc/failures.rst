@@ -305,7 +305,7 @@ vf-TLP stalls at ss_hot on the extracted core
 
 Run: ``signoff sim signoff/misfire_guard.toml vftlp --corner tt,ss_hot --at vtlp=100`` on the core with the release and edge-kick devices drawn.
 
-The tt run finished in 3 s with a 4.21 V peak. The ss_hot run, 5.5 ns at steps of at most 2 ps, was still running after 15 minutes and was stopped, where the schematic core takes about 2 s. The cause is not known yet. It is the same corner at which 1 ps steps stopped with "timestep too small" on the schematic core (Very fast edges). Not fixed.
+The tt run finished in 3 s with a 4.21 V peak. The ss_hot run, 5.5 ns at steps of at most 2 ps, was still running after 15 minutes and was stopped, where the schematic core takes about 2 s. The cause is not known yet. It is the same corner at which 1 ps steps stopped with "timestep too small" on the schematic core (Very fast edges). The first whole run of CI on this core stalled the same way at 2 A at ss_hot, ff_hot and ff_hot_lowrc, and was stopped after 20 minutes. Exploratory copies of the deck at ss_hot, each through ``signoff sim`` with a 4 minute limit, all finished with Gear integration, with looser tolerances (reltol 1e-3) and with 5 ps steps, and read the peak as 4.571 to 4.574 V. Gear with 2 ps then stalled at ff_hot, while 5 ps steps ran ff_hot, ff_hot_lowrc and tt at both levels in 5 s. Fix: the deck takes steps of at most 5 ps.
 
 Release behind a bond wire
 ==========================

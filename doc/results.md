@@ -5,41 +5,47 @@
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 2 kV HBM, peak rail voltage | at most 5 | 3.0791 | V | ss_hot vzap=2000 | 2.9096 | 3.0791 | met on the schematic |
-| Main function at typical: 2 kV HBM, peak rail voltage | at most 5 | 2.9236 | V | tt vzap=2000 | 2.9236 | 2.9236 | met on the schematic |
-| 4 kV HBM, peak rail voltage | at most 6 | 3.9428 | V | ss_hot vzap=4000 | 3.6292 | 3.9428 | met on the schematic (stretch) |
-| On-time, 5 V / 50 Ohm pulse, gate above half the rail | at least 400 | 1203 | ns | ss_cold | 1203 | 1646 | met on the schematic |
-| On-time under mismatch | at least 400 | 1280.7 | ns | tt sample 20 | 1280.7 | 1355.1 | met on the schematic |
-| Release on a held 1.98 V / 50 Ohm step, gate below 0.3 V | at most 5 | 3.0284 | us | ff_hot | 2.0757 | 3.0284 | met on the schematic |
-| 20 ns power-up ramp to 1.98 V, peak BigFET channel current | at most 1 | 0.0045766 | mA | ff_hot | 4.7503e-06 | 0.0045766 | met on the schematic |
-| Power-up ramp current under mismatch | at most 1 | 0.00032219 | mA | tt sample 5 | 0.00026882 | 0.00032219 | met on the schematic |
-| 500 MHz rail noise, 0.6 V p-p, peak BigFET channel current | at most 5 | 0.00057947 | mA | ff_hot | 1.5827e-07 | 0.00057947 | met on the schematic |
-| Standby current, 1.8 V, 27 C | at most 300 | 1.9163 | nA | tt | 1.9163 | 1.9163 | met on the schematic |
-| Standby current, fast corner, 85 C | at most 2000 | 397.33 | nA | ff_hot | 397.33 | 397.33 | met on the schematic (stretch) |
-| Model on-time error against the transistors | at most 15 | 5.142 | % | ss_cold | 1.208 | 5.142 | met on the schematic |
-| 0.5 V/ns ramp to 1.98 V: hold_n below the sense threshold | at least 0.1 | 0.91352 | V | ss_cold | 0.91352 | 0.98531 | met on the schematic |
-| 0.1 V/ns ramp to 1.98 V: hold_n above the sense threshold | at least 0.1 | 0.23727 | V | ss_hot | 0.23727 | 0.25874 | met on the schematic |
-| 0.5 V/ns ramp, ss, -40 C, low R and C: hold_n below the sense threshold | at least 0.1 | 0.91422 | V | ss_hot temp=-40 | 0.91422 | 0.91422 | met on the schematic |
-| On-time, 5 V / 50 Ohm pulse, ss, -40 C, low R and C, 10 to 100 pF | at least 400 | 950.95 | ns | ss_hot cdomain=100p temp=-40 | 950.95 | 980.46 | met on the schematic |
-| 2 kV HBM: voltage left on the 100 pF when the gate releases | at most 5 | 1.9317 | V | ss_cold vzap=2000 | 0.90295 | 1.9317 | met on the schematic |
-| 2 kV HBM, 100 pF domain decoupling, peak rail voltage | at most 5 | 3.0247 | V | ss_hot cdomain=100p vzap=2000 | 2.82 | 3.0247 | met on the schematic |
-| On-time, 5 V / 50 Ohm pulse, 100 pF domain decoupling | at least 400 | 1193.4 | ns | ss_cold cdomain=100p | 1193.4 | 1645 | met on the schematic |
-| On-time, 5 V / 50 Ohm pulse, 47 pF domain decoupling | at least 400 | 1197.7 | ns | ss_cold cdomain=47p | 1197.7 | 1645.3 | met on the schematic |
-| Release on a held 1.62 V / 50 Ohm step, gate below 0.3 V | at most 5 | 3.7628 | us | ff_hot vstep=1.62 | 2.6334 | 3.7628 | met on the schematic |
-| On-time under mismatch at the corner where it is shortest | at least 400 | 1181.2 | ns | ss_cold sample 21 | 1181.2 | 1267.3 | met on the schematic |
-| Release under mismatch at the corner where it is longest | at most 5 | 3.1637 | us | ff_hot sample 29 | 2.9617 | 3.1637 | met on the schematic |
-| Holding voltage, 5.5 V source through 50 Ohm (about 80 mA) | at most 1.7 | 1.6658 | V | ss_cold | 1.4403 | 1.6658 | met on the schematic |
-| Holding voltage, 2.5 V source through 50 Ohm (about 20 mA) | at least 1.2 | 1.2838 | V | ff_hot | 1.2838 | 1.5252 | met on the schematic |
-| Held rail, 3 V source steps in 1 ns: overshoot past the new level | at most 100 | 79.553 | % | ss_hot cdomain=10p | 26.924 | 79.553 | met on the schematic |
-| Held rail, 3 V source steps in 1 ns: settling within 10% of the step | at most 10 | 2.8514 | ns | ss_hot cdomain=100p | 1.2069 | 2.8514 | met on the schematic |
-| Bias divider: share k of a 0.2 V rail step that reaches MREST's V_SG | at least 0.7 | 0.82994 |  | ss_cold | 0.82994 | 0.83127 | met |
-| 2 kV HBM on a rail at vdd behind 50 Ohm, peak rail voltage | at most 5 | 4.1895 | V | ff_hot_lowrc vzap=2000 | 4.0231 | 4.1895 | met on the schematic |
-| 2 kV HBM on a rail at vdd behind 50 Ohm: gate below 0.3 V and rail within 5% of the supply | at most 5 | 2.8781 | us | ff_hot vzap=2000 | 1.7244 | 2.8781 | met on the schematic |
-| Supply rising to vdd in 1 us to 10 ms, peak BigFET channel current | at most 1 | 0.064186 | mA | ff_hot trise=10m | 0.00023817 | 0.064186 | met on the schematic |
-| Model on-time error against the transistors, 100 pF domain decoupling | at most 15 | 5 | % | ss_cold cdomain=100p | 1.303 | 5 | met on the schematic |
+| 2 kV HBM, peak rail voltage | at most 5 | 3.021 | V | ss_hot vzap=2000 | 2.8163 | 3.021 | met on the schematic |
+| Main function at typical: 2 kV HBM, peak rail voltage | at most 5 | 2.8673 | V | tt vzap=2000 | 2.8673 | 2.8673 | met on the schematic |
+| 4 kV HBM, peak rail voltage | at most 6 | 3.94 | V | ss_hot vzap=4000 | 3.6318 | 3.94 | met on the schematic (stretch) |
+| On-time, 5 V / 50 Ohm pulse, gate above half the rail | at least 400 | 1278.4 | ns | ss_cold | 1278.4 | 1741.1 | met on the schematic |
+| On-time under mismatch | at least 400 | 1319.5 | ns | tt sample 8 | 1319.5 | 1428 | met on the schematic |
+| Release on a held 1.98 V / 50 Ohm step, gate below 0.3 V | at most 5 | 3.3278 | us | ff_hot | 2.1585 | 3.3278 | met on the schematic |
+| 20 ns power-up ramp to 1.98 V, peak BigFET channel current | at most 1 | 0.1572 | mA | ff_hot | 0.00094732 | 0.1572 | met on the schematic |
+| Power-up ramp current under mismatch | at most 1 | 0.022854 | mA | tt sample 22 | 0.021832 | 0.022854 | met on the schematic |
+| 500 MHz rail noise, 0.6 V p-p, peak BigFET channel current | at most 5 | 0.0003224 | mA | ff_hot | 5.2711e-08 | 0.0003224 | met on the schematic |
+| Standby current, 1.8 V, 27 C | at most 300 | 3.0693 | nA | tt | 3.0693 | 3.0693 | met on the schematic |
+| Standby current, fast corner, 85 C | at most 2000 | 469.41 | nA | ff_hot | 469.41 | 469.41 | met on the schematic (stretch) |
+| Model on-time error against the transistors | at most 15 | 11.38 | % | ss_cold | 5.885 | 11.38 | met on the schematic |
+| 0.5 V/ns ramp to 1.98 V: hold_n below the sense threshold | at least 0.1 | 0.91355 | V | ss_cold | 0.91355 | 0.98534 | met on the schematic |
+| 0.1 V/ns ramp to 1.98 V: hold_n above the sense threshold | at least 0.1 | 0.23726 | V | ss_hot | 0.23726 | 0.25873 | met on the schematic |
+| 0.5 V/ns ramp, ss, -40 C, low R and C: hold_n below the sense threshold | at least 0.1 | 0.91425 | V | ss_hot temp=-40 | 0.91425 | 0.91425 | met on the schematic |
+| On-time, 5 V / 50 Ohm pulse, ss, -40 C, low R and C, 10 to 100 pF | at least 400 | 1001.7 | ns | ss_hot cdomain=10p temp=-40 | 1001.7 | 1079.8 | met on the schematic |
+| 2 kV HBM: voltage left on the 100 pF when the gate releases | at most 5 | 1.2802 | V | ss_cold vzap=2000 | 0.88223 | 1.2802 | met on the schematic |
+| 2 kV HBM, 100 pF domain decoupling, peak rail voltage | at most 5 | 3.021 | V | ss_hot cdomain=100p vzap=2000 | 2.8163 | 3.021 | met on the schematic |
+| On-time, 5 V / 50 Ohm pulse, 100 pF domain decoupling | at least 400 | 1271 | ns | ss_cold cdomain=100p | 1271 | 1740.1 | met on the schematic |
+| On-time, 5 V / 50 Ohm pulse, 47 pF domain decoupling | at least 400 | 1273.4 | ns | ss_cold cdomain=47p | 1273.4 | 1740.4 | met on the schematic |
+| Release on a held 1.62 V / 50 Ohm step, gate below 0.3 V | at most 5 | 4.1484 | us | ff_hot vstep=1.62 | 2.7972 | 4.1484 | met on the schematic |
+| On-time under mismatch at the corner where it is shortest | at least 400 | 1211.5 | ns | ss_cold sample 8 | 1211.5 | 1395.7 | met on the schematic |
+| Release under mismatch at the corner where it is longest | at most 5 | 3.4876 | us | ff_hot sample 22 | 3.1941 | 3.4876 | met on the schematic |
+| Holding voltage, 5.5 V source through 50 Ohm (about 80 mA) | at most 1.7 | 1.6566 | V | ss_cold | 1.4305 | 1.6566 | met on the schematic |
+| Holding voltage, 2.5 V source through 50 Ohm (about 20 mA) | at least 1.2 | 1.2726 | V | ff_hot | 1.2726 | 1.5152 | met on the schematic |
+| Held rail, 3 V source steps in 1 ns: overshoot past the new level | at most 100 | 88.932 | % | ss_hot cdomain=10p | 34.852 | 88.932 | met on the schematic |
+| Held rail, 3 V source steps in 1 ns: settling within 10% of the step | at most 10 | 3.3425 | ns | ss_hot cdomain=100p | 1.4871 | 3.3425 | met on the schematic |
+| Bias divider: share k of a 0.2 V rail step that reaches MREST's V_SG | at least 0.7 | 0.83341 |  | ss_cold | 0.83341 | 0.83469 | met |
+| 2 kV HBM on a rail at vdd behind 50 Ohm, peak rail voltage | at most 5 | 4.1792 | V | ff_hot_lowrc vzap=2000 | 3.9735 | 4.1792 | met on the schematic |
+| 2 kV HBM on a rail at vdd behind 50 Ohm: gate below 0.3 V and rail within 5% of the supply | at most 5 | 3.1558 | us | ff_hot vzap=2000 | 1.957 | 3.1558 | met on the schematic |
+| Rail at vdd behind 0.2 Ohm and 1 to 10 nH, fired once by a 0.5 A kick: gate below 0.3 V | at most 5 | 1.3955 | us | ss_cold cdomain=100p lbond=10n | 0.10781 | 1.3955 | met on the schematic |
+| 2 kV HBM on a rail at vdd behind 0.2 Ohm and 1 to 10 nH, peak rail voltage | at most 5 | 4.2017 | V | ff_hot_lowrc cdomain=10p lbond=10n vzap=2000 | 2.3445 | 4.2017 | met on the schematic |
+| 2 kV HBM on a rail at vdd behind 0.2 Ohm and 1 to 10 nH: gate below 0.3 V | at most 5 | 1.6641 | us | ss_cold cdomain=10p lbond=10n vzap=2000 | 0 | 1.6641 | met on the schematic |
+| Very fast TLP, 0.2 ns rise, 2 A, peak rail voltage | at most 5 | 4.5728 | V | ss_hot vtlp=100 | 4.0618 | 4.5728 | met on the schematic |
+| Very fast TLP, 0.2 ns rise, 2 A, peak rail voltage, goal | at most 4 | 4.5728 | V | ss_hot vtlp=100 | 4.0618 | 4.5728 | missed on the schematic (stretch) |
+| Very fast TLP, 0.2 ns rise, 1 A, peak rail voltage | at most 4 | 4.0375 | V | ss_hot vtlp=50 | 3.5167 | 4.0375 | missed on the schematic (stretch) |
+| Supply rising to vdd in 1 us to 10 ms, peak BigFET channel current | at most 1 | 0.08229 | mA | ff_hot trise=10m | 0.00039768 | 0.08229 | met on the schematic |
+| Model on-time error against the transistors, 100 pF domain decoupling | at most 15 | 11.87 | % | ss_cold cdomain=100p | 7.614 | 11.87 | met on the schematic |
 
-`signoff run signoff/trigger.toml`, verdict PASS:
+`signoff run signoff/trigger.toml`, verdict OPEN:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Trigger core on the 5 V / 50 Ohm pulse, gate above half the rail | at least 400 | 1203 | ns | ss_cold | 1203 | 1646 | met |
+| Trigger core on the 5 V / 50 Ohm pulse, gate above half the rail | at least 400 | 1278.4 | ns | ss_cold | 1278.4 | 1741.1 | met |
