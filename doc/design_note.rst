@@ -170,7 +170,7 @@ Very fast edges
 
 A charged-device event reaches the rail with an edge of a few hundred picoseconds. The vftlp bench stands in for it with a very fast transmission-line pulse of 50 or 100 V behind 50 Ohm, with 0.2 ns edges and 5 ns wide, into the unpowered rail with 10 pF. That drives about 0.95 and 1.93 A into the clamp, the 1 A and 2 A of the rows. The run stops at 5.5 ns, where the trailing edge would start, because ngspice has stalled on that edge for minutes and neither figure lies there. The bench prints the rail's peak (``vpeak``), the time from the source's 50% point to that peak (``tpeak``), and the rail voltage and clamp current averaged over 70 to 90% of the pulse (``vqs``, ``iqs``). The row vftlp_2a holds the 2 A peak to 5.0 V at every corner, vftlp_2a_goal holds it to the 4.0 V goal, and vftlp_1a prints the 1 A peak against the same goal. The last two are stretch rows.
 
-The deck takes steps of at most 2 ps and one run takes about 2 s. Steps of at most 5 ps give peaks within 0.2% of it at the five corners. With 1 ps steps ngspice stopped with "timestep too small" at ss_hot 1.6 to 2.3 ns into the pulse, where nothing moves any more, with and without the kick, at the internal source node of the schematic BigFET, one kit instance with nf = 400. The same 1 ps deck at ss_hot ran through in 2 s with the BigFET as 100 instances of 20 um (nf = 4), and peaked at 4.64 V, because the kit model gives separate instances less current than one instance with nf. The bench should therefore be run again at 1 ps once the BigFET is written as its drawn fingers.
+The deck takes steps of at most 5 ps, and one run takes a few seconds. On the schematic core, steps of at most 2 ps gave peaks within 0.2% of it at the five corners, but on the extracted core 2 ps stalled at 2 A at ss_hot, ff_hot and ff_hot_lowrc (Design failures). With 1 ps steps ngspice stopped with "timestep too small" at ss_hot 1.6 to 2.3 ns into the pulse, where nothing moves any more, with and without the kick, at the internal source node of the schematic BigFET, one kit instance with nf = 400. The same 1 ps deck at ss_hot ran through in 2 s with the BigFET as 100 instances of 20 um (nf = 4), and peaked at 4.64 V, because the kit model gives separate instances less current than one instance with nf. The bench should therefore be run again at 1 ps once the BigFET is written as its drawn fingers.
 
 At 2 A the rail rises at about 50 V/ns and peaks 0.12 to 0.13 ns into the pulse, while the source is still rising. The chain from ``x`` cannot keep up. ``trig`` follows the rail within about 50 ps, but M2P's gate capacitance and M1P drag ``drv`` up with the rail. With 4.1 V on the rail at ss_hot, M2P has only 1.25 V of V_SG and the gate is at 0.85 V. Before the change the 2 A peak was 4.76 to 5.25 V and above 5 V at ss_hot, ff_hot and ff_hot_lowrc.
 

@@ -300,6 +300,13 @@ Run: ``make rc-core``, path resistance only (its HBM runs were stopped).
 
 With M2P's second gate bar on the strap side, the ring moved 0.45 um away from the diffusion and the strap was started past the ring, so M2P's drains overlapped it by 0.1 um. layout/path_resistance.py gave 3.73 Ohm from M2P's drains to MHOLD's and 5.67 Ohm from pin to pin, over the 5 Ohm budget. The strap now starts 0.17 um past the bar's met1 pieces and overlaps the drains by 0.45 um, and the path is 2.65 and 4.59 Ohm.
 
+Core over its area budget
+-------------------------
+
+Runs: ``signoff run signoff/trigger.toml`` on the ringed core of the layout repairs and on the core with the release and edge-kick devices.
+
+The ringed core measured 37.25 x 31.47 um, 1172 um2, and the core with the new devices 39.62 x 39.74 um, 1574 um2, against the 1000 um2 goal of the first plan and the 1200 um2 of its fourth revision. The devices and MIM plates alone take about 1090 um2 before any ring or gap, the stacked gate path 466 um2 of it, so 1000 um2 cannot be reached with rings. The second drawing added MKICK (80 um), MBLEED_ON (40 um), C_kick (100 um2 of MIM, over MKICK) and a fourth NMOS row. Not fixed: the goal stands in signoff/pending with its figure. Two drawn attempts are recorded here, not three. Narrower MKICK and MBLEED_ON are the next attempt (60 um of MKICK costs about 0.06 V of vf-TLP peak at ss_hot on the schematic core).
+
 vf-TLP stalls at ss_hot on the extracted core
 ---------------------------------------------
 
