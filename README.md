@@ -27,7 +27,7 @@ The misfire-guard datasheet describes the macro for a chip team that places it. 
 
 The output stage charges the BigFET gate through an lvt diode, so the gate sits one threshold below the rail while the clamp is on. A clamp fired on a supply behind a resistance therefore holds that supply at 1.2 to 1.7 V, where the restore PMOS still times the on-time well, instead of pulling it down to the BigFET's 0.8 V on-voltage. A settling one-shot holds the timing at its start until the rail has settled, so the on-time does not depend on the domain decoupling (10 to 100 pF).
 
-At the end of the on-time the clamp lets go slowly. The bleeder that lets the gate follow a falling rail works only while the clamp is held, and the released gate drains on a few tens of microamperes, so the BigFET's current falls over about 100 ns. A supply behind a package's bond wire is then not kicked hard enough to fire the clamp again. Edges of a few hundred picoseconds, faster than the detector's chain, are caught by an edge kick, a small MIM that drives a follower from VDD onto the gate during the edge itself.
+At the end of the on-time the clamp lets go slowly. The bleeder that lets the gate follow a falling rail works only while the clamp is held, and the released gate drains on a few tens of microamperes, so the BigFET's current falls over about 70 to 150 ns (the design note gives the runs). A supply behind a package's bond wire is then not kicked hard enough to fire the clamp again. Edges of a few hundred picoseconds, faster than the detector's chain, are caught by an edge kick, a small MIM that drives a follower from VDD onto the gate during the edge itself.
 
 ## Results
 
