@@ -14,6 +14,11 @@ XMFAST drv trig VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16
 * stage 2, strong pull-up, 40 fingers of 5 um
 * L 0.18 because the 0.15 um bin leaks 3.5 uA with its gate off at ff_hot, against 16 nA here
 XM2P top drv VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=0.18 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+* top's pull-down at rest
+* Without it M2P's drain junction and wiring lift top with a power-up ramp, and MHOLD passes
+* that to the gate. drv turns it off for the on-time, and MHOLD blocks the gate from it at the
+* release, so the slow release stays.
+XMTOP_PD top drv VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * holding diode
 * The gate sits one lvt threshold below the rail while the clamp is on, so a supply behind
