@@ -80,14 +80,25 @@ def main():
     detector = blocks.load_detector(folder)
     gate = blocks.load_gate(folder)
 
+    # the release, let go at the levels the model finds
+    levels = release.levels(model.release_couplings(release, charge))
+    slopes = model.release_slopes(restore, charge, release, levels)
+    blocks.simulate("fall", folder, header, netlist, {"cdomain": cdomain},
+                    {"levels": levels, "slopes": slopes})
+    fall = blocks.load_fall(folder / "fall.raw")
+    if not np.allclose(fall.rail, release.held, atol=1e-3):
+        raise model.ModelError("the fall deck's held rails are not the release deck's")
+
     # model
-    ontime, vhold = model.pulse_ontime(restore, charge, settle, release, holding, source,
+    ontime, vhold = model.pulse_ontime(restore, charge, settle, release, fall, holding, source,
                                        PULSE_RESISTANCE)
+    threshold = release.threshold(vhold, model.release_couplings(release, charge))
     time, rail = model.hbm_rail(tester, holding, ZAP, blocks.spice_number(cdomain))
     held = np.linspace(restore.rail[0], restore.rail[-1], 37)
     held = held[(held >= max(settle.rail[0], release.held[0]))
                 & (held <= min(settle.rail[-1], release.held[-1]))]
-    curve = [model.ontime(restore, charge, settle, release, rail_level) for rail_level in held]
+    curve = [model.ontime(restore, charge, settle, release, fall, rail_level)
+             for rail_level in held]
     ramp_margin, ramp_channel, *_ = model.rail_response(detector, gate, *ramp(), 0.1e-9,
                                                        LOWEST_SUPPLY)
     noise_margin, noise_channel, *_ = model.rail_response(detector, gate, *noise(vdd), 20e-12,
@@ -104,7 +115,8 @@ def main():
                 "vpeak": float(rail.max())},
         "ramp": {"ipeak": float(np.max(np.abs(ramp_channel))), "margin": ramp_margin},
         "noise": {"ipeak": float(np.max(np.abs(noise_channel))), "margin": noise_margin},
-        "k": float(charge.k(vhold)), "threshold": release.threshold(vhold, charge.coupling(vhold, model.RELEASE_LEVEL)),
+        "k": float(charge.k(vhold)), "threshold": threshold,
+        "fall": fall.at(vhold, threshold),
     }) + "\n")
 
     print(f"ontime_err = {abs(ontime - transistors) / transistors * 100:.4g}")

@@ -11,10 +11,10 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "blocks"
 sys.path.insert(0, str(ROOT / "benches"))
 import rawfile  # noqa: E402
-from measure import MeasureError, crossings, gate_rise  # noqa: E402
+from measure import MeasureError, crossings, gate_rise, next_crossing  # noqa: E402
 
-from clamp_model import (Charge, Detector, Gate, Holding, ModelError, Release,  # noqa: E402
-                         Restore, Settle, Tester)
+from clamp_model import (Charge, Detector, Fall, Gate, Holding, ModelError,  # noqa: E402
+                         Release, Restore, Settle, Tester)
 
 SPICEINIT = [
     "set num_threads=1",
@@ -65,12 +65,27 @@ def set_params(lines, params):
     return lines
 
 
-def simulate(name, folder, header, netlist, params=None):
+def set_lists(lines, lists):
+    """Replace the values of each list variable of the control section that the bench sets."""
+    lines = list(lines)
+    for name, values in lists.items():
+        pattern = re.compile(rf"^(\s*)set\s+{name}\s*=\s*\(", re.IGNORECASE)
+        found = [index for index, line in enumerate(lines) if pattern.match(line)]
+        if not found:
+            raise ModelError(f"the deck has no list {name} to set")
+        text = " ".join(f"{value:.6g}" for value in values)
+        for index in found:
+            lines[index] = f"{pattern.match(lines[index]).group(1)}set {name} = ( {text} )"
+    return lines
+
+
+def simulate(name, folder, header, netlist, params=None, lists=None):
     """Run one block deck in folder; it writes raw files whose names begin with its own."""
     folder = Path(folder)
     body = (DECKS / f"{name}.sp").read_text().splitlines()
+    body = [body[0], *set_lists(set_params(body[1:], params or {}), lists or {})]
     deck = [body[0], f".include {header}", f".include {netlist}", *aliases(name, netlist),
-            *set_params(body[1:], params or {})]
+            *body[1:]]
     (folder / f"{name}.sp").write_text("\n".join(deck) + "\n")
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     for stale in folder.glob(f"{name}*.raw"):
@@ -268,6 +283,32 @@ def load_release(path):
         rows.append(rail)
     rows.sort(key=lambda row: row[0])
     return Release(grid, np.array(rows))
+
+
+def load_fall(path):
+    """Held rail, let-go level and fall time of each source of the fall deck."""
+    rows = []
+    for _, vectors in plots_of(path):
+        time, rail, gate, hold_n, let_go = (
+            vector(vectors, name, path) for name in ("time", "rail", "gate", "hold_n", "let_go"))
+        held = float(rail[0])
+
+        released = crossings(time, let_go, 0.5, rising=False)
+        if released.size != 1:
+            raise ModelError(f"{path}: the switches are not let go once on a {held:.3g} V rail")
+        start = released[0]
+        if np.interp(start, time, gate) <= np.interp(start, time, rail) / 2:
+            raise ModelError(f"{path}: the gate is below half the rail before the let-go "
+                             f"on a {held:.3g} V rail")
+        fall = next_crossing(time, gate - rail / 2, 0.0, rising=False, after=start)
+        if fall is None:
+            raise ModelError(f"{path}: the gate stays above half the rail after the let-go "
+                             f"on a {held:.3g} V rail")
+        rows.append((held, float(np.interp(start, time, hold_n)), fall - start))
+    if not rows:
+        raise ModelError(f"{path}: no plots")
+    rows.sort()
+    return Fall(*(np.array(column) for column in zip(*rows)))
 
 
 def load_holding(path):

@@ -81,25 +81,63 @@ class Release:
         self.held = self.rail[:, 0]
         check_ascending("release held rail", self.held)
 
-    def threshold(self, rail, coupling):
-        """hold_n at which the release regenerates on a rail held at `rail`.
+    def levels(self, coupling):
+        """hold_n at which the release regenerates, on each row of the table.
 
-        coupling is the share of a rail step that C_hold carries onto hold_n.
+        coupling is the share of a rail step that C_hold carries onto hold_n, one for each row
+        or one for all.
         """
-        if not 0 < coupling <= 1:
-            raise ModelError(f"a coupling of {coupling:.3g} is not a share of the rail")
-        if not self.held[0] <= rail <= self.held[-1]:
-            raise ModelError(f"a held rail of {rail:.3g} V lies outside the release table "
-                             f"({self.held[0]:.3g} to {self.held[-1]:.3g} V)")
+        couplings = np.broadcast_to(np.asarray(coupling, dtype=float), self.held.shape)
+        if np.any(couplings <= 0) or np.any(couplings > 1):
+            raise ModelError(f"a coupling of {couplings.min():.3g} to {couplings.max():.3g} "
+                             "is not a share of the rail")
         levels = []
-        for row in self.rail:
-            gain = np.gradient(row, self.hold_n) * coupling
+        for row, share in zip(self.rail, couplings):
+            gain = np.gradient(row, self.hold_n) * share
             above = np.flatnonzero(gain >= 1)
             if above.size == 0 or above[0] == 0:
                 raise ModelError(f"the rail held at {row[0]:.3g} V never regenerates")
             k = above[0]
             levels.append(np.interp(1, gain[k - 1:k + 1], self.hold_n[k - 1:k + 1]))
-        return float(np.interp(rail, self.held, levels))
+        return np.array(levels)
+
+    def threshold(self, rail, coupling):
+        """hold_n at which the release regenerates on a rail held at `rail`."""
+        if not self.held[0] <= rail <= self.held[-1]:
+            raise ModelError(f"a held rail of {rail:.3g} V lies outside the release table "
+                             f"({self.held[0]:.3g} to {self.held[-1]:.3g} V)")
+        return float(np.interp(rail, self.held, self.levels(coupling)))
+
+
+@dataclass
+class Fall:
+    """Time from hold_n passing the release level to the gate below half the rail.
+
+    The release deck's slow ramp gives the level where the release regenerates, but not how long
+    it takes. The sense inverter and stage 1 follow hold_n's slow rise, and the released gate
+    drains on a few tens of microamperes, so the rail rises only tens of nanoseconds later.
+    """
+    rail: np.ndarray      # V, held rail of each source, grid
+    level: np.ndarray     # V, hold_n at the let-go
+    time: np.ndarray      # s
+
+    def __post_init__(self):
+        check_ascending("fall held rail", self.rail)
+        if not np.shape(self.rail) == np.shape(self.level) == np.shape(self.time):
+            raise ModelError("the fall table's rails, levels and times differ in length")
+        check_range("let-go level", self.level, 0, 2, "V")
+        check_range("fall time", self.time, 1e-12, 500e-9, "s")
+
+    def at(self, rail, level):
+        """Fall time on a rail held at `rail`, let go at the release level `level`."""
+        if not self.rail[0] <= rail <= self.rail[-1]:
+            raise ModelError(f"a held rail of {rail:.3g} V lies outside the fall table "
+                             f"({self.rail[0]:.3g} to {self.rail[-1]:.3g} V)")
+        let_go = float(np.interp(rail, self.rail, self.level))
+        if abs(let_go - level) > 2e-3:
+            raise ModelError(f"the fall deck let go at {let_go:.4g} V, not at the release "
+                             f"level of {level:.4g} V")
+        return float(np.interp(rail, self.rail, self.time))
 
 
 @dataclass
@@ -313,8 +351,27 @@ def hold_time(restore, charge, rail, hold_start, bias_start, threshold):
     return float(solution.t_events[0][0])
 
 
-def ontime(restore, charge, settle, release, rail, rail_at_release=None):
-    """On-time on a rail held at `rail`: the settling delay, then MREST's charging of C_hold.
+def release_couplings(release, charge):
+    """C_hold's share of a rail step near the release, on each rail of the release table."""
+    return [charge.coupling(held, RELEASE_LEVEL) for held in release.held]
+
+
+def release_slopes(restore, charge, release, levels):
+    """Rate at which MREST charges hold_n at each row's release level, I_hold / C_n, with
+    bias at VSS as the release deck forces it."""
+    if release.held[0] < restore.rail[0] or release.held[-1] > restore.rail[-1]:
+        raise ModelError("the release table's rails pass the restore table's")
+    slopes = np.array([restore.hold_current([[held, 0.0, level]])[0]
+                       / charge.hold_capacitance([[held, level]])[0]
+                       for held, level in zip(release.held, levels)])
+    if np.any(slopes <= 0):
+        raise ModelError("MREST does not charge hold_n at a release level")
+    return slopes
+
+
+def ontime(restore, charge, settle, release, fall, rail, rail_at_release=None):
+    """On-time on a rail held at `rail`: the settling delay, MREST's charging of C_hold up to
+    the release level, and the fall of the released gate below half the rail.
 
     bias is held at VSS until the one-shot lets go, so if the rail still moves from
     rail_at_release to rail after that, bias follows by (1 - k) of the step, and MREST's
@@ -323,16 +380,17 @@ def ontime(restore, charge, settle, release, rail, rail_at_release=None):
     rail_at_release = rail if rail_at_release is None else rail_at_release
     delay, hold_start, bias_start = settle.at(rail)
     bias_start += (1 - charge.k(rail)) * (rail - rail_at_release)
-    threshold = release.threshold(rail, charge.coupling(rail, RELEASE_LEVEL))
+    threshold = release.threshold(rail, release_couplings(release, charge))
     if hold_start >= threshold:
         raise ModelError("hold_n starts above the sense threshold")
-    return delay + hold_time(restore, charge, rail, hold_start, bias_start, threshold)
+    return (delay + hold_time(restore, charge, rail, hold_start, bias_start, threshold)
+            + fall.at(rail, threshold))
 
 
-def pulse_ontime(restore, charge, settle, release, holding, source=5.0, resistance=50.0):
+def pulse_ontime(restore, charge, settle, release, fall, holding, source=5.0, resistance=50.0):
     """Model on-time and holding voltage on a pulse source behind a resistance."""
     rail = holding.voltage(source, resistance)
-    return ontime(restore, charge, settle, release, rail), rail
+    return ontime(restore, charge, settle, release, fall, rail), rail
 
 
 # HBM

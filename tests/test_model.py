@@ -1,5 +1,7 @@
 """The clamp model's own arithmetic, on made-up block tables with known answers."""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -10,6 +12,7 @@ from clamp_model import ModelError
 RAILS = np.array([1.2, 1.5, 1.8])
 BIASES = np.array([-0.1, 0.0, 0.1])
 HOLD_N = np.linspace(-0.1, 2.0, 106)
+CASES = blocks.ROOT / "tests" / "cases"
 
 
 def restore(current=100e-9):
@@ -36,18 +39,70 @@ def settle(delay=20e-9, hold_n=0.0, bias=0.0):
                         np.full(len(RAILS), bias))
 
 
+def fall(time=30e-9, level=0.8):
+    return model.Fall(RAILS, np.full(len(RAILS), level), np.full(len(RAILS), time))
+
+
 # on-time
 
 def test_ontime_from_given_currents():
-    # 20 ns of settling, then 500 fF charged by 100 nA from 0 to 0.8 V: 4 us
-    ontime = model.ontime(restore(), charge(), settle(), release(), 1.5)
-    assert ontime == pytest.approx(20e-9 + 500e-15 * 0.8 / 100e-9, rel=1e-3)
+    # 20 ns of settling, 500 fF charged by 100 nA from 0 to about 0.8 V (4 us), then a 30 ns fall
+    level = release().threshold(1.5, 0.9)
+    assert level == pytest.approx(0.8, abs=0.003)
+    ontime = model.ontime(restore(), charge(), settle(), release(), fall(), 1.5)
+    assert ontime == pytest.approx(20e-9 + 500e-15 * level / 100e-9 + 30e-9, rel=1e-5)
 
 
 def test_ontime_scales_with_capacitance():
-    short = model.ontime(restore(), charge(c_hold=250e-15), settle(delay=0.0), release(), 1.5)
-    long = model.ontime(restore(), charge(c_hold=500e-15), settle(delay=0.0), release(), 1.5)
+    short = model.ontime(restore(), charge(c_hold=250e-15), settle(delay=0.0), release(),
+                         fall(time=1e-12), 1.5)
+    long = model.ontime(restore(), charge(c_hold=500e-15), settle(delay=0.0), release(),
+                        fall(time=1e-12), 1.5)
     assert long / short == pytest.approx(2.0, rel=1e-3)
+
+
+def test_fall_adds_at_the_held_rail():
+    # 10 ns at 1.2 V and 70 ns at 1.8 V, so 40 ns halfway
+    table = model.Fall(RAILS, np.full(3, 0.8), np.array([10e-9, 40e-9, 70e-9]))
+    ontimes = [model.ontime(restore(), charge(), settle(), release(), table, rail)
+               for rail in (1.35, 1.65)]
+    assert ontimes[1] - ontimes[0] == pytest.approx(30e-9, rel=1e-3)
+    assert table.at(1.5, 0.8) == pytest.approx(40e-9)
+
+
+def test_fall_let_go_elsewhere_fails():
+    with pytest.raises(ModelError, match="let go at 0.75"):
+        model.ontime(restore(), charge(), settle(), release(), fall(level=0.75), 1.5)
+
+
+def test_fall_outside_its_table_fails():
+    with pytest.raises(ModelError, match="outside the fall table"):
+        fall().at(1.9, 0.8)
+
+
+def test_fall_with_swapped_columns_fails():
+    with pytest.raises(ModelError, match="fall time"):
+        model.Fall(RAILS, np.full(3, 30e-9), np.full(3, 0.8))
+    with pytest.raises(ModelError, match="fall time"):
+        fall(time=-5e-9)
+
+
+def test_release_levels_take_each_rows_coupling():
+    # the rail rises as 10 (hold_n - 0.8)^2, so a coupling a regenerates at 0.8 + 1 / (20 a)
+    hold_n = np.linspace(0, 1.2, 4801)
+    rise = 10 * np.maximum(hold_n - 0.8, 0) ** 2
+    table = model.Release(hold_n, RAILS[:, None] + rise[None, :])
+    np.testing.assert_allclose(table.levels([0.5, 1.0, 0.5]), [0.9, 0.85, 0.9], atol=1e-3)
+    np.testing.assert_allclose(table.levels([1.0, 0.5, 1.0]), [0.85, 0.9, 0.85], atol=1e-3)
+    assert table.threshold(1.35, [0.5, 1.0, 0.5]) == pytest.approx(0.875, abs=1e-3)
+
+
+def test_release_slope_is_current_over_capacitance():
+    # 100 nA into 500 fF: 0.2 V/us at every release level
+    slopes = model.release_slopes(restore(), charge(), release(), [0.7, 0.8, 0.9])
+    np.testing.assert_allclose(slopes, 0.2e6, rtol=1e-6)
+    with pytest.raises(ModelError, match="does not charge"):
+        model.release_slopes(restore(current=-1e-9), charge(), release(), [0.7, 0.8, 0.9])
 
 
 def test_rail_step_after_release_shifts_bias():
@@ -57,8 +112,8 @@ def test_rail_step_after_release_shifts_bias():
     restore_table = restore()
     restore_table.i_hold[:] = (1 + 10 * BIASES)[None, :, None] * 100e-9
     restore_table.__post_init__()
-    ontime = model.ontime(restore_table, table, settle(delay=0.0), release(), 1.5,
-                          rail_at_release=1.4)
+    ontime = model.ontime(restore_table, table, settle(delay=0.0), release(), fall(time=1e-12),
+                          1.5, rail_at_release=1.4)
     bias = (80 / 460) * 0.1
     assert ontime == pytest.approx(500e-15 * 0.8 / ((1 + 10 * bias) * 100e-9), rel=1e-3)
 
@@ -142,7 +197,39 @@ def test_release_that_never_regenerates_fails():
 
 def test_rail_outside_the_release_table_fails():
     with pytest.raises(ModelError, match="outside the release table"):
-        model.ontime(restore(), charge(), settle(), release(), 2.5)
+        model.ontime(restore(), charge(), settle(), release(), fall(), 2.5)
+
+
+def test_fall_read_from_its_deck():
+    # plots of 1.7 V and 1.5 V, let go at 100.1 ns, half the rail passed 20 and 30 ns later
+    table = blocks.load_fall(CASES / "model_fall.raw")
+    np.testing.assert_allclose(table.rail, [1.5, 1.7])
+    np.testing.assert_allclose(table.time, [30e-9, 20e-9], rtol=1e-6)
+    np.testing.assert_allclose(table.level, 0.78 + 0.12e-3, rtol=1e-6)
+
+
+@pytest.mark.parametrize("case, message", [("model_fall_early.raw", "before the let-go"),
+                                           ("model_fall_stuck.raw", "stays above half")])
+def test_fall_without_a_fall_after_the_let_go_fails(case, message):
+    with pytest.raises(ModelError, match=message):
+        blocks.load_fall(CASES / case)
+
+
+def test_fall_deck_takes_the_benchs_lists():
+    lines = (blocks.DECKS / "fall.sp").read_text().splitlines()
+    lines = blocks.set_lists(lines, {"levels": [0.765, 0.8], "slopes": [6.8e5, 7e5]})
+    assert "set levels = ( 0.765 0.8 )" in lines
+    assert "set slopes = ( 680000 700000 )" in lines
+    with pytest.raises(ModelError, match="no list rates"):
+        blocks.set_lists(lines, {"rates": [1.0]})
+
+
+def test_fall_and_release_decks_run_the_same_sources():
+    release_deck = (blocks.DECKS / "release.sp").read_text()
+    fall_deck = (blocks.DECKS / "fall.sp").read_text()
+    release_sources = re.search(r"foreach source ([0-9. ]+)\n", release_deck).group(1).split()
+    fall_sources = re.search(r"set sources = \( ([0-9. ]+) \)", fall_deck).group(1).split()
+    assert release_sources == fall_sources
 
 
 def test_missing_block_file_fails(tmp_path):

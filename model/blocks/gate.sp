@@ -2,6 +2,9 @@
 * The gate is forced, so DC sweeps give the driver's pull against the rail and the gate
 * level, and 20 mV steps the gate's capacitance and its coupling to the rail. The BigFET's
 * drain current is swept on its own.
+* The lowest rail of the steps is 0.4 V, not 0.5 V. At 0.5 V at ff_hot MREST cannot lift hold_n
+* over the sense threshold, so stage 2 feeds the gate 13 uA, and top is still settling 10 ns
+* after the rail's step, which reads as a negative coupling.
 .include cells/clamp.spice
 .param rail=1.8
 Vrail vdd 0 dc {rail} pwl(0 {rail} 100n {rail} 101n {rail + 0.02})
@@ -28,7 +31,7 @@ foreach rail 0 0.2 0.4 0.6 0.8 1.0 1.2 1.4 1.6 1.8 2.0 2.2 2.4
   let i_channel = -i(vdrain)
   write gate_bigfet.raw gate rail i_channel
 end
-foreach rail 0.5 1.0 1.8
+foreach rail 0.4 1.0 1.8
   alterparam rail = $rail
   reset
   tran 0.05n 110n 0 0.05n

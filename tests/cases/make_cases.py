@@ -262,7 +262,33 @@ def cases():
         hold_n=pwl(time, (0, 0), (250, 0.9), (1000, 1.8), (1200, 1.1), (1400, 1.8),
                    (3000, 1.8)),
         on=np.zeros(time.size))
+
+    # model fall block, let go at 100.1 ns: the rail rises through twice the gate on the
+    # 1.5 V row, 30 ns later, and the gate falls through half the rail on the 1.7 V row, 20 ns later
+    time = grid((0, 200, 0.5), points=[100.1, 100.2, 110.1, 120.1])
+    let_go = pwl(time, (0, 1), (100, 1), (100.2, 0), (200, 0))
+    hold_n = pwl(time, (0, 0), (100, 0.78), (200, 0.9))
+    files["model_fall.raw"] = (
+        block_plot(time, rail=np.full(time.size, 1.7),
+                   gate=pwl(time, (0, 0.95), (110.1, 0.95), (200, 0.051)),
+                   hold_n=hold_n, let_go=let_go)
+        + block_plot(time, rail=pwl(time, (0, 1.5), (120.1, 1.5), (200, 3.897)),
+                     gate=np.full(time.size, 0.9), hold_n=hold_n, let_go=let_go))
+    files["model_fall_early.raw"] = block_plot(
+        time, rail=np.full(time.size, 1.5), gate=pwl(time, (0, 0.9), (80, 0.9), (90, 0.5),
+                                                     (200, 0.5)),
+        hold_n=hold_n, let_go=let_go)
+    files["model_fall_stuck.raw"] = block_plot(
+        time, rail=np.full(time.size, 1.5), gate=np.full(time.size, 0.9), hold_n=hold_n,
+        let_go=let_go)
     return files
+
+
+def block_plot(time, **waves):
+    """A transient plot of a model block deck, whose vectors are written by let."""
+    vectors = {("time", "t"): time * 1e-9}
+    vectors.update({(name, "v"): values for name, values in waves.items()})
+    return plot_bytes("Transient Analysis", vectors, True)
 
 
 def main(arguments):
