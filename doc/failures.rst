@@ -2,7 +2,7 @@
 Design failures
 ===============
 
-Each failure met while designing, with its cause, its fix and the run that showed it. Runs marked exploratory were ngspice runs of a bench at one or more corners, made while sizing, on an earlier version of the cells. Runs of the bench decks in benches/ name the ``signoff`` command. The first part covers the circuit at the typical corner, the second the holding output stage that closed the corners, the third the crossings run, the fourth the drawn trigger core, the fifth the clamp model, the sixth the repairs of the core's layout, the seventh the release behind a bond wire and the eighth the turn-on for very fast edges.
+Each failure met while designing, with its cause, its fix and the run that showed it. Runs marked exploratory were ngspice runs of a bench at one or more corners, made while sizing, on an earlier version of the cells. Runs of the bench decks in benches/ name the ``signoff`` command. The first part covers the circuit at the typical corner, the second the holding output stage that closed the corners, the third the crossings run, the fourth the drawn trigger core, the fifth the clamp model, the sixth the repairs of the core's layout, the seventh the release behind a bond wire, the eighth the turn-on for very fast edges and the ninth the re-centring of the detector on the drawn core.
 
 Circuit at the typical corner
 =============================
@@ -386,3 +386,43 @@ Low-pass PMOS kick stops the simulator
 Run: as above, with a pfet_01v8 of 50 or 100 um at 0.18 um from VDD to the gate, its gate on a low-pass node (res_high_po 0.35 x 1 or 3 um from VDD, MIM 10 x 10 or 16 x 16 um to VSS), the scheme of the kit's own RC clamp, then exploratory runs of one ss_hot deck with changed solver options and a changed BigFET.
 
 Three of the eight variants finished at ss_hot, at 4.66 to 4.83 V, all with the 10 x 10 um capacitor. In the other five ngspice stopped with "timestep too small" at the BigFET's source node 0.15 to 0.35 ns after the peak. With 100 um and the 3 um resistor the runs at ff_hot and ff_hot_lowrc had not finished after 4 minutes (10 x 10 um) and 15 minutes (16 x 16 um), where the bench takes 2 s. The PMOS pulls the gate to within 0.5 V of the rail while the BigFET carries 2 A. A DC sweep in 2 mV steps of the schematic BigFET, one instance with nf = 400, at ss_hot and V_DS = 3.2 V shows steps in its transconductance at V_GS = 2.47 and 2.77 V. Gear integration, trtol = 1, reltol = 1e-4, gmin = 1e-10 and a tighter abstol did not get the run past the stop. The same deck with the BigFET as 100 instances of 20 um ran through. The low-pass node also needs about 0.5 pF to hold against the PMOS's 0.2 pF of gate, more than twice the kick's capacitor. Not taken. The follower we kept stops a threshold below its input, and its runs finish at every corner in about 2 s.
+
+Detector centring on the drawn core
+===================================
+
+The bisections below ran the linear ramp from 0 to 1.98 V through 1 Ohm into 10 pF, with the whole clamp on the extracted core of the second drawing and the schematic BigFET, in plain ngspice with the corner headers that ``signoff sim`` writes. Each bisected the slope to 1%, calling a run fired when the BigFET's channel current passed 10 mA. They are exploratory, on copies of the extracted netlist with one change each, and the mismatch runs used 30 fixed seeds (2 to 31). "The crossing" is ss, -40 C, low R and C.
+
+Drawn core fires on the 20 ns power-up at ff_hot
+------------------------------------------------
+
+Runs: ``signoff sim signoff/misfire_guard.toml ramp --corner ff_hot`` on the second drawing, and the bisection above at the five corners and the crossing.
+
+7 of the 30 mismatch samples at ff_hot fired on the 20 ns ramp and drew 313 mA, against the 1 mA of the specification. No row ran mismatch at ff_hot, and the detect rows ran on the schematic blocks. The nominal firing slope was 0.103 V/ns at ff_hot, where the schematic blocks gave 0.14 V/ns, and the 30 samples fired between 0.093 and 0.121 V/ns (5.8% one sigma). The cause is the wiring of ``trig_n``. Its weak 0.42/2 lvt pull-up must lift 13.4 fF of wiring with the rail, 9.9 fF of it to nets that stay low on a ramp (4.0 fF to ``trig``, 3.2 fF to VSS, 2.7 fF to ``on``), so ``trig_n`` lagged the rail, the buffer PMOS turned on and MSET fired. With only those capacitors removed from the netlist, ff_hot fired at 0.143 V/ns and the crossing at 0.403 V/ns, past the 0.385 V/ns that the plan budgets there. Fixed by a shorter MP1, a longer R_det and the redrawn ``trig_n`` of the entries below and of the core's third drawing.
+
+Higher-threshold buffer PMOS does not narrow the window
+-------------------------------------------------------
+
+Run: the bisection at the five corners and the crossing, with ``trig_n``'s wiring to other nets than VDD removed, with MP2 as a pfet_01v8_hvt of 6/0.15.
+
+ff_hot moved from 0.143 to 0.146 V/ns and the crossing from 0.403 to 0.412 V/ns, so the spread between them grew from 2.80 to 2.82. The buffer's threshold moved both ends by about 2%. Not taken.
+
+Low-threshold inverter NMOS widens the window
+---------------------------------------------
+
+Run: as above, with MN1 as an nfet_01v8_lvt of 2/0.15 and MP1 at 0.42/0.5, 0.42/1 and 0.42/2.
+
+With MP1 at 0.42/0.5 ff_hot fired at 0.132 V/ns and the crossing at 0.394 V/ns, against 0.182 and 0.455 V/ns with the regular MN1, so the spread grew from 2.50 to 2.98. The lower threshold brings ff_hot down further, because there the race runs at a low rail. Not taken.
+
+Pull-up as a fixed load
+-----------------------
+
+Run: as above, with MP1's gate on VSS and its length 2, 4 and 8 um.
+
+At 4 um ff_hot fired at 0.153 V/ns and the crossing at 0.438 V/ns, a spread of 2.88. At 8 um the load was too weak to hold ``trig_n`` at a low rail, and ff_hot fired at 0.049 V/ns. MP1 keeps its gate on ``x``, where it lets go of ``trig_n`` as ``x`` rises. Not taken.
+
+Gate lifted on the ramp without firing
+--------------------------------------
+
+Run: the 20 ns ramp at ff_hot, nominal, on the netlist with MP1 at 0.42/0.5, R_det at 35 um and ``trig_n``'s wiring to other nets cut to a quarter, with and without a 1/0.5 NMOS from ``top`` to VSS gated by ``drv``, and with 150 fF more from VDD to the gate.
+
+Without the NMOS the detector did not fire, yet the gate rose to 0.43 V and the BigFET drew 0.149 mA. ``top`` has no pull-down at rest, so M2P's drain junction and wiring lift it with the rail, and MHOLD passes that to the gate. With 150 fF more gate coupling, which the drawn BigFET can add, it drew 0.535 mA. With the NMOS it drew 0.072 mA at a 0.39 V gate, and 0.292 mA with the 150 fF. Fix: the NMOS MTOP_PD, which ``drv`` turns off for the on-time.
