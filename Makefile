@@ -1,14 +1,15 @@
 # misfire-guard: make check (tests, layout and sign-off), make results (its tables and plot),
-# make crossings and make model (outside CI)
+# make crossings, make model and make firing-slope (outside CI)
 
 PYTHON := .venv/bin/python
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CLAMP_BENCHES := hbm pulse release ramp noise standby
 CROSSING_BENCHES := detect pulse release hbm powered_zap
+FIRING_SIM := signoff sim benches/firing_slope.toml firing_slope --samples 0$(if $(SCHEMATIC), --schematic)
 
 .PHONY: results datasheet-plots check test signoff layout layout-plot crossings model tables \
-	noise-pattern bench-times rc-core clean
+	noise-pattern bench-times rc-core firing-slope clean
 
 # README and datasheet tables and plots, all from the last whole signoff runs (after make signoff)
 results: .venv/ready layout datasheet-plots
@@ -51,6 +52,23 @@ crossings: .venv/ready layout
 		echo "$$corner: exit $$(cat build/crossings/$$corner.exit), $$(tail -n 1 build/crossings/$$corner.log)"; \
 	done
 	$(PYTHON) doc/crossings.py
+
+# Firing slope on linear ramps and the clamp's current on 20 ns power-ups, at the five corners and
+# the cold, fast-RC crossing, written to doc/firing_slope.rst (outside CI). SCHEMATIC=1 runs the
+# schematic core. A run that fails does not stop the other, and the table is written first.
+firing-slope: .venv/ready layout
+	rm -rf build/firing-slope
+	mkdir -p build/firing-slope
+	echo "$(FIRING_SIM) --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_lowrc -j 3 --out build/firing-slope/corners" \
+		> build/firing-slope/corners.command
+	echo "$(FIRING_SIM) --corner ss_hot --at temp=-40 --out build/firing-slope/crossing" \
+		> build/firing-slope/crossing.command
+	for run in corners crossing; do \
+		$$(cat build/firing-slope/$$run.command) > build/firing-slope/$$run.log 2>&1; \
+		echo $$? > build/firing-slope/$$run.exit; \
+		echo "$$run: exit $$(cat build/firing-slope/$$run.exit), $$(tail -n 1 build/firing-slope/$$run.log)"; \
+	done
+	$(PYTHON) doc/firing_slope_table.py
 
 # Model against transistors at three corners and four pulse sources with 10 pF, and the 2 kV
 # zap at tt, plotted into doc/model_ontime.png and doc/model_hbm.png (outside CI)

@@ -355,6 +355,32 @@ def measure_channel(waves):
     return {"ipeak": peak(waves["time"], waves["ichan"]) * 1e3}, []
 
 
+# A linear ramp's record must run this long past the source's top, so that a rest row
+# would see a firing that comes after the ramp.
+RECORD_AFTER_RAMP = 50e-9
+
+
+def measure_linear(waves):
+    time, source, gate, current = (waves[name] for name in ("time", "src", "gate", "ichan"))
+
+    top = np.max(source)
+    if top <= 0 or source[0] >= 0.1 * top:
+        raise MeasureError("the source never rises")
+    low = first_above(time, source, 0.1 * top)
+    high = first_above(time, source, 0.9 * top)
+    reached = first_above(time, source, 0.99 * top)
+    if time[-1] - reached < RECORD_AFTER_RAMP:
+        raise MeasureError(f"the record ends {(time[-1] - reached) * 1e9:.3g} ns after the "
+                           f"source's top, less than {RECORD_AFTER_RAMP * 1e9:g} ns")
+
+    figures = {
+        "ipeak": peak(time, current) * 1e3,
+        "gate": peak(time, gate),
+        "slope": 0.8 * top / (high - low) * 1e-9,
+    }
+    return figures, []
+
+
 def measure_standby(waves):
     time, current = waves["time"], waves["idd"]
     if time[-1] - time[0] < 1e-6:
@@ -485,6 +511,7 @@ BENCHES = {
     "ramp": (measure_channel, {"ramp.raw": ("rail", "ichan")}),
     "noise": (measure_channel, {"noise.raw": ("rail", "ichan")}),
     "powerup": (measure_channel, {"powerup.raw": ("rail", "ichan")}),
+    "linear": (measure_linear, {"linear.raw": ("src", "rail", "gate", "ichan")}),
     "vftlp": (measure_vftlp, {"vftlp.raw": ("src", "rail", "iclamp")}),
     "standby": (measure_standby, {"standby.raw": ("rail", "idd")}),
     "hold_step": (measure_hold_step, {"hold_step.raw": ("src", "rail", "gate")}),

@@ -667,6 +667,53 @@ def test_vftlp_not_exercised_fails(changes, message):
         measure.measure_vftlp(vftlp_waves(**changes))
 
 
+# linear ramp
+
+LINEAR_SOURCE = [(0, 0), (5, 0), (20, 1.98), (130, 1.98)]
+
+
+def linear_waves(current, source=LINEAR_SOURCE, stop=130):
+    time = nanoseconds(stop, 0.1)
+    return waves(time, src=pwl(time, *source), rail=pwl(time, *source),
+                 gate=pwl(time, (0, 0), (20, 0.4), (60, 0.1), (stop, 0)),
+                 ichan=pwl(time, *current))
+
+
+def test_linear_known():
+    # 10 to 90% of 1.98 V in 12 ns
+    result, notes = measure.measure_linear(
+        linear_waves([(0, 0), (15, 0.07e-3), (18, 0), (130, 0)]))
+    assert result["ipeak"] == pytest.approx(0.07)
+    assert result["gate"] == pytest.approx(0.4)
+    assert result["slope"] == pytest.approx(0.132)
+    assert notes == []
+
+
+@pytest.mark.parametrize("current", [
+    [(0, 0), (15, 0.3), (18, 0), (21, -0.5), (130, -0.1)],
+    [(0, 0), (15, -0.5), (18, 0), (21, 0.3), (130, 0.1)],
+])
+def test_linear_peak_either_order(current):
+    result, _ = measure.measure_linear(linear_waves(current))
+    assert result["ipeak"] == pytest.approx(500)
+
+
+def test_linear_slope_of_a_steeper_ramp():
+    source = [(0, 0), (5, 0), (10, 1.98), (130, 1.98)]
+    result, _ = measure.measure_linear(linear_waves([(0, 0), (130, 0)], source))
+    assert result["slope"] == pytest.approx(0.396)
+
+
+@pytest.mark.parametrize("source, stop, message", [
+    ([(0, 1.98), (5, 1.98), (20, 0), (130, 0)], 130, "never rises"),
+    ([(0, 0), (130, 0)], 130, "never rises"),
+    (LINEAR_SOURCE, 69.5, "less than 50 ns"),
+])
+def test_linear_not_exercised_fails(source, stop, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.measure_linear(linear_waves([(0, 0), (stop, 0)], source, stop))
+
+
 # detect
 
 def sense_waves(on, sweep_name="v-sweep"):
@@ -849,6 +896,7 @@ KNOWN = [
     ("ramp", {"ramp": "ramp.raw"}, {"ipeak": 0.42}, False),
     ("powerup", {"powerup": "ramp.raw"}, {"ipeak": 0.42}, False),
     ("noise", {"noise": "noise.raw"}, {"ipeak": 3.1}, False),
+    ("linear", {"linear": "linear.raw"}, {"ipeak": 0.2, "gate": 0.4, "slope": 0.132}, False),
     ("standby", {"standby": "standby.raw"}, {"idd": 200}, False),
     ("vftlp", {"vftlp": "vftlp.raw"},
      {"vpeak": 4.5, "tpeak": 0.025, "vqs": 3.4 - 0.2 * 0.52, "iqs": 1.95 - 0.1 * 0.52}, False),
@@ -912,6 +960,10 @@ def test_cli_reads_signoff_dir(tmp_path):
     ("ramp", {"ramp": b"\xff\xfe\x00\n"}, "not text"),
     ("noise", {"noise": b"garbage\n"}, "unparsed header"),
     ("standby", {"standby": garbled("standby.raw")[:200]}, "no. variables"),
+    ("linear", {"linear": b""}, "empty"),
+    ("linear", {"linear": garbled("linear.raw")}, "no. variables"),
+    ("linear", {"linear": edited("linear.raw", b"v(src)", b"v(sr)")}, "lacks src"),
+    ("linear", {"ramp": "ramp.raw"}, "cannot read"),
     ("powerup", {"powerup": b""}, "empty"),
     ("powerup", {"ramp": "ramp.raw"}, "cannot read"),
     ("detect", {"detect_fast": "detect_fast.raw", "detect_slow": "detect_slow.raw"},

@@ -201,6 +201,14 @@ def cases():
         i_ichan=pwl(time, (0, 0), (8, 0.42e-3), (12, 0.05e-3), (16, -0.1e-3),
                     (20, 0), (40, 0)))
 
+    # linear ramp at 0.132 V/ns, the channel current's larger swing negative
+    time = grid((0, 130, 0.5))
+    files["linear.raw"] = transient(
+        time, True, src=pwl(time, (0, 0), (5, 0), (20, 1.98), (130, 1.98)),
+        rail=pwl(time, (0, 0), (5, 0), (20, 1.97), (130, 1.98)),
+        gate=pwl(time, (0, 0), (5, 0), (20, 0.4), (60, 0.1), (130, 0)),
+        i_ichan=pwl(time, (0, 0), (15, -0.2e-3), (18, 0), (21, 0.07e-3), (40, 0), (130, 0)))
+
     time = grid((0, 200, 1))
     files["noise.raw"] = transient(
         time, False, rail=1.8 + 0.3 * np.where(time % 2 == 0, 1.0, -1.0),
