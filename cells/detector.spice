@@ -2,7 +2,7 @@
 
 .subckt detector VDD VSS trig
 
-* RC, about 3.8 ns at tt
+* RC, about 3.7 ns at tt
 * x follows an edge of the rail through C_det and sinks back through R_det, so the detector
 * fires when the lag passes the inverter's NMOS threshold. That threshold spreads less over
 * the corners than a PMOS one, which matters because the resistor is also slowest at -40 C.
