@@ -31,17 +31,16 @@ LOWEST, HIGHEST = 0.05, 1.0
 RESOLUTION = 0.01
 STEPS = 12
 
-# 20 ns power-up shapes, times in ns
+# power-up shapes of a rise time in ns (10 to 90% for the exponential), times in ns
 RISE = 20.0
 DELAY = 5.0
 STEP = 0.1
-TAU = RISE / math.log(9)
 SHAPES = {
-    "linear": lambda t: TOP * np.clip(t / RISE, 0, 1),
-    "cosine": lambda t: TOP * (1 - np.cos(np.pi * np.clip(t / RISE, 0, 1))) / 2,
-    "exponential": lambda t: TOP * (1 - np.exp(-np.maximum(t, 0) / TAU)),
+    "linear": lambda t, rise: TOP * np.clip(t / rise, 0, 1),
+    "cosine": lambda t, rise: TOP * (1 - np.cos(np.pi * np.clip(t / rise, 0, 1))) / 2,
+    "exponential": lambda t, rise: TOP * (1 - np.exp(-np.maximum(t, 0) * math.log(9) / rise)),
 }
-# peak slew of each shape against the linear ramp of the same rise (10 to 90% for the exponential)
+# peak slew of each shape against the linear ramp of the same rise
 SLEW_RATIOS = {"linear": 1.0, "cosine": math.pi / 2, "exponential": math.log(9)}
 
 
@@ -51,10 +50,10 @@ class FiringError(Exception):
 
 # decks
 
-def source_line(shape, stop):
+def source_line(shape, rise, stop):
     """PWL source of a power-up shape that starts after DELAY, sampled every STEP ns to stop."""
     times = np.arange(0, stop - DELAY + STEP / 2, STEP)
-    values = SHAPES[shape](times)
+    values = SHAPES[shape](times, rise)
     points = [f"{DELAY + time:.4g}n {value:.6g}" for time, value in zip(times, values)]
     rows = [" ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
     return ["Vramp src 0 pwl(0 0"] + [f"+ {row}" for row in rows] + ["+ )"]
@@ -63,8 +62,8 @@ def source_line(shape, stop):
 def deck(template, header, netlist, slope, shape=None):
     """The linear deck on signoff's header and netlist, at a slope or with a shape's source.
 
-    The record follows the slope parameter, so a shape runs at the slope of the linear ramp
-    with the same rise.
+    A shape rises in the time of the linear ramp of that slope, and the record follows the
+    slope parameter as for the ramp.
     """
     lines = template.splitlines()
     own = [line for line in lines if re.match(r"\.include\s+cells/trigger\.spice\s*$", line)]
@@ -77,7 +76,7 @@ def deck(template, header, netlist, slope, shape=None):
     body[slopes[0]] = f".param slope={slope:.6g}"
     if shape:
         stop = DELAY + TOP / slope + 100
-        body[sources[0]:sources[0] + 1] = source_line(shape, stop)
+        body[sources[0]:sources[0] + 1] = source_line(shape, TOP / slope, stop)
     body = [line for line in body if line not in own]
     return "\n".join([body[0], f".include {header}", f".include {netlist}", *body[1:]]) + "\n"
 
@@ -164,24 +163,28 @@ def main():
     netlist = environment("SIGNOFF_NETLIST")
     template = DECK.read_text()
 
-    def peak_at(slope):
-        text = deck(template, header, netlist, slope)
-        return simulate(folder / f"linear_{slope:.6f}", text)["ipeak"]
+    def runner(shape):
+        def peak_at(slope):
+            text = deck(template, header, netlist, slope, None if shape == "linear" else shape)
+            return simulate(folder / f"{shape}_{slope:.6f}", text)["ipeak"]
+        return peak_at
 
-    rest, fire, peaks = firing_slopes(peak_at)
-    shapes = {shape: simulate(folder / shape, deck(template, header, netlist, TOP / RISE, shape))
-              for shape in SHAPES}
+    # each shape bisected on its own, at the linear slope of the same rise
+    brackets = {shape: firing_slopes(runner(shape)) for shape in SHAPES}
+    powerups = {shape: runner(shape)(TOP / RISE) for shape in SHAPES}
 
+    rest, fire, peaks = brackets["linear"]
     print(f"slope_rest = {rest:.5g}")
     print(f"slope_fire = {fire:.5g}")
     print(f"ipeak_rest = {peaks[rest]:.5g}")
     print(f"ipeak_fire = {peaks[fire]:.5g}")
     for shape in ("cosine", "exponential"):
+        rest, fire, _ = brackets[shape]
         print(f"slew_{shape}_rest = {SLEW_RATIOS[shape] * rest:.5g}")
         print(f"slew_{shape}_fire = {SLEW_RATIOS[shape] * fire:.5g}")
-    for shape, figures in shapes.items():
-        print(f"ipeak_{shape} = {figures['ipeak']:.5g}")
-    print(f"runs = {len(peaks) + len(shapes)}")
+    for shape, peak in powerups.items():
+        print(f"ipeak_{shape} = {peak:.5g}")
+    print(f"runs = {sum(len(peaks) for _, _, peaks in brackets.values()) + len(powerups)}")
     return 0
 
 

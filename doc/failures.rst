@@ -426,3 +426,17 @@ Gate lifted on the ramp without firing
 Run: the 20 ns ramp at ff_hot, nominal, on the netlist with MP1 at 0.42/0.5, R_det at 35 um and ``trig_n``'s wiring to other nets cut to a quarter, with and without a 1/0.5 NMOS from ``top`` to VSS gated by ``drv``, and with 150 fF more from VDD to the gate.
 
 Without the NMOS the detector did not fire, yet the gate rose to 0.43 V and the BigFET drew 0.149 mA. ``top`` has no pull-down at rest, so M2P's drain junction and wiring lift it with the rail, and MHOLD passes that to the gate. With 150 fF more gate coupling, which the drawn BigFET can add, it drew 0.535 mA. With the NMOS it drew 0.072 mA at a 0.39 V gate, and 0.292 mA with the 150 fF. Fix: the NMOS MTOP_PD, which ``drv`` turns off for the on-time.
+
+Raised-cosine power-up fires at ff_hot
+--------------------------------------
+
+Run: ``make firing-slope SCHEMATIC=1`` (``signoff sim benches/firing_slope.toml firing_slope --samples 0 --schematic``) at the five corners and the crossing, with the circuit above.
+
+The 20 ns linear power-up drew 0.060 mA at ff_hot, but a raised cosine with the same 20 ns rise fired the clamp and drew 248 mA. The detector follows the supply's slew, and the raised cosine's peak of 0.155 V/ns at mid-rail is past the 0.145 V/ns at which the linear ramp fires there. No row of the specification has this shape. Shortening τ by the 7% that ff_hot would need moves every corner together and puts the crossing at about 0.37 V/ns on the schematic, next to the 0.385 V/ns that the plan budgets there, with the extracted core's loss at ff_hot still to come. Not fixed in the circuit. The datasheet gives the highest peak slew at rest and the lowest that fires for each shape and corner, so a chip team sizes its supply's soft start against them.
+
+Shape slews scaled from the linear bisection
+--------------------------------------------
+
+Run: the first version of the firing-slope bench, ``signoff sim benches/firing_slope.toml firing_slope --samples 0 --schematic --corner ff_hot``.
+
+The bench bisected only the linear ramp and gave the other shapes' limits as their peak-to-average ratio times the linear slopes, so its table put the raised cosine at rest up to a 0.226 V/ns peak at ff_hot, while the same run's 20 ns raised cosine, peaking at 0.155 V/ns, fired. The detector's race depends on the rail at which the slew arrives, not on the peak slew alone. Fix: each shape is bisected on its own rise time. At ff_hot the raised cosine then rests up to a 0.155 V/ns peak and the exponential up to 0.251 V/ns.

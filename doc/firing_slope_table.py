@@ -30,11 +30,13 @@ is at rest while the BigFET's peak channel current stays at most 1 mA, and it ha
 current reaches 100 mA. Two geometric bisections between 0.05 and 1 V/ns, each to 1%, give the highest
 slope at rest and the lowest slope that fires, at nominal.
 
-A supply need not power up linearly. A raised cosine that rises in the same time as a linear ramp
-of slope S peaks at π/2·S, and an exponential with that time from 10 to 90% peaks at ln 9·S, about
-2.2·S. The table gives these peak slews for both slopes. The last three columns are the BigFET's
-peak channel current on 20 ns power-ups to 1.98 V: linear (0.099 V/ns), raised cosine,
-1.98·(1 − cos(π·t/20 ns))/2, and exponential, 1.98·(1 − exp(−t/τ)) with τ = 20 ns / ln 9.
+A supply need not power up linearly. The same two bisections run on a raised cosine,
+1.98·(1 − cos(π·t/T))/2, and on an exponential, 1.98·(1 − exp(−t·ln 9/T)), over their rise time T
+(10 to 90% for the exponential), and the table gives each shape's peak slew at rest and firing.
+The raised cosine peaks at π/2 and the exponential at ln 9, about 2.2, times the slope of the linear
+ramp of the same rise, and the exponential's steepest part is at the bottom of the rail. The last
+three columns are the BigFET's peak channel current on the three shapes with T = 20 ns (the
+linear one at 0.099 V/ns).
 
 The runs are on {netlist}:
 

@@ -70,15 +70,16 @@ def test_the_bisection_is_bounded_by_its_steps():
 @pytest.mark.parametrize("shape", ["linear", "cosine", "exponential"])
 def test_peak_slew_of_each_shape(shape):
     time = np.linspace(0, 200, 200001)
-    values = bench.SHAPES[shape](time)
+    values = bench.SHAPES[shape](time, 20)
     slew = np.max(np.diff(values) / np.diff(time))
     assert slew == pytest.approx(bench.SLEW_RATIOS[shape] * 1.98 / 20, rel=1e-3)
     assert values[-1] == pytest.approx(1.98, abs=1e-6)
 
 
 def test_the_exponential_rises_from_10_to_90_percent_in_20_ns():
-    level = {fraction: bench.TAU * math.log(1 / (1 - fraction)) for fraction in (0.1, 0.9)}
-    values = bench.SHAPES["exponential"](np.array(list(level.values())))
+    tau = 20 / math.log(9)
+    level = {fraction: tau * math.log(1 / (1 - fraction)) for fraction in (0.1, 0.9)}
+    values = bench.SHAPES["exponential"](np.array(list(level.values())), 20)
     assert values == pytest.approx([0.198, 1.782])
     assert level[0.9] - level[0.1] == pytest.approx(20)
 
