@@ -75,7 +75,7 @@ firing-slope: .venv/ready layout
 model: .venv/ready layout
 	rm -rf build/model
 	signoff sim signoff/misfire_guard.toml model --corner tt,ss_cold,ff_hot --at cdomain=10p \
-		--at vpulse=2.5,3.5,5,8 -j 4 --out build/model/pulse
+		--at vpulse=2.5,3.5,5,8 -j 3 --out build/model/pulse
 	signoff sim signoff/misfire_guard.toml hbm --corner tt --at vzap=2000 --out build/model/hbm
 	$(PYTHON) model/plot.py build/model
 

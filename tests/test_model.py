@@ -80,6 +80,20 @@ def test_fall_outside_its_table_fails():
         fall().at(1.9, 0.8)
 
 
+def test_fall_with_a_missing_row_fails():
+    with pytest.raises(ModelError, match="differ in length"):
+        model.Fall(RAILS, np.full(2, 0.8), np.full(3, 30e-9))
+
+
+def test_fall_on_a_rail_between_rows_interpolates_the_level():
+    # let go at 0.7 V on 1.2 V and 0.9 V on 1.8 V, so 0.8 V on 1.5 V and not 0.75 V
+    table = model.Fall(RAILS, np.array([0.7, 0.8, 0.9]), np.full(3, 30e-9))
+    assert table.at(1.5, 0.8) == pytest.approx(30e-9)
+    assert table.at(1.35, 0.75) == pytest.approx(30e-9)
+    with pytest.raises(ModelError, match="not at the release level"):
+        table.at(1.5, 0.75)
+
+
 def test_fall_with_swapped_columns_fails():
     with pytest.raises(ModelError, match="fall time"):
         model.Fall(RAILS, np.full(3, 30e-9), np.full(3, 0.8))
@@ -209,7 +223,8 @@ def test_fall_read_from_its_deck():
 
 
 @pytest.mark.parametrize("case, message", [("model_fall_early.raw", "before the let-go"),
-                                           ("model_fall_stuck.raw", "stays above half")])
+                                           ("model_fall_stuck.raw", "stays above half"),
+                                           ("model_fall_twice.raw", "not let go once")])
 def test_fall_without_a_fall_after_the_let_go_fails(case, message):
     with pytest.raises(ModelError, match=message):
         blocks.load_fall(CASES / case)

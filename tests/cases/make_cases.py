@@ -289,6 +289,13 @@ def cases():
     files["model_fall_stuck.raw"] = block_plot(
         time, rail=np.full(time.size, 1.5), gate=np.full(time.size, 0.9), hold_n=hold_n,
         let_go=let_go)
+
+    # the switches let go at 100.1 ns, close again at 140 ns and let go at 160 ns
+    files["model_fall_twice.raw"] = block_plot(
+        time, rail=np.full(time.size, 1.5), gate=pwl(time, (0, 0.9), (110, 0.9), (130, 0.3),
+                                                     (200, 0.3)),
+        hold_n=hold_n, let_go=pwl(time, (0, 1), (100, 1), (100.2, 0), (139.9, 0), (140, 1),
+                                  (159.9, 1), (160, 0), (200, 0)))
     return files
 
 
