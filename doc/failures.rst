@@ -238,8 +238,29 @@ Runs: ``signoff sim signoff/misfire_guard.toml model`` at every corner, then ``-
 The first model ended the on-time where ``hold_n`` turns the sense inverter's output through half the rail. It was short at every corner, by 1.8% at ff_hot to 5.9% at ss_cold on the 5 V pulse, and by 8.2% at ss_cold on a 2.5 V source. The transistors showed ``hold_n`` passing that level 0.05 V before the gate fell, because the driver's first stage and the BigFET's gate must also switch. Taking the level where the core's unloaded gate output falls through half the rail failed at ss_cold, where that output does not switch at all on a 1.1 V rail, and made ff_hot worse (5.1% on 2.5 V). Taking it where the gate of the whole clamp on the pulse's source falls below half the rail overshot at ff_hot (15.3% on the 5 V pulse), because the release regenerates well before that. Once the rail starts to rise, C_hold lifts ``hold_n`` with it. The release deck now sweeps ``hold_n`` on the whole clamp behind 50 Ohm, and the on-time ends where the rail's slope against ``hold_n``, times C_hold's share of ``hold_n``'s capacitance, reaches one. The error is then 1.2 to 1.5% at ff_hot and 5.1 to 7.5% at ss_cold, where the slow driver still lets the gate fall about 20 ns late.
 
 
+Release level read off a second operating point
+-----------------------------------------------
+
+Runs: ``signoff sim signoff/misfire_guard.toml model --corner tt,ss_cold,ff_hot --at cdomain=10p --at vpulse=2.5,3.5,5,8 --schematic``, before and after the slow release.
+
+Once the slow release came in, the model was 4.5 to 13.8% short on these sources, and the release deck's DC sweep of ``hold_n`` showed jumps of up to 0.145 V in the held rail at single points (tt, ss_cold, ff_hot). With the bleeder switched away, a half-released driver can hold the gate up, so the DC solution jumped to a second operating point with a lower rail. The spikes in the rail's slope put the release level 30 to 65 mV low. Fix: the release deck ramps ``hold_n`` in a transient at 0.25 mV/ns above 0.5 V, slower than MREST charges it at any release level we ran (0.27 to 1.40 mV/ns), and reads each row with its own coupling share. At tt on the 5 V pulse the release level moved from 0.700 to 0.765 V.
+
+Gate coupling read as negative at ff_hot
+----------------------------------------
+
+Run: as above, at ff_hot and ff_hot_lowrc.
+
+The bench stopped with the rail-to-gate capacitance at −60.7 fF, outside its range. At the gate deck's lowest step, a 0.5 V rail, ``hold_n`` rests at 0.17 V, the sense output is high, and stage 2 feeds the forced gate 13.2 uA, still settling (16.7 uA) 10 ns after the step, which the charge read as coupling. Fix: the lowest rail of the gate deck's steps is 0.4 V.
+
+Released gate's slow fall left out
+----------------------------------
+
+Run: as above.
+
+The slow release lets the gate take 10 to 45 ns past the release level to fall below half the rail (12.8 ns at tt and 26.5 ns at ss_cold on the 5 V pulse), and the model ended the on-time at the release level. Fix: a fall block deck lets the held clamp go at the model's own release level and rate and measures the fall, which the model adds to the on-time. With this and the release level above the error was at most 2.4% at tt, ss_cold and ff_hot on the 2.5 to 8 V sources with 10 pF, and at most 1.9% at ss_cold with 100 pF.
+
 Trigger core layout repairs
-====================
+===========================
 
 
 The core was redrawn for its gate path resistance, tap rings, pins, divider and quiet nets. Every run below is ``signoff run signoff/trigger.toml --only drc,lvs`` on the redrawn core unless it names another.
