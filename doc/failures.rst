@@ -243,7 +243,7 @@ Release level read off a second operating point
 
 Runs: ``signoff sim signoff/misfire_guard.toml model --corner tt,ss_cold,ff_hot --at cdomain=10p --at vpulse=2.5,3.5,5,8 --schematic``, before and after the slow release.
 
-Once the slow release came in, the model was 4.5 to 13.8% short on these sources, and the release deck's DC sweep of ``hold_n`` showed jumps of up to 0.145 V in the held rail at single points (tt, ss_cold, ff_hot). With the bleeder switched away, a half-released driver can hold the gate up, so the DC solution jumped to a second operating point with a lower rail. The spikes in the rail's slope put the release level 30 to 65 mV low. Fix: the release deck ramps ``hold_n`` in a transient at 0.25 mV/ns above 0.5 V, slower than MREST charges it at any release level we ran (0.27 to 1.40 mV/ns), and reads each row with its own coupling share. At tt on the 5 V pulse the release level moved from 0.700 to 0.765 V.
+Once the slow release came in, the model was off by 4.5 to 13.8% on these sources at tt and ss_cold (and stopped at ff_hot, below), and the release deck's DC sweep of ``hold_n`` showed jumps of up to 0.145 V in the held rail at single points (tt, ss_cold, ff_hot). With the bleeder switched away, a half-released driver can hold the gate up, so the DC solution jumped to a second operating point with a lower rail. The spikes in the rail's slope put the release level 30 to 65 mV low. Fix: the release deck ramps ``hold_n`` in a transient at 0.25 mV/ns above 0.5 V, slower than MREST charges it at any release level we ran (0.27 to 1.40 mV/ns), and reads each row with its own coupling share. At tt on the 5 V pulse the release level moved from 0.700 to 0.765 V.
 
 Gate coupling read as negative at ff_hot
 ----------------------------------------
