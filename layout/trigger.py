@@ -15,28 +15,29 @@ LVT = (PFET_LVT, NFET_LVT)
 
 # devices
 # w and l are the netlist's; fingers is how many gates the device is drawn with.
-# Rows A (PMOS), B and C (NMOS) hold the small devices, left to right, and take their nets on
-# met2 tracks to the spines. P and N are the rows of the gate path: two contact columns on every
-# stripe, sources under a met2 sheet and drains on the strap between the two rows.
+# Rows A (PMOS), B, C and D (NMOS) hold the small devices, left to right, and take their nets on
+# met2 tracks to the spines right of them. P, N and K are the rows of the gate path: two contact
+# columns on every stripe, sources under a met2 sheet and drains on a strap.
 MOSFETS = [
     # name            model     w     l     fingers  drain     gate      source    row
-    ("MHELDP",       PFET_LVT, 1,    0.35, 1,       "held",   "drv",    "gate",   "A"),
-    ("MSP",          PFET,     2,    0.15, 1,       "on",     "hold_n", "VDD",    "A"),
-    ("MP1",          PFET_LVT, 0.42, 2,    1,       "trig_n", "x",      "VDD",    "A"),
+    ("MP1",          PFET_LVT, 0.42, 0.5,  1,       "trig_n", "x",      "VDD",    "A"),
     ("MP2",          PFET,     6,    0.15, 2,       "trig",   "trig_n", "VDD",    "A"),
+    ("MSP",          PFET,     2,    0.15, 1,       "on",     "hold_n", "VDD",    "A"),
     ("M1P",          PFET,     2,    0.15, 1,       "drv",    "on",     "VDD",    "A"),
-    ("MCLR",         NFET,     0.42, 0.15, 1,       "bias",   "hold_n", "VSS",    "B"),
-    ("MCLR_SETTLE",  NFET,     0.42, 0.15, 1,       "bias",   "settle", "VSS",    "B"),
-    ("MSET_SETTLE",  NFET,     2,    0.15, 1,       "hold_n", "settle", "VSS",    "B"),
-    ("MSET",         NFET,     10,   0.15, 4,       "hold_n", "trig",   "VSS",    "B"),
+    ("MHELDP",       PFET_LVT, 1,    0.35, 1,       "held",   "drv",    "gate",   "A"),
     ("MN1",          NFET,     2,    0.15, 1,       "trig_n", "x",      "VSS",    "B"),
     ("MN2",          NFET,     1,    0.15, 1,       "trig",   "trig_n", "VSS",    "B"),
     ("MSN",          NFET,     1,    0.15, 1,       "on",     "hold_n", "VSS",    "B"),
+    ("MSET",         NFET,     10,   0.15, 4,       "hold_n", "trig",   "VSS",    "B"),
+    ("MSET_SETTLE",  NFET,     2,    0.15, 1,       "hold_n", "settle", "VSS",    "B"),
+    ("MCLR",         NFET,     0.42, 0.15, 1,       "bias",   "hold_n", "VSS",    "B"),
+    ("MCLR_SETTLE",  NFET,     0.42, 0.15, 1,       "bias",   "settle", "VSS",    "B"),
+    ("MTOP_PD",      NFET,     1,    0.5,  1,       "top",    "drv",    "VSS",    "B"),
     ("M1N",          NFET,     8,    0.15, 4,       "drv",    "on",     "VSS",    "C"),
     ("MFAST",        NFET,     8,    0.15, 4,       "drv",    "trig",   "VSS",    "C"),
     ("M2N",          NFET,     0.42, 2,    1,       "gate",   "drv",    "VSS",    "C"),
-    ("MDRAIN",       NFET_LVT, 0.42, 1,    1,       "gate",   "gate",   "VSS",    "C"),
     ("MHELDN",       NFET,     2,    0.15, 1,       "held",   "drv",    "VSS",    "C"),
+    ("MDRAIN",       NFET_LVT, 0.42, 1,    1,       "gate",   "gate",   "VSS",    "C"),
     ("MBLEED",       NFET_LVT, 10,   0.5,  4,       "gate",   "gate",   "bleed",  "D"),
     ("MBLEED_ON",    NFET_LVT, 40,   0.15, 8,       "bleed",  "held",   "VSS",    "D"),
     ("M2P",          PFET,     200,  0.18, 16,      "top",    "drv",    "VDD",    "P"),
@@ -48,15 +49,23 @@ MOSFETS = [
 # They are drawn first in their row, and only the two end nodes leave on tracks.
 CHAIN = (("MOVER1", "MOVER2", "MOVER3", "MOVER4"), NFET, 1, 0.15, ("VDD", "over1", "over2", "over3", "gate"), "D")
 
-# long, narrow devices drawn upright under the spines: name, model, w, l, drain, gate, source, spine above it
+# trig_n stays inside the detector. Its bands have no track for it: each drain below is joined on
+# met1 to the next device's gate exit at the row's track-side edge, and the gate bars of each pair
+# in LINKS, which face each other across the taps of rows A and B, are joined by a met2 jumper.
+LOCAL = [("MP1", "MP2"), ("MN1", "MN2")]
+LINKS = [("MP1", "MN1"), ("MP2", "MN2")]
+
+# long, narrow devices drawn upright under the spines, stacked from the bottom:
+# name, model, w, l, drain, gate, source, spine above it
 UPRIGHT = [
-    ("MREST",        PFET,     0.42, 20,   "hold_n", "bias",   "VDD",    6),
-    ("MSETTLE_LEAK", NFET,     0.42, 10,   "settle", "VDD",    "VSS",    14),
+    ("MREST",        PFET,     0.42, 20,   "hold_n", "bias",   "VDD",    7),
+    ("MSETTLE_LEAK", NFET,     0.42, 10,   "settle", "VDD",    "VSS",    3),
 ]
 
-# name, w, l, left or lower end, right or upper end; R_det along the top edge, R_kick upright between
-# the rows and the gate path
-RESISTORS = [("R_det", 0.35, 28, "x", "VSS"), ("R_kick", 0.35, 3, "VSS", "kick")]
+# poly resistors from the kit's generator, upright: name, w, l per segment, nets from the lower head
+# up. R_det is two segments side by side under the last spines, x and VSS at the bottom and their
+# inner node joined at the top; R_kick stands above the VSS segment, kick at its lower head.
+RESISTORS = [("R_det", 0.35, 17.5, ("x", "rdet", "VSS")), ("R_kick", 0.35, 3, ("kick", "VSS"))]
 
 # MIM capacitors: name, w, l, top plate, bottom plate
 CAPACITORS = [
@@ -67,7 +76,9 @@ CAPACITORS = [
 ]
 # bias divider: C_top on one 3 x 3 um unit and C_bot on the other fifteen of a 4 x 4 array.
 # C_top takes the corner next to C_hold, whose top plate is VDD too, so its VDD leaves the array at once.
-DIVIDER_UNIT, DIVIDER_PITCH, DIVIDER_SIZE = 3, 4.84, 4
+# The C_bot units share one plate and keep capm.2a's 0.84 um; around C_top's island the gap is 1.5 um.
+DIVIDER_UNIT, DIVIDER_SIZE = 3, 4
+DIVIDER_GAP, TOP_GAP = 0.84, 1.5
 DIVIDER_TOP = (3, 0)
 DIVIDER = [("C_top", "VDD", "bias"), ("C_bot", "bias", "VSS")]
 # capm to any met3 but its own plate
@@ -76,17 +87,20 @@ CLEARANCE = 1.34
 # rows, bottom to top: name, type, side of the row that holds its tracks, band
 ROWS = [("A", "p", "below", "A"), ("B", "n", "above", "B"), ("C", "n", "below", "C"), ("D", "n", "above", "D")]
 # track bands, slots listed from the row outwards; None is a free slot. x, hold_n and bias lie
-# between VSS tracks, and bias sees no VDD wiring.
+# between VSS tracks, and bias sees no VDD wiring. top leaves band B at its first slot, level
+# with the gate path's strap.
 BANDS = {
-    "A": ["VDD", "on", "trig_n", "trig", "drv", "held", "gate", "VSS", "x", "VSS", "hold_n", "VSS", "bias", "VSS"],
-    "B": ["VSS", "trig", "trig_n", "on", None, "VSS", "bias", "VSS", "hold_n", "VSS", "x", "VSS", "settle"],
-    "C": ["VSS", "gate", "drv", "trig", "on", "held", "VSS", "hold_n", "VSS"],
+    "A": ["VDD", "on", "trig", "drv", "held", "gate", "VSS", "hold_n", "VSS", "x", "VSS", "bias", "VSS"],
+    "B": ["top", "VSS", "trig", "on", "drv", "VSS", "bias", "VSS", "hold_n", "VSS", "x", "VSS", "settle"],
+    "C": ["VSS", "gate", "drv", "trig", "on", "held"],
     "D": ["VSS", "gate", "bleed", "held", "VDD"],
 }
 # wide rows of the gate path, bottom to top: name, type, net under the met2 sheet, net of the strap
 POWER = [("P", "p", "VDD", "top"), ("N", "n", "gate", "top"), ("K", "n", "gate", "VDD")]
-# spines, left to right; the outer ring flanks x on the left
-SPINES = ["x", "VSS", "hold_n", "VSS", "bias", "VSS", "VDD", "on", "trig", "trig_n", "drv", "held", "gate", "settle", "VDD", "VSS"]
+# spines, left to right, between the rows and the gate path. gate and held come first, so that
+# their band A tracks stop short of C_top. None leaves room over R_det's x segment.
+SPINES = ["gate", "held", "settle", "VDD", "VSS", "bias", "VSS", "hold_n", "VSS", "on", "trig", "drv",
+          None, "VSS", "VSS"]
 # pins on the right edge, which faces the BigFET, bottom to top
 PINS = ["VSS", "VDD", "gate"]
 
@@ -108,14 +122,17 @@ TRACK_WIDTH = 0.3
 FIRST_TRACK = 0.5        # from the diffusion edge to the first track centre
 SPINE_PITCH = 0.4
 DEVICE_GAP = 0.3
+LOCAL_EDGE = -0.28       # local nets end this far past the track-side diffusion edge
 CONTACT_GAP = {"n": 0.19, "p": 0.235}   # diffusion edge to a poly contact
 TAP = 0.17               # tap ring width
 TAP_GAP = 0.34           # diffusion to its ring
 WELL = 0.18              # n-well past an n-tap
+WELL_TAP = 0.13          # n-well to a p-tap
 OUTER = 0.125            # outer ring tap from the cell edge (its implant)
-PIN_WIDTH = 2.2
+PIN_WIDTH = 1.2
 BAR_ROOM = 0.4           # left of the gate path's diffusion, where M2P's far gate bar joins its first
 RESISTOR_WIDTH = 1.27    # the res_high_po implant of the kit's 0.35 um resistor
+RESISTOR_PITCH = 0.83    # the generator's own stripe pitch
 RESISTOR_GAP = 0.465     # that implant to a tap ring's tap, as R_det has it
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -254,13 +271,16 @@ SUPPLY = {"n": "VSS", "p": "VDD"}
 
 
 def draw_mosfet(drawing, row, device, x0):
-    """One device with its gate exit at x0; the band collects the extent of each track."""
+    """One device with its gate exit at x0; the band collects the extent of each track. A net that
+    the band has no track for stays local: its columns end at LOCAL_EDGE, and its gate gets an exit
+    down to there only where LOCAL joins it to a drain."""
     w, l, fingers = device["finger"], device["l"], device["fingers"]
     box = lambda layer, xa, ya, xb, yb: drawing.box(layer, xa, row.y(ya), xb, row.y(yb))
     pitch = l + SD_SPACE
     columns = [x0 + 0.545 + index * pitch for index in range(fingers + 1)]
     gates = [(column + 0.145, column + 0.145 + l) for column in columns[:-1]]
     device["gates"] = (gates[0][0], gates[-1][1])
+    device["columns"] = columns
     gap = row.contact_gap
     band = row.band
 
@@ -287,12 +307,17 @@ def draw_mosfet(drawing, row, device, x0):
     for x in vias:
         box("mcon", x - 0.085, w + gap, x + 0.085, w + gap + 0.17)
     box("met1", x0, w + gap - 0.03, vias[-1] + 0.145, w + gap + 0.2)
+    device["bar"] = (x0, vias[-1] + 0.145, row.y(w + gap + 0.085))
 
     # gate exit down the left side to its track
-    gate_track = row.local_track(device["gate"])
-    box("met1", x0, gate_track, x0 + 0.23, w + gap + 0.2)
-    drawing.via1(x0 + 0.115, row.y(gate_track))
-    band.reach[band.index(device["gate"])].append(x0 + 0.115)
+    gate = device["gate"]
+    if gate in band.slots:
+        gate_track = row.local_track(gate)
+        box("met1", x0, gate_track, x0 + 0.23, w + gap + 0.2)
+        drawing.via1(x0 + 0.115, row.y(gate_track))
+        band.reach[band.index(gate)].append(x0 + 0.115)
+    elif device["name"] in [second for _, second in LOCAL]:
+        box("met1", x0, LOCAL_EDGE, x0 + 0.23, w + gap + 0.2)
 
     # source and drain columns down to their tracks
     for index, x in enumerate(columns):
@@ -302,6 +327,9 @@ def draw_mosfet(drawing, row, device, x0):
         for y in spread(0.06, w - 0.06, CONTACT, 0.36):
             box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
         net = device["source"] if index % 2 == 0 else device["drain"]
+        if net not in band.slots:
+            box("met1", x - 0.115, LOCAL_EDGE, x + 0.115, w)
+            continue
         track = row.local_track(net)
         box("met1", x - 0.115, track, x + 0.115, w)
         drawing.via1(x, row.y(track))
@@ -531,6 +559,21 @@ def kit_resistor(library, name, w, l):
     return cell
 
 
+
+
+def link_via(drawing, x, y):
+    """via1 with 0.32 x 0.26 pads on both metals, which sits on a gate bar's 0.23 um met1"""
+    drawing.square("via", x, y, 0.15)
+    drawing.box("met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+    drawing.box("met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+
+
+def heads_of(cell, layer):
+    """Boxes of a resistor cell's shapes on layer (a LAYERS name), lower first."""
+    return sorted((polygon.bounding_box() for polygon in cell.polygons
+                   if (polygon.layer, polygon.datatype) == LAYERS[layer]), key=lambda box: box[0][1])
+
+
 def main():
     library = gdstk.Library("misfire_guard")
     top = library.new_cell("trigger")
@@ -539,6 +582,7 @@ def main():
     devices = [dict(name=name, model=model, w=w, l=l, fingers=fingers, finger=snap(w / fingers),
                     drain=drain, gate=gate, source=source, row=row, nets=[source, drain, gate])
                for name, model, w, l, fingers, drain, gate, source, row in MOSFETS]
+    named = {device["name"]: device for device in devices}
     bands = {name: Band(name, slots) for name, slots in BANDS.items()}
     rows = {name: Row(name, kind, side, bands[band], [device for device in devices if device["row"] == name])
             for name, kind, side, band in ROWS}
@@ -548,19 +592,10 @@ def main():
     if placed - set(rows) - set(power):
         sys.exit(f"trigger.py: no row {', '.join(sorted(placed - set(rows) - set(power)))}")
 
-    # spines, one met1 line each; a net may have several
+    # rows column, bottom to top: band A, row A, row B, band B, band C, row C, row D, band D.
+    # Row A's n-well keeps its distance from the outer ring's tap.
     ring_inner = OUTER + TAP
-    spine = [ring_inner + 0.45 + index * SPINE_PITCH for index in range(len(SPINES))]
-    first_spine = {}
-    for index, net in enumerate(SPINES):
-        first_spine.setdefault(net, index)
-    spans = {index: [] for index in range(len(SPINES))}
-    row_left = spine[-1] + 1.5
-
-    def spines_of(net):
-        return [index for index, name in enumerate(SPINES) if name == net]
-
-    # rows column, bottom to top: band A, row A, row B, band B, band C, row C
+    row_left = ring_inner + WELL_TAP + WELL + TAP
     band_a, band_b, band_c, band_d = bands["A"], bands["B"], bands["C"], bands["D"]
     row_a, row_b, row_c, row_d = rows["A"], rows["B"], rows["C"], rows["D"]
     lowest_track = ring_inner + 0.4
@@ -597,42 +632,139 @@ def main():
         row.right = x - DEVICE_GAP
     rows_right = max(row.right for row in rows.values())
 
+    # trig_n: drains to the next gate at the track-side edge, gate bars across the taps
+    for first, second in LOCAL:
+        drain, gate = named[first], named[second]
+        row = rows[drain["row"]]
+        if gate["row"] != drain["row"] or drain["drain"] != gate["gate"] or drain["fingers"] != 1:
+            sys.exit(f"trigger.py: {first} and {second} cannot be joined in their row")
+        drawing.box("met1", drain["columns"][1] - 0.115, row.y(LOCAL_EDGE), gate["bar"][0] + 0.23, row.y(LOCAL_EDGE + 0.23))
+    for upper, lower in LINKS:
+        pair = named[upper], named[lower]
+        if [device["row"] for device in pair] != ["A", "B"] or pair[0]["gate"] != pair[1]["gate"]:
+            sys.exit(f"trigger.py: {upper} and {lower} do not face each other on one gate net")
+        # the jumper's pads either meet a gate exit or keep 0.14 um from it
+        left, right = max(device["bar"][0] for device in pair), min(device["bar"][1] for device in pair)
+        exits = [device["bar"][0] for device in pair]
+        places = [snap(left + 0.16 + step * GRID) for step in range(int((right - left - 0.32) / GRID) + 1)]
+        places = [x for x in places if all(x - 0.16 < exit + 0.23 or x - 0.16 >= exit + 0.37 for exit in exits)]
+        if not places:
+            sys.exit(f"trigger.py: no place for the jumper between the gate bars of {upper} and {lower}")
+        x = min(places, key=lambda place: abs(place - (left + right) / 2))
+        for device in pair:
+            link_via(drawing, x, device["bar"][2])
+        drawing.box("met2", x - 0.13, pair[0]["bar"][2], x + 0.13, pair[1]["bar"][2])
+
+    # spines, one met1 line each, right of the rows; a net may have several
+    spine_left = rows_right + TAP_GAP + TAP + 0.45
+    spine = [spine_left + index * SPINE_PITCH for index in range(len(SPINES))]
+    first_spine = {}
+    for index, net in enumerate(SPINES):
+        if net:
+            first_spine.setdefault(net, index)
+    spans = {index: [] for index in range(len(SPINES))}
+    ceiling = {}
+
+    def spines_of(net):
+        return [index for index, name in enumerate(SPINES) if name == net]
+
     # rings of the small rows: met1 on the tap side and the right end, li where columns and gate exits cross
     for row in rows.values():
         far_low, far_high = row.span(row.tap_low, row.tap_low + TAP)
         near = row.y(-TAP_GAP)
         low, high = (far_high, near) if row.mirror else (near, far_low)
         metal = "r" + ("b" if row.mirror else "t")
-        ring(drawing, "n" if row.kind == "p" else "p", row_left, min(low, high), row.right + TAP_GAP, max(low, high), metal)
-        row.ring = (row_left - TAP, min(low, high) - TAP, row.right + TAP_GAP + TAP, max(low, high) + TAP)
+        right_end = row.right + TAP_GAP
+        ring(drawing, "n" if row.kind == "p" else "p", row_left, min(low, high), right_end, max(low, high), metal)
+        row.ring = (row_left - TAP, min(low, high) - TAP, right_end + TAP, max(low, high) + TAP)
+        x0, y0, x1, y1 = row.ring
         if row.kind == "p":
-            x0, y0, x1, y1 = row.ring
             drawing.box("nwell", x0 - WELL, y0 - WELL, x1 + WELL, y1 + WELL)
+        else:
+            # one p implant with the outer ring's left side
+            drawing.box("psdm", ring_inner, y0 - OUTER, x0, y1 + OUTER)
 
-        # tap side to the nearest spine of its supply, on met2
-        supply = SUPPLY[row.kind]
+        # tap side to the first spine of its supply, on met2
+        supply = spines_of(SUPPLY[row.kind])[0]
         tap_y = (far_low + far_high) / 2
-        for x in spread(row_left + 0.5, row_left + 1.6, 0.26, 0.6):
+        for x in spread(right_end - 1.6, right_end - 0.5, 0.26, 0.6):
             drawing.via1(x, tap_y)
-        drawing.box("met2", row_left + 0.3, tap_y - 0.13, row_left + 1.8, tap_y + 0.13)
+        drawing.box("met2", right_end - 1.8, tap_y - 0.13, spine[supply] + 0.16, tap_y + 0.13)
         row.tap_y = tap_y
-        drawing.box("met2", spine[spines_of(supply)[-1]] - 0.16, tap_y - 0.13, row_left + 0.5, tap_y + 0.13)
-        drawing.via1(spine[spines_of(supply)[-1]], tap_y)
-        spans[spines_of(supply)[-1]].append(tap_y)
+        drawing.via1(spine[supply], tap_y)
+        spans[supply].append(tap_y)
 
     # rows C and D face each other with their taps 0.3 um apart, so one implant spans both
-    drawing.box("psdm", row_left - TAP - OUTER, row_c.ring[3], min(row_c.ring[2], row_d.ring[2]) + OUTER, row_d.ring[1])
+    drawing.box("psdm", ring_inner, row_c.ring[3], min(row_c.ring[2], row_d.ring[2]) + OUTER, row_d.ring[1])
 
-    # gate path: M2P at the bottom, the strap, MHOLD above it and MKICK on top. R_kick stands in the
-    # gap left of it, with room for its implant beside both rings.
+    # upright devices under the spines, stacked from the bottom, each in its own ring tied to its supply spine
+    box = None
+    for name, model, w, l, drain, gate, source, under in UPRIGHT:
+        device = dict(name=name, model=model, w=w, l=l, drain=drain, gate=gate, source=source)
+        kind = "p" if model == PFET else "n"
+        nearest = {net: min(spines_of(net), key=lambda index: abs(index - under))
+                   for net in (drain, gate, source, SUPPLY[kind])}
+        x = spine[under]
+        side = -1 if spine[nearest[gate]] < x else 1
+        if box is None:
+            # an n-well keeps 0.13 um from the outer ring's tap, a p-tap implant 0.38 um from its implant
+            bottom = snap(ring_inner + (WELL_TAP + WELL if kind == "p" else 2 * OUTER + 0.38) + TAP + TAP_GAP)
+        else:
+            bottom = snap(box[3] + 2 * TAP + WELL + WELL_TAP + TAP_GAP)
+        device_top = draw_upright(drawing, device, x, bottom, side, {net: spine[index] for net, index in nearest.items()},
+                                  lambda net, y: spans[nearest[net]].append(y))
+        xs = [spine[index] for index in nearest.values()]
+        pad = w / 2 + CONTACT_GAP[kind] + 0.27 + 0.2
+        left = min(min(xs) - 0.3, x - w / 2 - TAP_GAP, x - pad if side < 0 else x)
+        right = max(max(xs) + 0.3, x + w / 2 + TAP_GAP, x + pad if side > 0 else x)
+        box = (left, bottom - TAP_GAP, right, device_top + TAP_GAP)
+        ring(drawing, "n" if kind == "p" else "p", *box, metal="")
+        tie = nearest[SUPPLY[kind]]
+        for y in (box[1] - TAP / 2, box[3] + TAP / 2):
+            drawing.square("mcon", spine[tie], y, CONTACT)
+            spans[tie].append(y)
+        if kind == "p":
+            drawing.box("nwell", box[0] - TAP - WELL, box[1] - TAP - WELL, box[2] + TAP + WELL, box[3] + TAP + WELL)
+
+    # R_det: two segments under the last spines, x at the first one's lower head from band A's x
+    # track, VSS at the second one's lower head from the VSS spine over it, the inner node on li
+    # across their upper heads. The spines over the segments stop short of those heads.
+    name, w, l, (x_net, _, vss_net) = RESISTORS[0]
+    resistor = kit_resistor(library, name, w, l)
+    (_, cell_low), _ = resistor.bounding_box()
+    metal_heads, li_heads = heads_of(resistor, "met1"), heads_of(resistor, "li")
+    segments = [spine[SPINES.index(None)], snap(spine[SPINES.index(None)] + RESISTOR_PITCH)]
+    resistor_y = snap(ring_inner + RESISTOR_GAP - cell_low)
+    for x in segments:
+        top.add(gdstk.Reference(resistor, (x, resistor_y)))
+    low_head = [resistor_y + metal_heads[0][0][1], resistor_y + metal_heads[0][1][1]]
+    high_head = resistor_y + metal_heads[1][0][1]
+    x_y = band_a.track(x_net)
+    if not low_head[0] + 0.16 <= x_y <= low_head[1] - 0.16:
+        sys.exit(f"trigger.py: band A's {x_net} track at {x_y:.3f} misses R_det's head at {low_head}")
+    drawing.via1(segments[0], x_y)
+    band_a.reach[band_a.index(x_net)].append(segments[0])
+    over = min(range(len(SPINES)), key=lambda index: abs(spine[index] - segments[1]))
+    if SPINES[over] != vss_net or abs(spine[over] - segments[1]) > 0.05:
+        sys.exit("trigger.py: R_det's VSS segment has no VSS spine over it")
+    spans[over] += low_head
+    for index, net in enumerate(SPINES):
+        if net and min(abs(spine[index] - x) for x in segments) < 0.38:
+            ceiling[index] = high_head - 0.3
+    li_top = resistor_y + li_heads[1][1][1]
+    drawing.box("li", segments[0] - w / 2, li_top - 0.33, segments[1] + w / 2, li_top)
+    implant = heads_of(resistor, "psdm")[0]
+    drawing.box("psdm", segments[0], resistor_y + implant[0][1], segments[1], resistor_y + implant[1][1])
+    resistor_right = segments[1] + RESISTOR_WIDTH / 2
+
+    # gate path: M2P at the bottom, the strap, MHOLD above it and MKICK on top, right of R_det
     kind_p, _, _, (m2p,) = power["P"]
     kind_n, _, _, (mhold,) = power["N"]
     kind_k, _, _, (mkick,) = power["K"]
-    resistor_room = RESISTOR_WIDTH + 2 * RESISTOR_GAP
-    power_left = rows_right + TAP_GAP + TAP + resistor_room
+    power_left = snap(resistor_right + RESISTOR_GAP)
     x_p = power_left + TAP + TAP_GAP + BAR_ROOM
     bar_gap_p = CONTACT_GAP[kind_p] + 0.25 + 0.3
-    bottom_p = ring_inner + 0.3 + WELL + TAP + bar_gap_p
+    bottom_p = ring_inner + WELL_TAP + WELL + TAP + bar_gap_p
     diffusion_top_p = bottom_p + m2p["finger"]
     right_p, sources_p, bar_p = draw_power(drawing, m2p, kind_p, x_p, diffusion_top_p, True, True, both_ends=True)
     ring_p = (x_p - TAP_GAP - BAR_ROOM, bottom_p - bar_gap_p, right_p + TAP_GAP, diffusion_top_p + bar_gap_p)
@@ -640,7 +772,7 @@ def main():
     drawing.box("nwell", ring_p[0] - TAP - WELL, ring_p[1] - TAP - WELL, ring_p[2] + TAP + WELL, ring_p[3] + TAP + WELL)
 
     bar_gap_n = CONTACT_GAP[kind_n] + 0.25 + 0.3
-    bottom_n = ring_p[3] + TAP + WELL + 0.13 + TAP + bar_gap_n
+    bottom_n = ring_p[3] + TAP + WELL + WELL_TAP + TAP + bar_gap_n
     x_n = x_p
     right_n, sources_n, bar_n = draw_power(drawing, mhold, kind_n, x_n, bottom_n, False, False, both_ends=True)
     ring_n = (x_n - TAP_GAP - BAR_ROOM, bottom_n - bar_gap_n, right_n + TAP_GAP, bottom_n + mhold["finger"] + bar_gap_n)
@@ -667,8 +799,9 @@ def main():
     hold_via_x = power_left - 0.55
     hold_x = snap(hold_via_x + 0.3)
     pin_left = snap(hold_x + CAPACITORS[0][1] + 1.4)
-    height = max(rows_top, kick_strap[3]) + 2.2 + TAP + OUTER
-    width = snap(max(max(ring_p[2], ring_n[2]) + 1.75, pin_left + PIN_WIDTH + OUTER))
+    height = snap(max(rows_top, kick_strap[3] + 0.2) + TAP + OUTER)
+    well_right = max(ring_p[2] + TAP + WELL + WELL_TAP, ring_n[2] + 0.3, ring_k[2] + 0.3) + TAP + OUTER
+    width = snap(max(well_right, pin_left + PIN_WIDTH + OUTER))
 
     # sheets: VDD over M2P and the strap, gate over MHOLD and MKICK, both out to the right edge
     sheet_left = power_left + 0.1
@@ -677,8 +810,12 @@ def main():
     vss_pin = (pin_left, OUTER, width - OUTER, vdd_sheet[1] + 1.4)
     vdd_pin = (pin_left, vss_pin[3] + 0.4, width - OUTER, vdd_sheet[3] - 0.1)
     gate_pin = (pin_left, gate_sheet[1] + 0.1, width - OUTER, gate_sheet[3] - 0.1)
-    drawing.box("met2", *vdd_sheet)
-    drawing.box("met2", vdd_sheet[2] - 0.1, vdd_pin[1], width - 0.2, vdd_sheet[3])
+    # The VDD sheet stops short of the VSS pin's pad at the bottom right, and reaches the edge above it.
+    pad = (width - 0.6, vss_pin[1] + 0.1, width - 0.07, vss_pin[3] - 0.1)
+    notch = (pad[0] - 0.28, pad[3] + 0.28)
+    vdd_reach = (sheet_left, notch[1], width - 0.2, vdd_sheet[3])
+    drawing.box("met2", vdd_sheet[0], vdd_sheet[1], min(vdd_sheet[2], notch[0]), vdd_sheet[3])
+    drawing.box("met2", *vdd_reach)
     drawing.box("met2", *gate_sheet)
     for x in sources_p:
         for offset in (-0.16, 0.16):
@@ -694,15 +831,28 @@ def main():
                 drawing.square("via", x + offset, y, 0.15)
     # n-ring bottom and right sides onto the VDD sheet, p-ring right side to the outer ring later
     drawing.array("via", ring_p[0] + 0.2, ring_p[1] - TAP / 2 - 0.075, ring_p[2] - 0.2, ring_p[1] - TAP / 2 + 0.075, 0.15, 0.32)
-    drawing.array("via", ring_p[2] + TAP / 2 - 0.075, ring_p[1] + 0.2, ring_p[2] + TAP / 2 + 0.075, ring_p[3] - 0.2, 0.15, 0.32)
+    drawing.array("via", ring_p[2] + TAP / 2 - 0.075, notch[1] + 0.2, ring_p[2] + TAP / 2 + 0.075, ring_p[3] - 0.2, 0.15, 0.32)
 
-    # M2P's gate bar out to the left, then up to the drv track
-    drv_x = power_left - 0.5
+    # drv and top leave the gate path to the left, across the li-only left side of M2P's ring:
+    # drv from the line joining M2P's two gate bars, at band A's drv track, and top from the
+    # strap, under MHOLD's ring, to band B's top track
+    exit_x = power_left - 0.35
+    join_top = diffusion_top_p + CONTACT_GAP[kind_p] + 0.2
     drv_y = band_a.track("drv")
-    drawing.box("met1", drv_x - 0.13, bar_p[0], x_p + 0.3, bar_p[1])
-    drawing.box("met1", drv_x - 0.13, bar_p[0], drv_x + 0.13, drv_y + 0.16)
-    drawing.via1(drv_x, drv_y)
-    band_a.reach[band_a.index("drv")].append(drv_x)
+    if not bar_p[0] + 0.3 < drv_y < join_top - 0.3:
+        sys.exit(f"trigger.py: band A's drv track at {drv_y:.3f} misses M2P's gate bars")
+    drawing.box("met1", exit_x - 0.13, drv_y - 0.15, x_p - 0.4, drv_y + 0.15)
+    drawing.via1(exit_x, drv_y)
+    band_a.reach[band_a.index("drv")].append(exit_x)
+    exit_low, exit_high = join_top + 0.14, ring_n[1] - TAP - 0.2
+    exit_y = snap(min(max(band_b.track("top"), exit_low + 0.15), exit_high - 0.15))
+    if exit_high - exit_low < 0.3:
+        sys.exit("trigger.py: no room for top to leave the strap")
+    drawing.box("met1", exit_x - 0.13, exit_y - 0.15, x_p + 0.3, exit_y + 0.15)
+    top_y = band_b.track("top")
+    drawing.box("met1", exit_x - 0.13, min(top_y, exit_y) - 0.15, exit_x + 0.13, max(top_y, exit_y) + 0.15)
+    drawing.via1(exit_x, top_y)
+    band_b.reach[band_b.index("top")].append(exit_x)
 
     # row A's VDD track into the sheet
     vdd_y = band_a.track("VDD")
@@ -723,54 +873,10 @@ def main():
                 return band, band.index(net)
         sys.exit(f"trigger.py: no track of {net} between y = {low:.2f} and {high:.2f} um")
 
-    # upright devices under the spines, each in its own ring tied to its supply spine
-    for name, model, w, l, drain, gate, source, under in UPRIGHT:
-        device = dict(name=name, model=model, w=w, l=l, drain=drain, gate=gate, source=source)
-        kind = "p" if model == PFET else "n"
-        nearest = {net: min(spines_of(net), key=lambda index: abs(index - under))
-                   for net in (drain, gate, source, SUPPLY[kind])}
-        x = spine[under]
-        side = -1 if spine[nearest[gate]] < x else 1
-        # an n-well keeps 0.13 um from the outer ring's tap, a p-tap implant 0.38 um from its implant
-        bottom = snap(ring_inner + (0.13 + WELL if kind == "p" else 2 * OUTER + 0.38) + TAP + TAP_GAP)
-        device_top = draw_upright(drawing, device, x, bottom, side, {net: spine[index] for net, index in nearest.items()},
-                                  lambda net, y: spans[nearest[net]].append(y))
-        xs = [spine[index] for index in nearest.values()]
-        pad = w / 2 + CONTACT_GAP[kind] + 0.27 + 0.2
-        left = min(min(xs) - 0.3, x - w / 2 - TAP_GAP, x - pad if side < 0 else x)
-        right = max(max(xs) + 0.3, x + w / 2 + TAP_GAP, x + pad if side > 0 else x)
-        box = (left, bottom - TAP_GAP, right, device_top + TAP_GAP)
-        ring(drawing, "n" if kind == "p" else "p", *box, metal="")
-        tie = nearest[SUPPLY[kind]]
-        for y in (box[1] - TAP / 2, box[3] + TAP / 2):
-            drawing.square("mcon", spine[tie], y, CONTACT)
-            spans[tie].append(y)
-        if kind == "p":
-            drawing.box("nwell", box[0] - TAP - WELL, box[1] - TAP - WELL, box[2] + TAP + WELL, box[3] + TAP + WELL)
-
-    # detector resistor along the top edge, x end on the left; the x spine climbs to that head and
-    # the VSS head reaches the outer ring
-    resistor = kit_resistor(library, *RESISTORS[0][:3])
-    resistor_y = snap(height - OUTER - TAP - 1.1)
-    heads = sorted(polygon.bounding_box() for polygon in resistor.polygons if polygon.layer == 68)
-    head_low = heads[0]
-    (_, resistor_low), _ = resistor.bounding_box()
-    resistor_x = snap(max(spine[0] - 0.3 - head_low[0][1], ring_inner + 0.6 - resistor_low))
-    top.add(gdstk.Reference(resistor, (resistor_x, resistor_y), rotation=-math.pi / 2))
-    x_head = (resistor_x + head_low[0][1], resistor_x + head_low[1][1])
-    vss_head = (resistor_x + heads[1][0][1], resistor_x + heads[1][1][1])
-    left_net, right_net = RESISTORS[0][3:]
-    drawing.box("met1", spine[first_spine[left_net]] - 0.115, resistor_y - 0.125, x_head[1], resistor_y + 0.125)
-    spans[first_spine[left_net]].append(resistor_y)
-    if right_net != "VSS":
-        sys.exit("trigger.py: R_det's right head is no longer on VSS")
-    drawing.box("met1", vss_head[0], resistor_y - 0.125, vss_head[0] + 0.5, height - OUTER - TAP / 2)
-
     # MIM capacitors
-    unit, pitch, size, clearance = DIVIDER_UNIT, DIVIDER_PITCH, DIVIDER_SIZE, CLEARANCE
+    unit, size, clearance = DIVIDER_UNIT, DIVIDER_SIZE, CLEARANCE
     (_, _, bias), (_, _, vss) = DIVIDER
     capacitors = {name: (w, l, top_net, bottom_net) for name, w, l, top_net, bottom_net in CAPACITORS}
-    divider_height = (size - 1) * pitch + unit
 
     # C_hold over the VDD sheet, so its hold_n plate sees no switching net below; its plate drops
     # onto the hold_n track of band A at its left margin
@@ -782,13 +888,20 @@ def main():
     drawing.via2(hold_via_x, band_a.track(bottom_net))
     band_a.reach[band_a.index(bottom_net)].append(hold_via_x)
 
-    # divider left of C_hold; C_top's island drops onto band A's bias track at its bottom margin
-    divider_x = snap(hold_x - 0.47 - clearance - divider_height)
+    # divider left of C_hold; C_top's island drops onto band A's bias track at its bottom margin.
+    # Its left margin holds the via3s to the C_bot tree, so the column beside it keeps 1.84 um.
+    def offsets(top_index, beside):
+        gaps = [beside if top_index in (index, index + 1) else DIVIDER_GAP for index in range(size - 1)]
+        return [index * unit + sum(gaps[:index]) for index in range(size)], size * unit + sum(gaps)
+
+    column_offsets, divider_width = offsets(DIVIDER_TOP[0], TOP_GAP + 0.34)
+    level_offsets, divider_height = offsets(DIVIDER_TOP[1], TOP_GAP)
+    divider_x = snap(hold_x - 0.47 - clearance - divider_width)
     bias_y = band_a.track(bias)
     divider_y = snap(bias_y + 0.1 + 0.2)
-    place = {(column, level): (divider_x + column * pitch, divider_y + level * pitch)
+    place = {(column, level): (snap(divider_x + column_offsets[column]), snap(divider_y + level_offsets[level]))
              for column in range(size) for level in range(size)}
-    divider_right = divider_x + divider_height
+    divider_right = divider_x + divider_width
     divider_top = divider_y + divider_height
     top_x, top_y = place[DIVIDER_TOP]
     draw_mim(drawing, top_x, top_y, unit, unit, margins=(0.44, top_y - bias_y + 0.165, 0.14, 0.14))
@@ -796,9 +909,9 @@ def main():
     band_a.reach[band_a.index(bias)].append(top_x + unit / 2)
     island_top = top_y + unit + 0.14
     for net in band_a.slots:
-        if net and net not in ("VSS", "bias", "hold_n") and band_a.track(net) - TRACK_WIDTH / 2 < island_top:
+        if net and net not in ("VSS", "bias", "hold_n", "x") and band_a.track(net) - TRACK_WIDTH / 2 < island_top:
             reach = band_a.reach[band_a.index(net)]
-            if reach and max(reach) > top_x - 0.5:
+            if reach and max(reach + [spine[first_spine[net]]] if net in first_spine else reach) > top_x - 0.5:
                 sys.exit(f"trigger.py: the {net} track runs under C_top's bias plate ({band_a.track(net):.3f} < {island_top:.3f})")
 
     # C_bot on one VSS sheet with a hole around C_top's island, top plates joined on met4 onto the
@@ -830,21 +943,27 @@ def main():
             drawing.box("met4", x + middle - 0.3, y + unit - 0.5, x + middle + 0.3, other_y + 0.5)
     for y in spread(top_y + unit / 2 - 0.3, top_y + unit / 2 + 0.3, 0.2, 0.4):
         drawing.square("via3", top_x - 0.28, y, 0.2)
-    drawing.box("met4", top_x - pitch + unit - 0.5, top_y + unit / 2 - 0.4, top_x - 0.115, top_y + unit / 2 + 0.4)
+    left_x, _ = place[(DIVIDER_TOP[0] - 1, DIVIDER_TOP[1])]
+    drawing.box("met4", left_x + unit - 0.5, top_y + unit / 2 - 0.4, top_x - 0.115, top_y + unit / 2 + 0.4)
     drawing.box("met4", top_x + unit - 0.5, top_y + 0.7, hold_x + 0.5, top_y + unit - 0.7)
 
-    # the sheet drops onto a VSS spine between two unit rows, where no met2 crosses the spine column
+    # the sheet drops onto a VSS spine off every capm and the hole, where no met2 crosses the spine column
     busy = [band.y(index) for band in bands.values() for index in range(len(band.slots))]
     busy += [row.tap_y for row in rows.values()]
-    candidates = [index for index in spines_of(vss) if sheet[0] + 0.3 < spine[index] < hole[0] - 0.3]
-    gaps = [divider_y + level * pitch + unit for level in range(size - 1)]
-    drops = [snap(low + 0.3 + step * 0.05) for low in gaps for step in range(int((pitch - unit - 0.6) / 0.05) + 1)]
-    for y in drops:
-        if candidates and all(y + 0.14 + 0.3 < other or y - 0.61 - 0.3 > other for other in busy):
-            spans[candidates[0]].append(spine_drop(drawing, spine[candidates[0]], y))
-            break
-    else:
+    capms = [(x, y, x + unit, y + unit) for x, y in place.values()]
+
+    def free(x, y):
+        return (sheet[0] + 0.3 < x < sheet[2] - 0.3 and sheet[1] + 0.3 < y < sheet[3] - 0.3
+                and not (hole[0] - 0.3 < x < hole[2] + 0.3 and hole[1] - 0.3 < y < hole[3] + 0.3)
+                and all(not (left - 0.3 < x < right + 0.3 and low - 0.3 < y < high + 0.3) for left, low, right, high in capms)
+                and all(y + 0.14 + 0.3 < other or y - 0.61 - 0.3 > other for other in busy))
+
+    drops = [(index, snap(sheet[1] + step * 0.05)) for index in spines_of(vss)
+             for step in range(int((sheet[3] - sheet[1]) / 0.05))]
+    drop = next(((index, y) for index, y in drops if free(spine[index], y)), None)
+    if drop is None:
         sys.exit("trigger.py: no free place on a VSS spine under the divider's sheet")
+    spans[drop[0]].append(spine_drop(drawing, spine[drop[0]], drop[1]))
 
     # C_settle above the divider, its bottom plate on a settle track at its right margin and its top
     # plate landing on an on track beyond that
@@ -861,11 +980,12 @@ def main():
     band.reach[slot].append(on_x)
     drawing.box("met4", settle_x + w - 0.5, on_y - 0.25, via + 0.25, on_y + 0.25)
 
-    # C_det over MHOLD, its x plate landing on band BC's x track left of it and its VDD plate
-    # joined on met4 to C_hold's top plate below
+    # C_det over MHOLD, its x plate landing on band B's x track left of it and its VDD plate
+    # joined on met4 to C_hold's top plate below; it keeps clear of the kick landing by R_kick
     w, l, top_net, bottom_net = capacitors["C_det"]
+    kick_x = segments[1]
     det_y = snap(hold_y + capacitors["C_hold"][1] + 0.2 + clearance + 0.6)
-    det_x = snap(max(hold_x, divider_right + clearance + 0.25 + 0.7 + clearance))
+    det_x = snap(max(hold_x, kick_x + 0.85 + 0.25 + 1.2 + 0.2))
     # its VDD plate reaches left under the x strap, to keep the strap off the gate sheet below
     x_land = snap(det_x - clearance - 0.7)
     draw_mim(drawing, det_x, det_y, w, l, margins=(det_x - x_land - 1.1, 0.6, 0.2, 0.2))
@@ -888,73 +1008,73 @@ def main():
     draw_mim(drawing, det_x, kick_y, w, l, margins=(0.2, 1.0, 0.2, kick_strap[3] - kick_y - l))
     drawing.array("via2", max(det_x, kick_strap[0]), top_k + 0.45, min(det_x + w, kick_strap[2]), kick_strap[3], 0.2, 0.4)
 
-    # kick: MKICK's bar runs left onto R_kick's upper head, and a via stack there meets C_kick's plate on met4
-    kick_net, kick_low = RESISTORS[1][4], RESISTORS[1][3]
-    if (top_net, kick_net) != ("kick", "kick") or mkick["gate"] != "kick":
+    # R_kick above R_det's VSS segment: MKICK's bar runs left onto its lower head, where a via stack
+    # meets C_kick's plate on met4, and its upper head reaches the outer ring
+    kick_net, kick_vss = RESISTORS[1][3]
+    if (top_net, kick_net) != ("kick", "kick") or mkick["gate"] != "kick" or kick_vss != "VSS":
         sys.exit("trigger.py: C_kick, R_kick and MKICK no longer share kick")
-    resistor_x = snap(rows_right + TAP_GAP + TAP + RESISTOR_GAP + RESISTOR_WIDTH / 2)
-    kick_y_bar = snap((bar_k[0] + bar_k[1]) / 2)
+    kick_resistor = kit_resistor(library, *RESISTORS[1][:3])
+    kick_heads = heads_of(kick_resistor, "met1")
+    (_, kick_low), (_, kick_high) = kick_resistor.bounding_box()
+    bar_low, bar_high = sorted(bar_k)
+    kick_y_bar = snap((bar_low + bar_high) / 2)
     if not kick_y + 0.5 < kick_y_bar < kick_y + l - 0.5:
         sys.exit("trigger.py: MKICK's gate bar misses C_kick")
-    drawing.box("met1", resistor_x - 0.125, bar_k[0], x_n + 0.3, bar_k[1])
-    stack_x = snap(resistor_x + 0.1)
+    resistor_y_kick = snap(bar_high + 0.05 - kick_heads[0][1][1])
+    if resistor_y_kick + kick_heads[0][0][1] > bar_low - 0.05 or resistor_y_kick + kick_low < resistor_y + metal_heads[1][1][1] + 0.5:
+        sys.exit("trigger.py: R_kick's lower head misses MKICK's bar or meets R_det")
+    if resistor_y_kick + kick_high > height - ring_inner - RESISTOR_GAP:
+        sys.exit("trigger.py: R_kick reaches the outer ring")
+    top.add(gdstk.Reference(kick_resistor, (kick_x, resistor_y_kick)))
+    drawing.box("met1", kick_x - 0.125, bar_low, x_n + 0.3, bar_high)
+    drawing.box("met1", kick_x - 0.125, resistor_y_kick + kick_heads[1][0][1], kick_x + 0.125, height - OUTER - TAP / 2)
+    stack_x = snap(kick_x + 0.1)
     drawing.via1(stack_x, kick_y_bar)
     via = landing(drawing, stack_x + 0.3, kick_y_bar)
     if via + 0.25 > det_x - 0.2 - 1.2:
         sys.exit("trigger.py: the kick landing is too close to C_kick's plate")
     drawing.box("met4", via - 0.25, kick_y_bar - 0.25, det_x + 0.5, kick_y_bar + 0.25)
 
-    # R_kick upright, its upper head under the kick bar and its lower head tied to a row's VSS ring
-    kick_resistor = kit_resistor(library, *RESISTORS[1][:3])
-    heads = sorted(polygon.bounding_box() for polygon in kick_resistor.polygons if polygon.layer == 68)
-    (_, low_head_bottom), (_, low_head_top) = heads[0]
-    (_, high_head_bottom), (_, high_head_top) = heads[1]
-    resistor_y_kick = snap(kick_y_bar - high_head_bottom - 0.3)
-    top.add(gdstk.Reference(kick_resistor, (resistor_x, resistor_y_kick)))
-    low_y = snap(resistor_y_kick + low_head_top - 0.3)
-    if kick_low != "VSS":
-        sys.exit("trigger.py: R_kick's lower head is no longer on VSS")
-    beside = [row for row in rows.values() if row.kind == "n" and row.ring[1] + 0.3 < low_y < row.ring[3] - 0.3]
-    if not beside:
-        sys.exit(f"trigger.py: no VSS ring beside R_kick's lower head at {low_y}: {[row.ring for row in rows.values()]} bar {kick_y_bar}")
-    drawing.box("met1", beside[0].ring[2] - 0.2, low_y - 0.15, resistor_x + 0.125, low_y + 0.15)
-
-    # tracks, with a via at every spine of their net that they cross
+    # tracks, with a via at every spine of their net that they cross; a net with a spine runs to its first
+    quiet = ("x", "hold_n", "bias")
     for band in bands.values():
         extent = {}
         for index, net in enumerate(band.slots):
             if net is None or not band.reach[index]:
                 continue
-            extent[index] = (min(band.reach[index]), max(band.reach[index]))
+            low, high = min(band.reach[index]), max(band.reach[index])
+            if net in first_spine:
+                low, high = min(low, spine[first_spine[net]]), max(high, spine[first_spine[net]])
+            extent[index] = (low, high)
         # shield tracks run as far as the quiet tracks beside them
         for index, net in enumerate(band.slots):
-            if net != "VSS" or index in extent:
-                continue
-            neighbours = [extent[other] for other in (index - 1, index + 1) if other in extent]
-            if neighbours:
-                extent[index] = (min(low for low, _ in neighbours), max(high for _, high in neighbours))
+            sides = [extent[other] for other in (index - 1, index + 1)
+                     if other in extent and band.slots[other] in quiet] if net == "VSS" else []
+            if sides:
+                sides += [extent[index]] if index in extent else []
+                extent[index] = (min(low for low, _ in sides), max(high for _, high in sides))
         for index, (low, high) in extent.items():
             net = band.slots[index]
             y = band.y(index)
-            left = min(low, spine[first_spine[net]]) if net in first_spine else low
-            drawing.box("met2", left - 0.16, y - TRACK_WIDTH / 2, high + 0.16, y + TRACK_WIDTH / 2)
+            drawing.box("met2", low - 0.16, y - TRACK_WIDTH / 2, high + 0.16, y + TRACK_WIDTH / 2)
             for spine_index in spines_of(net):
-                if left - 0.01 <= spine[spine_index] <= high + 0.01:
+                if low - 0.01 <= spine[spine_index] <= high + 0.01 and y < ceiling.get(spine_index, height):
                     drawing.via1(spine[spine_index], y)
                     spans[spine_index].append(y)
 
-    # outer ring, met1 all round; VSS spines run down onto it
+    # outer ring, met1 all round, in one p implant with MKICK's ring below it; VSS spines run down onto it
     ring(drawing, "p", OUTER + TAP, OUTER + TAP, width - OUTER - TAP, height - OUTER - TAP)
+    drawing.box("psdm", ring_k[0] - TAP - OUTER, ring_k[3] + TAP, ring_k[2] + TAP + OUTER, height - ring_inner)
     for index in spines_of("VSS"):
         spans[index].append(OUTER + TAP / 2)
 
-    # VSS spines beside a quiet spine run its whole length, short of R_det's x head
+    # VSS spines beside a quiet spine run its whole length
     for index, net in enumerate(SPINES):
         if net != "VSS":
             continue
         for other in (index - 1, index + 1):
-            if 0 <= other < len(SPINES) and SPINES[other] in ("x", "hold_n", "bias") and spans[other]:
-                spans[index] += [min(spans[other]), min(max(spans[other]), resistor_y - 0.6)]
+            if 0 <= other < len(SPINES) and SPINES[other] in quiet and spans[other]:
+                spans[index] += [min(spans[other]), max(spans[other])]
 
     # spines
     for index, ys in spans.items():
@@ -967,12 +1087,10 @@ def main():
 
     # pins on met3 at the right edge: VSS from the ring, VDD and gate from their sheets
     ring_x = width - OUTER - TAP / 2
-    pad = (ring_x - 0.75, vss_pin[1] + 0.1, width - OUTER, vss_pin[3] - 0.1)
-    drawing.box("met1", ring_x - 0.6, pad[1], ring_x, pad[3])
     drawing.box("met2", *pad)
-    drawing.array("via", ring_x - 0.375, pad[1] + 0.15, ring_x - 0.225, pad[3] - 0.15, 0.15, 0.32)
-    drawing.array("via2", pad[0] + 0.1, pad[1] + 0.1, pad[2] - 0.1, pad[3] - 0.1, 0.2, 0.4)
-    for box, metal in ((vdd_pin, (vdd_sheet[2] - 0.1, vdd_pin[1], width - 0.2, vdd_sheet[3])), (gate_pin, gate_sheet)):
+    drawing.array("via", ring_x - 0.075, pad[1] + 0.15, ring_x + 0.075, pad[3] - 0.15, 0.15, 0.32)
+    drawing.array("via2", pad[0] + 0.08, pad[1] + 0.1, pad[0] + 0.28, pad[3] - 0.1, 0.2, 0.4)
+    for box, metal in ((vdd_pin, vdd_reach), (gate_pin, gate_sheet)):
         left, bottom = max(box[0], metal[0]) + 0.1, max(box[1], metal[1]) + 0.1
         right, top_edge = min(box[2], metal[2]) - 0.1, min(box[3], metal[3]) - 0.1
         drawing.array("via2", left, bottom, right, top_edge, 0.2, 0.4)
