@@ -28,18 +28,18 @@ MOSFETS = [
     ("MN1",          NFET,     2,    0.15, 1,       "trig_n", "x",      "VSS",    "B"),
     ("MN2",          NFET,     1,    0.15, 1,       "trig",   "trig_n", "VSS",    "B"),
     ("MSN",          NFET,     1,    0.15, 1,       "on",     "hold_n", "VSS",    "B"),
-    ("MSET",         NFET,     10,   0.15, 4,       "hold_n", "trig",   "VSS",    "B"),
+    ("MSET",         NFET,     10,   0.15, 3,       "hold_n", "trig",   "VSS",    "B"),
     ("MSET_SETTLE",  NFET,     2,    0.15, 1,       "hold_n", "settle", "VSS",    "B"),
     ("MCLR",         NFET,     0.42, 0.15, 1,       "bias",   "hold_n", "VSS",    "B"),
     ("MCLR_SETTLE",  NFET,     0.42, 0.15, 1,       "bias",   "settle", "VSS",    "B"),
     ("MTOP_PD",      NFET,     1,    0.5,  1,       "top",    "drv",    "VSS",    "B"),
-    ("M1N",          NFET,     8,    0.15, 4,       "drv",    "on",     "VSS",    "C"),
-    ("MFAST",        NFET,     8,    0.15, 4,       "drv",    "trig",   "VSS",    "C"),
+    ("M1N",          NFET,     8,    0.15, 3,       "drv",    "on",     "VSS",    "C"),
+    ("MFAST",        NFET,     8,    0.15, 3,       "drv",    "trig",   "VSS",    "C"),
     ("M2N",          NFET,     0.42, 2,    1,       "gate",   "drv",    "VSS",    "C"),
     ("MHELDN",       NFET,     2,    0.15, 1,       "held",   "drv",    "VSS",    "C"),
     ("MDRAIN",       NFET_LVT, 0.42, 1,    1,       "gate",   "gate",   "VSS",    "C"),
-    ("MBLEED",       NFET_LVT, 10,   0.5,  4,       "gate",   "gate",   "bleed",  "D"),
-    ("MBLEED_ON",    NFET_LVT, 40,   0.15, 8,       "bleed",  "held",   "VSS",    "D"),
+    ("MBLEED",       NFET_LVT, 10,   0.5,  3,       "gate",   "gate",   "bleed",  "D"),
+    ("MBLEED_ON",    NFET_LVT, 40,   0.15, 10,       "bleed",  "held",   "VSS",    "D"),
     ("M2P",          PFET,     200,  0.18, 16,      "top",    "drv",    "VDD",    "P"),
     ("MHOLD",        NFET_LVT, 200,  0.15, 16,      "top",    "top",    "gate",   "N"),
     ("MKICK",        NFET,     80,   0.15, 16,      "VDD",    "kick",   "gate",   "K"),
@@ -120,8 +120,9 @@ WIDE_SPACE = 0.62        # two licon columns plus 0.055 to either gate
 TRACK_PITCH = 0.46
 TRACK_WIDTH = 0.3
 FIRST_TRACK = 0.5        # from the diffusion edge to the first track centre
-SPINE_PITCH = 0.4
-DEVICE_GAP = 0.3
+SPINE_PITCH = 0.34       # 0.4 beside a spine that an upright device lands on, whose pads meet others' at any height
+SPINE_WIDTH = 0.14
+DEVICE_GAP = 0.15
 LOCAL_EDGE = -0.28       # local nets end this far past the track-side diffusion edge
 CONTACT_GAP = {"n": 0.19, "p": 0.235}   # diffusion edge to a poly contact
 TAP = 0.17               # tap ring width
@@ -502,6 +503,7 @@ def draw_upright(drawing, device, x, bottom, side, targets, record):
         target = targets[net]
         drawing.box("li", min(start, target) - 0.085, y - 0.085, max(start, target) + 0.085, y + 0.085)
         drawing.square("mcon", target, y, CONTACT)
+        drawing.box("met1", target - 0.115, y - 0.145, target + 0.115, y + 0.145)
         record(net, y)
     return top
 
@@ -614,14 +616,21 @@ def main():
     band_d.place(base_d + FIRST_TRACK, TRACK_PITCH)
     rows_top = band_d.y(len(band_d.slots) - 1) + TRACK_WIDTH / 2 + 0.3
 
-    # devices; neighbouring lvt devices share one lvtn implant
+    # devices; neighbouring lvt devices share one lvtn implant, and every device its neighbour's n or p implant
     for row in rows.values():
-        x, implant = row_left, None
+        x, implant, joined = row_left, None, None
         low, high = row.span(-0.18, row.width + 0.18)
+        kind = "psdm" if row.kind == "p" else "nsdm"
         if row.name == CHAIN[-1]:
-            x = draw_chain(drawing, row, x) + DEVICE_GAP
+            x = draw_chain(drawing, row, x)
+            joined = (x + 0.125, 0.475, 0.725 + CHAIN[2])
+            x += DEVICE_GAP
         for device in row.devices:
+            if joined:
+                right, lower, upper = joined
+                drawing.box(kind, right, row.y(max(lower, -0.125)), x + 0.275, row.y(min(upper, device["finger"] + 0.125)))
             x = draw_mosfet(drawing, row, device, x)
+            joined = (x + 0.125, -0.125, device["finger"] + 0.125)
             if device["model"] in LVT:
                 first, last = device["gates"]
                 drawing.box("lvtn", first - 0.18 if implant is None else implant, low, last + 0.18, high)
@@ -655,9 +664,13 @@ def main():
             link_via(drawing, x, device["bar"][2])
         drawing.box("met2", x - 0.13, pair[0]["bar"][2], x + 0.13, pair[1]["bar"][2])
 
-    # spines, one met1 line each, right of the rows; a net may have several
-    spine_left = rows_right + TAP_GAP + TAP + 0.45
-    spine = [spine_left + index * SPINE_PITCH for index in range(len(SPINES))]
+    # spines, one met1 line each, right of the rows; a net may have several. The last three are
+    # placed with R_det below.
+    landed = {min((index for index, name in enumerate(SPINES) if name == net), key=lambda index: abs(index - under))
+              for *_, drain, gate, source, under in UPRIGHT for net in (drain, gate, source, "VDD", "VSS")}
+    spine = [snap(rows_right + TAP_GAP + TAP + 0.3)]
+    for index in range(1, len(SPINES)):
+        spine.append(snap(spine[-1] + (0.4 if {index - 1, index} & landed else SPINE_PITCH)))
     first_spine = {}
     for index, net in enumerate(SPINES):
         if net:
@@ -698,7 +711,7 @@ def main():
     drawing.box("psdm", ring_inner, row_c.ring[3], min(row_c.ring[2], row_d.ring[2]) + OUTER, row_d.ring[1])
 
     # upright devices under the spines, stacked from the bottom, each in its own ring tied to its supply spine
-    box = None
+    box, rings_right = None, 0
     for name, model, w, l, drain, gate, source, under in UPRIGHT:
         device = dict(name=name, model=model, w=w, l=l, drain=drain, gate=gate, source=source)
         kind = "p" if model == PFET else "n"
@@ -722,7 +735,9 @@ def main():
         tie = nearest[SUPPLY[kind]]
         for y in (box[1] - TAP / 2, box[3] + TAP / 2):
             drawing.square("mcon", spine[tie], y, CONTACT)
+            drawing.box("met1", spine[tie] - 0.115, y - 0.145, spine[tie] + 0.115, y + 0.145)
             spans[tie].append(y)
+        rings_right = box[2] + TAP if box[2] + TAP > rings_right else rings_right
         if kind == "p":
             drawing.box("nwell", box[0] - TAP - WELL, box[1] - TAP - WELL, box[2] + TAP + WELL, box[3] + TAP + WELL)
 
@@ -733,7 +748,10 @@ def main():
     resistor = kit_resistor(library, name, w, l)
     (_, cell_low), _ = resistor.bounding_box()
     metal_heads, li_heads = heads_of(resistor, "met1"), heads_of(resistor, "li")
-    segments = [spine[SPINES.index(None)], snap(spine[SPINES.index(None)] + RESISTOR_PITCH)]
+    gap = SPINES.index(None)
+    first = snap(max(spine[gap - 1] + 0.4, rings_right + RESISTOR_GAP + RESISTOR_WIDTH / 2))
+    segments = [first, snap(first + RESISTOR_PITCH)]
+    spine[gap:] = [first, snap(first + RESISTOR_PITCH / 2), segments[1]]
     resistor_y = snap(ring_inner + RESISTOR_GAP - cell_low)
     for x in segments:
         top.add(gdstk.Reference(resistor, (x, resistor_y)))
@@ -749,7 +767,7 @@ def main():
         sys.exit("trigger.py: R_det's VSS segment has no VSS spine over it")
     spans[over] += low_head
     for index, net in enumerate(SPINES):
-        if net and min(abs(spine[index] - x) for x in segments) < 0.38:
+        if net and min(abs(spine[index] - x) for x in segments) < 0.3:
             ceiling[index] = high_head - 0.3
     li_top = resistor_y + li_heads[1][1][1]
     drawing.box("li", segments[0] - w / 2, li_top - 0.33, segments[1] + w / 2, li_top)
@@ -1076,10 +1094,14 @@ def main():
             if 0 <= other < len(SPINES) and SPINES[other] in quiet and spans[other]:
                 spans[index] += [min(spans[other]), max(spans[other])]
 
-    # spines
+    # spines; pads closer than 0.14 um on one spine are filled between
     for index, ys in spans.items():
+        ys = sorted(ys)
+        for low, high in zip(ys, ys[1:]):
+            if 0 < high - low < 0.62:
+                drawing.box("met1", spine[index] - 0.13, low, spine[index] + 0.13, high)
         if ys:
-            drawing.box("met1", spine[index] - 0.115, min(ys) - 0.16, spine[index] + 0.115, max(ys) + 0.16)
+            drawing.box("met1", spine[index] - SPINE_WIDTH / 2, min(ys) - 0.16, spine[index] + SPINE_WIDTH / 2, max(ys) + 0.16)
 
     # MHOLD's and MKICK's rings join the outer ring on met1 under the gate sheet
     for y in spread(ring_n[1] + 0.5, ring_k[3] - 0.5, 0.5, 3.0):
