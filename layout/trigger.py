@@ -29,10 +29,10 @@ MOSFETS = [
     ("MN2",          NFET,     1,    0.15, 1,       "trig",   "trig_n", "VSS",    "B"),
     ("MSN",          NFET,     1,    0.15, 1,       "on",     "hold_n", "VSS",    "B"),
     ("MSET",         NFET,     10,   0.15, 3,       "hold_n", "trig",   "VSS",    "B"),
+    ("MTOP_PD",      NFET,     1,    0.5,  1,       "top",    "drv",    "VSS",    "B"),
     ("MSET_SETTLE",  NFET,     2,    0.15, 1,       "hold_n", "settle", "VSS",    "B"),
     ("MCLR",         NFET,     0.42, 0.15, 1,       "bias",   "hold_n", "VSS",    "B"),
     ("MCLR_SETTLE",  NFET,     0.42, 0.15, 1,       "bias",   "settle", "VSS",    "B"),
-    ("MTOP_PD",      NFET,     1,    0.5,  1,       "top",    "drv",    "VSS",    "B"),
     ("M1N",          NFET,     8,    0.15, 3,       "drv",    "on",     "VSS",    "C"),
     ("MFAST",        NFET,     8,    0.15, 3,       "drv",    "trig",   "VSS",    "C"),
     ("M2N",          NFET,     0.42, 2,    1,       "gate",   "drv",    "VSS",    "C"),
@@ -41,8 +41,8 @@ MOSFETS = [
     ("MBLEED",       NFET_LVT, 10,   0.5,  3,       "gate",   "gate",   "bleed",  "D"),
     ("MBLEED_ON",    NFET_LVT, 40,   0.15, 10,       "bleed",  "held",   "VSS",    "D"),
     ("M2P",          PFET,     200,  0.18, 16,      "top",    "drv",    "VDD",    "P"),
-    ("MHOLD",        NFET_LVT, 200,  0.15, 16,      "top",    "top",    "gate",   "N"),
-    ("MKICK",        NFET,     80,   0.15, 16,      "VDD",    "kick",   "gate",   "K"),
+    ("MHOLD",        NFET_LVT, 200,  0.15, 17,      "top",    "top",    "gate",   "N"),
+    ("MKICK",        NFET,     80,   0.15, 17,      "VDD",    "kick",   "gate",   "K"),
 ]
 
 # diodes in series on one diffusion, each gate tied to the node before it: names, model, w, l, nodes, row.
@@ -50,10 +50,11 @@ MOSFETS = [
 CHAIN = (("MOVER1", "MOVER2", "MOVER3", "MOVER4"), NFET, 1, 0.15, ("VDD", "over1", "over2", "over3", "gate"), "D")
 
 # trig_n stays inside the detector. Its bands have no track for it: each drain below is joined on
-# met1 to the next device's gate exit at the row's track-side edge, and the gate bars of each pair
-# in LINKS, which face each other across the taps of rows A and B, are joined by a met2 jumper.
+# met1 to the next device's gate exit at the row's track-side edge. The gate bars of each pair in
+# LINKS face each other across the taps of rows A and B and are joined by a met2 jumper, which
+# also spares band B a drv track for MTOP_PD.
 LOCAL = [("MP1", "MP2"), ("MN1", "MN2")]
-LINKS = [("MP1", "MN1"), ("MP2", "MN2")]
+LINKS = [("MP1", "MN1"), ("MP2", "MN2"), ("MHELDP", "MTOP_PD")]
 
 # long, narrow devices drawn upright under the spines, stacked from the bottom:
 # name, model, w, l, drain, gate, source, spine above it
@@ -91,7 +92,7 @@ ROWS = [("A", "p", "below", "A"), ("B", "n", "above", "B"), ("C", "n", "below", 
 # with the gate path's strap.
 BANDS = {
     "A": ["VDD", "on", "trig", "drv", "held", "gate", "VSS", "hold_n", "VSS", "x", "VSS", "bias", "VSS"],
-    "B": ["top", "VSS", "trig", "on", "drv", "VSS", "bias", "VSS", "hold_n", "VSS", "x", "VSS", "settle"],
+    "B": ["top", "VSS", "trig", "on", "VSS", "bias", "VSS", "hold_n", "VSS", "x", "VSS", "settle"],
     "C": ["VSS", "gate", "drv", "trig", "on", "held"],
     "D": ["VSS", "gate", "bleed", "held", "VDD"],
 }
@@ -648,6 +649,7 @@ def main():
         if gate["row"] != drain["row"] or drain["drain"] != gate["gate"] or drain["fingers"] != 1:
             sys.exit(f"trigger.py: {first} and {second} cannot be joined in their row")
         drawing.box("met1", drain["columns"][1] - 0.115, row.y(LOCAL_EDGE), gate["bar"][0] + 0.23, row.y(LOCAL_EDGE + 0.23))
+    link_xs = []
     for upper, lower in LINKS:
         pair = named[upper], named[lower]
         if [device["row"] for device in pair] != ["A", "B"] or pair[0]["gate"] != pair[1]["gate"]:
@@ -662,6 +664,7 @@ def main():
         x = min(places, key=lambda place: abs(place - (left + right) / 2))
         for device in pair:
             link_via(drawing, x, device["bar"][2])
+        link_xs.append(x)
         drawing.box("met2", x - 0.13, pair[0]["bar"][2], x + 0.13, pair[1]["bar"][2])
 
     # spines, one met1 line each, right of the rows; a net may have several. The last three are
@@ -697,12 +700,13 @@ def main():
             # one p implant with the outer ring's left side
             drawing.box("psdm", ring_inner, y0 - OUTER, x0, y1 + OUTER)
 
-        # tap side to the first spine of its supply, on met2
+        # tap side to the first spine of its supply, on met2, right of the jumpers that cross rows A and B
         supply = spines_of(SUPPLY[row.kind])[0]
         tap_y = (far_low + far_high) / 2
-        for x in spread(right_end - 1.6, right_end - 0.5, 0.26, 0.6):
+        start = max([right_end - 1.8] + [x + 0.45 for x in link_xs if row.name in "AB"])
+        for x in spread(start + 0.2, right_end - 0.5, 0.26, 0.6):
             drawing.via1(x, tap_y)
-        drawing.box("met2", right_end - 1.8, tap_y - 0.13, spine[supply] + 0.16, tap_y + 0.13)
+        drawing.box("met2", start, tap_y - 0.13, spine[supply] + 0.16, tap_y + 0.13)
         row.tap_y = tap_y
         drawing.via1(spine[supply], tap_y)
         spans[supply].append(tap_y)
@@ -791,9 +795,10 @@ def main():
 
     bar_gap_n = CONTACT_GAP[kind_n] + 0.25 + 0.3
     bottom_n = ring_p[3] + TAP + WELL + WELL_TAP + TAP + bar_gap_n
-    x_n = x_p
+    # MHOLD and MKICK have no bar joined down their left edge, so they start BAR_ROOM further left
+    x_n = x_p - BAR_ROOM
     right_n, sources_n, bar_n = draw_power(drawing, mhold, kind_n, x_n, bottom_n, False, False, both_ends=True)
-    ring_n = (x_n - TAP_GAP - BAR_ROOM, bottom_n - bar_gap_n, right_n + TAP_GAP, bottom_n + mhold["finger"] + bar_gap_n)
+    ring_n = (x_n - TAP_GAP, bottom_n - bar_gap_n, right_n + TAP_GAP, bottom_n + mhold["finger"] + bar_gap_n)
     ring(drawing, "p", *ring_n, metal="lrt")
     lvt_low, lvt_high = bar_n[0] - 0.2, bottom_n + mhold["finger"] + 0.18
     drawing.box("lvtn", x_n - 0.1, lvt_low, right_n + 0.1, lvt_high)
@@ -818,13 +823,14 @@ def main():
     hold_x = snap(hold_via_x + 0.3)
     pin_left = snap(hold_x + CAPACITORS[0][1] + 1.4)
     height = snap(max(rows_top, kick_strap[3] + 0.2) + TAP + OUTER)
-    well_right = max(ring_p[2] + TAP + WELL + WELL_TAP, ring_n[2] + 0.3, ring_k[2] + 0.3) + TAP + OUTER
+    well_right = max(ring_p[2] + TAP + WELL + WELL_TAP, ring_n[2] + 0.6, ring_k[2] + 0.6) + TAP + OUTER
     width = snap(max(well_right, pin_left + PIN_WIDTH + OUTER))
 
     # sheets: VDD over M2P and the strap, gate over MHOLD and MKICK, both out to the right edge
     sheet_left = power_left + 0.1
     vdd_sheet = (sheet_left, ring_p[1] - TAP - 0.1, ring_p[2] + TAP + 0.3, strap_high + 0.05)
     gate_sheet = (sheet_left, vdd_sheet[3] + 0.3, width - 0.2, top_k)
+    sheet_vias = lambda low, high: spread(max(low + 0.1, gate_sheet[1] + 0.055), high - 0.1, 0.15, 0.32)
     vss_pin = (pin_left, OUTER, width - OUTER, vdd_sheet[1] + 1.4)
     vdd_pin = (pin_left, vss_pin[3] + 0.4, width - OUTER, vdd_sheet[3] - 0.1)
     gate_pin = (pin_left, gate_sheet[1] + 0.1, width - OUTER, gate_sheet[3] - 0.1)
@@ -841,11 +847,11 @@ def main():
                 drawing.square("via", x + offset, y, 0.15)
     for x in sources_n:
         for offset in (-0.16, 0.16):
-            for y in spread(bottom_n + 0.1, bottom_n + mhold["finger"] - 0.1, 0.15, 0.32):
+            for y in sheet_vias(bottom_n, bottom_n + mhold["finger"]):
                 drawing.square("via", x + offset, y, 0.15)
     for x in sources_k:
         for offset in (-0.16, 0.16):
-            for y in spread(bottom_k + 0.1, top_k - 0.1, 0.15, 0.32):
+            for y in sheet_vias(bottom_k, top_k):
                 drawing.square("via", x + offset, y, 0.15)
     # n-ring bottom and right sides onto the VDD sheet, p-ring right side to the outer ring later
     drawing.array("via", ring_p[0] + 0.2, ring_p[1] - TAP / 2 - 0.075, ring_p[2] - 0.2, ring_p[1] - TAP / 2 + 0.075, 0.15, 0.32)
@@ -1082,7 +1088,7 @@ def main():
 
     # outer ring, met1 all round, in one p implant with MKICK's ring below it; VSS spines run down onto it
     ring(drawing, "p", OUTER + TAP, OUTER + TAP, width - OUTER - TAP, height - OUTER - TAP)
-    drawing.box("psdm", ring_k[0] - TAP - OUTER, ring_k[3] + TAP, ring_k[2] + TAP + OUTER, height - ring_inner)
+    drawing.box("psdm", ring_k[0] - TAP - OUTER, ring_k[3] + TAP, width - ring_inner, height - ring_inner)
     for index in spines_of("VSS"):
         spans[index].append(OUTER + TAP / 2)
 
@@ -1103,7 +1109,8 @@ def main():
         if ys:
             drawing.box("met1", spine[index] - SPINE_WIDTH / 2, min(ys) - 0.16, spine[index] + SPINE_WIDTH / 2, max(ys) + 0.16)
 
-    # MHOLD's and MKICK's rings join the outer ring on met1 under the gate sheet
+    # MHOLD's and MKICK's rings join the outer ring on met1 under the gate sheet, in one p implant
+    drawing.box("psdm", min(ring_n[2], ring_k[2]) + TAP, ring_n[1] - TAP - OUTER, width - OUTER - TAP, ring_k[3] + TAP + OUTER)
     for y in spread(ring_n[1] + 0.5, ring_k[3] - 0.5, 0.5, 3.0):
         drawing.box("met1", ring_n[2] + TAP / 2, y - 0.25, width - OUTER - TAP / 2, y + 0.25)
 
