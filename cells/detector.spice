@@ -7,10 +7,7 @@
 * fires when the lag passes the inverter's NMOS threshold. That threshold spreads less over
 * the corners than a PMOS one, which matters because the resistor is also slowest at -40 C.
 Xcdet x VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=5
-* two straight segments of 17.5 um, because 35 um does not fit along an edge of the
-* drawn core; the second head adds about 1 kOhm, 3% of R_det
-Xrdet1 x rdet VSS sky130_fd_pr__res_high_po w=0.35 l=17.5
-Xrdet2 rdet VSS VSS sky130_fd_pr__res_high_po w=0.35 l=17.5
+Xrdet x VSS VSS sky130_fd_pr__res_high_po w=0.35 l=35
 
 * NMOS-input inverter
 * strong NMOS, so it switches close to its threshold

@@ -264,6 +264,12 @@ def box_size(shape):
     return high_x - low_x, high_y - low_y
 
 
+def bounds(shapes):
+    boxes = [shape.bounding_box() for shape in shapes]
+    return ((min(box[0][0] for box in boxes), min(box[0][1] for box in boxes)),
+            (max(box[1][0] for box in boxes), max(box[1][1] for box in boxes)))
+
+
 def union_area(boxes):
     rectangles = [gdstk.rectangle(*box) for box in boxes]
     return sum(polygon.area() for polygon in gdstk.boolean(rectangles, [], "or"))
@@ -452,11 +458,16 @@ def core(path=CORE_GDS):
         raise AreaError(f"GDS {path} has no cell {CORE_RESISTOR}")
     resistor = cells[CORE_RESISTOR]
     implant, marker = layer(resistor, "rpm"), layer(resistor, "poly_resistor")
-    if len(implant) != 1 or len(marker) != 1:
-        raise AreaError(f"{CORE_RESISTOR} does not hold one implant and one body")
-    implant_size, body_size = sorted(box_size(implant[0])), sorted(box_size(marker[0]))
+    if not implant or not marker:
+        raise AreaError(f"{CORE_RESISTOR} does not hold an implant and a body")
+    # A bent R_det has its implant and body in several pieces and both heads at its lower end,
+    # so the margin and the head are taken from the boxes around all pieces.
+    stripe = min(box_size(max(marker, key=lambda piece: max(box_size(piece)))))
+    (implant_left, implant_bottom), (implant_right, _) = bounds(implant)
+    (body_left, body_bottom), (body_right, _) = bounds(marker)
     width, height = box_size(top)
-    return Core(width, height, body_size[0], (implant_size[0] - body_size[0]) / 2, (implant_size[1] - body_size[1]) / 2)
+    margin = ((implant_right - implant_left) - (body_right - body_left)) / 2
+    return Core(width, height, stripe, margin, body_bottom - implant_bottom)
 
 
 def measured_ontime(path=RESULTS):

@@ -63,10 +63,11 @@ UPRIGHT = [
     ("MSETTLE_LEAK", NFET,     0.42, 10,   "settle", "VDD",    "VSS",    3),
 ]
 
-# poly resistors from the kit's generator, upright: name, w, l per segment, nets from the lower head
-# up. R_det is two segments side by side under the last spines, x and VSS at the bottom and their
-# inner node joined at the top; R_kick stands above the VSS segment, kick at its lower head.
-RESISTORS = [("R_det", 0.35, 17.5, ("x", "rdet", "VSS")), ("R_kick", 0.35, 3, ("kick", "VSS"))]
+# poly resistors from the kit's generator, upright: name, w, the generator's l, legs, nets.
+# R_det is one resistor bent once under the last spines, x at its left head and VSS at its right,
+# both at the bottom. The generator's l of 19.52 um for two legs extracts as 35.01 um, the
+# schematic's 35 um with one pair of heads. R_kick stands straight above R_det, kick at its lower head.
+RESISTORS = [("R_det", 0.35, 19.52, 2, ("x", "VSS")), ("R_kick", 0.35, 3, 1, ("kick", "VSS"))]
 
 # MIM capacitors: name, w, l, top plate, bottom plate
 CAPACITORS = [
@@ -540,8 +541,9 @@ def spine_drop(drawing, x, y):
     return y - 0.45
 
 
-def kit_resistor(library, name, w, l):
-    """A poly resistor from the kit's own generator, run in Magic's batch mode."""
+def kit_resistor(library, name, w, l, legs):
+    """A poly resistor from the kit's own generator, run in Magic's batch mode; more than one leg
+    draws a snake, whose heads the generator leaves on li."""
     device = "sky130_fd_pr__res_high_po_" + f"{w:.2f}".replace(".", "p")
     BUILD.mkdir(parents=True, exist_ok=True)
     script = BUILD / "resistor.tcl"
@@ -549,6 +551,8 @@ def kit_resistor(library, name, w, l):
         f"cellname rename (UNNAMED) trigger_{name.lower()}\n"
         f"set params [sky130::{device}_defaults]\n"
         f"dict set params l {l}\n"
+        f"dict set params nx {legs}\n"
+        f"dict set params snake {int(legs > 1)}\n"
         "dict set params guard 0\n"
         f"sky130::{device}_draw $params\n"
         f"gds write trigger_{name.lower()}.gds\n"
@@ -679,7 +683,6 @@ def main():
         if net:
             first_spine.setdefault(net, index)
     spans = {index: [] for index in range(len(SPINES))}
-    ceiling = {}
 
     def spines_of(net):
         return [index for index, name in enumerate(SPINES) if name == net]
@@ -745,22 +748,27 @@ def main():
         if kind == "p":
             drawing.box("nwell", box[0] - TAP - WELL, box[1] - TAP - WELL, box[2] + TAP + WELL, box[3] + TAP + WELL)
 
-    # R_det: two segments under the last spines, x at the first one's lower head from band A's x
-    # track, VSS at the second one's lower head from the VSS spine over it, the inner node on li
-    # across their upper heads. The spines over the segments stop short of those heads.
-    name, w, l, (x_net, _, vss_net) = RESISTORS[0]
-    resistor = kit_resistor(library, name, w, l)
-    (_, cell_low), _ = resistor.bounding_box()
-    metal_heads, li_heads = heads_of(resistor, "met1"), heads_of(resistor, "li")
+    # R_det: one snake under the last spines, x at its left head from band A's x track and VSS at
+    # its right head from the VSS spine over it. The generator leaves the heads on li, so they get
+    # mcons and met1 here.
+    name, w, l, legs, (x_net, vss_net) = RESISTORS[0]
+    resistor = kit_resistor(library, name, w, l, legs)
+    (_, cell_low), (_, cell_high) = resistor.bounding_box()
     gap = SPINES.index(None)
     first = snap(max(spine[gap - 1] + 0.4, rings_right + RESISTOR_GAP + RESISTOR_WIDTH / 2))
     segments = [first, snap(first + RESISTOR_PITCH)]
     spine[gap:] = [first, snap(first + RESISTOR_PITCH / 2), segments[1]]
     resistor_y = snap(ring_inner + RESISTOR_GAP - cell_low)
-    for x in segments:
-        top.add(gdstk.Reference(resistor, (x, resistor_y)))
-    low_head = [resistor_y + metal_heads[0][0][1], resistor_y + metal_heads[0][1][1]]
-    high_head = resistor_y + metal_heads[1][0][1]
+    top.add(gdstk.Reference(resistor, (first + RESISTOR_PITCH / 2, resistor_y)))
+    heads = sorted(heads_of(resistor, "li"), key=lambda box: box[0][0])
+    if len(heads) != 2:
+        sys.exit(f"trigger.py: R_det has {len(heads)} heads on li")
+    for x, ((_, low), (_, high)) in zip(segments, heads):
+        for y in spread(resistor_y + low + 0.06, resistor_y + high - 0.06, CONTACT, 0.36):
+            drawing.square("mcon", x, y, CONTACT)
+        drawing.box("met1", x - 0.115, resistor_y + low, x + 0.115, resistor_y + high)
+    (_, head_low), (_, head_high) = heads[0]
+    low_head = [resistor_y + head_low, resistor_y + head_high]
     x_y = band_a.track(x_net)
     if not low_head[0] + 0.16 <= x_y <= low_head[1] - 0.16:
         sys.exit(f"trigger.py: band A's {x_net} track at {x_y:.3f} misses R_det's head at {low_head}")
@@ -768,15 +776,8 @@ def main():
     band_a.reach[band_a.index(x_net)].append(segments[0])
     over = min(range(len(SPINES)), key=lambda index: abs(spine[index] - segments[1]))
     if SPINES[over] != vss_net or abs(spine[over] - segments[1]) > 0.05:
-        sys.exit("trigger.py: R_det's VSS segment has no VSS spine over it")
+        sys.exit("trigger.py: R_det's VSS head has no VSS spine over it")
     spans[over] += low_head
-    for index, net in enumerate(SPINES):
-        if net and min(abs(spine[index] - x) for x in segments) < 0.3:
-            ceiling[index] = high_head - 0.3
-    li_top = resistor_y + li_heads[1][1][1]
-    drawing.box("li", segments[0] - w / 2, li_top - 0.33, segments[1] + w / 2, li_top)
-    implant = heads_of(resistor, "psdm")[0]
-    drawing.box("psdm", segments[0], resistor_y + implant[0][1], segments[1], resistor_y + implant[1][1])
     resistor_right = segments[1] + RESISTOR_WIDTH / 2
 
     # gate path: M2P at the bottom, the strap, MHOLD above it and MKICK on top, right of R_det
@@ -1034,10 +1035,10 @@ def main():
 
     # R_kick above R_det's VSS segment: MKICK's bar runs left onto its lower head, where a via stack
     # meets C_kick's plate on met4, and its upper head reaches the outer ring
-    kick_net, kick_vss = RESISTORS[1][3]
+    kick_net, kick_vss = RESISTORS[1][4]
     if (top_net, kick_net) != ("kick", "kick") or mkick["gate"] != "kick" or kick_vss != "VSS":
         sys.exit("trigger.py: C_kick, R_kick and MKICK no longer share kick")
-    kick_resistor = kit_resistor(library, *RESISTORS[1][:3])
+    kick_resistor = kit_resistor(library, *RESISTORS[1][:4])
     kick_heads = heads_of(kick_resistor, "met1")
     (_, kick_low), (_, kick_high) = kick_resistor.bounding_box()
     bar_low, bar_high = sorted(bar_k)
@@ -1045,7 +1046,7 @@ def main():
     if not kick_y + 0.5 < kick_y_bar < kick_y + l - 0.5:
         sys.exit("trigger.py: MKICK's gate bar misses C_kick")
     resistor_y_kick = snap(bar_high + 0.05 - kick_heads[0][1][1])
-    if resistor_y_kick + kick_heads[0][0][1] > bar_low - 0.05 or resistor_y_kick + kick_low < resistor_y + metal_heads[1][1][1] + 0.5:
+    if resistor_y_kick + kick_heads[0][0][1] > bar_low - 0.05 or resistor_y_kick + kick_low < resistor_y + cell_high + 0.3:
         sys.exit("trigger.py: R_kick's lower head misses MKICK's bar or meets R_det")
     if resistor_y_kick + kick_high > height - ring_inner - RESISTOR_GAP:
         sys.exit("trigger.py: R_kick reaches the outer ring")
@@ -1082,7 +1083,7 @@ def main():
             y = band.y(index)
             drawing.box("met2", low - 0.16, y - TRACK_WIDTH / 2, high + 0.16, y + TRACK_WIDTH / 2)
             for spine_index in spines_of(net):
-                if low - 0.01 <= spine[spine_index] <= high + 0.01 and y < ceiling.get(spine_index, height):
+                if low - 0.01 <= spine[spine_index] <= high + 0.01:
                     drawing.via1(spine[spine_index], y)
                     spans[spine_index].append(y)
 

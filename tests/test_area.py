@@ -177,6 +177,21 @@ def test_core_reads_its_box_and_the_resistor_overheads(tmp_path):
         area.core(path)
 
 
+def test_core_reads_a_bent_resistor(tmp_path):
+    # two legs joined at the top, both heads at the bottom, the implant narrower over the bend
+    resistor = gdstk.Cell(area.CORE_RESISTOR)
+    for left in (-0.59, 0.24):
+        resistor.add(gdstk.rectangle((left, -7.68), (left + 0.35, 9.41), *area.LAYERS["poly_resistor"]))
+    resistor.add(gdstk.rectangle((-0.59, 9.41), (0.59, 9.76), *area.LAYERS["poly_resistor"]))
+    resistor.add(gdstk.rectangle((-1.05, -9.96), (1.05, 9.21), *area.LAYERS["rpm"]))
+    resistor.add(gdstk.rectangle((-0.79, 9.21), (0.79, 9.96), *area.LAYERS["rpm"]))
+    top = gdstk.Cell(area.CORE_CELL)
+    top.add(gdstk.rectangle((0, 0), (20, 30)))
+    top.add(gdstk.Reference(resistor, (5, 15)))
+    core = area.core(write_gds(tmp_path / "trigger.gds", [top, resistor]))
+    assert (core.stripe_width, core.margin, core.head) == pytest.approx((0.35, 0.46, 2.28))
+
+
 def test_roles_follow_the_connections():
     ports = ("drn", "ogc", "src")
     make = lambda nodes, model="sky130_fd_pr__nfet_01v8": area.Instance("X", model, nodes, 1, 7, 0.18)
