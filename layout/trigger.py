@@ -566,8 +566,6 @@ def kit_resistor(library, name, w, l, legs):
     return cell
 
 
-
-
 def link_via(drawing, x, y):
     """via1 with 0.32 x 0.26 pads on both metals, which sits on a gate bar's 0.23 um met1"""
     drawing.square("via", x, y, 0.15)
