@@ -453,7 +453,7 @@ Raised-cosine power-up fires at ff_hot
 
 Run: ``make firing-slope SCHEMATIC=1`` (``signoff sim benches/firing_slope.toml firing_slope --samples 0 --schematic``) at the five corners and the crossing, with the circuit above.
 
-The 20 ns linear power-up drew 0.060 mA at ff_hot, but a raised cosine with the same 20 ns rise fired the clamp and drew 248 mA. The detector follows the supply's slew, and the raised cosine's peak of 0.155 V/ns at mid-rail is past the 0.145 V/ns at which the linear ramp fires there. No row of the specification has this shape. Shortening τ by the 7% that ff_hot would need moves every corner together and puts the crossing at about 0.37 V/ns on the schematic, next to the 0.385 V/ns that the plan budgets there, with the extracted core's loss at ff_hot still to come. Not fixed in the circuit. The datasheet gives the highest peak slew at rest and the lowest that fires for each shape and corner, so a chip team sizes its supply's soft start against them.
+The 20 ns linear power-up drew 0.060 mA at ff_hot, but a raised cosine with the same 20 ns rise fired the clamp and drew 248 mA. The detector follows the supply's slew, and the raised cosine's peak of 0.155 V/ns at mid-rail is past the 0.145 V/ns at which the linear ramp fires there. No row of the specification has this shape. Shortening τ by the 7% that ff_hot would need moves every corner together and puts the crossing at about 0.37 V/ns on the schematic, next to the 0.385 V/ns that the plan budgets there, with the extracted core's loss at ff_hot still to come. On the core's third drawing (``make firing-slope``) the 20 ns raised cosine rests at ff_hot, but only by 1% in peak slew (at rest up to 0.157 V/ns), so some mismatch samples can be expected to fire on it. That shape was not run under mismatch. Not fixed in the circuit. The datasheet gives the highest peak slew at rest and the lowest that fires for each shape and corner, so a chip team sizes its supply's soft start against them.
 
 Shape slews scaled from the linear bisection
 --------------------------------------------
@@ -461,3 +461,39 @@ Shape slews scaled from the linear bisection
 Run: the first version of the firing-slope bench, ``signoff sim benches/firing_slope.toml firing_slope --samples 0 --schematic --corner ff_hot``.
 
 The bench bisected only the linear ramp and gave the other shapes' limits as their peak-to-average ratio times the linear slopes, so its table put the raised cosine at rest up to a 0.226 V/ns peak at ff_hot, while the same run's 20 ns raised cosine, peaking at 0.155 V/ns, fired. The detector's race depends on the rail at which the slew arrives, not on the peak slew alone. Fix: each shape is bisected on its own rise time. At ff_hot the raised cosine then rests up to a 0.155 V/ns peak and the exponential up to 0.251 V/ns.
+
+R_det split in two segments
+---------------------------
+
+Runs: ``make firing-slope`` on the core's third drawing with R_det drawn as two straight resistors of 17.5 um, and ``signoff sim benches/firing_slope.toml firing_slope --samples 0 --schematic --corner ff_hot`` with one and with two segments in the schematic.
+
+The second pair of heads added about 1 kOhm, and ff_hot fired from 0.139 V/ns, under the 0.14 V/ns we aimed at. On the schematic one 35 um resistor gave 0.145 V/ns at ff_hot and two segments 0.141 V/ns. Cutting ``trig_n``'s remaining wiring to other nets gained only 0.6%. Fix: R_det is one resistor bent once, from the kit's generator, which the schematic writes as its single device again, and ff_hot fires from 0.143 V/ns.
+
+Bent resistor's drawn length
+----------------------------
+
+Run: ``make layout`` and ``signoff extract signoff/trigger.toml trigger`` on the third drawing.
+
+The generator's length parameter for a resistor of two legs is not its extracted length. 17.5 extracted as 30.97 um, and 19.515 left 5 nm slivers in the bend and extracted as 35.175 um. Fix: 19.52, on the 10 nm grid, gives clean geometry and 35.01 um.
+
+Bent resistor's heads beside the VSS spine
+------------------------------------------
+
+Run: as above, then ``signoff run signoff/trigger.toml``.
+
+The generator leaves a bent resistor's heads on li only, and the first met1 heads we drew on them, 0.35 um wide, came 0.11 um from the VSS spine's pads (met1.2, 20 markers in Magic and 2 in KLayout). Fix: the heads are 0.23 um wide.
+
+Area script refuses the bent resistor
+-------------------------------------
+
+Run: ``.venv/bin/python -m pytest -q tests/test_area.py``.
+
+The bent resistor's implant comes in two pieces and its body in three, and the area script stopped with "does not hold one implant and one body". Fix: it takes the box around all pieces of each layer, with the same 0.46 um margin and 2.28 um head, and a test covers a bent resistor.
+
+Planted driver fault does not build
+-----------------------------------
+
+Run: the patch tests/faults/driver_from_hold.patch on a copy, then ``make layout``.
+
+Row C of the third drawing had no ``hold_n`` track for M1N's gate, and putting ``hold_n`` in place of band C's ``on`` track stopped the script, because C_settle's plate lands on that track. Fix: the patch adds a ``hold_n`` track to band C. The faulted core is 36.20 um tall and matches its faulted schematic.
+
