@@ -30,12 +30,12 @@ Sizes
      - Why
    * - detector
      - R_det, C_det
-     - res_high_po 0.35 x 28 um (29 kOhm) from ``x`` to VSS, MIM 10 x 5 um (105 fF) from VDD to ``x``
-     - 3.0 ns at tt, see Detector
+     - res_high_po 0.35 x 35 um (35.8 kOhm) from ``x`` to VSS, MIM 10 x 5 um (105 fF) from VDD to ``x``
+     - 3.7 ns at tt, see Detector centring on the drawn core
    * - detector
      - inverter
-     - NMOS 2/0.15, lvt PMOS 0.42/2
-     - the strong NMOS switches close to its threshold; the weak lvt PMOS holds ``trig_n`` at the rail from 0.3 V up
+     - NMOS 2/0.15, lvt PMOS 0.42/0.5
+     - the strong NMOS switches close to its threshold; the lvt PMOS holds ``trig_n`` at the rail from 0.3 V up, and its short channel keeps ``trig_n`` with the rail on a ramp
    * - detector
      - buffer
      - PMOS 6/0.15, NMOS 1/0.15
@@ -85,6 +85,10 @@ Sizes
      - lvt PMOS 1/0.35 from the gate, NMOS 2/0.15
      - switches the bleeder off before the stage-2 PMOS lets go
    * - driver
+     - ``top`` pull-down
+     - nfet_01v8 1/0.5 from ``top`` to VSS, gated by ``drv``
+     - holds ``top``, and through MHOLD the gate, at VSS while the clamp rests, so a ramp cannot lift the gate; off for the on-time
+   * - driver
      - slow drain
      - nfet_01v8_lvt 0.42/1, diode
      - with the stage-2 NMOS, 35 to 55 uA on the released gate
@@ -113,9 +117,55 @@ The published clamp used 10 kOhm with 1 pF, a 10 ns detector. On a 20 ns ramp to
 
 The first circuit used an RC low-pass (R_det from VDD to ``x``) and a PMOS-input inverter, so it fired on the PMOS threshold, 0.58 V at ff_hot and 0.99 V at ss_cold. The resistor of the kit grows with temperature, so τ is smallest where that threshold is highest. τ = 3.0 ns at tt met both detect rows at the five locked corners, but the crossings run found that it did not fire at 0.5 V/ns with slow transistors at -40 C and low R and C (fire margin -0.26 V), and one review found the same case (G1). Bisected in exploratory runs of the ramp deck, the slope at which it fires spread from 0.12 V/ns at ff_hot to 0.63 V/ns at that crossing, a factor of 5.4.
 
-The detector is now a high-pass. C_det runs from VDD to ``x`` and R_det from ``x`` to VSS, so an edge lifts ``x`` by the same lag, and an NMOS-input inverter fires on the NMOS threshold, 0.57 V at ff_hot and 0.72 V at ss_cold. Its spread is far smaller. A buffer restores the polarity of ``trig``. The inverter's PMOS is a weak lvt device, because with a regular one ``trig_n`` stayed low while a slow supply rose through 0.3 to 0.5 V at ff_hot, the buffer passed the rail to ``trig``, and a 100 us rise drew 0.48 mA. With lvt it draws 1.9 uA. The same bisection puts the firing slope at 0.14 V/ns (ff_hot) to 0.39 V/ns (ss, -40 C, low R and C) over the five corners and the crossings, factors of 1.4 and 1.3 to the two limits. τ stays at 3.0 ns at tt.
+The detector is now a high-pass. C_det runs from VDD to ``x`` and R_det from ``x`` to VSS, so an edge lifts ``x`` by the same lag, and an NMOS-input inverter fires on the NMOS threshold, 0.57 V at ff_hot and 0.72 V at ss_cold. Its spread is far smaller. A buffer restores the polarity of ``trig``. The inverter's PMOS is a weak lvt device, because with a regular one ``trig_n`` stayed low while a slow supply rose through 0.3 to 0.5 V at ff_hot, the buffer passed the rail to ``trig``, and a 100 us rise drew 0.48 mA. With lvt it draws 1.9 uA. On the schematic blocks the same bisection put the firing slope at 0.14 V/ns (ff_hot) to 0.39 V/ns (ss, -40 C, low R and C) over the five corners and the crossings, factors of 1.4 and 1.3 to the two limits, with τ = 3.0 ns at tt. The drawn core moved the low end, and the detector was re-centred on it (Detector centring on the drawn core).
 
 The detect bench holds ``hold_n`` against the sense threshold on 0.5 and 0.1 V/ns ramps, at every corner and at the cold, fast-RC crossing (rows detect_fires, detect_rests and detect_fires_cold_fast_rc).
+
+Detector centring on the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The detector's window is set on the extracted core, because the inverter's output ``trig_n`` is decided by its wiring. On the core's second drawing the whole clamp fired at 0.103 V/ns at ff_hot, where the schematic blocks had given 0.14 V/ns, and 7 of 30 mismatch samples there fired on the 20 ns power-up and drew 313 mA. The pull-up of ``trig_n`` was an lvt 0.42/2, weak on purpose, and the drawing hung 13.4 fF of wiring on ``trig_n``, 9.9 fF of it to nets that stay low on a ramp. On a ramp ``trig_n`` then lagged the rail, the buffer PMOS turned on and MSET fired (Design failures, part "Detector centring on the drawn core").
+
+At ff_hot the race is decided while the rail is at 0.6 to 1.0 V, where ``trig_n`` sits about 0.3 V below the rail and the 6/0.15 buffer PMOS passes that to ``trig``. At the cold, fast-RC crossing ``trig_n`` swings fully, and there the firing is set by τ and the NMOS threshold alone. A stiffer pull-up therefore lifts ff_hot more than the crossing, and we made three changes:
+
+- MP1 is an lvt 0.42/0.5. It gets stronger by length, not width, because its gate is ``x`` and a wider gate adds to C_det's lag (2/2 adds about 27 fF on ``x``).
+- ``trig_n`` is redrawn short, with the buffer beside the inverter, and carries 2.42 fF of wiring to nets other than VDD in the third drawing's extraction, against 9.9 fF before and the 3 fF that the plan allows (Layout of the trigger core).
+- R_det is 35 um instead of 28 um, so τ is 3.7 ns at tt. The stronger MP1 raises the crossing too, and the longer τ brings it back under 0.385 V/ns. C_det stays, so a very fast edge still couples onto ``x`` as before.
+
+We chose MP1's length on the second drawing's extracted netlist with ``trig_n``'s wiring to other nets removed (exploratory bisections of the linear ramp, R_det at 28 um). The ratio of the crossing's firing slope to ff_hot's was 2.80 with L = 2 um, 2.64 with 1 um, 2.58 with 0.7 um and 2.50 with 0.5 and with 0.35 um. A pfet_01v8_hvt buffer PMOS, which the plan proposed, widened it from 2.80 to 2.82, and an lvt MN1 to 2.98, so neither was taken. Over 30 fixed-seed samples at ff_hot, on the same netlist with ``trig_n``'s wiring to other nets cut to 3 fF, MP1 at 0.42/0.5 and R_det at 35 um, the firing slope spread by 2.2% one sigma (lowest sample 0.139 V/ns), against 5.8% (lowest 0.093 V/ns) for the second drawing as it was. A weak pull-up leaves ``trig_n`` to each sample's thresholds.
+
+The bench ``make firing-slope`` bisects the slope of a linear 0 to 1.98 V ramp, behind 1 Ohm with 10 pF, at which the BigFET's channel current passes 1 mA (at rest) and 100 mA (fired), on the extracted core of the third drawing. Each bisection ends within 1%.
+
+.. list-table:: Firing slope on the extracted core, V/ns (``make firing-slope``)
+   :header-rows: 1
+
+   * - Corner
+     - At rest up to
+     - Fires from
+   * - tt
+     - 0.215
+     - 0.216
+   * - ss_cold
+     - 0.191
+     - 0.192
+   * - ss_hot
+     - 0.279
+     - 0.281
+   * - ff_hot
+     - 0.142
+     - 0.143
+   * - ff_hot_lowrc
+     - 0.251
+     - 0.253
+   * - ss, -40 C, low R and C
+     - 0.343
+     - 0.345
+
+The window now runs from 0.143 V/ns at ff_hot to 0.345 V/ns at the crossing, a spread of 2.41, inside the plan's 0.13 to 0.385 V/ns by factors of 1.10 and 1.12, and 1.43 and 1.45 inside the specification's 0.1 and 0.5 V/ns. The same run draws 0.071 mA from the BigFET on the 20 ns linear power-up at ff_hot. The rows slope_rests (0.13 V/ns, at every corner), slope_fires (0.385 V/ns, at every corner), slope_fires_cold_fast_rc and slope_fires_mc (0.5 V/ns, 30 samples at the crossing) hold the window on the BigFET's channel current, and ramp_mc_fast holds the 20 ns power-up with 30 samples at ff_hot and ff_hot_lowrc. Their figures are under The whole clamp with the drawn core.
+
+The detector follows the supply's slew, not the average of its rise, and how late in the rise the slew comes matters as much. The bench also bisects a raised-cosine and an exponential power-up on their rise time. At ff_hot a raised cosine rests up to a peak slew of 0.157 V/ns, only 10% above the linear ramp, because its steepest part is at mid-rail, while an exponential rests up to 0.267 V/ns, because its steepest part is at the bottom of the rail, where the inverter cannot yet race. A 20 ns raised cosine peaks at 0.155 V/ns and rests at ff_hot by only 1%. The datasheet gives the whole table as the supply's slew limits (Power-up slew).
+
+The gate's other path on a ramp is ``top``. With the detector repaired the ramp no longer fired the clamp, yet the gate rose to about 0.43 V at ff_hot and the BigFET drew 0.149 mA, because M2P's drain junction and wiring lifted ``top`` with the rail and MHOLD passed that on (exploratory run, second drawing). MTOP_PD, a 1/0.5 NMOS gated by ``drv``, now holds ``top`` at VSS while the clamp rests. In that run it brought the current to 0.072 mA, and to 0.292 mA with 150 fF more from VDD to the gate, which covers what the drawn BigFET may add. ``drv`` is low for the whole on-time, so MTOP_PD is off then, and at the release MHOLD blocks the gate from it, so the slow release stays.
 
 Bias network
 ~~~~~~~~~~~~
