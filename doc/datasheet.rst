@@ -38,7 +38,7 @@ Operating range
    * - domain decoupling between VDD and VSS
      - 10 to 100 pF
    * - supply ramp at power-up
-     - 20 ns or slower, to 1.98 V
+     - 20 ns or slower, to 1.98 V, linear; other shapes at most 0.13 V/ns peak slew (Power-up slew)
    * - rail noise
      - 0.6 V peak to peak, PRBS at 500 MHz
    * - ESD
@@ -49,11 +49,71 @@ The figures under Results hold at each corner of process, supply and temperature
 Behaviour
 ---------
 
-In standby the macro draws a few nanoamperes at 1.8 V and 27 C, and a few hundred at the fast corner and 85 C. A 20 ns ramp of the supply and the specified rail noise each pass at most a few microamperes through the BigFET.
+In standby the macro draws a few nanoamperes at 1.8 V and 27 C, and a few hundred at the fast corner and 85 C. A 20 ns ramp of the supply passes at most about a tenth of a milliampere through the BigFET (at ff_hot), and the specified rail noise well under a microampere.
 
 An ESD edge fires the clamp within a fraction of a nanosecond, and the clamp then stays on for about a microsecond, whatever the domain decoupling. A 2 kV zap is held until the tester's capacitor is down to a few volts. A charged-device edge of a few hundred picoseconds is faster than the detector's chain, so an edge kick (a small MIM into a follower from VDD to the gate) turns the BigFET on during the edge itself. The rows vftlp_2a (5.0 V) and the stretch rows vftlp_2a_goal and vftlp_1a (4.0 V) hold the rail's peak on a very fast TLP of 0.2 ns rise at 2 and 1 A. Above about 4.5 to 5 V four diodes from VDD hold the gate up whatever the on-time control does, so charge left on the rail after a long zap cannot creep up unclamped.
 
 If a fast supply edge fires the clamp while the chip is powered, a supply behind a resistance is held at the clamp's holding voltage until the on-time ends. The clamp then lets go slowly. Its stage-2 output turns off first, and the BigFET gate drains on a few tens of microamperes, so the gate takes about 70 to 150 ns to fall from its held level to 0.3 V (bondwire bench, ``signoff sim`` on the schematic core, every corner). A supply behind a package's bond wire (1 to 10 nH) therefore sees too small an L·dI/dt kick to fire the clamp again, and the rail recovers to the supply. The rows bondwire_release, bondwire_zap_peak and bondwire_zap_release hold this at every corner behind 0.2 Ohm with 1, 5 and 10 nH and 10 and 100 pF, for a 0.5 A, 2 ns kick and for a 2 kV zap on the powered rail. A small 0.5 A kick can fire the clamp only part way, when the rail's ringing ends the firing before the on-time has started. The gate then drains the same slow way within about 0.2 us. Behind a stiff supply the rail stays at the supply, and the held-on clamp draws 167 to 311 mA at 1.8 V over the corners (58 to 441 mA from 1.62 to 1.98 V) for the whole on-time. These currents come from the model bench's holding deck, the whole clamp with ``hold_n`` held low, in the run named under Results. The domain's power switch must therefore not ramp faster than 20 ns. The rows under Results give the other figures at their worst corners.
+
+Power-up slew
+-------------
+
+The detector responds to the supply's slew, so the domain's supply must not rise faster than the clamp's firing slope at any point of its rise. The firing-slope bench (``make firing-slope``, on the trigger core extracted from its third drawing, nominal) raises the supply from 0 to 1.98 V behind 1 Ohm with 10 pF and bisects, for each shape, the rise time at which the BigFET's channel current passes 1 mA (still at rest) and 100 mA (fired). The table gives the peak slew of each shape at those two points, and the peak channel current on the three shapes with a 20 ns rise. The raised cosine is 1.98·(1 − cos(π·t/T))/2, and the exponential 1.98·(1 − exp(−t·ln 9/T)) with T from 10 to 90%.
+
+.. list-table:: Peak slew at rest and fired (V/ns), and current on 20 ns power-ups (mA)
+   :header-rows: 1
+
+   * - Corner
+     - Linear, rest / fire
+     - Raised cosine, rest / fire
+     - Exponential, rest / fire
+     - 20 ns linear
+     - 20 ns raised cosine
+     - 20 ns exponential
+   * - tt
+     - 0.215 / 0.216
+     - 0.239 / 0.240
+     - 0.458 / 0.461
+     - 0.010
+     - 0.009
+     - 0.002
+   * - ss_cold
+     - 0.191 / 0.192
+     - 0.217 / 0.219
+     - 0.461 / 0.463
+     - 0.0004
+     - 0.0003
+     - 0.00004
+   * - ss_hot
+     - 0.279 / 0.281
+     - 0.309 / 0.311
+     - 0.586 / 0.589
+     - 0.043
+     - 0.039
+     - 0.014
+   * - ff_hot
+     - 0.142 / 0.143
+     - 0.157 / 0.158
+     - 0.267 / 0.269
+     - 0.071
+     - 0.065
+     - 0.022
+   * - ff_hot_lowrc
+     - 0.251 / 0.253
+     - 0.280 / 0.281
+     - 0.500 / 0.503
+     - 0.071
+     - 0.065
+     - 0.022
+   * - ss, -40 C, low R and C
+     - 0.343 / 0.345
+     - 0.397 / 0.399
+     - 0.887 / 0.892
+     - 0.0004
+     - 0.0003
+     - 0.00004
+
+The lowest firing point is at ff_hot for every shape. A 20 ns linear ramp (0.099 V/ns) rests there with a factor of 1.43, and the row ramp_mc_fast holds it under mismatch. A 20 ns exponential peaks at 0.22 V/ns but rests up to 0.267 V/ns, because its steepest part is near the bottom of the rail, where the detector's inverter has too little supply to fire. A 20 ns raised cosine peaks at 0.155 V/ns in the middle of its rise and rests at ff_hot by only 1%, so mismatch can fire it. We therefore ask for a supply whose slew stays at or below 0.13 V/ns, the slope that the row slope_rests holds at every corner, over the whole rise. For a raised cosine that is a rise of at least 24 ns, and for a linear ramp at least 15 ns. A clamp fired by a power-up holds the supply as described under Behaviour and lets go after its on-time.
 
 Results
 -------
