@@ -113,7 +113,7 @@ The detector responds to the supply's slew, so the domain's supply must not rise
      - 0.0003
      - 0.00004
 
-The lowest firing point is at ff_hot for every shape. A 20 ns linear ramp (0.099 V/ns) rests there with a factor of 1.43, and the row ramp_mc_fast holds it under mismatch. A 20 ns exponential peaks at 0.22 V/ns but rests up to 0.267 V/ns, because its steepest part is near the bottom of the rail, where the detector's inverter has too little supply to fire. A 20 ns raised cosine peaks at 0.155 V/ns in the middle of its rise and rests at ff_hot by only 1%, so mismatch can fire it. We therefore ask for a supply whose slew stays at or below 0.13 V/ns, the slope that the row slope_rests holds at every corner, over the whole rise. For a raised cosine that is a rise of at least 24 ns, and for a linear ramp at least 15 ns. A clamp fired by a power-up holds the supply as described under Behaviour and lets go after its on-time.
+The lowest firing point is at ff_hot for every shape. A 20 ns linear ramp (0.099 V/ns) rests there with a factor of 1.43, and the row ramp_mc_fast holds it under mismatch. A 20 ns exponential peaks at 0.22 V/ns but rests up to 0.267 V/ns, because its steepest part is near the bottom of the rail, where the detector's inverter has too little supply to fire. A 20 ns raised cosine peaks at 0.155 V/ns in the middle of its rise and rests at ff_hot by only 1%, so mismatch can fire it. We therefore ask for a supply whose slew stays at or below 0.13 V/ns, the slope that the row slope_rests holds at every corner, over the whole rise. For a raised cosine that is a rise of at least 24 ns, and for a linear ramp at least 15.2 ns. A clamp fired by a power-up holds the supply as described under Behaviour and lets go after its on-time.
 
 Results
 -------
