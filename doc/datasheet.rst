@@ -3,7 +3,7 @@ misfire-guard datasheet
 
 misfire-guard is a power-rail ESD clamp for the 1.8 V domains of a SKY130 chip. It is placed between VDD and VSS of one supply domain, next to that domain's decoupling. It holds a 2 kV human body model zap on the rail to about 3 V and stays off when the domain switches its supply on in 20 ns, as a duty-cycled receiver does.
 
-A fast RC detector recognises the edge of an ESD event and only starts the clamp. How long the 2000 um BigFET then stays on is set apart from the detector, by a long-channel PMOS that slowly recharges a hold capacitor. The on-time is therefore about a microsecond while the detector's time constant is 3 ns, so supply ramps of 20 ns and rail noise leave the clamp off. While the clamp is on, its output stage holds the BigFET gate one threshold below the rail. A supply behind a resistance that fires the clamp by mistake is then held at 1.3 to 1.7 V, not pulled to ground, and is let go within 5 us.
+A fast RC detector recognises the edge of an ESD event and only starts the clamp. How long the 2000 um BigFET then stays on is set apart from the detector, by a long-channel PMOS that slowly recharges a hold capacitor. The on-time is therefore about a microsecond while the detector's time constant is 3.7 ns, so supply ramps of 20 ns and rail noise leave the clamp off. While the clamp is on, its output stage holds the BigFET gate one threshold below the rail. A supply behind a resistance that fires the clamp by mistake is then held at 1.3 to 1.7 V, not pulled to ground, and is let go within 5 us.
 
 Pins
 ----
