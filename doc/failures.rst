@@ -497,3 +497,10 @@ Run: the patch tests/faults/driver_from_hold.patch on a copy, then ``make layout
 
 Row C of the third drawing had no ``hold_n`` track for M1N's gate, and putting ``hold_n`` in place of band C's ``on`` track stopped the script, because C_settle's plate lands on that track. Fix: the patch adds a ``hold_n`` track to band C. The faulted core is 36.20 um tall and matches its faulted schematic.
 
+Core still over its area goal after the third drawing
+-----------------------------------------------------
+
+Run: ``signoff run signoff/trigger.toml`` on the third drawing.
+
+The core measures 34.87 x 35.75 um, 1246.6 um2, against the 1000 um2 goal, where the second drawing measured 1574 um2 with the same devices but for MTOP_PD. The rows are now stacked in one column beside the gate path, so the core has two full-height columns, the gate path's M2P, MHOLD and MKICK (35.75 um) and the rows (35.45 um). The ringed devices and the outer ring alone take about 880 um2, and the 36 met2 tracks between the rows take about 16.6 um of the rows column's height. 1000 um2 would need those tracks drawn over the devices, a fourth floorplan. MKICK and MBLEED_ON were not narrowed, because the vf-TLP row is already 4.57 V against 5.0 V at ss_hot. This is the third recorded attempt, and the goal stands in signoff/pending with 1246.6 um2 as its best figure.
+
