@@ -794,7 +794,7 @@ Row A is about 3 um shorter than row C, so one or two small PMOS fit there witho
 Clamp model
 -----------
 
-The model in model/ predicts the on-time at the holding voltage, the HBM peak, and the response of the detector and the BigFET gate to supply ramps and rail noise. It takes no circuit value from a table typed in. The model bench (``model/bench.py``, the bench model of signoff/misfire_guard.toml) runs seven small block decks through signoff's header and netlist at the corner, so the trigger core is the extracted one, reads their raw files, fits the model, and then runs its own 10 us, 5 V / 50 Ohm pulse on the whole clamp to compare.
+The model in model/ predicts the on-time at the holding voltage, the HBM peak, and the response of the detector and the BigFET gate to supply ramps and rail noise. It takes no circuit value from a table typed in. The model bench (``model/bench.py``, the bench model of signoff/misfire_guard.toml) runs eight small block decks through signoff's header and netlist at the corner, so the trigger core is the extracted one, reads their raw files, fits the model, and then runs its own 10 us, 5 V / 50 Ohm pulse on the whole clamp to compare.
 
 .. list-table:: Block decks of the model bench (model/blocks/)
    :header-rows: 1
@@ -812,8 +812,11 @@ The model in model/ predicts the on-time at the holding voltage, the HBM peak, a
      - core alone, rail stepped to 2 V in 1 ns and down to its held level
      - time from the rise of ``on`` to the one-shot's release, and where ``hold_n`` and ``bias`` are left
    * - release
-     - whole clamp behind 50 Ohm on sources of 2 to 13 V, ``hold_n`` forced, DC
+     - whole clamp behind 50 Ohm on sources of 2 to 13 V, ``hold_n`` forced and ramped at 0.25 mV/ns
      - the held rail against ``hold_n``, which gives the level where the release regenerates
+   * - fall
+     - the same clamp held, ``hold_n`` brought to the release level at MREST's rate there, then ``hold_n`` and ``bias`` let go
+     - the time from the release level until the gate is below half the rail
    * - holding
      - whole clamp with ``hold_n`` forced low, rail swept to 4.5 V, DC
      - the clamp's held-on current against its rail
@@ -832,7 +835,7 @@ from the levels the one-shot left. If the rail was still at V_rel when the one-s
 
 The HBM peak comes from the tester's network (read from benches/hbm_network.spice) into the stray and domain capacitance and I_clamp(V), with the clamp on from the start. For a ramp or noise on the rail, ``x`` and the gate each follow the rail through their coupling and are pulled back by the circuit, C_x·dx/dt = C_cx·dV/dt + I_x(V, x) and C_g·dv_g/dt = C_cg·dV/dt + I_g(V, v_g), and the channel carries I_D(V, v_g). The detector's margin is judged only while the rail is inside the operating range, because below 1.62 V ``trig`` can pass half the rail without MSET being able to pull ``hold_n`` down.
 
-In the last whole ``signoff run signoff/misfire_guard.toml`` the model's on-time was within 5.9% (tt) to 11.4% (ss_cold) of the transistors on the 5 V pulse, and within 7.6 to 11.9% at 100 pF (rows model_ontime and model_ontime_100p, limit 15%). It is short at every corner, by 81 to 146 ns, most at ss_cold, where the slow driver lets the gate fall about 20 ns after ``hold_n`` passes the release level. Before the slow release the error was 1.2 to 5.1%. The model still ends the on-time where the release regenerates, while the transistors' gate now drains on a few tens of microamperes and takes tens of nanoseconds more to pass half the rail. The model does not yet carry that slow fall, and the margin to 15% is now 3.1 points at ss_cold. The ``make model`` figures below come from the circuit before the slow release and have not been rerun. ``make model`` runs the bench at tt, ss_cold and ff_hot on sources of 2.5 to 8 V, which hold the rail at 1.28 to 1.75 V. The error there is 1.0 to 3.6% at tt and ff_hot and 4.7 to 7.5% at ss_cold, largest on the 2.5 V source.
+The released gate does not stop at the release level. Stage 2's pull-up lets go, and the gate drains on a few tens of microamperes, so it takes another 10 to 45 ns to fall below half the rail (12.8 ns at tt and 26.5 ns at ss_cold on the 5 V pulse, schematic core). The fall deck lets the held clamp go at the model's own release level, with ``hold_n`` arriving at the rate MREST charges it there, and the model adds the measured fall to the on-time. The release deck ramps ``hold_n`` slowly in a transient rather than sweeping it in DC, because with the bleeder switched away a half-released driver can hold the gate up and the DC sweep jumped between two operating points (Design failures). ``make model`` on the extracted core of the third drawing gives an on-time error of 0.3 to 1.3% at ff_hot, 1.0 to 1.7% at tt and 1.8 to 3.7% at ss_cold over sources of 2.5 to 8 V, which hold the rail at 1.27 to 1.74 V. Before the fall and the slow ramp were added the model was 4.5 to 13.8% off on the same sources (schematic core). The model rows of the last whole run are under The whole clamp with the drawn core.
 
 .. image:: model_ontime.png
 
