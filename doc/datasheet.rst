@@ -688,7 +688,7 @@ Layout
 
 .. figure:: trigger_layout.png
 
-   The trigger core, 39.62 x 39.74 um (1574 um2) with its tap rings, the MIM capacitors over the devices and the pins on the right edge.
+   The trigger core, 34.87 x 35.75 um (1247 um2) with its tap rings, the MIM capacitors over the devices and the pins on the right edge.
 
 Placing and connecting
 ----------------------

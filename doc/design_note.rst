@@ -348,22 +348,24 @@ One ngspice run on one thread, with the core extracted (``make bench-times`` aft
 Layout of the trigger core
 --------------------------
 
-The detector, the on-time control and the driver are drawn as one cell, ``trigger``, by layout/trigger.py. ``make layout`` runs it and writes build/gds/trigger.gds, and ``make signoff`` builds it first, so CI always checks a layout made from source. The BigFET stays a schematic. signoff/trigger.toml holds the drawn core to DRC, LVS and the locked row core_ontime, signoff/misfire_guard.toml simulates every row with the core extracted, and ``make layout-plot`` draws doc/trigger_layout.png from the GDS.
+The detector, the on-time control and the driver are drawn as one cell, ``trigger``, by layout/trigger.py. ``make layout`` runs it and writes build/gds/trigger.gds, and ``make signoff`` builds it first, so CI always checks a layout made from source. The BigFET stays a schematic. signoff/trigger.toml holds the drawn core to DRC, LVS and the locked row core_ontime, signoff/misfire_guard.toml simulates every row with the core extracted, and ``make layout-plot`` draws doc/trigger_layout.png from the GDS. This is the core's third drawing.
 
 .. image:: trigger_layout.png
 
-The core is drawn in three columns inside one p-tap ring on VSS. The left column holds the met1 spines, one vertical line for each net that more than one row uses, with the upright MREST and MSETTLE_LEAK under them. The middle column holds the small devices in four rows, A of PMOS at the bottom and B, C and D of NMOS above it. The right column is the gate path, M2P at the bottom, MHOLD above it and the edge-kick follower MKICK on top, and its right edge faces the BigFET and carries the three pins. R_det, drawn by the kit's own generator (Magic's ``sky130::sky130_fd_pr__res_high_po_0p35_draw``, run in batch mode), lies along the top edge with its ``x`` head on the left, where the ``x`` spine reaches it, and its VSS head on the outer ring. R_kick, from the same generator, stands upright in the gap between the rows and the gate path. The MIM capacitors cover the rows and the gate path.
+The core is drawn in two full-height columns inside one p-tap ring on VSS, with a column of spines between them. The left column holds the small devices in four rows, A of PMOS at the bottom and B, C and D of NMOS above it. Their met2 tracks lie in four bands, A below row A, D above row D, and B and C together between rows B and C. Right of the rows run the met1 spines, one vertical line for each net that more than one row uses. The long MREST and MSETTLE_LEAK stand upright under them, and R_det lies under the last two, with R_kick above it. The right column is the gate path, M2P at the bottom, MHOLD above it and the edge-kick follower MKICK on top. Its right edge faces the BigFET and carries the three pins. The MIM capacitors cover the whole core. C_hold lies over M2P, C_det and C_kick over MHOLD and MKICK, and the divider and C_settle over the rows and the spines.
+
+Both resistors come from the kit's own generator (Magic's ``sky130::sky130_fd_pr__res_high_po_0p35_draw``, run in batch mode). R_det is one resistor of two legs, bent once at the top, so both heads lie at the bottom. Its ``x`` head on the left meets band A's ``x`` track, and its VSS head on the right lies under a VSS spine. The generator is given l = 19.52 um for the two legs, which Magic extracts as 35.01 um, the schematic's 35 um. R_kick is one straight leg of 3 um.
 
 Gate path
 ~~~~~~~~~
 
-M2P and MHOLD are drawn as short, wide rows of 16 fingers of 12.5 um, one above the other. Every source and drain stripe carries two licon columns, two mcon columns, an li strip and a met1 strip 0.59 um wide, so the stripes sit at 0.62 um between gates. The source stripes of each device lie under a met2 sheet, VDD over M2P and ``gate`` over MHOLD, and each has two via1 columns along its whole length. The drain stripes of both devices run onto a met1 strap between the two rows, so ``top`` never leaves the gate path. Both sheets run out to the right edge under the pins.
+M2P and MHOLD are drawn as short, wide rows, one above the other, M2P with 16 fingers of 12.5 um and MHOLD with 17 of 11.765 um. Every source and drain stripe carries two licon columns, two mcon columns, an li strip and a met1 strip 0.59 um wide, so the stripes sit 0.62 um apart between gates. The source stripes of each device lie under a met2 sheet, VDD over M2P and ``gate`` over MHOLD and MKICK, and each has two via1 columns along its whole length. The drain stripes of both devices run onto a met1 strap between the two rows. ``top`` leaves that strap on a single met1 line, across the li-only left side of M2P's ring to band B's ``top`` track, where MTOP_PD pulls it down at rest. Both sheets run out to the right edge under the pins.
 
-Each device has a gate bar at both ends of its fingers, so no point of a 12.5 um finger is more than half its length from a contact. MHOLD's first bar lies on the strap side, where its drains cross it, which makes the diode, and its second bar lies at the far end, where its drains are carried on to join it. M2P's first bar lies on the far side and leaves on met1 to the ``drv`` track of row A. Its second bar lies on the strap side under the crossing drains, so its li is strapped on met1 only in the 0.73 um pieces between two drains, and it joins the first bar through a met1 line down the left edge of the diffusion, in 0.4 um kept free there for it.
+Each device has a gate bar at both ends of its fingers, so no point of a finger is more than half its length from a contact. MHOLD's first bar lies on the strap side, where its drains cross it, which makes the diode, and its second bar lies at the far end, where its drains are carried on to join it. M2P's first bar lies on the far side. Its second bar lies on the strap side under the crossing drains, so its li is strapped on met1 only in the 0.73 um pieces between two drains. A met1 line down the left edge of the diffusion, in 0.4 um kept free there for it, joins the two bars, and ``drv`` leaves that line on met1 to band A's ``drv`` track.
 
-MKICK (80/0.15, drawn as 16 fingers of 5 um with two contact columns a stripe) lies above MHOLD in a p-tap ring that shares MHOLD's top side. Its source stripes lie under the ``gate`` sheet, which reaches over it, and its drains cross the top side of its ring onto a met1 strap. That strap reaches VDD through via1s, a met2 strap and a row of via2s into C_kick's VDD plate, which lies over MKICK and shares one met3 plate with C_det. The plate reaches C_hold's VDD top plate through a row of 23 via3s and a met4 link 9.4 um wide, and C_hold's plate lands on the VDD pin. MKICK's gate bar lies on the side facing MHOLD and runs left, between the two VSS rings, onto R_kick's upper head, where a via stack meets the met4 strap from C_kick's ``kick`` plate.
+MKICK (80/0.15, drawn as 17 fingers of 4.705 um with two contact columns a stripe) lies above MHOLD in a p-tap ring that shares MHOLD's top side. Its source stripes lie under the ``gate`` sheet, and its drains cross the top side of its ring onto a met1 strap. That strap reaches VDD through 41 via1s, a met2 strap and 25 via2s into C_kick's VDD plate, which lies over MKICK and shares one met3 plate with C_det. The plate reaches C_hold's VDD top plate through a row of 23 via3s and a met4 link 9.4 um wide, and C_hold's plate lands on the VDD pin. MKICK's gate bar lies on the side facing MHOLD and runs left on met1, across its ring, onto R_kick's lower head, where a via stack meets the met4 strap from C_kick's ``kick`` plate.
 
-We count the path from the drawn layout with the kit's contact resistance (Magic's technology file, extraction section), terminal by terminal. A stripe holds 72 licons and 68 mcons, a source stripe 76 via1s. Each stripe but the two end sources serves two fingers, so a terminal counts as eight stripes in parallel. Along a drain stripe the current gathers over 12.5 um of met1 and leaves at the strap, which counts as a third of the stripe's length.
+We count the path from the drawn layout with the kit's contact resistance (Magic's technology file, extraction section), terminal by terminal. A stripe of M2P holds 72 licons and 68 mcons, and each of its source stripes 76 via1s. A stripe of MHOLD holds 68 licons and 64 mcons, and each of its source stripes 72 via1s. Every stripe but the two end ones serves two fingers, so a terminal counts as half its fingers in stripes in parallel, 8 for M2P and 8.5 for MHOLD. Along a drain stripe the current gathers over the whole finger and leaves at one end, which counts as a third of the stripe's met1.
 
 .. list-table:: Gate path resistance, counted from the drawn layout
    :header-rows: 1
@@ -372,54 +374,60 @@ We count the path from the drawn layout with the kit's contact resistance (Magic
      - Counted
      - Ohm
    * - VDD pin to the VDD sheet
-     - 102 via2
-     - 0.03
+     - 68 via2
+     - 0.05
    * - VDD sheet
-     - about 4.8 um of met2 14.7 um wide, from the pin to the stripes spread over 12.8 um
+     - about 4.4 um of met2 15.6 um wide, from the pin to the stripes spread over 12.8 um
      - 0.04
    * - M2P source
      - via1, mcon and p+ licon of eight stripes (585 Ohm / 72 licons / 8)
      - 1.04
    * - M2P drain
-     - p+ licon, mcon and 12.5 um of met1 0.59 um wide, a third of it, eight stripes
-     - 1.15
+     - p+ licon, mcon, 12.5 um of met1 0.59 um wide at a third, and 0.6 um on to the strap, eight stripes
+     - 1.16
+   * - strap
+     - 1.4 um of met1 13 um wide
+     - 0.01
    * - MHOLD drain
-     - n+ licon (185 Ohm / 72 / 8), mcon, met1 and the step through the gate bar
-     - 0.47
+     - n+ licon (185 Ohm / 68 / 8.5), mcon and 11.8 um of met1 at a third
+     - 0.44
    * - MHOLD source
-     - n+ licon, mcon and via1 of eight stripes
-     - 0.35
-   * - gate sheet to the gate pin
-     - met2 sheet and 230 via2
+     - n+ licon, mcon and via1 of 8.5 stripes
+     - 0.34
+   * - gate sheet
+     - about 5.1 um of met2 11.9 um wide, from the stripes to the pin
      - 0.05
+   * - gate sheet to the gate pin
+     - 88 via2
+     - 0.04
    * - VDD pin to gate pin
      -
-     - 3.13
+     - 3.17
 
-The budget is 5 Ohm, and the p+ contacts of M2P's two terminals take two thirds of the count. With one licon column they alone would give 4.1 Ohm. ``make rc-core`` extracts the core with resistance (a copy of signoff/misfire_guard.toml with ``parasitics = "rc"`` on the core, in build/rc-core/) and reduces the extracted network between the pins and the device terminals with layout/path_resistance.py, with an equal current in every finger. It gives 1.37 Ohm from the VDD pin to M2P's sources, 2.65 Ohm from M2P's drains to MHOLD's drains and 0.56 Ohm from MHOLD's sources to the gate pin, 4.59 Ohm in all, against 14, 36 and 10 Ohm for the core as first drawn and 4.76 Ohm before the second gate bars. The extraction also charges the source and drain diffusion as a sheet (197 Ohm a square of p+, 120 Ohm of n+), which the count leaves out because the transistor model carries its own source and drain resistance. The extraction is therefore the upper of the two figures.
+The budget is 5 Ohm, and the p+ licons of M2P's two terminals take 2.03 Ohm of the count. With one licon column they alone would give 4.1 Ohm. ``make rc-core`` extracts the core with resistance (a copy of signoff/misfire_guard.toml with ``parasitics = "rc"`` on the core, in build/rc-core/) and reduces the extracted network between the pins and the device terminals with layout/path_resistance.py, with an equal current in every finger. On this drawing it gives 1.39 Ohm from the VDD pin to M2P's sources, 2.20 Ohm from M2P's drains to MHOLD's drains and 0.61 Ohm from MHOLD's sources to the gate pin, 4.20 Ohm in all. The second drawing, with MHOLD as 16 fingers of 12.5 um, gave 4.59 Ohm, and the core as first drawn 60 Ohm. The extraction also charges the source and drain diffusion as a sheet (197 Ohm a square of p+, 120 Ohm of n+), which the count leaves out because the transistor model carries its own source and drain resistance. The extraction is therefore the upper of the two figures.
 
 .. list-table:: 2 and 4 kV HBM peak at tt with 10 pF, extracted core, V
    :header-rows: 1
 
    * - Zap
      - Capacitance only (``signoff sim``)
-     - With resistance (``make rc-core`` deck, run to 40 ns)
-     - With resistance, one gate bar, no MKICK (earlier drawing)
+     - With resistance, run to 40 ns
+     - With resistance, second drawing, run to 40 ns
    * - 2 kV
-     - 2.867
+     - 2.868
+     - 2.859
      - 2.860
-     - 3.262
    * - 4 kV
      - 3.665
+     - 3.652
      - 3.655
-     - 3.669
 
-The capacitance-only column is ``signoff sim signoff/misfire_guard.toml hbm --corner tt --at cdomain=10p --at vzap=2000,4000`` on this drawing. The resistance column runs the decks that ``make rc-core`` writes, cut to 40 ns, because on the resistive netlist of this drawing the whole 1.5 us took more than 20 minutes a run and was stopped. Both peaks fall 13.1 ns into the zap, at the peak of the zap current, as in the capacitance-only runs. In the earlier drawing the 2 kV peak with resistance was the onset overshoot, 3.26 V at 0.55 ns, before the gate had risen. With the gate bars at both ends of M2P's and MHOLD's fingers, the highest rail in the first 2 ns is now 2.82 V at 0.53 ns at 2 kV and 2.99 V at 0.40 ns at 4 kV. Note that this drawing also added MKICK, which charges the gate on the zap's onset, so these runs do not tell the two changes apart.
+The capacitance-only column is ``signoff sim signoff/misfire_guard.toml hbm --corner tt --at cdomain=10p --at vzap=2000,4000`` on this drawing. The resistance columns run the same command on the configuration that ``make rc-core`` writes, with the hbm deck's transient cut to 40 ns. On the resistive netlist the whole 1.5 us takes more than 20 minutes a run, and the runs of ``make rc-core`` itself on this drawing were stopped unfinished after 20.5 minutes. The two 40 ns runs took 79 s together on two jobs. Every peak falls 13.1 ns into the zap, at the peak of the zap current. With resistance the highest rail in the first 2 ns is 2.82 V at 0.53 ns at 2 kV and 2.99 V at 0.40 ns at 4 kV, against 2.71 V and 2.92 V with capacitance only, so the path's resistance shows at the onset and not at the peak.
 
 Rings
 ~~~~~
 
-Every well and substrate region sits inside its own tap ring of 0.17 um tap with licons and li all round, 0.34 um from the diffusion it guards. Where nothing crosses a ring on met1, the ring also carries mcons under a met1 strip 0.29 um wide, so that via1s can land on it.
+Every well and substrate region sits inside its own tap ring of 0.17 um tap with licons and li all round, 0.34 um from the diffusion it guards and 0.3 um past a gate bar. Where nothing crosses a ring on met1, the ring also carries mcons under a met1 strip 0.29 um wide, so that via1s can land on it. R_det and R_kick are drawn without the generator's guard ring.
 
 .. list-table:: Tap rings
    :header-rows: 1
@@ -439,34 +447,34 @@ Every well and substrate region sits inside its own tap ring of 0.17 um tap with
    * - MHOLD
      - p+, VSS
      - left, right and top
-     - the outer ring on the right
+     - the outer ring on the right, by six met1 bars under the gate sheet
    * - MKICK, sharing MHOLD's top side
      - p+, VSS
      - right
-     - the outer ring on the right
+     - the outer ring on the right, by the same bars
    * - row A, in its n-well
      - n+, VDD
      - the tap side and the right end
-     - the right VDD spine, by three via1s
+     - the VDD spine, by one via1 and a met2 strap
    * - rows B, C and D, each
      - p+, VSS
      - the tap side and the right end
-     - the right VSS spine, by three via1s
+     - the first VSS spine, by two via1s and a met2 strap
    * - MREST, in its n-well
      - n+, VDD
      - none (the spines cross it)
-     - the VDD spine above it, by an mcon at each end
+     - the VDD spine that crosses it, by an mcon at each end
    * - MSETTLE_LEAK
      - p+, VSS
      - none
      - the VSS spine beside it, by an mcon at each end
 
-No diffusion is more than 6.6 um from a tap, the middle of M2P's and MHOLD's fingers being the farthest. The ring sides that columns or gate exits cross carry li only, so on a row's track side the ring is contacted but not strapped.
+On the GDS no diffusion is more than 7.0 um from a tap, the middle of M2P's fingers being the farthest. The ring sides that columns or gate exits cross carry li only, so on a row's track side the ring is contacted but not strapped.
 
 Pins
 ~~~~
 
-The pins lie on the right edge, which must face the BigFET. They are met3, labelled and drawn as pins in the top cell, and keep 1.4 um from C_hold's plate, as capm.11 and capm.2b ask. A met4 strap of the macro reaches VDD or VSS with via3s, and a met3 gate trunk joins the gate pin directly.
+The pins lie on the right edge, which must face the BigFET. They are met3, labelled and drawn as pins in the top cell, and keep 1.4 um from C_hold's capm and 1.2 um from its plate, as capm.11 and capm.2b ask. A met4 strap of the macro reaches VDD or VSS with via3s, and a met3 gate trunk joins the gate pin directly.
 
 .. list-table:: Pins, on the right edge from bottom to top
    :header-rows: 1
@@ -475,21 +483,25 @@ The pins lie on the right edge, which must face the BigFET. They are met3, label
      - Size (um)
      - Under it
    * - VSS
-     - 2.2 x 1.96
-     - the outer ring, through a met2 pad with 8 via2s
+     - 1.2 x 1.78
+     - the outer ring, through a met2 pad with 4 via1s and 3 via2s
    * - VDD
-     - 2.2 x 13.7
-     - the VDD sheet, through 102 via2s; C_hold's VDD plate lands on it with 66 via3s
+     - 1.2 x 13.72
+     - the VDD sheet, through 68 via2s; C_hold's VDD plate lands on it with 66 via3s
    * - gate
-     - 2.2 x 18.8
-     - the gate sheet, through 230 via2s
+     - 1.2 x 17.73
+     - the gate sheet, through 88 via2s
+
+The VDD sheet stops short of the VSS pin's pad at the bottom right and reaches the edge above it.
 
 Quiet nets
 ~~~~~~~~~~
 
-``x``, ``hold_n`` and ``bias`` are high-impedance during the on-time, and ``x`` also in standby. Each of their spines and tracks runs between two VSS spines or tracks, and ``bias`` sees no VDD wiring beside it. The spines run, from left to right, ``x``, VSS, ``hold_n``, VSS, ``bias``, VSS, VDD, ``on``, ``trig``, ``trig_n``, ``drv``, ``held``, ``gate``, ``settle``, VDD and VSS, with the outer ring left of ``x``. The tracks of each band are listed from the row outwards in BANDS, with the shielded nets between VSS slots. A VSS track beside a quiet one is drawn as far as that track runs, and a VSS spine beside a quiet spine as far as that spine. R_det lies between the outer ring and the rings of row D and MKICK, both p+ taps on VSS. ``kick`` has no track. R_kick stands between the VSS rings of rows C and D and those of MHOLD and MKICK, and MKICK's gate bar reaches it between MHOLD's top ring side and MKICK's diffusion. C_kick's ``kick`` plate lies over its own VDD plate, which covers no met3 of another net.
+``x``, ``hold_n`` and ``bias`` are high-impedance during the on-time, and ``x`` also in standby. The spines run, from left to right, ``gate``, ``held``, ``settle``, VDD, VSS, ``bias``, VSS, ``hold_n``, VSS, ``on``, ``trig`` and ``drv``, and then two VSS spines over R_det. ``gate`` and ``held`` come first, so that their band A tracks stop short of C_top. ``x`` has no spine. It runs on the ``x`` tracks of bands A and B, which the jumper between MP1's and MN1's gate bars joins (see ``trig_n`` below). Each quiet spine and track runs between two VSS spines or tracks, and ``bias`` sees no VDD wiring beside it. The tracks of each band are listed from the row outwards in BANDS, with the shielded nets between VSS slots. A VSS track beside a quiet one is drawn as far as that track runs, and a VSS spine beside a quiet spine as far as that spine.
 
-C_hold's ``hold_n`` plate lies over the VDD sheet of M2P, which carries no switching net, so its coupling to the rows is gone. C_det's VDD plate reaches under the met4 strap from its ``x`` plate to the ``x`` landing, so that strap does not face the gate sheet. In the extraction (``signoff extract signoff/trigger.toml trigger``) the largest coupling of ``x`` to a switching net is 0.30 fF, to ``on``, and of ``hold_n`` 0.89 fF, to ``trig``, against 2.9 fF and 2.8 fF in the core as first drawn. ``x`` couples 0.46 fF to the quiet ``kick``. ``kick`` itself carries 11.7 fF to VDD, 5.5 fF to VSS and 4.1 fF to ``gate``, the last mostly where MKICK's gate bar runs under the ``gate`` sheet, and less than 0.3 fF to any other net.
+R_det stands between MREST's ring (n+, VDD) on its left and the rings of M2P (n+, VDD) and MHOLD (p+, VSS) on its right. The ``drv`` spine runs along its ``x`` leg, 0.155 um from the poly, and the extraction finds 0.05 fF from ``x`` to ``drv`` in all. ``kick`` has no track. R_kick stands above R_det, left of the gate path, and MKICK's gate bar reaches its lower head across MKICK's ring. C_kick's ``kick`` plate lies over its own VDD plate, which covers no met3 of another net. C_hold's ``hold_n`` plate lies over the VDD sheet of M2P, which carries no switching net. C_det's VDD plate reaches under the met4 strap from its ``x`` plate to the ``x`` landing, so that strap does not face the gate sheet.
+
+In the extraction (``signoff extract signoff/trigger.toml trigger``, the wiring capacitors summed by the other net) the largest coupling of ``x`` to a switching net is 0.40 fF, to ``settle``, and of ``hold_n`` 0.84 fF, to ``trig``. ``kick`` carries 4.1 fF to ``gate``, mostly where MKICK's gate bar runs under the ``gate`` sheet. ``settle``, C_settle's plate, couples to ``on`` by design.
 
 .. list-table:: Extracted wiring on the quiet nets, fF
    :header-rows: 1
@@ -499,34 +511,63 @@ C_hold's ``hold_n`` plate lies over the VDD sheet of M2P, which carries no switc
      - VSS
      - other nets
    * - ``hold_n``
-     - 38.6
-     - 22.0
-     - 0.9 to ``trig``, 0.7 to ``bias``, 0.5 each to ``x``, ``on`` and ``drv``, 0.4 to ``settle``, 0.3 to ``held``
+     - 38.4
+     - 17.7
+     - 1.0 to ``bias``, 0.8 to ``trig``, 0.7 to ``settle``, 0.5 to ``on``, 0.4 to ``drv``, 0.2 each to ``top``, ``x`` and ``gate``
    * - ``bias``
-     - 5.4
-     - 36.5
-     - 0.8 to ``settle``, 0.7 to ``hold_n``, 0.4 to ``on``, 0.3 to ``drv``, 0.1 each to ``trig`` and ``x``
+     - 5.2
+     - 28.0
+     - 1.0 to ``hold_n``, 0.5 to ``settle``, 0.4 to ``on``, 0.3 each to ``x`` and ``drv``, 0.2 each to ``trig`` and ``gate``, 0.1 to ``top``
    * - ``x``
-     - 7.4
-     - 18.5
-     - 0.5 each to ``hold_n`` and ``kick``, 0.3 each to ``on`` and ``gate``, 0.2 each to ``trig_n`` and ``settle``
+     - 6.9
+     - 12.6
+     - 0.5 to ``kick``, 0.4 to ``settle``, 0.3 to ``bias``, 0.2 each to ``gate``, ``trig_n`` and ``hold_n``
    * - ``settle``
-     - 1.1
-     - 6.1
-     - 3.0 to ``on``, 1.3 to ``gate``, 0.8 to ``bias``, 0.5 to ``drv``, 0.4 to ``hold_n``, 0.3 each to ``trig`` and ``held``
+     - 1.4
+     - 5.7
+     - 3.3 to ``on``, 1.6 to ``held``, 0.7 to ``hold_n``, 0.5 each to ``drv`` and ``bias``, 0.4 each to ``x`` and ``trig``, 0.3 to ``top``
    * - ``kick``
-     - 11.7
-     - 5.5
+     - 11.8
+     - 5.9
      - 4.1 to ``gate``, 0.5 to ``x``, 0.3 to ``top``
 
-Most of the 38 fF between ``hold_n`` and VDD lies between C_hold's plate and the VDD sheet below it, so it adds to C_hold's 380 fF. That lengthens the on-time by a few per cent (see Results). ``settle``, C_settle's plate, couples to ``on`` by design.
+Most of the 38 fF between ``hold_n`` and VDD lies between C_hold's plate and the VDD sheet below it, so it adds to C_hold's 380 fF and lengthens the on-time (see Results).
+
+The node trig_n
+~~~~~~~~~~~~~~~
+
+``trig_n`` is pulled up only by MP1, a weak lvt device of 0.42/0.5, and its wiring to every net that stays low on a slow power-up must be lifted with the rail. It therefore stays inside the detector and has no spine or track. In row A, MP1's drain is joined on met1 to MP2's gate exit at the row's track-side edge, and in row B, MN1's drain to MN2's the same way. MP2's and MN2's gate bars face each other across the taps of rows A and B and are joined by a met2 jumper. Two more jumpers join MP1's and MN1's gate bars on ``x`` and MHELDP's and MTOP_PD's on ``drv``, the last sparing band B a ``drv`` track.
+
+.. list-table:: Extracted wiring on ``trig_n``, fF (``signoff extract signoff/trigger.toml trigger``)
+   :header-rows: 1
+
+   * - Other net
+     - fF
+   * - VDD
+     - 1.17
+   * - VSS
+     - 1.93
+   * - ``x``
+     - 0.21
+   * - ``trig``
+     - 0.17
+   * - ``hold_n`` and ``drv``
+     - 0.05 each
+   * - ``bias``
+     - 0.009
+   * - ``settle``
+     - 0.004
+   * - all but VDD
+     - 2.42
+
+The 2.42 fF to nets other than VDD stay within the 3 fF that this drawing allows ``trig_n``. The second drawing, which ran ``trig_n`` on a spine and on tracks beside ``trig`` and ``on``, put 13.4 fF on it, 9.9 fF of that to nets that stay low on a ramp (4.0 fF to ``trig``, 3.2 fF to VSS and 2.7 fF to ``on``).
 
 Divider
 ~~~~~~~
 
-C_top and C_bot are sixteen 3 x 3 um units in a 4 x 4 array at a pitch of 4.84 um, one unit for each of the netlist's sixteen instances. C_top takes the corner next to C_hold, so its VDD plate joins C_hold's VDD plate on met4 across the gap and no VDD strap crosses the array. Its ``bias`` plate drops through a via2 onto the ``bias`` track of row A, between two VSS tracks, and only ``bias``, ``hold_n`` and VSS tracks run under it. The fifteen C_bot units share one VSS met3 sheet with a hole around C_top, and their ``bias`` plates are joined by a tree of 0.6 um met4 straps, up each column and along C_top's row, because every strap over the sheet adds ``bias`` to VSS capacitance. The drawn ratio is 1:15 in area and perimeter, as in the schematic, and LVS merges the C_bot units.
+C_top and C_bot are sixteen 3 x 3 um units in a 4 x 4 array, one unit for each of the netlist's sixteen instances. The units sit at a pitch of 3.84 um, and 4.84 um and 4.5 um beside C_top's column and above its row, where the gap around C_top's island is wider. C_top takes the bottom right corner, next to C_hold, so its VDD plate joins C_hold's VDD plate on met4 across the gap and no VDD strap crosses the array. Its ``bias`` plate drops through a via2 onto band A's ``bias`` track, between two VSS tracks, and only the ``bias``, ``hold_n``, ``x`` and VSS tracks run under it. The fifteen C_bot units share one VSS met3 sheet with a hole around C_top, and their ``bias`` plates are joined by a tree of 0.6 um met4 straps, up each column and along C_top's row, because every strap over the sheet adds ``bias`` to VSS capacitance. The drawn ratio is 1:15 in area and perimeter, as in the schematic, and LVS merges the C_bot units.
 
-The bias bench now instantiates the trigger core itself, so signoff simulates the extracted divider. It holds ``hold_n`` low through 1 kOhm on the flattened node ``xtrigger.hold_n``, as the block bench held it before, and steps the rail by 0.2 V. The wiring puts 5.3 fF from ``bias`` to VDD, which alone would lower k by 1.4%, and 36.0 fF to VSS, which alone would raise it by 1.8%. Together they move k by 0.4%.
+The bias bench instantiates the trigger core itself, so signoff simulates the extracted divider. It holds ``hold_n`` low through 1 kOhm on the flattened node ``xtrigger.hold_n`` and steps the rail by 0.2 V. The wiring puts 5.2 fF from ``bias`` to VDD and 28.0 fF to VSS, against 5.3 fF and 36.0 fF on the second drawing. The extracted core reads k 0.08% higher than the schematic at ss_cold and ff_hot and 0.28% higher at tt.
 
 .. list-table:: Share k of a 0.2 V rail step that reaches MREST's V_SG (bias bench)
    :header-rows: 1
@@ -534,12 +575,17 @@ The bias bench now instantiates the trigger core itself, so signoff simulates th
    * - Corner
      - Schematic (``signoff sim --schematic``)
      - Extracted core (``signoff sim``)
+   * - tt
+     - 0.81403
+     - 0.81629
    * - ss_cold
-     - 0.8300
-     - 0.8334
+     - 0.82995
+     - 0.83065
    * - ff_hot
-     - 0.8313
-     - 0.8347
+     - 0.83127
+     - 0.83192
+
+The runs are ``signoff sim signoff/misfire_guard.toml bias --corner tt`` and ``--corner ss_cold,ff_hot -j 2``, each with and without ``--schematic``.
 
 Devices
 ~~~~~~~
@@ -548,76 +594,74 @@ Devices
    :header-rows: 1
 
    * - Place
-     - Devices
+     - Devices, left to right
    * - row A (PMOS)
-     - MHELDP lvt 1/0.35, MSP 2/0.15, MP1 lvt 0.42/2, MP2 6/0.15 as 2 fingers, M1P 2/0.15
+     - MP1 lvt 0.42/0.5, MP2 6/0.15 as 2 fingers, MSP 2/0.15, M1P 2/0.15, MHELDP lvt 1/0.35
    * - row B (NMOS)
-     - MCLR 0.42/0.15, MCLR_SETTLE 0.42/0.15, MSET_SETTLE 2/0.15, MSET 10/0.15 as 4 fingers, MN1 2/0.15, MN2 1/0.15, MSN 1/0.15
+     - MN1 2/0.15, MN2 1/0.15, MSN 1/0.15, MSET 10/0.15 as 3 fingers, MTOP_PD 1/0.5, MSET_SETTLE 2/0.15, MCLR 0.42/0.15, MCLR_SETTLE 0.42/0.15
    * - row C (NMOS)
-     - M1N and MFAST 8/0.15 as 4 fingers each, M2N 0.42/2, MDRAIN lvt 0.42/1, MHELDN 2/0.15
+     - M1N and MFAST 8/0.15 as 3 fingers each, M2N 0.42/2, MHELDN 2/0.15, MDRAIN lvt 0.42/1
    * - row D (NMOS)
-     - MOVER1 to MOVER4 1/0.15 as one chain, MBLEED lvt 10/0.5 as 4 fingers, MBLEED_ON lvt 40/0.15 as 8 fingers
-   * - gate path
-     - M2P 200/0.18 and MHOLD lvt 200/0.15, each as 16 fingers of 12.5 um with two contact columns a stripe and a gate bar at both ends, MKICK 80/0.15 as 16 fingers of 5 um
+     - MOVER1 to MOVER4 1/0.15 as one chain, MBLEED lvt 10/0.5 as 3 fingers, MBLEED_ON lvt 40/0.15 as 10 fingers
+   * - gate path, bottom to top
+     - M2P 200/0.18 as 16 fingers of 12.5 um, MHOLD lvt 200/0.15 as 17 fingers of 11.765 um, MKICK 80/0.15 as 17 fingers of 4.705 um
    * - under the spines
      - MREST 0.42/20 and MSETTLE_LEAK 0.42/10 upright, each in its own ring
-   * - along the top edge
-     - R_det res_high_po 0.35 x 28 um
-   * - between the rows and the gate path
+   * - under the last two spines
+     - R_det res_high_po 0.35 x 35 um, bent once
+   * - above R_det
      - R_kick res_high_po 0.35 x 3 um, upright
-   * - over the rows and the gate path
+   * - over the devices
      - C_hold 13 x 14.5 um, C_det 10 x 5 um, C_kick 10 x 10 um, C_settle 5 x 5 um, C_top and C_bot as a 4 x 4 array of 3 x 3 um units
 
-MHELDP is the first device of row A, so that its ``held`` and ``gate`` tracks stay clear of C_top's ``bias`` plate, and its source is the ``gate`` net in row A's VDD well. The four MOVER diodes share one diffusion in row D, and only VDD and ``gate`` leave it on tracks. Each gate meets the node on its left on li through a contact pad, the pads of MOVER1 and MOVER3 on the tap side and those of MOVER2 and MOVER4 on the track side, so two pads never face each other across a gate. ``bleed`` stays in row D's band, while ``held`` has a spine, because MHELDP in row A, MHELDN in row C and MBLEED_ON in row D all use it. Rows C and D face each other with their taps 0.3 um apart, and one p implant spans the gap (psdm.1).
+The schematic writes M2P and MHOLD with nf=40 and MKICK with nf=16, the finger counts of the circuit's design, while the drawing has the counts above. LVS merges the fingers and compares the total width, so the two views match. Each finger's width is the total divided by the finger count, rounded to the 5 nm grid, so MKICK is drawn 79.985 um wide and MHOLD 200.005 um, which LVS accepts.
 
-MREST and MSETTLE_LEAK stand upright under the spines, and each terminal runs on li to its own spine inside the device's ring. MP1, MHELDP, MDRAIN, MBLEED and MBLEED_ON get an lvtn implant reaching 0.18 um past their gates, and MHOLD one over its whole row. Magic asks 0.36 um between an lvt gate and any other gate (lvtn.3a) and 0.415 um in the source and drain direction (lvtn.3b), which the 0.3 um between devices already gives. LVS merges the fingers and compares the total width.
+MHELDP is the last device of row A, and its source is the ``gate`` net in row A's VDD well. The four MOVER diodes share one diffusion in row D, and only VDD and ``gate`` leave it on tracks. Each gate meets the node on its left on li through a contact pad, the pads of MOVER1 and MOVER3 on the tap side and those of MOVER2 and MOVER4 on the track side, so two pads never face each other across a gate. ``bleed`` stays in row D's band, while ``held`` has a spine, because MHELDP in row A, MHELDN in row C and MBLEED_ON in row D all use it. Rows C and D face each other with their taps 0.3 um apart, and one p implant spans the gap (psdm.1).
 
-Each bottom plate of C_hold, C_settle and C_top reaches a track of its net through a via2 at least 0.1 um outside its capm, and the C_bot sheet drops onto a VSS spine between two unit rows, where no met2 crosses the spine column. Each top plate runs on met4 to a met3 landing at least 1.34 um from every capm, C_settle's on an ``on`` track and C_det's on an ``x`` track. C_det's VDD plate is joined on met4 to C_hold's top plate below it. C_kick's top plate runs on met4 to a landing left of the gate path, at least 1.2 um from its VDD plate, and its VDD plate continues C_det's. Magic keeps every capm 1.34 um from any met3 that is not its own plate (capm.11), and KLayout's deck keeps a bottom plate 1.2 um from other met3 (capm.2b), which set every gap between capacitors and the pins.
+MREST and MSETTLE_LEAK stand upright under the spines, and each terminal runs on li to its own spine inside the device's ring. MP1, MHELDP, MDRAIN, MBLEED and MBLEED_ON get an lvtn implant reaching 0.18 um past their gates, shared where two lvt devices stand side by side, and MHOLD one over its whole row. Magic keeps a regular gate 0.36 um from an lvt gate (lvtn.3a) and 0.415 um from the implant along its source and drain (lvtn.3b). The gates of two neighbouring devices lie 1.13 um apart, which leaves room for both.
+
+Each bottom plate of C_hold, C_settle and C_top reaches a track of its net through a via2 0.2 um outside its capm, and the C_bot sheet drops onto a VSS spine off every capm, where no met2 crosses the spine column. Each top plate runs on met4 to a met3 landing at least 1.34 um from every capm, C_settle's on band C's ``on`` track and C_det's on band B's ``x`` track. C_det's VDD plate is joined on met4 to C_hold's top plate below it. C_kick's top plate runs on met4 to the landing on R_kick's lower head, at least 1.2 um from its VDD plate, and its VDD plate continues C_det's. Magic keeps every capm 1.34 um from any met3 that is not its own plate (capm.11), and KLayout's deck keeps a bottom plate 1.2 um from other met3 (capm.2b), which set every gap between capacitors and the pins.
 
 Results
 ~~~~~~~
 
-The core measures 39.62 x 39.74 um, 1574 um2 with its rings, against the plan's 1200 um2. Before the release and edge-kick devices it measured 37.25 x 31.47 um (1172 um2). Its height is now the gate path, M2P, MHOLD and MKICK with their rings and straps, and the strip of R_det. Row D, beside MKICK, fills the height that MKICK adds to the rows column. Its width grew by 2.4 um, 0.8 um for the ``held`` and ``gate`` spines, 1.1 um because row C got longer with M2N at 0.42/2, MDRAIN and MHELDN, and 0.5 um for the room R_kick needs between the rings. C_kick lies over MKICK and the top of MHOLD and adds no area. The last whole ``signoff run signoff/trigger.toml`` took 28 s. It found no DRC marker in the kit's KLayout deck or in Magic's full rules, matched LVS with MP1, MHELDP, MDRAIN, MBLEED, MBLEED_ON and MHOLD extracted as lvt devices, met core_ontime at every corner (1278 ns at worst, ss_cold) and caught the planted layout fault (mim_via_on_top_track, by LVS). It extracted 532 fF of wiring, against 400.5 fF before the new devices.
+The core measures 34.87 x 35.75 um, 1246.6 um2 with its rings. This is the third drawn attempt at the 1000 um2 goal that signoff/trigger.toml holds. The second drawing measured 39.62 x 39.74 um (1574 um2), and the first, before the release and edge-kick devices, 37.25 x 31.47 um (1172 um2). The gate path, with M2P, MHOLD, MKICK, their rings and MKICK's drain strap, sets the height, and the rows column with its four rows and 36 met2 tracks ends 0.01 um lower. Across, the rows take 12.6 um, the spines with MREST, MSETTLE_LEAK and R_det under them 6.8 um, and the gate path with the pins 15.5 um.
 
-1000 um2, the goal that signoff/trigger.toml still holds from the earlier budget, is not reachable with these devices and rings, and neither is the plan's 1200 um2. The gate path alone, two 200 um devices of two contact columns and the 80 um follower in their rings, takes about 16 x 36 um (580 um2). signoff's goals check therefore reports the goal as missed, and we left the goal as it is.
+Measured on the GDS, the tap rings with all they enclose, the n-wells, the implants of R_det and R_kick and the outer ring cover 899 um2. Most of the other 350 um2 is the 36 tracks, which take 16.6 um of the rows column's height (about 200 um2), the spacing between wells and rings, and the pins. 1000 um2 would need the tracks drawn over the devices, which is a fourth floorplan. signoff's goals check therefore reports the goal as missed, and the goal stays as it is.
+
+The last ``signoff run signoff/trigger.toml`` took 22 s and ended SIGNOFF OPEN on the area goal alone. It found no DRC marker in the kit's KLayout deck or in Magic's full rules, matched LVS (51 devices and 3 ports) with MP1, MHELDP, MDRAIN, MBLEED, MBLEED_ON and MHOLD extracted as lvt devices, met core_ontime at every corner and caught the planted layout fault mim_via_on_top_track by LVS. It extracted 499.8 fF of wiring, against 532 fF on the second drawing.
 
 .. list-table:: On-time of the core bench (the pulse deck, 5 V / 50 Ohm, 10 pF), ns
    :header-rows: 1
 
    * - Corner
-     - Extracted, with the release and edge-kick devices (signoff run signoff/trigger.toml)
-     - Extracted, before them (whole signoff run)
-     - Extracted, first drawing (whole signoff run)
-     - Schematic (``signoff sim --schematic``)
+     - Extracted, third drawing (``signoff run signoff/trigger.toml``)
+     - Extracted, second drawing (the same run then)
+     - Schematic (``signoff sim signoff/trigger.toml core --schematic``)
    * - tt
+     - 1358
      - 1371
-     - 1351
-     - 1305
-     - 1132
+     - 1146
    * - ss_cold
+     - 1262
      - 1278
-     - 1241
-     - 1203
-     - 1051
+     - 1071
    * - ss_hot
+     - 1418
      - 1438
-     - 1407
-     - 1354
-     - 1169
+     - 1187
    * - ff_hot
+     - 1723
      - 1741
-     - 1709
-     - 1646
-     - 1412
+     - 1433
    * - ff_hot_lowrc
+     - 1397
      - 1415
-     - 1387
-     - 1329
-     - 1108
+     - 1125
 
-With the release and edge-kick devices the on-time is 1 to 3% longer than before them. The drawing before these devices held the gate 3 to 4% longer than the first drawing did, because C_hold's plate now lies over the VDD sheet and ``hold_n`` carries 38 fF to VDD instead of 21 fF. The whole run of CI on a clean clone, with this drawing extracted, gives a pulse on-time of 1278 ns at ss_cold (1211 ns at worst over 30 mismatch samples there), a 2 kV HBM peak of 2.87 V at tt and 3.02 V at ss_hot, a 2 A vf-TLP peak of 4.57 V at ss_hot, and k = 0.833 on the bias bench at ss_cold (The whole clamp with the drawn core).
+The extracted core holds the gate 18 to 24% longer than the schematic, part of it through ``hold_n``'s 38 fF to VDD. The second drawing's column was measured on the earlier circuit (MP1 at 0.42/2, R_det at 28 um, no MTOP_PD), so the 1 to 1.4% between the two extracted columns is not the layout's alone. The clamp's whole run, ``signoff run signoff/misfire_guard.toml``, has not been repeated on this drawing, so the figures of the next part belong to the second drawing. On this drawing only the bias bench and the zaps at tt above have been simulated with the whole clamp.
 
-Magic extracts R_det under the kit's fixed-width name, sky130_fd_pr__res_high_po_0p35, while the schematic uses sky130_fd_pr__res_high_po with w = 0.35. In the model set that signoff simulates both give the same resistance (28.8 kOhm at tt), and signoff's LVS matches them.
+Magic extracts R_det under the kit's fixed-width name, sky130_fd_pr__res_high_po_0p35 (l = 35.01), while the schematic uses sky130_fd_pr__res_high_po with w = 0.35 and l = 35. In the model set that signoff simulates both give 35.8 kOhm at tt (an ngspice operating point with the includes of signoff's tt deck), and signoff's LVS matches them.
 
 The whole clamp with the drawn core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
