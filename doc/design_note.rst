@@ -172,7 +172,7 @@ Bias network
 
 In the published circuit the PMOS gate sits on a divider of two device capacitances, so its gate drive is a fixed fraction of the supply. The plan we started from instead kept that fraction small (a large C_top and no C_bot) and relied on MCLR to ground ``bias`` early in the edge, so that the PMOS would remember the rail at that moment. That cannot work from an unpowered start. ``trig`` follows the rail from the first millivolt, MSET holds ``hold_n`` low all the way, MCLR never conducts, and ``bias`` rides up with the rail. In the first pulse run the PMOS saw 0.2 V of gate drive and the gate stayed high for the whole 2 us pulse.
 
-We therefore rebuilt the divider from kit MIM capacitors: C_top from VDD to ``bias``, in parallel with MREST's gate capacitance, and C_bot from ``bias`` to VSS. Both are drawn from one 3 x 3 um unit, one unit for C_top and fifteen for C_bot, so their ratio sets the share k of a rail step that reaches MREST's V_SG. The bias bench steps the rail of the trigger core by 0.2 V with ``hold_n`` held low and reads k = 0.83 at ss_cold and ff_hot on the schematic, so MREST's gate capacitance counts as about 2 fF per unit of C_bot. The drawn divider's wiring moves k by 0.4% (Layout of the trigger core). MCLR is kept for standby, where it grounds ``bias`` so MREST holds ``hold_n`` at the rail, and for the end of the on-time, where its turn-on as ``hold_n`` rises makes the release regenerative. Because C_bot holds ``bias`` near VSS whenever the rail moves slowly, a slow power-up turns MREST on before ``hold_n`` can droop (see the start-up row below).
+We therefore rebuilt the divider from kit MIM capacitors: C_top from VDD to ``bias``, in parallel with MREST's gate capacitance, and C_bot from ``bias`` to VSS. Both are drawn from one 3 x 3 um unit, one unit for C_top and fifteen for C_bot, so their ratio sets the share k of a rail step that reaches MREST's V_SG. The bias bench steps the rail of the trigger core by 0.2 V with ``hold_n`` held low and reads k = 0.83 at ss_cold and ff_hot on the schematic, so MREST's gate capacitance counts as about 2 fF per unit of C_bot. The drawn divider's wiring raises k by 0.28% at tt and 0.08% at ss_cold and ff_hot (Layout of the trigger core, bias bench). MCLR is kept for standby, where it grounds ``bias`` so MREST holds ``hold_n`` at the rail, and for the end of the on-time, where its turn-on as ``hold_n`` rises makes the release regenerative. Because C_bot holds ``bias`` near VSS whenever the rail moves slowly, a slow power-up turns MREST on before ``hold_n`` can droop (see the start-up row below).
 
 Holding output stage
 ~~~~~~~~~~~~~~~~~~~~
@@ -393,7 +393,7 @@ The powerup bench raises the supply from 0 to vdd in 1 us, 100 us and 10 ms at f
 Run time
 ~~~~~~~~
 
-One ngspice run on one thread, with the core extracted (``make bench-times`` after ``make check``), takes 70.0 s for hbm, 4.0 s for the powered zap, 17.4 s for pulse, 3.4 s for release, 1.8 s for ramp, 6.4 s for noise and 0.6 s for standby at tt, and 3.3 s for release at ss_cold. The plan budgets 20 s for pulse and ramp and 60 s for the others. hbm misses that by 10 s, because its 10 ps steps run over the whole 1.5 us on the extracted netlist. With 20 ps steps it takes 30 to 36 s, but reads the 2 kV peak 0.4 to 1% low at tt, ss_cold and ss_hot (exploratory runs of the same deck), so we keep 10 ps. The pulse deck's 50 ps steps cost a factor of six over the 1 ns steps it had. The whole ``signoff run signoff/misfire_guard.toml`` took 988 s in the run of CI on a clean clone of this release, 31 s of it the two faults, and the trigger core's own run 18 s. ``make check`` took 1034 s there, against the 30 minutes that CI aims at. The 60 bond-wire runs take about 8 s each on the schematic core and the vf-TLP runs a few seconds. The single-bench times above are from the first drawing and have not been rerun. Of the rows, the model bench takes longest: its block decks and its 10 us transistor pulse take about three minutes a corner on one thread, and it runs at seven corners.
+One ngspice run on one thread, with the core extracted (``make bench-times`` after ``make check``), takes 70.0 s for hbm, 4.0 s for the powered zap, 17.4 s for pulse, 3.4 s for release, 1.8 s for ramp, 6.4 s for noise and 0.6 s for standby at tt, and 3.3 s for release at ss_cold. The plan budgets 20 s for pulse and ramp and 60 s for the others. hbm misses that by 10 s, because its 10 ps steps run over the whole 1.5 us on the extracted netlist. With 20 ps steps it takes 30 to 36 s, but reads the 2 kV peak 0.4 to 1% low at tt, ss_cold and ss_hot (exploratory runs of the same deck), so we keep 10 ps. The pulse deck's 50 ps steps cost a factor of six over the 1 ns steps it had. The whole ``signoff run signoff/misfire_guard.toml`` took 988 s in the run of CI on a clean clone of this release, 31 s of it the two faults, and the trigger core's own run 18 s (22 s on the third drawing, outside CI). ``make check`` took 1034 s there, against the 30 minutes that CI aims at. The 60 bond-wire runs take about 8 s each on the schematic core and the vf-TLP runs a few seconds. The single-bench times above are from the first drawing and have not been rerun. Of the rows, the model bench takes longest: its block decks and its 10 us transistor pulse take about three minutes a corner on one thread, and it runs at seven corners.
 
 Layout of the trigger core
 --------------------------

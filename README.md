@@ -90,7 +90,7 @@ The tables below come from the last whole `signoff run` of each configuration, w
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, Magic, the SKY130 kit under `$PDK_ROOT` and Python 3.11. Only a last line of SIGNOFF PASS is signed off. In their last whole runs (tables above) the clamp's configuration ends SIGNOFF PASS and the trigger core's SIGNOFF OPEN, because the core with its tap rings and the new release and edge-kick devices measures 1574 um2 against the 1000 um2 goal of the first plan (and 1200 um2 in the plan's later budget). That goal is out of reach with these devices and stands in signoff/pending, which CI prints, together with the rows of the drawn BigFET and of the whole macro, which are not drawn yet. The clamp's configuration also runs the Python model's bench at each corner, which holds the model to the transistors in the rows model_ontime and model_ontime_100p, and its two planted circuit faults (driver_from_hold and mrest_short_channel). The trigger core's configuration plants the layout fault.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, Magic, the SKY130 kit under `$PDK_ROOT` and Python 3.11. Only a last line of SIGNOFF PASS is signed off. In their last whole runs (tables above) the clamp's configuration ends SIGNOFF PASS and the trigger core's SIGNOFF OPEN, because the core with its tap rings, drawn a third time, measures 1246.6 um2 against the 1000 um2 goal of the first plan (and 1200 um2 in the plan's later budget). That goal is out of reach after three recorded drawings and stands in signoff/pending, which CI prints, together with the rows of the drawn BigFET and of the whole macro, which are not drawn yet. The clamp's configuration also runs the Python model's bench at each corner, which holds the model to the transistors in the rows model_ontime and model_ontime_100p, and its two planted circuit faults (driver_from_hold and mrest_short_channel). The trigger core's configuration plants the layout fault.
 
 ## Raw files
 
