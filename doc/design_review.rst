@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first circuit, each time by reading the requirements and the plan and working concrete cases by hand. Its third revision, which added the holding output stage, was reviewed once more in the same way (H1 to H5), and the holding stage as built, where it departs from that revision, was read by one more reviewer who had no part in it (G1 onwards). The built macro was then reviewed from its netlists, benches and drawn core (B1 to B7), and the plan's fourth revision, which answers that review, once more (P1 to P5). P2, P3 and P4 belong to the drawn BigFET and macro, which come after this release, and stay open. The table keeps every fault that was shown, what we did about it and the run or test that now covers it. R1 to R6 come from the first review, S1 to S3 from the second. A failing case gives the figures that showed the fault when it was found. The fixes and the tests give the figures of the last whole ``signoff run signoff/misfire_guard.toml``, with the trigger core extracted, unless a row says otherwise.
+The plan was reviewed twice before and during the first circuit, each time by reading the requirements and the plan and working concrete cases by hand. Its third revision, which added the holding output stage, was reviewed once more in the same way (H1 to H5), and the holding stage as built, where it departs from that revision, was read by one more reviewer who had no part in it (G1 onwards). The built macro was then reviewed from its netlists, benches and drawn core (B1 to B7), and the plan's fourth revision, which answers that review, once more (P1 to P5). P2, P3 and P4 belong to the drawn BigFET and macro, which come after this release, and stay open. The macro with its slow release, edge kick and redrawn core was then reviewed from its netlists, benches and runs (C1 to C5), and the plan's fifth revision, which re-centres the detector on the drawn core, once more (D1 to D3). The table keeps every fault that was shown, what we did about it and the run or test that now covers it. R1 to R6 come from the first review, S1 to S3 from the second. A failing case gives the figures that showed the fault when it was found. The fixes and the tests give the figures of the last whole ``signoff run signoff/misfire_guard.toml``, with the trigger core extracted, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,43 @@ The plan was reviewed twice before and during the first circuit, each time by re
      - serious
      - Closed for the core: M2P and MHOLD carry two contact columns along every stripe, counted in the path resistance (B3). Open for the BigFET, which carries two columns when it is drawn.
      - B3's count and ``make rc-core``; the BigFET's rails with its drawing.
+   * - C1
+     - The 20 ns power-up fired the clamp under mismatch at ff_hot: 7 of 30 samples drew about 312 mA for about 1 us. On the core's second drawing the nominal firing slope was 0.099 to 0.104 V/ns at ff_hot, against 0.14 V/ns on the schematic blocks, because ``trig_n`` carried 13.4 fF of wiring, 9.9 fF of it to nets that stay low on a ramp, which its weak pull-up had to lift with the rail.
+     - serious
+     - MP1 is an lvt 0.42/0.5 instead of 0.42/2, R_det 35 um instead of 28 um (τ 3.7 ns at tt), and the third drawing puts the buffer beside the inverter and leaves ``trig_n`` 2.42 fF of wiring to nets other than VDD (Detector centring on the drawn core). ``make firing-slope`` on the extracted core: at rest up to 0.142 V/ns and firing from 0.143 V/ns at ff_hot, up to 0.343 and from 0.345 V/ns at the cold, fast-RC crossing; tt 0.215/0.216, ss_cold 0.191/0.192, ss_hot 0.279/0.281, ff_hot_lowrc 0.251/0.253.
+     - ramp_mc_fast, @CI_RAMP_MC_FAST@; slope_rests, slope_fires, slope_fires_cold_fast_rc and slope_fires_mc on the BigFET's channel current with the core extracted; ``make firing-slope``.
+   * - C2
+     - The detector sees the supply's peak slew, not its 20 ns average: a 20 ns raised-cosine power-up (peak 0.155 V/ns) and a 20 ns exponential one (peak 0.22 V/ns) fired the clamp at ff_hot nominal, and the datasheet gave no slew limit.
+     - moderate
+     - The datasheet states the supply's slew limits at each corner (Power-up slew). At ff_hot a raised cosine rests up to a peak slew of 0.157 V/ns and an exponential up to 0.267 V/ns. A 20 ns raised cosine rests there by only 1%, so the datasheet asks for a supply slew of at most 0.13 V/ns over the whole rise, a raised-cosine rise of at least 24 ns.
+     - ``make firing-slope``, its raised-cosine and exponential bisections.
+   * - C3
+     - The model's on-time error rose from 5.1% to 11.4 to 11.9% when the release became slow, because it did not carry the released gate's slow fall.
+     - moderate
+     - The model carries the gate's fall from a block simulation at the same corner (a fall deck of the output stage). Its on-time error on the third drawing is 0.29 to 1.27% at ff_hot, 0.95 to 1.73% at tt and 1.84 to 3.71% at ss_cold, under the 5% aim.
+     - ``make model`` on the third drawing; rows model_ontime, @CI_MODEL@.
+   * - C4
+     - ``make crossings`` and ``make model`` had not been rerun after the release and the edge kick changed the circuit.
+     - moderate
+     - Both rerun on the third drawing. @CROSSINGS@
+     - the crossings document and the model plots, each naming its run.
+   * - C5
+     - The core measured 1574 um² with its rings after two drawn attempts, against the 1000 um² goal.
+     - moderate
+     - The third drawing stacks the rows to the width of M2P and C_hold and measures 1246.6 um², with ``x`` and ``hold_n`` still shielded and the divider's wiring raising k by 0.28% at tt and 0.08% at ss_cold and ff_hot. The goal is not eased: after this third recorded attempt it stands in signoff/pending with 1246.6 um².
+     - the trigger configuration's area goal (pending); DRC and LVS of the core.
+   * - D1
+     - With the detector repaired the ramp row hung on the gate's capacitive lift: ``top`` had no pull-down, M2P's drain junction and wiring lifted it with the rail, and MHOLD passed that to the gate, so the BigFET drew 0.149 mA at ff_hot (exploratory run, second drawing), and 150 fF more from VDD to the gate gave 0.536 mA.
+     - serious
+     - MTOP_PD, a 1/0.5 NMOS from ``top`` to VSS gated by ``drv``: 0.072 mA in the same exploratory run, 0.292 mA with the 150 fF added. It is off for the whole on-time, and MHOLD blocks the gate from it at the release, so the slow release stays. The drawn BigFET and macro keep their added gate coupling to VDD within 50 fF.
+     - ramp and ramp_mc_fast, @CI_RAMP@; the release, on-time, vf-TLP, holding and bond-wire rows rerun with it, @CI_D1@.
+   * - D2
+     - τ alone could not centre the window: with ``trig_n``'s wiring removed the cold, fast-RC crossing fired at 0.33 to 0.40 V/ns, and a lower R_det to lift ff_hot would raise the crossing too.
+     - serious
+     - The plan's pfet_01v8_hvt buffer PMOS widened the ratio of the crossing's firing slope to ff_hot's from 2.80 to 2.82 and an lvt MN1 to 2.98, so neither was taken. Shortening MP1 narrowed it (2.80 at L = 2 um, 2.64 at 1, 2.58 at 0.7, 2.50 at 0.5 and at 0.35 um), and over 30 fixed-seed samples at ff_hot the spread fell from 5.8% to 2.2% one sigma (exploratory runs, second drawing with ``trig_n``'s wiring cut). R_det then rose to 35 um to bring the crossing under 0.385 V/ns. The bench bisects to 1%.
+     - ``make firing-slope``; slope_fires at 0.385 V/ns and slope_fires_mc at 0.5 V/ns with 30 samples at the crossing, @CI_SLOPE@.
+   * - D3
+     - A wider pull-up defeats itself, because MP1's gate is ``x`` and adds to C_det's lag, and ``trig_n``'s remaining wiring had no budget.
+     - serious
+     - MP1 stronger by length (0.42/0.5), and ``trig_n`` short, with 2.42 fF of wiring to nets other than VDD computed from the third drawing's extraction, within the 3 fF budget. It is not flanked by VDD over its whole length: 1.93 fF of the 2.42 fF go to VSS, against 1.17 fF to VDD, because ``trig_n`` stays inside the detector and crosses the taps between rows A and B on a met2 jumper.
+     - the extracted netlist's ``trig_n`` capacitors (Layout of the trigger core); ``make firing-slope`` at ff_hot.
