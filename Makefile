@@ -46,7 +46,7 @@ crossings: .venv/ready layout
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	for corner in $$($(PYTHON) doc/crossings.py --corners); do \
-		signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 3 \
+		signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 4 \
 			--out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
 		echo $$? > build/crossings/$$corner.exit; \
 		echo "$$corner: exit $$(cat build/crossings/$$corner.exit), $$(tail -n 1 build/crossings/$$corner.log)"; \

@@ -185,7 +185,7 @@ The plan was reviewed twice before and during the first circuit, each time by re
    * - C4
      - ``make crossings`` and ``make model`` had not been rerun after the release and the edge kick changed the circuit.
      - moderate
-     - Both rerun on the third drawing. @CROSSINGS@
+     - Both rerun on the third drawing. ``make crossings`` met every row at every crossing. The 4 kV stretch row came closest, 5.96 V against 6.0 V at ss, -40 C, low R and C, where the on-time ends 320 ns into the zap and the keeper holds the rail (Design failures).
      - the crossings document and the model plots, each naming its run.
    * - C5
      - The core measured 1574 um² with its rings after two drawn attempts, against the 1000 um² goal.
