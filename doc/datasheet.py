@@ -22,7 +22,7 @@ ONTIME_ROWS = ("ontime", "ontime_47p", "ontime_100p", "ontime_cold_fast_rc", "on
 # what each bench runs on
 NETLISTS = {
     "detect": "schematic blocks",
-    "bias": "schematic blocks",
+    "bias": "extracted core",
     "model": "model against the extracted core",
     "core": "extracted core",
 }

@@ -49,11 +49,11 @@ The figures under Results hold at each corner of process, supply and temperature
 Behaviour
 ---------
 
-In standby the macro draws a few nanoamperes at 1.8 V and 27 C, and a few hundred at the fast corner and 85 C. A 20 ns ramp of the supply passes at most about a tenth of a milliampere through the BigFET (at ff_hot), and the specified rail noise well under a microampere.
+In standby the macro draws a few nanoamperes at 1.8 V and 27 C, and a few hundred at the fast corner and 85 C. A 20 ns ramp of the supply passes at most about 0.07 mA through the BigFET (at ff_hot, and under mismatch there), and the specified rail noise well under a microampere.
 
 An ESD edge fires the clamp within a fraction of a nanosecond, and the clamp then stays on for about a microsecond, whatever the domain decoupling. A 2 kV zap is held until the tester's capacitor is down to a few volts. A charged-device edge of a few hundred picoseconds is faster than the detector's chain, so an edge kick (a small MIM into a follower from VDD to the gate) turns the BigFET on during the edge itself. The rows vftlp_2a (5.0 V) and the stretch rows vftlp_2a_goal and vftlp_1a (4.0 V) hold the rail's peak on a very fast TLP of 0.2 ns rise at 2 and 1 A. Above about 4.5 to 5 V four diodes from VDD hold the gate up whatever the on-time control does, so charge left on the rail after a long zap cannot creep up unclamped.
 
-If a fast supply edge fires the clamp while the chip is powered, a supply behind a resistance is held at the clamp's holding voltage until the on-time ends. The clamp then lets go slowly. Its stage-2 output turns off first, and the BigFET gate drains on a few tens of microamperes, so the gate takes about 70 to 150 ns to fall from its held level to 0.3 V (bondwire bench, ``signoff sim`` on the schematic core, every corner). A supply behind a package's bond wire (1 to 10 nH) therefore sees too small an L·dI/dt kick to fire the clamp again, and the rail recovers to the supply. The rows bondwire_release, bondwire_zap_peak and bondwire_zap_release hold this at every corner behind 0.2 Ohm with 1, 5 and 10 nH and 10 and 100 pF, for a 0.5 A, 2 ns kick and for a 2 kV zap on the powered rail. A small 0.5 A kick can fire the clamp only part way, when the rail's ringing ends the firing before the on-time has started. The gate then drains the same slow way within about 0.2 us. Behind a stiff supply the rail stays at the supply, and the held-on clamp draws 167 to 311 mA at 1.8 V over the corners (58 to 441 mA from 1.62 to 1.98 V) for the whole on-time. These currents come from the model bench's holding deck, the whole clamp with ``hold_n`` held low, in the run named under Results. The domain's power switch must therefore not ramp faster than 20 ns. The rows under Results give the other figures at their worst corners.
+If a fast supply edge fires the clamp while the chip is powered, a supply behind a resistance is held at the clamp's holding voltage until the on-time ends. The clamp then lets go slowly. Its stage-2 output turns off first, and the BigFET gate drains on a few tens of microamperes, so the gate takes about 70 to 150 ns to fall from its held level to 0.3 V (bondwire bench, ``signoff sim`` on the schematic core, every corner). A supply behind a package's bond wire (1 to 10 nH) therefore sees too small an L·dI/dt kick to fire the clamp again, and the rail recovers to the supply. The rows bondwire_release, bondwire_zap_peak and bondwire_zap_release hold this at every corner behind 0.2 Ohm with 1, 5 and 10 nH and 10 and 100 pF, for a 0.5 A, 2 ns kick and for a 2 kV zap on the powered rail. A small 0.5 A kick can fire the clamp only part way, when the rail's ringing ends the firing before the on-time has started. The gate then drains the same slow way within about 0.2 us. Behind a stiff supply the rail stays at the supply, and the held-on clamp draws 166 to 311 mA at 1.8 V over the corners (57 to 441 mA from 1.62 to 1.98 V) for the whole on-time. These currents come from the model bench's holding deck, the whole clamp with ``hold_n`` held low, in the run named under Results. The domain's power switch must therefore not ramp faster than 20 ns. The rows under Results give the other figures at their worst corners.
 
 Power-up slew
 -------------
@@ -118,11 +118,11 @@ The lowest firing point is at ff_hot for every shape. A 20 ns linear ramp (0.099
 Results
 -------
 
-Each row below is a figure of the specification or of our own, judged by the sign-off command at every corner it names. The trigger core is the netlist extracted from its layout, and the BigFET a schematic behind estimated buses (0.1 Ohm on each rail, 5 Ohm and 200 fF on the gate). The detect and bias rows run on the schematic blocks alone, and the model rows hold the Python model to the transistors. Margin is the distance from the worst figure to the limit, in the row's unit.
+Each row below is a figure of the specification or of our own, judged by the sign-off command at every corner it names. The trigger core is the netlist extracted from its layout, and the BigFET a schematic behind estimated buses (0.1 Ohm on each rail, 5 Ohm and 200 fF on the gate). The detect rows run on the schematic blocks alone, the bias row on the extracted core alone, and the model rows hold the Python model to the transistors. Margin is the distance from the worst figure to the limit, in the row's unit.
 
 .. begin rows: written by make results (doc/datasheet.py)
 
-From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, inputs b450d233822e).
+From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, inputs 952afb559574).
 
 .. list-table:: The clamp
    :header-rows: 1
@@ -138,7 +138,7 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - Status
    * - 2 kV HBM, peak rail voltage
      - at most 5
-     - 3.021
+     - 3.0216
      - V
      - ss_hot vzap=2000
      - 1.98
@@ -146,7 +146,7 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic
    * - Main function at typical: 2 kV HBM, peak rail voltage
      - at most 5
-     - 2.8673
+     - 2.8677
      - V
      - tt vzap=2000
      - 2.13
@@ -154,7 +154,7 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic
    * - 4 kV HBM, peak rail voltage
      - at most 6
-     - 3.94
+     - 3.9411
      - V
      - ss_hot vzap=4000
      - 2.06
@@ -162,47 +162,55 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic (stretch)
    * - On-time, 5 V / 50 Ohm pulse, gate above half the rail
      - at least 400
-     - 1278.4
+     - 1262.3
      - ns
      - ss_cold
-     - 878
+     - 862
      - extracted core, schematic BigFET
      - met on the schematic
    * - On-time under mismatch
      - at least 400
-     - 1319.5
+     - 1315.4
      - ns
-     - tt sample 8
-     - 920
+     - tt sample 17
+     - 915
      - extracted core, schematic BigFET
      - met on the schematic
    * - Release on a held 1.98 V / 50 Ohm step, gate below 0.3 V
      - at most 5
-     - 3.3278
+     - 3.2846
      - us
      - ff_hot
-     - 1.67
+     - 1.72
      - extracted core, schematic BigFET
      - met on the schematic
    * - 20 ns power-up ramp to 1.98 V, peak BigFET channel current
      - at most 1
-     - 0.1572
+     - 0.071227
      - mA
      - ff_hot
-     - 0.843
+     - 0.929
      - extracted core, schematic BigFET
      - met on the schematic
    * - Power-up ramp current under mismatch
      - at most 1
-     - 0.022854
+     - 0.010665
      - mA
-     - tt sample 22
-     - 0.977
+     - tt sample 27
+     - 0.989
+     - extracted core, schematic BigFET
+     - met on the schematic
+   * - Power-up ramp current under mismatch at the fast corners
+     - at most 1
+     - 0.072418
+     - mA
+     - ff_hot sample 27
+     - 0.928
      - extracted core, schematic BigFET
      - met on the schematic
    * - 500 MHz rail noise, 0.6 V p-p, peak BigFET channel current
      - at most 5
-     - 0.0003224
+     - 0.00033663
      - mA
      - ff_hot
      - 5
@@ -210,7 +218,7 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic
    * - Standby current, 1.8 V, 27 C
      - at most 300
-     - 3.0693
+     - 3.0681
      - nA
      - tt
      - 297
@@ -218,7 +226,7 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic
    * - Standby current, fast corner, 85 C
      - at most 2000
-     - 469.41
+     - 472.52
      - nA
      - ff_hot
      - 1.53e+03
@@ -226,18 +234,18 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic (stretch)
    * - Model on-time error against the transistors
      - at most 15
-     - 11.38
+     - 3.708
      - %
      - ss_cold
-     - 3.62
+     - 11.3
      - model against the extracted core
      - met on the schematic
    * - 0.5 V/ns ramp to 1.98 V: hold_n below the sense threshold
      - at least 0.1
-     - 0.91355
+     - 0.91521
      - V
      - ss_cold
-     - 0.814
+     - 0.815
      - schematic blocks
      - met on the schematic
    * - 0.1 V/ns ramp to 1.98 V: hold_n above the sense threshold
@@ -250,23 +258,55 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic
    * - 0.5 V/ns ramp, ss, -40 C, low R and C: hold_n below the sense threshold
      - at least 0.1
-     - 0.91425
+     - 0.91633
      - V
      - ss_hot temp=-40
-     - 0.814
+     - 0.816
      - schematic blocks
+     - met on the schematic
+   * - 0.13 V/ns linear ramp to 1.98 V, peak BigFET channel current
+     - at most 1
+     - 0.085089
+     - mA
+     - ff_hot slope=0.13
+     - 0.915
+     - extracted core, schematic BigFET
+     - met on the schematic
+   * - 0.385 V/ns linear ramp to 1.98 V, peak BigFET channel current
+     - at least 100
+     - 205.61
+     - mA
+     - ss_cold slope=0.385
+     - 106
+     - extracted core, schematic BigFET
+     - met on the schematic
+   * - 0.385 V/ns linear ramp, ss, -40 C, low R and C, peak BigFET channel current
+     - at least 100
+     - 208.1
+     - mA
+     - ss_hot slope=0.385 temp=-40
+     - 108
+     - extracted core, schematic BigFET
+     - met on the schematic
+   * - 0.5 V/ns linear ramp under mismatch, ss, -40 C, low R and C, peak BigFET channel current
+     - at least 100
+     - 205.81
+     - mA
+     - ss_hot slope=0.5 temp=-40 sample 6
+     - 106
+     - extracted core, schematic BigFET
      - met on the schematic
    * - On-time, 5 V / 50 Ohm pulse, ss, -40 C, low R and C, 10 to 100 pF
      - at least 400
-     - 1001.7
+     - 976.75
      - ns
-     - ss_hot cdomain=10p temp=-40
-     - 602
+     - ss_hot cdomain=100p temp=-40
+     - 577
      - extracted core, schematic BigFET
      - met on the schematic
    * - 2 kV HBM: voltage left on the 100 pF when the gate releases
      - at most 5
-     - 1.2802
+     - 1.277
      - V
      - ss_cold vzap=2000
      - 3.72
@@ -274,7 +314,7 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic
    * - 2 kV HBM, 100 pF domain decoupling, peak rail voltage
      - at most 5
-     - 3.021
+     - 3.0216
      - V
      - ss_hot cdomain=100p vzap=2000
      - 1.98
@@ -282,166 +322,166 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic
    * - On-time, 5 V / 50 Ohm pulse, 100 pF domain decoupling
      - at least 400
-     - 1271
+     - 1255
      - ns
      - ss_cold cdomain=100p
-     - 871
+     - 855
      - extracted core, schematic BigFET
      - met on the schematic
    * - On-time, 5 V / 50 Ohm pulse, 47 pF domain decoupling
      - at least 400
-     - 1273.4
+     - 1257.7
      - ns
      - ss_cold cdomain=47p
-     - 873
+     - 858
      - extracted core, schematic BigFET
      - met on the schematic
    * - Release on a held 1.62 V / 50 Ohm step, gate below 0.3 V
      - at most 5
-     - 4.1484
+     - 4.0953
      - us
      - ff_hot vstep=1.62
-     - 0.852
+     - 0.905
      - extracted core, schematic BigFET
      - met on the schematic
    * - On-time under mismatch at the corner where it is shortest
      - at least 400
-     - 1211.5
+     - 1206
      - ns
-     - ss_cold sample 8
-     - 812
+     - ss_cold sample 17
+     - 806
      - extracted core, schematic BigFET
      - met on the schematic
    * - Release under mismatch at the corner where it is longest
      - at most 5
-     - 3.4876
+     - 3.45
      - us
-     - ff_hot sample 22
-     - 1.51
+     - ff_hot sample 10
+     - 1.55
      - extracted core, schematic BigFET
      - met on the schematic
    * - Holding voltage, 5.5 V source through 50 Ohm (about 80 mA)
      - at most 1.7
-     - 1.6566
+     - 1.6576
      - V
      - ss_cold
-     - 0.0434
+     - 0.0424
      - extracted core, schematic BigFET
      - met on the schematic
    * - Holding voltage, 2.5 V source through 50 Ohm (about 20 mA)
      - at least 1.2
-     - 1.2726
+     - 1.2732
      - V
      - ff_hot
-     - 0.0726
+     - 0.0732
      - extracted core, schematic BigFET
      - met on the schematic
    * - Held rail, 3 V source steps in 1 ns: overshoot past the new level
      - at most 100
-     - 88.932
+     - 87.285
      - %
      - ss_hot cdomain=10p
-     - 11.1
+     - 12.7
      - extracted core, schematic BigFET
      - met on the schematic
    * - Held rail, 3 V source steps in 1 ns: settling within 10% of the step
      - at most 10
-     - 3.3425
+     - 3.2766
      - ns
      - ss_hot cdomain=100p
-     - 6.66
+     - 6.72
      - extracted core, schematic BigFET
      - met on the schematic
    * - Bias divider: share k of a 0.2 V rail step that reaches MREST's V_SG
      - at least 0.7
-     - 0.83341
+     - 0.83065
      - 
      - ss_cold
-     - 0.133
-     - schematic blocks
+     - 0.131
+     - extracted core
      - met
    * - 2 kV HBM on a rail at vdd behind 50 Ohm, peak rail voltage
      - at most 5
-     - 4.1792
+     - 4.0839
      - V
      - ff_hot_lowrc vzap=2000
-     - 0.821
+     - 0.916
      - extracted core, schematic BigFET
      - met on the schematic
    * - 2 kV HBM on a rail at vdd behind 50 Ohm: gate below 0.3 V and rail within 5% of the supply
      - at most 5
-     - 3.1558
+     - 3.0986
      - us
      - ff_hot vzap=2000
-     - 1.84
+     - 1.9
      - extracted core, schematic BigFET
      - met on the schematic
    * - Rail at vdd behind 0.2 Ohm and 1 to 10 nH, fired once by a 0.5 A kick: gate below 0.3 V
      - at most 5
-     - 1.3955
+     - 1.3499
      - us
      - ss_cold cdomain=100p lbond=10n
-     - 3.6
+     - 3.65
      - extracted core, schematic BigFET
      - met on the schematic
    * - 2 kV HBM on a rail at vdd behind 0.2 Ohm and 1 to 10 nH, peak rail voltage
      - at most 5
-     - 4.2017
+     - 4.1154
      - V
      - ff_hot_lowrc cdomain=10p lbond=10n vzap=2000
-     - 0.798
+     - 0.885
      - extracted core, schematic BigFET
      - met on the schematic
    * - 2 kV HBM on a rail at vdd behind 0.2 Ohm and 1 to 10 nH: gate below 0.3 V
      - at most 5
-     - 1.6641
+     - 1.6316
      - us
      - ss_cold cdomain=10p lbond=10n vzap=2000
-     - 3.34
+     - 3.37
      - extracted core, schematic BigFET
      - met on the schematic
    * - Very fast TLP, 0.2 ns rise, 2 A, peak rail voltage
      - at most 5
-     - 4.5728
+     - 4.5691
      - V
      - ss_hot vtlp=100
-     - 0.427
+     - 0.431
      - extracted core, schematic BigFET
      - met on the schematic
    * - Very fast TLP, 0.2 ns rise, 2 A, peak rail voltage, goal
      - at most 4
-     - 4.5728
+     - 4.5691
      - V
      - ss_hot vtlp=100
-     - -0.573
+     - -0.569
      - extracted core, schematic BigFET
      - missed on the schematic (stretch)
    * - Very fast TLP, 0.2 ns rise, 1 A, peak rail voltage
      - at most 4
-     - 4.0375
+     - 4.0282
      - V
      - ss_hot vtlp=50
-     - -0.0375
+     - -0.0282
      - extracted core, schematic BigFET
      - missed on the schematic (stretch)
    * - Supply rising to vdd in 1 us to 10 ms, peak BigFET channel current
      - at most 1
-     - 0.08229
+     - 0.081054
      - mA
      - ff_hot trise=10m
-     - 0.918
+     - 0.919
      - extracted core, schematic BigFET
      - met on the schematic
    * - Model on-time error against the transistors, 100 pF domain decoupling
      - at most 15
-     - 11.87
+     - 3.607
      - %
      - ss_cold cdomain=100p
-     - 3.13
+     - 11.4
      - model against the extracted core
      - met on the schematic
 
-From `signoff run signoff/trigger.toml` (signoff 1.6c, verdict OPEN, inputs beea5b178cc0).
+From `signoff run signoff/trigger.toml` (signoff 1.6c, verdict OPEN, inputs eb4be532dd98).
 
 .. list-table:: The trigger core alone
    :header-rows: 1
@@ -457,10 +497,10 @@ From `signoff run signoff/trigger.toml` (signoff 1.6c, verdict OPEN, inputs beea
      - Status
    * - Trigger core on the 5 V / 50 Ohm pulse, gate above half the rail
      - at least 400
-     - 1278.4
+     - 1262.3
      - ns
      - ss_cold
-     - 878
+     - 862
      - extracted core
      - met
 
@@ -492,11 +532,11 @@ A Python model (model/ in the repository) predicts the on-time at the holding vo
 
     C_hold(v) dv/dt = I_rest(V_hold, bias, v),  from the level the one-shot leaves until v reaches the sense threshold,
 
-with V_hold where the clamp's current meets the source's load line. The HBM peak comes from the tester's network into the clamp's held-on current, and the ramp and noise currents from the BigFET gate's coupling to the rail against the driver's pull-down. The model is held to the transistors on the on-time (rows model_ontime and model_ontime_100p). Its HBM peak, ramp and noise figures are printed beside the transistors' below and gate nothing. The ramp and noise currents are subthreshold currents of the BigFET, so the model gives only their order of magnitude, 2 to 7 times low. Its HBM peak misses the spike in the first nanosecond, before the gate has risen.
+with V_hold where the clamp's current meets the source's load line. The HBM peak comes from the tester's network into the clamp's held-on current, and the ramp and noise currents from the BigFET gate's coupling to the rail against the driver's pull-down. The model is held to the transistors on the on-time (rows model_ontime and model_ontime_100p). Its HBM peak, ramp and noise figures are printed beside the transistors' below and gate nothing. The ramp and noise currents are subthreshold currents of the BigFET, so the model gives only their order of magnitude: in the run named below it reads the ramp current from 0.97 to 2.0 times the transistors' and the noise current 2.1 to 3.5 times low. Its HBM peak misses the spike in the first nanosecond, before the gate has risen.
 
 .. begin model: written by make results (doc/datasheet.py)
 
-From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, inputs b450d233822e), bench model, and the rows hbm_2kv, ramp and noise of the same run.
+From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, inputs 952afb559574), bench model, and the rows hbm_2kv, ramp and noise of the same run.
 
 .. list-table:: On-time on the 5 V / 50 Ohm pulse, transistors and model
    :header-rows: 1
@@ -508,47 +548,47 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - Model (ns)
      - Error (%)
    * - tt
-     - 1.524
-     - 1.524
-     - 1371
-     - 1290
-     - 5.9
+     - 1.525
+     - 1.525
+     - 1358
+     - 1343
+     - 1.0
    * - ss_cold
-     - 1.639
-     - 1.639
-     - 1282
-     - 1136
-     - 11.4
+     - 1.640
+     - 1.640
+     - 1264
+     - 1217
+     - 3.7
    * - ss_hot
-     - 1.533
-     - 1.533
-     - 1439
-     - 1297
-     - 9.9
+     - 1.534
+     - 1.534
+     - 1418
+     - 1402
+     - 1.1
    * - ff_hot
-     - 1.411
-     - 1.411
-     - 1740
-     - 1612
-     - 7.3
+     - 1.412
+     - 1.412
+     - 1722
+     - 1717
+     - 0.3
    * - ff_hot_lowrc
-     - 1.411
-     - 1.411
-     - 1415
-     - 1305
-     - 7.8
+     - 1.412
+     - 1.412
+     - 1397
+     - 1390
+     - 0.5
    * - ss_cold cdomain=100p
-     - 1.639
-     - 1.639
-     - 1289
-     - 1136
-     - 11.9
+     - 1.640
+     - 1.640
+     - 1263
+     - 1217
+     - 3.6
    * - ff_hot_lowrc cdomain=100p
-     - 1.411
-     - 1.411
-     - 1412
-     - 1305
-     - 7.6
+     - 1.412
+     - 1.412
+     - 1397
+     - 1391
+     - 0.5
 
 .. list-table:: HBM peak, ramp and noise currents, transistors and model
    :header-rows: 1
@@ -563,38 +603,38 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
    * - tt
      - 2.87
      - 2.87
-     - 22.3
-     - 19.8
-     - 0.0123
-     - 0.00524
+     - 10.4
+     - 13.1
+     - 0.0131
+     - 0.00471
    * - ss_cold
      - 2.82
      - 2.82
-     - 0.947
-     - 0.619
-     - 5.27e-05
-     - 1.81e-05
+     - 0.361
+     - 0.35
+     - 5.66e-05
+     - 1.6e-05
    * - ss_hot
      - 3.02
      - 3.02
-     - 78.3
-     - 63.7
-     - 0.126
-     - 0.0683
+     - 43
+     - 60.4
+     - 0.134
+     - 0.0626
    * - ff_hot
      - 2.91
      - 2.91
-     - 157
-     - 26.7
-     - 0.322
-     - 0.159
+     - 71.2
+     - 143
+     - 0.337
+     - 0.141
    * - ff_hot_lowrc
      - 2.91
      - 2.91
-     - 149
-     - 26.5
-     - 0.315
-     - 0.158
+     - 70.7
+     - 142
+     - 0.328
+     - 0.141
 
 .. end model
 
@@ -643,7 +683,7 @@ doc/area.py splits the kit's cell into its parts by their devices. It measures t
      - guard rings, taps, wiring and spacing
      - 4192
 
-Its trigger is one inverter on an RC node, built from a generic poly resistor and NMOS gate capacitors. The resistor alone takes 1493 um2, against 1574 um2 for our whole core.
+Its trigger is one inverter on an RC node, built from a generic poly resistor and NMOS gate capacitors. The resistor alone takes 1493 um2, against 1247 um2 for our whole core.
 
 A classic trigger for our on-time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -678,37 +718,37 @@ The kit's values are read from its continuous model set, the one signoff simulat
 
 The kit models the MIM as C = ca·(w + dw)·(l + dw), so dw stands in for a perimeter term. At -40 C the low-corner sheet resistance is 277·(1 + 0.000514·(-40 − 30) + 1.22e-06·(-40 − 30)²) = 268.7 Ohm.
 
-For an on-time of 1002 ns the trigger needs RC = 1002 ns / ln 2 = 1446 ns. That is the shortest on-time of any on-time row in `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, inputs b450d233822e), row ontime_cold_fast_rc at ss_hot cdomain=10p temp=-40. One square of resistor is 0.35 um of body at a stripe pitch of 0.83 um, so it takes 0.2905 um2 for 268.7 Ohm, and the MIM takes 1/1.78 um2 per fF. With R·C fixed, the two areas add up to the least when they are equal, at R = 867 kOhm and C = 1.67 pF, 1874 um2 in all. The layout adds to both. Each resistor stripe has a 2.28 um head at each end, and the implant reaches 0.46 um past the outer stripes, as in our own R_det, which the kit's generator drew. The stripe pitch is that generator's as well. Each MIM plate is charged half of the 1.48 um that the kit's rules keep between two plates (capm.3 and capm.11). A search over R with these overheads gives R = 866 kOhm, which is 3223 squares or 1128 um of body, drawn as 11 stripes of 102.6 um in 9.57 x 107.12 um = 1025 um2. C = 1.67 pF is one plate of 30.57 um square, 1027 um2 with its share of the gap. The RC takes 2052 um2.
+For an on-time of 977 ns the trigger needs RC = 977 ns / ln 2 = 1410 ns. That is the shortest on-time of any on-time row in `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, inputs 952afb559574), row ontime_cold_fast_rc at ss_hot cdomain=100p temp=-40. One square of resistor is 0.35 um of body at a stripe pitch of 0.83 um, so it takes 0.2905 um2 for 268.7 Ohm, and the MIM takes 1/1.78 um2 per fF. With R·C fixed, the two areas add up to the least when they are equal, at R = 856 kOhm and C = 1.65 pF, 1851 um2 in all. The layout adds to both. Each resistor stripe has a 2.28 um head at each end, and the implant reaches 0.46 um past the outer stripes, as in our own R_det, which the kit's generator drew. The stripe pitch is that generator's as well. Each MIM plate is charged half of the 1.48 um that the kit's rules keep between two plates (capm.3 and capm.11). A search over R with these overheads gives R = 855 kOhm, which is 3183 squares or 1114 um of body, drawn as 11 stripes of 101.3 um in 9.57 x 105.83 um = 1013 um2. C = 1.65 pF is one plate of 30.37 um square, 1015 um2 with its share of the gap. The RC takes 2028 um2.
 
-.. list-table:: Classic RC for an on-time of 1002 ns at its worst corner
+.. list-table:: Classic RC for an on-time of 977 ns at its worst corner
    :header-rows: 1
 
    * - Item
      - Arithmetic
      - Value
    * - RC
-     - 1002 ns / ln 2
-     - 1446 ns
+     - 977 ns / ln 2
+     - 1410 ns
    * - sheet resistance
      - low corner at -40 C
      - 268.7 Ohm
    * - R
-     - 3223 squares, 11 stripes of 0.35 x 102.6 um
-     - 866 kOhm
+     - 3183 squares, 11 stripes of 0.35 x 101.3 um
+     - 855 kOhm
    * - resistor footprint
-     - 9.57 x 107.12 um
-     - 1025 um2
+     - 9.57 x 105.83 um
+     - 1013 um2
    * - C
-     - one plate of 30.57 x 30.57 um at the low corner
-     - 1.67 pF
+     - one plate of 30.37 x 30.37 um at the low corner
+     - 1.65 pF
    * - MIM footprint
-     - 32.05 x 32.05 um
-     - 1027 um2
+     - 31.85 x 31.85 um
+     - 1015 um2
    * - RC footprint
      - resistor and MIM side by side
-     - 2052 um2
+     - 2028 um2
 
-The squares leave out the resistor heads and the narrower effective body in the kit's model, which both add resistance, so the resistor is somewhat longer than it needs to be. The MIM could also be placed over the resistor, as our core places its capacitors over the transistor rows. The RC would then take about 1027 um2.
+The squares leave out the resistor heads and the narrower effective body in the kit's model, which both add resistance, so the resistor is somewhat longer than it needs to be. The MIM could also be placed over the resistor, as our core places its capacitors over the transistor rows. The RC would then take about 1015 um2.
 
 Comparison
 ~~~~~~~~~~
@@ -724,22 +764,22 @@ The classic trigger also needs an inverter to drive the BigFET gate. We take the
      - misfire-guard
    * - trigger
      - 2113
-     - 2175 (2052 RC, 123 inverter)
-     - 1574 (drawn core)
+     - 2151 (2028 RC, 123 inverter)
+     - 1247 (drawn core)
    * - clamp transistor
      - 2197 for 1428 um
      - 3077 for 2000 um
      - 3077 for 2000 um (not drawn)
    * - trigger and clamp transistor
      - 4310
-     - 5253
-     - 4652
+     - 5228
+     - 4324
    * - whole cell
      - 8498
      - not estimated
      - not drawn
 
-Our core takes 1574 um2 (39.62 x 39.74 um), 72% of the classic trigger for the same on-time and 75% of the kit cell's trigger devices. With the BigFET scaled from the kit cell, trigger and BigFET together take 4652 um2, 89% of the 5253 um2 they take with the classic trigger. We give no whole-macro area for misfire-guard, because its BigFET, guard rings and rail wiring are not drawn.
+Our core takes 1247 um2 (34.87 x 35.75 um), 58% of the classic trigger for the same on-time and 59% of the kit cell's trigger devices. With the BigFET scaled from the kit cell, trigger and BigFET together take 4324 um2, 83% of the 5228 um2 they take with the classic trigger. We give no whole-macro area for misfire-guard, because its BigFET, guard rings and rail wiring are not drawn.
 
 .. end area
 

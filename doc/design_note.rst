@@ -179,13 +179,13 @@ Holding output stage
 
 The first circuit drove the BigFET gate to the full rail. A clamp fired on a supply behind 50 Ohm then pulls that supply down to the BigFET's on-voltage, 0.8 V at tt and 0.65 V at ff_hot, where no PMOS can time anything well. The release at ss_cold never finished within 8 us, and the 5 V pulse on-time spread from 457 to 1616 ns over the corners.
 
-The stage-2 pull-up now charges the gate through a diode-connected nfet_01v8_lvt of 200 um, so the gate sits one lvt threshold (0.58 to 0.76 V with body effect) below the rail. On a supply behind a resistance the rail settles where the BigFET, at that gate voltage, carries the supply's current. In the last whole ``signoff run``, with the core extracted, the hold_step bench reads this holding voltage as 1.44 to 1.67 V at about 80 mA and 1.28 to 1.53 V at about 20 mA over the corners. The diode is lvt because a regular NMOS drops as much as the BigFET's V_GS at the holding current, which leaves the gate at exactly half the rail and made the on-time measure read 1.5 ns at ss_cold (see Design failures). With lvt the gate sits at 0.54 to 0.60 of the rail.
+The stage-2 pull-up now charges the gate through a diode-connected nfet_01v8_lvt of 200 um, so the gate sits one lvt threshold (0.58 to 0.76 V with body effect) below the rail. On a supply behind a resistance the rail settles where the BigFET, at that gate voltage, carries the supply's current. In the run of CI on a clean clone of this release, with the core extracted, the hold_step bench reads this holding voltage as 1.43 to 1.66 V at about 80 mA and 1.27 to 1.52 V at about 20 mA over the corners. The diode is lvt because a regular NMOS drops as much as the BigFET's V_GS at the holding current, which leaves the gate at exactly half the rail and made the on-time measure read 1.5 ns at ss_cold (see Design failures). With lvt the gate sits at 0.54 to 0.60 of the rail.
 
 The diode only pulls up. A diode-connected nfet_01v8_lvt of 10/0.5 from the gate to VSS lets the gate follow a falling rail (about 1 mA at a 1.2 V gate) and drains a gate left charged on a collapsed rail, where the driver has no supply. Its threshold, 0.40 to 0.55 V by the 100 nA·W/L rule, lies 0.18 to 0.20 V below the BigFET's at every corner. During the on-time it draws 0.34 to 0.40 mA at the 0.88 V gate, which is small beside the clamp current.
 
-The stage closes a loop: the rail sets the gate through the diode, and the gate sets the rail through the BigFET. The loop's own pole is the gate capacitance against the diode and bleeder conductance, a fraction of a nanosecond. The hold_step bench steps a 5.5 V source to 2.5 V and back in 1 ns while the clamp holds. In the last whole run the rail undershoots once by up to 80% of its 150 mV step at ss_hot with 10 pF, because the gate lags the 1 ns source edge, and settles within 10% in 2.9 ns at worst. On the schematic, before the core was drawn, the only rebound after that undershoot was at most 2.7% of the step (4.7 mV), at 10 and 100 pF alike, so the loop is well damped behind 50 Ohm. We read the rebound off the saved hold_step waveforms of that run. It is not a row. Behind a bond wire the held clamp still damps the supply's tank within about 3 ns after it fires, but the release of the first circuit kicked that tank hard enough to fire the clamp again, over and over, so a bonded die was not safe until the release was slowed (Release behind a bond wire).
+The stage closes a loop: the rail sets the gate through the diode, and the gate sets the rail through the BigFET. The loop's own pole is the gate capacitance against the diode and bleeder conductance, a fraction of a nanosecond. The hold_step bench steps a 5.5 V source to 2.5 V and back in 1 ns while the clamp holds. In that run the rail undershoots once by up to 87% of its 150 mV step at ss_hot with 10 pF, because the gate lags the 1 ns source edge, and settles within 10% in 3.3 ns at worst. On the schematic, before the core was drawn, the only rebound after that undershoot was at most 2.7% of the step (4.7 mV), at 10 and 100 pF alike, so the loop is well damped behind 50 Ohm. We read the rebound off the saved hold_step waveforms of that run. It is not a row. Behind a bond wire the held clamp still damps the supply's tank within about 3 ns after it fires, but the release of the first circuit kicked that tank hard enough to fire the clamp again, over and over, so a bonded die was not safe until the release was slowed (Release behind a bond wire).
 
-The cost is in the HBM peak. The gate reaches the BigFET's drive only once the rail is a threshold higher, so on the schematic the 2 kV peak moved from 2.53 to 2.87 V at tt, and it now falls at the zap current's peak, 13 ns into the zap, instead of at the onset. 50 ns into the zap the rail was at 2.67 V against 1.93 V before, with the gate at 1.83 V against 1.93 V. In the last whole run the 2 kV peak is 2.91 to 3.08 V over the corners, within the 3.3 V that the plan budgets for the unpowered rail, and a zap on a rail held at vdd behind 50 Ohm peaks at 4.02 to 4.19 V.
+The cost is in the HBM peak. The gate reaches the BigFET's drive only once the rail is a threshold higher, so on the schematic the 2 kV peak moved from 2.53 to 2.87 V at tt, and it now falls at the zap current's peak, 13 ns into the zap, instead of at the onset. 50 ns into the zap the rail was at 2.67 V against 1.93 V before, with the gate at 1.83 V against 1.93 V. In that run the 2 kV peak is 2.82 to 3.02 V over the corners, within the 3.3 V that the plan budgets for the unpowered rail, and a zap on a rail held at vdd behind 50 Ohm peaks at 3.89 to 4.08 V.
 
 Settling one-shot
 ~~~~~~~~~~~~~~~~~
@@ -199,11 +199,11 @@ On-time window
 
 After the one-shot lets go, the on-time is t_on ≈ C_hold·(V_hold − V_s)/I_rest(V_SG = V_hold), where V_s is the sense threshold. At the holding voltage MREST sees V_SG = 1.25 to 1.65 V, so we use a regular-threshold pfet_01v8 of 0.42/20 instead of the lvt device of the first circuit, which was far too strong there (113 to 176 ns). In strong inversion the current spreads less over the corners, and the holding voltage moves with the threshold (1.67 V at ss_cold, 1.44 V at ff_hot at 80 mA), so the two partly cancel. The extra on-time came from C_hold and MREST's length rather than from stacking devices, whose gate capacitance would lower k.
 
-The specification's rows set a window. The 5 V pulse needs at least 400 ns and the held 1.98 V step must let go within 5 us, at every corner and under mismatch. We sized C_hold at 420 fF on the schematic, and the drawn core's wiring then held the gate 13 to 19% longer, mostly through 21 fF between ``hold_n`` and VDD at C_hold's own edges and 7 fF between ``bias`` and VDD. C_hold is therefore 380 fF. In the last whole ``signoff run``, with the core extracted, the pulse on-time is 1203 ns at ss_cold and 1181 ns at worst over 30 mismatch samples there, a factor of 3.0 above 400 ns, and 1305 ns at tt. The release is 3.03 us at ff_hot and 3.16 us at worst over 30 samples there, a factor of 1.6 below 5 us. The on-time reads 1193 to 1203 ns at ss_cold with 10, 47 and 100 pF, because the one-shot has taken the settling out of it.
+The specification's rows set a window. The 5 V pulse needs at least 400 ns and the held 1.98 V step must let go within 5 us, at every corner and under mismatch. We sized C_hold at 420 fF on the schematic, and the drawn core's wiring then held the gate 13 to 19% longer, mostly through 21 fF between ``hold_n`` and VDD at C_hold's own edges and 7 fF between ``bias`` and VDD. C_hold is therefore 380 fF. In the run of CI on a clean clone of this release, with the core of the third drawing extracted, the pulse on-time is 1262 ns at ss_cold and 1206 ns at worst over 30 mismatch samples there, a factor of 3.0 above 400 ns, and 1358 ns at tt. The release is 3.28 us at ff_hot and 3.45 us at worst over 30 samples there, a factor of 1.45 below 5 us. The on-time reads 1255 to 1262 ns at ss_cold with 10, 47 and 100 pF, because the one-shot has taken the settling out of it.
 
-The window is not centred on its geometric middle. A C_hold of 360 fF on the schematic (about 410 fF of timing with the drawn core's wiring) would have brought the release at ff_hot under 2.5 us, but then a 2 kV zap at -40 C with slow transistors and low R and C let go after 598 ns with 36 V left on the tester's capacitor (Design failures). A mistaken trigger on a 1.62 V supply behind 50 Ohm holds longest, 3.76 us at ff_hot (row release_low).
+The window is not centred on its geometric middle. A C_hold of 360 fF on the schematic (about 410 fF of timing with the drawn core's wiring) would have brought the release at ff_hot under 2.5 us, but then a 2 kV zap at -40 C with slow transistors and low R and C let go after 598 ns with 36 V left on the tester's capacitor (Design failures). A mistaken trigger on a 1.62 V supply behind 50 Ohm holds longest, 4.10 us at ff_hot in that run (row release_low).
 
-During a 2 kV zap the rail decays from about 2.9 V to 1.0 V over the record. The gate stays one threshold below it, so as the zap current falls the gate sinks towards half the rail, and at ss_cold the measure of the HBM hold reads a release after 1194 ns with 1.9 V left on the tester's 100 pF. At the other corners the gate stays above half the rail for the whole 1.5 us record. At 4 kV the peak is 3.63 to 3.94 V.
+During a 2 kV zap the rail decays from about 2.9 V to 1.0 V over the record. The gate stays one threshold below it, so as the zap current falls the gate sinks towards half the rail. In the run of CI on a clean clone of this release the gate stays above half the rail for the whole 1.5 us record at every corner, with 0.88 to 1.29 V left on the rail at its end (row hbm_2kv_hold). In the previous release's run, on the second drawing, the gate sank below half the rail at ss_cold after 1194 ns with 1.9 V left on the tester's 100 pF. At 4 kV the peak is 3.63 to 3.94 V over the locked corners, and 5.96 V at the cold, fast-RC crossing, where the on-time ends while the tester still drives the rail (Design failures).
 
 Sense inverter
 ~~~~~~~~~~~~~~
@@ -267,7 +267,7 @@ The 4.0 V goal is met at 1 A at every corner (3.48 to 3.95 V) but not at 2 A. C_
 Release
 ~~~~~~~
 
-When the gate is released on a held 1.98 V source behind 50 Ohm, the rail recovers along the BigFET's Miller plateau at about I_pd/C_gd. Until the bond-wire repair below, the stage-2 pull-down was a 1/0.5 um device and the bleeder added its own current, so the rail came back within a few ns once the gate left its held level. In the last whole ``signoff run`` the release bench reads a peak recovery slope of 0.10 to 0.14 V/ns over the corners, below half the 0.5 V/ns that the detector must catch. That is as steep as the slowest ramp that fires the detector at ff_hot, but the recovery spans only about 0.7 V in a few ns, so the lag on ``x`` stays small and ``trig`` peaks at 3.5 mV. The clamp lets go cleanly.
+When the gate is released on a held 1.98 V source behind 50 Ohm, the rail recovers along the BigFET's Miller plateau at about I_pd/C_gd. Until the bond-wire repair below, the stage-2 pull-down was a 1/0.5 um device and the bleeder added its own current, so the rail came back within a few ns once the gate left its held level. Before that repair the release bench read a peak recovery slope of 0.10 to 0.14 V/ns over the corners, as steep as the slowest ramp that fired the detector at ff_hot then, and ``trig`` peaked at 3.5 mV. With the slow release, in the run of CI on a clean clone of this release, it reads 0.011 to 0.020 V/ns over the corners and under mismatch at ff_hot (1 ns windows), a factor of seven under the 0.143 V/ns at which the detector now fires at ff_hot, and ``trig`` peaks at 0.4 mV. The clamp lets go cleanly.
 
 On the 5 V pulse itself the source is still there when the on-time ends. The rail then jumps towards 5 V and the detector fires again, as it must while the rail is overstressed.
 
@@ -388,12 +388,12 @@ The plan said that more decoupling on the rail eases every row. It does not. A l
 Start-up
 ~~~~~~~~
 
-The powerup bench raises the supply from 0 to vdd in 1 us, 100 us and 10 ms at ff_hot, where leakage is highest, with every node starting at 0. In the last whole ``signoff run`` the peak BigFET current is 0.24 uA, 34 uA and 64 uA, against the 1 mA of the own row powerup_slow. On the schematic, before the core was drawn, the peaks of the two slow rises fell where the rail passed 0.57 to 0.66 V. There the driver's logic has too little supply to hold the gate firmly at VSS, and the BigFET conducts weakly. Once the rail is up, the BigFET carries 31 nA at 1.98 V.
+The powerup bench raises the supply from 0 to vdd in 1 us, 100 us and 10 ms at ff_hot, where leakage is highest, with every node starting at 0. In the run of CI on a clean clone of this release the peak BigFET current is 0.28 uA, 62 uA and 81 uA, against the 1 mA of the own row powerup_slow. The peaks of the two slow rises fall where the rail passes 0.70 and 0.73 V (0.57 to 0.66 V on the schematic, before the core was drawn). There the driver's logic has too little supply to hold the gate firmly at VSS, and the BigFET conducts weakly. Once the rail is up, the BigFET carries 32 nA at 1.98 V (powerup raw files of that run).
 
 Run time
 ~~~~~~~~
 
-One ngspice run on one thread, with the core extracted (``make bench-times`` after ``make check``), takes 70.0 s for hbm, 4.0 s for the powered zap, 17.4 s for pulse, 3.4 s for release, 1.8 s for ramp, 6.4 s for noise and 0.6 s for standby at tt, and 3.3 s for release at ss_cold. The plan budgets 20 s for pulse and ramp and 60 s for the others. hbm misses that by 10 s, because its 10 ps steps run over the whole 1.5 us on the extracted netlist. With 20 ps steps it takes 30 to 36 s, but reads the 2 kV peak 0.4 to 1% low at tt, ss_cold and ss_hot (exploratory runs of the same deck), so we keep 10 ps. The pulse deck's 50 ps steps cost a factor of six over the 1 ns steps it had. The whole ``signoff run signoff/misfire_guard.toml`` took 988 s in the run of CI on a clean clone of this release, 31 s of it the two faults, and the trigger core's own run 18 s (22 s on the third drawing, outside CI). ``make check`` took 1034 s there, against the 30 minutes that CI aims at. The 60 bond-wire runs take about 8 s each on the schematic core and the vf-TLP runs a few seconds. The single-bench times above are from the first drawing and have not been rerun. Of the rows, the model bench takes longest: its block decks and its 10 us transistor pulse take about three minutes a corner on one thread, and it runs at seven corners.
+One ngspice run on one thread, with the core extracted (``make bench-times`` after ``make check``), takes 70.0 s for hbm, 4.0 s for the powered zap, 17.4 s for pulse, 3.4 s for release, 1.8 s for ramp, 6.4 s for noise and 0.6 s for standby at tt, and 3.3 s for release at ss_cold. The plan budgets 20 s for pulse and ramp and 60 s for the others. hbm misses that by 10 s, because its 10 ps steps run over the whole 1.5 us on the extracted netlist. With 20 ps steps it takes 30 to 36 s, but reads the 2 kV peak 0.4 to 1% low at tt, ss_cold and ss_hot (exploratory runs of the same deck), so we keep 10 ps. The pulse deck's 50 ps steps cost a factor of six over the 1 ns steps it had. The whole ``signoff run signoff/misfire_guard.toml`` took 1072 s in the run of CI on a clean clone of this release, 55 s of it the two faults, and the trigger core's own run 32 s. ``make check`` took 1138 s there and the whole of ``.ci/run`` 1151 s, against the 30 minutes that CI aims at. The 60 bond-wire runs take about 8 s each on the schematic core and the vf-TLP runs a few seconds. The single-bench times above are from the first drawing and have not been rerun. Of the rows, the model bench takes longest: its block decks and its 10 us transistor pulse take about three minutes a corner on one thread, and it runs at seven corners.
 
 Layout of the trigger core
 --------------------------
@@ -709,16 +709,16 @@ The last ``signoff run signoff/trigger.toml`` took 22 s and ended SIGNOFF OPEN o
      - 1415
      - 1125
 
-The extracted core holds the gate 18 to 24% longer than the schematic, part of it through ``hold_n``'s 38 fF to VDD. The second drawing's column was measured on the earlier circuit (MP1 at 0.42/2, R_det at 28 um, no MTOP_PD), so the 1 to 1.4% between the two extracted columns is not the layout's alone. The clamp's whole run, ``signoff run signoff/misfire_guard.toml``, has not been repeated on this drawing, so the figures of the next part belong to the second drawing. On this drawing only the bias bench and the zaps at tt above have been simulated with the whole clamp.
+The extracted core holds the gate 18 to 24% longer than the schematic, part of it through ``hold_n``'s 38 fF to VDD. The second drawing's column was measured on the earlier circuit (MP1 at 0.42/2, R_det at 28 um, no MTOP_PD), so the 1 to 1.4% between the two extracted columns is not the layout's alone. The clamp's whole run, ``signoff run signoff/misfire_guard.toml``, was repeated on this drawing in the run of CI on a clean clone of this release, and the next part gives its figures.
 
 Magic extracts R_det under the kit's fixed-width name, sky130_fd_pr__res_high_po_0p35 (l = 35.01), while the schematic uses sky130_fd_pr__res_high_po with w = 0.35 and l = 35. In the model set that signoff simulates both give 35.8 kOhm at tt (an ngspice operating point with the includes of signoff's tt deck), and signoff's LVS matches them.
 
 The whole clamp with the drawn core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, and ``bigfet``. The benches include cells/clamp.spice, so every row simulates the extracted core driving the schematic BigFET through the 5 Ohm, 200 fF gate bus and the 0.1 Ohm rail buses. The detect bench instantiates the schematic blocks itself and includes their files, while the bias bench instantiates the core and so runs on its extracted netlist. signoff prints every figure as "on the schematic", because the BigFET has no layout. The last whole ``signoff run signoff/misfire_guard.toml``, the run of CI on a clean clone of this release, ended SIGNOFF PASS in 988 s, 31 s of it the two faults. Every locked row and every row of the project's own was met at every corner and under mismatch, the model's two rows and the new bond-wire and vf-TLP rows included. The stretch rows vftlp_2a_goal and vftlp_1a miss their 4.0 V goal (4.57 and 4.04 V at ss_hot). The planted fault driver_from_hold, which carries its slip into the layout script too, was caught by ontime at 13.0 ns (tt), and mrest_short_channel, MREST drawn 0.42/2 in both views, at 147 ns (ss_cold), where at least 400 ns is asked.
+signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, and ``bigfet``. The benches include cells/clamp.spice, so every row simulates the extracted core driving the schematic BigFET through the 5 Ohm, 200 fF gate bus and the 0.1 Ohm rail buses. The detect bench instantiates the schematic blocks itself and includes their files, while the bias bench instantiates the core and so runs on its extracted netlist. signoff prints every figure as "on the schematic", because the BigFET has no layout. The last whole ``signoff run signoff/misfire_guard.toml``, the run of CI on a clean clone of this release on the core's third drawing, ended SIGNOFF PASS in 1072 s, 55 s of it the two faults. Every locked row and every row of the project's own was met at every corner and under mismatch, the new ramp_mc_fast and the four firing-slope rows included. The stretch rows vftlp_2a_goal and vftlp_1a miss their 4.0 V goal (4.57 and 4.03 V at ss_hot), and stand in signoff/pending with those figures. The planted fault driver_from_hold, which carries its slip into the layout script too, was caught by ontime at 5.7 ns (ff_hot_lowrc), and mrest_short_channel, MREST drawn 0.42/2 in both views, at 145 ns (ss_cold), where at least 400 ns is asked.
 
-.. list-table:: Worst corner of each row, extracted core (last whole signoff run)
+.. list-table:: Worst corner of each row, extracted core (run of CI on a clean clone of this release)
    :header-rows: 1
 
    * - Row
@@ -742,35 +742,39 @@ signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, an
      - ss_cold
      - at most 5.0 V
    * - ontime, ontime_47p, ontime_100p
-     - 1278, 1273, 1271 ns
+     - 1262, 1258, 1255 ns
      - ss_cold
      - at least 400 ns
    * - ontime_cold_fast_rc
-     - 1002 ns
-     - ss, -40 C, low R and C, 10 pF
+     - 977 ns
+     - ss, -40 C, low R and C, 100 pF
      - at least 400 ns
    * - ontime_mc (30 samples)
-     - 1319 ns
+     - 1315 ns
      - tt
      - at least 400 ns
    * - ontime_mc_short (30 samples)
-     - 1212 ns
+     - 1206 ns
      - ss_cold
      - at least 400 ns
    * - release, release_low
-     - 3.33 us, 4.15 us
+     - 3.28 us, 4.10 us
      - ff_hot
      - at most 5 us
    * - release_mc_long (30 samples)
-     - 3.49 us
+     - 3.45 us
      - ff_hot
      - at most 5 us
    * - ramp, ramp_mc (30 samples at tt)
-     - 157 uA, 22.9 uA
+     - 71.2 uA, 10.7 uA
      - ff_hot, tt
      - at most 1 mA
+   * - ramp_mc_fast (30 samples at each fast corner)
+     - 72.4 uA
+     - ff_hot
+     - at most 1 mA
    * - noise
-     - 0.32 uA
+     - 0.34 uA
      - ff_hot
      - at most 5 mA
    * - standby
@@ -778,55 +782,71 @@ signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, an
      - tt
      - at most 300 nA
    * - standby_hot (stretch)
-     - 469 nA
+     - 473 nA
      - ff_hot
      - at most 2000 nA
    * - detect_fires, detect_rests
-     - 0.91 V, 0.24 V
+     - 0.92 V, 0.24 V
      - ss_cold, ss_hot
      - at least 0.1 V
    * - detect_fires_cold_fast_rc
-     - 0.91 V
+     - 0.92 V
      - ss, -40 C, low R and C
      - at least 0.1 V
+   * - slope_rests (0.13 V/ns)
+     - 85.1 uA
+     - ff_hot
+     - at most 1 mA
+   * - slope_fires (0.385 V/ns)
+     - 206 mA
+     - ss_cold
+     - at least 100 mA
+   * - slope_fires_cold_fast_rc (0.385 V/ns)
+     - 208 mA
+     - ss, -40 C, low R and C
+     - at least 100 mA
+   * - slope_fires_mc (0.5 V/ns, 30 samples)
+     - 206 mA
+     - ss, -40 C, low R and C
+     - at least 100 mA
    * - holding_high, holding_low
      - 1.66 V, 1.27 V
      - ss_cold, ff_hot
      - at most 1.7 V, at least 1.2 V
    * - holding_overshoot, holding_settle
-     - 88.9%, 3.34 ns
+     - 87.3%, 3.28 ns
      - ss_hot
      - at most 100%, at most 10 ns
    * - bias_k
-     - 0.833
+     - 0.831
      - ss_cold
      - at least 0.7
    * - powered_zap_peak, powered_zap_release
-     - 4.18 V, 3.16 us
+     - 4.08 V, 3.10 us
      - ff_hot_lowrc, ff_hot
      - at most 5.0 V, at most 5 us
    * - powerup_slow
-     - 82.3 uA
+     - 81.1 uA
      - ff_hot, 10 ms
      - at most 1 mA
    * - bondwire_release
-     - 1.40 us
+     - 1.35 us
      - ss_cold, 100 pF, 10 nH
      - at most 5 us
    * - bondwire_zap_peak, bondwire_zap_release
-     - 4.20 V, 1.66 us
+     - 4.12 V, 1.63 us
      - ff_hot_lowrc, 10 pF, 10 nH; ss_cold, 10 pF, 10 nH
      - at most 5.0 V, at most 5 us
    * - vftlp_2a; vftlp_2a_goal and vftlp_1a (stretch)
-     - 4.57 V; 4.57 and 4.04 V
+     - 4.57 V; 4.57 and 4.03 V
      - ss_hot
      - at most 5.0 V; at most 4.0 V
    * - model_ontime, model_ontime_100p
-     - 11.4%, 11.9%
+     - 3.71%, 3.61%
      - ss_cold
      - at most 15%
 
-The detect rows run on the schematic blocks, and bias_k on the extracted core. With C_hold at 380 fF, the slow release and the redrawn core, the release at ff_hot is 3.33 us, and 3.49 us at worst over 30 mismatch samples, a factor of 1.43 below 5 us. On the 1.62 V step it is 4.15 us, a factor of only 1.20, which is the tightest margin of the window. The shortest on-time under mismatch, 1212 ns at ss_cold, is a factor of 3.0 above 400 ns. The slow release costs the ramp row most: with the weak stage-2 NMOS the idle gate is held less firmly, and the 20 ns ramp draws 157 uA at ff_hot, a factor of 6.4 under 1 mA, against 4.6 uA before.
+The detect rows run on the schematic blocks, and bias_k on the extracted core. With C_hold at 380 fF, the slow release and the third drawing, the release at ff_hot is 3.28 us, and 3.45 us at worst over 30 mismatch samples, a factor of 1.45 below 5 us. On the 1.62 V step it is 4.10 us, a factor of only 1.22, which is the tightest margin of the window. The shortest on-time under mismatch, 1206 ns at ss_cold, is a factor of 3.0 above 400 ns. The 20 ns ramp draws 71 uA at ff_hot and 72 uA at worst over 30 mismatch samples at each of the two fast corners (row ramp_mc_fast), a factor of 14 under 1 mA, where the previous release's run read 157 uA at ff_hot, before this release's detector and MTOP_PD (Design review, C1 and D1). A linear 0.13 V/ns ramp, the slope the datasheet asks a power-up to stay under, draws at most 85 uA, and 0.385 V/ns ramps fire the clamp at every corner and at the cold, fast-RC crossing with 206 to 256 mA in the BigFET, as 0.5 V/ns ramps do in all 30 mismatch samples at that crossing.
 
 Adding a device
 ~~~~~~~~~~~~~~~
@@ -883,11 +903,11 @@ The released gate does not stop at the release level. Stage 2's pull-up lets go,
 
 .. image:: model_ontime.png
 
-In the last whole run the model's 2 kV peak is up to 7% under the transistors' (2.82 against 3.02 V at ss_cold, 2.87 against 2.92 V at tt, and the same 2.91 V at ff_hot). It follows the rail closely from 1 ns on, but the transistors' peak is a spike about 0.5 ns into the zap, before the gate has risen, which a clamp that is on from the start cannot show (``make model``, tt).
+In the run of CI on a clean clone of this release the model's 2 kV peak is within 0.01% of the transistors' at every corner (2.868 V at tt, 3.022 V at ss_hot). With the edge kick the transistors' peak falls 13.1 ns into the zap, at the zap current's peak, where the clamp is held on and the holding deck's current curve sets the rail; the rail's highest point in the first 3 ns is 0.04 to 0.40 V lower at tt, ss_cold, ss_hot and ff_hot (read from the hbm raw files of that run). Before the edge kick the transistors' peak was a spike about 0.5 ns into the zap, before the gate had risen, which a clamp that is on from the start cannot show, and the model read up to 7% under.
 
 .. image:: model_hbm.png
 
-The ramp and noise currents are subthreshold currents of the BigFET, exponential in a gate bump of a few hundred millivolts, and in the last whole run the model reads them 1.7 to 6 times low on the ramp and 3 to 7 times low on the noise. The datasheet prints them beside the transistors', and no row holds them.
+The ramp and noise currents are subthreshold currents of the BigFET, exponential in a gate bump of a few hundred millivolts, and in the run of CI on a clean clone of this release the model reads the ramp current from 0.97 to 2.0 times the transistors' (twice at the fast corners) and the noise current 2.1 to 3.5 times low. The datasheet prints them beside the transistors', and no row holds them.
 
 The planted fault mrest_short_channel moves the model with the circuit. ``signoff sim signoff/misfire_guard.toml model --corner ss_cold`` on a copy with the patch applied and the layout rebuilt gave a model on-time of 121 ns against 139 ns on the transistors (13.3%), where the clean design gives 1139 against 1200 ns.
 

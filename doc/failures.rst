@@ -510,4 +510,4 @@ The core measures 34.87 x 35.75 um, 1246.6 um2, against the 1000 um2 goal, where
 
 Run: ``make crossings`` on the third drawing (the crossings document, ss_cold_lowrc and fs_cold).
 
-Every row was met at every crossing, but the 4 kV stretch row peaked at 5.96 V against its 6.0 V limit at ss, -40 C, low R and C, and at 5.30 V at fs, -40 C, where the crossings run before the slow release read 3.87 V. The peak is not the zap's first spike (3.63 V at 13 ns) but a second rise after the on-time ends, about 320 ns into the zap while the tester still drives about 0.3 A; the rail passes 5.2 V at 400 ns and peaks 598 ns in, with 46 mA left. At fs, -40 C the on-time ends about 850 ns in, with about 10 mA left. The slow release lets the rail creep up at well under the firing slope, so the detector does not fire again, and the rail climbs until the keeper's four diodes from VDD to the gate hold the BigFET on, which at -40 C is near 5 to 6 V (the entry "Slow release leaves zap charge on the rail"). Not fixed in this issue: the row is met, the locked corners read at most 3.94 V in the last whole run, and the fix belongs to the ESD mode of the plan's later work, which bypasses the holding diode while the rail is above the operating range. It is listed here because 0.04 V is the smallest margin of any row at any corner or crossing.
+Every row was met at every crossing, but the 4 kV stretch row peaked at 5.96 V against its 6.0 V limit at ss, -40 C, low R and C, and at 5.30 V at fs, -40 C, where the crossings run before the slow release read 3.87 V. The peak is not the zap's first spike (3.63 V at 13 ns) but a second rise after the on-time ends, about 320 ns into the zap while the tester still drives about 0.3 A; the rail passes 5.2 V at 400 ns and peaks 598 ns in, with 46 mA left. At fs, -40 C the on-time ends about 850 ns in, with about 10 mA left. The slow release lets the rail creep up at well under the firing slope, so the detector does not fire again, and the rail climbs until the keeper's four diodes from VDD to the gate hold the BigFET on, which at -40 C is near 5 to 6 V (the entry "Slow release leaves zap charge on the rail"). Not fixed in this issue: the row is met, the locked corners read at most 3.94 V in the run of CI on a clean clone of this release, and the fix belongs to the ESD mode of the plan's later work, which bypasses the holding diode while the rail is above the operating range. It is listed here because 0.04 V is the smallest margin of any row at any corner or crossing.
