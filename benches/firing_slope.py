@@ -4,7 +4,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,15 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from ngspice_run import SpiceRunError, run  # noqa: E402
 
 DECK = ROOT / "benches" / "linear.sp"
-SPICEINIT = [
-    "set num_threads=1",
-    "set ngbehavior=hsa",
-    "set ng_nomodcheck",
-    "set norefvalue",
-    f"setcs sourcepath = ( $sourcepath '{ROOT}' )",
-]
 
 TOP = 1.98
 REST_MAX = 1.0
@@ -85,15 +78,7 @@ def simulate(folder, text):
     """Runs one deck in its own folder and returns the linear bench's figures."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "linear.sp").write_text(text)
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    with open(folder / "linear.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "linear.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    errors = [line for line in (folder / "linear.log").read_text().splitlines()
-              if line.lower().startswith(("error", "fatal"))]
-    if result.returncode != 0 or errors:
-        reason = errors[0] if errors else f"exit {result.returncode}"
-        raise FiringError(f"ngspice failed ({reason}), see {folder / 'linear.log'}")
+    run(folder, "linear.sp")
     figures, notes = measure.measure("linear", folder)
     if notes:
         raise FiringError(f"{folder.name}: {notes[0]}")
@@ -191,6 +176,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (FiringError, MeasureError, OSError) as error:
+    except (FiringError, MeasureError, SpiceRunError, OSError) as error:
         print(f"firing_slope.py: {error}", file=sys.stderr)
         sys.exit(1)

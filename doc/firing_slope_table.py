@@ -4,6 +4,8 @@
 import sys
 from pathlib import Path
 
+from crossings import list_table
+
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "firing-slope"
 OUTPUT = ROOT / "doc" / "firing_slope.rst"
@@ -128,14 +130,6 @@ def run_rows(runs, name):
     if exit_code != 0 and not failures:
         failures.append(f"{name}: signoff sim exited with {exit_code}")
     return command, netlist(folder), rows, failures
-
-
-def list_table(title, header, rows, indent="   "):
-    lines = [f".. list-table:: {title}", f"{indent}:header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"{indent}* - {row[0]}")
-        lines += [f"{indent}  - {cell}" for cell in row[1:]]
-    return "\n".join(lines) + "\n"
 
 
 def page(runs):

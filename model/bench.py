@@ -81,7 +81,8 @@ def main():
     gate = blocks.load_gate(folder)
 
     # the release, let go at the levels the model finds
-    levels = release.levels(model.release_couplings(release, charge))
+    couplings = model.release_couplings(release, charge)
+    levels = release.levels(couplings)
     slopes = model.release_slopes(restore, charge, release, levels)
     blocks.simulate("fall", folder, header, netlist, {"cdomain": cdomain},
                     {"levels": levels, "slopes": slopes})
@@ -92,7 +93,7 @@ def main():
     # model
     ontime, vhold = model.pulse_ontime(restore, charge, settle, release, fall, holding, source,
                                        PULSE_RESISTANCE)
-    threshold = release.threshold(vhold, model.release_couplings(release, charge))
+    threshold = release.threshold(vhold, couplings)
     time, rail = model.hbm_rail(tester, holding, ZAP, blocks.spice_number(cdomain))
     held = np.linspace(restore.rail[0], restore.rail[-1], 37)
     held = held[(held >= max(settle.rail[0], release.held[0]))

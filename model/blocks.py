@@ -1,7 +1,6 @@
 """Block simulations of the model bench, and the tables that the model reads from them."""
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,17 +11,11 @@ DECKS = ROOT / "model" / "blocks"
 sys.path.insert(0, str(ROOT / "benches"))
 import rawfile  # noqa: E402
 from measure import MeasureError, crossings, gate_rise, next_crossing  # noqa: E402
+from ngspice_run import SpiceRunError, run  # noqa: E402
 
 from clamp_model import (Charge, Detector, Fall, Gate, Holding, ModelError,  # noqa: E402
                          Release, Restore, Settle, Tester)
 
-SPICEINIT = [
-    "set num_threads=1",
-    "set ngbehavior=hsa",
-    "set ng_nomodcheck",
-    "set norefvalue",
-    f"setcs sourcepath = ( $sourcepath '{ROOT}' )",
-]
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
             "meg": 1e6, "g": 1e9}
 
@@ -87,18 +80,12 @@ def simulate(name, folder, header, netlist, params=None, lists=None):
     deck = [body[0], f".include {header}", f".include {netlist}", *aliases(name, netlist),
             *body[1:]]
     (folder / f"{name}.sp").write_text("\n".join(deck) + "\n")
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     for stale in folder.glob(f"{name}*.raw"):
         stale.unlink()
-
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    errors = [line for line in (folder / f"{name}.log").read_text().splitlines()
-              if line.lower().startswith(("error", "fatal"))]
-    if result.returncode != 0 or errors:
-        reason = errors[0] if errors else f"exit {result.returncode}"
-        raise ModelError(f"{name}: ngspice failed ({reason}), see {folder / name}.log")
+    try:
+        run(folder, f"{name}.sp")
+    except SpiceRunError as error:
+        raise ModelError(f"{name}: {error}") from None
 
 
 # tables
