@@ -7,22 +7,22 @@
 Vfast src_fast 0 pwl(0 0 2n 0 5.96n 1.98)
 Rfast src_fast fast 1
 Xdetector_fast fast 0 trig_fast detector
-Xontime_fast fast 0 trig_fast on_fast hold_fast bias_fast ontime
-Xdriver_fast fast 0 on_fast trig_fast gate_fast driver
+Xontime_fast fast 0 trig_fast on_fast drv_fast hold_fast bias_fast ontime
+Xdriver_fast fast 0 on_fast trig_fast drv_fast gate_fast driver
 Xload_fast 0 0 gate_fast bigfet
 
 * 0.1 V/ns, must not fire
 Vslow src_slow 0 pwl(0 0 2n 0 21.8n 1.98)
 Rslow src_slow slow 1
 Xdetector_slow slow 0 trig_slow detector
-Xontime_slow slow 0 trig_slow on_slow hold_slow bias_slow ontime
-Xdriver_slow slow 0 on_slow trig_slow gate_slow driver
+Xontime_slow slow 0 trig_slow on_slow drv_slow hold_slow bias_slow ontime
+Xdriver_slow slow 0 on_slow trig_slow drv_slow gate_slow driver
 Xload_slow 0 0 gate_slow bigfet
 
-* sense threshold at 1.98 V, hold_n forced
+* sense threshold at 1.98 V, hold_n forced and drv at the rail, so the one-shot stays idle
 Vsense sense 0 1.98
 Vhold hold_sense 0 0
-Xontime_sense sense 0 0 on_sense hold_sense bias_sense ontime
+Xontime_sense sense 0 0 on_sense sense hold_sense bias_sense ontime
 
 .control
 save v(fast) v(hold_fast) v(on_fast) v(slow) v(hold_slow) v(on_slow)

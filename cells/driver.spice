@@ -1,6 +1,6 @@
 * misfire-guard gate driver: two tapered stages, a fast path from trig and a holding output
 
-.subckt driver VDD VSS on trig gate
+.subckt driver VDD VSS on trig drv gate
 
 * stage 1
 XM1P drv on VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,6 +1,6 @@
 * misfire-guard on-time control: set and clear switches, settling one-shot, hold capacitor, capacitively biased PMOS
 
-.subckt ontime VDD VSS trig on hold_n bias
+.subckt ontime VDD VSS trig on drv hold_n bias
 
 * set switch, sinks C_hold dV/dt on a 2 kV edge together with the driver's fast path
 XMSET hold_n trig VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -37,13 +37,19 @@ Xcbot15 bias VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XMCLR bias hold_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * settling one-shot
-* The rising edge of on kicks settle up through C_settle, and the long NMOS lets it down in
-* about 20 ns. Until then the set and clear switches keep hold_n and bias at VSS, so the dip
-* and recovery of the rail after a late detection never reach C_hold, and MREST starts from
-* V_SG = V_hold whatever the rail was when the detector fired.
-Xcsettle on settle sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XMSETTLE_LEAK settle VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSET_SETTLE hold_n settle VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* drv's fall at the detection kicks timer down through C_settle, and MTIMER brings it back
+* up in 20 to 60 ns. Until then the inverter drives settle to the rail, and the set and clear
+* switches hold hold_n and bias at VSS. drv stays at VSS for the whole on-time, so the dip and
+* recovery of the rail after a late detection only move the inverter's supply, and settle
+* rises with the rail while C_hold lifts hold_n.
+Xcsettle drv timer sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* lvt, so that timer follows a slow power-up from about 0.3 V, before the inverter's regular
+* PMOS turns on
+XMTIMER timer VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSETTLE_P settle timer VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSETTLE_N settle timer VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 4 um, so that hold_n stays under 0.25 V while the rail recovers from a dip to 0.2 V
+XMSET_SETTLE hold_n settle VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCLR_SETTLE bias settle VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * sense inverter

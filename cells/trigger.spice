@@ -2,6 +2,6 @@
 
 .subckt trigger VDD VSS gate
 Xdetector VDD VSS trig detector
-Xontime VDD VSS trig on hold_n bias ontime
-Xdriver VDD VSS on trig gate driver
+Xontime VDD VSS trig on drv hold_n bias ontime
+Xdriver VDD VSS on trig drv gate driver
 .ends trigger
