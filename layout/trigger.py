@@ -12,34 +12,39 @@ import gdstk
 PFET, PFET_LVT = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"
 NFET, NFET_LVT = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt"
 LVT = (PFET_LVT, NFET_LVT)
+PMOS = (PFET, PFET_LVT)
 
 # devices
-# w and l are the netlist's; fingers is how many gates the device is drawn with.
+# w and l are the netlist's; fingers is how many gates the device is drawn with. A row is as tall
+# as its widest finger, so MP2 and MBLEED_ON take more fingers than they need. That keeps the rows
+# with the timer and settle tracks within the height of the gate path.
 # Rows A (PMOS), B, C and D (NMOS) hold the small devices, left to right, and take their nets on
 # met2 tracks to the spines right of them. P, N and K are the rows of the gate path: two contact
 # columns on every stripe, sources under a met2 sheet and drains on a strap.
 MOSFETS = [
     # name            model     w     l     fingers  drain     gate      source    row
     ("MP1",          PFET_LVT, 0.42, 0.5,  1,       "trig_n", "x",      "VDD",    "A"),
-    ("MP2",          PFET,     6,    0.15, 2,       "trig",   "trig_n", "VDD",    "A"),
+    ("MP2",          PFET,     6,    0.15, 4,       "trig",   "trig_n", "VDD",    "A"),
     ("MSP",          PFET,     2,    0.15, 1,       "on",     "hold_n", "VDD",    "A"),
     ("M1P",          PFET,     2,    0.15, 1,       "drv",    "on",     "VDD",    "A"),
     ("MHELDP",       PFET_LVT, 1,    0.35, 1,       "held",   "drv",    "gate",   "A"),
+    ("MSETTLE_P",    PFET,     1,    0.15, 1,       "settle", "timer",  "VDD",    "A"),
     ("MN1",          NFET,     2,    0.15, 1,       "trig_n", "x",      "VSS",    "B"),
     ("MN2",          NFET,     1,    0.15, 1,       "trig",   "trig_n", "VSS",    "B"),
     ("MSN",          NFET,     1,    0.15, 1,       "on",     "hold_n", "VSS",    "B"),
     ("MSET",         NFET,     10,   0.15, 3,       "hold_n", "trig",   "VSS",    "B"),
-    ("MTOP_PD",      NFET,     1,    0.5,  1,       "top",    "drv",    "VSS",    "B"),
-    ("MSET_SETTLE",  NFET,     2,    0.15, 1,       "hold_n", "settle", "VSS",    "B"),
     ("MCLR",         NFET,     0.42, 0.15, 1,       "bias",   "hold_n", "VSS",    "B"),
+    ("MTOP_PD",      NFET,     1,    0.5,  1,       "top",    "drv",    "VSS",    "B"),
+    ("MSET_SETTLE",  NFET,     4,    0.15, 2,       "hold_n", "settle", "VSS",    "B"),
     ("MCLR_SETTLE",  NFET,     0.42, 0.15, 1,       "bias",   "settle", "VSS",    "B"),
+    ("MSETTLE_N",    NFET,     0.42, 0.15, 1,       "settle", "timer",  "VSS",    "C"),
     ("M1N",          NFET,     8,    0.15, 3,       "drv",    "on",     "VSS",    "C"),
     ("MFAST",        NFET,     8,    0.15, 3,       "drv",    "trig",   "VSS",    "C"),
     ("M2N",          NFET,     0.42, 2,    1,       "gate",   "drv",    "VSS",    "C"),
     ("MHELDN",       NFET,     2,    0.15, 1,       "held",   "drv",    "VSS",    "C"),
     ("MDRAIN",       NFET_LVT, 0.42, 1,    1,       "gate",   "gate",   "VSS",    "C"),
     ("MBLEED",       NFET_LVT, 10,   0.5,  3,       "gate",   "gate",   "bleed",  "D"),
-    ("MBLEED_ON",    NFET_LVT, 40,   0.15, 10,       "bleed",  "held",   "VSS",    "D"),
+    ("MBLEED_ON",    NFET_LVT, 40,   0.15, 12,      "bleed",  "held",   "VSS",    "D"),
     ("M2P",          PFET,     200,  0.18, 16,      "top",    "drv",    "VDD",    "P"),
     ("MHOLD",        NFET_LVT, 200,  0.15, 17,      "top",    "top",    "gate",   "N"),
     ("MKICK",        NFET,     80,   0.15, 17,      "VDD",    "kick",   "gate",   "K"),
@@ -59,8 +64,8 @@ LINKS = [("MP1", "MN1"), ("MP2", "MN2"), ("MHELDP", "MTOP_PD")]
 # long, narrow devices drawn upright under the spines, stacked from the bottom:
 # name, model, w, l, drain, gate, source, spine above it
 UPRIGHT = [
-    ("MREST",        PFET,     0.42, 20,   "hold_n", "bias",   "VDD",    7),
-    ("MSETTLE_LEAK", NFET,     0.42, 10,   "settle", "VDD",    "VSS",    3),
+    ("MREST",        PFET,     0.42, 20,   "hold_n", "bias",   "VDD",    8),
+    ("MTIMER",       PFET_LVT, 0.42, 10,   "timer",  "VSS",    "VDD",    4),
 ]
 
 # poly resistors from the kit's generator, upright: name, w, the generator's l, legs, nets.
@@ -73,7 +78,7 @@ RESISTORS = [("R_det", 0.35, 19.52, 2, ("x", "VSS")), ("R_kick", 0.35, 3, 1, ("k
 CAPACITORS = [
     ("C_hold",   13, 14.5, "VDD", "hold_n"),
     ("C_det",    10, 5,    "x",   "VDD"),
-    ("C_settle", 5,  5,    "on",  "settle"),
+    ("C_settle", 5,  5,    "drv", "timer"),
     ("C_kick",   10, 10,   "kick", "VDD"),
 ]
 # bias divider: C_top on one 3 x 3 um unit and C_bot on the other fifteen of a 4 x 4 array.
@@ -88,20 +93,26 @@ CLEARANCE = 1.34
 
 # rows, bottom to top: name, type, side of the row that holds its tracks, band
 ROWS = [("A", "p", "below", "A"), ("B", "n", "above", "B"), ("C", "n", "below", "C"), ("D", "n", "above", "D")]
+# nets that a row takes from the band beyond its own, which spares band C two tracks. MSETTLE_N,
+# first in row C, reaches across band C onto the two outermost tracks of band B, and no row B
+# column below it reaches that far.
+ACROSS = {"C": ("B", ["timer", "settle"])}
 # track bands, slots listed from the row outwards; None is a free slot. x, hold_n and bias lie
-# between VSS tracks, and bias sees no VDD wiring. top leaves band B at its first slot, level
-# with the gate path's strap.
+# between VSS tracks, and bias sees no VDD wiring. timer lies between settle and a supply track.
+# top leaves band B at its first slot, level with the gate path's strap. drv is third in band C,
+# so that it stays within the height of C_settle, whose top plate lands on it.
 BANDS = {
-    "A": ["VDD", "on", "trig", "drv", "held", "gate", "VSS", "hold_n", "VSS", "x", "VSS", "bias", "VSS"],
-    "B": ["top", "VSS", "trig", "on", "VSS", "bias", "VSS", "hold_n", "VSS", "x", "VSS", "settle"],
-    "C": ["VSS", "gate", "drv", "trig", "on", "held"],
+    "A": ["VDD", "timer", "settle", "on", "trig", "drv", "held", "gate", "VSS", "hold_n", "VSS", "x", "VSS", "bias", "VSS"],
+    "B": ["top", "VSS", "trig", "on", "VSS", "bias", "VSS", "hold_n", "VSS", "x", "VSS", "timer", "settle"],
+    "C": ["VSS", "gate", "trig", "drv", "on", "held"],
     "D": ["VSS", "gate", "bleed", "held", "VDD"],
 }
 # wide rows of the gate path, bottom to top: name, type, net under the met2 sheet, net of the strap
 POWER = [("P", "p", "VDD", "top"), ("N", "n", "gate", "top"), ("K", "n", "gate", "VDD")]
 # spines, left to right, between the rows and the gate path. gate and held come first, so that
-# their band A tracks stop short of C_top. None leaves room over R_det's x segment.
-SPINES = ["gate", "held", "settle", "VDD", "VSS", "bias", "VSS", "hold_n", "VSS", "on", "trig", "drv",
+# their band A tracks stop short of C_top. timer runs between VDD and VSS. None leaves room over
+# R_det's x segment.
+SPINES = ["gate", "held", "settle", "VDD", "timer", "VSS", "bias", "VSS", "hold_n", "VSS", "on", "trig", "drv",
           None, "VSS", "VSS"]
 # pins on the right edge, which faces the BigFET, bottom to top
 PINS = ["VSS", "VDD", "gate"]
@@ -243,8 +254,9 @@ class Row:
     a row whose tracks lie above is mirrored.
     """
 
-    def __init__(self, name, kind, side, band, devices):
+    def __init__(self, name, kind, side, band, devices, across=None):
         self.name, self.kind, self.side, self.band, self.devices = name, kind, side, band, devices
+        self.across = across
         self.contact_gap = CONTACT_GAP[kind]
         self.width = max(device["finger"] for device in devices)
         self.tap_low = self.width + self.contact_gap + 0.45
@@ -259,11 +271,19 @@ class Row:
     def local(self, y):
         return self.base - y if self.mirror else y - self.base
 
+    def band_of(self, net):
+        """The band with the row's track of net, or None for a local net."""
+        if net in self.band.slots:
+            return self.band
+        if self.across and net in self.across[1]:
+            return self.across[0]
+        return None
+
     def track(self, net):
-        return self.band.track(net)
+        return self.band_of(net).track(net)
 
     def local_track(self, net):
-        return self.local(self.band.track(net))
+        return self.local(self.track(net))
 
     def span(self, low, high):
         """Global y range of the local range low to high."""
@@ -274,8 +294,8 @@ SUPPLY = {"n": "VSS", "p": "VDD"}
 
 
 def draw_mosfet(drawing, row, device, x0):
-    """One device with its gate exit at x0; the band collects the extent of each track. A net that
-    the band has no track for stays local: its columns end at LOCAL_EDGE, and its gate gets an exit
+    """One device with its gate exit at x0; the bands collect the extent of each track. A net that
+    the row has no track for stays local: its columns end at LOCAL_EDGE, and its gate gets an exit
     down to there only where LOCAL joins it to a drain."""
     w, l, fingers = device["finger"], device["l"], device["fingers"]
     box = lambda layer, xa, ya, xb, yb: drawing.box(layer, xa, row.y(ya), xb, row.y(yb))
@@ -285,7 +305,6 @@ def draw_mosfet(drawing, row, device, x0):
     device["gates"] = (gates[0][0], gates[-1][1])
     device["columns"] = columns
     gap = row.contact_gap
-    band = row.band
 
     # diffusion and implant
     box("diff", columns[0] - 0.145, 0, columns[-1] + 0.145, w)
@@ -314,7 +333,8 @@ def draw_mosfet(drawing, row, device, x0):
 
     # gate exit down the left side to its track
     gate = device["gate"]
-    if gate in band.slots:
+    band = row.band_of(gate)
+    if band:
         gate_track = row.local_track(gate)
         box("met1", x0, gate_track, x0 + 0.23, w + gap + 0.2)
         drawing.via1(x0 + 0.115, row.y(gate_track))
@@ -330,7 +350,8 @@ def draw_mosfet(drawing, row, device, x0):
         for y in spread(0.06, w - 0.06, CONTACT, 0.36):
             box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
         net = device["source"] if index % 2 == 0 else device["drain"]
-        if net not in band.slots:
+        band = row.band_of(net)
+        if band is None:
             box("met1", x - 0.115, LOCAL_EDGE, x + 0.115, w)
             continue
         track = row.local_track(net)
@@ -479,7 +500,7 @@ def draw_upright(drawing, device, x, bottom, side, targets, record):
     notes the landing. The gate contact sits on side (+1 right, -1 left) of the channel, near the
     source end. Returns the diffusion's top.
     """
-    kind, w, l = "p" if device["model"] == PFET else "n", device["w"], device["l"]
+    kind, w, l = "p" if device["model"] in PMOS else "n", device["w"], device["l"]
     gap = CONTACT_GAP[kind]
     source, drain = bottom + 0.145, bottom + 0.435 + l
     top = drain + 0.145
@@ -489,6 +510,8 @@ def draw_upright(drawing, device, x, bottom, side, targets, record):
     drawing.box("diff", left, bottom, right, top)
     drawing.box("psdm" if kind == "p" else "nsdm", left - 0.125, bottom - 0.125, right + 0.125, top + 0.125)
     drawing.box("poly", left - 0.13, bottom + 0.29, right + 0.13, bottom + 0.29 + l)
+    if device["model"] in LVT:
+        drawing.box("lvtn", left - 0.18, bottom + 0.29 - 0.18, right + 0.18, bottom + 0.29 + l + 0.18)
 
     # gate contact
     pad = bottom + 0.29 + 0.6
@@ -589,7 +612,8 @@ def main():
                for name, model, w, l, fingers, drain, gate, source, row in MOSFETS]
     named = {device["name"]: device for device in devices}
     bands = {name: Band(name, slots) for name, slots in BANDS.items()}
-    rows = {name: Row(name, kind, side, bands[band], [device for device in devices if device["row"] == name])
+    rows = {name: Row(name, kind, side, bands[band], [device for device in devices if device["row"] == name],
+                      (bands[ACROSS[name][0]], ACROSS[name][1]) if name in ACROSS else None)
             for name, kind, side, band in ROWS}
     power = {name: (kind, sheet, strap, [device for device in devices if device["row"] == name])
              for name, kind, sheet, strap in POWER}
@@ -716,10 +740,10 @@ def main():
     drawing.box("psdm", ring_inner, row_c.ring[3], min(row_c.ring[2], row_d.ring[2]) + OUTER, row_d.ring[1])
 
     # upright devices under the spines, stacked from the bottom, each in its own ring tied to its supply spine
-    box, rings_right = None, 0
+    box, lower_kind, rings_right = None, None, 0
     for name, model, w, l, drain, gate, source, under in UPRIGHT:
         device = dict(name=name, model=model, w=w, l=l, drain=drain, gate=gate, source=source)
-        kind = "p" if model == PFET else "n"
+        kind = "p" if model in PMOS else "n"
         nearest = {net: min(spines_of(net), key=lambda index: abs(index - under))
                    for net in (drain, gate, source, SUPPLY[kind])}
         x = spine[under]
@@ -735,8 +759,13 @@ def main():
         pad = w / 2 + CONTACT_GAP[kind] + 0.27 + 0.2
         left = min(min(xs) - 0.3, x - w / 2 - TAP_GAP, x - pad if side < 0 else x)
         right = max(max(xs) + 0.3, x + w / 2 + TAP_GAP, x + pad if side > 0 else x)
-        box = (left, bottom - TAP_GAP, right, device_top + TAP_GAP)
+        lower, box = box, (left, bottom - TAP_GAP, right, device_top + TAP_GAP)
         ring(drawing, "n" if kind == "p" else "p", *box, metal="")
+        # two rings of one tap type face each other 0.31 um apart, so one implant spans the gap
+        if lower_kind == kind:
+            drawing.box("nsdm" if kind == "p" else "psdm", max(lower[0], box[0]) - TAP - OUTER, lower[3] + TAP,
+                        min(lower[2], box[2]) + TAP + OUTER, box[1] - TAP)
+        lower_kind = kind
         tie = nearest[SUPPLY[kind]]
         for y in (box[1] - TAP / 2, box[3] + TAP / 2):
             drawing.square("mcon", spine[tie], y, CONTACT)
@@ -988,8 +1017,8 @@ def main():
         sys.exit("trigger.py: no free place on a VSS spine under the divider's sheet")
     spans[drop[0]].append(spine_drop(drawing, spine[drop[0]], drop[1]))
 
-    # C_settle above the divider, its bottom plate on a settle track at its right margin and its top
-    # plate landing on an on track beyond that
+    # C_settle above the divider, its bottom plate on a timer track at its right margin and its top
+    # plate landing on a drv track beyond that
     w, l, top_net, bottom_net = capacitors["C_settle"]
     settle_y = snap(divider_top + 0.2 + clearance)
     settle_x = snap(row_left + 0.5)
@@ -998,10 +1027,10 @@ def main():
     drawing.via2(settle_x + w + 0.3, band.y(slot))
     band.reach[slot].append(settle_x + w + 0.3)
     band, slot = track_of(top_net, divider_top + clearance + 0.3, settle_y + l - 0.3)
-    on_x, on_y = snap(settle_x + w + clearance + 0.25), band.y(slot)
-    via = landing(drawing, on_x, on_y)
-    band.reach[slot].append(on_x)
-    drawing.box("met4", settle_x + w - 0.5, on_y - 0.25, via + 0.25, on_y + 0.25)
+    plate_x, plate_y = snap(settle_x + w + clearance + 0.25), band.y(slot)
+    via = landing(drawing, plate_x, plate_y)
+    band.reach[slot].append(plate_x)
+    drawing.box("met4", settle_x + w - 0.5, plate_y - 0.25, via + 0.25, plate_y + 0.25)
 
     # C_det over MHOLD, its x plate landing on band B's x track left of it and its VDD plate
     # joined on met4 to C_hold's top plate below; it keeps clear of the kick landing by R_kick
