@@ -1,10 +1,12 @@
-* misfire-guard on-time: 0 to 5 V, 10 ns rise, 2 us wide, through 50 Ohm
+* misfire-guard on-time: 0 to 5 V rising linearly in 10 ns (0 to 100%), 2 us wide, through 50 Ohm
 .include cells/bigfet.spice
 .include cells/trigger.spice
 .include cells/clamp.spice
 
 .param cdomain=10p
-Vpulse src 0 pulse(0 5 10n 10n 10n 2u 10u)
+* a slower edge fires the clamp later, on a higher rail
+.param trise=10n
+Vpulse src 0 pulse(0 5 10n {trise} 10n 2u 10u)
 Rsource src vdd 50
 Cdomain vdd 0 {cdomain}
 Xclamp vdd 0 clamp
