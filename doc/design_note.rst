@@ -398,11 +398,11 @@ One ngspice run on one thread, with the core extracted (``make bench-times`` aft
 Layout of the trigger core
 --------------------------
 
-The detector, the on-time control and the driver are drawn as one cell, ``trigger``, by layout/trigger.py. ``make layout`` runs it and writes build/gds/trigger.gds, and ``make signoff`` builds it first, so CI always checks a layout made from source. The BigFET stays a schematic. signoff/trigger.toml holds the drawn core to DRC, LVS and the locked row core_ontime, signoff/misfire_guard.toml simulates every row with the core extracted, and ``make layout-plot`` draws doc/trigger_layout.png from the GDS. This is the core's third drawing.
+The detector, the on-time control and the driver are drawn as one cell, ``trigger``, by layout/trigger.py. ``make layout`` runs it and writes build/gds/trigger.gds, and ``make signoff`` builds it first, so CI always checks a layout made from source. The BigFET stays a schematic. signoff/trigger.toml holds the drawn core to DRC, LVS and the locked row core_ontime, signoff/misfire_guard.toml simulates every row with the core extracted, and ``make layout-plot`` draws doc/trigger_layout.png from the GDS. This is the core's fourth drawing. It keeps the floorplan of the third and follows the new settling one-shot, in which C_settle hangs from ``drv`` onto its own node ``timer``. MSETTLE_LEAK is gone, and MTIMER, the inverter MSETTLE_P and MSETTLE_N that drives ``settle`` from ``timer``, and a second finger of MSET_SETTLE are new.
 
 .. image:: trigger_layout.png
 
-The core is drawn in two full-height columns inside one p-tap ring on VSS, with a column of spines between them. The left column holds the small devices in four rows, A of PMOS at the bottom and B, C and D of NMOS above it. Their met2 tracks lie in four bands, A below row A, D above row D, and B and C together between rows B and C. Right of the rows run the met1 spines, one vertical line for each net that more than one row uses. The long MREST and MSETTLE_LEAK stand upright under them, and R_det lies under the last two, with R_kick above it. The right column is the gate path, M2P at the bottom, MHOLD above it and the edge-kick follower MKICK on top. Its right edge faces the BigFET and carries the three pins. The MIM capacitors cover the whole core. C_hold lies over M2P, C_det and C_kick over MHOLD and MKICK, and the divider and C_settle over the rows and the spines.
+The core is drawn in two full-height columns inside one p-tap ring on VSS, with a column of spines between them. The left column holds the small devices in four rows, A of PMOS at the bottom and B, C and D of NMOS above it. Their met2 tracks lie in four bands, A below row A, D above row D, and B and C together between rows B and C. Right of the rows run the met1 spines, one vertical line for each net that more than one row uses. The long MREST and MTIMER stand upright under them, MTIMER above MREST, and R_det lies under the last two spines, with R_kick above it. The right column is the gate path, M2P at the bottom, MHOLD above it and the edge-kick follower MKICK on top. Its right edge faces the BigFET and carries the three pins. The MIM capacitors cover the whole core. C_hold lies over M2P, C_det and C_kick over MHOLD and MKICK, and the divider and C_settle over the rows and the spines.
 
 Both resistors come from the kit's own generator (Magic's ``sky130::sky130_fd_pr__res_high_po_0p35_draw``, run in batch mode). R_det is one resistor of two legs, bent once at the top, so both heads lie at the bottom. Its ``x`` head on the left meets band A's ``x`` track, and its VSS head on the right lies under a VSS spine. The generator is given l = 19.52 um for the two legs, which Magic extracts as 35.01 um, the schematic's 35 um. R_kick is one straight leg of 3 um.
 
@@ -414,6 +414,8 @@ M2P and MHOLD are drawn as short, wide rows, one above the other, M2P with 16 fi
 Each device has a gate bar at both ends of its fingers, so no point of a finger is more than half its length from a contact. MHOLD's first bar lies on the strap side, where its drains cross it, which makes the diode, and its second bar lies at the far end, where its drains are carried on to join it. M2P's first bar lies on the far side. Its second bar lies on the strap side under the crossing drains, so its li is strapped on met1 only in the 0.73 um pieces between two drains. A met1 line down the left edge of the diffusion, in 0.4 um kept free there for it, joins the two bars, and ``drv`` leaves that line on met1 to band A's ``drv`` track.
 
 MKICK (80/0.15, drawn as 17 fingers of 4.705 um with two contact columns a stripe) lies above MHOLD in a p-tap ring that shares MHOLD's top side. Its source stripes lie under the ``gate`` sheet, and its drains cross the top side of its ring onto a met1 strap. That strap reaches VDD through 41 via1s, a met2 strap and 25 via2s into C_kick's VDD plate, which lies over MKICK and shares one met3 plate with C_det. The plate reaches C_hold's VDD top plate through a row of 23 via3s and a met4 link 9.4 um wide, and C_hold's plate lands on the VDD pin. MKICK's gate bar lies on the side facing MHOLD and runs left on met1, across its ring, onto R_kick's lower head, where a via stack meets the met4 strap from C_kick's ``kick`` plate.
+
+The fourth drawing moves the gate path 1.01 um to the right, because the rows and the spines are wider, and leaves it otherwise as it was. On the GDS every shape of the gate path, its capacitors and its pins is the third drawing's shifted by 1.01 um, with a few exceptions that leave the path's counts as they were. The via2 columns under the pins and three mcons on M2P's second gate bar sit 5 nm off that shift in the same numbers, and the ``top`` exit and C_det's ``x`` landing follow band B's tracks, which lie 0.08 um lower. The count below and the resistance extracted by ``make rc-core`` were therefore not redone.
 
 We count the path from the drawn layout with the kit's contact resistance (Magic's technology file, extraction section), terminal by terminal. A stripe of M2P holds 72 licons and 68 mcons, and each of its source stripes 76 via1s. A stripe of MHOLD holds 68 licons and 64 mcons, and each of its source stripes 72 via1s. Every stripe but the two end ones serves two fingers, so a terminal counts as half its fingers in stripes in parallel, 8 for M2P and 8.5 for MHOLD. Along a drain stripe the current gathers over the whole finger and leaves at one end, which counts as a third of the stripe's met1.
 
@@ -454,14 +456,14 @@ We count the path from the drawn layout with the kit's contact resistance (Magic
      -
      - 3.17
 
-The budget is 5 Ohm, and the p+ licons of M2P's two terminals take 2.03 Ohm of the count. With one licon column they alone would give 4.1 Ohm. ``make rc-core`` extracts the core with resistance (a copy of signoff/misfire_guard.toml with ``parasitics = "rc"`` on the core, in build/rc-core/) and reduces the extracted network between the pins and the device terminals with layout/path_resistance.py, with an equal current in every finger. On this drawing it gives 1.39 Ohm from the VDD pin to M2P's sources, 2.20 Ohm from M2P's drains to MHOLD's drains and 0.61 Ohm from MHOLD's sources to the gate pin, 4.20 Ohm in all. The second drawing, with MHOLD as 16 fingers of 12.5 um, gave 4.59 Ohm, and the core as first drawn 60 Ohm. The extraction also charges the source and drain diffusion as a sheet (197 Ohm a square of p+, 120 Ohm of n+), which the count leaves out because the transistor model carries its own source and drain resistance. The extraction is therefore the upper of the two figures.
+The budget is 5 Ohm, and the p+ licons of M2P's two terminals take 2.03 Ohm of the count. With one licon column they alone would give 4.1 Ohm. ``make rc-core`` extracts the core with resistance (a copy of signoff/misfire_guard.toml with ``parasitics = "rc"`` on the core, in build/rc-core/) and reduces the extracted network between the pins and the device terminals with layout/path_resistance.py, with an equal current in every finger. On the third drawing it gave 1.39 Ohm from the VDD pin to M2P's sources, 2.20 Ohm from M2P's drains to MHOLD's drains and 0.61 Ohm from MHOLD's sources to the gate pin, 4.20 Ohm in all. The second drawing, with MHOLD as 16 fingers of 12.5 um, gave 4.59 Ohm, and the core as first drawn 60 Ohm. The extraction also charges the source and drain diffusion as a sheet (197 Ohm a square of p+, 120 Ohm of n+), which the count leaves out because the transistor model carries its own source and drain resistance. The extraction is therefore the upper of the two figures.
 
 .. list-table:: 2 and 4 kV HBM peak at tt with 10 pF, extracted core, V
    :header-rows: 1
 
    * - Zap
-     - Capacitance only (``signoff sim``)
-     - With resistance, run to 40 ns
+     - Capacitance only (``signoff sim``), third and fourth drawing
+     - With resistance, third drawing, run to 40 ns
      - With resistance, second drawing, run to 40 ns
    * - 2 kV
      - 2.868
@@ -472,7 +474,7 @@ The budget is 5 Ohm, and the p+ licons of M2P's two terminals take 2.03 Ohm of t
      - 3.652
      - 3.655
 
-The capacitance-only column is ``signoff sim signoff/misfire_guard.toml hbm --corner tt --at cdomain=10p --at vzap=2000,4000`` on this drawing. The resistance columns run the same command on the configuration that ``make rc-core`` writes, with the hbm deck's transient cut to 40 ns. On the resistive netlist the whole 1.5 us takes more than 20 minutes a run, and the runs of ``make rc-core`` itself on this drawing were stopped unfinished after 20.5 minutes. The two 40 ns runs took 79 s together on two jobs. Every peak falls 13.1 ns into the zap, at the peak of the zap current. With resistance the highest rail in the first 2 ns is 2.82 V at 0.53 ns at 2 kV and 2.99 V at 0.40 ns at 4 kV, against 2.71 V and 2.92 V with capacitance only, so the path's resistance shows at the onset and not at the peak.
+The capacitance-only column is ``signoff sim signoff/misfire_guard.toml hbm --corner tt --at cdomain=10p --at vzap=2000,4000``, which gives the same peaks to the millivolt on the third drawing and on the fourth. The resistance columns run the same command on the configuration that ``make rc-core`` writes, with the hbm deck's transient cut to 40 ns. On the resistive netlist the whole 1.5 us takes more than 20 minutes a run, and the runs of ``make rc-core`` itself on the third drawing were stopped unfinished after 20.5 minutes. The two 40 ns runs took 79 s together on two jobs. Every peak falls 13.1 ns into the zap, at the peak of the zap current. With resistance the highest rail in the first 2 ns is 2.82 V at 0.53 ns at 2 kV and 2.99 V at 0.40 ns at 4 kV, against 2.71 V and 2.92 V with capacitance only (on both drawings), so the path's resistance shows at the onset and not at the peak.
 
 Rings
 ~~~~~
@@ -505,7 +507,7 @@ Every well and substrate region sits inside its own tap ring of 0.17 um tap with
    * - row A, in its n-well
      - n+, VDD
      - the tap side and the right end
-     - the VDD spine, by one via1 and a met2 strap
+     - the VDD spine, by two via1s and a met2 strap
    * - rows B, C and D, each
      - p+, VSS
      - the tap side and the right end
@@ -514,12 +516,12 @@ Every well and substrate region sits inside its own tap ring of 0.17 um tap with
      - n+, VDD
      - none (the spines cross it)
      - the VDD spine that crosses it, by an mcon at each end
-   * - MSETTLE_LEAK
-     - p+, VSS
-     - none
-     - the VSS spine beside it, by an mcon at each end
+   * - MTIMER, in its n-well above MREST's
+     - n+, VDD
+     - none (the spines cross it)
+     - the VDD spine that crosses it, by an mcon at each end
 
-On the GDS no diffusion is more than 7.0 um from a tap, the middle of M2P's fingers being the farthest. The ring sides that columns or gate exits cross carry li only, so on a row's track side the ring is contacted but not strapped.
+MREST's and MTIMER's rings face each other 0.31 um apart, and one n implant spans the gap, as one p implant spans the gap between rows C and D. On the GDS no diffusion is more than 7.0 um from a tap, the middle of M2P's fingers being the farthest. The ring sides that columns or gate exits cross carry li only, so on a row's track side the ring is contacted but not strapped.
 
 Pins
 ~~~~
@@ -547,13 +549,15 @@ The VDD sheet stops short of the VSS pin's pad at the bottom right and reaches t
 Quiet nets
 ~~~~~~~~~~
 
-``x``, ``hold_n`` and ``bias`` are high-impedance during the on-time, and ``x`` also in standby. The spines run, from left to right, ``gate``, ``held``, ``settle``, VDD, VSS, ``bias``, VSS, ``hold_n``, VSS, ``on``, ``trig`` and ``drv``, and then two VSS spines over R_det. ``gate`` and ``held`` come first, so that their band A tracks stop short of C_top. ``x`` has no spine. It runs on the ``x`` tracks of bands A and B, which the jumper between MP1's and MN1's gate bars joins (see ``trig_n`` below). Each quiet spine and track runs between two VSS spines or tracks, and ``bias`` sees no VDD wiring beside it. The tracks of each band are listed from the row outwards in BANDS, with the shielded nets between VSS slots. A VSS track beside a quiet one is drawn as far as that track runs, and a VSS spine beside a quiet spine as far as that spine.
+``x``, ``hold_n`` and ``bias`` are high-impedance during the on-time, and ``x`` also in standby. ``timer`` is the one-shot's high-impedance node, pulled up only by MTIMER, a 0.42/10 lvt PMOS. The spines run, from left to right, ``gate``, ``held``, ``settle``, VDD, ``timer``, VSS, ``bias``, VSS, ``hold_n``, VSS, ``on``, ``trig`` and ``drv``, and then two VSS spines over R_det. ``gate`` and ``held`` come first, so that their band A tracks stop short of C_top. ``x`` has no spine. It runs on the ``x`` tracks of bands A and B, which the jumper between MP1's and MN1's gate bars joins (see ``trig_n`` below). Each spine and track of ``x``, ``hold_n`` and ``bias`` runs between two VSS spines or tracks, and ``bias`` sees no VDD wiring beside it. The tracks of each band are listed from the row outwards in BANDS, with the shielded nets between VSS slots. A VSS track beside a quiet one is drawn as far as that track runs, and a VSS spine beside a quiet spine as far as that spine.
+
+``timer`` always lies between ``settle`` and a supply, next to the VDD track in band A, next to a VSS track in band B and between the VDD and VSS spines. Band C has no track for either net. MSETTLE_N, the first device of row C, takes both from the two outermost tracks of band B, and its gate exit and drain column cross band C on met1 to reach them (the table ACROSS in layout/trigger.py). Its source lands on band C's VSS track. C_settle's bottom plate drops onto band B's ``timer`` track, and its top plate lands on band C's ``drv`` track. For that landing ``drv`` and ``trig`` have changed places in band C, so that ``drv`` lies within C_settle's height.
 
 R_det stands between MREST's ring (n+, VDD) on its left and the rings of M2P (n+, VDD) and MHOLD (p+, VSS) on its right. The ``drv`` spine runs along its ``x`` leg, 0.155 um from the poly, and the extraction finds 0.05 fF from ``x`` to ``drv`` in all. ``kick`` has no track. R_kick stands above R_det, left of the gate path, and MKICK's gate bar reaches its lower head across MKICK's ring. C_kick's ``kick`` plate lies over its own VDD plate, which covers no met3 of another net. C_hold's ``hold_n`` plate lies over the VDD sheet of M2P, which carries no switching net. C_det's VDD plate reaches under the met4 strap from its ``x`` plate to the ``x`` landing, so that strap does not face the gate sheet.
 
-In the extraction (``signoff extract signoff/trigger.toml trigger``, the wiring capacitors summed by the other net) the largest coupling of ``x`` to a switching net is 0.40 fF, to ``settle``, and of ``hold_n`` 0.84 fF, to ``trig``. ``kick`` carries 4.1 fF to ``gate``, mostly where MKICK's gate bar runs under the ``gate`` sheet. ``settle``, C_settle's plate, couples to ``on`` by design.
+The table below sums the wiring capacitors of the extracted fourth drawing (``signoff extract signoff/trigger.toml trigger``) by the other net and leaves out couplings under 0.1 fF. The largest coupling of ``x`` to a switching net is 0.34 fF, to ``timer``, and of ``hold_n`` 0.89 fF, to ``trig``. ``kick`` carries 4.1 fF to ``gate``, mostly where MKICK's gate bar runs under the ``gate`` sheet. ``timer`` carries 2.9 fF to ``drv``, which lies in parallel with C_settle and only adds to the kick, and 2.7 fF to ``settle``, the output of its own inverter, which runs beside it. Its other couplings are 0.6 fF or less. ``settle`` is now driven by the inverter, so its 2.0 fF to ``held``, whose spine runs beside its own, and 1.4 fF to ``on``, beside it in band A, load a driven node.
 
-.. list-table:: Extracted wiring on the quiet nets, fF
+.. list-table:: Extracted wiring on the quiet nets and the one-shot, fF
    :header-rows: 1
 
    * - Net
@@ -562,23 +566,27 @@ In the extraction (``signoff extract signoff/trigger.toml trigger``, the wiring 
      - other nets
    * - ``hold_n``
      - 38.4
-     - 17.7
-     - 1.0 to ``bias``, 0.8 to ``trig``, 0.7 to ``settle``, 0.5 to ``on``, 0.4 to ``drv``, 0.2 each to ``top``, ``x`` and ``gate``
+     - 18.3
+     - 1.0 to ``bias``, 0.9 to ``trig``, 0.5 each to ``settle`` and ``on``, 0.4 to ``drv``, 0.3 to ``timer``, 0.2 each to ``top``, ``gate`` and ``x``
    * - ``bias``
      - 5.2
-     - 28.0
-     - 1.0 to ``hold_n``, 0.5 to ``settle``, 0.4 to ``on``, 0.3 each to ``x`` and ``drv``, 0.2 each to ``trig`` and ``gate``, 0.1 to ``top``
+     - 29.0
+     - 1.0 to ``hold_n``, 0.4 to ``drv``, 0.3 each to ``x`` and ``settle``, 0.2 each to ``on`` and ``trig``, 0.1 each to ``gate`` and ``top``
    * - ``x``
      - 6.9
-     - 12.6
-     - 0.5 to ``kick``, 0.4 to ``settle``, 0.3 to ``bias``, 0.2 each to ``gate``, ``trig_n`` and ``hold_n``
+     - 12.9
+     - 0.5 to ``kick``, 0.3 each to ``timer`` and ``bias``, 0.2 each to ``gate``, ``trig_n`` and ``hold_n``, 0.1 to ``settle``
+   * - ``timer``
+     - 4.1
+     - 8.0
+     - 2.9 to ``drv`` (beside C_settle, by design), 2.7 to ``settle``, 0.6 to ``on``, 0.3 each to ``x``, ``hold_n`` and ``held``, 0.2 to ``trig``, 0.1 to ``gate``
    * - ``settle``
-     - 1.4
-     - 5.7
-     - 3.3 to ``on``, 1.6 to ``held``, 0.7 to ``hold_n``, 0.5 each to ``drv`` and ``bias``, 0.4 each to ``x`` and ``trig``, 0.3 to ``top``
+     - 2.4
+     - 3.6
+     - 2.7 to ``timer``, 2.0 to ``held``, 1.4 to ``on``, 0.5 to ``hold_n``, 0.3 each to ``top`` and ``bias``, 0.1 each to ``gate``, ``x`` and ``trig``
    * - ``kick``
      - 11.8
-     - 5.9
+     - 5.8
      - 4.1 to ``gate``, 0.5 to ``x``, 0.3 to ``top``
 
 Most of the 38 fF between ``hold_n`` and VDD lies between C_hold's plate and the VDD sheet below it, so it adds to C_hold's 380 fF and lengthens the on-time (see Results).
@@ -586,56 +594,60 @@ Most of the 38 fF between ``hold_n`` and VDD lies between C_hold's plate and the
 The node trig_n
 ~~~~~~~~~~~~~~~
 
-``trig_n`` is pulled up only by MP1, a weak lvt device of 0.42/0.5, and its wiring to every net that stays low on a slow power-up must be lifted with the rail. It therefore stays inside the detector and has no spine or track. In row A, MP1's drain is joined on met1 to MP2's gate exit at the row's track-side edge, and in row B, MN1's drain to MN2's the same way. MP2's and MN2's gate bars face each other across the taps of rows A and B and are joined by a met2 jumper. Two more jumpers join MP1's and MN1's gate bars on ``x`` and MHELDP's and MTOP_PD's on ``drv``, the last sparing band B a ``drv`` track.
+``trig_n`` is pulled up only by MP1, a weak lvt device of 0.42/0.5, and its wiring to every net that stays low on a slow power-up must be lifted with the rail. It therefore stays inside the detector and has no spine or track. In row A, MP1's drain is joined on met1 to MP2's gate exit at the row's track-side edge, and in row B, MN1's drain to MN2's the same way. MP2's and MN2's gate bars face each other across the taps of rows A and B and are joined by a met2 jumper. Two more jumpers join MP1's and MN1's gate bars on ``x`` and MHELDP's and MTOP_PD's on ``drv``, the last sparing band B a ``drv`` track. MCLR stands ahead of MTOP_PD in row B, so that MTOP_PD's gate bar still lies under MHELDP's.
 
-.. list-table:: Extracted wiring on ``trig_n``, fF (``signoff extract signoff/trigger.toml trigger``)
+.. list-table:: Extracted wiring on ``trig_n``, fF (``signoff extract signoff/trigger.toml trigger``, fourth drawing)
    :header-rows: 1
 
    * - Other net
      - fF
    * - VDD
-     - 1.17
+     - 1.23
    * - VSS
-     - 1.93
+     - 1.73
    * - ``x``
-     - 0.21
+     - 0.22
    * - ``trig``
-     - 0.17
-   * - ``hold_n`` and ``drv``
-     - 0.05 each
+     - 0.21
+   * - ``hold_n``
+     - 0.08
+   * - ``drv``
+     - 0.05
    * - ``bias``
-     - 0.009
-   * - ``settle``
-     - 0.004
+     - 0.02
+   * - ``timer``
+     - 0.008
+   * - ``on`` and ``settle``
+     - 0.003 and 0.002
    * - all but VDD
-     - 2.42
+     - 2.32
 
-The 2.42 fF to nets other than VDD stay within the 3 fF that this drawing allows ``trig_n``. The second drawing, which ran ``trig_n`` on a spine and on tracks beside ``trig`` and ``on``, put 13.4 fF on it, 9.9 fF of that to nets that stay low on a ramp (4.0 fF to ``trig``, 3.2 fF to VSS and 2.7 fF to ``on``).
+The 2.32 fF to nets other than VDD stay within the 3 fF that the drawing allows ``trig_n``. The second drawing, which ran ``trig_n`` on a spine and on tracks beside ``trig`` and ``on``, put 13.4 fF on it, 9.9 fF of that to nets that stay low on a ramp (4.0 fF to ``trig``, 3.2 fF to VSS and 2.7 fF to ``on``).
 
 Divider
 ~~~~~~~
 
 C_top and C_bot are sixteen 3 x 3 um units in a 4 x 4 array, one unit for each of the netlist's sixteen instances. The units sit at a pitch of 3.84 um, and 4.84 um and 4.5 um beside C_top's column and above its row, where the gap around C_top's island is wider. C_top takes the bottom right corner, next to C_hold, so its VDD plate joins C_hold's VDD plate on met4 across the gap and no VDD strap crosses the array. Its ``bias`` plate drops through a via2 onto band A's ``bias`` track, between two VSS tracks, and only the ``bias``, ``hold_n``, ``x`` and VSS tracks run under it. The fifteen C_bot units share one VSS met3 sheet with a hole around C_top, and their ``bias`` plates are joined by a tree of 0.6 um met4 straps, up each column and along C_top's row, because every strap over the sheet adds ``bias`` to VSS capacitance. The drawn ratio is 1:15 in area and perimeter, as in the schematic, and LVS merges the C_bot units.
 
-The bias bench instantiates the trigger core itself, so signoff simulates the extracted divider. It holds ``hold_n`` low through 1 kOhm on the flattened node ``xtrigger.hold_n`` and steps the rail by 0.2 V. The wiring puts 5.2 fF from ``bias`` to VDD and 28.0 fF to VSS, against 5.3 fF and 36.0 fF on the second drawing. The extracted core reads k 0.08% higher than the schematic at ss_cold and ff_hot and 0.28% higher at tt.
+The bias bench instantiates the trigger core itself, so signoff simulates the extracted divider. It holds ``hold_n`` low through 1 kOhm on the flattened node ``xtrigger.hold_n`` and steps the rail by 0.2 V. The wiring puts 5.2 fF from ``bias`` to VDD and 29.0 fF to VSS, against 5.2 fF and 28.0 fF on the third drawing. The extracted core reads k 0.35% higher than the schematic at tt, 0.15% at ss_cold and 0.13% at ff_hot.
 
-.. list-table:: Share k of a 0.2 V rail step that reaches MREST's V_SG (bias bench)
+.. list-table:: Share k of a 0.2 V rail step that reaches MREST's V_SG (bias bench, fourth drawing)
    :header-rows: 1
 
    * - Corner
      - Schematic (``signoff sim --schematic``)
      - Extracted core (``signoff sim``)
    * - tt
-     - 0.81403
-     - 0.81629
+     - 0.81348
+     - 0.81630
    * - ss_cold
-     - 0.82995
-     - 0.83065
+     - 0.82924
+     - 0.83048
    * - ff_hot
-     - 0.83127
-     - 0.83192
+     - 0.83107
+     - 0.83214
 
-The runs are ``signoff sim signoff/misfire_guard.toml bias --corner tt`` and ``--corner ss_cold,ff_hot -j 2``, each with and without ``--schematic``.
+The runs are ``signoff sim signoff/misfire_guard.toml bias --corner tt,ss_cold,ff_hot -j 2 --samples 0``, with and without ``--schematic``. Both columns are on the present circuit, with MTIMER and the inverter in the one-shot.
 
 Devices
 ~~~~~~~
@@ -646,17 +658,17 @@ Devices
    * - Place
      - Devices, left to right
    * - row A (PMOS)
-     - MP1 lvt 0.42/0.5, MP2 6/0.15 as 2 fingers, MSP 2/0.15, M1P 2/0.15, MHELDP lvt 1/0.35
+     - MP1 lvt 0.42/0.5, MP2 6/0.15 as 4 fingers, MSP 2/0.15, M1P 2/0.15, MHELDP lvt 1/0.35, MSETTLE_P 1/0.15
    * - row B (NMOS)
-     - MN1 2/0.15, MN2 1/0.15, MSN 1/0.15, MSET 10/0.15 as 3 fingers, MTOP_PD 1/0.5, MSET_SETTLE 2/0.15, MCLR 0.42/0.15, MCLR_SETTLE 0.42/0.15
+     - MN1 2/0.15, MN2 1/0.15, MSN 1/0.15, MSET 10/0.15 as 3 fingers, MCLR 0.42/0.15, MTOP_PD 1/0.5, MSET_SETTLE 4/0.15 as 2 fingers, MCLR_SETTLE 0.42/0.15
    * - row C (NMOS)
-     - M1N and MFAST 8/0.15 as 3 fingers each, M2N 0.42/2, MHELDN 2/0.15, MDRAIN lvt 0.42/1
+     - MSETTLE_N 0.42/0.15, M1N and MFAST 8/0.15 as 3 fingers each, M2N 0.42/2, MHELDN 2/0.15, MDRAIN lvt 0.42/1
    * - row D (NMOS)
-     - MOVER1 to MOVER4 1/0.15 as one chain, MBLEED lvt 10/0.5 as 3 fingers, MBLEED_ON lvt 40/0.15 as 10 fingers
+     - MOVER1 to MOVER4 1/0.15 as one chain, MBLEED lvt 10/0.5 as 3 fingers, MBLEED_ON lvt 40/0.15 as 12 fingers
    * - gate path, bottom to top
      - M2P 200/0.18 as 16 fingers of 12.5 um, MHOLD lvt 200/0.15 as 17 fingers of 11.765 um, MKICK 80/0.15 as 17 fingers of 4.705 um
-   * - under the spines
-     - MREST 0.42/20 and MSETTLE_LEAK 0.42/10 upright, each in its own ring
+   * - under the spines, bottom to top
+     - MREST 0.42/20 and MTIMER lvt PMOS 0.42/10, upright, each in its own ring
    * - under the last two spines
      - R_det res_high_po 0.35 x 35 um, bent once
    * - above R_det
@@ -664,52 +676,54 @@ Devices
    * - over the devices
      - C_hold 13 x 14.5 um, C_det 10 x 5 um, C_kick 10 x 10 um, C_settle 5 x 5 um, C_top and C_bot as a 4 x 4 array of 3 x 3 um units
 
-The schematic writes M2P and MHOLD with nf=40 and MKICK with nf=16, the finger counts of the circuit's design, while the drawing has the counts above. LVS merges the fingers and compares the total width, so the two views match. Each finger's width is the total divided by the finger count, rounded to the 5 nm grid, so MKICK is drawn 79.985 um wide and MHOLD 200.005 um, which LVS accepts.
+A row is as tall as its widest finger. MP2 and MBLEED_ON are therefore drawn in more fingers than they need (1.5 um and 3.335 um wide), which lowers row A from 3.0 to 2.0 um and row D from 4.0 to 3.335 um and makes room for the three new tracks. The schematic writes M2P and MHOLD with nf=40 and MKICK with nf=16, the finger counts of the circuit's design, while the drawing has the counts above. LVS merges the fingers and compares the total width, so the two views match. Each finger's width is the total divided by the finger count, rounded to the 5 nm grid, so MKICK is drawn 79.985 um wide, MHOLD 200.005 um and MBLEED_ON 40.02 um, which LVS accepts.
 
-MHELDP is the last device of row A, and its source is the ``gate`` net in row A's VDD well. The four MOVER diodes share one diffusion in row D, and only VDD and ``gate`` leave it on tracks. Each gate meets the node on its left on li through a contact pad, the pads of MOVER1 and MOVER3 on the tap side and those of MOVER2 and MOVER4 on the track side, so two pads never face each other across a gate. ``bleed`` stays in row D's band, while ``held`` has a spine, because MHELDP in row A, MHELDN in row C and MBLEED_ON in row D all use it. Rows C and D face each other with their taps 0.3 um apart, and one p implant spans the gap (psdm.1).
+MHELDP's source is the ``gate`` net in row A's VDD well. The four MOVER diodes share one diffusion in row D, and only VDD and ``gate`` leave it on tracks. Each gate meets the node on its left on li through a contact pad, the pads of MOVER1 and MOVER3 on the tap side and those of MOVER2 and MOVER4 on the track side, so two pads never face each other across a gate. ``bleed`` stays in row D's band, while ``held`` has a spine, because MHELDP in row A, MHELDN in row C and MBLEED_ON in row D all use it. Rows C and D face each other with their taps 0.3 um apart, and one p implant spans the gap (psdm.1).
 
-MREST and MSETTLE_LEAK stand upright under the spines, and each terminal runs on li to its own spine inside the device's ring. MP1, MHELDP, MDRAIN, MBLEED and MBLEED_ON get an lvtn implant reaching 0.18 um past their gates, shared where two lvt devices stand side by side, and MHOLD one over its whole row. Magic keeps a regular gate 0.36 um from an lvt gate (lvtn.3a) and 0.415 um from the implant along its source and drain (lvtn.3b). The gates of two neighbouring devices lie 1.13 um apart, which leaves room for both.
+MREST and MTIMER stand upright under the spines, MREST under the ``hold_n`` spine and MTIMER under the ``timer`` spine, and each terminal runs on li to its own spine inside the device's ring. MP1, MHELDP, MDRAIN, MBLEED and MBLEED_ON get an lvtn implant reaching 0.18 um past their gates, shared where two lvt devices stand side by side, MTIMER one reaching 0.18 um around its channel, and MHOLD one over its whole row. Magic keeps a regular gate 0.36 um from an lvt gate (lvtn.3a) and 0.415 um from the implant along its source and drain (lvtn.3b). The gates of two neighbouring devices lie 1.13 um apart, which leaves room for both.
 
-Each bottom plate of C_hold, C_settle and C_top reaches a track of its net through a via2 0.2 um outside its capm, and the C_bot sheet drops onto a VSS spine off every capm, where no met2 crosses the spine column. Each top plate runs on met4 to a met3 landing at least 1.34 um from every capm, C_settle's on band C's ``on`` track and C_det's on band B's ``x`` track. C_det's VDD plate is joined on met4 to C_hold's top plate below it. C_kick's top plate runs on met4 to the landing on R_kick's lower head, at least 1.2 um from its VDD plate, and its VDD plate continues C_det's. Magic keeps every capm 1.34 um from any met3 that is not its own plate (capm.11), and KLayout's deck keeps a bottom plate 1.2 um from other met3 (capm.2b), which set every gap between capacitors and the pins.
+Each bottom plate of C_hold, C_settle and C_top reaches a track of its net through a via2 0.2 um outside its capm, C_settle's on band B's ``timer`` track. The C_bot sheet drops onto a VSS spine off every capm, where no met2 crosses the spine column. Each top plate runs on met4 to a met3 landing at least 1.34 um from every capm, C_settle's on band C's ``drv`` track and C_det's on band B's ``x`` track. C_det's VDD plate is joined on met4 to C_hold's top plate below it. C_kick's top plate runs on met4 to the landing on R_kick's lower head, at least 1.2 um from its VDD plate, and its VDD plate continues C_det's. Magic keeps every capm 1.34 um from any met3 that is not its own plate (capm.11), and KLayout's deck keeps a bottom plate 1.2 um from other met3 (capm.2b), which set every gap between capacitors and the pins.
 
 Results
 ~~~~~~~
 
-The core measures 34.87 x 35.75 um, 1246.6 um2 with its rings. This is the third drawn attempt at the 1000 um2 goal that signoff/trigger.toml holds. The second drawing measured 39.62 x 39.74 um (1574 um2), and the first, before the release and edge-kick devices, 37.25 x 31.47 um (1172 um2). The gate path, with M2P, MHOLD, MKICK, their rings and MKICK's drain strap, sets the height, and the rows column with its four rows and 36 met2 tracks ends 0.01 um lower. Across, the rows take 12.6 um, the spines with MREST, MSETTLE_LEAK and R_det under them 6.8 um, and the gate path with the pins 15.5 um.
+The core measures 35.88 x 35.75 um, 1282.7 um2 with its rings. The third drawing measured 34.87 x 35.75 um (1246.6 um2), the second 39.62 x 39.74 um (1574 um2), and the first, before the release and edge-kick devices, 37.25 x 31.47 um (1172 um2). The gate path, with M2P, MHOLD, MKICK, their rings and MKICK's drain strap, sets the height and reaches the outer ring's inner edge at 35.455 um. The rows column with its four rows and 39 met2 tracks ends at 35.16 um, 0.3 um lower. Across, the rows take 13.3 um, the spines with MREST, MTIMER and R_det under them 7.1 um, and the gate path with the pins 15.5 um. Only the width grew over the third drawing, by 1.01 um. Row C, which now starts with MSETTLE_N, is the widest row and 0.67 um wider than the widest row before, and the ``timer`` spine adds 0.34 um. MSET_SETTLE's second finger makes row B 0.44 um wider, still short of row C.
 
-Measured on the GDS, the tap rings with all they enclose, the n-wells, the implants of R_det and R_kick and the outer ring cover 899 um2. Most of the other 350 um2 is the 36 tracks, which take 16.6 um of the rows column's height (about 200 um2), the spacing between wells and rings, and the pins. 1000 um2 would need the tracks drawn over the devices, which is a fourth floorplan. signoff's goals check therefore reports the goal as missed, and the goal stays as it is.
+To measure what the devices themselves take, the GDS (build/gds/trigger.gds) is read with gdstk and filled on its 5 nm grid. The tap rings with all they enclose, the n-wells, the implants of R_det and R_kick and the outer ring, counted from the cell edge to its inner edge, cover 917 um2, against 899 um2 measured the same way on the third drawing. Of the other 366 um2, 251 um2 lie in the rows column, where the 39 tracks take 17.9 um of its height, and the rest is spacing between wells and rings under the spines and beside the pins.
 
-The last ``signoff run signoff/trigger.toml`` took 22 s and ended SIGNOFF OPEN on the area goal alone. It found no DRC marker in the kit's KLayout deck or in Magic's full rules, matched LVS (51 devices and 3 ports) with MP1, MHELDP, MDRAIN, MBLEED, MBLEED_ON and MHOLD extracted as lvt devices, met core_ontime at every corner and caught the planted layout fault mim_via_on_top_track by LVS. It extracted 499.8 fF of wiring, against 532 fF on the second drawing.
+The goal of 1000 um2 in signoff/trigger.toml stays as it is, and the core does not meet it. It misses by 283 um2, 36 um2 more than the third drawing did. Drawing the tracks over the devices, a floorplan that has not been tried, would save at most the roughly 240 um2 that they take and would still leave the core above 1000 um2. signoff's goals check therefore reports the goal as missed, and it stands in signoff/pending.
+
+``signoff run signoff/trigger.toml`` on the fourth drawing took 69 s on two cores (``-j 2``) and ended SIGNOFF OPEN on the area goal alone. It found no DRC marker in the kit's KLayout deck or in Magic's full rules, matched LVS (53 devices and 3 ports) with MP1, MHELDP, MDRAIN, MBLEED, MBLEED_ON, MTIMER and MHOLD extracted as lvt devices, met core_ontime at every corner and caught the planted layout fault mim_via_on_top_track by LVS. That fault lands C_settle's bottom plate on the ``drv`` track, so ``drv`` and ``timer`` no longer match. The run extracted 519.6 fF of wiring, against 499.8 fF on the third drawing.
 
 .. list-table:: On-time of the core bench (the pulse deck, 5 V / 50 Ohm, 10 pF), ns
    :header-rows: 1
 
    * - Corner
-     - Extracted, third drawing (``signoff run signoff/trigger.toml``)
-     - Extracted, second drawing (the same run then)
+     - Extracted, fourth drawing (``signoff run signoff/trigger.toml``)
+     - Extracted, third drawing (the same run then)
      - Schematic (``signoff sim signoff/trigger.toml core --schematic``)
    * - tt
+     - 1383
      - 1358
-     - 1371
-     - 1146
+     - 1170
    * - ss_cold
+     - 1245
      - 1262
-     - 1278
-     - 1071
+     - 1078
    * - ss_hot
+     - 1445
      - 1418
-     - 1438
-     - 1187
+     - 1217
    * - ff_hot
+     - 1756
      - 1723
-     - 1741
-     - 1433
+     - 1459
    * - ff_hot_lowrc
+     - 1425
      - 1397
-     - 1415
-     - 1125
+     - 1147
 
-The extracted core holds the gate 18 to 24% longer than the schematic, part of it through ``hold_n``'s 38 fF to VDD. The second drawing's column was measured on the earlier circuit (MP1 at 0.42/2, R_det at 28 um, no MTOP_PD), so the 1 to 1.4% between the two extracted columns is not the layout's alone. The clamp's whole run, ``signoff run signoff/misfire_guard.toml``, was repeated on this drawing in the run of CI on a clean clone of this release, and the next part gives its figures.
+The extracted core holds the gate 16 to 24% longer than the schematic, part of it through ``hold_n``'s 38 fF to VDD. The schematic column is ``signoff sim signoff/trigger.toml core --schematic --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_lowrc -j 2`` on the present circuit. The third drawing's column was measured on the earlier circuit (C_settle kicked by ``on``, MSETTLE_LEAK and MSET_SETTLE at 2 um), so the change of -1.3 to +2.0% between the two extracted columns is not the layout's alone. The clamp's whole run, ``signoff run signoff/misfire_guard.toml``, is reported in the next part, which names the drawing it ran on.
 
 Magic extracts R_det under the kit's fixed-width name, sky130_fd_pr__res_high_po_0p35 (l = 35.01), while the schematic uses sky130_fd_pr__res_high_po with w = 0.35 and l = 35. In the model set that signoff simulates both give 35.8 kOhm at tt (an ngspice operating point with the includes of signoff's tt deck), and signoff's LVS matches them.
 
