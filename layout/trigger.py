@@ -99,7 +99,7 @@ ROWS = [("A", "p", "below", "A"), ("B", "n", "above", "B"), ("C", "n", "below", 
 ACROSS = {"C": ("B", ["timer", "settle"])}
 # track bands, slots listed from the row outwards; None is a free slot. x, hold_n and bias lie
 # between VSS tracks, and bias sees no VDD wiring. timer lies between settle and a supply track.
-# top leaves band B at its first slot, level with the gate path's strap. drv is third in band C,
+# top leaves band B at its first slot, level with the gate path's strap. drv is fourth in band C,
 # so that it stays within the height of C_settle, whose top plate lands on it.
 BANDS = {
     "A": ["VDD", "timer", "settle", "on", "trig", "drv", "held", "gate", "VSS", "hold_n", "VSS", "x", "VSS", "bias", "VSS"],

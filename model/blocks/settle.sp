@@ -11,10 +11,11 @@ Xcore vdd 0 gate trigger
 .control
 save v(vdd) v(xcore.on) v(xcore.hold_n) v(xcore.bias) v(settle)
 set appendwrite
+* 400 ns, because on a 1.1 V rail at ss_cold MTIMER takes about 260 ns to end the one-shot
 foreach rail 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2.0
   alterparam rail = $rail
   reset
-  tran 0.05n 150n 0 0.05n
+  tran 0.05n 400n 0 0.05n
   let rail = v(vdd)
   let on = v(xcore.on)
   let hold_n = v(xcore.hold_n)
