@@ -51,14 +51,14 @@ Behaviour
 
 In standby the macro draws a few nanoamperes at 1.8 V and 27 C, and a few hundred at the fast corner and 85 C. A 20 ns ramp of the supply passes at most about 0.07 mA through the BigFET (at ff_hot, and under mismatch there), and the specified rail noise well under a microampere.
 
-An ESD edge fires the clamp within a fraction of a nanosecond, and the clamp then stays on for about a microsecond, whatever the domain decoupling. A 2 kV zap is held until the tester's capacitor is down to a few volts. A charged-device edge of a few hundred picoseconds is faster than the detector's chain, so an edge kick (a small MIM into a follower from VDD to the gate) turns the BigFET on during the edge itself. The rows vftlp_2a (5.0 V) and the stretch rows vftlp_2a_goal and vftlp_1a (4.0 V) hold the rail's peak on a very fast TLP of 0.2 ns rise at 2 and 1 A. Above about 4.5 to 5 V four diodes from VDD hold the gate up whatever the on-time control does, so charge left on the rail after a long zap cannot creep up unclamped.
+An ESD edge fires the clamp within a fraction of a nanosecond, and the clamp then stays on for about a microsecond, whatever the domain decoupling. That holds also for an edge just fast enough to fire the clamp late, on a rail of 2.4 to 3.3 V, which the BigFET then pulls far below its holding level before the rail recovers. At ss, -40 C, low R and C with 100 pF, 5 V pulses through 50 Ohm rising in 10.5 to 13 ns hold the gate above half the rail for 1008 to 1012 ns (``signoff sim signoff/misfire_guard.toml pulse --corner ss_hot --at temp=-40 --at cdomain=100p --at trise=10.5n,11n,11.5n,12n,12.5n,13n``, extracted core, nominal). A 2 kV zap is held until the tester's capacitor is down to a few volts. A charged-device edge of a few hundred picoseconds is faster than the detector's chain, so an edge kick (a small MIM into a follower from VDD to the gate) turns the BigFET on during the edge itself. The rows vftlp_2a (5.0 V) and the stretch rows vftlp_2a_goal and vftlp_1a (4.0 V) hold the rail's peak on a very fast TLP of 0.2 ns rise at 2 and 1 A. Four diodes from VDD hold the gate up whatever the on-time control does, near 0.5 V with 5 V on the rail and higher as the rail rises, so charge left on the rail after a long zap cannot creep up unclamped.
 
 If a fast supply edge fires the clamp while the chip is powered, a supply behind a resistance is held at the clamp's holding voltage until the on-time ends. The clamp then lets go slowly. Its stage-2 output turns off first, and the BigFET gate drains on a few tens of microamperes, so the gate takes about 70 to 150 ns to fall from its held level to 0.3 V (bondwire bench, ``signoff sim`` on the schematic core, every corner). A supply behind a package's bond wire (1 to 10 nH) therefore sees too small an L·dI/dt kick to fire the clamp again, and the rail recovers to the supply. The rows bondwire_release, bondwire_zap_peak and bondwire_zap_release hold this at every corner behind 0.2 Ohm with 1, 5 and 10 nH and 10 and 100 pF, for a 0.5 A, 2 ns kick and for a 2 kV zap on the powered rail. A small 0.5 A kick can fire the clamp only part way, when the rail's ringing ends the firing before the on-time has started. The gate then drains the same slow way within about 0.2 us. Behind a stiff supply the rail stays at the supply, and the held-on clamp draws 166 to 311 mA at 1.8 V over the corners (57 to 441 mA from 1.62 to 1.98 V) for the whole on-time. These currents come from the model bench's holding deck, the whole clamp with ``hold_n`` held low, in the run named under Results. The domain's power switch must therefore not ramp faster than 20 ns. The rows under Results give the other figures at their worst corners.
 
 Power-up slew
 -------------
 
-The detector responds to the supply's slew, so the domain's supply must not rise faster than the clamp's firing slope at any point of its rise. The firing-slope bench (``make firing-slope``, on the trigger core extracted from its third drawing, nominal) raises the supply from 0 to 1.98 V behind 1 Ohm with 10 pF and bisects, for each shape, the rise time at which the BigFET's channel current passes 1 mA (still at rest) and 100 mA (fired). The table gives the peak slew of each shape at those two points, and the peak channel current on the three shapes with a 20 ns rise. The raised cosine is 1.98·(1 − cos(π·t/T))/2, and the exponential 1.98·(1 − exp(−t·ln 9/T)) with T from 10 to 90%.
+The detector responds to the supply's slew, so the domain's supply must not rise faster than the clamp's firing slope at any point of its rise. The firing-slope bench (``make firing-slope``, on the trigger core extracted from its fourth drawing, nominal) raises the supply from 0 to 1.98 V behind 1 Ohm with 10 pF and bisects, for each shape, the rise time at which the BigFET's channel current passes 1 mA (still at rest) and 100 mA (fired). The table gives the peak slew of each shape at those two points, and the peak channel current on the three shapes with a 20 ns rise. The raised cosine is 1.98·(1 − cos(π·t/T))/2, and the exponential 1.98·(1 − exp(−t·ln 9/T)) with T from 10 to 90%.
 
 .. list-table:: Peak slew at rest and fired (V/ns), and current on 20 ns power-ups (mA)
    :header-rows: 1
@@ -113,16 +113,16 @@ The detector responds to the supply's slew, so the domain's supply must not rise
      - 0.0003
      - 0.00004
 
-The lowest firing point is at ff_hot for every shape. A 20 ns linear ramp (0.099 V/ns) rests there with a factor of 1.43, and the row ramp_mc_fast holds it under mismatch. A 20 ns exponential peaks at 0.22 V/ns but rests up to 0.267 V/ns, because its steepest part is near the bottom of the rail, where the detector's inverter has too little supply to fire. A 20 ns raised cosine peaks at 0.155 V/ns in the middle of its rise and rests at ff_hot by only 1%, so mismatch can fire it. We therefore ask for a supply whose slew stays at or below 0.13 V/ns, the slope that the row slope_rests holds at every corner, over the whole rise. For a raised cosine that is a rise of at least 24 ns, and for a linear ramp at least 15.2 ns. A clamp fired by a power-up holds the supply as described under Behaviour and lets go after its on-time.
+The lowest firing point is at ff_hot for every shape. A 20 ns linear ramp (0.099 V/ns) rests there with a factor of 1.43, and the row ramp_mc_fast holds it under mismatch. A 20 ns exponential peaks at 0.22 V/ns but rests up to 0.266 V/ns, because its steepest part is near the bottom of the rail, where the detector's inverter has too little supply to fire. A 20 ns raised cosine peaks at 0.155 V/ns in the middle of its rise and rests at ff_hot by less than 1%, so mismatch can fire it. We therefore ask for a supply whose slew stays at or below 0.13 V/ns, the slope that the row slope_rests holds at every corner, over the whole rise. For a raised cosine that is a rise of at least 24 ns, and for a linear ramp at least 15.2 ns. A clamp fired by a power-up holds the supply as described under Behaviour and lets go after its on-time.
 
 Results
 -------
 
-Each row below is a figure of the specification or of our own, judged by the sign-off command at every corner it names. The trigger core is the netlist extracted from its layout, and the BigFET a schematic behind estimated buses (0.1 Ohm on each rail, 5 Ohm and 200 fF on the gate). The detect rows run on the schematic blocks alone, the bias row on the extracted core alone, and the model rows hold the Python model to the transistors. Margin is the distance from the worst figure to the limit, in the row's unit.
+Each row below is a figure of the specification or of our own, judged by the sign-off command at every corner it names. The on-time rows drive the rail with a 0 to 5 V pulse rising linearly in 10 ns (0 to 100%), 2 us wide, through 50 Ohm. The trigger core is the netlist extracted from its layout, and the BigFET a schematic behind estimated buses (0.1 Ohm on each rail, 5 Ohm and 200 fF on the gate). The detect rows run on the schematic blocks alone, the bias row on the extracted core alone, and the model rows hold the Python model to the transistors. Margin is the distance from the worst figure to the limit, in the row's unit.
 
 .. begin rows: written by make results (doc/datasheet.py)
 
-From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, inputs 4fcac459d072).
+From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, inputs 0a58579f690c).
 
 .. list-table:: The clamp
    :header-rows: 1
@@ -162,31 +162,31 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic (stretch)
    * - On-time, 5 V / 50 Ohm pulse, gate above half the rail
      - at least 400
-     - 1262.3
+     - 1245
      - ns
      - ss_cold
-     - 862
+     - 845
      - extracted core, schematic BigFET
      - met on the schematic
    * - On-time under mismatch
      - at least 400
-     - 1315.4
+     - 1336.3
      - ns
-     - tt sample 17
-     - 915
+     - tt sample 16
+     - 936
      - extracted core, schematic BigFET
      - met on the schematic
    * - Release on a held 1.98 V / 50 Ohm step, gate below 0.3 V
      - at most 5
-     - 3.2846
+     - 3.3356
      - us
      - ff_hot
-     - 1.72
+     - 1.66
      - extracted core, schematic BigFET
      - met on the schematic
    * - 20 ns power-up ramp to 1.98 V, peak BigFET channel current
      - at most 1
-     - 0.071227
+     - 0.070847
      - mA
      - ff_hot
      - 0.929
@@ -194,23 +194,23 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic
    * - Power-up ramp current under mismatch
      - at most 1
-     - 0.010665
+     - 0.010642
      - mA
-     - tt sample 27
+     - tt sample 7
      - 0.989
      - extracted core, schematic BigFET
      - met on the schematic
    * - Power-up ramp current under mismatch at the fast corners
      - at most 1
-     - 0.072418
+     - 0.072013
      - mA
-     - ff_hot sample 27
+     - ff_hot sample 7
      - 0.928
      - extracted core, schematic BigFET
      - met on the schematic
    * - 500 MHz rail noise, 0.6 V p-p, peak BigFET channel current
      - at most 5
-     - 0.00033663
+     - 0.00033542
      - mA
      - ff_hot
      - 5
@@ -218,55 +218,55 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic
    * - Standby current, 1.8 V, 27 C
      - at most 300
-     - 3.0681
+     - 3.781
      - nA
      - tt
-     - 297
+     - 296
      - extracted core, schematic BigFET
      - met on the schematic
    * - Standby current, fast corner, 85 C
      - at most 2000
-     - 472.52
+     - 548.22
      - nA
      - ff_hot
-     - 1.53e+03
+     - 1.45e+03
      - extracted core, schematic BigFET
      - met on the schematic (stretch)
    * - Model on-time error against the transistors
      - at most 15
-     - 3.708
+     - 1.078
      - %
      - ss_cold
-     - 11.3
+     - 13.9
      - model against the extracted core
      - met on the schematic
    * - 0.5 V/ns ramp to 1.98 V: hold_n below the sense threshold
      - at least 0.1
-     - 0.91521
+     - 0.91222
      - V
      - ss_cold
-     - 0.815
+     - 0.812
      - schematic blocks
      - met on the schematic
    * - 0.1 V/ns ramp to 1.98 V: hold_n above the sense threshold
      - at least 0.1
-     - 0.23726
+     - 0.23468
      - V
      - ss_hot
-     - 0.137
+     - 0.135
      - schematic blocks
      - met on the schematic
    * - 0.5 V/ns ramp, ss, -40 C, low R and C: hold_n below the sense threshold
      - at least 0.1
-     - 0.91633
+     - 0.9131
      - V
      - ss_hot temp=-40
-     - 0.816
+     - 0.813
      - schematic blocks
      - met on the schematic
    * - 0.13 V/ns linear ramp to 1.98 V, peak BigFET channel current
      - at most 1
-     - 0.085089
+     - 0.084666
      - mA
      - ff_hot slope=0.13
      - 0.915
@@ -274,7 +274,7 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic
    * - 0.385 V/ns linear ramp to 1.98 V, peak BigFET channel current
      - at least 100
-     - 205.61
+     - 205.84
      - mA
      - ss_cold slope=0.385
      - 106
@@ -282,7 +282,7 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic
    * - 0.385 V/ns linear ramp, ss, -40 C, low R and C, peak BigFET channel current
      - at least 100
-     - 208.1
+     - 207.69
      - mA
      - ss_hot slope=0.385 temp=-40
      - 108
@@ -290,26 +290,34 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic
    * - 0.5 V/ns linear ramp under mismatch, ss, -40 C, low R and C, peak BigFET channel current
      - at least 100
-     - 205.81
+     - 205.74
      - mA
-     - ss_hot slope=0.5 temp=-40 sample 6
+     - ss_hot slope=0.5 temp=-40 sample 2
      - 106
      - extracted core, schematic BigFET
      - met on the schematic
    * - On-time, 5 V / 50 Ohm pulse, ss, -40 C, low R and C, 10 to 100 pF
      - at least 400
-     - 976.75
+     - 1012.1
      - ns
-     - ss_hot cdomain=100p temp=-40
-     - 577
+     - ss_hot cdomain=47p temp=-40
+     - 612
+     - extracted core, schematic BigFET
+     - met on the schematic
+   * - On-time under mismatch, 5 V / 50 Ohm pulse, ss, -40 C, low R and C, 100 pF
+     - at least 400
+     - 979.1
+     - ns
+     - ss_hot cdomain=100p temp=-40 sample 16
+     - 579
      - extracted core, schematic BigFET
      - met on the schematic
    * - 2 kV HBM: voltage left on the 100 pF when the gate releases
      - at most 5
-     - 1.277
+     - 1.2727
      - V
      - ss_cold vzap=2000
-     - 3.72
+     - 3.73
      - extracted core, schematic BigFET
      - met on the schematic
    * - 2 kV HBM, 100 pF domain decoupling, peak rail voltage
@@ -322,63 +330,63 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic
    * - On-time, 5 V / 50 Ohm pulse, 100 pF domain decoupling
      - at least 400
-     - 1255
+     - 1244.5
      - ns
      - ss_cold cdomain=100p
-     - 855
+     - 844
      - extracted core, schematic BigFET
      - met on the schematic
    * - On-time, 5 V / 50 Ohm pulse, 47 pF domain decoupling
      - at least 400
-     - 1257.7
+     - 1244.7
      - ns
      - ss_cold cdomain=47p
-     - 858
+     - 845
      - extracted core, schematic BigFET
      - met on the schematic
    * - Release on a held 1.62 V / 50 Ohm step, gate below 0.3 V
      - at most 5
-     - 4.0953
+     - 4.1482
      - us
      - ff_hot vstep=1.62
-     - 0.905
+     - 0.852
      - extracted core, schematic BigFET
      - met on the schematic
    * - On-time under mismatch at the corner where it is shortest
      - at least 400
-     - 1206
+     - 1204.6
      - ns
-     - ss_cold sample 17
-     - 806
+     - ss_cold sample 16
+     - 805
      - extracted core, schematic BigFET
      - met on the schematic
    * - Release under mismatch at the corner where it is longest
      - at most 5
-     - 3.45
+     - 3.4299
      - us
-     - ff_hot sample 10
-     - 1.55
+     - ff_hot sample 15
+     - 1.57
      - extracted core, schematic BigFET
      - met on the schematic
    * - Holding voltage, 5.5 V source through 50 Ohm (about 80 mA)
      - at most 1.7
-     - 1.6576
+     - 1.6574
      - V
      - ss_cold
-     - 0.0424
+     - 0.0426
      - extracted core, schematic BigFET
      - met on the schematic
    * - Holding voltage, 2.5 V source through 50 Ohm (about 20 mA)
      - at least 1.2
-     - 1.2732
+     - 1.273
      - V
      - ff_hot
-     - 0.0732
+     - 0.073
      - extracted core, schematic BigFET
      - met on the schematic
    * - Held rail, 3 V source steps in 1 ns: overshoot past the new level
      - at most 100
-     - 87.285
+     - 87.325
      - %
      - ss_hot cdomain=10p
      - 12.7
@@ -386,7 +394,7 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic
    * - Held rail, 3 V source steps in 1 ns: settling within 10% of the step
      - at most 10
-     - 3.2766
+     - 3.2805
      - ns
      - ss_hot cdomain=100p
      - 6.72
@@ -394,94 +402,94 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic
    * - Bias divider: share k of a 0.2 V rail step that reaches MREST's V_SG
      - at least 0.7
-     - 0.83065
+     - 0.83048
      - 
      - ss_cold
-     - 0.131
+     - 0.13
      - extracted core
      - met
    * - 2 kV HBM on a rail at vdd behind 50 Ohm, peak rail voltage
      - at most 5
-     - 4.0839
+     - 4.0876
      - V
      - ff_hot_lowrc vzap=2000
-     - 0.916
+     - 0.912
      - extracted core, schematic BigFET
      - met on the schematic
    * - 2 kV HBM on a rail at vdd behind 50 Ohm: gate below 0.3 V and rail within 5% of the supply
      - at most 5
-     - 3.0986
+     - 3.0898
      - us
      - ff_hot vzap=2000
-     - 1.9
+     - 1.91
      - extracted core, schematic BigFET
      - met on the schematic
    * - Rail at vdd behind 0.2 Ohm and 1 to 10 nH, fired once by a 0.5 A kick: gate below 0.3 V
      - at most 5
-     - 1.3499
+     - 1.389
      - us
-     - ss_cold cdomain=100p lbond=10n
-     - 3.65
+     - ss_cold cdomain=100p lbond=5n
+     - 3.61
      - extracted core, schematic BigFET
      - met on the schematic
    * - 2 kV HBM on a rail at vdd behind 0.2 Ohm and 1 to 10 nH, peak rail voltage
      - at most 5
-     - 4.1154
+     - 4.1178
      - V
      - ff_hot_lowrc cdomain=10p lbond=10n vzap=2000
-     - 0.885
+     - 0.882
      - extracted core, schematic BigFET
      - met on the schematic
    * - 2 kV HBM on a rail at vdd behind 0.2 Ohm and 1 to 10 nH: gate below 0.3 V
      - at most 5
-     - 1.6316
+     - 1.5572
      - us
-     - ss_cold cdomain=10p lbond=10n vzap=2000
-     - 3.37
+     - ss_hot cdomain=10p lbond=10n vzap=2000
+     - 3.44
      - extracted core, schematic BigFET
      - met on the schematic
    * - Very fast TLP, 0.2 ns rise, 2 A, peak rail voltage
      - at most 5
-     - 4.5691
+     - 4.5784
      - V
      - ss_hot vtlp=100
-     - 0.431
+     - 0.422
      - extracted core, schematic BigFET
      - met on the schematic
    * - Very fast TLP, 0.2 ns rise, 2 A, peak rail voltage, goal
      - at most 4
-     - 4.5691
+     - 4.5784
      - V
      - ss_hot vtlp=100
-     - -0.569
+     - -0.578
      - extracted core, schematic BigFET
      - missed on the schematic (stretch)
    * - Very fast TLP, 0.2 ns rise, 1 A, peak rail voltage
      - at most 4
-     - 4.0282
+     - 4.0387
      - V
      - ss_hot vtlp=50
-     - -0.0282
+     - -0.0387
      - extracted core, schematic BigFET
      - missed on the schematic (stretch)
-   * - Supply rising to vdd in 1 us to 10 ms, peak BigFET channel current
+   * - Supply rising to vdd in 1 us, 100 us or 10 ms, peak BigFET channel current
      - at most 1
-     - 0.081054
+     - 0.13246
      - mA
-     - ff_hot trise=10m
-     - 0.919
+     - ff_hot trise=100u
+     - 0.868
      - extracted core, schematic BigFET
      - met on the schematic
    * - Model on-time error against the transistors, 100 pF domain decoupling
      - at most 15
-     - 3.607
+     - 1.053
      - %
      - ss_cold cdomain=100p
-     - 11.4
+     - 13.9
      - model against the extracted core
      - met on the schematic
 
-From `signoff run signoff/trigger.toml` (signoff 1.6c, verdict OPEN, inputs 79de72b7de06).
+From `signoff run signoff/trigger.toml` (signoff 1.6c, verdict OPEN, inputs 904240914b2d).
 
 .. list-table:: The trigger core alone
    :header-rows: 1
@@ -497,10 +505,10 @@ From `signoff run signoff/trigger.toml` (signoff 1.6c, verdict OPEN, inputs 79de
      - Status
    * - Trigger core on the 5 V / 50 Ohm pulse, gate above half the rail
      - at least 400
-     - 1262.3
+     - 1245
      - ns
      - ss_cold
-     - 862
+     - 845
      - extracted core
      - met
 
@@ -515,7 +523,7 @@ Main curves
 
 .. figure:: pulse_release.png
 
-   Left, a 5 V pulse through 50 Ohm at the corner with the shortest on-time. The rail is held at the holding voltage until the on-time ends, and its jump towards 5 V then fires the clamp again, which holds until the pulse ends. Right, a 1.98 V step through 50 Ohm, held, at the corner with the longest release. The clamp fires on the step's edge, holds the rail, and lets go, after which the rail rises to the supply without firing it again.
+   Left, a 5 V pulse through 50 Ohm at the corner with the shortest on-time. The rail is held at the holding voltage until the on-time ends. It then rises to the source's 5 V for the rest of the pulse, because the released gate falls too slowly for the rail's rise to fire the detector again. Right, a 1.98 V step through 50 Ohm, held, at the corner with the longest release. The clamp fires on the step's edge, holds the rail, and lets go, after which the rail rises to the supply without firing it again.
 
 .. figure:: ramp.png
 
@@ -532,11 +540,11 @@ A Python model (model/ in the repository) predicts the on-time at the holding vo
 
     C_hold(v) dv/dt = I_rest(V_hold, bias, v),  from the level the one-shot leaves until v reaches the sense threshold,
 
-with V_hold where the clamp's current meets the source's load line. The HBM peak comes from the tester's network into the clamp's held-on current, and the ramp and noise currents from the BigFET gate's coupling to the rail against the driver's pull-down. The model is held to the transistors on the on-time (rows model_ontime and model_ontime_100p). Its HBM peak, ramp and noise figures are printed beside the transistors' below and gate nothing. The ramp and noise currents are subthreshold currents of the BigFET, so the model gives only their order of magnitude: in the run named below it reads the ramp current from 0.97 to 2.0 times the transistors' and the noise current 2.1 to 3.5 times low. Its HBM peak misses the spike in the first nanosecond, before the gate has risen.
+with V_hold where the clamp's current meets the source's load line. The HBM peak comes from the tester's network into the clamp's held-on current, and the ramp and noise currents from the BigFET gate's coupling to the rail against the driver's pull-down. The model is held to the transistors on the on-time (rows model_ontime and model_ontime_100p). Its HBM peak, ramp and noise figures are printed beside the transistors' below and gate nothing. The ramp and noise currents are subthreshold currents of the BigFET, so the model gives only their order of magnitude: in the run named below it reads the ramp current from 0.95 to 2.0 times the transistors' and the noise current 2.1 to 3.5 times low. Its HBM peak misses the spike in the first nanosecond, before the gate has risen.
 
 .. begin model: written by make results (doc/datasheet.py)
 
-From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, inputs 4fcac459d072), bench model, and the rows hbm_2kv, ramp and noise of the same run.
+From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, inputs 0a58579f690c), bench model, and the rows hbm_2kv, ramp and noise of the same run.
 
 .. list-table:: On-time on the 5 V / 50 Ohm pulse, transistors and model
    :header-rows: 1
@@ -548,47 +556,47 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - Model (ns)
      - Error (%)
    * - tt
-     - 1.525
-     - 1.525
-     - 1358
-     - 1343
-     - 1.0
+     - 1.524
+     - 1.524
+     - 1384
+     - 1371
+     - 0.9
    * - ss_cold
      - 1.640
      - 1.640
-     - 1264
-     - 1217
-     - 3.7
+     - 1245
+     - 1231
+     - 1.1
    * - ss_hot
      - 1.534
      - 1.534
-     - 1418
-     - 1402
-     - 1.1
+     - 1445
+     - 1436
+     - 0.7
    * - ff_hot
      - 1.412
-     - 1.412
-     - 1722
-     - 1717
+     - 1.411
+     - 1756
+     - 1751
      - 0.3
    * - ff_hot_lowrc
      - 1.412
-     - 1.412
-     - 1397
-     - 1390
-     - 0.5
+     - 1.411
+     - 1424
+     - 1419
+     - 0.3
    * - ss_cold cdomain=100p
      - 1.640
      - 1.640
-     - 1263
-     - 1217
-     - 3.6
+     - 1245
+     - 1231
+     - 1.1
    * - ff_hot_lowrc cdomain=100p
      - 1.412
-     - 1.412
-     - 1397
-     - 1391
-     - 0.5
+     - 1.411
+     - 1424
+     - 1420
+     - 0.3
 
 .. list-table:: HBM peak, ramp and noise currents, transistors and model
    :header-rows: 1
@@ -604,36 +612,36 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - 2.87
      - 2.87
      - 10.4
-     - 13.1
-     - 0.0131
-     - 0.00471
+     - 12.9
+     - 0.013
+     - 0.00469
    * - ss_cold
      - 2.82
      - 2.82
-     - 0.361
-     - 0.35
-     - 5.66e-05
-     - 1.6e-05
+     - 0.364
+     - 0.344
+     - 5.64e-05
+     - 1.59e-05
    * - ss_hot
      - 3.02
      - 3.02
-     - 43
-     - 60.4
+     - 42.7
+     - 59.6
      - 0.134
-     - 0.0626
+     - 0.0624
    * - ff_hot
      - 2.91
      - 2.91
-     - 71.2
-     - 143
-     - 0.337
+     - 70.8
+     - 141
+     - 0.335
      - 0.141
    * - ff_hot_lowrc
      - 2.91
      - 2.91
-     - 70.7
-     - 142
-     - 0.328
+     - 70.3
+     - 140
+     - 0.327
      - 0.141
 
 .. end model
@@ -683,7 +691,7 @@ doc/area.py splits the kit's cell into its parts by their devices. It measures t
      - guard rings, taps, wiring and spacing
      - 4192
 
-Its trigger is one inverter on an RC node, built from a generic poly resistor and NMOS gate capacitors. The resistor alone takes 1493 um2, against 1247 um2 for our whole core.
+Its trigger is one inverter on an RC node, built from a generic poly resistor and NMOS gate capacitors. The resistor alone takes 1493 um2, against 1283 um2 for our whole core.
 
 A classic trigger for our on-time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -718,37 +726,37 @@ The kit's values are read from its continuous model set, the one signoff simulat
 
 The kit models the MIM as C = ca·(w + dw)·(l + dw), so dw stands in for a perimeter term. At -40 C the low-corner sheet resistance is 277·(1 + 0.000514·(-40 − 30) + 1.22e-06·(-40 − 30)²) = 268.7 Ohm.
 
-For an on-time of 977 ns the trigger needs RC = 977 ns / ln 2 = 1410 ns. That is the shortest on-time of any on-time row in `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, inputs 4fcac459d072), row ontime_cold_fast_rc at ss_hot cdomain=100p temp=-40. One square of resistor is 0.35 um of body at a stripe pitch of 0.83 um, so it takes 0.2905 um2 for 268.7 Ohm, and the MIM takes 1/1.78 um2 per fF. With R·C fixed, the two areas add up to the least when they are equal, at R = 856 kOhm and C = 1.65 pF, 1851 um2 in all. The layout adds to both. Each resistor stripe has a 2.28 um head at each end, and the implant reaches 0.46 um past the outer stripes, as in our own R_det, which the kit's generator drew. The stripe pitch is that generator's as well. Each MIM plate is charged half of the 1.48 um that the kit's rules keep between two plates (capm.3 and capm.11). A search over R with these overheads gives R = 855 kOhm, which is 3183 squares or 1114 um of body, drawn as 11 stripes of 101.3 um in 9.57 x 105.83 um = 1013 um2. C = 1.65 pF is one plate of 30.37 um square, 1015 um2 with its share of the gap. The RC takes 2028 um2.
+For an on-time of 1012 ns the trigger needs RC = 1012 ns / ln 2 = 1460 ns. That is the shortest on-time of any on-time row in `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, inputs 0a58579f690c), row ontime_cold_fast_rc at ss_hot cdomain=47p temp=-40. One square of resistor is 0.35 um of body at a stripe pitch of 0.83 um, so it takes 0.2905 um2 for 268.7 Ohm, and the MIM takes 1/1.78 um2 per fF. With R·C fixed, the two areas add up to the least when they are equal, at R = 871 kOhm and C = 1.68 pF, 1883 um2 in all. The layout adds to both. Each resistor stripe has a 2.28 um head at each end, and the implant reaches 0.46 um past the outer stripes, as in our own R_det, which the kit's generator drew. The stripe pitch is that generator's as well. Each MIM plate is charged half of the 1.48 um that the kit's rules keep between two plates (capm.3 and capm.11). A search over R with these overheads gives R = 870 kOhm, which is 3239 squares or 1134 um of body, drawn as 11 stripes of 103.1 um in 9.57 x 107.63 um = 1030 um2. C = 1.68 pF is one plate of 30.64 um square, 1032 um2 with its share of the gap. The RC takes 2062 um2.
 
-.. list-table:: Classic RC for an on-time of 977 ns at its worst corner
+.. list-table:: Classic RC for an on-time of 1012 ns at its worst corner
    :header-rows: 1
 
    * - Item
      - Arithmetic
      - Value
    * - RC
-     - 977 ns / ln 2
-     - 1410 ns
+     - 1012 ns / ln 2
+     - 1460 ns
    * - sheet resistance
      - low corner at -40 C
      - 268.7 Ohm
    * - R
-     - 3183 squares, 11 stripes of 0.35 x 101.3 um
-     - 855 kOhm
+     - 3239 squares, 11 stripes of 0.35 x 103.1 um
+     - 870 kOhm
    * - resistor footprint
-     - 9.57 x 105.83 um
-     - 1013 um2
+     - 9.57 x 107.63 um
+     - 1030 um2
    * - C
-     - one plate of 30.37 x 30.37 um at the low corner
-     - 1.65 pF
+     - one plate of 30.64 x 30.64 um at the low corner
+     - 1.68 pF
    * - MIM footprint
-     - 31.85 x 31.85 um
-     - 1015 um2
+     - 32.12 x 32.12 um
+     - 1032 um2
    * - RC footprint
      - resistor and MIM side by side
-     - 2028 um2
+     - 2062 um2
 
-The squares leave out the resistor heads and the narrower effective body in the kit's model, which both add resistance, so the resistor is somewhat longer than it needs to be. The MIM could also be placed over the resistor, as our core places its capacitors over the transistor rows. The RC would then take about 1015 um2.
+The squares leave out the resistor heads and the narrower effective body in the kit's model, which both add resistance, so the resistor is somewhat longer than it needs to be. The MIM could also be placed over the resistor, as our core places its capacitors over the transistor rows. The RC would then take about 1032 um2.
 
 Comparison
 ~~~~~~~~~~
@@ -764,22 +772,22 @@ The classic trigger also needs an inverter to drive the BigFET gate. We take the
      - misfire-guard
    * - trigger
      - 2113
-     - 2151 (2028 RC, 123 inverter)
-     - 1247 (drawn core)
+     - 2185 (2062 RC, 123 inverter)
+     - 1283 (drawn core)
    * - clamp transistor
      - 2197 for 1428 um
      - 3077 for 2000 um
      - 3077 for 2000 um (not drawn)
    * - trigger and clamp transistor
      - 4310
-     - 5228
-     - 4324
+     - 5262
+     - 4360
    * - whole cell
      - 8498
      - not estimated
      - not drawn
 
-Our core takes 1247 um2 (34.87 x 35.75 um), 58% of the classic trigger for the same on-time and 59% of the kit cell's trigger devices. With the BigFET scaled from the kit cell, trigger and BigFET together take 4324 um2, 83% of the 5228 um2 they take with the classic trigger. We give no whole-macro area for misfire-guard, because its BigFET, guard rings and rail wiring are not drawn.
+Our core takes 1283 um2 (35.88 x 35.75 um), 59% of the classic trigger for the same on-time and 61% of the kit cell's trigger devices. With the BigFET scaled from the kit cell, trigger and BigFET together take 4360 um2, 83% of the 5262 um2 they take with the classic trigger. We give no whole-macro area for misfire-guard, because its BigFET, guard rings and rail wiring are not drawn.
 
 .. end area
 
@@ -788,7 +796,7 @@ Layout
 
 .. figure:: trigger_layout.png
 
-   The trigger core, 34.87 x 35.75 um (1247 um2) with its tap rings, the MIM capacitors over the devices and the pins on the right edge.
+   The trigger core, 35.88 x 35.75 um (1283 um2) with its tap rings, the MIM capacitors over the devices and the pins on the right edge.
 
 Placing and connecting
 ----------------------

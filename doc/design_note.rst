@@ -14,9 +14,9 @@ An ESD edge reaches an unpowered chip. The edge couples onto the RC node ``x`` t
 - the fast-path device MFAST in the driver pulls the stage-2 PMOS gate low directly, so the BigFET turns on while MSET is still fighting C_hold;
 - ``bias`` settles on the divider of C_top (with MREST's own gate capacitance) and C_bot.
 
-The stage-2 PMOS charges the BigFET gate through the holding diode, so the gate sits one lvt threshold below the rail. The rising edge of ``on`` also fires the settling one-shot, which keeps ``hold_n`` and ``bias`` at VSS for about 20 ns while the rail settles. A few nanoseconds after the rail stops rising, ``x`` has drained back to VSS and ``trig`` falls. When the one-shot lets go, MREST charges C_hold at a current set by its gate drive, which is then exactly the rail, until ``hold_n`` passes the sense threshold and the driver releases the gate. Its stage-2 pull-down is a weak, long device, so the rail recovers slowly and the detector does not fire again.
+The stage-2 PMOS charges the BigFET gate through the holding diode, so the gate sits one lvt threshold below the rail. The falling edge of ``drv`` also starts the settling one-shot, which keeps ``hold_n`` and ``bias`` at VSS for 40 to 55 ns while the rail settles. A few nanoseconds after the rail stops rising, ``x`` has drained back to VSS and ``trig`` falls. When the one-shot lets go, MREST charges C_hold at a current set by its gate drive, which is then exactly the rail, until ``hold_n`` passes the sense threshold and the driver releases the gate. Its stage-2 pull-down is a weak, long device, so the rail recovers slowly and the detector does not fire again.
 
-On a 20 ns power-up ramp ``x`` rises by only 0.3 V, well under the detector's NMOS threshold, so ``trig`` barely moves. C_hold, tied to VDD, carries ``hold_n`` up with the rail, MCLR turns on, and MREST takes over. ``on`` stays low, so the one-shot never fires.
+On a 20 ns power-up ramp ``x`` rises by only 0.3 V, well under the detector's NMOS threshold, so ``trig`` barely moves. C_hold, tied to VDD, carries ``hold_n`` up with the rail, MCLR turns on, and MREST takes over. ``on`` stays low and ``drv`` follows the rail, so the one-shot never fires.
 
 Sizes
 -----
@@ -62,8 +62,8 @@ Sizes
      - minimum clear switch; sense threshold 0.95 V at 1.98 V
    * - on-time
      - settling one-shot
-     - MIM 5 x 5 um (50 fF), leak NMOS 0.42/10, set device 2/0.15, clear device 0.42/0.15
-     - holds ``hold_n`` and ``bias`` at VSS for about 20 ns after ``on`` rises
+     - MIM 5 x 5 um (50 fF) from ``drv`` to ``timer``, lvt PMOS 0.42/10 (MTIMER), inverter PMOS 1/0.15 and NMOS 0.42/0.15, set device 4/0.15, clear device 0.42/0.15
+     - holds ``hold_n`` and ``bias`` at VSS for 40 to 55 ns after ``drv`` falls, see Settling one-shot
    * - driver
      - stage 1, MFAST
      - PMOS 2/0.15, NMOS 8/0.15, MFAST 8/0.15
@@ -95,7 +95,7 @@ Sizes
    * - driver
      - overvoltage keeper
      - four nfet_01v8 1/0.15 diodes from VDD to the gate
-     - holds the clamp on above about 4.5 to 5 V
+     - holds the gate near 0.5 V with 5 V on the rail, and higher above it
    * - driver
      - edge kick
      - C_kick MIM 10 x 10 um (206 fF) from VDD to ``kick``, R_kick res_high_po 0.35 x 3 um (3.9 kOhm) to VSS, follower nfet_01v8 80/0.15 (16 fingers) from VDD to the gate
@@ -129,12 +129,12 @@ The detector's window is set on the extracted core, because the inverter's outpu
 At ff_hot the race is decided while the rail is at 0.6 to 1.0 V, where ``trig_n`` sits about 0.3 V below the rail and the 6/0.15 buffer PMOS passes that to ``trig``. At the cold, fast-RC crossing ``trig_n`` swings fully, and there the firing is set by τ and the NMOS threshold alone. A stiffer pull-up therefore lifts ff_hot more than the crossing, and we made three changes:
 
 - MP1 is an lvt 0.42/0.5. It gets stronger by length, not width, because its gate is ``x`` and a wider gate adds to C_det's lag (2/2 adds about 27 fF on ``x``).
-- ``trig_n`` is redrawn short, with the buffer beside the inverter, and carries 2.42 fF of wiring to nets other than VDD in the third drawing's extraction, against 9.9 fF before and the 3 fF that the plan allows (Layout of the trigger core).
+- ``trig_n`` is redrawn short, with the buffer beside the inverter, and carries 2.32 fF of wiring to nets other than VDD in the fourth drawing's extraction (2.42 fF in the third), against 9.9 fF before and the 3 fF that the plan allows (Layout of the trigger core).
 - R_det is 35 um instead of 28 um, so τ is 3.7 ns at tt. The stronger MP1 raises the crossing too, and the longer τ brings it back under 0.385 V/ns. C_det stays, so a very fast edge still couples onto ``x`` as before.
 
 We chose MP1's length on the second drawing's extracted netlist with ``trig_n``'s wiring to other nets removed (exploratory bisections of the linear ramp, R_det at 28 um). The ratio of the crossing's firing slope to ff_hot's was 2.80 with L = 2 um, 2.64 with 1 um, 2.58 with 0.7 um and 2.50 with 0.5 and with 0.35 um. A pfet_01v8_hvt buffer PMOS, which the plan proposed, widened it from 2.80 to 2.82, and an lvt MN1 to 2.98, so neither was taken. Over 30 fixed-seed samples at ff_hot, on the same netlist with ``trig_n``'s wiring to other nets cut to 3 fF, MP1 at 0.42/0.5 and R_det at 35 um, the firing slope spread by 2.2% one sigma (lowest sample 0.139 V/ns), against 5.8% (lowest 0.093 V/ns) for the second drawing as it was. A weak pull-up leaves ``trig_n`` to each sample's thresholds.
 
-The bench ``make firing-slope`` bisects the slope of a linear 0 to 1.98 V ramp, behind 1 Ohm with 10 pF, at which the BigFET's channel current passes 1 mA (at rest) and 100 mA (fired), on the extracted core of the third drawing. Each bisection ends within 1%.
+The bench ``make firing-slope`` bisects the slope of a linear 0 to 1.98 V ramp, behind 1 Ohm with 10 pF, at which the BigFET's channel current passes 1 mA (at rest) and 100 mA (fired), on the extracted core of the fourth drawing. Each bisection ends within 1%.
 
 .. list-table:: Firing slope on the extracted core, V/ns (``make firing-slope``)
    :header-rows: 1
@@ -143,8 +143,8 @@ The bench ``make firing-slope`` bisects the slope of a linear 0 to 1.98 V ramp, 
      - At rest up to
      - Fires from
    * - tt
+     - 0.213
      - 0.215
-     - 0.216
    * - ss_cold
      - 0.191
      - 0.192
@@ -163,7 +163,7 @@ The bench ``make firing-slope`` bisects the slope of a linear 0 to 1.98 V ramp, 
 
 The window now runs from 0.143 V/ns at ff_hot to 0.345 V/ns at the crossing, a spread of 2.41, inside the plan's 0.13 to 0.385 V/ns by factors of 1.10 and 1.12, and 1.43 and 1.45 inside the specification's 0.1 and 0.5 V/ns. The same run draws 0.071 mA from the BigFET on the 20 ns linear power-up at ff_hot. The rows slope_rests (0.13 V/ns, at every corner), slope_fires (0.385 V/ns, at every corner), slope_fires_cold_fast_rc and slope_fires_mc (0.5 V/ns, 30 samples at the crossing) hold the window on the BigFET's channel current, and ramp_mc_fast holds the 20 ns power-up with 30 samples at ff_hot and ff_hot_lowrc. Their figures are under The whole clamp with the drawn core.
 
-The detector follows the supply's slew, not the average of its rise, and how late in the rise the slew comes matters as much. The bench also bisects a raised-cosine and an exponential power-up on their rise time. At ff_hot a raised cosine rests up to a peak slew of 0.157 V/ns, only 10% above the linear ramp, because its steepest part is at mid-rail, while an exponential rests up to 0.267 V/ns, because its steepest part is at the bottom of the rail, where the inverter cannot yet race. A 20 ns raised cosine peaks at 0.155 V/ns and rests at ff_hot by only 1%. The datasheet gives the whole table as the supply's slew limits (Power-up slew).
+The detector follows the supply's slew, not the average of its rise, and how late in the rise the slew comes matters as much. The bench also bisects a raised-cosine and an exponential power-up on their rise time. At ff_hot a raised cosine rests up to a peak slew of 0.156 V/ns, only 10% above the linear ramp, because its steepest part is at mid-rail, while an exponential rests up to 0.266 V/ns, because its steepest part is at the bottom of the rail, where the inverter cannot yet race. A 20 ns raised cosine peaks at 0.155 V/ns and rests at ff_hot by less than 1%. The datasheet gives the whole table as the supply's slew limits (Power-up slew).
 
 The gate's other path on a ramp is ``top``. With the detector repaired the ramp no longer fired the clamp, yet the gate rose to about 0.43 V at ff_hot and the BigFET drew 0.149 mA, because M2P's drain junction and wiring lifted ``top`` with the rail and MHOLD passed that on (exploratory run, second drawing). MTOP_PD, a 1/0.5 NMOS gated by ``drv``, now holds ``top`` at VSS while the clamp rests. In that run it brought the current to 0.072 mA, and to 0.292 mA with 150 fF more from VDD to the gate, which covers what the drawn BigFET may add. ``drv`` is low for the whole on-time, so MTOP_PD is off then, and at the release MHOLD blocks the gate from it, so the slow release stays.
 
@@ -172,7 +172,7 @@ Bias network
 
 In the published circuit the PMOS gate sits on a divider of two device capacitances, so its gate drive is a fixed fraction of the supply. The plan we started from instead kept that fraction small (a large C_top and no C_bot) and relied on MCLR to ground ``bias`` early in the edge, so that the PMOS would remember the rail at that moment. That cannot work from an unpowered start. ``trig`` follows the rail from the first millivolt, MSET holds ``hold_n`` low all the way, MCLR never conducts, and ``bias`` rides up with the rail. In the first pulse run the PMOS saw 0.2 V of gate drive and the gate stayed high for the whole 2 us pulse.
 
-We therefore rebuilt the divider from kit MIM capacitors: C_top from VDD to ``bias``, in parallel with MREST's gate capacitance, and C_bot from ``bias`` to VSS. Both are drawn from one 3 x 3 um unit, one unit for C_top and fifteen for C_bot, so their ratio sets the share k of a rail step that reaches MREST's V_SG. The bias bench steps the rail of the trigger core by 0.2 V with ``hold_n`` held low and reads k = 0.83 at ss_cold and ff_hot on the schematic, so MREST's gate capacitance counts as about 2 fF per unit of C_bot. The drawn divider's wiring raises k by 0.28% at tt and 0.08% at ss_cold and ff_hot (Layout of the trigger core, bias bench). MCLR is kept for standby, where it grounds ``bias`` so MREST holds ``hold_n`` at the rail, and for the end of the on-time, where its turn-on as ``hold_n`` rises makes the release regenerative. Because C_bot holds ``bias`` near VSS whenever the rail moves slowly, a slow power-up turns MREST on before ``hold_n`` can droop (see the start-up row below).
+We therefore rebuilt the divider from kit MIM capacitors: C_top from VDD to ``bias``, in parallel with MREST's gate capacitance, and C_bot from ``bias`` to VSS. Both are drawn from one 3 x 3 um unit, one unit for C_top and fifteen for C_bot, so their ratio sets the share k of a rail step that reaches MREST's V_SG. The bias bench steps the rail of the trigger core by 0.2 V with ``hold_n`` held low and reads k = 0.83 at ss_cold and ff_hot on the schematic, so MREST's gate capacitance counts as about 2 fF per unit of C_bot. The drawn divider's wiring raises k by 0.35% at tt, 0.15% at ss_cold and 0.13% at ff_hot on the fourth drawing (Layout of the trigger core, bias bench). MCLR is kept for standby, where it grounds ``bias`` so MREST holds ``hold_n`` at the rail, and for the end of the on-time, where its turn-on as ``hold_n`` rises makes the release regenerative. Because C_bot holds ``bias`` near VSS whenever the rail moves slowly, a slow power-up turns MREST on before ``hold_n`` can droop (see the start-up row below).
 
 Holding output stage
 ~~~~~~~~~~~~~~~~~~~~
@@ -192,18 +192,22 @@ Settling one-shot
 
 With the first detector and 100 pF of decoupling at the slow corners, the clamp fired only when the rail had passed 1.9 to 2.0 V. The BigFET then pulls the rail down to the holding level, briefly below it, and the rail recovers. C_hold carries every step of the rail onto ``hold_n``. While MSET is still on, the fall is lost from C_hold, and after it lets go the recovery lifts ``hold_n`` towards the sense threshold. In the first holding circuit this cut the on-time at ss_cold from 695 ns at 10 pF to 283 ns at 100 pF.
 
-The one-shot is kicked by the rising edge of ``on`` through a 50 fF MIM into node ``settle``. A 0.42/10 NMOS with its gate on VDD lets ``settle`` down in about 20 ns. While it is high, a 2/0.15 device holds ``hold_n`` at VSS and a 0.42/0.15 device holds ``bias`` at VSS. The set therefore lasts until the rail has settled, and MREST starts from V_SG = V_hold whatever the rail was when the detector fired, as long as the rail settles within those 20 ns. During a zap the rail keeps falling for microseconds after the one-shot, and ``bias`` follows it down by the share 1 − k of the fall (to -0.27 V after a powered zap at ff_hot, as one review found), which shortens the on-time there. The one-shot draws no static current, and it cannot latch, because it answers an edge. It does not load ``trig``, whose fall time sets the detector's firing point. Two versions that stretched ``trig`` itself failed and are described in Design failures. The one-shot fires only once ``on`` has risen, so on a ramp or on rail noise it stays quiet.
+The one-shot is started by the falling edge of ``drv``, which kicks node ``timer`` down through a 50 fF MIM, C_settle. MTIMER, an lvt 0.42/10 PMOS with its gate on VSS, brings ``timer`` back to the rail. While ``timer`` is low, an inverter (PMOS 1/0.15, NMOS 0.42/0.15) drives ``settle`` to the rail, and a 4/0.15 device holds ``hold_n`` and a 0.42/0.15 device holds ``bias`` at VSS. MREST therefore starts from V_SG = V_hold once the one-shot lets go. ``drv`` stays at VSS for the whole on-time, so nothing of the rail reaches ``timer`` through C_settle. The rail only supplies the inverter, so ``settle`` follows the rail down in a dip and back up in the recovery, while C_hold lifts ``hold_n`` by the same recovery. The set device is 4 um wide so that it wins that race at the start of the recovery, when the rail and ``settle`` are still low.
+
+The first one-shot was kicked by the rising edge of ``on`` into ``settle`` and let down by a long NMOS. ``on`` is powered from the rail, so after a late detection the rail's dip pulled ``settle`` down with it, and the recovery lifted ``hold_n`` to the sense threshold before ``on`` could kick ``settle`` again. At ss, -40 C, low R and C with 100 pF, 7 of 30 mismatch samples of the 5 V pulse let go after 21 to 208 ns (Design failures). With the present one-shot the row ontime_mc_cold_fast_rc holds those 30 samples for 979 to 1041 ns in the run of CI on a clean clone of this release. Pulses rising in 10.5 to 13 ns fire the clamp there on a rail of 2.4 to 3.3 V, which the BigFET pulls down to 0.74 to 0.17 V, and still hold for 1008 to 1012 ns (``signoff sim signoff/misfire_guard.toml pulse --corner ss_hot --at temp=-40 --at cdomain=100p --at trise=10.5n,11n,11.5n,12n,12.5n,13n``, extracted core, nominal). ``hold_n`` peaks at 0.05 to 0.17 V during the recovery in those runs, against a sense threshold near 0.7 V.
+
+MTIMER's V_SG is the rail, so the one-shot lasts longer on a low rail. In the model bench's settle deck (the run of CI on a clean clone of this release) it lets go 40 to 55 ns after the detection on the rail that the 5 V, 50 Ohm pulse holds at each corner, 23 to 36 ns on a 1.95 V rail and up to 252 ns on a 1.1 V rail at ss_cold. MTIMER is lvt so that ``timer`` follows a slow power-up from about 0.3 V, before the inverter's regular PMOS can turn on. With a regular device ``timer`` stayed at VSS up to a 0.8 V rail at ff_hot, the one-shot held ``hold_n`` down, and a 100 us power-up drew 2.97 mA (Design failures). During a zap the rail keeps falling for microseconds after the one-shot, and ``bias`` follows it down by the share 1 − k of the fall (to -0.27 V after a powered zap at ff_hot, as one review found), which shortens the on-time there. The one-shot draws no static current but the inverter PMOS's leakage, and it cannot latch, because only a fall of ``drv`` arms it. On a ramp or on rail noise ``drv`` follows the rail, so the one-shot stays quiet. It does not load ``trig``, whose fall time sets the detector's firing point, and two versions that stretched ``trig`` itself failed (Design failures).
 
 On-time window
 ~~~~~~~~~~~~~~
 
 After the one-shot lets go, the on-time is t_on ≈ C_hold·(V_hold − V_s)/I_rest(V_SG = V_hold), where V_s is the sense threshold. At the holding voltage MREST sees V_SG = 1.25 to 1.65 V, so we use a regular-threshold pfet_01v8 of 0.42/20 instead of the lvt device of the first circuit, which was far too strong there (113 to 176 ns). In strong inversion the current spreads less over the corners, and the holding voltage moves with the threshold (1.67 V at ss_cold, 1.44 V at ff_hot at 80 mA), so the two partly cancel. The extra on-time came from C_hold and MREST's length rather than from stacking devices, whose gate capacitance would lower k.
 
-The specification's rows set a window. The 5 V pulse needs at least 400 ns and the held 1.98 V step must let go within 5 us, at every corner and under mismatch. We sized C_hold at 420 fF on the schematic, and the drawn core's wiring then held the gate 13 to 19% longer, mostly through 21 fF between ``hold_n`` and VDD at C_hold's own edges and 7 fF between ``bias`` and VDD. C_hold is therefore 380 fF. In the run of CI on a clean clone of this release, with the core of the third drawing extracted, the pulse on-time is 1262 ns at ss_cold and 1206 ns at worst over 30 mismatch samples there, a factor of 3.0 above 400 ns, and 1358 ns at tt. The release is 3.28 us at ff_hot and 3.45 us at worst over 30 samples there, a factor of 1.45 below 5 us. The on-time reads 1255 to 1262 ns at ss_cold with 10, 47 and 100 pF, because the one-shot has taken the settling out of it.
+The specification's rows set a window. The 5 V pulse needs at least 400 ns and the held 1.98 V step must let go within 5 us, at every corner and under mismatch. We sized C_hold at 420 fF on the schematic, and the drawn core's wiring then held the gate 13 to 19% longer, mostly through 21 fF between ``hold_n`` and VDD at C_hold's own edges and 7 fF between ``bias`` and VDD. C_hold is therefore 380 fF. In the run of CI on a clean clone of this release, with the core of the fourth drawing extracted, the pulse on-time is 1245 ns at ss_cold and 1205 ns at worst over 30 mismatch samples there, a factor of 3.0 above 400 ns, and 1384 ns at tt. The release is 3.34 us at ff_hot and 3.43 us at worst over 30 samples there, a factor of 1.46 below 5 us. The on-time reads 1244.5 to 1245.0 ns at ss_cold with 10, 47 and 100 pF, because the one-shot has taken the settling out of it.
 
-The window is not centred on its geometric middle. A C_hold of 360 fF on the schematic (about 410 fF of timing with the drawn core's wiring) would have brought the release at ff_hot under 2.5 us, but then a 2 kV zap at -40 C with slow transistors and low R and C let go after 598 ns with 36 V left on the tester's capacitor (Design failures). A mistaken trigger on a 1.62 V supply behind 50 Ohm holds longest, 4.10 us at ff_hot in that run (row release_low).
+The window is not centred on its geometric middle. A C_hold of 360 fF on the schematic (about 410 fF of timing with the drawn core's wiring) would have brought the release at ff_hot under 2.5 us, but then a 2 kV zap at -40 C with slow transistors and low R and C let go after 598 ns with 36 V left on the tester's capacitor (Design failures). A mistaken trigger on a 1.62 V supply behind 50 Ohm holds longest, 4.15 us at ff_hot in that run (row release_low).
 
-During a 2 kV zap the rail decays from about 2.9 V to 1.0 V over the record. The gate stays one threshold below it, so as the zap current falls the gate sinks towards half the rail. In the run of CI on a clean clone of this release the gate stays above half the rail for the whole 1.5 us record at every corner, with 0.88 to 1.29 V left on the rail at its end (row hbm_2kv_hold). In the previous release's run, on the second drawing, the gate sank below half the rail at ss_cold after 1194 ns with 1.9 V left on the tester's 100 pF. At 4 kV the peak is 3.63 to 3.94 V over the locked corners, and 5.96 V at the cold, fast-RC crossing, where the on-time ends while the tester still drives the rail (Design failures).
+During a 2 kV zap the rail decays from about 2.9 V to 1.0 V over the record. The gate stays one threshold below it, so as the zap current falls the gate sinks towards half the rail. In the run of CI on a clean clone of this release the gate stays above half the rail for the whole 1.5 us record at every corner, with 0.88 to 1.27 V left on the rail at its end (row hbm_2kv_hold). In the previous release's run, on the second drawing, the gate sank below half the rail at ss_cold after 1194 ns with 1.9 V left on the tester's 100 pF. At 4 kV the peak is 3.63 to 3.94 V over the locked corners, and 5.96 V at the cold, fast-RC crossing, where the on-time ends while the tester still drives the rail (Design failures).
 
 Sense inverter
 ~~~~~~~~~~~~~~
@@ -267,9 +271,9 @@ The 4.0 V goal is met at 1 A at every corner (3.48 to 3.95 V) but not at 2 A. C_
 Release
 ~~~~~~~
 
-When the gate is released on a held 1.98 V source behind 50 Ohm, the rail recovers along the BigFET's Miller plateau at about I_pd/C_gd. Until the bond-wire repair below, the stage-2 pull-down was a 1/0.5 um device and the bleeder added its own current, so the rail came back within a few ns once the gate left its held level. Before that repair the release bench read a peak recovery slope of 0.10 to 0.14 V/ns over the corners, as steep as the slowest ramp that fired the detector at ff_hot then, and ``trig`` peaked at 3.5 mV. With the slow release, in the run of CI on a clean clone of this release, it reads 0.011 to 0.020 V/ns over the corners and under mismatch at ff_hot (1 ns windows), a factor of seven under the 0.143 V/ns at which the detector now fires at ff_hot, and ``trig`` peaks at 0.4 mV. The clamp lets go cleanly.
+When the gate is released on a held 1.98 V source behind 50 Ohm, the rail recovers along the BigFET's Miller plateau at about I_pd/C_gd. Until the bond-wire repair below, the stage-2 pull-down was a 1/0.5 um device and the bleeder added its own current, so the rail came back within a few ns once the gate left its held level. Before that repair the release bench read a peak recovery slope of 0.10 to 0.14 V/ns over the corners, as steep as the slowest ramp that fired the detector at ff_hot then, and ``trig`` peaked at 3.5 mV. With the slow release, in the run of CI on a clean clone of this release, it reads 0.011 to 0.019 V/ns over the corners and under mismatch at ff_hot (1 ns windows), a factor of seven under the 0.143 V/ns at which the detector now fires at ff_hot, and ``trig`` peaks at 0.42 mV. The clamp lets go cleanly.
 
-On the 5 V pulse itself the source is still there when the on-time ends. The rail then jumps towards 5 V and the detector fires again, as it must while the rail is overstressed.
+On the 5 V pulse itself the source is still there when the on-time ends. The rail then rises to the source's 5 V for the rest of the pulse, because the released gate falls too slowly for the rail's rise to fire the detector again. In the run of CI on a clean clone of this release the rail passes 4.5 V 40 to 85 ns after the gate falls below half the rail and stands at 4.54 to 4.98 V at the end of the pulse, with the gate at 0.49 to 0.59 V, where the keeper holds it and the BigFET carries the few milliamperes left in the 50 Ohm source.
 
 Release behind a bond wire
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -280,7 +284,7 @@ The cases cannot be told apart by the rail's level. A held rail sits on the clam
 
 The release now works as follows. While the clamp is held, ``drv`` is low and the inverter MHELDP/MHELDN holds ``held`` at the gate's own level, so the 40/0.15 lvt switch MBLEED_ON connects the bleeder and the holding loop behaves as before. When the on-time ends, stage 1 drives ``drv`` up. Its 2/0.15 NMOS pulls ``held`` down while ``drv`` is still near the NMOS threshold, so the bleeder is gone before the stage-2 PMOS lets go of the gate. From then on only the 0.42/2 stage-2 NMOS and the 0.42/1 lvt diode MDRAIN drain the gate, 35 to 55 uA together, and the gate takes 70 to 150 ns to fall from its held level to 0.3 V. Both are current-limited over most of the swing, so the fall is nearly linear.
 
-Two details keep the old duties of the bleeder. MHELDP runs from the gate rather than from VDD. A gate stranded on a collapsed rail (1.0 V on a 0.22 V rail, where the detector fired late on 100 pF) therefore still lifts ``held`` and keeps the bleeder on, while the driver has no supply. A clamp that lets go slowly can also let charge left behind a zap creep onto the rail, with no edge for the detector. This happened with 4 kV at ss_cold and, before the repair, with 100 pF (Design failures). Four diode-connected nfet_01v8 from VDD to the gate, MOVER1 to MOVER4, hold the clamp on once the rail passes about 4.5 to 5 V, and pass a few nA at 1.98 V.
+Two details keep the old duties of the bleeder. MHELDP runs from the gate rather than from VDD. A gate stranded on a collapsed rail (1.0 V on a 0.22 V rail, where the detector fired late on 100 pF) therefore still lifts ``held`` and keeps the bleeder on, while the driver has no supply. A clamp that lets go slowly can also let charge left behind a zap creep onto the rail, with no edge for the detector. This happened with 4 kV at ss_cold and, before the repair, with 100 pF (Design failures). Four diode-connected nfet_01v8 from VDD to the gate, MOVER1 to MOVER4, hold the gate near 0.5 V with 5 V on the rail and higher as the rail rises, and pass a few nA at 1.98 V.
 
 The bondwire bench feeds the clamp from vdd, up in 1 us, through 0.2 Ohm and lbond (1, 5, 10 nH), with cdomain (10, 100 pF) on the rail. A 0.5 A current kick of 2 ns with 0.2 ns edges at 3 us fires the clamp once. The measure prints ``release``, the time from the kick until the gate stays below 0.3 V, ``refires``, the number of rises of ``trig`` through half the rail after ``on`` first falls (rises within 20 ns of the one before count once, because the supply's tank rings for a few ns), and ``vrail_max``, the rail's peak after that first fall. A clamp still held at the end of the record prints the record's length after the kick, 9 us, which fails the row. The bondwire_zap bench strikes a 2 kV zap from benches/hbm_network.spice into the same rail instead of the kick, and also prints the rail's peak ``vpeak``. With 1 nH the supply can take the whole zap without the clamp firing, and the release then reads 0. Both decks take steps of 0.1 ns at most, because the tank rings at up to 500 MHz, and one run takes about 8 s on one thread.
 
@@ -388,7 +392,7 @@ The plan said that more decoupling on the rail eases every row. It does not. A l
 Start-up
 ~~~~~~~~
 
-The powerup bench raises the supply from 0 to vdd in 1 us, 100 us and 10 ms at ff_hot, where leakage is highest, with every node starting at 0. In the run of CI on a clean clone of this release the peak BigFET current is 0.28 uA, 62 uA and 81 uA, against the 1 mA of the own row powerup_slow. The peaks of the two slow rises fall where the rail passes 0.70 and 0.73 V (0.57 to 0.66 V on the schematic, before the core was drawn). There the driver's logic has too little supply to hold the gate firmly at VSS, and the BigFET conducts weakly. Once the rail is up, the BigFET carries 32 nA at 1.98 V (powerup raw files of that run).
+The powerup bench raises the supply from 0 to vdd in 1 us, 100 us and 10 ms at ff_hot, where leakage is highest, with every node starting at 0. In the run of CI on a clean clone of this release the peak BigFET current is 0.28 uA, 132 uA and 79 uA, against the 1 mA of the own row powerup_slow. The peaks of the two slow rises fall where the rail passes 0.77 and 0.72 V (0.57 to 0.66 V on the schematic, before the core was drawn). There the driver's logic has too little supply to hold the gate firmly at VSS, and the BigFET conducts weakly. Once the rail is up, the BigFET carries 32 nA at 1.98 V (powerup raw files of that run).
 
 Run time
 ~~~~~~~~
@@ -730,7 +734,7 @@ Magic extracts R_det under the kit's fixed-width name, sky130_fd_pr__res_high_po
 The whole clamp with the drawn core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, and ``bigfet``. The benches include cells/clamp.spice, so every row simulates the extracted core driving the schematic BigFET through the 5 Ohm, 200 fF gate bus and the 0.1 Ohm rail buses. The detect bench instantiates the schematic blocks itself and includes their files, while the bias bench instantiates the core and so runs on its extracted netlist. signoff prints every figure as "on the schematic", because the BigFET has no layout. The last whole ``signoff run signoff/misfire_guard.toml``, the run of CI on a clean clone of this release on the core's third drawing, ended SIGNOFF PASS in 1071 s, 41 s of it the two faults. Every locked row and every row of the project's own was met at every corner and under mismatch, the new ramp_mc_fast and the four firing-slope rows included. The stretch rows vftlp_2a_goal and vftlp_1a miss their 4.0 V goal (4.57 and 4.03 V at ss_hot), and stand in signoff/pending with those figures. The planted fault driver_from_hold, which carries its slip into the layout script too, was caught by ontime at 5.7 ns (ff_hot_lowrc), and mrest_short_channel, MREST drawn 0.42/2 in both views, at 145 ns (ss_cold), where at least 400 ns is asked.
+signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, and ``bigfet``. The benches include cells/clamp.spice, so every row simulates the extracted core driving the schematic BigFET through the 5 Ohm, 200 fF gate bus and the 0.1 Ohm rail buses. The detect bench instantiates the schematic blocks itself and includes their files, while the bias bench instantiates the core and so runs on its extracted netlist. signoff prints every figure as "on the schematic", because the BigFET has no layout. The last whole ``signoff run signoff/misfire_guard.toml``, the run of CI on a clean clone of this release on the core's fourth drawing, ended SIGNOFF PASS in RUNTIME_MG s, RUNTIME_FAULTS s of it the two faults. Every locked row and every row of the project's own was met at every corner and under mismatch, the new ontime_mc_cold_fast_rc included. The stretch rows vftlp_2a_goal and vftlp_1a miss their 4.0 V goal (4.58 and 4.04 V at ss_hot), and stand in signoff/pending with those figures. The planted fault driver_from_hold, which carries its slip into the layout script too, was caught by ontime at 5.7 ns (ff_hot_lowrc), and mrest_short_channel, MREST drawn 0.42/2 in both views, at 174 ns (ff_hot_lowrc), where at least 400 ns is asked.
 
 .. list-table:: Worst corner of each row, extracted core (run of CI on a clean clone of this release)
    :header-rows: 1
@@ -752,39 +756,43 @@ signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, an
      - ss_hot
      - at most 6.0 V
    * - hbm_2kv_hold
-     - 1.28 V
+     - 1.27 V
      - ss_cold
      - at most 5.0 V
    * - ontime, ontime_47p, ontime_100p
-     - 1262, 1258, 1255 ns
+     - 1245.0, 1244.7, 1244.5 ns
      - ss_cold
      - at least 400 ns
    * - ontime_cold_fast_rc
-     - 977 ns
+     - 1012 ns
+     - ss, -40 C, low R and C, 47 pF
+     - at least 400 ns
+   * - ontime_mc_cold_fast_rc (30 samples)
+     - 979 ns
      - ss, -40 C, low R and C, 100 pF
      - at least 400 ns
    * - ontime_mc (30 samples)
-     - 1315 ns
+     - 1336 ns
      - tt
      - at least 400 ns
    * - ontime_mc_short (30 samples)
-     - 1206 ns
+     - 1205 ns
      - ss_cold
      - at least 400 ns
    * - release, release_low
-     - 3.28 us, 4.10 us
+     - 3.34 us, 4.15 us
      - ff_hot
      - at most 5 us
    * - release_mc_long (30 samples)
-     - 3.45 us
+     - 3.43 us
      - ff_hot
      - at most 5 us
    * - ramp, ramp_mc (30 samples at tt)
-     - 71.2 uA, 10.7 uA
+     - 70.8 uA, 10.6 uA
      - ff_hot, tt
      - at most 1 mA
    * - ramp_mc_fast (30 samples at each fast corner)
-     - 72.4 uA
+     - 72.0 uA
      - ff_hot
      - at most 1 mA
    * - noise
@@ -792,23 +800,23 @@ signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, an
      - ff_hot
      - at most 5 mA
    * - standby
-     - 3.1 nA
+     - 3.8 nA
      - tt
      - at most 300 nA
    * - standby_hot (stretch)
-     - 473 nA
+     - 548 nA
      - ff_hot
      - at most 2000 nA
    * - detect_fires, detect_rests
-     - 0.92 V, 0.24 V
+     - 0.91 V, 0.23 V
      - ss_cold, ss_hot
      - at least 0.1 V
    * - detect_fires_cold_fast_rc
-     - 0.92 V
+     - 0.91 V
      - ss, -40 C, low R and C
      - at least 0.1 V
    * - slope_rests (0.13 V/ns)
-     - 85.1 uA
+     - 84.7 uA
      - ff_hot
      - at most 1 mA
    * - slope_fires (0.385 V/ns)
@@ -832,42 +840,44 @@ signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, an
      - ss_hot
      - at most 100%, at most 10 ns
    * - bias_k
-     - 0.831
+     - 0.830
      - ss_cold
      - at least 0.7
    * - powered_zap_peak, powered_zap_release
-     - 4.08 V, 3.10 us
+     - 4.09 V, 3.09 us
      - ff_hot_lowrc, ff_hot
      - at most 5.0 V, at most 5 us
    * - powerup_slow
-     - 81.1 uA
-     - ff_hot, 10 ms
+     - 132 uA
+     - ff_hot, 100 us
      - at most 1 mA
    * - bondwire_release
-     - 1.35 us
-     - ss_cold, 100 pF, 10 nH
+     - 1.39 us
+     - ss_cold, 100 pF, 5 nH
      - at most 5 us
    * - bondwire_zap_peak, bondwire_zap_release
-     - 4.12 V, 1.63 us
-     - ff_hot_lowrc, 10 pF, 10 nH; ss_cold, 10 pF, 10 nH
+     - 4.12 V, 1.56 us
+     - ff_hot_lowrc, 10 pF, 10 nH; ss_hot, 10 pF, 10 nH
      - at most 5.0 V, at most 5 us
    * - vftlp_2a; vftlp_2a_goal and vftlp_1a (stretch)
-     - 4.57 V; 4.57 and 4.03 V
+     - 4.58 V; 4.58 and 4.04 V
      - ss_hot
      - at most 5.0 V; at most 4.0 V
    * - model_ontime, model_ontime_100p
-     - 3.71%, 3.61%
+     - 1.08%, 1.05%
      - ss_cold
      - at most 15%
 
-The detect rows run on the schematic blocks, and bias_k on the extracted core. With C_hold at 380 fF, the slow release and the third drawing, the release at ff_hot is 3.28 us, and 3.45 us at worst over 30 mismatch samples, a factor of 1.45 below 5 us. On the 1.62 V step it is 4.10 us, a factor of only 1.22, which is the tightest margin of the window. The shortest on-time under mismatch, 1206 ns at ss_cold, is a factor of 3.0 above 400 ns. The 20 ns ramp draws 71 uA at ff_hot and 72 uA at worst over 30 mismatch samples at each of the two fast corners (row ramp_mc_fast), a factor of 14 under 1 mA, where the previous release's run read 157 uA at ff_hot, before this release's detector and MTOP_PD (Design review, C1 and D1). A linear 0.13 V/ns ramp, the slope the datasheet asks a power-up to stay under, draws at most 85 uA, and 0.385 V/ns ramps fire the clamp at every corner and at the cold, fast-RC crossing with 206 to 256 mA in the BigFET, as 0.5 V/ns ramps do in all 30 mismatch samples at that crossing.
+The detect rows run on the schematic blocks, and bias_k on the extracted core. With C_hold at 380 fF, the slow release and the fourth drawing, the release at ff_hot is 3.34 us, and 3.43 us at worst over 30 mismatch samples, a factor of 1.46 below 5 us. On the 1.62 V step it is 4.15 us, a factor of only 1.20, which is the tightest margin of the window. The shortest on-time under mismatch at a locked corner, 1205 ns at ss_cold, is a factor of 3.0 above 400 ns, and at the cold, fast-RC crossing with 100 pF it is 979 ns. The 20 ns ramp draws 71 uA at ff_hot and 72 uA at worst over 30 mismatch samples at each of the two fast corners (row ramp_mc_fast), a factor of 14 under 1 mA, where the run before the re-centred detector read 157 uA at ff_hot (Design review, C1 and D1). A linear 0.13 V/ns ramp, the slope the datasheet asks a power-up to stay under, draws at most 85 uA, and 0.385 V/ns ramps fire the clamp at every corner and at the cold, fast-RC crossing with 206 to 256 mA in the BigFET, as 0.5 V/ns ramps do in all 30 mismatch samples at that crossing.
+
+The fourth drawing's one-shot costs some leakage. Against the third drawing's run, standby rose from 3.1 to 3.8 nA at tt and from 473 to 548 nA at ff_hot, and the slow power-up's peak at ff_hot from 81 uA (10 ms) to 132 uA (100 us). The wider MSET_SETTLE leaks from ``hold_n``, and the inverter's PMOS from the rail into ``settle``, so ``hold_n`` lags a slow rail for longer before MREST takes it up. The on-time at the cold, fast-RC crossing rose from 977 to 1012 ns, the bond-wire zap's release fell from 1.63 to 1.56 us and the model's on-time error from 3.71 to 1.08%, and every other row moved by 3% or less.
 
 Adding a device
 ~~~~~~~~~~~~~~~
 
 The device table at the top of layout/trigger.py lists every transistor with the netlist's w and l, the number of fingers it is drawn with, its drain, gate and source nets, and its row. A new transistor is one more line in that table and in its cell's SPICE file. A small device goes into row A (PMOS) or row B or C (NMOS). The script places each row's devices left to right in the order of the table and connects each terminal to its net's slot in the row's band. A net that a band does not list yet needs a slot in BANDS, between two VSS slots if it is quiet, and a net that more than one row uses needs a place in SPINES. Long, narrow devices are listed in UPRIGHT with the spine they stand under. The capacitors' sizes come from CAPACITORS and the divider's from its constants, while their places are set in the script's main function relative to C_hold and the divider. The script stops with a message when a capacitor has no track of its net within reach, a quiet track would run under C_top's plate, or a drop onto a spine would cross another net's met2.
 
-Row A is about 3 um shorter than row C, so one or two small PMOS fit there without widening the core. Row C is the longest row, and every micrometre added to it widens the core by 1 um, about 40 um2, while row D has about 1 um to spare. Diodes in series go into CHAIN, which draws them on one diffusion with only the end nodes on tracks. A wide device belongs in the gate path's column, drawn by draw_power like M2P, MHOLD and MKICK with two contact columns a stripe. The script places one device in each of rows P, N and K, so a further wide device needs its place and its gate wiring added to the main function, and a new sheet if its source is on another net. Resistors are listed in RESISTORS and drawn by the kit's generator, and their places are set in the main function too.
+Row A is about 2.6 um shorter than row C, so one or two small PMOS fit there without widening the core. Row C is the longest row, and every micrometre added to it widens the core by 1 um, about 36 um2, while rows B and D end within 0.23 um of it. Diodes in series go into CHAIN, which draws them on one diffusion with only the end nodes on tracks. A wide device belongs in the gate path's column, drawn by draw_power like M2P, MHOLD and MKICK with two contact columns a stripe. The script places one device in each of rows P, N and K, so a further wide device needs its place and its gate wiring added to the main function, and a new sheet if its source is on another net. Resistors are listed in RESISTORS and drawn by the kit's generator, and their places are set in the main function too.
 
 Clamp model
 -----------
@@ -887,7 +897,7 @@ The model in model/ predicts the on-time at the holding voltage, the HBM peak, a
      - the same, with 0.1 V steps on ``hold_n``, ``bias`` and the rail
      - capacitance of ``hold_n`` against its level, of ``bias``, and the rail's coupling into each, so k = 1 − C_top/C_bias
    * - settle
-     - core alone, rail stepped to 2 V in 1 ns and down to its held level
+     - core alone, rail stepped to 2 V in 1 ns and down to its held level, 400 ns recorded
      - time from the rise of ``on`` to the one-shot's release, and where ``hold_n`` and ``bias`` are left
    * - release
      - whole clamp behind 50 Ohm on sources of 2 to 13 V, ``hold_n`` forced and ramped at 0.25 mV/ns
@@ -921,7 +931,7 @@ In the run of CI on a clean clone of this release the model's 2 kV peak is withi
 
 .. image:: model_hbm.png
 
-The ramp and noise currents are subthreshold currents of the BigFET, exponential in a gate bump of a few hundred millivolts, and in the run of CI on a clean clone of this release the model reads the ramp current from 0.97 to 2.0 times the transistors' (twice at the fast corners) and the noise current 2.1 to 3.5 times low. The datasheet prints them beside the transistors', and no row holds them.
+The ramp and noise currents are subthreshold currents of the BigFET, exponential in a gate bump of a few hundred millivolts, and in the run of CI on a clean clone of this release the model reads the ramp current from 0.95 to 2.0 times the transistors' (twice at the fast corners) and the noise current 2.1 to 3.5 times low. The datasheet prints them beside the transistors', and no row holds them.
 
 The planted fault mrest_short_channel moves the model with the circuit. ``signoff sim signoff/misfire_guard.toml model --corner ss_cold`` on a copy with the patch applied and the layout rebuilt gave a model on-time of 121 ns against 139 ns on the transistors (13.3%), where the clean design gives 1139 against 1200 ns.
 

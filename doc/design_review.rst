@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first circuit, each time by reading the requirements and the plan and working concrete cases by hand. Its third revision, which added the holding output stage, was reviewed once more in the same way (H1 to H5), and the holding stage as built, where it departs from that revision, was read by one more reviewer who had no part in it (G1 onwards). The built macro was then reviewed from its netlists, benches and drawn core (B1 to B7), and the plan's fourth revision, which answers that review, once more (P1 to P5). P2, P3 and P4 belong to the drawn BigFET and macro, which come after this release, and stay open. The macro with its slow release, edge kick and redrawn core was then reviewed from its netlists, benches and runs (C1 to C5), and the plan's fifth revision, which re-centres the detector on the drawn core, once more (D1 to D3). The table keeps every fault that was shown, what we did about it and the run or test that now covers it. R1 to R6 come from the first review, S1 to S3 from the second. A failing case gives the figures that showed the fault when it was found. The fixes and the tests give the figures of the whole ``signoff run signoff/misfire_guard.toml`` in the run of CI on a clean clone of this release, with the trigger core of its third drawing extracted, unless a row says otherwise.
+The plan was reviewed twice before and during the first circuit, each time by reading the requirements and the plan and working concrete cases by hand. Its third revision, which added the holding output stage, was reviewed once more in the same way (H1 to H5), and the holding stage as built, where it departs from that revision, was read by one more reviewer who had no part in it (G1 onwards). The built macro was then reviewed from its netlists, benches and drawn core (B1 to B7), and the plan's fourth revision, which answers that review, once more (P1 to P5). P2, P3 and P4 belong to the drawn BigFET and macro, which come after this release, and stay open. The macro with its slow release, edge kick and redrawn core was then reviewed from its netlists, benches and runs (C1 to C5), and the plan's fifth revision, which re-centres the detector on the drawn core, once more (D1 to D3). E1 was found by a mismatch run after that release. The table keeps every fault that was shown, what we did about it and the run or test that now covers it. R1 to R6 come from the first review, S1 to S3 from the second. A failing case gives the figures that showed the fault when it was found. The fixes and the tests give the figures of the whole ``signoff run signoff/misfire_guard.toml`` in the run of CI on a clean clone of this release, with the trigger core of its fourth drawing extracted, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was reviewed twice before and during the first circuit, each time by re
      - HBM tail. With a large divider ratio MREST is strong at the 2 to 4 V HBM rail, so the clamp lets go with 0.4 to 1.3 A flowing and re-fires high.
      - serious
      - The plan's fix (a small ratio, with MCLR grounding ``bias`` early in the edge) cannot work from an unpowered start, see Design failures. The holding stage keeps the rail near its holding voltage during the zap's tail, and the re-centred on-time lasts longer than the zap. The gate stays above half the rail to the end of the 1.5 us record at every corner. At 4 kV the peak is 3.63 to 3.94 V.
-     - hbm bench printing ``hold`` and ``vhbm_release``; row hbm_2kv_hold, 0.88 to 1.29 V left at the end of the record, met at every corner.
+     - hbm bench printing ``hold`` and ``vhbm_release``; row hbm_2kv_hold, 0.88 to 1.27 V left at the end of the record, met at every corner.
    * - R4
      - On-time beyond the 2 us pulse. When the pulse ends the gate follows the falling rail, so the measure reads the pulse end or never ends.
      - serious
@@ -36,16 +36,16 @@ The plan was reviewed twice before and during the first circuit, each time by re
      - Re-fire on release. The rail recovers on the BigFET's Miller plateau at I_pd/C_gd, and a pull-down that grows with the rail pushes that slope above the firing slope.
      - serious
      - The stage-2 pull-down was a 1/0.5 um device, with the bleeder adding its own current; since B1 the release is slow, on 35 to 55 uA. With the holding stage the release starts from the 1.25 to 1.5 V holding level.
-     - release bench printing ``slope`` and ``trig``: 0.011 to 0.020 V/ns and at most 0.4 mV over the corners and the 30 samples at ff_hot; release 2.12 to 3.28 us.
+     - release bench printing ``slope`` and ``trig``: 0.011 to 0.019 V/ns and at most 0.42 mV over the corners and the 30 samples at ff_hot; release 2.14 to 3.34 us.
    * - R6
      - CPU time. About 97 runs, 30-sample rows and a BigFET of 400 instances could pass the 30 minute budget.
      - moderate
      - One BigFET instance with nf = 400. The planted circuit fault is aimed at ontime, five pulse runs. The release deck takes steps of at most 1 ns. The hbm deck keeps 10 ps steps over the whole 1.5 us, because 20 ps read the peak up to 1% low, and so misses the 60 s a run by 10 s with the core extracted.
-     - Run times in the design note: hbm 70 s a run, pulse 17 s, release at ss_cold 3.3 s (first drawing). The clamp's whole ``signoff run`` 1071 s, 41 s of it the two faults. CI prints the time of each ``signoff run``.
+     - Run times in the design note: hbm 70 s a run, pulse 17 s, release at ss_cold 3.3 s (first drawing). The clamp's whole ``signoff run`` RUNTIME_MG s, RUNTIME_FAULTS s of it the two faults. CI prints the time of each ``signoff run``.
    * - S1
      - The clamp lets go during a 2 kV zap while the tester's capacitor still holds 150 V, and with 500 pF on the rail the slow rise does not re-fire it, so the rail climbs past 5 V.
      - serious
-     - We hold the clamp to a stricter rule than a re-fire: the row hbm_2kv_hold asks that at most 5 V is left on the 100 pF when the gate lets go. With the holding stage it holds at every corner (0.88 to 1.29 V left). We also limit the domain decoupling to 100 pF (S3).
+     - We hold the clamp to a stricter rule than a re-fire: the row hbm_2kv_hold asks that at most 5 V is left on the 100 pF when the gate lets go. With the holding stage it holds at every corner (0.88 to 1.27 V left). We also limit the domain decoupling to 100 pF (S3).
      - row hbm_2kv_hold at every corner; row hbm_2kv_100p (vpeak 2.82 to 3.02 V).
    * - S2
      - A slow supply rise at ff_hot leaves ``hold_n`` low, MCLR off and ``bias`` riding up with VDD, so the BigFET loads the starting supply for about 100 us.
@@ -61,7 +61,7 @@ The plan was reviewed twice before and during the first circuit, each time by re
      - 5 V / 50 Ohm pulse with 100 pF at ss_cold. The detector fires only when the rail has passed 1.9 V, the BigFET dips the rail below the holding level, and its recovery lifts ``hold_n`` through C_hold, so the settling, not MREST, sets the on-time.
      - serious
      - Confirmed on the first holding circuit (283 ns at ss_cold with 100 pF against 695 ns at 10 pF). A settling one-shot, kicked by the rising edge of ``on``, holds ``hold_n`` and ``bias`` at VSS for about 20 ns, until the rail has settled. Two ways of stretching ``trig`` itself failed (Design failures).
-     - pulse rows at 10, 47 and 100 pF at every corner, the two 1.62 V corners (ss_cold, ss_hot) included, with rail, gate, ``hold_n`` and ``bias`` saved in pulse.raw: 1262, 1258 and 1255 ns at ss_cold. The crossings run adds ff at 85 C and 1.62 V.
+     - pulse rows at 10, 47 and 100 pF at every corner, the two 1.62 V corners (ss_cold, ss_hot) included, with rail, gate, ``hold_n`` and ``bias`` saved in pulse.raw: 1245.0, 1244.7 and 1244.5 ns at ss_cold. The crossings run adds ff at 85 C and 1.62 V.
    * - H2
      - MREST's gate capacitance belongs to the divider, so stacking or lengthening MREST lowers k and makes V_SG depend on the rail at MCLR's release.
      - serious
@@ -71,12 +71,12 @@ The plan was reviewed twice before and during the first circuit, each time by re
      - A model that takes V_SG = k·V_rail misses the transistors by a factor of 1.7 to 6.8.
      - serious
      - The model takes k, the rail at the release of the one-shot and the starting level of ``hold_n`` and ``bias`` from block simulations, and ``bias`` starts (1 − k)·(V_hold − V_rel) above the one-shot's level, so V_SG = k·V_hold + (1 − k)·V_rel. With the one-shot, V_rel is V_hold on every bench. The on-time ends where the release regenerates, not at the sense inverter's threshold (Design failures).
-     - rows model_ontime at every corner and model_ontime_100p at ss_cold and ff_hot_lowrc, 0.29 to 3.71% at 10 pF and 0.47 to 3.61% at 100 pF, against 15%.
+     - rows model_ontime at every corner and model_ontime_100p at ss_cold and ff_hot_lowrc, 0.25 to 1.08% at 10 pF and 0.30 to 1.05% at 100 pF, against 15%.
    * - H4
      - The window's ends (289 ns at 100 pF, ss_cold, and 1.70 us release at ss_hot on the plan's second edit) spread by a factor of 5.9, wider than a uniform scaling can fit with a factor of 1.5 to each limit.
      - moderate
-     - The spread was narrowed first (H1, H2, a regular MREST whose threshold moves with the holding voltage) and the on-time scaled last. The ends are now 1262 ns (pulse, ss_cold) and 3.28 us (release, ff_hot), a spread of 2.6.
-     - rows ontime_mc_short (ss_cold, 30 samples, 1206 ns at worst) and release_mc_long (ff_hot, 30 samples, 3.45 us at worst): factors of 3.0 and 1.45 to the limits.
+     - The spread was narrowed first (H1, H2, a regular MREST whose threshold moves with the holding voltage) and the on-time scaled last. The ends are now 1245 ns (pulse, ss_cold) and 3.34 us (release, ff_hot), a spread of 2.7.
+     - rows ontime_mc_short (ss_cold, 30 samples, 1205 ns at worst) and release_mc_long (ff_hot, 30 samples, 3.43 us at worst): factors of 3.0 and 1.46 to the limits.
    * - H5
      - A stiff supply fired by mistake does not see 1.4 V. Behind 1 Ohm the gate sits near 1.05 V and the BigFET carries about 140 mA for the whole on-time.
      - moderate
@@ -96,7 +96,7 @@ The plan was reviewed twice before and during the first circuit, each time by re
      - A mistaken trigger on the lowest supply holds longest. A step to 1.62 V through 50 Ohm at ff_hot holds the rail at 1.20 V and lets go after 3.49 us (3.63 us at worst over 30 mismatch samples), past the plan's factor of 1.5 to 5 us.
      - moderate
      - Not changed. C_hold of 360 fF, as suggested, gives 3.0 us there, but then a 2 kV zap at -40 C with slow transistors and low R and C lets go after 598 ns with 36 V left on the tester's capacitor, where 420 fF holds it to 2.1 V. The release at 1.62 V is an own row with the specification's 5 us.
-     - row release_low, a 1.62 V step at every corner: 4.10 us at worst (ff_hot).
+     - row release_low, a 1.62 V step at every corner: 4.15 us at worst (ff_hot).
    * - G4
      - The release measure opened its window for the recovery slope and ``trig`` only when the gate fell below half its first peak, after the rail had already recovered through the bleeder: it printed 0.0036 V/ns and 0.061 V at ff_hot where the rail recovers at 0.155 V/ns and ``trig`` reaches 0.171 V.
      - minor
@@ -111,12 +111,12 @@ The plan was reviewed twice before and during the first circuit, each time by re
      - Powered rail behind a bond wire. Fed at vdd through 0.2 Ohm and 1, 5 or 10 nH with 10 or 100 pF, and fired once by a 0.5 A, 2 ns kick, the clamp never let go in 7 of 30 cases: the bleeder dropped the BigFET's 0.38 A within a few ns at the end of the on-time, L·dI/dt lifted the rail to 2.9 to 3.2 V, the detector fired again and a shorter on-time followed, over and over.
      - serious
      - The release is slow in time, not keyed to the rail's level (P1). The bleeder works only while the clamp is held, through a switch that ``held`` opens as ``drv`` rises, and the released gate drains on 35 to 55 uA through a 0.42/2 stage-2 NMOS and a 0.42/1 lvt diode, so the BigFET's current falls over 70 to 150 ns. A supply-free path keeps the bleeder for a gate stranded on a collapsed rail (``held`` is powered from the gate). Four diodes from VDD to the gate hold the clamp on above about 4.5 to 5 V, so charge left behind a zap cannot creep onto a released rail. The datasheet's and the design note's claims that the rail recovers without a re-fire and that the loop is well damped now name the bond wire.
-     - bondwire and bondwire_zap benches at every corner, 1, 5 and 10 nH, 10 and 100 pF: rows bondwire_release, bondwire_zap_peak and bondwire_zap_release. Release 0.08 to 1.35 us (ss_cold, 100 pF, 10 nH), no re-fire in any case, rail at most 2.28 V after the first release (tt, 100 pF, 1 nH). The zap peaks at 2.34 to 4.12 V (ff_hot_lowrc, 10 pF, 10 nH) and lets go within 1.63 us, and with 1 nH the supply takes the whole zap without firing the clamp at every corner.
+     - bondwire and bondwire_zap benches at every corner, 1, 5 and 10 nH, 10 and 100 pF: rows bondwire_release, bondwire_zap_peak and bondwire_zap_release. Release 0.08 to 1.39 us (ss_cold, 100 pF, 5 nH), no re-fire in any case, rail at most 2.13 V after the first release (ff_hot_lowrc, 100 pF, 10 nH). The zap peaks at 2.34 to 4.12 V (ff_hot_lowrc, 10 pF, 10 nH) and lets go within 1.56 us, and with 1 nH the supply takes the whole zap without firing the clamp at every corner.
    * - B2
      - vf-TLP (0.2 ns rise, 5 ns, 50 Ohm, 2 A) into the unpowered rail peaked at 4.77 to 5.25 V, above 5.0 V at ss_hot, ff_hot and ff_hot_lowrc, because the gate starts about 0.3 ns late through five stages and the holding diode.
      - serious
      - An edge kick: a 206 fF MIM lifts a node ``kick`` with the rail, R_kick (3.9 kOhm) grounds it in about 1 ns, and an 80/0.15 NMOS follower charges the gate from VDD past the chain and the holding diode. The follower stays off on the 20 ns ramp (``kick`` rises 0.12 V at ff_hot) and on the rail noise. The plan's claim that a coupling capacitor alone cannot reach 5 V did not hold on the schematic: the rail peaks while the source is still rising, at 1.2 to 1.4 A, and a 0.8 pF capacitor reached 4.37 V but left only a factor of 1.5 on the ramp row (Design failures).
-     - vftlp bench at every corner, rows vftlp_2a (5.0 V) and the stretch rows vftlp_2a_goal and vftlp_1a (4.0 V). 4.06 to 4.57 V at 2 A (ss_hot) and 3.51 to 4.03 V at 1 A. The 4.0 V goal is missed at 2 A at every corner and at 1 A at ss_hot; those rows are stretch rows, and both misses stand in signoff/pending with their figures.
+     - vftlp bench at every corner, rows vftlp_2a (5.0 V) and the stretch rows vftlp_2a_goal and vftlp_1a (4.0 V). 4.06 to 4.58 V at 2 A (ss_hot) and 3.51 to 4.04 V at 1 A. The 4.0 V goal is missed at 2 A at every corner and at 1 A at ss_hot; those rows are stretch rows, and both misses stand in signoff/pending with their figures.
    * - B3
      - Gate path resistance of the drawn core: about 14 + 36 + 10 Ohm by RC extraction against a 5 Ohm estimate.
      - serious
@@ -136,7 +136,7 @@ The plan was reviewed twice before and during the first circuit, each time by re
      - The drawn VDD wiring put 6.6 fF on ``bias`` against C_top's 20.3 fF, so wiring set part of k.
      - moderate
      - C_top sits next to C_hold and its VDD plate joins C_hold's directly, so no VDD strap crosses the divider. The bias bench now instantiates the trigger core, so signoff simulates the extracted divider.
-     - bias bench on the extracted core, row bias_k at ss_cold and ff_hot. k = 0.831 at ss_cold and 0.832 at ff_hot on the extracted core of the third drawing, against 0.830 and 0.831 on the schematic.
+     - bias bench on the extracted core, row bias_k at ss_cold and ff_hot. k = 0.830 at ss_cold and 0.832 at ff_hot on the extracted core of the fourth drawing, against 0.829 and 0.831 on the schematic.
    * - B7
      - ``x`` ran 19 um beside ``on`` (2.85 fF), and ``hold_n`` coupled to switching nets.
      - moderate
@@ -146,7 +146,7 @@ The plan was reviewed twice before and during the first circuit, each time by re
      - A release keyed to the rail's level lets go of a 2 kV zap 190 ns in with about 570 V left on the tester, because a held rail sits on the clamp's own I-V curve whoever drives it.
      - serious
      - Not taken. The release is separated by time (B1), and the bondwire_zap bench puts a 2 kV zap on the powered rail behind the bond wire.
-     - rows hbm_2kv_hold, ontime, powered_zap_peak, powered_zap_release and the bondwire_zap rows. 0.88 to 1.29 V left on the tester's 100 pF, powered zap 4.08 V and 3.10 us at worst, and the bondwire_zap rows of B1.
+     - rows hbm_2kv_hold, ontime, powered_zap_peak, powered_zap_release and the bondwire_zap rows. 0.88 to 1.27 V left on the tester's 100 pF, powered zap 4.09 V and 3.09 us at worst, and the bondwire_zap rows of B1.
    * - P2
      - The channel-current rows (ramp, ramp_mc, noise, powerup_slow) probe one BigFET device, which a drawn BigFET will not have.
      - serious
@@ -160,7 +160,7 @@ The plan was reviewed twice before and during the first circuit, each time by re
    * - P4
      - CI budget with a per-finger BigFET and three drawn configurations.
      - serious
-     - Partly open. This release keeps the one-instance BigFET, and CI took 19 minutes (``make check`` 1125 s, of which 1071 s were the clamp's signoff run) on a clean clone. The HBM benches' variable steps come with the drawn BigFET.
+     - Partly open. This release keeps the one-instance BigFET, and CI took RUNTIME_CI minutes (``make check`` RUNTIME_CHECK s, of which RUNTIME_MG s were the clamp's signoff run) on a clean clone. The HBM benches' variable steps come with the drawn BigFET.
      - CI's time on a clean clone (design note, Run time).
    * - P5
      - Contact resistance outside every budget: M2P's p+ contacts alone about 2 Ohm a terminal with one column, the BigFET's contacts about 50 mOhm a rail.
@@ -170,8 +170,8 @@ The plan was reviewed twice before and during the first circuit, each time by re
    * - C1
      - The 20 ns power-up fired the clamp under mismatch at ff_hot: 7 of 30 samples drew about 312 mA for about 1 us. On the core's second drawing the nominal firing slope was 0.099 to 0.104 V/ns at ff_hot, against 0.14 V/ns on the schematic blocks, because ``trig_n`` carried 13.4 fF of wiring, 9.9 fF of it to nets that stay low on a ramp, which its weak pull-up had to lift with the rail.
      - serious
-     - MP1 is an lvt 0.42/0.5 instead of 0.42/2, R_det 35 um instead of 28 um (τ 3.7 ns at tt), and the third drawing puts the buffer beside the inverter and leaves ``trig_n`` 2.42 fF of wiring to nets other than VDD (Detector centring on the drawn core). ``make firing-slope`` on the extracted core: at rest up to 0.142 V/ns and firing from 0.143 V/ns at ff_hot, up to 0.343 and from 0.345 V/ns at the cold, fast-RC crossing; tt 0.215/0.216, ss_cold 0.191/0.192, ss_hot 0.279/0.281, ff_hot_lowrc 0.251/0.253.
-     - ramp_mc_fast, 72.4 uA at worst over 30 samples at ff_hot and ff_hot_lowrc; slope_rests, slope_fires, slope_fires_cold_fast_rc and slope_fires_mc on the BigFET's channel current with the core extracted; ``make firing-slope``.
+     - MP1 is an lvt 0.42/0.5 instead of 0.42/2, R_det 35 um instead of 28 um (τ 3.7 ns at tt), and the third drawing put the buffer beside the inverter and left ``trig_n`` 2.42 fF of wiring to nets other than VDD, 2.32 fF in the fourth (Detector centring on the drawn core). ``make firing-slope`` on the extracted core: at rest up to 0.142 V/ns and firing from 0.143 V/ns at ff_hot, up to 0.343 and from 0.345 V/ns at the cold, fast-RC crossing; tt 0.213/0.215, ss_cold 0.191/0.192, ss_hot 0.279/0.281, ff_hot_lowrc 0.251/0.253.
+     - ramp_mc_fast, 72.0 uA at worst over 30 samples at ff_hot and ff_hot_lowrc; slope_rests, slope_fires, slope_fires_cold_fast_rc and slope_fires_mc on the BigFET's channel current with the core extracted; ``make firing-slope``.
    * - C2
      - The detector sees the supply's peak slew, not its 20 ns average: a 20 ns raised-cosine power-up (peak 0.155 V/ns) and a 20 ns exponential one (peak 0.22 V/ns) fired the clamp at ff_hot nominal, and the datasheet gave no slew limit.
      - moderate
@@ -190,20 +190,25 @@ The plan was reviewed twice before and during the first circuit, each time by re
    * - C5
      - The core measured 1574 um² with its rings after two drawn attempts, against the 1000 um² goal.
      - moderate
-     - The third drawing stacks the rows to the width of M2P and C_hold and measures 1246.6 um², with ``x`` and ``hold_n`` still shielded and the divider's wiring raising k by 0.28% at tt and 0.08% at ss_cold and ff_hot. The goal is not eased: after this third recorded attempt it stands in signoff/pending with 1246.6 um².
+     - The third drawing stacks the rows to the width of M2P and C_hold and measures 1246.6 um², with ``x`` and ``hold_n`` still shielded and the divider's wiring raising k by 0.28% at tt and 0.08% at ss_cold and ff_hot. The goal is not eased: after this third recorded attempt it stands in signoff/pending, now with the fourth drawing's 1282.7 um², which adds the settling one-shot's timer (E1).
      - the trigger configuration's area goal (pending); DRC and LVS of the core.
    * - D1
      - With the detector repaired the ramp row hung on the gate's capacitive lift: ``top`` had no pull-down, M2P's drain junction and wiring lifted it with the rail, and MHOLD passed that to the gate, so the BigFET drew 0.149 mA at ff_hot (exploratory run, second drawing), and 150 fF more from VDD to the gate gave 0.536 mA.
      - serious
      - MTOP_PD, a 1/0.5 NMOS from ``top`` to VSS gated by ``drv``: 0.072 mA in the same exploratory run, 0.292 mA with the 150 fF added. It is off for the whole on-time, and MHOLD blocks the gate from it at the release, so the slow release stays. The drawn BigFET and macro keep their added gate coupling to VDD within 50 fF.
-     - ramp and ramp_mc_fast, 71.2 uA at ff_hot and 72.4 uA under mismatch; the release, on-time, vf-TLP, holding and bond-wire rows rerun with it, all met (release 3.28 us and on-time 1262 ns at worst, holding 1.27 to 1.66 V, bond-wire release 1.35 us).
+     - ramp and ramp_mc_fast, 70.8 uA at ff_hot and 72.0 uA under mismatch; the release, on-time, vf-TLP, holding and bond-wire rows rerun with it, all met (release 3.34 us and on-time 1245 ns at worst, holding 1.27 to 1.66 V, bond-wire release 1.39 us).
    * - D2
      - τ alone could not centre the window: with ``trig_n``'s wiring removed the cold, fast-RC crossing fired at 0.33 to 0.40 V/ns, and a lower R_det to lift ff_hot would raise the crossing too.
      - serious
      - The plan's pfet_01v8_hvt buffer PMOS widened the ratio of the crossing's firing slope to ff_hot's from 2.80 to 2.82 and an lvt MN1 to 2.98, so neither was taken. Shortening MP1 narrowed it (2.80 at L = 2 um, 2.64 at 1, 2.58 at 0.7, 2.50 at 0.5 and at 0.35 um), and over 30 fixed-seed samples at ff_hot the spread fell from 5.8% to 2.2% one sigma (exploratory runs, second drawing with ``trig_n``'s wiring cut). R_det then rose to 35 um to bring the crossing under 0.385 V/ns. The bench bisects to 1%.
-     - ``make firing-slope``; slope_fires at 0.385 V/ns and slope_fires_mc at 0.5 V/ns with 30 samples at the crossing, 206 to 256 mA with 100 mA asked; slope_rests at 0.13 V/ns, 85 uA at ff_hot with 1 mA allowed.
+     - ``make firing-slope``; slope_fires at 0.385 V/ns and slope_fires_mc at 0.5 V/ns with 30 samples at the crossing, 206 to 256 mA with 100 mA asked; slope_rests at 0.13 V/ns, 84.7 uA at ff_hot with 1 mA allowed.
    * - D3
      - A wider pull-up defeats itself, because MP1's gate is ``x`` and adds to C_det's lag, and ``trig_n``'s remaining wiring had no budget.
      - serious
-     - MP1 stronger by length (0.42/0.5), and ``trig_n`` short, with 2.42 fF of wiring to nets other than VDD computed from the third drawing's extraction, within the 3 fF budget. It is not flanked by VDD over its whole length: 1.93 fF of the 2.42 fF go to VSS, against 1.17 fF to VDD, because ``trig_n`` stays inside the detector and crosses the taps between rows A and B on a met2 jumper.
+     - MP1 stronger by length (0.42/0.5), and ``trig_n`` short, with 2.32 fF of wiring to nets other than VDD computed from the fourth drawing's extraction (2.42 fF in the third), within the 3 fF budget. It is not flanked by VDD over its whole length: 1.73 fF of the 2.32 fF go to VSS, against 1.23 fF to VDD, because ``trig_n`` stays inside the detector and crosses the taps between rows A and B on a met2 jumper.
      - the extracted netlist's ``trig_n`` capacitors (Layout of the trigger core); ``make firing-slope`` at ff_hot.
+   * - E1
+     - Late detection at ss, -40 C, low R and C, 100 pF: the rail's dip pulled ``settle`` down, and 7 of 30 samples let go early (21 ns).
+     - serious
+     - One-shot kicked by ``drv``, timed by lvt MTIMER.
+     - ontime_mc_cold_fast_rc, 979 ns.

@@ -2,7 +2,7 @@
 Design failures
 ===============
 
-Each failure met while designing, with its cause, its fix and the run that showed it. Runs marked exploratory were ngspice runs of a bench at one or more corners, made while sizing, on an earlier version of the cells. Runs of the bench decks in benches/ name the ``signoff`` command. The first part covers the circuit at the typical corner, the second the holding output stage that closed the corners, the third the crossings run, the fourth the drawn trigger core, the fifth the clamp model, the sixth the repairs of the core's layout, the seventh the release behind a bond wire, the eighth the turn-on for very fast edges and the ninth the re-centring of the detector on the drawn core.
+Each failure met while designing, with its cause, its fix and the run that showed it. Runs marked exploratory were ngspice runs of a bench at one or more corners, made while sizing, on an earlier version of the cells. Runs of the bench decks in benches/ name the ``signoff`` command. The first part covers the circuit at the typical corner, the second the holding output stage that closed the corners, the third the crossings run, the fourth the drawn trigger core, the fifth the clamp model, the sixth the repairs of the core's layout, the seventh the release behind a bond wire, the eighth the turn-on for very fast edges, the ninth the re-centring of the detector on the drawn core and the tenth the settling one-shot after a late detection.
 
 Circuit at the typical corner
 =============================
@@ -511,3 +511,78 @@ The core measures 34.87 x 35.75 um, 1246.6 um2, against the 1000 um2 goal, where
 Run: ``make crossings`` on the third drawing (the crossings document, ss_cold_lowrc and fs_cold).
 
 Every row was met at every crossing, but the 4 kV stretch row peaked at 5.96 V against its 6.0 V limit at ss, -40 C, low R and C, and at 5.30 V at fs, -40 C, where the crossings run before the slow release read 3.87 V. The peak is not the zap's first spike (3.63 V at 13 ns) but a second rise after the on-time ends, about 320 ns into the zap while the tester still drives about 0.3 A; the rail passes 5.2 V at 400 ns and peaks 598 ns in, with 46 mA left. At fs, -40 C the on-time ends about 850 ns in, with about 10 mA left. The slow release lets the rail creep up at well under the firing slope, so the detector does not fire again, and the rail climbs until the keeper's four diodes from VDD to the gate hold the BigFET on, which at -40 C is near 5 to 6 V (the entry "Slow release leaves zap charge on the rail"). Not fixed in this issue: the row is met, the locked corners read at most 3.94 V in the run of CI on a clean clone of this release, and the fix belongs to the ESD mode of the plan's later work, which bypasses the holding diode while the rail is above the operating range. It is listed here because 0.04 V is the smallest margin of any row at any corner or crossing.
+
+
+Settling one-shot after a late detection
+========================================
+
+On-time collapses after a late detection
+----------------------------------------
+
+Runs: ``signoff sim signoff/misfire_guard.toml pulse --corner ss_hot --at temp=-40 --at cdomain=100p --samples 30 -j 8`` on the third drawing, which judges the row ontime_mc_cold_fast_rc, and the same pulse with rises of 10 to 14 ns (0 to 100%) there, nominal (exploratory, a copy of the pulse deck with its rise as a parameter).
+
+7 of the 30 samples let go after 21.4, 78.9, 115, 142, 146, 181 and 208 ns, against 400 ns, while the nominal read 977 ns. Without mismatch, rises of 10.5, 11 and 11.5 ns gave 35, 13 and 83 ns, and 12.5 and 13 ns gave 339 and 249 ns. Each of these edges fires the detector late, on a rail of 2.2 to 3.3 V. The BigFET empties the 100 pF within 2 ns, the rail falls to 0.2 to 0.8 V and recovers to its holding level over about 6 ns. ``on`` is powered from the rail and fell with it, and pulled ``settle`` down through C_settle, so the set device was nearly off when the recovery lifted ``hold_n`` through C_hold. Where ``hold_n`` reached the sense threshold first, ``on`` stayed half-way, the one-shot was never kicked again and MREST completed the release. Where it stopped short of the threshold, ``hold_n`` was left at about 0.5 V and ``bias`` below VSS, and the on-time was cut to 250 to 340 ns. The row ontime_cold_fast_rc runs this crossing at the nominal only, and the mismatch rows run at tt and ss_cold, where the detector fires early. Fix: the one-shot of the next entries. On the fourth drawing the row ontime_mc_cold_fast_rc reads 979 to 1041 ns over the same 30 samples, and rises of 10.5 to 13 ns give 1008 to 1012 ns (the runs of the design note, Settling one-shot).
+
+One-shot behind a diode
+-----------------------
+
+Run: the rises above, exploratory, on the third drawing's extracted netlist with C_settle from ``on`` to a new node, an lvt 0.42/0.15 diode from that node into ``settle`` and an NMOS gated by ``hold_n`` to reset the node.
+
+The diode kept ``settle`` from following ``on`` down, but the 10 ns rise held for only 273 ns and the 11 ns rise for 11 ns. Behind the diode ``settle`` kept only its few fF of gates and wiring, which the leak NMOS, gated by a 2.2 V rail, emptied within 3 ns, and at -40 C the diode takes about 0.7 V of the kick. Not taken.
+
+One-shot kicked by the gate
+---------------------------
+
+Run: as above, with C_settle from the BigFET gate, which hardly dips, instead of ``on``, with and without an lvt set device.
+
+The gate has already risen to about 0.5 V with the rail before the detector fires, so its step at the detection is only about 0.6 V, and ``settle`` never reached the set device's threshold. The 10 ns rise held for 274 ns and the 11 ns rise for 11 ns. Not taken.
+
+Stronger set device alone
+-------------------------
+
+Run: as above, with MSET_SETTLE at 6/0.15, and at 2/0.15 lvt.
+
+The rises of 10.5 to 11.5 ns still held for only 13 to 94 ns, because ``settle`` itself fell to 0.4 V with ``on``. Not taken alone. The one-shot that was kept uses a 4/0.15 set device, which halved the peak of ``hold_n`` during the recovery (0.23 against 0.48 V on a 12.5 ns rise, exploratory).
+
+Regular timing PMOS holds the clamp on through a slow power-up
+--------------------------------------------------------------
+
+Runs: the 20 ns ramp, noise, linear, standby and slow power-up benches at every corner, exploratory, on the third drawing's extracted netlist with the present one-shot edited in and MTIMER a regular pfet_01v8 of 0.42/10 and of 0.42/2.
+
+The other benches read within 11% of before, but a 100 us rise at ff_hot drew 2.97 mA with 0.42/10 and 2.24 mA with 0.42/2, against 0.062 mA. Below its threshold (0.79 V at ff_hot) the regular PMOS passed less than the picoampere that ``timer`` needs to follow a rail rising at 0.02 V/us, so ``timer`` stayed at VSS while the rail rose. The inverter then drove ``settle`` to the rail, the set device held ``hold_n`` down, ``on`` followed the rail and ``drv`` stayed low, which kept ``timer`` low, until the rail passed about 0.8 V. Fix: MTIMER is lvt and follows the rail from about 0.3 V, 0.039 mA in the same exploratory run. On the fourth drawing the row powerup_slow reads 0.132 mA at 100 us (run of CI on a clean clone of this release), because the wider set device and the inverter's PMOS leak at ff_hot (design note, The whole clamp with the drawn core).
+
+Model's settle deck ends before the one-shot
+--------------------------------------------
+
+Run: ``make check`` on the fourth drawing, before the fix below.
+
+The model bench stopped at ss_cold with "the one-shot never lets go on a 1.1 V rail", and so did model_ontime_100p there. MTIMER's V_SG is the rail, so at ss_cold the one-shot lasts 252 ns on a 1.1 V rail and 164 ns on 1.2 V, past the settle deck's record of 150 ns. Fix: the deck records 400 ns. The model's on-time error at ss_cold is then 1.08% (row model_ontime).
+
+Gate jumper of MHELDP and MTOP_PD without room
+---------------------------------------------
+
+Run: ``.venv/bin/python layout/trigger.py`` while drawing the fourth time.
+
+The script stopped with "no place for the jumper between the gate bars of MHELDP and MTOP_PD". MP2, drawn in 4 fingers of 1.5 um to keep row A low, moved MHELDP 0.88 um to the right, and its gate bar then overlapped MTOP_PD's by 0.295 um, under the 0.32 um that the jumper's pads need. Fix: MCLR comes before MTOP_PD in row B, which puts MTOP_PD under MHELDP again.
+
+Stacked n-tap rings of MREST and MTIMER
+---------------------------------------
+
+Run: ``signoff run signoff/trigger.toml --only drc,lvs`` on the fourth drawing.
+
+KLayout's deck found 0.06 um between two nsdm implants, where nsdm.1 asks 0.38 um, and Magic found nothing. MREST and MTIMER are both PMOS, so their stacked rings are both n-taps, 0.31 um apart, each implant reaching 0.125 um past its tap. The stacking had been set for a PMOS under an NMOS, as MREST and MSETTLE_LEAK were. Fix: one nsdm spans the gap between two stacked rings of the same tap type. The next run was clean in both decks and matched LVS (53 devices).
+
+Planted driver fault stops the script again
+-------------------------------------------
+
+Run: the patch tests/faults/driver_from_hold.patch on a copy of the fourth drawing, then ``make layout``.
+
+The patch added a ``hold_n`` track to band C, which moved ``drv`` out of C_settle's height, and the script stopped with "no track of drv between y = 18.27 and 22.88 um". C_settle's top plate now lands on ``drv``, and band C's ``on`` track serves only M1N's gate, so the patch now puts ``hold_n`` in its place (the opposite of the fix in "Planted driver fault does not build" above). The faulted core matches its faulted schematic, and its pulse on-time is 6.3 ns at tt and 9.7 ns at ss_cold.
+
+Core grows with the settling one-shot's timer
+---------------------------------------------
+
+Run: ``signoff run signoff/trigger.toml`` on the fourth drawing.
+
+The core measures 35.88 x 35.75 um, 1282.7 um2, against 1246.6 um2 for the third drawing and the 1000 um2 goal. MSETTLE_N makes row C, the longest row, 0.67 um longer, and the spine of ``timer`` adds 0.34 um. The new tracks of ``timer`` and ``settle`` were paid for in height by drawing MP2 in 4 fingers and MBLEED_ON in 12, so the gate path still sets the height. The goal stands in signoff/pending with 1282.7 um2 (design note, Layout of the trigger core).
+
