@@ -53,8 +53,9 @@ XMDRAIN gate gate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.
 
 * overvoltage keeper
 * A slow release lets the rail creep up, with no edge for the detector, when charge is left
-* behind a zap (4 kV, or 100 pF of domain decoupling). Four diodes from VDD hold the gate up
-* once the rail passes about 4.5 to 5 V. Three would clamp lower but leak 1 uA at ff_hot.
+* behind a zap (4 kV, or 100 pF of domain decoupling). Four diodes from VDD hold the gate up,
+* near 0.5 V with 5 V on the rail and higher above it. Three would clamp lower but leak 1 uA
+* at ff_hot.
 XMOVER1 VDD VDD over1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMOVER2 over1 over1 over2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMOVER3 over2 over2 over3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -38,7 +38,7 @@ XMCLR bias hold_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 
 * settling one-shot
 * drv's fall at the detection kicks timer down through C_settle, and MTIMER brings it back
-* up in 40 to 55 ns on a held rail of 1.4 to 1.65 V, longer on a lower one. Until then the
+* up in 17 to 25 ns on a held rail of 1.4 to 1.65 V, longer on a lower one. Until then the
 * inverter drives settle to the rail, and the set and clear switches hold hold_n and bias at
 * VSS. drv stays at VSS for the whole on-time, so the dip and recovery of the rail after a
 * late detection only move the inverter's supply, and settle rises with the rail while
@@ -46,7 +46,7 @@ XMCLR bias hold_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 Xcsettle drv timer sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * lvt, so that timer follows a slow power-up from about 0.3 V, before the inverter's regular
 * PMOS turns on
-XMTIMER timer VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTIMER timer VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSETTLE_P settle timer VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSETTLE_N settle timer VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 4 um, so that hold_n stays under 0.25 V while the rail recovers from a dip to 0.2 V

@@ -51,7 +51,7 @@ Behaviour
 
 In standby the macro draws a few nanoamperes at 1.8 V and 27 C, and a few hundred at the fast corner and 85 C. A 20 ns ramp of the supply passes at most about 0.07 mA through the BigFET (at ff_hot, and under mismatch there), and the specified rail noise well under a microampere.
 
-An ESD edge fires the clamp within a fraction of a nanosecond, and the clamp then stays on for about a microsecond, whatever the domain decoupling. That holds also for an edge just fast enough to fire the clamp late, on a rail of 2.4 to 3.3 V, which the BigFET then pulls far below its holding level before the rail recovers. At ss, -40 C, low R and C with 100 pF, 5 V pulses through 50 Ohm rising in 10.5 to 13 ns hold the gate above half the rail for 1008 to 1012 ns (``signoff sim signoff/misfire_guard.toml pulse --corner ss_hot --at temp=-40 --at cdomain=100p --at trise=10.5n,11n,11.5n,12n,12.5n,13n``, extracted core, nominal). A 2 kV zap is held until the tester's capacitor is down to a few volts. A charged-device edge of a few hundred picoseconds is faster than the detector's chain, so an edge kick (a small MIM into a follower from VDD to the gate) turns the BigFET on during the edge itself. The rows vftlp_2a (5.0 V) and the stretch rows vftlp_2a_goal and vftlp_1a (4.0 V) hold the rail's peak on a very fast TLP of 0.2 ns rise at 2 and 1 A. Four diodes from VDD hold the gate up whatever the on-time control does, near 0.5 V with 5 V on the rail and higher as the rail rises, so charge left on the rail after a long zap cannot creep up unclamped.
+An ESD edge fires the clamp within a fraction of a nanosecond, and the clamp then stays on for about a microsecond, whatever the domain decoupling. That holds also for an edge just fast enough to fire the clamp late, on a rail of 2.4 to 3.3 V, which the BigFET then pulls far below its holding level before the rail recovers. At ss, -40 C, low R and C with 100 pF, 5 V pulses through 50 Ohm rising in 10.5 to 13 ns hold the gate above half the rail for 990 to 993 ns (``signoff sim signoff/misfire_guard.toml pulse --corner ss_hot --at temp=-40 --at cdomain=100p --at trise=10.5n,11n,11.5n,12n,12.5n,13n``, extracted core, nominal). A 2 kV zap is held until the tester's capacitor is down to a few volts. A charged-device edge of a few hundred picoseconds is faster than the detector's chain, so an edge kick (a small MIM into a follower from VDD to the gate) turns the BigFET on during the edge itself. The rows vftlp_2a (5.0 V) and the stretch rows vftlp_2a_goal and vftlp_1a (4.0 V) hold the rail's peak on a very fast TLP of 0.2 ns rise at 2 and 1 A. Four diodes from VDD hold the gate up whatever the on-time control does, near 0.5 V with 5 V on the rail and higher as the rail rises, so charge left on the rail after a long zap cannot creep up unclamped.
 
 If a fast supply edge fires the clamp while the chip is powered, a supply behind a resistance is held at the clamp's holding voltage until the on-time ends. The clamp then lets go slowly. Its stage-2 output turns off first, and the BigFET gate drains on a few tens of microamperes, so the gate takes about 70 to 150 ns to fall from its held level to 0.3 V (bondwire bench, ``signoff sim`` on the schematic core, every corner). A supply behind a package's bond wire (1 to 10 nH) therefore sees too small an L·dI/dt kick to fire the clamp again, and the rail recovers to the supply. The rows bondwire_release, bondwire_zap_peak and bondwire_zap_release hold this at every corner behind 0.2 Ohm with 1, 5 and 10 nH and 10 and 100 pF, for a 0.5 A, 2 ns kick and for a 2 kV zap on the powered rail. A small 0.5 A kick can fire the clamp only part way, when the rail's ringing ends the firing before the on-time has started. The gate then drains the same slow way within about 0.2 us. Behind a stiff supply the rail stays at the supply, and the held-on clamp draws 166 to 311 mA at 1.8 V over the corners (57 to 441 mA from 1.62 to 1.98 V) for the whole on-time. These currents come from the model bench's holding deck, the whole clamp with ``hold_n`` held low, in the run named under Results. The domain's power switch must therefore not ramp faster than 20 ns. The rows under Results give the other figures at their worst corners.
 
@@ -122,7 +122,7 @@ Each row below is a figure of the specification or of our own, judged by the sig
 
 .. begin rows: written by make results (doc/datasheet.py)
 
-From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, inputs 0a58579f690c).
+From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, inputs d0d277a523c7).
 
 .. list-table:: The clamp
    :header-rows: 1
@@ -146,7 +146,7 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic
    * - Main function at typical: 2 kV HBM, peak rail voltage
      - at most 5
-     - 2.8677
+     - 2.8676
      - V
      - tt vzap=2000
      - 2.13
@@ -154,7 +154,7 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic
    * - 4 kV HBM, peak rail voltage
      - at most 6
-     - 3.9411
+     - 3.941
      - V
      - ss_hot vzap=4000
      - 2.06
@@ -162,31 +162,31 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic (stretch)
    * - On-time, 5 V / 50 Ohm pulse, gate above half the rail
      - at least 400
-     - 1245
+     - 1220.7
      - ns
      - ss_cold
-     - 845
+     - 821
      - extracted core, schematic BigFET
      - met on the schematic
    * - On-time under mismatch
      - at least 400
-     - 1336.3
+     - 1315.6
      - ns
      - tt sample 16
-     - 936
+     - 916
      - extracted core, schematic BigFET
      - met on the schematic
    * - Release on a held 1.98 V / 50 Ohm step, gate below 0.3 V
      - at most 5
-     - 3.3356
+     - 3.303
      - us
      - ff_hot
-     - 1.66
+     - 1.7
      - extracted core, schematic BigFET
      - met on the schematic
    * - 20 ns power-up ramp to 1.98 V, peak BigFET channel current
      - at most 1
-     - 0.070847
+     - 0.070661
      - mA
      - ff_hot
      - 0.929
@@ -194,7 +194,7 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic
    * - Power-up ramp current under mismatch
      - at most 1
-     - 0.010642
+     - 0.010599
      - mA
      - tt sample 7
      - 0.989
@@ -202,7 +202,7 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic
    * - Power-up ramp current under mismatch at the fast corners
      - at most 1
-     - 0.072013
+     - 0.071822
      - mA
      - ff_hot sample 7
      - 0.928
@@ -210,7 +210,7 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic
    * - 500 MHz rail noise, 0.6 V p-p, peak BigFET channel current
      - at most 5
-     - 0.00033542
+     - 0.00033552
      - mA
      - ff_hot
      - 5
@@ -234,7 +234,7 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic (stretch)
    * - Model on-time error against the transistors
      - at most 15
-     - 1.078
+     - 1.137
      - %
      - ss_cold
      - 13.9
@@ -250,7 +250,7 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic
    * - 0.1 V/ns ramp to 1.98 V: hold_n above the sense threshold
      - at least 0.1
-     - 0.23468
+     - 0.23469
      - V
      - ss_hot
      - 0.135
@@ -266,15 +266,15 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic
    * - 0.13 V/ns linear ramp to 1.98 V, peak BigFET channel current
      - at most 1
-     - 0.084666
+     - 0.084448
      - mA
      - ff_hot slope=0.13
-     - 0.915
+     - 0.916
      - extracted core, schematic BigFET
      - met on the schematic
    * - 0.385 V/ns linear ramp to 1.98 V, peak BigFET channel current
      - at least 100
-     - 205.84
+     - 205.83
      - mA
      - ss_cold slope=0.385
      - 106
@@ -282,7 +282,7 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic
    * - 0.385 V/ns linear ramp, ss, -40 C, low R and C, peak BigFET channel current
      - at least 100
-     - 207.69
+     - 207.65
      - mA
      - ss_hot slope=0.385 temp=-40
      - 108
@@ -290,7 +290,7 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic
    * - 0.5 V/ns linear ramp under mismatch, ss, -40 C, low R and C, peak BigFET channel current
      - at least 100
-     - 205.74
+     - 205.66
      - mA
      - ss_hot slope=0.5 temp=-40 sample 2
      - 106
@@ -298,18 +298,18 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic
    * - On-time, 5 V / 50 Ohm pulse, ss, -40 C, low R and C, 10 to 100 pF
      - at least 400
-     - 1012.1
+     - 992.46
      - ns
-     - ss_hot cdomain=47p temp=-40
-     - 612
+     - ss_hot cdomain=10p temp=-40
+     - 592
      - extracted core, schematic BigFET
      - met on the schematic
    * - On-time under mismatch, 5 V / 50 Ohm pulse, ss, -40 C, low R and C, 100 pF
      - at least 400
-     - 979.1
+     - 960.84
      - ns
      - ss_hot cdomain=100p temp=-40 sample 16
-     - 579
+     - 561
      - extracted core, schematic BigFET
      - met on the schematic
    * - 2 kV HBM: voltage left on the 100 pF when the gate releases
@@ -330,42 +330,42 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic
    * - On-time, 5 V / 50 Ohm pulse, 100 pF domain decoupling
      - at least 400
-     - 1244.5
+     - 1220.3
      - ns
      - ss_cold cdomain=100p
-     - 844
+     - 820
      - extracted core, schematic BigFET
      - met on the schematic
    * - On-time, 5 V / 50 Ohm pulse, 47 pF domain decoupling
      - at least 400
-     - 1244.7
+     - 1220.5
      - ns
      - ss_cold cdomain=47p
-     - 845
+     - 820
      - extracted core, schematic BigFET
      - met on the schematic
    * - Release on a held 1.62 V / 50 Ohm step, gate below 0.3 V
      - at most 5
-     - 4.1482
+     - 4.1114
      - us
      - ff_hot vstep=1.62
-     - 0.852
+     - 0.889
      - extracted core, schematic BigFET
      - met on the schematic
    * - On-time under mismatch at the corner where it is shortest
      - at least 400
-     - 1204.6
+     - 1181.5
      - ns
      - ss_cold sample 16
-     - 805
+     - 782
      - extracted core, schematic BigFET
      - met on the schematic
    * - Release under mismatch at the corner where it is longest
      - at most 5
-     - 3.4299
+     - 3.399
      - us
      - ff_hot sample 15
-     - 1.57
+     - 1.6
      - extracted core, schematic BigFET
      - met on the schematic
    * - Holding voltage, 5.5 V source through 50 Ohm (about 80 mA)
@@ -386,7 +386,7 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic
    * - Held rail, 3 V source steps in 1 ns: overshoot past the new level
      - at most 100
-     - 87.325
+     - 87.329
      - %
      - ss_hot cdomain=10p
      - 12.7
@@ -394,7 +394,7 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic
    * - Held rail, 3 V source steps in 1 ns: settling within 10% of the step
      - at most 10
-     - 3.2805
+     - 3.2803
      - ns
      - ss_hot cdomain=100p
      - 6.72
@@ -402,94 +402,94 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - met on the schematic
    * - Bias divider: share k of a 0.2 V rail step that reaches MREST's V_SG
      - at least 0.7
-     - 0.83048
+     - 0.83117
      - 
      - ss_cold
-     - 0.13
+     - 0.131
      - extracted core
      - met
    * - 2 kV HBM on a rail at vdd behind 50 Ohm, peak rail voltage
      - at most 5
-     - 4.0876
+     - 4.0892
      - V
      - ff_hot_lowrc vzap=2000
-     - 0.912
+     - 0.911
      - extracted core, schematic BigFET
      - met on the schematic
    * - 2 kV HBM on a rail at vdd behind 50 Ohm: gate below 0.3 V and rail within 5% of the supply
      - at most 5
-     - 3.0898
+     - 3.1202
      - us
      - ff_hot vzap=2000
-     - 1.91
+     - 1.88
      - extracted core, schematic BigFET
      - met on the schematic
    * - Rail at vdd behind 0.2 Ohm and 1 to 10 nH, fired once by a 0.5 A kick: gate below 0.3 V
      - at most 5
-     - 1.389
+     - 1.3879
      - us
-     - ss_cold cdomain=100p lbond=5n
+     - ss_cold cdomain=100p lbond=10n
      - 3.61
      - extracted core, schematic BigFET
      - met on the schematic
    * - 2 kV HBM on a rail at vdd behind 0.2 Ohm and 1 to 10 nH, peak rail voltage
      - at most 5
-     - 4.1178
+     - 4.1197
      - V
      - ff_hot_lowrc cdomain=10p lbond=10n vzap=2000
-     - 0.882
+     - 0.88
      - extracted core, schematic BigFET
      - met on the schematic
    * - 2 kV HBM on a rail at vdd behind 0.2 Ohm and 1 to 10 nH: gate below 0.3 V
      - at most 5
-     - 1.5572
+     - 1.6274
      - us
-     - ss_hot cdomain=10p lbond=10n vzap=2000
-     - 3.44
+     - ss_cold cdomain=10p lbond=10n vzap=2000
+     - 3.37
      - extracted core, schematic BigFET
      - met on the schematic
    * - Very fast TLP, 0.2 ns rise, 2 A, peak rail voltage
      - at most 5
-     - 4.5784
+     - 4.5822
      - V
      - ss_hot vtlp=100
-     - 0.422
+     - 0.418
      - extracted core, schematic BigFET
      - met on the schematic
    * - Very fast TLP, 0.2 ns rise, 2 A, peak rail voltage, goal
      - at most 4
-     - 4.5784
+     - 4.5822
      - V
      - ss_hot vtlp=100
-     - -0.578
+     - -0.582
      - extracted core, schematic BigFET
      - missed on the schematic (stretch)
    * - Very fast TLP, 0.2 ns rise, 1 A, peak rail voltage
      - at most 4
-     - 4.0387
+     - 4.0424
      - V
      - ss_hot vtlp=50
-     - -0.0387
+     - -0.0424
      - extracted core, schematic BigFET
      - missed on the schematic (stretch)
    * - Supply rising to vdd in 1 us, 100 us or 10 ms, peak BigFET channel current
      - at most 1
-     - 0.13246
+     - 0.09125
      - mA
      - ff_hot trise=100u
-     - 0.868
+     - 0.909
      - extracted core, schematic BigFET
      - met on the schematic
    * - Model on-time error against the transistors, 100 pF domain decoupling
      - at most 15
-     - 1.053
+     - 1.096
      - %
      - ss_cold cdomain=100p
      - 13.9
      - model against the extracted core
      - met on the schematic
 
-From `signoff run signoff/trigger.toml` (signoff 1.6c, verdict OPEN, inputs 904240914b2d).
+From `signoff run signoff/trigger.toml` (signoff 1.6c, verdict OPEN, inputs 9195320e0705).
 
 .. list-table:: The trigger core alone
    :header-rows: 1
@@ -505,10 +505,10 @@ From `signoff run signoff/trigger.toml` (signoff 1.6c, verdict OPEN, inputs 9042
      - Status
    * - Trigger core on the 5 V / 50 Ohm pulse, gate above half the rail
      - at least 400
-     - 1245
+     - 1220.7
      - ns
      - ss_cold
-     - 845
+     - 821
      - extracted core
      - met
 
@@ -544,7 +544,7 @@ with V_hold where the clamp's current meets the source's load line. The HBM peak
 
 .. begin model: written by make results (doc/datasheet.py)
 
-From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, inputs 0a58579f690c), bench model, and the rows hbm_2kv, ramp and noise of the same run.
+From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, inputs d0d277a523c7), bench model, and the rows hbm_2kv, ramp and noise of the same run.
 
 .. list-table:: On-time on the 5 V / 50 Ohm pulse, transistors and model
    :header-rows: 1
@@ -558,44 +558,44 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
    * - tt
      - 1.524
      - 1.524
-     - 1384
-     - 1371
+     - 1362
+     - 1349
      - 0.9
    * - ss_cold
      - 1.640
      - 1.640
-     - 1245
-     - 1231
+     - 1221
+     - 1207
      - 1.1
    * - ss_hot
      - 1.534
      - 1.534
-     - 1445
-     - 1436
-     - 0.7
+     - 1420
+     - 1408
+     - 0.8
    * - ff_hot
      - 1.412
      - 1.411
-     - 1756
-     - 1751
+     - 1731
+     - 1727
      - 0.3
    * - ff_hot_lowrc
      - 1.412
      - 1.411
-     - 1424
-     - 1419
-     - 0.3
+     - 1404
+     - 1399
+     - 0.4
    * - ss_cold cdomain=100p
      - 1.640
      - 1.640
-     - 1245
-     - 1231
+     - 1220
+     - 1207
      - 1.1
    * - ff_hot_lowrc cdomain=100p
      - 1.412
      - 1.411
-     - 1424
-     - 1420
+     - 1404
+     - 1400
      - 0.3
 
 .. list-table:: HBM peak, ramp and noise currents, transistors and model
@@ -611,36 +611,36 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
    * - tt
      - 2.87
      - 2.87
-     - 10.4
+     - 10.3
      - 12.9
      - 0.013
-     - 0.00469
+     - 0.0047
    * - ss_cold
      - 2.82
      - 2.82
-     - 0.364
+     - 0.361
      - 0.344
      - 5.64e-05
      - 1.59e-05
    * - ss_hot
      - 3.02
      - 3.02
-     - 42.7
-     - 59.6
+     - 42.6
+     - 59.5
      - 0.134
      - 0.0624
    * - ff_hot
      - 2.91
      - 2.91
-     - 70.8
-     - 141
-     - 0.335
+     - 70.7
+     - 142
+     - 0.336
      - 0.141
    * - ff_hot_lowrc
      - 2.91
      - 2.91
-     - 70.3
-     - 140
+     - 70.1
+     - 141
      - 0.327
      - 0.141
 
@@ -726,37 +726,37 @@ The kit's values are read from its continuous model set, the one signoff simulat
 
 The kit models the MIM as C = ca·(w + dw)·(l + dw), so dw stands in for a perimeter term. At -40 C the low-corner sheet resistance is 277·(1 + 0.000514·(-40 − 30) + 1.22e-06·(-40 − 30)²) = 268.7 Ohm.
 
-For an on-time of 1012 ns the trigger needs RC = 1012 ns / ln 2 = 1460 ns. That is the shortest on-time of any on-time row in `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, inputs 0a58579f690c), row ontime_cold_fast_rc at ss_hot cdomain=47p temp=-40. One square of resistor is 0.35 um of body at a stripe pitch of 0.83 um, so it takes 0.2905 um2 for 268.7 Ohm, and the MIM takes 1/1.78 um2 per fF. With R·C fixed, the two areas add up to the least when they are equal, at R = 871 kOhm and C = 1.68 pF, 1883 um2 in all. The layout adds to both. Each resistor stripe has a 2.28 um head at each end, and the implant reaches 0.46 um past the outer stripes, as in our own R_det, which the kit's generator drew. The stripe pitch is that generator's as well. Each MIM plate is charged half of the 1.48 um that the kit's rules keep between two plates (capm.3 and capm.11). A search over R with these overheads gives R = 870 kOhm, which is 3239 squares or 1134 um of body, drawn as 11 stripes of 103.1 um in 9.57 x 107.63 um = 1030 um2. C = 1.68 pF is one plate of 30.64 um square, 1032 um2 with its share of the gap. The RC takes 2062 um2.
+For an on-time of 992 ns the trigger needs RC = 992 ns / ln 2 = 1431 ns. That is the shortest on-time of any on-time row in `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, inputs d0d277a523c7), row ontime_cold_fast_rc at ss_hot cdomain=10p temp=-40. One square of resistor is 0.35 um of body at a stripe pitch of 0.83 um, so it takes 0.2905 um2 for 268.7 Ohm, and the MIM takes 1/1.78 um2 per fF. With R·C fixed, the two areas add up to the least when they are equal, at R = 862 kOhm and C = 1.66 pF, 1865 um2 in all. The layout adds to both. Each resistor stripe has a 2.28 um head at each end, and the implant reaches 0.46 um past the outer stripes, as in our own R_det, which the kit's generator drew. The stripe pitch is that generator's as well. Each MIM plate is charged half of the 1.48 um that the kit's rules keep between two plates (capm.3 and capm.11). A search over R with these overheads gives R = 862 kOhm, which is 3207 squares or 1123 um of body, drawn as 11 stripes of 102.0 um in 9.57 x 106.61 um = 1020 um2. C = 1.66 pF is one plate of 30.49 um square, 1022 um2 with its share of the gap. The RC takes 2042 um2.
 
-.. list-table:: Classic RC for an on-time of 1012 ns at its worst corner
+.. list-table:: Classic RC for an on-time of 992 ns at its worst corner
    :header-rows: 1
 
    * - Item
      - Arithmetic
      - Value
    * - RC
-     - 1012 ns / ln 2
-     - 1460 ns
+     - 992 ns / ln 2
+     - 1431 ns
    * - sheet resistance
      - low corner at -40 C
      - 268.7 Ohm
    * - R
-     - 3239 squares, 11 stripes of 0.35 x 103.1 um
-     - 870 kOhm
+     - 3207 squares, 11 stripes of 0.35 x 102.0 um
+     - 862 kOhm
    * - resistor footprint
-     - 9.57 x 107.63 um
-     - 1030 um2
+     - 9.57 x 106.61 um
+     - 1020 um2
    * - C
-     - one plate of 30.64 x 30.64 um at the low corner
-     - 1.68 pF
+     - one plate of 30.49 x 30.49 um at the low corner
+     - 1.66 pF
    * - MIM footprint
-     - 32.12 x 32.12 um
-     - 1032 um2
+     - 31.97 x 31.97 um
+     - 1022 um2
    * - RC footprint
      - resistor and MIM side by side
-     - 2062 um2
+     - 2042 um2
 
-The squares leave out the resistor heads and the narrower effective body in the kit's model, which both add resistance, so the resistor is somewhat longer than it needs to be. The MIM could also be placed over the resistor, as our core places its capacitors over the transistor rows. The RC would then take about 1032 um2.
+The squares leave out the resistor heads and the narrower effective body in the kit's model, which both add resistance, so the resistor is somewhat longer than it needs to be. The MIM could also be placed over the resistor, as our core places its capacitors over the transistor rows. The RC would then take about 1022 um2.
 
 Comparison
 ~~~~~~~~~~
@@ -772,7 +772,7 @@ The classic trigger also needs an inverter to drive the BigFET gate. We take the
      - misfire-guard
    * - trigger
      - 2113
-     - 2185 (2062 RC, 123 inverter)
+     - 2165 (2042 RC, 123 inverter)
      - 1283 (drawn core)
    * - clamp transistor
      - 2197 for 1428 um
@@ -780,14 +780,14 @@ The classic trigger also needs an inverter to drive the BigFET gate. We take the
      - 3077 for 2000 um (not drawn)
    * - trigger and clamp transistor
      - 4310
-     - 5262
+     - 5243
      - 4360
    * - whole cell
      - 8498
      - not estimated
      - not drawn
 
-Our core takes 1283 um2 (35.88 x 35.75 um), 59% of the classic trigger for the same on-time and 61% of the kit cell's trigger devices. With the BigFET scaled from the kit cell, trigger and BigFET together take 4360 um2, 83% of the 5262 um2 they take with the classic trigger. We give no whole-macro area for misfire-guard, because its BigFET, guard rings and rail wiring are not drawn.
+Our core takes 1283 um2 (35.88 x 35.75 um), 59% of the classic trigger for the same on-time and 61% of the kit cell's trigger devices. With the BigFET scaled from the kit cell, trigger and BigFET together take 4360 um2, 83% of the 5243 um2 they take with the classic trigger. We give no whole-macro area for misfire-guard, because its BigFET, guard rings and rail wiring are not drawn.
 
 .. end area
 

@@ -14,7 +14,7 @@ An ESD edge reaches an unpowered chip. The edge couples onto the RC node ``x`` t
 - the fast-path device MFAST in the driver pulls the stage-2 PMOS gate low directly, so the BigFET turns on while MSET is still fighting C_hold;
 - ``bias`` settles on the divider of C_top (with MREST's own gate capacitance) and C_bot.
 
-The stage-2 PMOS charges the BigFET gate through the holding diode, so the gate sits one lvt threshold below the rail. The falling edge of ``drv`` also starts the settling one-shot, which keeps ``hold_n`` and ``bias`` at VSS for 40 to 55 ns while the rail settles. A few nanoseconds after the rail stops rising, ``x`` has drained back to VSS and ``trig`` falls. When the one-shot lets go, MREST charges C_hold at a current set by its gate drive, which is then exactly the rail, until ``hold_n`` passes the sense threshold and the driver releases the gate. Its stage-2 pull-down is a weak, long device, so the rail recovers slowly and the detector does not fire again.
+The stage-2 PMOS charges the BigFET gate through the holding diode, so the gate sits one lvt threshold below the rail. The falling edge of ``drv`` also starts the settling one-shot, which keeps ``hold_n`` and ``bias`` at VSS for 17 to 25 ns while the rail settles. A few nanoseconds after the rail stops rising, ``x`` has drained back to VSS and ``trig`` falls. When the one-shot lets go, MREST charges C_hold at a current set by its gate drive, which is then exactly the rail, until ``hold_n`` passes the sense threshold and the driver releases the gate. Its stage-2 pull-down is a weak, long device, so the rail recovers slowly and the detector does not fire again.
 
 On a 20 ns power-up ramp ``x`` rises by only 0.3 V, well under the detector's NMOS threshold, so ``trig`` barely moves. C_hold, tied to VDD, carries ``hold_n`` up with the rail, MCLR turns on, and MREST takes over. ``on`` stays low and ``drv`` follows the rail, so the one-shot never fires.
 
@@ -62,8 +62,8 @@ Sizes
      - minimum clear switch; sense threshold 0.95 V at 1.98 V
    * - on-time
      - settling one-shot
-     - MIM 5 x 5 um (50 fF) from ``drv`` to ``timer``, lvt PMOS 0.42/10 (MTIMER), inverter PMOS 1/0.15 and NMOS 0.42/0.15, set device 4/0.15, clear device 0.42/0.15
-     - holds ``hold_n`` and ``bias`` at VSS for 40 to 55 ns after ``drv`` falls, see Settling one-shot
+     - MIM 5 x 5 um (50 fF) from ``drv`` to ``timer``, lvt PMOS 0.42/5 (MTIMER), inverter PMOS 1/0.15 and NMOS 0.42/0.15, set device 4/0.15, clear device 0.42/0.15
+     - holds ``hold_n`` and ``bias`` at VSS for 17 to 25 ns after ``drv`` falls, see Settling one-shot
    * - driver
      - stage 1, MFAST
      - PMOS 2/0.15, NMOS 8/0.15, MFAST 8/0.15
@@ -192,20 +192,20 @@ Settling one-shot
 
 With the first detector and 100 pF of decoupling at the slow corners, the clamp fired only when the rail had passed 1.9 to 2.0 V. The BigFET then pulls the rail down to the holding level, briefly below it, and the rail recovers. C_hold carries every step of the rail onto ``hold_n``. While MSET is still on, the fall is lost from C_hold, and after it lets go the recovery lifts ``hold_n`` towards the sense threshold. In the first holding circuit this cut the on-time at ss_cold from 695 ns at 10 pF to 283 ns at 100 pF.
 
-The one-shot is started by the falling edge of ``drv``, which kicks node ``timer`` down through a 50 fF MIM, C_settle. MTIMER, an lvt 0.42/10 PMOS with its gate on VSS, brings ``timer`` back to the rail. While ``timer`` is low, an inverter (PMOS 1/0.15, NMOS 0.42/0.15) drives ``settle`` to the rail, and a 4/0.15 device holds ``hold_n`` and a 0.42/0.15 device holds ``bias`` at VSS. MREST therefore starts from V_SG = V_hold once the one-shot lets go. ``drv`` stays at VSS for the whole on-time, so nothing of the rail reaches ``timer`` through C_settle. The rail only supplies the inverter, so ``settle`` follows the rail down in a dip and back up in the recovery, while C_hold lifts ``hold_n`` by the same recovery. The set device is 4 um wide so that it wins that race at the start of the recovery, when the rail and ``settle`` are still low.
+The one-shot is started by the falling edge of ``drv``, which kicks node ``timer`` down through a 50 fF MIM, C_settle. MTIMER, an lvt 0.42/5 PMOS with its gate on VSS, brings ``timer`` back to the rail. While ``timer`` is low, an inverter (PMOS 1/0.15, NMOS 0.42/0.15) drives ``settle`` to the rail, and a 4/0.15 device holds ``hold_n`` and a 0.42/0.15 device holds ``bias`` at VSS. MREST therefore starts from V_SG = V_hold once the one-shot lets go. ``drv`` stays at VSS for the whole on-time, so nothing of the rail reaches ``timer`` through C_settle. The rail only supplies the inverter, so ``settle`` follows the rail down in a dip and back up in the recovery, while C_hold lifts ``hold_n`` by the same recovery. The set device is 4 um wide so that it wins that race at the start of the recovery, when the rail and ``settle`` are still low.
 
-The first one-shot was kicked by the rising edge of ``on`` into ``settle`` and let down by a long NMOS. ``on`` is powered from the rail, so after a late detection the rail's dip pulled ``settle`` down with it, and the recovery lifted ``hold_n`` to the sense threshold before ``on`` could kick ``settle`` again. At ss, -40 C, low R and C with 100 pF, 7 of 30 mismatch samples of the 5 V pulse let go after 21 to 208 ns (Design failures). With the present one-shot the row ontime_mc_cold_fast_rc holds those 30 samples for 979 to 1041 ns in the run of CI on a clean clone of this release. Pulses rising in 10.5 to 13 ns fire the clamp there on a rail of 2.4 to 3.3 V, which the BigFET pulls down to 0.74 to 0.17 V, and still hold for 1008 to 1012 ns (``signoff sim signoff/misfire_guard.toml pulse --corner ss_hot --at temp=-40 --at cdomain=100p --at trise=10.5n,11n,11.5n,12n,12.5n,13n``, extracted core, nominal). ``hold_n`` peaks at 0.05 to 0.17 V during the recovery in those runs, against a sense threshold near 0.7 V.
+The first one-shot was kicked by the rising edge of ``on`` into ``settle`` and let down by a long NMOS. ``on`` is powered from the rail, so after a late detection the rail's dip pulled ``settle`` down with it, and the recovery lifted ``hold_n`` to the sense threshold before ``on`` could kick ``settle`` again. At ss, -40 C, low R and C with 100 pF, 7 of 30 mismatch samples of the 5 V pulse let go after 21 to 208 ns (Design failures). With the present one-shot the row ontime_mc_cold_fast_rc holds those 30 samples for 961 to 1020 ns in the run of CI on a clean clone of this release. Pulses rising in 10.5 to 13 ns fire the clamp there on a rail of 2.4 to 3.3 V, which the BigFET pulls down to 0.75 to 0.18 V, and still hold for 990 to 993 ns (``signoff sim signoff/misfire_guard.toml pulse --corner ss_hot --at temp=-40 --at cdomain=100p --at trise=10.5n,11n,11.5n,12n,12.5n,13n``, extracted core, nominal). ``hold_n`` peaks at 0.06 to 0.10 V during the recovery in those runs, against a sense threshold near 0.7 V.
 
-MTIMER's V_SG is the rail, so the one-shot lasts longer on a low rail. In the model bench's settle deck (the run of CI on a clean clone of this release) it lets go 40 to 55 ns after the detection on the rail that the 5 V, 50 Ohm pulse holds at each corner, 23 to 36 ns on a 1.95 V rail and up to 252 ns on a 1.1 V rail at ss_cold. MTIMER is lvt so that ``timer`` follows a slow power-up from about 0.3 V, before the inverter's regular PMOS can turn on. With a regular device ``timer`` stayed at VSS up to a 0.8 V rail at ff_hot, the one-shot held ``hold_n`` down, and a 100 us power-up drew 2.97 mA (Design failures). During a zap the rail keeps falling for microseconds after the one-shot, and ``bias`` follows it down by the share 1 − k of the fall (to -0.27 V after a powered zap at ff_hot, as one review found), which shortens the on-time there. The one-shot draws no static current but the inverter PMOS's leakage, and it cannot latch, because only a fall of ``drv`` arms it. On a ramp or on rail noise ``drv`` follows the rail, so the one-shot stays quiet. It does not load ``trig``, whose fall time sets the detector's firing point, and two versions that stretched ``trig`` itself failed (Design failures).
+MTIMER's V_SG is the rail, so the one-shot lasts longer on a low rail. In the model bench's settle deck (the run of CI on a clean clone of this release) it lets go 17 to 25 ns after the detection on the rail that the 5 V, 50 Ohm pulse holds at each corner, 11 to 17 ns on a 1.95 V rail and up to 120 ns on a 1.1 V rail at ss_cold. Every release carries the one-shot's length, so MTIMER is kept short, at a length where the late detections above still hold. At 0.42/10 it pushed the release on the held 1.62 V step over 5 us at the sf, 85 C crossing (Design failures). MTIMER is lvt so that ``timer`` follows a slow power-up from about 0.3 V, before the inverter's regular PMOS can turn on. With a regular device ``timer`` stayed at VSS up to a 0.8 V rail at ff_hot, the one-shot held ``hold_n`` down, and a 100 us power-up drew 2.97 mA (Design failures). During a zap the rail keeps falling for microseconds after the one-shot, and ``bias`` follows it down by the share 1 − k of the fall (to -0.27 V after a powered zap at ff_hot, as one review found), which shortens the on-time there. The one-shot draws no static current but the inverter PMOS's leakage, and it cannot latch, because only a fall of ``drv`` arms it. On a ramp or on rail noise ``drv`` follows the rail, so the one-shot stays quiet. It does not load ``trig``, whose fall time sets the detector's firing point, and two versions that stretched ``trig`` itself failed (Design failures).
 
 On-time window
 ~~~~~~~~~~~~~~
 
 After the one-shot lets go, the on-time is t_on ≈ C_hold·(V_hold − V_s)/I_rest(V_SG = V_hold), where V_s is the sense threshold. At the holding voltage MREST sees V_SG = 1.25 to 1.65 V, so we use a regular-threshold pfet_01v8 of 0.42/20 instead of the lvt device of the first circuit, which was far too strong there (113 to 176 ns). In strong inversion the current spreads less over the corners, and the holding voltage moves with the threshold (1.67 V at ss_cold, 1.44 V at ff_hot at 80 mA), so the two partly cancel. The extra on-time came from C_hold and MREST's length rather than from stacking devices, whose gate capacitance would lower k.
 
-The specification's rows set a window. The 5 V pulse needs at least 400 ns and the held 1.98 V step must let go within 5 us, at every corner and under mismatch. We sized C_hold at 420 fF on the schematic, and the drawn core's wiring then held the gate 13 to 19% longer, mostly through 21 fF between ``hold_n`` and VDD at C_hold's own edges and 7 fF between ``bias`` and VDD. C_hold is therefore 380 fF. In the run of CI on a clean clone of this release, with the core of the fourth drawing extracted, the pulse on-time is 1245 ns at ss_cold and 1205 ns at worst over 30 mismatch samples there, a factor of 3.0 above 400 ns, and 1384 ns at tt. The release is 3.34 us at ff_hot and 3.43 us at worst over 30 samples there, a factor of 1.46 below 5 us. The on-time reads 1244.5 to 1245.0 ns at ss_cold with 10, 47 and 100 pF, because the one-shot has taken the settling out of it.
+The specification's rows set a window. The 5 V pulse needs at least 400 ns and the held 1.98 V step must let go within 5 us, at every corner and under mismatch. We sized C_hold at 420 fF on the schematic, and the drawn core's wiring then held the gate 13 to 19% longer, mostly through 21 fF between ``hold_n`` and VDD at C_hold's own edges and 7 fF between ``bias`` and VDD. C_hold is therefore 380 fF. In the run of CI on a clean clone of this release, with the core of the fourth drawing extracted, the pulse on-time is 1221 ns at ss_cold and 1182 ns at worst over 30 mismatch samples there, a factor of 3.0 above 400 ns, and 1362 ns at tt. The release is 3.30 us at ff_hot and 3.40 us at worst over 30 samples there, a factor of 1.47 below 5 us. The on-time reads 1220.3 to 1220.7 ns at ss_cold with 10, 47 and 100 pF, because the one-shot has taken the settling out of it.
 
-The window is not centred on its geometric middle. A C_hold of 360 fF on the schematic (about 410 fF of timing with the drawn core's wiring) would have brought the release at ff_hot under 2.5 us, but then a 2 kV zap at -40 C with slow transistors and low R and C let go after 598 ns with 36 V left on the tester's capacitor (Design failures). A mistaken trigger on a 1.62 V supply behind 50 Ohm holds longest, 4.15 us at ff_hot in that run (row release_low).
+The window is not centred on its geometric middle. A C_hold of 360 fF on the schematic (about 410 fF of timing with the drawn core's wiring) would have brought the release at ff_hot under 2.5 us, but then a 2 kV zap at -40 C with slow transistors and low R and C let go after 598 ns with 36 V left on the tester's capacitor (Design failures). A mistaken trigger on a 1.62 V supply behind 50 Ohm holds longest, 4.11 us at ff_hot in that run (row release_low).
 
 During a 2 kV zap the rail decays from about 2.9 V to 1.0 V over the record. The gate stays one threshold below it, so as the zap current falls the gate sinks towards half the rail. In the run of CI on a clean clone of this release the gate stays above half the rail for the whole 1.5 us record at every corner, with 0.88 to 1.27 V left on the rail at its end (row hbm_2kv_hold). In the previous release's run, on the second drawing, the gate sank below half the rail at ss_cold after 1194 ns with 1.9 V left on the tester's 100 pF. At 4 kV the peak is 3.63 to 3.94 V over the locked corners, and 5.96 V at the cold, fast-RC crossing, where the on-time ends while the tester still drives the rail (Design failures).
 
@@ -271,7 +271,7 @@ The 4.0 V goal is met at 1 A at every corner (3.48 to 3.95 V) but not at 2 A. C_
 Release
 ~~~~~~~
 
-When the gate is released on a held 1.98 V source behind 50 Ohm, the rail recovers along the BigFET's Miller plateau at about I_pd/C_gd. Until the bond-wire repair below, the stage-2 pull-down was a 1/0.5 um device and the bleeder added its own current, so the rail came back within a few ns once the gate left its held level. Before that repair the release bench read a peak recovery slope of 0.10 to 0.14 V/ns over the corners, as steep as the slowest ramp that fired the detector at ff_hot then, and ``trig`` peaked at 3.5 mV. With the slow release, in the run of CI on a clean clone of this release, it reads 0.011 to 0.019 V/ns over the corners and under mismatch at ff_hot (1 ns windows), a factor of seven under the 0.143 V/ns at which the detector now fires at ff_hot, and ``trig`` peaks at 0.42 mV. The clamp lets go cleanly.
+When the gate is released on a held 1.98 V source behind 50 Ohm, the rail recovers along the BigFET's Miller plateau at about I_pd/C_gd. Until the bond-wire repair below, the stage-2 pull-down was a 1/0.5 um device and the bleeder added its own current, so the rail came back within a few ns once the gate left its held level. Before that repair the release bench read a peak recovery slope of 0.10 to 0.14 V/ns over the corners, as steep as the slowest ramp that fired the detector at ff_hot then, and ``trig`` peaked at 3.5 mV. With the slow release, in the run of CI on a clean clone of this release, it reads 0.011 to 0.020 V/ns over the corners and under mismatch at ff_hot (1 ns windows), a factor of seven under the 0.143 V/ns at which the detector now fires at ff_hot, and ``trig`` peaks at 0.42 mV. The clamp lets go cleanly.
 
 On the 5 V pulse itself the source is still there when the on-time ends. The rail then rises to the source's 5 V for the rest of the pulse, because the released gate falls too slowly for the rail's rise to fire the detector again. In the run of CI on a clean clone of this release the rail passes 4.5 V 40 to 85 ns after the gate falls below half the rail and stands at 4.54 to 4.98 V at the end of the pulse, with the gate at 0.49 to 0.59 V, where the keeper holds it and the BigFET carries the few milliamperes left in the 50 Ohm source.
 
@@ -392,7 +392,7 @@ The plan said that more decoupling on the rail eases every row. It does not. A l
 Start-up
 ~~~~~~~~
 
-The powerup bench raises the supply from 0 to vdd in 1 us, 100 us and 10 ms at ff_hot, where leakage is highest, with every node starting at 0. In the run of CI on a clean clone of this release the peak BigFET current is 0.28 uA, 132 uA and 79 uA, against the 1 mA of the own row powerup_slow. The peaks of the two slow rises fall where the rail passes 0.77 and 0.72 V (0.57 to 0.66 V on the schematic, before the core was drawn). There the driver's logic has too little supply to hold the gate firmly at VSS, and the BigFET conducts weakly. Once the rail is up, the BigFET carries 32 nA at 1.98 V (powerup raw files of that run).
+The powerup bench raises the supply from 0 to vdd in 1 us, 100 us and 10 ms at ff_hot, where leakage is highest, with every node starting at 0. In the run of CI on a clean clone of this release the peak BigFET current is 0.28 uA, 91 uA and 79 uA, against the 1 mA of the own row powerup_slow. The peaks of the two slow rises fall where the rail passes 0.74 and 0.72 V (0.57 to 0.66 V on the schematic, before the core was drawn). There the driver's logic has too little supply to hold the gate firmly at VSS, and the BigFET conducts weakly. Once the rail is up, the BigFET carries 32 nA at 1.98 V (powerup raw files of that run).
 
 Run time
 ~~~~~~~~
@@ -553,7 +553,7 @@ The VDD sheet stops short of the VSS pin's pad at the bottom right and reaches t
 Quiet nets
 ~~~~~~~~~~
 
-``x``, ``hold_n`` and ``bias`` are high-impedance during the on-time, and ``x`` also in standby. ``timer`` is the one-shot's high-impedance node, pulled up only by MTIMER, a 0.42/10 lvt PMOS. The spines run, from left to right, ``gate``, ``held``, ``settle``, VDD, ``timer``, VSS, ``bias``, VSS, ``hold_n``, VSS, ``on``, ``trig`` and ``drv``, and then two VSS spines over R_det. ``gate`` and ``held`` come first, so that their band A tracks stop short of C_top. ``x`` has no spine. It runs on the ``x`` tracks of bands A and B, which the jumper between MP1's and MN1's gate bars joins (see ``trig_n`` below). Each spine and track of ``x``, ``hold_n`` and ``bias`` runs between two VSS spines or tracks, and ``bias`` sees no VDD wiring beside it. The tracks of each band are listed from the row outwards in BANDS, with the shielded nets between VSS slots. A VSS track beside a quiet one is drawn as far as that track runs, and a VSS spine beside a quiet spine as far as that spine.
+``x``, ``hold_n`` and ``bias`` are high-impedance during the on-time, and ``x`` also in standby. ``timer`` is the one-shot's high-impedance node, pulled up only by MTIMER, a 0.42/5 lvt PMOS. The spines run, from left to right, ``gate``, ``held``, ``settle``, VDD, ``timer``, VSS, ``bias``, VSS, ``hold_n``, VSS, ``on``, ``trig`` and ``drv``, and then two VSS spines over R_det. ``gate`` and ``held`` come first, so that their band A tracks stop short of C_top. ``x`` has no spine. It runs on the ``x`` tracks of bands A and B, which the jumper between MP1's and MN1's gate bars joins (see ``trig_n`` below). Each spine and track of ``x``, ``hold_n`` and ``bias`` runs between two VSS spines or tracks, and ``bias`` sees no VDD wiring beside it. The tracks of each band are listed from the row outwards in BANDS, with the shielded nets between VSS slots. A VSS track beside a quiet one is drawn as far as that track runs, and a VSS spine beside a quiet spine as far as that spine.
 
 ``timer`` always lies between ``settle`` and a supply, next to the VDD track in band A, next to a VSS track in band B and between the VDD and VSS spines. Band C has no track for either net. MSETTLE_N, the first device of row C, takes both from the two outermost tracks of band B, and its gate exit and drain column cross band C on met1 to reach them (the table ACROSS in layout/trigger.py). Its source lands on band C's VSS track. C_settle's bottom plate drops onto band B's ``timer`` track, and its top plate lands on band C's ``drv`` track. For that landing ``drv`` and ``trig`` have changed places in band C, so that ``drv`` lies within C_settle's height.
 
@@ -581,8 +581,8 @@ The table below sums the wiring capacitors of the extracted fourth drawing (``si
      - 12.9
      - 0.5 to ``kick``, 0.3 each to ``timer`` and ``bias``, 0.2 each to ``gate``, ``trig_n`` and ``hold_n``, 0.1 to ``settle``
    * - ``timer``
-     - 4.1
-     - 8.0
+     - 3.6
+     - 7.5
      - 2.9 to ``drv`` (beside C_settle, by design), 2.7 to ``settle``, 0.6 to ``on``, 0.3 each to ``x``, ``hold_n`` and ``held``, 0.2 to ``trig``, 0.1 to ``gate``
    * - ``settle``
      - 2.4
@@ -633,7 +633,7 @@ Divider
 
 C_top and C_bot are sixteen 3 x 3 um units in a 4 x 4 array, one unit for each of the netlist's sixteen instances. The units sit at a pitch of 3.84 um, and 4.84 um and 4.5 um beside C_top's column and above its row, where the gap around C_top's island is wider. C_top takes the bottom right corner, next to C_hold, so its VDD plate joins C_hold's VDD plate on met4 across the gap and no VDD strap crosses the array. Its ``bias`` plate drops through a via2 onto band A's ``bias`` track, between two VSS tracks, and only the ``bias``, ``hold_n``, ``x`` and VSS tracks run under it. The fifteen C_bot units share one VSS met3 sheet with a hole around C_top, and their ``bias`` plates are joined by a tree of 0.6 um met4 straps, up each column and along C_top's row, because every strap over the sheet adds ``bias`` to VSS capacitance. The drawn ratio is 1:15 in area and perimeter, as in the schematic, and LVS merges the C_bot units.
 
-The bias bench instantiates the trigger core itself, so signoff simulates the extracted divider. It holds ``hold_n`` low through 1 kOhm on the flattened node ``xtrigger.hold_n`` and steps the rail by 0.2 V. The wiring puts 5.2 fF from ``bias`` to VDD and 29.0 fF to VSS, against 5.2 fF and 28.0 fF on the third drawing. The extracted core reads k 0.35% higher than the schematic at tt, 0.15% at ss_cold and 0.13% at ff_hot.
+The bias bench instantiates the trigger core itself, so signoff simulates the extracted divider. It holds ``hold_n`` low through 1 kOhm on the flattened node ``xtrigger.hold_n`` and steps the rail by 0.2 V. The wiring puts 5.2 fF from ``bias`` to VDD and 29.0 fF to VSS, against 5.2 fF and 28.0 fF on the third drawing. The extracted core reads k 0.40% higher than the schematic at tt, 0.16% at ss_cold and 0.13% at ff_hot.
 
 .. list-table:: Share k of a 0.2 V rail step that reaches MREST's V_SG (bias bench, fourth drawing)
    :header-rows: 1
@@ -642,14 +642,14 @@ The bias bench instantiates the trigger core itself, so signoff simulates the ex
      - Schematic (``signoff sim --schematic``)
      - Extracted core (``signoff sim``)
    * - tt
-     - 0.81348
-     - 0.81630
+     - 0.81359
+     - 0.81687
    * - ss_cold
-     - 0.82924
-     - 0.83048
+     - 0.82986
+     - 0.83117
    * - ff_hot
-     - 0.83107
-     - 0.83214
+     - 0.83117
+     - 0.83222
 
 The runs are ``signoff sim signoff/misfire_guard.toml bias --corner tt,ss_cold,ff_hot -j 2 --samples 0``, with and without ``--schematic``. Both columns are on the present circuit, with MTIMER and the inverter in the one-shot.
 
@@ -672,7 +672,7 @@ Devices
    * - gate path, bottom to top
      - M2P 200/0.18 as 16 fingers of 12.5 um, MHOLD lvt 200/0.15 as 17 fingers of 11.765 um, MKICK 80/0.15 as 17 fingers of 4.705 um
    * - under the spines, bottom to top
-     - MREST 0.42/20 and MTIMER lvt PMOS 0.42/10, upright, each in its own ring
+     - MREST 0.42/20 and MTIMER lvt PMOS 0.42/5, upright, each in its own ring
    * - under the last two spines
      - R_det res_high_po 0.35 x 35 um, bent once
    * - above R_det
@@ -693,11 +693,11 @@ Results
 
 The core measures 35.88 x 35.75 um, 1282.7 um2 with its rings. The third drawing measured 34.87 x 35.75 um (1246.6 um2), the second 39.62 x 39.74 um (1574 um2), and the first, before the release and edge-kick devices, 37.25 x 31.47 um (1172 um2). The gate path, with M2P, MHOLD, MKICK, their rings and MKICK's drain strap, sets the height and reaches the outer ring's inner edge at 35.455 um. The rows column with its four rows and 39 met2 tracks ends at 35.16 um, 0.3 um lower. Across, the rows take 13.3 um, the spines with MREST, MTIMER and R_det under them 7.1 um, and the gate path with the pins 15.5 um. Only the width grew over the third drawing, by 1.01 um. Row C, which now starts with MSETTLE_N, is the widest row and 0.67 um wider than the widest row before, and the ``timer`` spine adds 0.34 um. MSET_SETTLE's second finger makes row B 0.44 um wider, still short of row C.
 
-To measure what the devices themselves take, the GDS (build/gds/trigger.gds) is read with gdstk and filled on its 5 nm grid. The tap rings with all they enclose, the n-wells, the implants of R_det and R_kick and the outer ring, counted from the cell edge to its inner edge, cover 917 um2, against 899 um2 measured the same way on the third drawing. Of the other 366 um2, 251 um2 lie in the rows column, where the 39 tracks take 17.9 um of its height, and the rest is spacing between wells and rings under the spines and beside the pins.
+To measure what the devices themselves take, the GDS (build/gds/trigger.gds) is read with gdstk and filled on its 5 nm grid. The tap rings with all they enclose, the n-wells, the implants of R_det and R_kick and the outer ring, counted from the cell edge to its inner edge, cover 905 um2, against 899 um2 measured the same way on the third drawing. Of the other 378 um2, 251 um2 lie in the rows column, where the 39 tracks take 17.9 um of its height, and the rest is spacing between wells and rings under the spines and beside the pins.
 
 The goal of 1000 um2 in signoff/trigger.toml stays as it is, and the core does not meet it. It misses by 283 um2, 36 um2 more than the third drawing did. Drawing the tracks over the devices, a floorplan that has not been tried, would save at most the roughly 240 um2 that they take and would still leave the core above 1000 um2. signoff's goals check therefore reports the goal as missed, and it stands in signoff/pending.
 
-``signoff run signoff/trigger.toml`` on the fourth drawing took 69 s on two cores (``-j 2``) and ended SIGNOFF OPEN on the area goal alone. It found no DRC marker in the kit's KLayout deck or in Magic's full rules, matched LVS (53 devices and 3 ports) with MP1, MHELDP, MDRAIN, MBLEED, MBLEED_ON, MTIMER and MHOLD extracted as lvt devices, met core_ontime at every corner and caught the planted layout fault mim_via_on_top_track by LVS. That fault lands C_settle's bottom plate on the ``drv`` track, so ``drv`` and ``timer`` no longer match. The run extracted 519.6 fF of wiring, against 499.8 fF on the third drawing.
+``signoff run signoff/trigger.toml`` on the fourth drawing took 25 s and ended SIGNOFF OPEN on the area goal alone. It found no DRC marker in the kit's KLayout deck or in Magic's full rules, matched LVS (53 devices and 3 ports) with MP1, MHELDP, MDRAIN, MBLEED, MBLEED_ON, MTIMER and MHOLD extracted as lvt devices, met core_ontime at every corner and caught the planted layout fault mim_via_on_top_track by LVS. That fault lands C_settle's bottom plate on the ``drv`` track, so ``drv`` and ``timer`` no longer match. The run extracted 516.4 fF of wiring, against 499.8 fF on the third drawing.
 
 .. list-table:: On-time of the core bench (the pulse deck, 5 V / 50 Ohm, 10 pF), ns
    :header-rows: 1
@@ -707,34 +707,34 @@ The goal of 1000 um2 in signoff/trigger.toml stays as it is, and the core does n
      - Extracted, third drawing (the same run then)
      - Schematic (``signoff sim signoff/trigger.toml core --schematic``)
    * - tt
-     - 1383
+     - 1362
      - 1358
-     - 1170
+     - 1151
    * - ss_cold
-     - 1245
+     - 1221
      - 1262
-     - 1078
+     - 1057
    * - ss_hot
-     - 1445
      - 1418
-     - 1217
+     - 1418
+     - 1194
    * - ff_hot
-     - 1756
+     - 1732
      - 1723
-     - 1459
+     - 1438
    * - ff_hot_lowrc
-     - 1425
+     - 1405
      - 1397
-     - 1147
+     - 1131
 
-The extracted core holds the gate 16 to 24% longer than the schematic, part of it through ``hold_n``'s 38 fF to VDD. The schematic column is ``signoff sim signoff/trigger.toml core --schematic --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_lowrc -j 2`` on the present circuit. The third drawing's column was measured on the earlier circuit (C_settle kicked by ``on``, MSETTLE_LEAK and MSET_SETTLE at 2 um), so the change of -1.3 to +2.0% between the two extracted columns is not the layout's alone. The clamp's whole run, ``signoff run signoff/misfire_guard.toml``, is reported in the next part, which names the drawing it ran on.
+The extracted core holds the gate 15 to 24% longer than the schematic, part of it through ``hold_n``'s 38 fF to VDD. The schematic column is ``signoff sim signoff/trigger.toml core --schematic --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_lowrc -j 2`` on the present circuit. The third drawing's column was measured on the earlier circuit (C_settle kicked by ``on``, MSETTLE_LEAK and MSET_SETTLE at 2 um), so the change of -3.3 to +0.6% between the two extracted columns is not the layout's alone. The clamp's whole run, ``signoff run signoff/misfire_guard.toml``, is reported in the next part, which names the drawing it ran on.
 
 Magic extracts R_det under the kit's fixed-width name, sky130_fd_pr__res_high_po_0p35 (l = 35.01), while the schematic uses sky130_fd_pr__res_high_po with w = 0.35 and l = 35. In the model set that signoff simulates both give 35.8 kOhm at tt (an ngspice operating point with the includes of signoff's tt deck), and signoff's LVS matches them.
 
 The whole clamp with the drawn core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, and ``bigfet``. The benches include cells/clamp.spice, so every row simulates the extracted core driving the schematic BigFET through the 5 Ohm, 200 fF gate bus and the 0.1 Ohm rail buses. The detect bench instantiates the schematic blocks itself and includes their files, while the bias bench instantiates the core and so runs on its extracted netlist. signoff prints every figure as "on the schematic", because the BigFET has no layout. The last whole ``signoff run signoff/misfire_guard.toml``, the run of CI on a clean clone of this release on the core's fourth drawing, ended SIGNOFF PASS in RUNTIME_MG s, RUNTIME_FAULTS s of it the two faults. Every locked row and every row of the project's own was met at every corner and under mismatch, the new ontime_mc_cold_fast_rc included. The stretch rows vftlp_2a_goal and vftlp_1a miss their 4.0 V goal (4.58 and 4.04 V at ss_hot), and stand in signoff/pending with those figures. The planted fault driver_from_hold, which carries its slip into the layout script too, was caught by ontime at 5.7 ns (ff_hot_lowrc), and mrest_short_channel, MREST drawn 0.42/2 in both views, at 174 ns (ff_hot_lowrc), where at least 400 ns is asked.
+signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, and ``bigfet``. The benches include cells/clamp.spice, so every row simulates the extracted core driving the schematic BigFET through the 5 Ohm, 200 fF gate bus and the 0.1 Ohm rail buses. The detect bench instantiates the schematic blocks itself and includes their files, while the bias bench instantiates the core and so runs on its extracted netlist. signoff prints every figure as "on the schematic", because the BigFET has no layout. The last whole ``signoff run signoff/misfire_guard.toml``, the run of CI on a clean clone of this release on the core's fourth drawing, ended SIGNOFF PASS in RUNTIME_MG s, RUNTIME_FAULTS s of it the two faults. Every locked row and every row of the project's own was met at every corner and under mismatch, the new ontime_mc_cold_fast_rc included. The stretch rows vftlp_2a_goal and vftlp_1a miss their 4.0 V goal (4.58 and 4.04 V at ss_hot), and stand in signoff/pending with those figures. The planted fault driver_from_hold, which carries its slip into the layout script too, was caught by ontime at 5.7 ns (ff_hot_lowrc), and mrest_short_channel, MREST drawn 0.42/2 in both views, at 152 ns (ss_cold), where at least 400 ns is asked.
 
 .. list-table:: Worst corner of each row, extracted core (run of CI on a clean clone of this release)
    :header-rows: 1
@@ -760,39 +760,39 @@ signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, an
      - ss_cold
      - at most 5.0 V
    * - ontime, ontime_47p, ontime_100p
-     - 1245.0, 1244.7, 1244.5 ns
+     - 1220.7, 1220.5, 1220.3 ns
      - ss_cold
      - at least 400 ns
    * - ontime_cold_fast_rc
-     - 1012 ns
-     - ss, -40 C, low R and C, 47 pF
+     - 992 ns
+     - ss, -40 C, low R and C, 10 pF
      - at least 400 ns
    * - ontime_mc_cold_fast_rc (30 samples)
-     - 979 ns
+     - 961 ns
      - ss, -40 C, low R and C, 100 pF
      - at least 400 ns
    * - ontime_mc (30 samples)
-     - 1336 ns
+     - 1316 ns
      - tt
      - at least 400 ns
    * - ontime_mc_short (30 samples)
-     - 1205 ns
+     - 1182 ns
      - ss_cold
      - at least 400 ns
    * - release, release_low
-     - 3.34 us, 4.15 us
+     - 3.30 us, 4.11 us
      - ff_hot
      - at most 5 us
    * - release_mc_long (30 samples)
-     - 3.43 us
+     - 3.40 us
      - ff_hot
      - at most 5 us
    * - ramp, ramp_mc (30 samples at tt)
-     - 70.8 uA, 10.6 uA
+     - 70.7 uA, 10.6 uA
      - ff_hot, tt
      - at most 1 mA
    * - ramp_mc_fast (30 samples at each fast corner)
-     - 72.0 uA
+     - 71.8 uA
      - ff_hot
      - at most 1 mA
    * - noise
@@ -816,7 +816,7 @@ signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, an
      - ss, -40 C, low R and C
      - at least 0.1 V
    * - slope_rests (0.13 V/ns)
-     - 84.7 uA
+     - 84.4 uA
      - ff_hot
      - at most 1 mA
    * - slope_fires (0.385 V/ns)
@@ -840,37 +840,37 @@ signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, an
      - ss_hot
      - at most 100%, at most 10 ns
    * - bias_k
-     - 0.830
+     - 0.831
      - ss_cold
      - at least 0.7
    * - powered_zap_peak, powered_zap_release
-     - 4.09 V, 3.09 us
+     - 4.09 V, 3.12 us
      - ff_hot_lowrc, ff_hot
      - at most 5.0 V, at most 5 us
    * - powerup_slow
-     - 132 uA
+     - 91 uA
      - ff_hot, 100 us
      - at most 1 mA
    * - bondwire_release
      - 1.39 us
-     - ss_cold, 100 pF, 5 nH
+     - ss_cold, 100 pF, 10 nH
      - at most 5 us
    * - bondwire_zap_peak, bondwire_zap_release
-     - 4.12 V, 1.56 us
-     - ff_hot_lowrc, 10 pF, 10 nH; ss_hot, 10 pF, 10 nH
+     - 4.12 V, 1.63 us
+     - ff_hot_lowrc, 10 pF, 10 nH; ss_cold, 10 pF, 10 nH
      - at most 5.0 V, at most 5 us
    * - vftlp_2a; vftlp_2a_goal and vftlp_1a (stretch)
      - 4.58 V; 4.58 and 4.04 V
      - ss_hot
      - at most 5.0 V; at most 4.0 V
    * - model_ontime, model_ontime_100p
-     - 1.08%, 1.05%
+     - 1.14%, 1.10%
      - ss_cold
      - at most 15%
 
-The detect rows run on the schematic blocks, and bias_k on the extracted core. With C_hold at 380 fF, the slow release and the fourth drawing, the release at ff_hot is 3.34 us, and 3.43 us at worst over 30 mismatch samples, a factor of 1.46 below 5 us. On the 1.62 V step it is 4.15 us, a factor of only 1.20, which is the tightest margin of the window. The shortest on-time under mismatch at a locked corner, 1205 ns at ss_cold, is a factor of 3.0 above 400 ns, and at the cold, fast-RC crossing with 100 pF it is 979 ns. The 20 ns ramp draws 71 uA at ff_hot and 72 uA at worst over 30 mismatch samples at each of the two fast corners (row ramp_mc_fast), a factor of 14 under 1 mA, where the run before the re-centred detector read 157 uA at ff_hot (Design review, C1 and D1). A linear 0.13 V/ns ramp, the slope the datasheet asks a power-up to stay under, draws at most 85 uA, and 0.385 V/ns ramps fire the clamp at every corner and at the cold, fast-RC crossing with 206 to 256 mA in the BigFET, as 0.5 V/ns ramps do in all 30 mismatch samples at that crossing.
+The detect rows run on the schematic blocks, and bias_k on the extracted core. With C_hold at 380 fF, the slow release and the fourth drawing, the release at ff_hot is 3.30 us, and 3.40 us at worst over 30 mismatch samples, a factor of 1.47 below 5 us. On the 1.62 V step it is 4.11 us, a factor of only 1.22, which is the tightest margin of the window at the locked corners (the crossings reach 4.98 us, see Design failures). The shortest on-time under mismatch at a locked corner, 1182 ns at ss_cold, is a factor of 3.0 above 400 ns, and at the cold, fast-RC crossing with 100 pF it is 961 ns. The 20 ns ramp draws 71 uA at ff_hot and 72 uA at worst over 30 mismatch samples at each of the two fast corners (row ramp_mc_fast), a factor of 14 under 1 mA, where the run before the re-centred detector read 157 uA at ff_hot (Design review, C1 and D1). A linear 0.13 V/ns ramp, the slope the datasheet asks a power-up to stay under, draws at most 85 uA, and 0.385 V/ns ramps fire the clamp at every corner and at the cold, fast-RC crossing with 206 to 256 mA in the BigFET, as 0.5 V/ns ramps do in all 30 mismatch samples at that crossing.
 
-The fourth drawing's one-shot costs some leakage. Against the third drawing's run, standby rose from 3.1 to 3.8 nA at tt and from 473 to 548 nA at ff_hot, and the slow power-up's peak at ff_hot from 81 uA (10 ms) to 132 uA (100 us). The wider MSET_SETTLE leaks from ``hold_n``, and the inverter's PMOS from the rail into ``settle``, so ``hold_n`` lags a slow rail for longer before MREST takes it up. The on-time at the cold, fast-RC crossing rose from 977 to 1012 ns, the bond-wire zap's release fell from 1.63 to 1.56 us and the model's on-time error from 3.71 to 1.08%, and every other row moved by 3% or less.
+The fourth drawing's one-shot costs some leakage. Against the third drawing's run, standby rose from 3.1 to 3.8 nA at tt and from 473 to 548 nA at ff_hot, and the slow power-up's peak at ff_hot from 81 uA (10 ms) to 91 uA (100 us). The wider MSET_SETTLE leaks from ``hold_n``, and the inverter's PMOS from the rail into ``settle``, so ``hold_n`` lags a slow rail for longer before MREST takes it up. The on-time at ss_cold fell from 1262 to 1221 ns and the model's on-time error from 3.71 to 1.14%, and every other row moved by 3% or less.
 
 Adding a device
 ~~~~~~~~~~~~~~~
@@ -933,5 +933,5 @@ In the run of CI on a clean clone of this release the model's 2 kV peak is withi
 
 The ramp and noise currents are subthreshold currents of the BigFET, exponential in a gate bump of a few hundred millivolts, and in the run of CI on a clean clone of this release the model reads the ramp current from 0.95 to 2.0 times the transistors' (twice at the fast corners) and the noise current 2.1 to 3.5 times low. The datasheet prints them beside the transistors', and no row holds them.
 
-The planted fault mrest_short_channel moves the model with the circuit. ``signoff sim signoff/misfire_guard.toml model --corner ss_cold`` on a copy with the patch applied and the layout rebuilt gave a model on-time of 121 ns against 139 ns on the transistors (13.3%), where the clean design gives 1139 against 1200 ns.
+The planted fault mrest_short_channel moves the model with the circuit. ``signoff sim signoff/misfire_guard.toml model --corner ss_cold`` on a copy of the fourth drawing with the patch applied and the layout rebuilt gave a model on-time of 150 ns against 153 ns on the transistors (2.0%), where the clean design gives 1207 against 1221 ns in the run of CI on a clean clone of this release.
 

@@ -36,7 +36,7 @@ The plan was reviewed twice before and during the first circuit, each time by re
      - Re-fire on release. The rail recovers on the BigFET's Miller plateau at I_pd/C_gd, and a pull-down that grows with the rail pushes that slope above the firing slope.
      - serious
      - The stage-2 pull-down was a 1/0.5 um device, with the bleeder adding its own current; since B1 the release is slow, on 35 to 55 uA. With the holding stage the release starts from the 1.25 to 1.5 V holding level.
-     - release bench printing ``slope`` and ``trig``: 0.011 to 0.019 V/ns and at most 0.42 mV over the corners and the 30 samples at ff_hot; release 2.14 to 3.34 us.
+     - release bench printing ``slope`` and ``trig``: 0.011 to 0.020 V/ns and at most 0.42 mV over the corners and the 30 samples at ff_hot; release 2.10 to 3.30 us.
    * - R6
      - CPU time. About 97 runs, 30-sample rows and a BigFET of 400 instances could pass the 30 minute budget.
      - moderate
@@ -61,7 +61,7 @@ The plan was reviewed twice before and during the first circuit, each time by re
      - 5 V / 50 Ohm pulse with 100 pF at ss_cold. The detector fires only when the rail has passed 1.9 V, the BigFET dips the rail below the holding level, and its recovery lifts ``hold_n`` through C_hold, so the settling, not MREST, sets the on-time.
      - serious
      - Confirmed on the first holding circuit (283 ns at ss_cold with 100 pF against 695 ns at 10 pF). A settling one-shot, kicked by the rising edge of ``on``, holds ``hold_n`` and ``bias`` at VSS for about 20 ns, until the rail has settled. Two ways of stretching ``trig`` itself failed (Design failures).
-     - pulse rows at 10, 47 and 100 pF at every corner, the two 1.62 V corners (ss_cold, ss_hot) included, with rail, gate, ``hold_n`` and ``bias`` saved in pulse.raw: 1245.0, 1244.7 and 1244.5 ns at ss_cold. The crossings run adds ff at 85 C and 1.62 V.
+     - pulse rows at 10, 47 and 100 pF at every corner, the two 1.62 V corners (ss_cold, ss_hot) included, with rail, gate, ``hold_n`` and ``bias`` saved in pulse.raw: 1220.7, 1220.5 and 1220.3 ns at ss_cold. The crossings run adds ff at 85 C and 1.62 V.
    * - H2
      - MREST's gate capacitance belongs to the divider, so stacking or lengthening MREST lowers k and makes V_SG depend on the rail at MCLR's release.
      - serious
@@ -71,12 +71,12 @@ The plan was reviewed twice before and during the first circuit, each time by re
      - A model that takes V_SG = k·V_rail misses the transistors by a factor of 1.7 to 6.8.
      - serious
      - The model takes k, the rail at the release of the one-shot and the starting level of ``hold_n`` and ``bias`` from block simulations, and ``bias`` starts (1 − k)·(V_hold − V_rel) above the one-shot's level, so V_SG = k·V_hold + (1 − k)·V_rel. With the one-shot, V_rel is V_hold on every bench. The on-time ends where the release regenerates, not at the sense inverter's threshold (Design failures).
-     - rows model_ontime at every corner and model_ontime_100p at ss_cold and ff_hot_lowrc, 0.25 to 1.08% at 10 pF and 0.30 to 1.05% at 100 pF, against 15%.
+     - rows model_ontime at every corner and model_ontime_100p at ss_cold and ff_hot_lowrc, 0.27 to 1.14% at 10 pF and 0.30 to 1.10% at 100 pF, against 15%.
    * - H4
      - The window's ends (289 ns at 100 pF, ss_cold, and 1.70 us release at ss_hot on the plan's second edit) spread by a factor of 5.9, wider than a uniform scaling can fit with a factor of 1.5 to each limit.
      - moderate
-     - The spread was narrowed first (H1, H2, a regular MREST whose threshold moves with the holding voltage) and the on-time scaled last. The ends are now 1245 ns (pulse, ss_cold) and 3.34 us (release, ff_hot), a spread of 2.7.
-     - rows ontime_mc_short (ss_cold, 30 samples, 1205 ns at worst) and release_mc_long (ff_hot, 30 samples, 3.43 us at worst): factors of 3.0 and 1.46 to the limits.
+     - The spread was narrowed first (H1, H2, a regular MREST whose threshold moves with the holding voltage) and the on-time scaled last. The ends are now 1221 ns (pulse, ss_cold) and 3.30 us (release, ff_hot), a spread of 2.7.
+     - rows ontime_mc_short (ss_cold, 30 samples, 1182 ns at worst) and release_mc_long (ff_hot, 30 samples, 3.40 us at worst): factors of 3.0 and 1.47 to the limits.
    * - H5
      - A stiff supply fired by mistake does not see 1.4 V. Behind 1 Ohm the gate sits near 1.05 V and the BigFET carries about 140 mA for the whole on-time.
      - moderate
@@ -96,7 +96,7 @@ The plan was reviewed twice before and during the first circuit, each time by re
      - A mistaken trigger on the lowest supply holds longest. A step to 1.62 V through 50 Ohm at ff_hot holds the rail at 1.20 V and lets go after 3.49 us (3.63 us at worst over 30 mismatch samples), past the plan's factor of 1.5 to 5 us.
      - moderate
      - Not changed. C_hold of 360 fF, as suggested, gives 3.0 us there, but then a 2 kV zap at -40 C with slow transistors and low R and C lets go after 598 ns with 36 V left on the tester's capacitor, where 420 fF holds it to 2.1 V. The release at 1.62 V is an own row with the specification's 5 us.
-     - row release_low, a 1.62 V step at every corner: 4.15 us at worst (ff_hot).
+     - row release_low, a 1.62 V step at every corner: 4.11 us at worst (ff_hot).
    * - G4
      - The release measure opened its window for the recovery slope and ``trig`` only when the gate fell below half its first peak, after the rail had already recovered through the bleeder: it printed 0.0036 V/ns and 0.061 V at ff_hot where the rail recovers at 0.155 V/ns and ``trig`` reaches 0.171 V.
      - minor
@@ -110,8 +110,8 @@ The plan was reviewed twice before and during the first circuit, each time by re
    * - B1
      - Powered rail behind a bond wire. Fed at vdd through 0.2 Ohm and 1, 5 or 10 nH with 10 or 100 pF, and fired once by a 0.5 A, 2 ns kick, the clamp never let go in 7 of 30 cases: the bleeder dropped the BigFET's 0.38 A within a few ns at the end of the on-time, L·dI/dt lifted the rail to 2.9 to 3.2 V, the detector fired again and a shorter on-time followed, over and over.
      - serious
-     - The release is slow in time, not keyed to the rail's level (P1). The bleeder works only while the clamp is held, through a switch that ``held`` opens as ``drv`` rises, and the released gate drains on 35 to 55 uA through a 0.42/2 stage-2 NMOS and a 0.42/1 lvt diode, so the BigFET's current falls over 70 to 150 ns. A supply-free path keeps the bleeder for a gate stranded on a collapsed rail (``held`` is powered from the gate). Four diodes from VDD to the gate hold the clamp on above about 4.5 to 5 V, so charge left behind a zap cannot creep onto a released rail. The datasheet's and the design note's claims that the rail recovers without a re-fire and that the loop is well damped now name the bond wire.
-     - bondwire and bondwire_zap benches at every corner, 1, 5 and 10 nH, 10 and 100 pF: rows bondwire_release, bondwire_zap_peak and bondwire_zap_release. Release 0.08 to 1.39 us (ss_cold, 100 pF, 5 nH), no re-fire in any case, rail at most 2.13 V after the first release (ff_hot_lowrc, 100 pF, 10 nH). The zap peaks at 2.34 to 4.12 V (ff_hot_lowrc, 10 pF, 10 nH) and lets go within 1.56 us, and with 1 nH the supply takes the whole zap without firing the clamp at every corner.
+     - The release is slow in time, not keyed to the rail's level (P1). The bleeder works only while the clamp is held, through a switch that ``held`` opens as ``drv`` rises, and the released gate drains on 35 to 55 uA through a 0.42/2 stage-2 NMOS and a 0.42/1 lvt diode, so the BigFET's current falls over 70 to 150 ns. A supply-free path keeps the bleeder for a gate stranded on a collapsed rail (``held`` is powered from the gate). Four diodes from VDD to the gate hold the gate up, near 0.5 V with 5 V on the rail and higher above it, so charge left behind a zap cannot creep onto a released rail. The datasheet's and the design note's claims that the rail recovers without a re-fire and that the loop is well damped now name the bond wire.
+     - bondwire and bondwire_zap benches at every corner, 1, 5 and 10 nH, 10 and 100 pF: rows bondwire_release, bondwire_zap_peak and bondwire_zap_release. Release 0.08 to 1.39 us (ss_cold, 100 pF, 10 nH), no re-fire in any case, rail at most 2.13 V after the first release (ff_hot_lowrc, 100 pF, 10 nH). The zap peaks at 2.34 to 4.12 V (ff_hot_lowrc, 10 pF, 10 nH) and lets go within 1.63 us, and with 1 nH the supply takes the whole zap without firing the clamp at every corner.
    * - B2
      - vf-TLP (0.2 ns rise, 5 ns, 50 Ohm, 2 A) into the unpowered rail peaked at 4.77 to 5.25 V, above 5.0 V at ss_hot, ff_hot and ff_hot_lowrc, because the gate starts about 0.3 ns late through five stages and the holding diode.
      - serious
@@ -136,7 +136,7 @@ The plan was reviewed twice before and during the first circuit, each time by re
      - The drawn VDD wiring put 6.6 fF on ``bias`` against C_top's 20.3 fF, so wiring set part of k.
      - moderate
      - C_top sits next to C_hold and its VDD plate joins C_hold's directly, so no VDD strap crosses the divider. The bias bench now instantiates the trigger core, so signoff simulates the extracted divider.
-     - bias bench on the extracted core, row bias_k at ss_cold and ff_hot. k = 0.830 at ss_cold and 0.832 at ff_hot on the extracted core of the fourth drawing, against 0.829 and 0.831 on the schematic.
+     - bias bench on the extracted core, row bias_k at ss_cold and ff_hot. k = 0.831 at ss_cold and 0.832 at ff_hot on the extracted core of the fourth drawing, against 0.830 and 0.831 on the schematic.
    * - B7
      - ``x`` ran 19 um beside ``on`` (2.85 fF), and ``hold_n`` coupled to switching nets.
      - moderate
@@ -146,7 +146,7 @@ The plan was reviewed twice before and during the first circuit, each time by re
      - A release keyed to the rail's level lets go of a 2 kV zap 190 ns in with about 570 V left on the tester, because a held rail sits on the clamp's own I-V curve whoever drives it.
      - serious
      - Not taken. The release is separated by time (B1), and the bondwire_zap bench puts a 2 kV zap on the powered rail behind the bond wire.
-     - rows hbm_2kv_hold, ontime, powered_zap_peak, powered_zap_release and the bondwire_zap rows. 0.88 to 1.27 V left on the tester's 100 pF, powered zap 4.09 V and 3.09 us at worst, and the bondwire_zap rows of B1.
+     - rows hbm_2kv_hold, ontime, powered_zap_peak, powered_zap_release and the bondwire_zap rows. 0.88 to 1.27 V left on the tester's 100 pF, powered zap 4.09 V and 3.12 us at worst, and the bondwire_zap rows of B1.
    * - P2
      - The channel-current rows (ramp, ramp_mc, noise, powerup_slow) probe one BigFET device, which a drawn BigFET will not have.
      - serious
@@ -171,7 +171,7 @@ The plan was reviewed twice before and during the first circuit, each time by re
      - The 20 ns power-up fired the clamp under mismatch at ff_hot: 7 of 30 samples drew about 312 mA for about 1 us. On the core's second drawing the nominal firing slope was 0.099 to 0.104 V/ns at ff_hot, against 0.14 V/ns on the schematic blocks, because ``trig_n`` carried 13.4 fF of wiring, 9.9 fF of it to nets that stay low on a ramp, which its weak pull-up had to lift with the rail.
      - serious
      - MP1 is an lvt 0.42/0.5 instead of 0.42/2, R_det 35 um instead of 28 um (τ 3.7 ns at tt), and the third drawing put the buffer beside the inverter and left ``trig_n`` 2.42 fF of wiring to nets other than VDD, 2.32 fF in the fourth (Detector centring on the drawn core). ``make firing-slope`` on the extracted core: at rest up to 0.142 V/ns and firing from 0.143 V/ns at ff_hot, up to 0.343 and from 0.345 V/ns at the cold, fast-RC crossing; tt 0.213/0.215, ss_cold 0.191/0.192, ss_hot 0.279/0.281, ff_hot_lowrc 0.251/0.253.
-     - ramp_mc_fast, 72.0 uA at worst over 30 samples at ff_hot and ff_hot_lowrc; slope_rests, slope_fires, slope_fires_cold_fast_rc and slope_fires_mc on the BigFET's channel current with the core extracted; ``make firing-slope``.
+     - ramp_mc_fast, 71.8 uA at worst over 30 samples at ff_hot and ff_hot_lowrc; slope_rests, slope_fires, slope_fires_cold_fast_rc and slope_fires_mc on the BigFET's channel current with the core extracted; ``make firing-slope``.
    * - C2
      - The detector sees the supply's peak slew, not its 20 ns average: a 20 ns raised-cosine power-up (peak 0.155 V/ns) and a 20 ns exponential one (peak 0.22 V/ns) fired the clamp at ff_hot nominal, and the datasheet gave no slew limit.
      - moderate
@@ -185,7 +185,7 @@ The plan was reviewed twice before and during the first circuit, each time by re
    * - C4
      - ``make crossings`` and ``make model`` had not been rerun after the release and the edge kick changed the circuit.
      - moderate
-     - Both rerun on the third drawing. ``make crossings`` met every row at every crossing. The 4 kV stretch row came closest, 5.96 V against 6.0 V at ss, -40 C, low R and C, where the on-time ends 320 ns into the zap and the keeper holds the rail (Design failures).
+     - Both rerun on the fourth drawing. ``make crossings`` met every row at every crossing. The 4 kV stretch row came closest, 5.96 V against 6.0 V at ss, -40 C, low R and C, where the on-time ends 448 ns into the zap and the keeper holds the rail, and release_low read 4.98 us at sf, 85 C (Design failures).
      - the crossings document and the model plots, each naming its run.
    * - C5
      - The core measured 1574 um² with its rings after two drawn attempts, against the 1000 um² goal.
@@ -196,12 +196,12 @@ The plan was reviewed twice before and during the first circuit, each time by re
      - With the detector repaired the ramp row hung on the gate's capacitive lift: ``top`` had no pull-down, M2P's drain junction and wiring lifted it with the rail, and MHOLD passed that to the gate, so the BigFET drew 0.149 mA at ff_hot (exploratory run, second drawing), and 150 fF more from VDD to the gate gave 0.536 mA.
      - serious
      - MTOP_PD, a 1/0.5 NMOS from ``top`` to VSS gated by ``drv``: 0.072 mA in the same exploratory run, 0.292 mA with the 150 fF added. It is off for the whole on-time, and MHOLD blocks the gate from it at the release, so the slow release stays. The drawn BigFET and macro keep their added gate coupling to VDD within 50 fF.
-     - ramp and ramp_mc_fast, 70.8 uA at ff_hot and 72.0 uA under mismatch; the release, on-time, vf-TLP, holding and bond-wire rows rerun with it, all met (release 3.34 us and on-time 1245 ns at worst, holding 1.27 to 1.66 V, bond-wire release 1.39 us).
+     - ramp and ramp_mc_fast, 70.7 uA at ff_hot and 71.8 uA under mismatch; the release, on-time, vf-TLP, holding and bond-wire rows rerun with it, all met (release 3.30 us and on-time 1221 ns at worst, holding 1.27 to 1.66 V, bond-wire release 1.39 us).
    * - D2
      - τ alone could not centre the window: with ``trig_n``'s wiring removed the cold, fast-RC crossing fired at 0.33 to 0.40 V/ns, and a lower R_det to lift ff_hot would raise the crossing too.
      - serious
      - The plan's pfet_01v8_hvt buffer PMOS widened the ratio of the crossing's firing slope to ff_hot's from 2.80 to 2.82 and an lvt MN1 to 2.98, so neither was taken. Shortening MP1 narrowed it (2.80 at L = 2 um, 2.64 at 1, 2.58 at 0.7, 2.50 at 0.5 and at 0.35 um), and over 30 fixed-seed samples at ff_hot the spread fell from 5.8% to 2.2% one sigma (exploratory runs, second drawing with ``trig_n``'s wiring cut). R_det then rose to 35 um to bring the crossing under 0.385 V/ns. The bench bisects to 1%.
-     - ``make firing-slope``; slope_fires at 0.385 V/ns and slope_fires_mc at 0.5 V/ns with 30 samples at the crossing, 206 to 256 mA with 100 mA asked; slope_rests at 0.13 V/ns, 84.7 uA at ff_hot with 1 mA allowed.
+     - ``make firing-slope``; slope_fires at 0.385 V/ns and slope_fires_mc at 0.5 V/ns with 30 samples at the crossing, 206 to 256 mA with 100 mA asked; slope_rests at 0.13 V/ns, 84.4 uA at ff_hot with 1 mA allowed.
    * - D3
      - A wider pull-up defeats itself, because MP1's gate is ``x`` and adds to C_det's lag, and ``trig_n``'s remaining wiring had no budget.
      - serious
@@ -211,4 +211,4 @@ The plan was reviewed twice before and during the first circuit, each time by re
      - Late detection at ss, -40 C, low R and C, 100 pF: the rail's dip pulled ``settle`` down, and 7 of 30 samples let go early (21 ns).
      - serious
      - One-shot kicked by ``drv``, timed by lvt MTIMER.
-     - ontime_mc_cold_fast_rc, 979 ns.
+     - ontime_mc_cold_fast_rc, 961 ns.

@@ -521,7 +521,7 @@ On-time collapses after a late detection
 
 Runs: ``signoff sim signoff/misfire_guard.toml pulse --corner ss_hot --at temp=-40 --at cdomain=100p --samples 30 -j 8`` on the third drawing, which judges the row ontime_mc_cold_fast_rc, and the same pulse with rises of 10 to 14 ns (0 to 100%) there, nominal (exploratory, a copy of the pulse deck with its rise as a parameter).
 
-7 of the 30 samples let go after 21.4, 78.9, 115, 142, 146, 181 and 208 ns, against 400 ns, while the nominal read 977 ns. Without mismatch, rises of 10.5, 11 and 11.5 ns gave 35, 13 and 83 ns, and 12.5 and 13 ns gave 339 and 249 ns. Each of these edges fires the detector late, on a rail of 2.2 to 3.3 V. The BigFET empties the 100 pF within 2 ns, the rail falls to 0.2 to 0.8 V and recovers to its holding level over about 6 ns. ``on`` is powered from the rail and fell with it, and pulled ``settle`` down through C_settle, so the set device was nearly off when the recovery lifted ``hold_n`` through C_hold. Where ``hold_n`` reached the sense threshold first, ``on`` stayed half-way, the one-shot was never kicked again and MREST completed the release. Where it stopped short of the threshold, ``hold_n`` was left at about 0.5 V and ``bias`` below VSS, and the on-time was cut to 250 to 340 ns. The row ontime_cold_fast_rc runs this crossing at the nominal only, and the mismatch rows run at tt and ss_cold, where the detector fires early. Fix: the one-shot of the next entries. On the fourth drawing the row ontime_mc_cold_fast_rc reads 979 to 1041 ns over the same 30 samples, and rises of 10.5 to 13 ns give 1008 to 1012 ns (the runs of the design note, Settling one-shot).
+7 of the 30 samples let go after 21.4, 78.9, 115, 142, 146, 181 and 208 ns, against 400 ns, while the nominal read 977 ns. Without mismatch, rises of 10.5, 11 and 11.5 ns gave 35, 13 and 83 ns, and 12.5 and 13 ns gave 339 and 249 ns. Each of these edges fires the detector late, on a rail of 2.2 to 3.3 V. The BigFET empties the 100 pF within 2 ns, the rail falls to 0.2 to 0.8 V and recovers to its holding level over about 6 ns. ``on`` is powered from the rail and fell with it, and pulled ``settle`` down through C_settle, so the set device was nearly off when the recovery lifted ``hold_n`` through C_hold. Where ``hold_n`` reached the sense threshold first, ``on`` stayed half-way, the one-shot was never kicked again and MREST completed the release. Where it stopped short of the threshold, ``hold_n`` was left at about 0.5 V and ``bias`` below VSS, and the on-time was cut to 250 to 340 ns. The row ontime_cold_fast_rc runs this crossing at the nominal only, and the mismatch rows run at tt and ss_cold, where the detector fires early. Fix: the one-shot of the next entries. On the fourth drawing the row ontime_mc_cold_fast_rc reads 961 to 1020 ns over the same 30 samples, and rises of 10.5 to 13 ns give 990 to 993 ns (the runs of the design note, Settling one-shot).
 
 One-shot behind a diode
 -----------------------
@@ -549,14 +549,21 @@ Regular timing PMOS holds the clamp on through a slow power-up
 
 Runs: the 20 ns ramp, noise, linear, standby and slow power-up benches at every corner, exploratory, on the third drawing's extracted netlist with the present one-shot edited in and MTIMER a regular pfet_01v8 of 0.42/10 and of 0.42/2.
 
-The other benches read within 11% of before, but a 100 us rise at ff_hot drew 2.97 mA with 0.42/10 and 2.24 mA with 0.42/2, against 0.062 mA. Below its threshold (0.79 V at ff_hot) the regular PMOS passed less than the picoampere that ``timer`` needs to follow a rail rising at 0.02 V/us, so ``timer`` stayed at VSS while the rail rose. The inverter then drove ``settle`` to the rail, the set device held ``hold_n`` down, ``on`` followed the rail and ``drv`` stayed low, which kept ``timer`` low, until the rail passed about 0.8 V. Fix: MTIMER is lvt and follows the rail from about 0.3 V, 0.039 mA in the same exploratory run. On the fourth drawing the row powerup_slow reads 0.132 mA at 100 us (run of CI on a clean clone of this release), because the wider set device and the inverter's PMOS leak at ff_hot (design note, The whole clamp with the drawn core).
+The other benches read within 11% of before, but a 100 us rise at ff_hot drew 2.97 mA with 0.42/10 and 2.24 mA with 0.42/2, against 0.062 mA. Below its threshold (0.79 V at ff_hot) the regular PMOS passed less than the picoampere that ``timer`` needs to follow a rail rising at 0.02 V/us, so ``timer`` stayed at VSS while the rail rose. The inverter then drove ``settle`` to the rail, the set device held ``hold_n`` down, ``on`` followed the rail and ``drv`` stayed low, which kept ``timer`` low, until the rail passed about 0.8 V. Fix: MTIMER is lvt and follows the rail from about 0.3 V, 0.039 mA in the same exploratory run. On the fourth drawing the row powerup_slow reads 0.091 mA at 100 us (run of CI on a clean clone of this release), against 0.062 mA before, because the wider set device and the inverter's PMOS leak at ff_hot (design note, The whole clamp with the drawn core).
 
 Model's settle deck ends before the one-shot
 --------------------------------------------
 
 Run: ``make check`` on the fourth drawing, before the fix below.
 
-The model bench stopped at ss_cold with "the one-shot never lets go on a 1.1 V rail", and so did model_ontime_100p there. MTIMER's V_SG is the rail, so at ss_cold the one-shot lasts 252 ns on a 1.1 V rail and 164 ns on 1.2 V, past the settle deck's record of 150 ns. Fix: the deck records 400 ns. The model's on-time error at ss_cold is then 1.08% (row model_ontime).
+The model bench stopped at ss_cold with "the one-shot never lets go on a 1.1 V rail", and so did model_ontime_100p there. MTIMER's V_SG is the rail, so at ss_cold the one-shot, with MTIMER then at 0.42/10, lasted 252 ns on a 1.1 V rail and 164 ns on 1.2 V, past the settle deck's record of 150 ns. Fix: the deck records 400 ns. With MTIMER at 0.42/5 (the entry below) the one-shot lasts up to 120 ns there, and the model's on-time error at ss_cold is 1.14% (row model_ontime).
+
+Release at the sf, 85 C crossing over 5 us
+------------------------------------------
+
+Run: ``make crossings`` on the fourth drawing with MTIMER at 0.42/10.
+
+The row release_low, the held 1.62 V step, read 5.021 us at sf, 1.62 V, 85 C, low R and C, against 5 us, where the third drawing had read 4.972 us. Every release carries the one-shot's length, and MTIMER, a PMOS, is slow at sf on a rail held near 1.3 V, so the one-shot there lasted about 50 ns longer than the first one. Fix: MTIMER at 0.42/5, which halves the one-shot. Rerunning that crossing's release folder with the netlist edited (exploratory) read 4.976 us at 0.42/5, 4.968 us at 0.42/4 and 4.960 us at 0.42/3, where the late-edge on-times at the cold, fast-RC crossing began to scatter (986 to 1002 ns). The next ``make crossings`` met every row at every crossing, release_low with 4.976 us at sf_hot, the same 0.5% margin as on the third drawing.
 
 Gate jumper of MHELDP and MTOP_PD without room
 ---------------------------------------------

@@ -65,7 +65,7 @@ LINKS = [("MP1", "MN1"), ("MP2", "MN2"), ("MHELDP", "MTOP_PD")]
 # name, model, w, l, drain, gate, source, spine above it
 UPRIGHT = [
     ("MREST",        PFET,     0.42, 20,   "hold_n", "bias",   "VDD",    8),
-    ("MTIMER",       PFET_LVT, 0.42, 10,   "timer",  "VSS",    "VDD",    4),
+    ("MTIMER",       PFET_LVT, 0.42, 5,    "timer",  "VSS",    "VDD",    4),
 ]
 
 # poly resistors from the kit's generator, upright: name, w, the generator's l, legs, nets.

@@ -40,55 +40,55 @@ The tables below come from the last whole `signoff run` of each configuration, w
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | 2 kV HBM, peak rail voltage | at most 5 | 3.0216 | V | ss_hot vzap=2000 | 2.8168 | 3.0216 | met on the schematic |
-| Main function at typical: 2 kV HBM, peak rail voltage | at most 5 | 2.8677 | V | tt vzap=2000 | 2.8677 | 2.8677 | met on the schematic |
-| 4 kV HBM, peak rail voltage | at most 6 | 3.9411 | V | ss_hot vzap=4000 | 3.6321 | 3.9411 | met on the schematic (stretch) |
-| On-time, 5 V / 50 Ohm pulse, gate above half the rail | at least 400 | 1245 | ns | ss_cold | 1245 | 1756.4 | met on the schematic |
-| On-time under mismatch | at least 400 | 1336.3 | ns | tt sample 16 | 1336.3 | 1415.5 | met on the schematic |
-| Release on a held 1.98 V / 50 Ohm step, gate below 0.3 V | at most 5 | 3.3356 | us | ff_hot | 2.1404 | 3.3356 | met on the schematic |
-| 20 ns power-up ramp to 1.98 V, peak BigFET channel current | at most 1 | 0.070847 | mA | ff_hot | 0.00036429 | 0.070847 | met on the schematic |
-| Power-up ramp current under mismatch | at most 1 | 0.010642 | mA | tt sample 7 | 0.010245 | 0.010642 | met on the schematic |
-| Power-up ramp current under mismatch at the fast corners | at most 1 | 0.072013 | mA | ff_hot sample 7 | 0.069576 | 0.072013 | met on the schematic |
-| 500 MHz rail noise, 0.6 V p-p, peak BigFET channel current | at most 5 | 0.00033542 | mA | ff_hot | 5.638e-08 | 0.00033542 | met on the schematic |
+| Main function at typical: 2 kV HBM, peak rail voltage | at most 5 | 2.8676 | V | tt vzap=2000 | 2.8676 | 2.8676 | met on the schematic |
+| 4 kV HBM, peak rail voltage | at most 6 | 3.941 | V | ss_hot vzap=4000 | 3.6321 | 3.941 | met on the schematic (stretch) |
+| On-time, 5 V / 50 Ohm pulse, gate above half the rail | at least 400 | 1220.7 | ns | ss_cold | 1220.7 | 1731.9 | met on the schematic |
+| On-time under mismatch | at least 400 | 1315.6 | ns | tt sample 16 | 1315.6 | 1395.1 | met on the schematic |
+| Release on a held 1.98 V / 50 Ohm step, gate below 0.3 V | at most 5 | 3.303 | us | ff_hot | 2.1035 | 3.303 | met on the schematic |
+| 20 ns power-up ramp to 1.98 V, peak BigFET channel current | at most 1 | 0.070661 | mA | ff_hot | 0.00036147 | 0.070661 | met on the schematic |
+| Power-up ramp current under mismatch | at most 1 | 0.010599 | mA | tt sample 7 | 0.010205 | 0.010599 | met on the schematic |
+| Power-up ramp current under mismatch at the fast corners | at most 1 | 0.071822 | mA | ff_hot sample 7 | 0.069406 | 0.071822 | met on the schematic |
+| 500 MHz rail noise, 0.6 V p-p, peak BigFET channel current | at most 5 | 0.00033552 | mA | ff_hot | 5.6396e-08 | 0.00033552 | met on the schematic |
 | Standby current, 1.8 V, 27 C | at most 300 | 3.781 | nA | tt | 3.781 | 3.781 | met on the schematic |
 | Standby current, fast corner, 85 C | at most 2000 | 548.22 | nA | ff_hot | 548.22 | 548.22 | met on the schematic (stretch) |
-| Model on-time error against the transistors | at most 15 | 1.078 | % | ss_cold | 0.2545 | 1.078 | met on the schematic |
+| Model on-time error against the transistors | at most 15 | 1.137 | % | ss_cold | 0.2665 | 1.137 | met on the schematic |
 | 0.5 V/ns ramp to 1.98 V: hold_n below the sense threshold | at least 0.1 | 0.91222 | V | ss_cold | 0.91222 | 0.9849 | met on the schematic |
-| 0.1 V/ns ramp to 1.98 V: hold_n above the sense threshold | at least 0.1 | 0.23468 | V | ss_hot | 0.23468 | 0.25686 | met on the schematic |
+| 0.1 V/ns ramp to 1.98 V: hold_n above the sense threshold | at least 0.1 | 0.23469 | V | ss_hot | 0.23469 | 0.25686 | met on the schematic |
 | 0.5 V/ns ramp, ss, -40 C, low R and C: hold_n below the sense threshold | at least 0.1 | 0.9131 | V | ss_hot temp=-40 | 0.9131 | 0.9131 | met on the schematic |
-| 0.13 V/ns linear ramp to 1.98 V, peak BigFET channel current | at most 1 | 0.084666 | mA | ff_hot slope=0.13 | 0.00052196 | 0.084666 | met on the schematic |
-| 0.385 V/ns linear ramp to 1.98 V, peak BigFET channel current | at least 100 | 205.84 | mA | ss_cold slope=0.385 | 205.84 | 256.47 | met on the schematic |
-| 0.385 V/ns linear ramp, ss, -40 C, low R and C, peak BigFET channel current | at least 100 | 207.69 | mA | ss_hot slope=0.385 temp=-40 | 207.69 | 207.69 | met on the schematic |
-| 0.5 V/ns linear ramp under mismatch, ss, -40 C, low R and C, peak BigFET channel current | at least 100 | 205.74 | mA | ss_hot slope=0.5 temp=-40 sample 2 | 205.74 | 210.46 | met on the schematic |
-| On-time, 5 V / 50 Ohm pulse, ss, -40 C, low R and C, 10 to 100 pF | at least 400 | 1012.1 | ns | ss_hot cdomain=47p temp=-40 | 1012.1 | 1012.7 | met on the schematic |
-| On-time under mismatch, 5 V / 50 Ohm pulse, ss, -40 C, low R and C, 100 pF | at least 400 | 979.1 | ns | ss_hot cdomain=100p temp=-40 sample 16 | 979.1 | 1041.4 | met on the schematic |
-| 2 kV HBM: voltage left on the 100 pF when the gate releases | at most 5 | 1.2727 | V | ss_cold vzap=2000 | 0.88354 | 1.2727 | met on the schematic |
+| 0.13 V/ns linear ramp to 1.98 V, peak BigFET channel current | at most 1 | 0.084448 | mA | ff_hot slope=0.13 | 0.00051815 | 0.084448 | met on the schematic |
+| 0.385 V/ns linear ramp to 1.98 V, peak BigFET channel current | at least 100 | 205.83 | mA | ss_cold slope=0.385 | 205.83 | 256.47 | met on the schematic |
+| 0.385 V/ns linear ramp, ss, -40 C, low R and C, peak BigFET channel current | at least 100 | 207.65 | mA | ss_hot slope=0.385 temp=-40 | 207.65 | 207.65 | met on the schematic |
+| 0.5 V/ns linear ramp under mismatch, ss, -40 C, low R and C, peak BigFET channel current | at least 100 | 205.66 | mA | ss_hot slope=0.5 temp=-40 sample 2 | 205.66 | 210.38 | met on the schematic |
+| On-time, 5 V / 50 Ohm pulse, ss, -40 C, low R and C, 10 to 100 pF | at least 400 | 992.46 | ns | ss_hot cdomain=10p temp=-40 | 992.46 | 993.41 | met on the schematic |
+| On-time under mismatch, 5 V / 50 Ohm pulse, ss, -40 C, low R and C, 100 pF | at least 400 | 960.84 | ns | ss_hot cdomain=100p temp=-40 sample 16 | 960.84 | 1019.5 | met on the schematic |
+| 2 kV HBM: voltage left on the 100 pF when the gate releases | at most 5 | 1.2727 | V | ss_cold vzap=2000 | 0.88353 | 1.2727 | met on the schematic |
 | 2 kV HBM, 100 pF domain decoupling, peak rail voltage | at most 5 | 3.0216 | V | ss_hot cdomain=100p vzap=2000 | 2.8168 | 3.0216 | met on the schematic |
-| On-time, 5 V / 50 Ohm pulse, 100 pF domain decoupling | at least 400 | 1244.5 | ns | ss_cold cdomain=100p | 1244.5 | 1756.2 | met on the schematic |
-| On-time, 5 V / 50 Ohm pulse, 47 pF domain decoupling | at least 400 | 1244.7 | ns | ss_cold cdomain=47p | 1244.7 | 1756.2 | met on the schematic |
-| Release on a held 1.62 V / 50 Ohm step, gate below 0.3 V | at most 5 | 4.1482 | us | ff_hot vstep=1.62 | 2.6848 | 4.1482 | met on the schematic |
-| On-time under mismatch at the corner where it is shortest | at least 400 | 1204.6 | ns | ss_cold sample 16 | 1204.6 | 1279.5 | met on the schematic |
-| Release under mismatch at the corner where it is longest | at most 5 | 3.4299 | us | ff_hot sample 15 | 3.2031 | 3.4299 | met on the schematic |
+| On-time, 5 V / 50 Ohm pulse, 100 pF domain decoupling | at least 400 | 1220.3 | ns | ss_cold cdomain=100p | 1220.3 | 1731.8 | met on the schematic |
+| On-time, 5 V / 50 Ohm pulse, 47 pF domain decoupling | at least 400 | 1220.5 | ns | ss_cold cdomain=47p | 1220.5 | 1731.7 | met on the schematic |
+| Release on a held 1.62 V / 50 Ohm step, gate below 0.3 V | at most 5 | 4.1114 | us | ff_hot vstep=1.62 | 2.6396 | 4.1114 | met on the schematic |
+| On-time under mismatch at the corner where it is shortest | at least 400 | 1181.5 | ns | ss_cold sample 16 | 1181.5 | 1252.1 | met on the schematic |
+| Release under mismatch at the corner where it is longest | at most 5 | 3.399 | us | ff_hot sample 15 | 3.17 | 3.399 | met on the schematic |
 | Holding voltage, 5.5 V source through 50 Ohm (about 80 mA) | at most 1.7 | 1.6574 | V | ss_cold | 1.4307 | 1.6574 | met on the schematic |
 | Holding voltage, 2.5 V source through 50 Ohm (about 20 mA) | at least 1.2 | 1.273 | V | ff_hot | 1.273 | 1.5153 | met on the schematic |
-| Held rail, 3 V source steps in 1 ns: overshoot past the new level | at most 100 | 87.325 | % | ss_hot cdomain=10p | 33.632 | 87.325 | met on the schematic |
-| Held rail, 3 V source steps in 1 ns: settling within 10% of the step | at most 10 | 3.2805 | ns | ss_hot cdomain=100p | 1.4407 | 3.2805 | met on the schematic |
-| Bias divider: share k of a 0.2 V rail step that reaches MREST's V_SG | at least 0.7 | 0.83048 |  | ss_cold | 0.83048 | 0.83214 | met |
-| 2 kV HBM on a rail at vdd behind 50 Ohm, peak rail voltage | at most 5 | 4.0876 | V | ff_hot_lowrc vzap=2000 | 3.911 | 4.0876 | met on the schematic |
-| 2 kV HBM on a rail at vdd behind 50 Ohm: gate below 0.3 V and rail within 5% of the supply | at most 5 | 3.0898 | us | ff_hot vzap=2000 | 1.9027 | 3.0898 | met on the schematic |
-| Rail at vdd behind 0.2 Ohm and 1 to 10 nH, fired once by a 0.5 A kick: gate below 0.3 V | at most 5 | 1.389 | us | ss_cold cdomain=100p lbond=5n | 0.083057 | 1.389 | met on the schematic |
-| 2 kV HBM on a rail at vdd behind 0.2 Ohm and 1 to 10 nH, peak rail voltage | at most 5 | 4.1178 | V | ff_hot_lowrc cdomain=10p lbond=10n vzap=2000 | 2.3444 | 4.1178 | met on the schematic |
-| 2 kV HBM on a rail at vdd behind 0.2 Ohm and 1 to 10 nH: gate below 0.3 V | at most 5 | 1.5572 | us | ss_hot cdomain=10p lbond=10n vzap=2000 | 0 | 1.5572 | met on the schematic |
-| Very fast TLP, 0.2 ns rise, 2 A, peak rail voltage | at most 5 | 4.5784 | V | ss_hot vtlp=100 | 4.0629 | 4.5784 | met on the schematic |
-| Very fast TLP, 0.2 ns rise, 2 A, peak rail voltage, goal | at most 4 | 4.5784 | V | ss_hot vtlp=100 | 4.0629 | 4.5784 | missed on the schematic (stretch) |
-| Very fast TLP, 0.2 ns rise, 1 A, peak rail voltage | at most 4 | 4.0387 | V | ss_hot vtlp=50 | 3.5144 | 4.0387 | missed on the schematic (stretch) |
-| Supply rising to vdd in 1 us, 100 us or 10 ms, peak BigFET channel current | at most 1 | 0.13246 | mA | ff_hot trise=100u | 0.00027987 | 0.13246 | met on the schematic |
-| Model on-time error against the transistors, 100 pF domain decoupling | at most 15 | 1.053 | % | ss_cold cdomain=100p | 0.2985 | 1.053 | met on the schematic |
+| Held rail, 3 V source steps in 1 ns: overshoot past the new level | at most 100 | 87.329 | % | ss_hot cdomain=10p | 33.63 | 87.329 | met on the schematic |
+| Held rail, 3 V source steps in 1 ns: settling within 10% of the step | at most 10 | 3.2803 | ns | ss_hot cdomain=100p | 1.4404 | 3.2803 | met on the schematic |
+| Bias divider: share k of a 0.2 V rail step that reaches MREST's V_SG | at least 0.7 | 0.83117 |  | ss_cold | 0.83117 | 0.83222 | met |
+| 2 kV HBM on a rail at vdd behind 50 Ohm, peak rail voltage | at most 5 | 4.0892 | V | ff_hot_lowrc vzap=2000 | 3.9129 | 4.0892 | met on the schematic |
+| 2 kV HBM on a rail at vdd behind 50 Ohm: gate below 0.3 V and rail within 5% of the supply | at most 5 | 3.1202 | us | ff_hot vzap=2000 | 1.8241 | 3.1202 | met on the schematic |
+| Rail at vdd behind 0.2 Ohm and 1 to 10 nH, fired once by a 0.5 A kick: gate below 0.3 V | at most 5 | 1.3879 | us | ss_cold cdomain=100p lbond=10n | 0.082019 | 1.3879 | met on the schematic |
+| 2 kV HBM on a rail at vdd behind 0.2 Ohm and 1 to 10 nH, peak rail voltage | at most 5 | 4.1197 | V | ff_hot_lowrc cdomain=10p lbond=10n vzap=2000 | 2.3443 | 4.1197 | met on the schematic |
+| 2 kV HBM on a rail at vdd behind 0.2 Ohm and 1 to 10 nH: gate below 0.3 V | at most 5 | 1.6274 | us | ss_cold cdomain=10p lbond=10n vzap=2000 | 0 | 1.6274 | met on the schematic |
+| Very fast TLP, 0.2 ns rise, 2 A, peak rail voltage | at most 5 | 4.5822 | V | ss_hot vtlp=100 | 4.0651 | 4.5822 | met on the schematic |
+| Very fast TLP, 0.2 ns rise, 2 A, peak rail voltage, goal | at most 4 | 4.5822 | V | ss_hot vtlp=100 | 4.0651 | 4.5822 | missed on the schematic (stretch) |
+| Very fast TLP, 0.2 ns rise, 1 A, peak rail voltage | at most 4 | 4.0424 | V | ss_hot vtlp=50 | 3.5158 | 4.0424 | missed on the schematic (stretch) |
+| Supply rising to vdd in 1 us, 100 us or 10 ms, peak BigFET channel current | at most 1 | 0.09125 | mA | ff_hot trise=100u | 0.00027839 | 0.09125 | met on the schematic |
+| Model on-time error against the transistors, 100 pF domain decoupling | at most 15 | 1.096 | % | ss_cold cdomain=100p | 0.3026 | 1.096 | met on the schematic |
 
 `signoff run signoff/trigger.toml`, verdict OPEN:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Trigger core on the 5 V / 50 Ohm pulse, gate above half the rail | at least 400 | 1245 | ns | ss_cold | 1245 | 1756.4 | met |
+| Trigger core on the 5 V / 50 Ohm pulse, gate above half the rail | at least 400 | 1220.7 | ns | ss_cold | 1220.7 | 1731.9 | met |
 
 <!-- end of results -->
 
@@ -111,7 +111,7 @@ Two commands do all the set-up on a fresh machine. Both create a Python environm
 | `make check` | runs pytest, builds the layout, then runs `signoff run` on each configuration in signoff/ |
 | `make results` | after `make check`, writes the row tables of both whole runs into doc/results.md, this README and the datasheet, with the datasheet's model and area sections, and draws doc/hbm_pulse.png and the datasheet's plots (`make datasheet-plots`: hbm.png, pulse_release.png, ramp.png, ontime.png) |
 
-`make layout` writes the trigger core's GDS to build/gds/, and `make layout-plot` draws doc/trigger_layout.png from it. `make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges that the locked corners leave out, and writes doc/crossings.rst. It is not part of CI; at four runs at a time it takes about two minutes a crossing (the run of doc/crossings.rst, with the crossings split over two such loops, took nine minutes on 8 cores). `make model` runs the model bench at tt, ss_cold and ff_hot on pulse sources of 2.5 to 8 V and the 2 kV zap at tt, and plots model against transistors into doc/model_ontime.png and doc/model_hbm.png. It takes about ten minutes and is not part of CI either. `make firing-slope` bisects the slope of a linear 0 to 1.98 V ramp at which the clamp fires, and the rise time at which a raised-cosine and an exponential power-up fire, at the five corners and the cold, fast-RC crossing, runs the 20 ns linear, raised-cosine and exponential power-ups, and writes doc/firing_slope.rst (`SCHEMATIC=1` simulates the schematic core). It takes about three minutes and is not part of CI. `make rc-core` extracts the trigger core with wire and contact resistance, prints the resistance of its gate path from the VDD pin to the gate pin, and runs the 2 and 4 kV HBM bench at tt on that netlist and on the usual capacitance-only one, outside CI as well. `make tables` writes the gm/ID, threshold, restore-current and delay tables in tables/, and `make bench-times` times one ngspice run of each bench after `make check`. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
+`make layout` writes the trigger core's GDS to build/gds/, and `make layout-plot` draws doc/trigger_layout.png from it. `make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges that the locked corners leave out, and writes doc/crossings.rst. It is not part of CI; at four runs at a time it takes about two minutes a crossing (the run of doc/crossings.rst, with the crossings split over two such loops, took 11 minutes on 8 cores). `make model` runs the model bench at tt, ss_cold and ff_hot on pulse sources of 2.5 to 8 V and the 2 kV zap at tt, and plots model against transistors into doc/model_ontime.png and doc/model_hbm.png. It takes about ten minutes and is not part of CI either. `make firing-slope` bisects the slope of a linear 0 to 1.98 V ramp at which the clamp fires, and the rise time at which a raised-cosine and an exponential power-up fire, at the five corners and the cold, fast-RC crossing, runs the 20 ns linear, raised-cosine and exponential power-ups, and writes doc/firing_slope.rst (`SCHEMATIC=1` simulates the schematic core). It takes about three minutes and is not part of CI. `make rc-core` extracts the trigger core with wire and contact resistance, prints the resistance of its gate path from the VDD pin to the gate pin, and runs the 2 and 4 kV HBM bench at tt on that netlist and on the usual capacitance-only one, outside CI as well. `make tables` writes the gm/ID, threshold, restore-current and delay tables in tables/, and `make bench-times` times one ngspice run of each bench after `make check`. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
 
 ## Repository
 
