@@ -71,9 +71,9 @@ The detector responds to the supply's slew, so the domain's supply must not rise
      - 20 ns raised cosine
      - 20 ns exponential
    * - tt
-     - 0.215 / 0.216
+     - 0.213 / 0.215
      - 0.239 / 0.240
-     - 0.458 / 0.461
+     - 0.455 / 0.458
      - 0.010
      - 0.009
      - 0.002
@@ -93,18 +93,18 @@ The detector responds to the supply's slew, so the domain's supply must not rise
      - 0.014
    * - ff_hot
      - 0.142 / 0.143
-     - 0.157 / 0.158
-     - 0.267 / 0.269
+     - 0.156 / 0.157
+     - 0.266 / 0.267
      - 0.071
      - 0.065
-     - 0.022
+     - 0.021
    * - ff_hot_lowrc
      - 0.251 / 0.253
      - 0.280 / 0.281
-     - 0.500 / 0.503
-     - 0.071
-     - 0.065
-     - 0.022
+     - 0.497 / 0.500
+     - 0.070
+     - 0.064
+     - 0.021
    * - ss, -40 C, low R and C
      - 0.343 / 0.345
      - 0.397 / 0.399

@@ -923,7 +923,7 @@ from the levels the one-shot left. If the rail was still at V_rel when the one-s
 
 The HBM peak comes from the tester's network (read from benches/hbm_network.spice) into the stray and domain capacitance and I_clamp(V), with the clamp on from the start. For a ramp or noise on the rail, ``x`` and the gate each follow the rail through their coupling and are pulled back by the circuit, C_x·dx/dt = C_cx·dV/dt + I_x(V, x) and C_g·dv_g/dt = C_cg·dV/dt + I_g(V, v_g), and the channel carries I_D(V, v_g). The detector's margin is judged only while the rail is inside the operating range, because below 1.62 V ``trig`` can pass half the rail without MSET being able to pull ``hold_n`` down.
 
-The released gate does not stop at the release level. Stage 2's pull-up lets go, and the gate drains on a few tens of microamperes, so it takes another 10 to 45 ns to fall below half the rail (12.8 ns at tt and 26.5 ns at ss_cold on the 5 V pulse, schematic core). The fall deck lets the held clamp go at the model's own release level, with ``hold_n`` arriving at the rate MREST charges it there, and the model adds the measured fall to the on-time. The release deck ramps ``hold_n`` slowly in a transient rather than sweeping it in DC, because with the bleeder switched away a half-released driver can hold the gate up and the DC sweep jumped between two operating points (Design failures). ``make model`` on the extracted core of the third drawing gives an on-time error of 0.3 to 1.3% at ff_hot, 1.0 to 1.7% at tt and 1.8 to 3.7% at ss_cold over sources of 2.5 to 8 V, which hold the rail at 1.27 to 1.74 V. Before the fall and the slow ramp were added the model was 4.5 to 13.8% off on the same sources (schematic core). The model rows of the last whole run are under The whole clamp with the drawn core.
+The released gate does not stop at the release level. Stage 2's pull-up lets go, and the gate drains on a few tens of microamperes, so it takes another 10 to 45 ns to fall below half the rail (12.8 ns at tt and 26.5 ns at ss_cold on the 5 V pulse, schematic core). The fall deck lets the held clamp go at the model's own release level, with ``hold_n`` arriving at the rate MREST charges it there, and the model adds the measured fall to the on-time. The release deck ramps ``hold_n`` slowly in a transient rather than sweeping it in DC, because with the bleeder switched away a half-released driver can hold the gate up and the DC sweep jumped between two operating points (Design failures). ``make model`` on the extracted core of the fourth drawing gives an on-time error of 0.3 to 0.8% at ff_hot, 0.7 to 1.2% at tt and 0.9 to 1.1% at ss_cold over sources of 2.5 to 8 V, which hold the rail at 1.27 to 1.74 V. Before the fall and the slow ramp were added the model was 4.5 to 13.8% off on the same sources (schematic core). The model rows of the last whole run are under The whole clamp with the drawn core.
 
 .. image:: model_ontime.png
 

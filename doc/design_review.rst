@@ -180,8 +180,8 @@ The plan was reviewed twice before and during the first circuit, each time by re
    * - C3
      - The model's on-time error rose from 5.1% to 11.4 to 11.9% when the release became slow, because it did not carry the released gate's slow fall.
      - moderate
-     - The model carries the gate's fall from a block simulation at the same corner (a fall deck of the output stage). Its on-time error on the third drawing is 0.29 to 1.27% at ff_hot, 0.95 to 1.73% at tt and 1.84 to 3.71% at ss_cold, under the 5% aim.
-     - ``make model`` on the third drawing; rows model_ontime, 0.29 to 3.71%, and model_ontime_100p, 0.47 to 3.61%.
+     - The model carries the gate's fall from a block simulation at the same corner (a fall deck of the output stage). Its on-time error on the fourth drawing is 0.27 to 0.83% at ff_hot, 0.68 to 1.24% at tt and 0.88 to 1.14% at ss_cold, under the 5% aim.
+     - ``make model`` on the fourth drawing; rows model_ontime, 0.27 to 1.14%, and model_ontime_100p, 0.30 to 1.10%.
    * - C4
      - ``make crossings`` and ``make model`` had not been rerun after the release and the edge kick changed the circuit.
      - moderate
