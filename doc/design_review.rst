@@ -60,7 +60,7 @@ The plan was reviewed twice before and during the first circuit, each time by re
    * - H1
      - 5 V / 50 Ohm pulse with 100 pF at ss_cold. The detector fires only when the rail has passed 1.9 V, the BigFET dips the rail below the holding level, and its recovery lifts ``hold_n`` through C_hold, so the settling, not MREST, sets the on-time.
      - serious
-     - Confirmed on the first holding circuit (283 ns at ss_cold with 100 pF against 695 ns at 10 pF). A settling one-shot, kicked by the rising edge of ``on``, holds ``hold_n`` and ``bias`` at VSS for about 20 ns, until the rail has settled. Two ways of stretching ``trig`` itself failed (Design failures).
+     - Confirmed on the first holding circuit (283 ns at ss_cold with 100 pF against 695 ns at 10 pF). A settling one-shot, now kicked by the falling edge of ``drv`` (E1), holds ``hold_n`` and ``bias`` at VSS for 17 to 25 ns, until the rail has settled. Two ways of stretching ``trig`` itself failed (Design failures).
      - pulse rows at 10, 47 and 100 pF at every corner, the two 1.62 V corners (ss_cold, ss_hot) included, with rail, gate, ``hold_n`` and ``bias`` saved in pulse.raw: 1220.7, 1220.5 and 1220.3 ns at ss_cold. The crossings run adds ff at 85 C and 1.62 V.
    * - H2
      - MREST's gate capacitance belongs to the divider, so stacking or lengthening MREST lowers k and makes V_SG depend on the rail at MCLR's release.

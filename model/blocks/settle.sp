@@ -11,7 +11,8 @@ Xcore vdd 0 gate trigger
 .control
 save v(vdd) v(xcore.on) v(xcore.hold_n) v(xcore.bias) v(settle)
 set appendwrite
-* 400 ns, because on a 1.1 V rail at ss_cold MTIMER takes about 260 ns to end the one-shot
+* 400 ns, so that the one-shot ends inside the record on every rail; MTIMER's V_SG is the rail,
+* and on a 1.1 V rail at ss_cold the one-shot lasts about 120 ns
 foreach rail 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2.0
   alterparam rail = $rail
   reset

@@ -111,7 +111,7 @@ Two commands do all the set-up on a fresh machine. Both create a Python environm
 | `make check` | runs pytest, builds the layout, then runs `signoff run` on each configuration in signoff/ |
 | `make results` | after `make check`, writes the row tables of both whole runs into doc/results.md, this README and the datasheet, with the datasheet's model and area sections, and draws doc/hbm_pulse.png and the datasheet's plots (`make datasheet-plots`: hbm.png, pulse_release.png, ramp.png, ontime.png) |
 
-`make layout` writes the trigger core's GDS to build/gds/, and `make layout-plot` draws doc/trigger_layout.png from it. `make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges that the locked corners leave out, and writes doc/crossings.rst. It is not part of CI; at four runs at a time it takes about two minutes a crossing (the run of doc/crossings.rst, with the crossings split over two such loops, took 11 minutes on 8 cores). `make model` runs the model bench at tt, ss_cold and ff_hot on pulse sources of 2.5 to 8 V and the 2 kV zap at tt, and plots model against transistors into doc/model_ontime.png and doc/model_hbm.png. It takes about ten minutes and is not part of CI either. `make firing-slope` bisects the slope of a linear 0 to 1.98 V ramp at which the clamp fires, and the rise time at which a raised-cosine and an exponential power-up fire, at the five corners and the cold, fast-RC crossing, runs the 20 ns linear, raised-cosine and exponential power-ups, and writes doc/firing_slope.rst (`SCHEMATIC=1` simulates the schematic core). It takes about three minutes and is not part of CI. `make rc-core` extracts the trigger core with wire and contact resistance, prints the resistance of its gate path from the VDD pin to the gate pin, and runs the 2 and 4 kV HBM bench at tt on that netlist and on the usual capacitance-only one, outside CI as well. `make tables` writes the gm/ID, threshold, restore-current and delay tables in tables/, and `make bench-times` times one ngspice run of each bench after `make check`. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
+`make layout` writes the trigger core's GDS to build/gds/, and `make layout-plot` draws doc/trigger_layout.png from it. `make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges that the locked corners leave out, and writes doc/crossings.rst. It is not part of CI; at four runs at a time it takes about two minutes a crossing (the run of doc/crossings.rst, with the crossings split over two such loops, took 11 minutes on 8 cores). `make model` runs the model bench at tt, ss_cold and ff_hot on pulse sources of 2.5 to 8 V and the 2 kV zap at tt, and plots model against transistors into doc/model_ontime.png and doc/model_hbm.png. It takes about twelve minutes and is not part of CI either. `make firing-slope` bisects the slope of a linear 0 to 1.98 V ramp at which the clamp fires, and the rise time at which a raised-cosine and an exponential power-up fire, at the five corners and the cold, fast-RC crossing, runs the 20 ns linear, raised-cosine and exponential power-ups, and writes doc/firing_slope.rst (`SCHEMATIC=1` simulates the schematic core). It takes about four minutes and is not part of CI. `make rc-core` extracts the trigger core with wire and contact resistance, prints the resistance of its gate path from the VDD pin to the gate pin, and runs the 2 and 4 kV HBM bench at tt on that netlist and on the usual capacitance-only one, outside CI as well. `make tables` writes the gm/ID, threshold, restore-current and delay tables in tables/, and `make bench-times` times one ngspice run of each bench after `make check`. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
 
 ## Repository
 
