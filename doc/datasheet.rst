@@ -122,7 +122,7 @@ Each row below is a figure of the specification or of our own, judged by the sig
 
 .. begin rows: written by make results (doc/datasheet.py)
 
-From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, inputs d0d277a523c7).
+From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, inputs e3503f54ea90).
 
 .. list-table:: The clamp
    :header-rows: 1
@@ -489,7 +489,7 @@ From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, input
      - model against the extracted core
      - met on the schematic
 
-From `signoff run signoff/trigger.toml` (signoff 1.6c, verdict OPEN, inputs 9195320e0705).
+From `signoff run signoff/trigger.toml` (signoff 1.6c, verdict OPEN, inputs f1a64cb07244).
 
 .. list-table:: The trigger core alone
    :header-rows: 1
@@ -544,7 +544,7 @@ with V_hold where the clamp's current meets the source's load line. The HBM peak
 
 .. begin model: written by make results (doc/datasheet.py)
 
-From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, inputs d0d277a523c7), bench model, and the rows hbm_2kv, ramp and noise of the same run.
+From `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, inputs e3503f54ea90), bench model, and the rows hbm_2kv, ramp and noise of the same run.
 
 .. list-table:: On-time on the 5 V / 50 Ohm pulse, transistors and model
    :header-rows: 1
@@ -726,7 +726,7 @@ The kit's values are read from its continuous model set, the one signoff simulat
 
 The kit models the MIM as C = ca·(w + dw)·(l + dw), so dw stands in for a perimeter term. At -40 C the low-corner sheet resistance is 277·(1 + 0.000514·(-40 − 30) + 1.22e-06·(-40 − 30)²) = 268.7 Ohm.
 
-For an on-time of 992 ns the trigger needs RC = 992 ns / ln 2 = 1431 ns. That is the shortest on-time of any on-time row in `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, inputs d0d277a523c7), row ontime_cold_fast_rc at ss_hot cdomain=10p temp=-40. One square of resistor is 0.35 um of body at a stripe pitch of 0.83 um, so it takes 0.2905 um2 for 268.7 Ohm, and the MIM takes 1/1.78 um2 per fF. With R·C fixed, the two areas add up to the least when they are equal, at R = 862 kOhm and C = 1.66 pF, 1865 um2 in all. The layout adds to both. Each resistor stripe has a 2.28 um head at each end, and the implant reaches 0.46 um past the outer stripes, as in our own R_det, which the kit's generator drew. The stripe pitch is that generator's as well. Each MIM plate is charged half of the 1.48 um that the kit's rules keep between two plates (capm.3 and capm.11). A search over R with these overheads gives R = 862 kOhm, which is 3207 squares or 1123 um of body, drawn as 11 stripes of 102.0 um in 9.57 x 106.61 um = 1020 um2. C = 1.66 pF is one plate of 30.49 um square, 1022 um2 with its share of the gap. The RC takes 2042 um2.
+For an on-time of 992 ns the trigger needs RC = 992 ns / ln 2 = 1431 ns. That is the shortest on-time of any on-time row in `signoff run signoff/misfire_guard.toml` (signoff 1.6c, verdict PASS, inputs e3503f54ea90), row ontime_cold_fast_rc at ss_hot cdomain=10p temp=-40. One square of resistor is 0.35 um of body at a stripe pitch of 0.83 um, so it takes 0.2905 um2 for 268.7 Ohm, and the MIM takes 1/1.78 um2 per fF. With R·C fixed, the two areas add up to the least when they are equal, at R = 862 kOhm and C = 1.66 pF, 1865 um2 in all. The layout adds to both. Each resistor stripe has a 2.28 um head at each end, and the implant reaches 0.46 um past the outer stripes, as in our own R_det, which the kit's generator drew. The stripe pitch is that generator's as well. Each MIM plate is charged half of the 1.48 um that the kit's rules keep between two plates (capm.3 and capm.11). A search over R with these overheads gives R = 862 kOhm, which is 3207 squares or 1123 um of body, drawn as 11 stripes of 102.0 um in 9.57 x 106.61 um = 1020 um2. C = 1.66 pF is one plate of 30.49 um square, 1022 um2 with its share of the gap. The RC takes 2042 um2.
 
 .. list-table:: Classic RC for an on-time of 992 ns at its worst corner
    :header-rows: 1

@@ -397,7 +397,7 @@ The powerup bench raises the supply from 0 to vdd in 1 us, 100 us and 10 ms at f
 Run time
 ~~~~~~~~
 
-One ngspice run on one thread, with the core extracted (``make bench-times`` after ``make check``), takes 70.0 s for hbm, 4.0 s for the powered zap, 17.4 s for pulse, 3.4 s for release, 1.8 s for ramp, 6.4 s for noise and 0.6 s for standby at tt, and 3.3 s for release at ss_cold. The plan budgets 20 s for pulse and ramp and 60 s for the others. hbm misses that by 10 s, because its 10 ps steps run over the whole 1.5 us on the extracted netlist. With 20 ps steps it takes 30 to 36 s, but reads the 2 kV peak 0.4 to 1% low at tt, ss_cold and ss_hot (exploratory runs of the same deck), so we keep 10 ps. The pulse deck's 50 ps steps cost a factor of six over the 1 ns steps it had. The whole ``signoff run signoff/misfire_guard.toml`` took 1071 s in the run of CI on a clean clone of this release, 41 s of it the two faults, and the trigger core's own run 25 s. ``make check`` took 1125 s there, and the whole of ``.ci/run`` about as long, against the 30 minutes that CI aims at. The 60 bond-wire runs take about 8 s each on the schematic core and the vf-TLP runs a few seconds. The single-bench times above are from the first drawing and have not been rerun. Of the rows, the model bench takes longest: its block decks and its 10 us transistor pulse take about three minutes a corner on one thread, and it runs at seven corners.
+One ngspice run on one thread, with the core extracted (``make bench-times`` after ``make check``), takes 70.0 s for hbm, 4.0 s for the powered zap, 17.4 s for pulse, 3.4 s for release, 1.8 s for ramp, 6.4 s for noise and 0.6 s for standby at tt, and 3.3 s for release at ss_cold. The plan budgets 20 s for pulse and ramp and 60 s for the others. hbm misses that by 10 s, because its 10 ps steps run over the whole 1.5 us on the extracted netlist. With 20 ps steps it takes 30 to 36 s, but reads the 2 kV peak 0.4 to 1% low at tt, ss_cold and ss_hot (exploratory runs of the same deck), so we keep 10 ps. The pulse deck's 50 ps steps cost a factor of six over the 1 ns steps it had. The whole ``signoff run signoff/misfire_guard.toml`` took 1216 s in the run of CI on a clean clone of this release, 44 s of it the two faults, and the trigger core's own run 23 s. ``make check`` took 1273 s there, and the whole of ``.ci/run`` 21 minutes, against the 30 minutes that CI aims at. The 60 bond-wire runs take about 8 s each on the schematic core and the vf-TLP runs a few seconds. The single-bench times above are from the first drawing and have not been rerun. Of the rows, the model bench takes longest: its block decks and its 10 us transistor pulse take about four minutes a corner on one thread, and it runs at seven corners.
 
 Layout of the trigger core
 --------------------------
@@ -697,7 +697,7 @@ To measure what the devices themselves take, the GDS (build/gds/trigger.gds) is 
 
 The goal of 1000 um2 in signoff/trigger.toml stays as it is, and the core does not meet it. It misses by 283 um2, 36 um2 more than the third drawing did. Drawing the tracks over the devices, a floorplan that has not been tried, would save at most the roughly 240 um2 that they take and would still leave the core above 1000 um2. signoff's goals check therefore reports the goal as missed, and it stands in signoff/pending.
 
-``signoff run signoff/trigger.toml`` on the fourth drawing took 25 s and ended SIGNOFF OPEN on the area goal alone. It found no DRC marker in the kit's KLayout deck or in Magic's full rules, matched LVS (53 devices and 3 ports) with MP1, MHELDP, MDRAIN, MBLEED, MBLEED_ON, MTIMER and MHOLD extracted as lvt devices, met core_ontime at every corner and caught the planted layout fault mim_via_on_top_track by LVS. That fault lands C_settle's bottom plate on the ``drv`` track, so ``drv`` and ``timer`` no longer match. The run extracted 516.4 fF of wiring, against 499.8 fF on the third drawing.
+``signoff run signoff/trigger.toml`` on the fourth drawing took 23 s in the run of CI on a clean clone of this release and ended SIGNOFF OPEN on the area goal alone. It found no DRC marker in the kit's KLayout deck or in Magic's full rules, matched LVS (53 devices and 3 ports) with MP1, MHELDP, MDRAIN, MBLEED, MBLEED_ON, MTIMER and MHOLD extracted as lvt devices, met core_ontime at every corner and caught the planted layout fault mim_via_on_top_track by LVS. That fault lands C_settle's bottom plate on the ``drv`` track, so ``drv`` and ``timer`` no longer match. The run extracted 516.4 fF of wiring, against 499.8 fF on the third drawing.
 
 .. list-table:: On-time of the core bench (the pulse deck, 5 V / 50 Ohm, 10 pF), ns
    :header-rows: 1
@@ -734,7 +734,7 @@ Magic extracts R_det under the kit's fixed-width name, sky130_fd_pr__res_high_po
 The whole clamp with the drawn core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, and ``bigfet``. The benches include cells/clamp.spice, so every row simulates the extracted core driving the schematic BigFET through the 5 Ohm, 200 fF gate bus and the 0.1 Ohm rail buses. The detect bench instantiates the schematic blocks itself and includes their files, while the bias bench instantiates the core and so runs on its extracted netlist. signoff prints every figure as "on the schematic", because the BigFET has no layout. The last whole ``signoff run signoff/misfire_guard.toml``, the run of CI on a clean clone of this release on the core's fourth drawing, ended SIGNOFF PASS in RUNTIME_MG s, RUNTIME_FAULTS s of it the two faults. Every locked row and every row of the project's own was met at every corner and under mismatch, the new ontime_mc_cold_fast_rc included. The stretch rows vftlp_2a_goal and vftlp_1a miss their 4.0 V goal (4.58 and 4.04 V at ss_hot), and stand in signoff/pending with those figures. The planted fault driver_from_hold, which carries its slip into the layout script too, was caught by ontime at 5.7 ns (ff_hot_lowrc), and mrest_short_channel, MREST drawn 0.42/2 in both views, at 152 ns (ss_cold), where at least 400 ns is asked.
+signoff/misfire_guard.toml lists the leaf cells ``trigger``, with its layout, and ``bigfet``. The benches include cells/clamp.spice, so every row simulates the extracted core driving the schematic BigFET through the 5 Ohm, 200 fF gate bus and the 0.1 Ohm rail buses. The detect bench instantiates the schematic blocks itself and includes their files, while the bias bench instantiates the core and so runs on its extracted netlist. signoff prints every figure as "on the schematic", because the BigFET has no layout. The last whole ``signoff run signoff/misfire_guard.toml``, the run of CI on a clean clone of this release on the core's fourth drawing, ended SIGNOFF PASS in 1216 s, 44 s of it the two faults. Every locked row and every row of the project's own was met at every corner and under mismatch, the new ontime_mc_cold_fast_rc included. The stretch rows vftlp_2a_goal and vftlp_1a miss their 4.0 V goal (4.58 and 4.04 V at ss_hot), and stand in signoff/pending with those figures. The planted fault driver_from_hold, which carries its slip into the layout script too, was caught by ontime at 5.7 ns (ff_hot_lowrc), and mrest_short_channel, MREST drawn 0.42/2 in both views, at 152 ns (ss_cold), where at least 400 ns is asked.
 
 .. list-table:: Worst corner of each row, extracted core (run of CI on a clean clone of this release)
    :header-rows: 1

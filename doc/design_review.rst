@@ -41,7 +41,7 @@ The plan was reviewed twice before and during the first circuit, each time by re
      - CPU time. About 97 runs, 30-sample rows and a BigFET of 400 instances could pass the 30 minute budget.
      - moderate
      - One BigFET instance with nf = 400. The planted circuit fault is aimed at ontime, five pulse runs. The release deck takes steps of at most 1 ns. The hbm deck keeps 10 ps steps over the whole 1.5 us, because 20 ps read the peak up to 1% low, and so misses the 60 s a run by 10 s with the core extracted.
-     - Run times in the design note: hbm 70 s a run, pulse 17 s, release at ss_cold 3.3 s (first drawing). The clamp's whole ``signoff run`` RUNTIME_MG s, RUNTIME_FAULTS s of it the two faults. CI prints the time of each ``signoff run``.
+     - Run times in the design note: hbm 70 s a run, pulse 17 s, release at ss_cold 3.3 s (first drawing). The clamp's whole ``signoff run`` 1216 s, 44 s of it the two faults. CI prints the time of each ``signoff run``.
    * - S1
      - The clamp lets go during a 2 kV zap while the tester's capacitor still holds 150 V, and with 500 pF on the rail the slow rise does not re-fire it, so the rail climbs past 5 V.
      - serious
@@ -160,7 +160,7 @@ The plan was reviewed twice before and during the first circuit, each time by re
    * - P4
      - CI budget with a per-finger BigFET and three drawn configurations.
      - serious
-     - Partly open. This release keeps the one-instance BigFET, and CI took RUNTIME_CI minutes (``make check`` RUNTIME_CHECK s, of which RUNTIME_MG s were the clamp's signoff run) on a clean clone. The HBM benches' variable steps come with the drawn BigFET.
+     - Partly open. This release keeps the one-instance BigFET, and CI took 21 minutes (``make check`` 1273 s, of which 1216 s were the clamp's signoff run) on a clean clone. The HBM benches' variable steps come with the drawn BigFET.
      - CI's time on a clean clone (design note, Run time).
    * - P5
      - Contact resistance outside every budget: M2P's p+ contacts alone about 2 Ohm a terminal with one column, the BigFET's contacts about 50 mOhm a rail.
